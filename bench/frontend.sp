@@ -1,0 +1,157 @@
+* Sumlux front end design deck
+
+.include bench/corners/typical.inc
+.include spice/pad_esd.sp
+.include spice/tia.sp
+.include spice/bias.sp
+.include spice/rdac.sp
+
+* KLU gives wrong .noise results, so keep the sparse solver even if an init file selects KLU.
+.options sparse
+
+.param iph=0 code=1
+
+* Supply the slice and the 20 uA reference
+VDD vdd 0 {vdd}
+VREF vref 0 {vdd}
+IREF vref iref 20u
+RREF iref 0 1meg
+
+XBIAS iref vb isink repsink irdac ictle1 ictle2 isume isumo vdd 0 bias
+
+* Load the ibias outputs with diodes like those of ctle_stage and summer
+VM1 ictle1 l1 0
+VM2 ictle2 l2 0
+VM3 isume l3 0
+VM4 isumo l4 0
+XL1 l1 l1 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XL2 l2 l2 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XL3 l3 l3 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XL4 l4 l4 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Drive the pad from a photodiode stand-in
+IPD 0 pad dc {iph} ac 1
+CPD pad 0 200f
+XPAD pad in vdd 0 pad_esd
+
+* Build the signal TIA with rdac at its input
+XTIA in out vb isink vdd 0 tia
+VMD irdac rdref 0
+VMO in dacout 0
+XDAC dacout c0 c1 c2 c3 c4 c5 c6 c7 rdref vdd 0 rdac
+VC0 c0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+VC1 c1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+VC2 c2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+VC3 c3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+VC4 c4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+VC5 c5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+VC6 c6 0 {vdd*(floor(code/64)-2*floor(code/128))}
+VC7 c7 0 {vdd*(floor(code/128)-2*floor(code/256))}
+
+* Build the replica TIA with repsink and its 350 fF at its input
+XREP rin rout vb isink vdd 0 tia
+VMR repsink rin 0
+
+* Load each output with one ctle_stage input
+XLS out 0 cparasitic c=15f
+XLR rout 0 cparasitic c=15f
+
+.control
+set noaskquit
+
+* Find the codes a calibration would settle on at this corner
+op
+let rdac_lsb_ua = 1e6 * @n.xdac.xu0.nsg13_lv_nmos[ids]
+let repsink_ua = -1e6 * i(vmr)
+let code_dark = floor(repsink_ua / rdac_lsb_ua + 0.5)
+let code_long = floor((166.7 + repsink_ua) / rdac_lsb_ua + 0.5)
+let code_short = floor((333.3 + repsink_ua) / rdac_lsb_ua + 0.5)
+print rdac_lsb_ua repsink_ua code_dark code_long code_short
+set code_dark = $&code_dark
+set code_long = $&code_long
+set code_short = $&code_short
+
+* Check the dark point, rdac cancelling the replica sink
+alterparam code=$code_dark
+reset
+op
+let tia_out_dark = v(out)
+let rep_out_dark = v(rout)
+let tia_in_dark = v(in)
+let rep_in_dark = v(rin)
+let m2_ua_dark = 1e6 * @n.xtia.xm2.nsg13_lv_pmos[ids]
+let rep_m2_ua_dark = 1e6 * @n.xrep.xm2.nsg13_lv_pmos[ids]
+let m1_ua_dark = 1e6 * @n.xtia.xm1.nsg13_lv_nmos[ids]
+let r1_ohm = @n.xtia.xr1.nr1[r_dc]
+let gm2r1_dark = @n.xtia.xm2.nsg13_lv_pmos[gm] * @n.xtia.xr1.nr1[r_dc]
+let rep_gm2r1_dark = @n.xrep.xm2.nsg13_lv_pmos[gm] * @n.xrep.xr1.nr1[r_dc]
+let m1_vds_dark = v(out) - v(in)
+let sink_vds_dark = v(in)
+let sink_vdsat_dark = @n.xtia.xms.nsg13_lv_nmos[vdss]
+let vb_v = v(vb)
+let isink_v = v(isink)
+let ibias_ua = 1e6 * i(vm1)
+let irdac_ua = 1e6 * i(vmd)
+let ibias_all = i(vm1) + i(vm2) + i(vm3) + i(vm4)
+let total_mw = -1e3 * v(vdd) * i(vdd)
+let frontend_mw = 1e3 * v(vdd) * (-i(vdd) - ibias_all - i(vmd) + i(vmr) - i(vmo))
+print tia_out_dark rep_out_dark tia_in_dark rep_in_dark
+print m2_ua_dark rep_m2_ua_dark m1_ua_dark r1_ohm gm2r1_dark rep_gm2r1_dark
+print m1_vds_dark sink_vds_dark sink_vdsat_dark vb_v isink_v
+print ibias_ua irdac_ua total_mw frontend_mw
+
+* Check the long fibre mean of 166.7 uA
+alterparam iph=166.7u
+alterparam code=$code_long
+reset
+op
+let tia_out_long = v(out)
+let rep_out_long = v(rout)
+let tia_in_long = v(in)
+let m2_ua_long = 1e6 * @n.xtia.xm2.nsg13_lv_pmos[ids]
+let gm2r1_long = @n.xtia.xm2.nsg13_lv_pmos[gm] * @n.xtia.xr1.nr1[r_dc]
+let m1_vds_long = v(out) - v(in)
+let rdac_vds_long = v(dacout) - v(xdac.s6)
+let rdac_vdsat_long = @n.xdac.xu6.nsg13_lv_nmos[vdss]
+print tia_out_long rep_out_long tia_in_long m2_ua_long gm2r1_long
+print m1_vds_long rdac_vds_long rdac_vdsat_long
+ac dec 40 1k 10g
+let zt_db = db(v(out))
+meas ac zt_dbohm_long find zt_db at=1e3
+let limit = zt_dbohm_long - 3
+meas ac bw_hz_long when zt_db=limit fall=1
+let bw_ghz_long = bw_hz_long / 1e9
+print zt_dbohm_long bw_ghz_long
+noise v(out) IPD dec 40 1k 1.6g
+let noise_ua_long = 1e6 * inoise_total
+print noise_ua_long
+
+* Check the short fibre mean of 333.3 uA, where rdac is noisiest
+alterparam iph=333.3u
+alterparam code=$code_short
+reset
+op
+let tia_out_short = v(out)
+let tia_in_short = v(in)
+let m2_ua_short = 1e6 * @n.xtia.xm2.nsg13_lv_pmos[ids]
+let gm2r1_short = @n.xtia.xm2.nsg13_lv_pmos[gm] * @n.xtia.xr1.nr1[r_dc]
+let m1_vds_short = v(out) - v(in)
+let rdac_vds_short = v(dacout) - v(xdac.s7)
+let rdac_vdsat_short = @n.xdac.xu7.nsg13_lv_nmos[vdss]
+print tia_out_short tia_in_short m2_ua_short gm2r1_short
+print m1_vds_short rdac_vds_short rdac_vdsat_short
+ac dec 40 1k 10g
+let zt_db = db(v(out))
+meas ac zt_dbohm find zt_db at=1e3
+let limit = zt_dbohm - 3
+meas ac bw_hz when zt_db=limit fall=1
+meas ac peak_dbohm max zt_db
+let bw_ghz = bw_hz / 1e9
+let peaking_db = peak_dbohm - zt_dbohm
+print zt_dbohm bw_ghz peaking_db
+noise v(out) IPD dec 40 1k 1.6g
+let noise_ua = 1e6 * inoise_total
+print noise_ua
+.endc
+
+.end
