@@ -1,0 +1,55 @@
+* CTLE stage
+
+.subckt ctle_stage inp inn outp outn rs0 rs1 cs0 cs1 ibias vdd vss
+
+* bias mirror
+XMB ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA at 5 uA/um, L for mirror accuracy
+XMTP sp ibias vss vss sg13_lv_nmos w=28u l=0.5u ng=7 as=5.92p ad=5.92p ps=35u pd=35u ; 7x diode, weak inversion so it holds at 0.15 V
+XMTN sn ibias vss vss sg13_lv_nmos w=28u l=0.5u ng=7 as=5.92p ad=5.92p ps=35u pd=35u ; 7x diode, weak inversion so it holds at 0.15 V
+
+* input pair
+XM1 dn inp sp vss sg13_lv_nmos w=64u l=0.13u ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u ; wide for low VGS at a 0.60 V input common mode
+XM2 dp inn sn vss sg13_lv_nmos w=64u l=0.13u ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u ; wide for low VGS at a 0.60 V input common mode
+
+* Tie the cascode gates to vdd. The drain node then sits near vdd - 0.5 V and the
+* input pair's Miller capacitance no longer loads the previous stage.
+XMC1 outn vdd dn vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u ; small drain capacitance at the output
+XMC2 outp vdd dp vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u ; small drain capacitance at the output
+
+* loads
+XRLP vdd outp vss rsil w=0.5u l=85u ; 1.16 kohm typical, output pole and common mode
+XRLN vdd outn vss rsil w=0.5u l=85u ; 1.16 kohm typical, output pole and common mode
+
+* degeneration resistors
+XR0 sp sn vss rsil w=0.5u l=120u ; 1.66 kohm typical, Rs of the top Rs code
+XRA1 sp ra1 vss rsil w=0.5u l=114u ; half of the branch cut by rs0
+XSA ra1 rs0b ra2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; on-resistance small beside 3.2 kohm
+XRA2 ra2 sn vss rsil w=0.5u l=114u ; half of the branch cut by rs0
+XRB1 sp rb1 vss rsil w=0.5u l=29u ; half of the branch cut by rs1
+XSB rb1 rs1b rb2 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; on-resistance small beside 0.85 kohm
+XRB2 rb2 sn vss rsil w=0.5u l=29u ; half of the branch cut by rs1
+
+* Split each switched capacitor into two halves, each grounded through its own
+* switch to the opposite source. A plate between two capacitors would float up
+* to vdd through gate leakage and turn its switch off.
+XC0 sp sn cap_cmim w=8.2u l=8.2u ; 100 fF always present, sets the bottom code zero
+XC1P sp ca1 cap_cmim w=8.4u l=8.4u ; 106 fF, half of the cs0 step
+XSC1P ca1 cs0 sn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; RC corner well above 1 GHz
+XC1N sn cb1 cap_cmim w=8.4u l=8.4u ; 106 fF, half of the cs0 step
+XSC1N cb1 cs0 sp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; RC corner well above 1 GHz
+XC2P sp ca2 cap_cmim w=11.8u l=11.8u ; 209 fF, half of the cs1 step
+XSC2P ca2 cs1 sn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; RC corner well above 1 GHz
+XC2N sn cb2 cap_cmim w=11.8u l=11.8u ; 209 fF, half of the cs1 step
+XSC2N cb2 cs1 sp vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; RC corner well above 1 GHz
+
+* code inverters
+XIP0 rs0b rs0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; static, minimum
+XIN0 rs0b rs0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
+XIP1 rs1b rs1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; static, minimum
+XIN1 rs1b rs1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
+
+* wire to the next stage
+XWP outp vss cparasitic c=5f ; about 50 um of route
+XWN outn vss cparasitic c=5f ; about 50 um of route
+
+.ends ctle_stage
