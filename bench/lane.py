@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from model import channel, measure, prbs, spice  # noqa: E402
 
 UI = 625e-12
-LATENCY_BITS = 48
+LATENCY_BITS = 24
 IREF = 20e-6
 LEVELS = ["spice/afe.sp", "spice/dfe.sp", "spice/slice.sp"]
 
@@ -94,7 +94,8 @@ Vrstb rstb 0 0
 op
 let tiacm = v(xslice.xafe.tia_out)
 let repcm = v(xslice.xafe.rep_out)
-print tiacm repcm
+let gm2r1 = @n.xslice.xafe.xtia.xm2.nsg13_lv_pmos[gm] * @n.xslice.xafe.xtia.xr1.nr1[r_dc]
+print tiacm repcm gm2r1
 .endc
 .end
 """
@@ -128,11 +129,12 @@ Rrstb rstbs rstb 1k
 
 {slice_instance(codes)}
 
+.options klu
 .control
 save v(ck0) v(ck180) v(ck200) v(xslice.xdfe.sume_p) v(xslice.xdfe.sume_n)
 + v(xslice.xdfe.sumo_p) v(xslice.xdfe.sumo_n) v(xslice.xafe.tia_out) v(xslice.xafe.rep_out)
 + {' '.join(f'v(dq{bit})' for bit in range(8))} i(vdd)
-tran 5p {stop}
+tran 5p {stop} 0 20p
 let isupply = -i(vdd)
 let even = v(xslice.xdfe.sume_p) - v(xslice.xdfe.sume_n)
 let odd = v(xslice.xdfe.sumo_p) - v(xslice.xdfe.sumo_n)
@@ -182,6 +184,7 @@ def main():
     result = spice.run(op_deck(header, netlist, vdd, codes), folder / "op")
     tia_out = result.measure("tiacm")
     rep_out = result.measure("repcm")
+    gm2r1 = result.measure("gm2r1")
 
     # run PRBS7 through the whole slice
     count = args.settle + args.check + LATENCY_BITS
@@ -242,6 +245,7 @@ def main():
     print(f"eye_odd_mv = {eyes['odd'] * 1e3:.2f}")
     print(f"tia_out_cm_v = {tia_out:.4f}")
     print(f"replica_out_cm_v = {rep_out:.4f}")
+    print(f"gm2r1 = {gm2r1:.3f}")
 
 
 if __name__ == "__main__":
