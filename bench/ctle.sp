@@ -1,6 +1,5 @@
 CTLE peaking and operating points
 
-.include bench/corners/typical.inc
 .include spice/ctle_stage.sp
 .include spice/summer.sp
 

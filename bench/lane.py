@@ -47,8 +47,8 @@ def slice_instance(codes):
     lines = ["Xslice " + " ".join(pins[:5])]
     lines += ["+ " + " ".join(pins[start:start + 12]) for start in range(5, len(pins), 12)]
     lines[-1] += " slice"
-    lines += [f"Xload{name} load{name} {name} vdd vss sg13g2_inv_1" for name in words]
-    lines += ["Xload200 load200 ck200 vdd vss sg13g2_inv_4", "Xload100 load100 ck100 vdd vss sg13g2_inv_2"]
+    lines += [f"Xload{name} load{name} {name} vlogic vss sg13g2_inv_1" for name in words]
+    lines += ["Xload200 load200 ck200 vlogic vss sg13g2_inv_4", "Xload100 load100 ck100 vlogic vss sg13g2_inv_2"]
     return "\n".join(lines)
 
 
@@ -62,8 +62,9 @@ def common(header, netlist, vdd):
 .include {ROOT / 'bench' / 'photodiode.sp'}
 .include sg13g2_stdcell.spice
 
-* supplies: the slice, the photodiode bias, ground
+* supplies: the slice, the logic inputs that load it, the photodiode bias, ground
 Vdd vdd 0 {vdd}
+Vlogic vlogic 0 {vdd}
 Vpd pdbias 0 {vdd}
 Vss vss 0 0
 
@@ -76,7 +77,7 @@ Cref iref 0 0.5p
 
 
 def op_deck(header, netlist, vdd, codes):
-    """Dark-to-mean operating point of the front end at the mean photocurrent."""
+    """Operating point of the front end at the mean photocurrent."""
     pp = codes["pp_ua"] * 1e-6
     return common(header, netlist, vdd) + f"""
 * photodiode held at the mean light
@@ -177,7 +178,7 @@ def main():
     with open(args.codes, "rb") as handle:
         codes = tomllib.load(handle)
     sample_delay = (args.sample_delay_ps if args.sample_delay_ps is not None
-                    else codes["sample_delay_ps"]) * 1e-12
+                    else codes["sample_delay_ps"][corner]) * 1e-12
 
     # run the front-end operating point
     print(f"lane: operating point at {corner}", flush=True)

@@ -83,7 +83,7 @@ First sizing gave 7 dB at slow
   pair and its Miller capacitance, so the output pole was at 560 MHz. Rs and
   the tail currents were raised and cascodes with their gates at vdd were
   added. ``bench/ctle.sp`` now gives 11.55 dB at slow, with output poles of
-  0.87 and 1.26 GHz, still under the 1.6 GHz of the plan.
+  0.87 and 1.26 GHz, still under the 1.6 GHz budget.
 
 Cascodes cost tail headroom
   The tail VDS fell from 0.163 to 0.144 V at slow because the input devices
@@ -94,6 +94,78 @@ Tap full scale short
   A 0.5 um DAC unit gave 101 mV at typical, because the narrow finger carries
   about 14% less than its share and the main pair's output resistance lowers
   the load. A 0.6 um unit gives 127 mV (``bench/summer_tap.sp``).
+
+rdac is not monotone under mismatch
+  In 100 fixed-seed mismatch samples at typical, 47 have a negative step, with
+  a worst step of -2.4 LSB at the MSB. This stays open. Thermometer coding of
+  the upper bits, or larger units behind a cascode, would fix it within the
+  input capacitance budget, and neither is done yet.
+
+Slicer and clock buffer
+-----------------------
+
+Threshold devices stronger than the input pair
+  With their gates at vdd or vss, one minimum threshold device moved the
+  threshold by 226 mV, because it conducts before the input pair and pulls the
+  tail node up during precharge. Each bit is now a balanced pair of devices
+  whose gates sit at one of two levels near the input common mode.
+
+Kickback on the threshold gates
+  With weak switches and no decoupling, the tail swing moved the gates of the
+  widest bit by 0.3 to 0.5 V, so code 0 read -76 mV and the transfer was not
+  monotone. The switches now scale with the bit weight and each level carries
+  about 100 fF of MIM decoupling.
+
+StrongARM too slow at slow
+  Regeneration stalls near mid-rail at 1.14 V and 100 C, with a time constant
+  of about 45 ps. Sizing sweeps gained about 15%, and clock to q is still
+  362 to 367 ps at slow against a budget of 270 ps (``bench/slicer.sp``). This
+  is open and leaves about 5 ps of the tap loop's 105 ps margin at slow.
+
+State-dependent latch load
+  Driving the output latch from the StrongARM nodes made their load depend on
+  q, which gave 1 to 2 mV of state-dependent offset. Inverter buffers now
+  isolate them.
+
+NOR set-reset latch too slow
+  At slow it took 115 ps for qb and 140 ps for q through series PMOS into
+  8 fF. Buffered set and reset drivers with a weak keeper replaced it, at 55
+  and 96 ps.
+
+Threshold ladder power
+  At 25 uA the ladder made four slicers draw 4 x 129 uW. It now runs at 20 uA.
+
+Binary weights from scaled widths
+  A 0.15 um device carries 1.55 times the current per um of a 1.2 um one, so
+  the bit weights now use parallel copies of one unit device.
+
+Threshold LSB moves with the corner
+  The LSB is 2.00 mV at typical, 1.03 mV at slow and 3.34 mV at fast, because
+  the reference ladder is a fixed fraction of vdd while the input common mode
+  moves. The transfer is monotone at every corner measured. A ladder that
+  tracks the summer's common mode is needed and is not built yet.
+
+Divider and deserialiser
+------------------------
+
+Word register hold window of 114 ps at slow
+  ck200 reaches the word register 300 to 600 ps after the cke rising edge,
+  while the shift stages moved about 150 ps after the cke falling edge. Four
+  long-channel delay stages (about 260 ps at typical) on cke and cko inside the
+  deserialiser widen the window to at least 492 ps (``bench/deser.sp``).
+
+Odd first stage setup window of 297 ps at slow
+  The clock sat early in the slicer output's valid window. The same delay
+  stages fixed it, to at least 600 ps.
+
+Stand-in clock buffer too slow
+  A four-inverter stand-in put cke 146 ps after the bench edge at typical. The
+  deck now uses two inverters (67, 88 and 122 ps at fast, typical and slow).
+
+Flip-flop characterisation with slow clock edges
+  82 flip-flops on one inverter-driven clock gave 700 ps edges, so the first
+  characterisation was invalid. It was rerun with complementary phases of
+  60 ps edges.
 
 Lane
 ----

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reading it against
-the specification and working concrete cases through its own numbers. Each
+The plan was read against the specification before any circuit was designed,
+and concrete cases were worked through its own numbers. Each
 finding below has a failing case, a severity, the fix taken into the plan, and
 the run or test that covers it. Where that run is not built yet, it is said
 so, and the item is listed in ``signoff/pending``.
@@ -28,9 +28,10 @@ First review
      - Each stage is sized for 1 + gm*Rs/2 of at least 2.3 at slow, a zero at
        or below 175 MHz and an output pole at or above 1.6 GHz with both
        summers as its load.
-     - The ctle design deck (``bench/ctle.sp``), both summers on the second
-       stage. The ctle bench in the sign-off configuration and the pytest case
-       of the peaking measurement are not built yet.
+     - The ctle bench (``bench/ctle.sp``) at slow, codes 15 and 0, with both
+       summers on the second stage (rows ctle_peaking_top and
+       ctle_peaking_bottom), and ``tests/test_ctle_deck.py``, which runs the
+       same deck on two RC networks of known peaking.
    * - R2
      - rsil is 1.40 times typical at slow and 0.79 at fast. A fixed TIA sink
        moves the output common mode to 0.50 V at slow and gm2*R1 from 0.5 to
@@ -58,9 +59,9 @@ First review
      - A block run of clkbuf and slicer measures the delay, and the bench phase
        is the eye centre less that delay. Both eye heights are read at the
        real sampling instant.
-     - The slicer design deck prints ``sample_delay_ps``, and the lane reads
-       the eye at the bench edge plus that delay. The phase sweep at slow is
-       not built yet.
+     - ``bench/slicer.sp`` prints ``sample_delay_ps`` (102, 139 and 78 ps at
+       typical, slow and fast), and the lane reads the eye at the bench edge
+       plus that delay. The phase sweep at slow is not built yet.
    * - R5
      - A photodiode current from 0 to 4/3 of pp gives 267 uA pp and a 133 uA
        mean for the 200 uA rows.
@@ -113,8 +114,9 @@ simulation. Each held for the plan as it stood.
      - high
      - rdac's LSB is raised to 2.5 uA (637.5 uA full scale) and the replica
        keeps its 32 uA sink, so the threshold reaches 605 uA.
-     - rdac in ``spice/rdac.sp``. The logic case that trains the short fibre
-       at every corner is not built yet.
+     - rdac in ``spice/rdac.sp``. ``bench/frontend.sp`` gives an LSB of 2.33
+       to 2.67 uA over the corners, so code 255 sinks 594 to 681 uA. The logic
+       case that trains the short fibre at every corner is not built yet.
    * - S2
      - PRBS7 has plateaus of the ones fraction at 96/127 and 32/127, both just
        above the 3/4 and 1/4 targets, so both crossings land at a plateau's

@@ -2,14 +2,15 @@
 """Inverter delay tables for sg13_lv MOS"""
 
 import csv
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from model import spice  # noqa: E402
+
 OUT_DIR = ROOT / "build" / "tables"
 RUN_DIR = OUT_DIR / "delay"
 CORNER = ROOT / "bench" / "corners" / "typical.inc"
@@ -23,19 +24,6 @@ PERIOD_PS = 2000
 EDGE_PS = 30
 COLUMNS = ["Wn_um", "Wp_um", "load", "fanout", "C_load_fF", "tphl_ps", "tplh_ps",
            "tp_ps", "fall_ps", "rise_ps"]
-
-
-def prepare_run_dir():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        sys.exit("delay: PDK_ROOT is not set")
-    spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        sys.exit(f"delay: missing {spiceinit}")
-    if shutil.which("ngspice") is None:
-        sys.exit("delay: ngspice not found")
-    RUN_DIR.mkdir(parents=True, exist_ok=True)
-    (RUN_DIR / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
 
 
 def mos(name, drain, gate, source, kind, width):
@@ -99,21 +87,12 @@ def write_deck(case_list):
         ]
     lines += measures
     lines += [f".tran 1p {2.2 * PERIOD_PS:g}p", ".end", ""]
-    deck = RUN_DIR / "delay.sp"
-    deck.write_text("\n".join(lines))
-    return deck
+    return "\n".join(lines)
 
 
 def run_deck(deck):
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    print(f"delay: running ngspice on {deck.name}", flush=True)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN_DIR, env=env,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (RUN_DIR / "delay.log").write_text(log)
-    if result.returncode != 0:
-        sys.exit(f"delay: ngspice failed on {deck}, see delay.log")
-    return log
+    print("delay: running ngspice on the inverter sweep", flush=True)
+    return spice.run(deck, RUN_DIR).log
 
 
 def read_measures(log, count):
@@ -170,7 +149,6 @@ def summarize(table):
 
 
 def main():
-    prepare_run_dir()
     case_list = list(cases())
     deck = write_deck(case_list)
     values = read_measures(run_deck(deck), len(case_list))

@@ -3,13 +3,14 @@
 
 import csv
 import math
-import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from model import spice  # noqa: E402
+
 OUT_DIR = ROOT / "build" / "tables"
 RUN_DIR = OUT_DIR / "gmid"
 CORNER = ROOT / "bench" / "corners" / "typical.inc"
@@ -21,20 +22,6 @@ VGS_START, VGS_STOP, VGS_STEP = 0.15, 1.2, 0.01
 QUANTITIES = ["ids", "gm", "gds", "cgg", "cgsol", "cgdol"]
 COLUMNS = ["L_um", "VGS_V", "ID_per_W_A_per_um", "gm_per_ID_1_per_V",
            "gds_per_ID_1_per_V", "fT_Hz", "Cgg_per_W_F_per_um"]
-
-
-def prepare_run_dir():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        sys.exit("gmid: PDK_ROOT is not set")
-    spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        sys.exit(f"gmid: missing {spiceinit}")
-    if shutil.which("ngspice") is None:
-        sys.exit("gmid: ngspice not found")
-    RUN_DIR.mkdir(parents=True, exist_ok=True)
-    text = spiceinit.read_text() + "\nset num_threads=1\n"
-    (RUN_DIR / ".spiceinit").write_text(text)
 
 
 def instance_name(kind, index):
@@ -59,46 +46,32 @@ def write_deck(kind):
         lines.append(f"dc VG {VGS_START} {VGS_STOP} {VGS_STEP}")
     else:
         lines.append(f"dc VG {-VGS_START} {-VGS_STOP} {-VGS_STEP}")
-    lines.append("set wr_singlescale")
-    lines.append("set wr_vecnames")
     lines.append(f"wrdata {kind}.dat " + " ".join(saves))
     lines += [".endc", ".end", ""]
-    deck = RUN_DIR / f"{kind}.sp"
-    deck.write_text("\n".join(lines))
-    return deck
+    return "\n".join(lines)
 
 
 def run_sweep(kind):
-    deck = write_deck(kind)
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    print(f"gmid: running ngspice on {deck.name}", flush=True)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN_DIR, env=env,
-                            capture_output=True, text=True)
-    (RUN_DIR / f"{kind}.log").write_text(result.stdout + result.stderr)
-    data = RUN_DIR / f"{kind}.dat"
-    if result.returncode != 0 or not data.is_file():
-        sys.exit(f"gmid: ngspice failed on {deck}, see {kind}.log")
-    return data
+    print(f"gmid: running ngspice on the {kind} sweep", flush=True)
+    result = spice.run(write_deck(kind), RUN_DIR / kind, outputs=(f"{kind}.dat",))
+    return result.data[f"{kind}.dat"]
 
 
 def read_table(kind, data):
-    with open(data) as handle:
-        header = handle.readline().split()
-        rows = [[float(value) for value in line.split()] for line in handle if line.strip()]
-    if not rows:
-        sys.exit(f"gmid: {data} holds no points")
-    column = {name: position for position, name in enumerate(header)}
+    sweep = data["v-sweep"]
+    if sweep.size == 0:
+        sys.exit(f"gmid: the {kind} sweep holds no points")
     table = []
     for index, length in enumerate(LENGTHS_UM):
         prefix = instance_name(kind, index)
-        for row in rows:
-            value = {quantity: abs(row[column[f"{prefix}[{quantity}]"]]) for quantity in QUANTITIES}
+        for point in range(sweep.size):
+            value = {quantity: abs(data[f"{prefix}[{quantity}]"][point]) for quantity in QUANTITIES}
             current = value["ids"]
             if current <= 0:
                 continue
             # Overlap caps are reported apart from the intrinsic cgg.
             gate_cap = value["cgg"] + value["cgsol"] + value["cgdol"]
-            table.append([length, abs(row[column["v-sweep"]]), current / WIDTH_UM,
+            table.append([length, abs(sweep[point]), current / WIDTH_UM,
                           value["gm"] / current, value["gds"] / current,
                           value["gm"] / (2 * math.pi * gate_cap), gate_cap / WIDTH_UM])
     return table
@@ -124,7 +97,6 @@ def summarize(kind, table):
 
 
 def main():
-    prepare_run_dir()
     for kind in ("nmos", "pmos"):
         table = read_table(kind, run_sweep(kind))
         path = write_csv(kind, table)
