@@ -31,7 +31,41 @@ deserialiser brings to 200 MHz.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from a schematic simulation in ngspice, with
+junction areas and estimated wire loads. Nothing is drawn or extracted yet,
+and no figure comes from the model, which is not written yet. The lane carries
+PRBS7 over the long fibre at 200 uA pp with the codes set by hand in
+`bench/lane_codes.toml` (rdac 79, CTLE 9, tap 44), 40 settling bits and then
+at least 160 compared bits. A run of this length proves no low error rate.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Lane at typical: bit errors | 0 in 172 bits | 0 in at least 127 | `make lane` (`signoff sim signoff/sumlux.toml lane --corner typical`) |
+| Lane at typical: energy, TIA to deserialiser with clock buffers | 2.37 pJ/bit | 16 (stretch 10) | the same run |
+| Lane at typical: inner eye at the slicer input, at the sampling instant | 181 mV | none | the same run |
+| Lane at typical: TIA output common mode, signal and replica | 0.698 and 0.706 V | none | the same run |
+| Lane at typical: gm2*R1 of the signal TIA | 1.12 | 0.8 to 1.25 (design budget) | the same run |
+| Lane at slow, codes set for typical | 25 errors in 172 bits | 0 | `bench/lane.py` at slow, outside CI |
+| Lane at fast, codes set for typical | 0 errors in 172 bits, eye 62.5 mV, 2.83 pJ/bit | 0 | `bench/lane.py` at fast, outside CI |
+| CTLE peaking at 800 MHz, slow, top and bottom code | 11.55 and -3.90 dB | at least 10, at most 2 | `signoff sim signoff/sumlux.toml ctle --corner slow` |
+| TIA DC transimpedance, slow, schematic | 61.8 dBOhm | at least 58, on the extracted TIA | `bench/frontend.sp` at slow |
+| TIA input noise to 1.6 GHz, slow, schematic | 0.50 uA rms | at most 1.5, on the extracted TIA | `bench/frontend.sp` at slow |
+| Slicer clock to q, 5 mV input, typical and slow | 268 to 278 ps, 362 to 367 ps | 270 ps (design budget) | `bench/slicer.sp` |
+| Slicer threshold LSB, typical | 2.00 mV | 2 mV (design budget) | `bench/slicer.sp` |
+| Deserialiser word order, typical, slow, fast | 0 errors in 304 bits each | none | `bench/deser.sp` |
+
+The lane eye at typical, folded over two UI around each sampling instant of
+the compared bits, is `doc/lane_eye.png`, made by `model/plot_eye.py` from the
+run above. The channel loss of both fibres, from ngspice AC runs of the
+generated ladders, is `doc/channel_loss.png`.
+
+![Lane eye at typical](doc/lane_eye.png)
+
+The slow corner misses the lane with the typical codes, because the slicer's
+clock to q of 362 ps lets the tap settle after the even sampling instant and
+rdac's step moves with the corner. The model rows, the slicer trim row, the
+logic and flow rows, the drawn TIA and the four faults are not built yet.
+`signoff/pending` lists every open item with its reason.
 
 ## Blocks
 
@@ -60,7 +94,7 @@ on ck0.
 
 ## Getting started
 
-You need the tools of the `chip` machine on PATH (ngspice, signoff) and the
+You need ngspice and signoff on PATH and the
 IHP SG13G2 PDK in `$PDK_ROOT`. Two commands do all the set-up on a fresh
 machine, because each target first installs the Python packages of
 `requirements.txt` into `build/venv`:
@@ -73,6 +107,14 @@ make test    # the pytest suite
 `make tables` builds the gm/ID and inverter delay tables that the blocks are
 sized from, `make channel` regenerates both channel ladders and the loss plot,
 and `make signoff` prints the open items and runs the whole sign-off.
+
+The ctle deck runs through signoff at any corner
+(`signoff sim signoff/sumlux.toml ctle --corner slow`). The other design decks
+in `bench/` (`frontend.sp`, `summer_tap.sp`, `slicer.sp`, `deser.sp`) include
+`bench/corners/typical.inc`, which you swap for `slow.inc` or `fast.inc`. Run
+them from a folder under `build/` that holds a copy of the PDK's `.spiceinit`
+and links named `bench` and `spice` to those folders, with
+`PDK=ihp-sg13g2 ngspice -b bench/NAME.sp`.
 
 ## Sign-off
 
