@@ -69,6 +69,16 @@ Bias outputs 7% high
   Channel-length modulation of the NMOS that feeds the PMOS reference (0.69 V
   against 0.40 V) raised every output. That device is now 6% narrower.
 
+TIA output common mode low at ss, 1.14 V, 0 C
+  ``bench/frontend.sp`` gives 0.575 V there (0.630 V at slow), under the
+  0.60 V budget. A wider M2 would raise it at the cost of capacitance at the
+  output and bandwidth. This is open.
+
+Input pole not at twice the drain pole
+  The two poles sit close together (gm1 about 3.4 mS, about 50 fF at the drain
+  node), so the TIA's bandwidth is 1.46 GHz at typical and 1.04 GHz at slow.
+  The response has no peaking. This is open.
+
 CTLE and summer
 ---------------
 
@@ -189,3 +199,15 @@ Transistor lane too slow
   TIA output), a 20 ps maximum step and a latency margin cut from 48 to 24 bits
   bring it to about 10 minutes. An 8 ns cut of the deck gave 84 s with the
   sparse solver and a 5 ps step, and 27 s with KLU and a 25 ps step.
+
+Slow lane closed with the typical codes
+  With the codes set by hand at typical, the lane at slow gave 25 errors in
+  172 bits and a closed eye (the lane at slow in ``signoff run``). A fit of
+  the sampled slicer input on the bits around it, from a run of the same lane
+  at slow outside CI, shows about 170 mV of the first post-cursor left at the
+  sampling instant, so the tap decision from
+  the odd slicer arrives too late (clock to q of 362 ps at slow), and rdac at
+  code 79 leaves about 40 mV of offset because its step is 2.37 uA there. The
+  fast lane gave no errors in 172 bits. This is open: the slicer must regain
+  its 200 ps budget at slow, and the codes per corner come from the logic,
+  which is not written yet.

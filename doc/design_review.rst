@@ -37,9 +37,12 @@ First review
        moves the output common mode to 0.50 V at slow and gm2*R1 from 0.5 to
        2.2.
      - high
-     - Each TIA sink is a mirrored 40 uA for M2 plus VSG/R, with VSG from a
-       diode-connected copy of M2 across an rsil copy of R1, so gm2*R1 stays
-       within 0.8 to 1.25.
+     - Each TIA sink tracks VSG/R, with VSG from a diode-connected copy of M2
+       across an rsil copy of R1, so M1 carries VSG2/R1 at every corner. The
+       fixed 40 uA share for M2 was dropped in the circuit, because the
+       replica's 32 uA (or the matching rdac excess on the signal side)
+       already flows through M1 and M2, and both together would put M2 near
+       56 uA. gm2*R1 stays within 0.8 to 1.25.
      - The front-end design deck (``bench/frontend.sp``) at typical, slow,
        fast and ss at 1.14 V and 0 C, and the lane, which prints the TIA
        output common mode and gm2*R1 at each corner it runs.

@@ -45,14 +45,19 @@ at least 160 compared bits. A run of this length proves no low error rate.
 | Lane at typical: inner eye at the slicer input, at the sampling instant | 181 mV | none | the same run |
 | Lane at typical: TIA output common mode, signal and replica | 0.698 and 0.706 V | none | the same run |
 | Lane at typical: gm2*R1 of the signal TIA | 1.12 | 0.8 to 1.25 (design budget) | the same run |
-| Lane at slow, codes set for typical | 25 errors in 172 bits | 0 | `bench/lane.py` at slow, outside CI |
-| Lane at fast, codes set for typical | 0 errors in 172 bits, eye 62.5 mV, 2.83 pJ/bit | 0 | `bench/lane.py` at fast, outside CI |
+| Lane at slow, codes set for typical | 25 errors in 172 bits, eye closed, 1.96 pJ/bit | 0 | `make signoff` (`signoff run signoff/sumlux.toml`), lane at slow |
+| Lane at fast, codes set for typical | 0 errors in 172 bits, eye 60.4 mV, 2.83 pJ/bit | 0 | the same run, lane at fast |
 | CTLE peaking at 800 MHz, slow, top and bottom code | 11.55 and -3.90 dB | at least 10, at most 2 | `signoff sim signoff/sumlux.toml ctle --corner slow` |
 | TIA DC transimpedance, slow, schematic | 61.8 dBOhm | at least 58, on the extracted TIA | `bench/frontend.sp` at slow |
 | TIA input noise to 1.6 GHz, slow, schematic | 0.50 uA rms | at most 1.5, on the extracted TIA | `bench/frontend.sp` at slow |
 | Slicer clock to q, 5 mV input, typical and slow | 268 to 278 ps, 362 to 367 ps | 270 ps (design budget) | `bench/slicer.sp` |
 | Slicer threshold LSB, typical | 2.00 mV | 2 mV (design budget) | `bench/slicer.sp` |
 | Deserialiser word order, typical, slow, fast | 0 errors in 304 bits each | none | `bench/deser.sp` |
+
+The energy is the charge drawn from the slice's supply over the compared bits,
+plus the 20 uA reference, times the supply voltage. The photodiode bias, which
+carries the mean photocurrent, and the logic inputs that load the words have
+supplies of their own and are not counted.
 
 The lane eye at typical, folded over two UI around each sampling instant of
 the compared bits, is `doc/lane_eye.png`, made by `model/plot_eye.py` from the
