@@ -5,7 +5,8 @@
 .include spice/clkbuf.sp
 .include spice/slicer.sp
 
-.param vcm=0.85
+* The summer holds its output common mode at 0.75 vdd.
+.param vcm={0.75*vdd}
 .option noinit
 
 * supplies, split so each block reads its own power
@@ -27,15 +28,15 @@ XLO cko 0 cparasitic c=56f
 XLD ckd 0 cparasitic c=10f
 
 * summer model
-* The rsil-loaded summer output is about 2 kohm, and the 10 fF stands for the other
+* The rsil-loaded summer output is about 1 kohm, and the 10 fF stands for the other
 * slicer input and wire. v(d) is the sum of a DC level, a step and a toggle.
 VDC d1 0 0
 VST d2 d1 pulse(0 0 0 10p 10p 10n 20n)
 VTG d d2 pulse(0 0 0 20p 20p 1230p 2500p)
 EP srcp 0 vol='vcm+v(d)/2'
 EN srcn 0 vol='vcm-v(d)/2'
-RP srcp inp 2k
-RN srcn inn 2k
+RP srcp inp 1k
+RN srcn inn 1k
 XCP inp 0 cparasitic c=10f
 XCN inn 0 cparasitic c=10f
 
@@ -191,9 +192,9 @@ alter @vtg[pulse] = [ 0 0 0 20p 20p 1230p 2500p ]
 * threshold transfer
 * Bisect the DC input at each code and read the decision of the third clock edge.
 echo "running threshold search"
-let levels = vector(9)*0
+let levels = vector(13)*0
 let n = 0
-foreach code -128 -64 -8 -1 0 1 8 64 127
+foreach code -128 -112 -65 -64 -17 -16 -1 0 15 16 63 64 127
   let u = $code
   if u < 0
     let u = u + 256
@@ -232,7 +233,7 @@ foreach code -128 -64 -8 -1 0 1 8 64 127
   let lo = -0.5
   let hi = 0.5
   let k = 0
-  while k < 14
+  while k < 12
     let mid = (lo + hi)/2
     alter vdc dc = $&mid
     tran 5p 3.4n
@@ -256,19 +257,20 @@ foreach code -128 -64 -8 -1 0 1 8 64 127
   let levels[n] = thr
   let n = n + 1
 end
-let t = (levels[7] - levels[1])/128
+let t = (levels[11] - levels[3])/128
 echo "lsb_mv = $&t"
-let t = (levels[8] - levels[0])/255
+let t = (levels[12] - levels[0])/255
 echo "lsb_full_scale_mv = $&t"
 let t = levels[0]
 echo "threshold_min_mv = $&t"
-let t = levels[8]
+let t = levels[12]
 echo "threshold_max_mv = $&t"
-let t = levels[4]
+let t = levels[7]
 echo "threshold_code0_mv = $&t"
+* Count the rising steps between neighbouring codes, 12 when monotone.
 let rises = 0
 let i = 1
-while i < 9
+while i < 13
   if levels[i] > levels[i-1]
     let rises = rises + 1
   end

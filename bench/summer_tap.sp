@@ -49,14 +49,18 @@ VZERO zero 0 0
 
 XS o2p o2n tapp tapn t0 t1 t2 t3 t4 t5 t6 zero outp outn ibs vdds 0 summer
 
-* data and error slicer inputs
-CSP outp 0 16f
-CSN outn 0 16f
+* data and error slicer inputs with their neutralising capacitors
+CSP outp 0 18f
+CSN outn 0 18f
 
 .control
 op
 let level = v(vdds)
 set supply = "$&level"
+let cm = (v(outp) + v(outn)) / 2
+let isum = -i(vdds) * 1e6
+echo "summer_out_cm_tap = $&cm"
+echo "summer_supply_ua = $&isum"
 let half = level / 2
 set mid = "$&half"
 

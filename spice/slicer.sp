@@ -3,51 +3,59 @@
 .subckt slicer inp inn thr0 thr1 thr2 thr3 thr4 thr5 thr6 thr7 ck q qb vdd vss
 
 * input pair and tail
-XM1 fp inp tail vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ input gm, about 9 fF of gate load on the summer
-XM2 fn inn tail vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ matches XM1
-XM0 tail ck vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ wider bought little in the slow-corner sweep
+XM1 fp inp tail vss sg13_lv_nmos w=4.8u l=0.13u ng=16 as=1.38p ad=0.82p ps=15.3u pd=14.2u $ 0.3 um fingers like a threshold unit, so the LSB holds within 12% over corners
+XM2 fn inn tail vss sg13_lv_nmos w=4.8u l=0.13u ng=16 as=1.38p ad=0.82p ps=15.3u pd=14.2u $ matches XM1
+XM0 tail ck vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=2.72p ad=2.72p ps=17.4u pd=17.4u $ 13 ps off the decision at slow against 8 um
+
+* Cross-couple a copy of each input pair's gate-drain capacitance, so that the split
+* of fp and fn does not kick the shared summer output differentially.
+XNP inp fn cap_cmim w=1.14u l=1.14u $ about 2 fF, near Cgd of XM1, took the kick of a 5 mV decision from 3.9 to 0.9 mV at slow
+XNN inn fp cap_cmim w=1.14u l=1.14u $ matches XNP
 
 * regenerative pair
-XM3 sp sn fp vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ best of the slow-corner sizing sweep
-XM4 sn sp fn vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ matches XM3
-XM5 sp sn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ best of the slow-corner sizing sweep
-XM6 sn sp vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ matches XM5
+XM3 sp sn fp vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.85p ps=11.4u pd=5.68u $ with XM5, 37 ps off the decision at slow against half the width
+XM4 sn sp fn vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.85p ps=11.4u pd=5.68u $ matches XM3
+XM5 sp sn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u $ the PMOS pair sets most of the regeneration near mid-rail at slow
+XM6 sn sp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u $ matches XM5
 
 * precharge
-XM7 sp ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ restores sp well inside the precharge half
-XM8 sn ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ matches XM7
-XM9 fp ck vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clears fp so no decision carries over
-XM10 fn ck vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matches XM9
+XM7 sp ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ restores sp and, through XM3, fp inside the precharge half
+XM8 sn ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XM7
+* Leave fp and fn without a precharge device. They then start each decision near vdd - Vt,
+* which shortens the common-mode fall, and the equalisers clear the last decision. Full
+* precharge of fp and fn with 0.3 um devices left 10 mV of the last decision on fn - fp.
+XEQF fp ck fn vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ residue of the last decision under 0.1 mV at slow
+XEQS sp ck sn vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ the same for sp and sn
 
 * output buffers
 * Buffer sp and sn before the latch so both see the same load whatever q holds.
-XU1 spb sp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small load on sp
-XU2 spb sp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2x NMOS, threshold near vdd/2
-XU3 snb sn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches XU1
-XU4 snb sn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XU2
-XU5 spd spb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives the 2 um pull-up gate
-XU6 spd spb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2x NMOS
-XU7 snd snb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches XU5
-XU8 snd snb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XU6
+XU1 spb sp vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ small load on sp, fan-out 3 to XU5 and XL4
+XU2 spb sp vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ 2x NMOS, threshold near vdd/2
+XU3 snb sn vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ matches XU1
+XU4 snb sn vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ matches XU2
+XU5 spd spb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the 3 um pull-up gate
+XU6 spd spb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2x NMOS
+XU7 snd snb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XU5
+XU8 snd snb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XU6
 
 * set-reset output latch
-XL1 q spd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives 8 fF of tap gate and deserialiser input
-XL2 q snb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of XL1 for similar edges
-XL3 qb snd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XL1
-XL4 qb spb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XL2
+XL1 q spd vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ drives the tap switches, tap gate and deserialiser input
+XL2 q snb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ half of XL1 for similar edges
+XL3 qb snd vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches XL1
+XL4 qb spb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ matches XL2
 XK1 q qb vdd vdd sg13_lv_pmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak keeper, loses to XL1-XL4
 XK2 q qb vss vss sg13_lv_nmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak keeper
 XK3 qb q vdd vdd sg13_lv_pmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak keeper
 XK4 qb q vss vss sg13_lv_nmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak keeper
 
 * threshold reference ladder
-* The ladder is all rsil so the level spacing is a ratio of vdd and does not follow the sheet
-* resistance. It draws 20 uA at typical and is about 4.3 mm long at 0.5 um width.
-XR1 vdd vhm vss rsil w=0.5u l=882u $ 1764 squares, top, puts vhm at 0.953 V at typical
-XR2 vhm vhl vss rsil w=0.5u l=347u $ 694 squares, vhm to vhl, coarse step
-XR3 vhl vll vss rsil w=0.5u l=42u $ 84 squares, vhl to vll, 11.8 mV fine step
-XR4 vll vlm vss rsil w=0.5u l=347u $ 694 squares, vll to vlm, matches XR2
-XR5 vlm vss vss rsil w=0.5u l=2667.5u $ 5335 squares, bottom, puts vlm at 0.747 V at typical
+* The ladder is all rsil, so its levels are fractions of vdd centred at 0.75 vdd, where the
+* summer holds its output common mode. It draws 20 uA at typical and is about 4.3 mm long.
+XR1 vdd vhm vss rsil w=0.5u l=782u $ 1564 squares, top, puts vhm at 0.981 V at typical
+XR2 vhm vhl vss rsil w=0.5u l=273u $ 546 squares, vhm to vhl, coarse step
+XR3 vhl vll vss rsil w=0.5u l=33u $ 66 squares, vhl to vll, 9.2 mV fine step
+XR4 vll vlm vss rsil w=0.5u l=273u $ 546 squares, vll to vlm, matches XR2
+XR5 vlm vss vss rsil w=0.5u l=2924.5u $ 5849 squares, bottom, puts vlm at 0.819 V at typical
 * Decouple each level because the tail swing kicks every auxiliary gate at once.
 XCvhm vhm vss cap_cmim w=8u l=8u $ about 100 fF against the kick from the tail swing
 XCvhl vhl vss cap_cmim w=8u l=8u $ about 100 fF against the kick from the tail swing
@@ -67,8 +75,8 @@ XS0a gb0 tb0 vhl vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 XS0b gb0 thr0 vll vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, refills the gate after the tail kick
 XS0c ga0 tb0 vll vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, refills the gate after the tail kick
 XS0d ga0 thr0 vhl vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, refills the gate after the tail kick
-XDA0 fp ga0 tail vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit device, weight 1
-XDB0 fn gb0 tail vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit device, weight 1
+XDA0 fp ga0 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit device, weight 1
+XDB0 fn gb0 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit device, weight 1
 * bit 1
 XI1n tb1 thr1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ static, minimum
 XI1p tb1 thr1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
@@ -76,8 +84,8 @@ XS1a gb1 tb1 vhl vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1
 XS1b gb1 thr1 vll vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
 XS1c ga1 tb1 vll vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
 XS1d ga1 thr1 vhl vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
-XDA1 fp ga1 tail vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit device, weight 2
-XDB1 fn gb1 tail vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit device, weight 2
+XDA1 fp ga1 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit device, weight 2
+XDB1 fn gb1 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit device, weight 2
 * bit 2
 XI2n tb2 thr2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ static, minimum
 XI2p tb2 thr2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
@@ -85,8 +93,8 @@ XS2a gb2 tb2 vhl vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1
 XS2b gb2 thr2 vll vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 4 so gates settle alike
 XS2c ga2 tb2 vll vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 4 so gates settle alike
 XS2d ga2 thr2 vhl vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 4 so gates settle alike
-XDA2 fp ga2 tail vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit device, weight 4
-XDB2 fn gb2 tail vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit device, weight 4
+XDA2 fp ga2 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit device, weight 4
+XDB2 fn gb2 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit device, weight 4
 * bit 3
 XI3n tb3 thr3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ static, minimum
 XI3p tb3 thr3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
@@ -94,8 +102,8 @@ XS3a gb3 tb3 vhl vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1
 XS3b gb3 thr3 vll vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 8 so gates settle alike
 XS3c ga3 tb3 vll vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 8 so gates settle alike
 XS3d ga3 thr3 vhl vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 8 so gates settle alike
-XDA3 fp ga3 tail vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit device, weight 8
-XDB3 fn gb3 tail vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit device, weight 8
+XDA3 fp ga3 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit device, weight 8
+XDB3 fn gb3 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit device, weight 8
 * bit 4
 XI4n tb4 thr4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ static, minimum
 XI4p tb4 thr4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
@@ -103,8 +111,8 @@ XS4a gb4 tb4 vhm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 XS4b gb4 thr4 vlm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, refills the gate after the tail kick
 XS4c ga4 tb4 vlm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, refills the gate after the tail kick
 XS4d ga4 thr4 vhm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, refills the gate after the tail kick
-XDA4 fp ga4 tail vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit device, weight 1
-XDB4 fn gb4 tail vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit device, weight 1
+XDA4 fp ga4 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit device, weight 1
+XDB4 fn gb4 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit device, weight 1
 * bit 5
 XI5n tb5 thr5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ static, minimum
 XI5p tb5 thr5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
@@ -112,8 +120,8 @@ XS5a gb5 tb5 vhm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1
 XS5b gb5 thr5 vlm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
 XS5c ga5 tb5 vlm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
 XS5d ga5 thr5 vhm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
-XDA5 fp ga5 tail vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit device, weight 2
-XDB5 fn gb5 tail vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit device, weight 2
+XDA5 fp ga5 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit device, weight 2
+XDB5 fn gb5 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit device, weight 2
 * bit 6
 XI6n tb6 thr6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ static, minimum
 XI6p tb6 thr6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
@@ -121,8 +129,8 @@ XS6a gb6 tb6 vhm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1
 XS6b gb6 thr6 vlm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 4 so gates settle alike
 XS6c ga6 tb6 vlm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 4 so gates settle alike
 XS6d ga6 thr6 vhm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 4 so gates settle alike
-XDA6 fp ga6 tail vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit device, weight 4
-XDB6 fn gb6 tail vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit device, weight 4
+XDA6 fp ga6 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit device, weight 4
+XDB6 fn gb6 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit device, weight 4
 * bit 7
 XI7n tb7 thr7 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ static, minimum
 XI7p tb7 thr7 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
@@ -130,10 +138,10 @@ XS7a ga7 tb7 vhm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1
 XS7b ga7 thr7 vlm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 8 so gates settle alike
 XS7c gb7 tb7 vlm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 8 so gates settle alike
 XS7d gb7 thr7 vhm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 8 so gates settle alike
-XDA7 fp ga7 tail vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit device, weight 8
-XDB7 fn gb7 tail vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit device, weight 8
+XDA7 fp ga7 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit device, weight 8
+XDB7 fn gb7 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit device, weight 8
 * half-LSB pair that cancels the +1 of the balanced code
-XDAF fp vhl tail vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ one unit held high
-XDBF fn vll tail vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ one unit held low
+XDAF fp vhl tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ one unit held high
+XDBF fn vll tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ one unit held low
 
 .ends slicer

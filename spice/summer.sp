@@ -3,16 +3,30 @@
 .subckt summer inp inn tapp tapn tap0 tap1 tap2 tap3 tap4 tap5 tap6 zero outp outn ibias vdd vss
 
 * bias mirror
-XMB ibias ibias vss vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u ; 20 uA at 2.5 uA/um, shared by tail and DAC
-XMT tail ibias vss vss sg13_lv_nmos w=112u l=0.5u ng=28 as=22.5p ad=21.3p ps=131u pd=123u ; 14x diode, sets the output common mode
+XMB ibias ibias vss vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.04p ad=1.36p ps=14u pd=9.36u ; 20 uA at 2.5 uA/um, shared by the DAC and the common-mode amplifier
+XMT tail ctl vss vss sg13_lv_nmos w=16u l=0.5u ng=4 as=3.06p ad=2.04p ps=19.2u pd=12.8u ; 0.3 to 1 mA over corners and tap codes, gate kept above the amplifier's floor
 
 * main pair
-XM1 outn inp tail vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u ; small gate load on the CTLE, gain about 2
-XM2 outp inn tail vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u ; small gate load on the CTLE, gain about 2
+XM1 outn inp tail vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.04p ad=1.36p ps=14u pd=9.36u ; gain near 1.7 at 0.8 kohm, 2 um more gate on the CTLE than the 6 um pair
+XM2 outp inn tail vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.04p ad=1.36p ps=14u pd=9.36u ; matches XM1
 
 * loads
-XRLP vdd outp vss rsil w=0.5u l=125u ; 1.73 kohm typical, tap tau under 87 ps at slow
-XRLN vdd outn vss rsil w=0.5u l=125u ; 1.73 kohm typical, tap tau under 87 ps at slow
+XRLP vdd outp vss rsil w=0.5u l=57.6u ; 0.8 kohm typical, 1.1 kohm at slow
+XRLN vdd outn vss rsil w=0.5u l=57.6u ; matches XRLP
+
+* Hold the output common mode at 0.75 vdd. The tail current then follows 1/rsil, the
+* slicer threshold ladder (also a fraction of vdd) stays centred on the slicer input,
+* and the StrongARM keeps its input overdrive at slow.
+XRC1 vdd vref vss rsil w=0.5u l=543u ; 7.5 kohm typical, top of the 0.75 divider
+XRC2 vref vss vss rsil w=0.5u l=1630u ; 22.5 kohm typical, 40 uA through the divider
+XCC vref vss cap_cmim w=8u l=8u ; about 100 fF against the kick through the sense gates
+XC1 cmd outp cmt vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; senses outp by its gate, long so cmt and the floor of ctl sit low
+XC1B cmd outn cmt vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; senses outn, together XC1 and XC1B match XC2
+XC2 ctl vref cmt vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; reference side
+XC3 cmd cmd vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror diode on the sense side, so a high output common mode raises ctl
+XC4 ctl cmd vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror output
+XC5 cmt ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 5 uA amplifier tail
+XCT ctl vss cap_cmim w=10u l=10u ; about 150 fF beside the tail gate, dominant pole near 1 MHz
 
 * Short the inputs with a mostly PMOS gate, because the CTLE output sits near 1 V
 * where an NMOS switch barely conducts.
@@ -20,8 +34,8 @@ XZP inp zerob inn vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.7u 
 XZN inp zero inn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; helps at the fast corner only
 
 * tap pair
-XTA outp gatea tapc vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; full-swing gate, small drain load
-XTB outn gateb tapc vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; full-swing gate, small drain load
+XTA outp gatea tapc vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u ; steers about 190 uA at full scale, small drain load
+XTB outn gateb tapc vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u ; matches XTA
 
 * Swap the tap gates for a negative tap rather than crossing the drains, so that
 * no switch sits in series with the output.
@@ -38,21 +52,19 @@ XGB2P tapp tap6b gateb vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4
 XPZ ibias zerob dacg vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries no DC current
 XPD dacg zero vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries no DC current
 
-* Size the unit at 0.6 um rather than 1/16 of the diode. A 0.5 um finger carries
-* about 14% less than its share, and the main pair's output resistance lowers the
-* load to about 1.5 kohm, so 0.5 um gave only 101 mV full scale at typical.
-XD0 tapc dacg s0 vss sg13_lv_nmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 1 unit, about 1.3 uA
-XS0 s0 tap0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; same density as its source, drop under 2 mV
-XD1 tapc dacg s1 vss sg13_lv_nmos w=1.2u l=0.5u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u ; 2 units
-XS1 s1 tap1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u ; same density as its source
-XD2 tapc dacg s2 vss sg13_lv_nmos w=2.4u l=0.5u ng=4 as=0.636p ad=0.456p ps=5.72u pd=3.92u ; 4 units
-XS2 s2 tap2 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=4 as=0.636p ad=0.456p ps=5.72u pd=3.92u ; same density as its source
-XD3 tapc dacg s3 vss sg13_lv_nmos w=4.8u l=0.5u ng=8 as=1.09p ad=0.912p ps=9.64u pd=7.84u ; 8 units
-XS3 s3 tap3 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=8 as=1.09p ad=0.912p ps=9.64u pd=7.84u ; same density as its source
-XD4 tapc dacg s4 vss sg13_lv_nmos w=9.6u l=0.5u ng=16 as=2p ad=1.82p ps=17.5u pd=15.7u ; 16 units
-XS4 s4 tap4 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=16 as=2p ad=1.82p ps=17.5u pd=15.7u ; same density as its source
-XD5 tapc dacg s5 vss sg13_lv_nmos w=19.2u l=0.5u ng=32 as=3.83p ad=3.65p ps=33.2u pd=31.4u ; 32 units
-XS5 s5 tap5 vss vss sg13_lv_nmos w=19.2u l=0.13u ng=32 as=3.83p ad=3.65p ps=33.2u pd=31.4u ; same density as its source
+* DAC, 1.25 um units of about 3 uA each, so a code moves the output by about 2.4 mV at 0.8 kohm
+XD0 tapc dacg s0 vss sg13_lv_nmos w=1.25u l=0.5u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u ; 1 unit
+XS0 s0 tap0 vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u ; same density as its source, drop under 2 mV
+XD1 tapc dacg s1 vss sg13_lv_nmos w=2.5u l=0.5u ng=2 as=0.85p ad=0.425p ps=6.36u pd=3.18u ; 2 units
+XS1 s1 tap1 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.425p ps=6.36u pd=3.18u ; same density as its source
+XD2 tapc dacg s2 vss sg13_lv_nmos w=5u l=0.5u ng=4 as=1.28p ad=0.85p ps=9.54u pd=6.36u ; 4 units
+XS2 s2 tap2 vss vss sg13_lv_nmos w=5u l=0.13u ng=4 as=1.28p ad=0.85p ps=9.54u pd=6.36u ; same density as its source
+XD3 tapc dacg s3 vss sg13_lv_nmos w=10u l=0.5u ng=8 as=2.12p ad=1.7p ps=15.9u pd=12.7u ; 8 units
+XS3 s3 tap3 vss vss sg13_lv_nmos w=10u l=0.13u ng=8 as=2.12p ad=1.7p ps=15.9u pd=12.7u ; same density as its source
+XD4 tapc dacg s4 vss sg13_lv_nmos w=20u l=0.5u ng=16 as=3.83p ad=3.4p ps=28.6u pd=25.4u ; 16 units
+XS4 s4 tap4 vss vss sg13_lv_nmos w=20u l=0.13u ng=16 as=3.83p ad=3.4p ps=28.6u pd=25.4u ; same density as its source
+XD5 tapc dacg s5 vss sg13_lv_nmos w=40u l=0.5u ng=32 as=7.23p ad=6.8p ps=54.1u pd=50.9u ; 32 units
+XS5 s5 tap5 vss vss sg13_lv_nmos w=40u l=0.13u ng=32 as=7.23p ad=6.8p ps=54.1u pd=50.9u ; same density as its source
 
 * control inverters
 XIZP zerob zero vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; static, minimum
