@@ -1,0 +1,132 @@
+// Control and status registers
+module regs (
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic [3:0]        addr,
+    input  logic [31:0]       wdata,
+    input  logic              we,
+    output logic [31:0]       rdata,
+
+    input  logic              mode_apply,
+    input  logic [3:0]        state,
+    input  logic [3:0]        fault_step,
+    input  logic [1:0]        fault_reason,
+    input  logic [2:0]        fault_dac,
+    input  logic [4:0]        cal_flags,
+    input  logic [4:0]        cal_clipped,
+    input  logic [7:0]        rdac_code,
+    input  logic [7:0]        trim_d0,
+    input  logic [7:0]        trim_d1,
+    input  logic [7:0]        trim_e0,
+    input  logic [7:0]        trim_e1,
+    input  logic signed [6:0] tap,
+    input  logic [6:0]        dlev,
+    input  logic              prbs_seeded,
+    input  logic [15:0]       prbs_errors,
+
+    output logic              run,
+    output logic signed [6:0] tap_start,
+    output logic [6:0]        dlev_start,
+    output logic [3:0]        ctle,
+    output logic [6:0]        tap_pins,
+    output logic [7:0]        thr_d0,
+    output logic [7:0]        thr_d1,
+    output logic [7:0]        thr_e0,
+    output logic [7:0]        thr_e1
+);
+
+    // Register map
+    localparam logic [3:0] CTRL       = 4'd0;
+    localparam logic [3:0] MODE_SHORT = 4'd1;
+    localparam logic [3:0] MODE_LONG  = 4'd2;
+    localparam logic [3:0] STATUS     = 4'd3;
+    localparam logic [3:0] CODES      = 4'd4;
+    localparam logic [3:0] TRIMS      = 4'd5;
+    localparam logic [3:0] PRBS       = 4'd6;
+    localparam logic [3:0] THRESHOLDS = 4'd7;
+
+    localparam logic [3:0] READY = 4'd9;
+    localparam logic [3:0] FAULT = 4'd10;
+
+    // Mode fields on the bus: CTLE code [3:0], starting tap [14:8] in sign and magnitude,
+    // starting dlev [22:16]. They are kept packed as {dlev, tap, ctle}.
+    logic [1:0]  control;
+    logic        long_fibre;
+    logic [17:0] mode_short;
+    logic [17:0] mode_long;
+    logic [17:0] mode;
+    logic [5:0]  tap_magnitude;
+    logic [5:0]  tap_magnitude_out;
+
+    assign run = control[0];
+    assign long_fibre = control[1];
+    assign mode = long_fibre ? mode_long : mode_short;
+
+    // Convert the starting tap from sign and magnitude
+    assign tap_magnitude = mode[9:4];
+    assign tap_start = mode[10] ? -$signed({1'b0, tap_magnitude}) : $signed({1'b0, tap_magnitude});
+    assign dlev_start = mode[17:11];
+
+    // Drive the tap pins in sign and magnitude, the sign set for a negative tap
+    assign tap_magnitude_out = tap < 0 ? 6'(-tap) : 6'(tap);
+    assign tap_pins = {tap < 0, tap_magnitude_out};
+
+    // Convert loop codes for the slicers, error slicers offset by dlev
+    function automatic logic [7:0] threshold(input logic [7:0] code, input logic [6:0] level);
+        logic signed [9:0] sum;
+        sum = $signed({2'b00, code}) - 10'sd128 + $signed({3'b000, level});
+        if (sum > 10'sd127)
+            return 8'h7f;
+        else if (sum < -10'sd128)
+            return 8'h80;
+        else
+            return sum[7:0];
+    endfunction
+
+    assign thr_d0 = threshold(trim_d0, 7'd0);
+    assign thr_d1 = threshold(trim_d1, 7'd0);
+    assign thr_e0 = threshold(trim_e0, dlev);
+    assign thr_e1 = threshold(trim_e1, dlev);
+
+    // Write port and CTLE code
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            control    <= 2'b10;
+            mode_short <= {7'd64, 7'd0, 4'd2};
+            mode_long  <= {7'd40, 7'd40, 4'd9};
+            ctle       <= 4'd0;
+        end else begin
+            if (we) begin
+                case (addr)
+                    CTRL:       control    <= wdata[1:0];
+                    MODE_SHORT: mode_short <= {wdata[22:16], wdata[14:8], wdata[3:0]};
+                    MODE_LONG:  mode_long  <= {wdata[22:16], wdata[14:8], wdata[3:0]};
+                    default: ;
+                endcase
+            end
+            if (mode_apply)
+                ctle <= mode[3:0];
+        end
+    end
+
+    // Read port, one cycle after the address
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            rdata <= 32'd0;
+        end else begin
+            case (addr)
+                CTRL:       rdata <= {30'd0, control};
+                MODE_SHORT: rdata <= {9'd0, mode_short[17:11], 1'b0, mode_short[10:4], 4'd0, mode_short[3:0]};
+                MODE_LONG:  rdata <= {9'd0, mode_long[17:11], 1'b0, mode_long[10:4], 4'd0, mode_long[3:0]};
+                STATUS:     rdata <= {6'd0, cal_clipped, cal_flags, 1'b0, fault_dac, fault_reason, fault_step,
+                                      state == FAULT, state == READY, state};
+                CODES:      rdata <= {1'b0, dlev, 1'b0, tap_pins, 4'd0, ctle, rdac_code};
+                TRIMS:      rdata <= {trim_e1, trim_e0, trim_d1, trim_d0};
+                PRBS:       rdata <= {15'd0, prbs_seeded, prbs_errors};
+                THRESHOLDS: rdata <= {thr_e1, thr_d1, thr_e0, thr_d0};
+                default:    rdata <= 32'd0;
+            endcase
+        end
+    end
+
+endmodule

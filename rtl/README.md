@@ -1,0 +1,161 @@
+# Receive logic
+
+The logic takes the data and error words of the two deserialisers at 200 MHz
+and runs everything else at 100 MHz. It trims the four slicers and centres
+rdac with one offset loop, adapts the DFE tap and the error level dlev with
+sign-sign LMS, and checks the link with PRBS7 before it reports READY. The top
+module is `sumlux_logic`, and each of its seven modules, the reset synchroniser
+`reset_sync` included, is one file in this folder.
+
+## Clocks and words
+
+`word_align` captures `dq[7:0]` and `eq[7:0]` on the falling edge of ck200,
+half a period after the deserialisers update them, so a late clock in the
+logic never samples a changing word. Each rising edge of ck100 takes the two
+words captured since the previous one. The earlier word is placed in the low
+byte, so bit 0 of a 16-bit word is its earliest bit, and the even bits come
+from the slicers clocked on ck0 (d0 and e0). ck100 must rise with every other
+rising edge of ck200, which the divider guarantees once it leaves reset.
+
+`rst_n` is asserted asynchronously, so every output is known from the first
+cycle of reset. Its release passes through two-flop synchronisers
+(`reset_sync`), one clocked on the rising edge of ck100 for the logic and one
+on the falling edge of ck200 for the capture stage, so that recovery and
+removal are timed against the edge that each flop uses. The logic leaves reset
+on the second rising edge of ck100 after `rst_n` rises, and a register write is
+taken from the third edge on.
+
+## Bring-up
+
+The sequencer waits in RESET until you set `CTRL.run`. It then steps through
+the states below and stops in READY or FAULT. Clearing `run` returns it to
+RESET from any state. A complete bring-up takes about 21,800 cycles of ck100.
+
+| Code | State | Action | Time-out (cycles) |
+|---|---|---|---|
+| 0 | RESET | Waits for `run` | none |
+| 1 | SETTLE | Waits 64 cycles | 128 |
+| 2 | MODE | Applies the CTLE code of the selected channel mode | 16 |
+| 3 | CAL_SLICER | Trims d0, d1, e0 and e1 in turn with `zero` asserted | 12,000 |
+| 4 | CAL_REPLICA | Centres rdac on live data at d0, with the tap and dlev at zero | 3,000 |
+| 5 | ADAPT | Loads the mode's starting tap and dlev, then adapts for 4,096 cycles, which must contain at least 4,096 ones | 8,192 |
+| 6 | RECENTRE | Centres rdac again on live data at d0, with the adapted tap live and dlev held | 3,000 |
+| 7 | READAPT | Adapts the tap and dlev for 2,048 cycles in fine steps, which must contain at least 2,048 ones | 4,096 |
+| 8 | CHECK | Seeds the checker and counts errors over 1,024 words (16,384 bits) | 1,100 |
+| 9 | READY | The link checked with no errors | none |
+| 10 | FAULT | See STATUS for the step and the reason | none |
+
+The tap and dlev are held at zero until ADAPT starts, so the error-slicer
+trims never absorb the starting dlev. A dead link sees no ones in ADAPT or
+READAPT and times out there.
+
+## rdac after adaptation
+
+CAL_REPLICA runs with the tap at zero, so its two crossings see the whole
+first post-cursor. When the ISI that the tap leaves is uneven (a large
+pre-cursor against a negative second post-cursor, for example), the midpoint
+of those crossings is not the centre of the eye that the DFE opens. With a
+first post-cursor at 0.8 of the main on the typical model, the first pass ends
+2.1 codes from that centre. RECENTRE therefore runs the same offset loop on
+rdac with the adapted tap live, and READAPT then lets the tap and dlev follow
+the new code. The LMS is frozen during RECENTRE, because the tap and dlev
+would otherwise chase the rdac sweep.
+
+## Offset loop
+
+`offset_cal` serves rdac and the four slicer trims alike, in offset binary
+with rails at 0 and 255. A higher code gives fewer ones at the selected
+slicer. The loop looks for two crossings, the first code at which the ones
+fraction is no longer above 13/16 and the first at which it is no longer above
+3/16. Each crossing takes one measurement at code 0 and, when that is still
+above the target, eight successive-approximation steps. A measurement waits 8
+cycles after the code changes and then counts 127 cycles of the selected
+slicer (1,016 decisions, exactly 8 periods of PRBS7 on one half-rate stream).
+
+The loop keeps the midpoint of the two crossings, clipped to 255. A crossing
+at or beyond a rail (0 or 256) is taken at the rail and marked in the clipped
+bits of STATUS. Only when both crossings lie beyond a rail is the DAC
+flagged, and the sequencer then stops in FAULT with the reason RANGE.
+
+The slicers take `thr = code - 128`, and the error slicers take
+`thr = code - 128 + dlev`, saturated to -128 and 127.
+
+## DFE adaptation
+
+`dfe_lms` votes on bits decided as a one that have a zero after them and a
+zero two bits before them. The dlev vote is +1 when the error slicer reads 1
+and -1 otherwise. The tap vote is +1 when the error decision equals the
+previous data decision and -1 otherwise. The votes are summed, and a code
+steps by one when its sum reaches its limit, after which the sum restarts. The
+limits are 32 (tap) and 16 (dlev) in the first half of ADAPT, for a fast
+acquisition, and 128 and 64 in the second half and in READAPT, which keeps the
+codes within about a code of their settled values. READAPT restarts the sums
+and keeps the codes. The tap saturates at -63 and 63 and dlev at 0 and 127.
+
+Note that dlev can reach the ones only while they lie less than 127 threshold
+codes above the data threshold. Beyond that, dlev stays on its rail, and the
+tap moves only while some voted ones still lie below the error threshold. The
+tap can then stop short of the value that cancels the first post-cursor, or,
+when every one lies above the error threshold, keep the channel mode's
+starting value. The testbench says so for every case in which dlev ends on its
+rail.
+
+The two neighbouring bits are fixed because sign-sign LMS sets dlev at the
+median of the ones. When a first pre-cursor or a second post-cursor is larger
+than the post-cursor left by the tap, that cursor alone decides the error
+sign, and the tap stops anywhere within about half of it. The last bit of each
+word has its successor in the next word and casts no vote.
+
+## PRBS7 check
+
+`prbs7_check` seeds its x^7 + x^6 + 1 generator once from the first word of
+CHECK and then compares every word with its own sequence. A word of zeros
+counts as 16 errors, so a dead link can never read as error free.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| ck200, ck100 | in | Logic clocks, ck100 aligned to every other ck200 rise |
+| rst_n | in | Reset, active low, asserted asynchronously and released through the synchronisers |
+| dq[7:0], eq[7:0] | in | Data and error words, q0 the earliest bit |
+| reg_addr[3:0], reg_wdata[31:0], reg_we | in | Register write port, sampled on ck100 |
+| reg_rdata[31:0] | out | Register read data, one cycle after the address |
+| rdac[7:0] | out | rdac code |
+| ctle[3:0] | out | CTLE code {rs1 rs0 cs1 cs0} |
+| tap[6:0] | out | DFE tap, magnitude in [5:0], [6] set for a negative tap |
+| zero | out | Shorts the summer inputs during CAL_SLICER |
+| thr_d0, thr_e0, thr_d1, thr_e1 [7:0] | out | Slicer thresholds, two's complement |
+| status[6:0] | out | State code [3:0], READY [4], FAULT [5], any DAC flagged [6] |
+
+## Registers
+
+| Address | Name | Access | Fields |
+|---|---|---|---|
+| 0 | CTRL | read, write | run [0], long fibre [1] (reset 0b10) |
+| 1 | MODE_SHORT | read, write | CTLE code [3:0], starting tap [14:8] in sign and magnitude, starting dlev [22:16] (reset 2, 0, 64) |
+| 2 | MODE_LONG | read, write | As MODE_SHORT (reset 9, 40, 40) |
+| 3 | STATUS | read | State code [3:0], READY [4], FAULT [5], state code of the failed step [9:6], fault reason [11:10], fault DAC [14:12], flags [20:16], clipped [25:21] |
+| 4 | CODES | read | rdac [7:0], CTLE [11:8], tap pins [22:16], dlev [30:24] |
+| 5 | TRIMS | read | Loop codes of d0 [7:0], d1 [15:8], e0 [23:16], e1 [31:24] |
+| 6 | PRBS | read | Error count [15:0], seeded [16] |
+| 7 | THRESHOLDS | read | thr_d0 [7:0], thr_e0 [15:8], thr_d1 [23:16], thr_e1 [31:24] |
+
+State codes are those of the bring-up table. The fault reason is 1 for a
+time-out, 2 for a DAC out of range (in CAL_SLICER, CAL_REPLICA or RECENTRE)
+and 3 for PRBS errors in CHECK. The DAC index in the fault, flag and clipped fields is 0 for
+rdac, then d0, d1, e0 and e1. Other addresses read as zero.
+
+## Testbench
+
+The cocotb testbench in `tb/` runs this logic in Icarus around the bit-level
+model (`model/bitlevel.py`). You run the whole bench with
+`python3 tb/run_logic.py`, which reads `model/params/<corner>.toml` for the
+typical, slow and fast corners, prints each case with PASS or MISS, and ends
+with the failure count, the case count and the number of outputs left unknown
+after reset. It exits non-zero only when something could not run.
+
+To get the codes for one corner and fibre, run
+`python3 tb/train.py --params model/params/slow.toml --fibre long --out codes.toml`.
+It writes the codes under the names that the lane reads, and exits non-zero
+when the logic ends in FAULT.
