@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Sumlux transistor lane"""
+"""Sumlux model and transistor lane"""
 
 import argparse
 import os
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -12,77 +13,25 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import channel, measure, prbs, spice  # noqa: E402
+from model import blocks, channel, eye_model, measure, params, prbs, spice  # noqa: E402
+from model.blocks import bits_of, code_pins, common, slice_instance  # noqa: E402,F401
 
-UI = 625e-12
+UI = blocks.UI
 LATENCY_BITS = 24
-IREF = 20e-6
-LEVELS = ["spice/afe.sp", "spice/dfe.sp", "spice/slice.sp"]
+IREF = blocks.IREF
+LANE_FIBRE = "long"
+CODE_NAMES = ("rdac", "ctle", "tap", "thr_d0", "thr_e0", "thr_d1", "thr_e1", "dlev")
 
-
-def bits_of(value, count, signed=False):
-    """Static code bits, LSB first, as node names vdd or vss."""
-    low, high = (-(1 << (count - 1)), (1 << (count - 1)) - 1) if signed else (0, (1 << count) - 1)
-    if not low <= value <= high:
-        raise ValueError(f"code {value} does not fit {count} {'signed ' if signed else ''}bits")
-    value &= (1 << count) - 1
-    return ["vdd" if value >> bit & 1 else "vss" for bit in range(count)]
-
-
-def code_pins(codes):
-    """Pins of the slice that carry static codes, in its port order."""
-    tap = codes["tap"]
-    pins = bits_of(codes["rdac"], 8) + bits_of(codes["ctle"], 4)
-    pins += bits_of(abs(tap), 6) + ["vdd" if tap < 0 else "vss"] + ["vss"]
-    for name in ("thr_d0", "thr_e0", "thr_d1", "thr_e1"):
-        pins += bits_of(codes[name], 8, signed=True)
-    return pins
-
-
-def slice_instance(codes):
-    """The slice with its codes tied, its words loaded by logic inputs."""
-    words = [f"dq{bit}" for bit in range(8)] + [f"eq{bit}" for bit in range(8)]
-    pins = ["pad", "ck0", "ck180", "iref", "rstb"] + code_pins(codes) + words
-    pins += ["ck200", "ck100", "vdd", "vss"]
-    lines = ["Xslice " + " ".join(pins[:5])]
-    lines += ["+ " + " ".join(pins[start:start + 12]) for start in range(5, len(pins), 12)]
-    lines[-1] += " slice"
-    lines += [f"Xload{name} load{name} {name} vlogic vss sg13g2_inv_1" for name in words]
-    lines += ["Xload200 load200 ck200 vlogic vss sg13g2_inv_4", "Xload100 load100 ck100 vlogic vss sg13g2_inv_2"]
-    return "\n".join(lines)
-
-
-def common(header, netlist, vdd):
-    """Models, cells, levels and bench sources shared by both decks."""
-    levels = "\n".join(f".include {ROOT / path}" for path in LEVELS)
-    return f"""* Sumlux transistor lane
-.include {header}
-.include {netlist}
-{levels}
-.include {ROOT / 'bench' / 'photodiode.sp'}
-.include sg13g2_stdcell.spice
-
-* supplies: the slice, the logic inputs that load it, the photodiode bias, ground
-Vdd vdd 0 {vdd}
-Vlogic vlogic 0 {vdd}
-Vpd pdbias 0 {vdd}
-Vss vss 0 0
-
-* 20 uA reference with a real source impedance
-Iref vref iref {IREF}
-Rref vref iref 1meg
-Vref vref 0 {vdd}
-Cref iref 0 0.5p
-"""
+# Channel modes: light at the photodiode and the CTLE code that each fibre gets
+MODES = {"long": {"pp_ua": 200.0, "ctle": 5}, "short": {"pp_ua": 400.0, "ctle": 0}}
 
 
 def op_deck(header, netlist, vdd, codes):
     """Operating point of the front end at the mean photocurrent."""
-    pp = codes["pp_ua"] * 1e-6
     return common(header, netlist, vdd) + f"""
 * photodiode held at the mean light
 Vx x 0 0.5
-Xpd x pad pdbias photodiode pp={pp}
+Xpd x pad pdbias photodiode pp={codes['pp_ua']:g}u
 
 * clocks parked, divider in reset
 Vck0 ck0 0 0
@@ -91,11 +40,13 @@ Vrstb rstb 0 0
 
 {slice_instance(codes)}
 
+{blocks.OPERATING_POINT}
 .control
 op
 let tiacm = v(xslice.xafe.tia_out)
 let repcm = v(xslice.xafe.rep_out)
-let gm2r1 = @n.xslice.xafe.xtia.xm2.nsg13_lv_pmos[gm] * @n.xslice.xafe.xtia.xr1.nr1[r_dc]
+let rone = @n.xslice.xafe.xtia.xr1.nr1[r_dc] + @n.xslice.xafe.xtia.xr1d.nr1[r_dc]
+let gm2r1 = @n.xslice.xafe.xtia.xm2.nsg13_lv_pmos[gm] * rone
 print tiacm repcm gm2r1
 .endc
 .end
@@ -104,33 +55,23 @@ print tiacm repcm gm2r1
 
 def tran_deck(header, netlist, vdd, codes, bits, stop):
     """PRBS7 through the channel and the whole slice."""
-    pp = codes["pp_ua"] * 1e-6
     fibre = codes["fibre"]
     times, values = prbs.pwl(bits, UI)
     source = spice.pwl_source("Vbits", "bitsrc", "0", times, values)
     phase = codes["clock_phase_ps"] * 1e-12
-    edge = 50e-12
     return common(header, netlist, vdd) + f"""
 .include {ROOT / 'bench' / f'channel_{fibre}.sp'}
 
 * PRBS7 into the channel and photodiode
 {source}Rbits bitsrc bits 50
 Xchannel bits x channel_{fibre}
-Xpd x pad pdbias photodiode pp={pp}
+Xpd x pad pdbias photodiode pp={codes['pp_ua']:g}u
 
-* complementary 800 MHz clocks through 50 ohm
-Vck0 ck0s 0 pulse(0 {vdd} {phase - edge / 2} {edge} {edge} {UI - edge} {2 * UI})
-Vck180 ck180s 0 pulse({vdd} 0 {phase - edge / 2} {edge} {edge} {UI - edge} {2 * UI})
-Rck0 ck0s ck0 50
-Rck180 ck180s ck180 50
-
-* divider reset released after 2 ns
-Vrstb rstbs 0 pwl(0 0 2n 0 2.1n {vdd})
-Rrstb rstbs rstb 1k
-
+{blocks.clock_sources(vdd, phase)}
 {slice_instance(codes)}
 
 .options klu
+{blocks.OPERATING_POINT}
 .control
 save v(ck0) v(ck180) v(ck200) v(xslice.xdfe.sume_p) v(xslice.xdfe.sume_n)
 + v(xslice.xdfe.sumo_p) v(xslice.xdfe.sumo_n) v(xslice.xafe.tia_out) v(xslice.xafe.rep_out)
@@ -154,46 +95,115 @@ wrdata lane.dat isupply even odd tiaout repout clock0 clock180 word {' '.join(f'
 def environment(name):
     value = os.environ.get(name)
     if not value:
-        raise SystemExit(f"lane: {name} is not set; run the lane through signoff")
+        raise SystemExit(f"lane: {name} is not set; run the bench through signoff")
     return value
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--codes", default=str(ROOT / "bench" / "lane_codes.toml"))
-    parser.add_argument("--settle", type=int, default=40, help="settling bits")
-    parser.add_argument("--check", type=int, default=160, help="compared bits")
-    parser.add_argument("--sample-delay-ps", type=float, default=None,
-                        help="bench clock edge to sampling instant (default: from the codes)")
-    args = parser.parse_args()
+def run_model(header, netlist, vdd, corner, folder):
+    """Block runs at the corner, then the statistical eye of each fibre."""
+    print(f"model: block runs at {corner} (pulses, operating points, .noise, slicer noise, slicer timing)",
+          flush=True)
+    figures = blocks.measure(header, netlist, vdd, folder, MODES)
+    noise = figures["slicer_noise"]
+    timing = figures["slicer_blocks"]
+    thr_mv = timing["thr_lsb_mv"]
+    sample_delay = timing["sample_delay_ps"] * 1e-12
+    print(f"model: slicer noise {noise['noise_mv']:.3f} mV rms, offset {noise['offset_mv']:.2f} mV,"
+          f" threshold LSB {thr_mv:.3f} mV, sample delay {timing['sample_delay_ps']:.1f} ps,"
+          f" tap step {figures['tap_mv']:.3f} mV a code at DC ({figures['tap_pulse_mv']:.3f} at the sampling"
+          f" instant)", flush=True)
 
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    folder = Path(environment("SIGNOFF_DIR"))
-    vdd = float(environment("SIGNOFF_VDD"))
-    corner = environment("SIGNOFF_CORNER")
-    for path in (header, netlist):
-        if not Path(path).is_file():
-            raise SystemExit(f"lane: {path} not found")
-    with open(args.codes, "rb") as handle:
+    sections, estimates = {}, {}
+    for fibre, mode in MODES.items():
+        block = figures[fibre]
+
+        # Leave half a threshold LSB and half an rdac step, because the offset
+        # loop stops within half a code of each crossing's midpoint
+        offset = thr_mv / 2 + block["gain_mv_per_ua"] * block["lsb_ua"] / 2
+        estimate = eye_model.estimate(block["t"], block["pulse_mv"], figures["tap_mv"],
+                                      block["frontend_noise_mv"], noise["noise_mv"], offset)
+        main = estimate.main
+        dlev = int(np.clip(np.rint(estimate.cursors_mv[main] / (2 * thr_mv)), 0, eye_model.DLEV_LIMIT))
+
+        # Give the bit-level model the pulse's own DC gain rather than the
+        # operating points' gain at mid-scale. The pulse starts from the zero
+        # level, where the summer compresses, and the offset loop must see the
+        # cursors and the rdac current on one scale to centre the eye.
+        pulse_gain = eye_model.pulse_sum(block["t"], block["pulse_mv"], estimate.instant) / mode["pp_ua"]
+        sections[fibre] = {
+            "pp_ua": mode["pp_ua"], "ctle": mode["ctle"], "tap_start": estimate.tap, "dlev_start": dlev,
+            "cursors_mv": list(estimate.cursors_mv), "main": main,
+            "gain_mv_per_ua": pulse_gain, "zero_ua": block["zero_ua"], "lsb_ua": block["lsb_ua"],
+            "tap_mv": figures["tap_mv"], "thr_mv": thr_mv, "frontend_noise_mv": block["frontend_noise_mv"],
+            "slicer_noise_mv": noise["noise_mv"], "slicer_offset_mv": noise["offset_mv"],
+            "phase_ps": eye_model.bench_phase(estimate.instant, sample_delay) * 1e12,
+        }
+        estimates[fibre] = estimate
+
+    # write the bit-level parameters for model/params.py and the logic
+    (folder / "params.toml").write_text(params.text(corner, sections))
+    for fibre in MODES:
+        section, estimate = sections[fibre], estimates[fibre]
+        cursors = " ".join(f"{value:.1f}" for value in estimate.cursors_mv)
+        print(f"model: {fibre} fibre at {section['pp_ua']:.0f} uA pp, CTLE {section['ctle']}:"
+              f" cursors {cursors} mV (main {estimate.main}) at {estimate.instant * 1e12:.0f} ps after"
+              f" the bit start, tap {estimate.tap}, first post-cursor left"
+              f" {estimate.residual_mv[estimate.main + 1]:.1f} mV", flush=True)
+        print(f"model: {fibre} fibre gain {section['gain_mv_per_ua']:.3f} mV/uA from the pulse,"
+              f" {figures[fibre]['gain_mv_per_ua']:.3f} mV/uA at mid-scale, zero {section['zero_ua']:.1f} uA,"
+              f" rdac LSB {section['lsb_ua']:.3f} uA, front-end noise {section['frontend_noise_mv']:.3f} mV rms,"
+              f" bench phase {section['phase_ps']:.0f} ps", flush=True)
+    # print the slicer block run, kickback included
+    for name in ("aperture_ps", "thr_lsb_mv", "kick_small_mv", "kick_small_lead_ps", "kick_dlev_mv",
+                 "kick_dlev_lead_ps"):
+        print(f"{name} = {timing[name]:.2f}", flush=True)
+    print("model: a kick lead is the time from the kick's half height to the decision, negative when the"
+          " kick lands after it", flush=True)
+
+    for fibre in MODES:
+        estimate = estimates[fibre]
+        print(f"{fibre}_opening_mv = {estimate.opening_mv:.2f}   model estimate at BER 1e-12, sigma"
+              f" {estimate.sigma_mv:.2f} mV (front end {sections[fibre]['frontend_noise_mv']:.2f},"
+              f" slicer {noise['noise_mv']:.2f}, 3 ps rms clock jitter {estimate.jitter_mv:.2f}),"
+              f" residual offset {estimate.offset_mv:.2f} mV", flush=True)
+    return figures, sections, estimates
+
+
+def train(folder):
+    """Codes that the logic finds on the bit-level model with this corner's parameters."""
+    script = ROOT / "tb" / "train.py"
+    if not script.is_file():
+        raise SystemExit(f"lane: {script} is missing, so the logic cannot find the codes")
+    output = folder / "codes.toml"
+    output.unlink(missing_ok=True)
+    print(f"lane: training the logic on the model, {LANE_FIBRE} fibre", flush=True)
+    process = subprocess.run([sys.executable, str(script), "--params", str(folder / "params.toml"),
+                              "--fibre", LANE_FIBRE, "--out", str(output)], cwd=ROOT)
+    if process.returncode != 0 or not output.is_file():
+        raise SystemExit(f"lane: the logic did not train (exit {process.returncode})")
+    with open(output, "rb") as handle:
         codes = tomllib.load(handle)
-    sample_delay = (args.sample_delay_ps if args.sample_delay_ps is not None
-                    else codes["sample_delay_ps"][corner]) * 1e-12
+    missing = [name for name in CODE_NAMES if name not in codes]
+    if missing:
+        raise SystemExit(f"lane: the logic's codes lack {', '.join(missing)}")
+    return codes
 
-    # run the front-end operating point
+
+def run_lane(header, netlist, vdd, corner, folder, codes, settle, check, sample_delay):
+    """The whole transistor deck with the given codes; returns its figures and samples."""
     print(f"lane: operating point at {corner}", flush=True)
     result = spice.run(op_deck(header, netlist, vdd, codes), folder / "op")
-    tia_out = result.measure("tiacm")
-    rep_out = result.measure("repcm")
-    gm2r1 = result.measure("gm2r1")
+    figures = {"tia_out": result.measure("tiacm"), "rep_out": result.measure("repcm"),
+               "gm2r1": result.measure("gm2r1")}
 
     # run PRBS7 through the whole slice
-    count = args.settle + args.check + LATENCY_BITS
+    count = settle + check + LATENCY_BITS
     bits = prbs.prbs7(count)
     stop = count * UI + channel.FIBRE_DELAY
     print(f"lane: {count} bits of PRBS7, {stop * 1e9:.1f} ns of transient at {corner}", flush=True)
     result = spice.run(tran_deck(header, netlist, vdd, codes, bits, stop), folder / "tran",
                        outputs=("lane.dat",))
+
     # drop the repeated time points that ngspice writes at breakpoints
     raw = result.data["lane.dat"]
     keep = np.concatenate((np.diff(np.real(raw["time"])) > 0, [True]))
@@ -203,13 +213,13 @@ def main():
     # compare the deserialised words with the bits sent
     words = [data[f"q{bit}"] for bit in range(8)]
     received = measure.read_words(t, data["word"], words, vdd / 2)
-    errors, compared, shift = measure.compare(bits, received, args.settle, args.check)
+    errors, compared, shift = measure.compare(bits, received, settle, check)
     print(f"lane: {received.size} bits read, sent bit = read bit + {shift}", flush=True)
 
     # sample the slicer inputs at the sampling instants
     even_times = measure.crossings(t, data["clock0"], vdd / 2, "rise") + sample_delay
     odd_times = measure.crossings(t, data["clock180"], vdd / 2, "rise") + sample_delay
-    start = args.settle * UI + channel.FIBRE_DELAY
+    start = settle * UI + channel.FIBRE_DELAY
     even_times = even_times[(even_times > start) & (even_times < t[-1])]
     odd_times = odd_times[(odd_times > start) & (odd_times < t[-1])]
     times = np.concatenate((even_times, odd_times))
@@ -221,12 +231,8 @@ def main():
     first_bit = int(round(times[0] / UI))
     lag = measure.align(values, bits, range(first_bit - 16, first_bit + 1))
     index = np.arange(values.size) + lag
-    usable = (index >= args.settle) & (index < bits.size)
-    eyes = {}
-    for half, name in ((0, "even"), (1, "odd")):
-        keep = usable & (halves == half)
-        eyes[name] = measure.inner_eye(values[keep], bits[index[keep]])
-    worst_half, eye = measure.worst(eyes)
+    usable = (index >= settle) & (index < bits.size)
+    eyes = eye_model.half_eyes(values[usable], bits[index[usable]], halves[usable])
 
     # integrate the slice's supply over the compared window
     energy = measure.energy_per_bit(t, data["isupply"], vdd, start, t[-1], UI)
@@ -236,18 +242,93 @@ def main():
     np.savez_compressed(folder / "lane.npz", t=t, even=data["even"], odd=data["odd"],
                         times=times, halves=halves, bits=bits, index=index, usable=usable,
                         ui=UI, corner=corner)
+    figures.update(errors=errors, compared=compared, eyes=eyes, energy=energy, bits=bits, times=times,
+                   halves=halves, index=index, usable=usable)
+    return figures
 
-    print(f"lane: worst eye on the {worst_half} half, {compared} bits compared after {args.settle}")
-    print(f"errors = {errors}")
-    print(f"bits = {compared}")
-    print(f"energy_pj = {energy * 1e12:.3f}")
+
+def compare_model(lane, pulse_t, pulse_mv, tap, tap_mv):
+    """Model eye on the lane's compared bits, at its sampling instants and tap."""
+    usable = lane["usable"]
+    index = lane["index"][usable]
+    instants = lane["times"][usable] - index * UI
+    instant = float(np.median(instants))
+    if np.ptp(instants) > 5e-12:
+        raise SystemExit(f"lane: the sampling instant wanders by {np.ptp(instants) * 1e12:.1f} ps")
+    cursors = eye_model.cursors_at(pulse_t, pulse_mv, instant)
+    values = eye_model.levels(cursors, eye_model.PRE, tap, tap_mv, lane["bits"], index)
+    eyes = eye_model.half_eyes(values, lane["bits"][index], lane["halves"][usable])
+    return instant, cursors, eyes
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--stage", choices=("model", "lane"), required=True)
+    parser.add_argument("--settle", type=int, default=40, help="settling bits")
+    parser.add_argument("--check", type=int, default=160, help="compared bits")
+    args = parser.parse_args()
+
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    folder = Path(environment("SIGNOFF_DIR"))
+    vdd = float(environment("SIGNOFF_VDD"))
+    corner = environment("SIGNOFF_CORNER")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise SystemExit(f"lane: {path} not found")
+
+    figures, sections, estimates = run_model(header, netlist, vdd, corner, folder)
+    if args.stage == "model":
+        return 0
+
+    # codes from the logic, phase from the model's eye centre less the sample delay
+    codes = train(folder)
+    timing = figures["slicer_blocks"]
+    sample_delay = timing["sample_delay_ps"] * 1e-12
+    codes.update(fibre=LANE_FIBRE, pp_ua=MODES[LANE_FIBRE]["pp_ua"],
+                 clock_phase_ps=sections[LANE_FIBRE]["phase_ps"])
+    print("lane: codes " + ", ".join(f"{name} {codes[name]}" for name in CODE_NAMES)
+          + f", clock phase {codes['clock_phase_ps']:.0f} ps", flush=True)
+    lane = run_lane(header, netlist, vdd, corner, folder, codes, args.settle, args.check, sample_delay)
+
+    # model eye against the transistors' on the same bits
+    block = figures[LANE_FIBRE]
+    instant, cursors, model_eyes = compare_model(lane, block["t"], block["pulse_mv"], codes["tap"],
+                                                 figures["tap_mv"])
+    if abs(instant - estimates[LANE_FIBRE].instant) > 10e-12:
+        raise SystemExit(f"lane: sampled {instant * 1e12:.1f} ps after the bit start, not at the model's"
+                         f" eye centre of {estimates[LANE_FIBRE].instant * 1e12:.1f} ps")
+    worst_half, eye = measure.worst(lane["eyes"])
+    _, model_eye = measure.worst(model_eyes)
+    error = eye_model.eye_error_pct(model_eye, eye * 1e3)
+    print(f"lane: sampled {instant * 1e12:.1f} ps after the bit start, model cursors "
+          + " ".join(f"{value:.1f}" for value in cursors) + " mV", flush=True)
+
+    print(f"lane: worst eye on the {worst_half} half, {lane['compared']} bits compared after {args.settle}")
+    print(f"errors = {lane['errors']}")
+    print(f"bits = {lane['compared']}")
+    print(f"energy_pj = {lane['energy'] * 1e12:.3f}")
     print(f"eye_height_mv = {eye * 1e3:.2f}")
-    print(f"eye_even_mv = {eyes['even'] * 1e3:.2f}")
-    print(f"eye_odd_mv = {eyes['odd'] * 1e3:.2f}")
-    print(f"tia_out_cm_v = {tia_out:.4f}")
-    print(f"replica_out_cm_v = {rep_out:.4f}")
-    print(f"gm2r1 = {gm2r1:.3f}")
+    print(f"eye_even_mv = {lane['eyes']['even'] * 1e3:.2f}")
+    print(f"eye_odd_mv = {lane['eyes']['odd'] * 1e3:.2f}")
+    print(f"model_eye_mv = {model_eye:.2f}   noise-free model eye on the same bits, tap and instant")
+    print(f"eye_error_pct = {error:.2f}")
+    print(f"tap_mv = {figures['tap_mv']:.4f}   tap step per code at DC, as the model uses it")
+    print(f"tap_pulse_mv = {figures['tap_pulse_mv']:.4f}   tap step per code at the sampling instant")
+    print(f"tap_loop_ps = {timing['tap_loop_ps']:.1f}")
+    print(f"sample_delay_ps = {timing['sample_delay_ps']:.1f}")
+    print(f"tia_out_cm_v = {lane['tia_out']:.4f}")
+    print(f"replica_out_cm_v = {lane['rep_out']:.4f}")
+    print(f"gm2r1 = {lane['gm2r1']:.3f}")
+    for name in CODE_NAMES:
+        print(f"code_{name} = {codes[name]}")
+    print(f"clock_phase_ps = {codes['clock_phase_ps']:.1f}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        sys.exit(main())
+    except (blocks.BlockError, spice.SpiceError, ValueError) as failure:
+        print(f"lane: {failure}", file=sys.stderr)
+        sys.exit(1)

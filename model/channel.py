@@ -11,6 +11,10 @@ import skrf
 from skrf.vectorFitting import VectorFitting
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import measure  # noqa: E402
+
 FIBRES = ("short", "long")
 
 UI = 625e-12
@@ -155,9 +159,10 @@ def pulse_response(fibre, ui=UI, dt=None, rise=0.0, span=64, target=False):
 
 def cursors(t, p, ui=UI, pre=1, post=1):
     """Return (t_main, values) sampled at the peak and at whole UIs either side of it."""
+    t, p = measure.trace(t, p)
     t_main = t[np.argmax(p)]
     offsets = np.arange(-pre, post + 1) * ui
-    return t_main, np.interp(t_main + offsets, t, p)
+    return t_main, measure.sample(t, p, t_main + offsets)
 
 
 def format_value(value):

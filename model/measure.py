@@ -3,7 +3,7 @@
 import numpy as np
 
 
-def _trace(t, v):
+def trace(t, v):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or t.size < 2:
@@ -17,7 +17,7 @@ def _trace(t, v):
 
 def crossings(t, v, level, edge):
     """Times at which v crosses level, rising or falling, by linear interpolation."""
-    t, v = _trace(t, v)
+    t, v = trace(t, v)
     if edge not in ("rise", "fall"):
         raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
     above = v >= level
@@ -32,7 +32,7 @@ def crossings(t, v, level, edge):
 
 def sample(t, v, times):
     """Values of v at the given times."""
-    t, v = _trace(t, v)
+    t, v = trace(t, v)
     times = np.asarray(times, dtype=float)
     if times.size and (times.min() < t[0] or times.max() > t[-1]):
         raise ValueError("a sampling time lies outside the trace")
@@ -80,7 +80,7 @@ def compare(sent, received, settle, least):
 
 def energy_per_bit(t, current, vdd, start, stop, ui):
     """Supply energy per bit in joules over [start, stop], current drawn from vdd."""
-    t, current = _trace(t, current)
+    t, current = trace(t, current)
     if not (t[0] <= start < stop <= t[-1]):
         raise ValueError("the energy window lies outside the trace")
     if vdd <= 0 or ui <= 0:

@@ -42,7 +42,10 @@ wrdata pulse.txt v(out)
 def simulated_pulse(fibre, folder):
     result = spice.run(pulse_deck(channel.ladder_path(fibre), fibre), folder, outputs=("pulse.txt",))
     data = result.data["pulse.txt"]
-    return data["time"] - LEAD_BITS * UI, data["v(out)"]
+
+    # drop the repeated time points that ngspice writes at breakpoints
+    keep = np.concatenate((np.diff(data["time"]) > 0, [True]))
+    return data["time"][keep] - LEAD_BITS * UI, data["v(out)"][keep]
 
 
 def cursor_mismatch(t, v, fibre):
@@ -237,3 +240,25 @@ def test_missing_output_fails(tmp_path):
     deck = ac_deck(channel.ladder_path("long"), "long").replace("wrdata ac.txt", "print")
     with pytest.raises(spice.SpiceError):
         spice.run(deck, tmp_path, outputs=("ac.txt",))
+
+
+def test_cursors_outside_the_record_fail():
+    t = np.linspace(0.0, 4e-9, 401)
+    p = np.interp(t, [0.0, 1e-9, 2e-9], [0.0, 1.0, 0.0])
+    print("test: cursors of a triangle peaking at 1 ns, three pre-cursors")
+    with pytest.raises(ValueError):
+        channel.cursors(t, p, pre=3)
+    channel.cursors(t, p, pre=1)
+
+
+def test_cursors_of_garbled_pulse_fail():
+    t = np.linspace(0.0, 4e-9, 401)
+    p = np.interp(t, [0.0, 1e-9, 2e-9], [0.0, 1.0, 0.0])
+    broken = p.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError):
+        channel.cursors(t, broken)
+    with pytest.raises(ValueError):
+        channel.cursors(t[:-1], p)
+    with pytest.raises(ValueError):
+        channel.cursors(t[::-1], p)

@@ -57,6 +57,20 @@ def test_missing_code_fails():
         lane.code_pins(codes)
 
 
+def test_lane_and_blocks_share_the_code_ties():
+    from model import blocks
+
+    assert lane.code_pins(CODES) == blocks.code_pins(CODES)
+
+
+def test_tran_deck_places_the_clock_phase():
+    codes = dict(CODES, fibre="long", pp_ua=200, clock_phase_ps=161)
+    deck = lane.tran_deck("header.spice", "cells.spice", 1.2, codes, [0, 1, 1, 0], 4e-9)
+    clock = next(line for line in deck.splitlines() if line.startswith("Vck0 "))
+    assert "pulse(0 1.2 136.000p 50p 50p 575p 1250p)" in clock
+    assert "pp=200u" in deck and "channel_long" in deck
+
+
 def test_slice_instance_ties_every_port():
     text = lane.slice_instance(CODES)
     first = text.split("\nXload")[0]

@@ -1,0 +1,330 @@
+#!/usr/bin/env python3
+"""Slicer trim over one mismatch sample"""
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+import threading
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import crossing, slicer_noise, spice  # noqa: E402
+
+SLICERS = ("d0", "e0", "d1", "e1")
+CLOCKS = {"d0": "cke", "e0": "cke", "d1": "cko", "e1": "cko"}
+WINDOW = 16
+SETTLE_CYCLES = 2
+FINE_CYCLES = 3
+OFFSET_SPAN_MV = 128.0
+OFFSET_STEPS = 12
+DONE = "slicer_trim_step_done"
+TIME_STEP = "50p"
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+def threshold_levels(thr, vdd):
+    """Pin levels of a two's complement threshold, thr0 first."""
+    if not -128 <= thr <= 127:
+        raise TrimError(f"threshold {thr} does not fit 8 signed bits")
+    return [vdd if (thr & 0xFF) >> bit & 1 else 0.0 for bit in range(8)]
+
+
+def noise_delay(name):
+    """First change of a slicer's noise draw, at mid-precharge of its clock."""
+    change = slicer_noise.CLOCK_START + 0.75 * slicer_noise.CLOCK_PERIOD
+    # the odd half evaluates half a period later
+    return change + (0.5 * slicer_noise.CLOCK_PERIOD if CLOCKS[name] == "cko" else 0.0)
+
+
+def trim_deck(header, netlist, vdd, vcm, resistance, sigma):
+    """Four slicers on one clkbuf, each on its own copy of the summer's output impedance."""
+    lines = [f"""* Slicer trim
+.include {header}
+.include {netlist}
+Vdd vdd 0 {vdd}
+{slicer_noise.clock_lines(vdd, loads=False)}
+* two deserialiser clock inputs and wire on each slicer clock
+XLe cke 0 cparasitic c=22f
+XLo cko 0 cparasitic c=22f
+XLd ckd 0 cparasitic c=10f
+Vcm cm 0 {vcm}
+"""]
+    for name in SLICERS:
+        delay = noise_delay(name)
+        thr = " ".join(f"thr{bit}_{name}" for bit in range(8))
+        lines.append(f"""* slicer {name}
+Vp_{name} level_{name} cm dc 0
+Vz_{name} noisy_{name} level_{name} dc 0 trrandom(2 {slicer_noise.CLOCK_PERIOD} {delay:.6e} {sigma:.6e} 0)
+Rp_{name} noisy_{name} inp_{name} {resistance:.1f}
+Rn_{name} cm inn_{name} {resistance:.1f}
+XCp_{name} inp_{name} 0 cparasitic c={slicer_noise.SOURCE_C}
+XCn_{name} inn_{name} 0 cparasitic c={slicer_noise.SOURCE_C}
+Xs_{name} inp_{name} inn_{name} {thr} {CLOCKS[name]} q_{name} qb_{name} vdd 0 slicer
+XLq_{name} q_{name} 0 cparasitic c=8f
+XLqb_{name} qb_{name} 0 cparasitic c=8f""")
+        lines += [f"Vt{bit}_{name} thr{bit}_{name} 0 dc 0" for bit in range(8)]
+    # Tighten reltol because at the default the decisions move by up to 6 mV with the time step.
+    lines.append(".options reltol=1e-4")
+    lines.append(".end\n")
+    return "\n".join(lines)
+
+
+class Session:
+    """One ngspice process that keeps the circuit, and with it the mismatch, across trials."""
+
+    def __init__(self, deck_text, folder):
+        executable = shutil.which("ngspice")
+        if executable is None:
+            raise TrimError("ngspice not found on PATH")
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(spice.spiceinit_text())
+        (self.folder / "deck.sp").write_text(deck_text)
+        self.log = open(self.folder / "ngspice.log", "w")
+        environment = dict(os.environ, PDK="ihp-sg13g2")
+        self.process = subprocess.Popen([executable, "-p", "deck.sp"], cwd=self.folder, env=environment,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.command("set noaskquit")
+
+    def command(self, text):
+        """Send commands and return their output, raising on any ngspice error."""
+        self.process.stdin.write(text + f"\necho {DONE}\n")
+        self.process.stdin.flush()
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise TrimError(f"ngspice ended during: {text.splitlines()[0]}; see {self.log.name}")
+            self.log.write(line)
+            if line.strip() == DONE:
+                break
+            output.append(line)
+        self.log.flush()
+        errors = [line.strip() for line in output
+                  if spice.ERROR_LINE.match(line) or "simulation(s) aborted" in line
+                  or "timestep too small" in line.lower()]
+        if errors:
+            raise TrimError(f"ngspice: {' | '.join(errors[:3])}; see {self.log.name}")
+        return output
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait(timeout=60)
+        self.log.close()
+
+
+class Trim:
+    def __init__(self, session, vdd, sigma):
+        self.session = session
+        self.vdd = vdd
+        self.sigma = sigma
+        self.trials = 0
+
+    def set_inputs(self, thresholds, levels_mv, noisy):
+        commands = []
+        for name in SLICERS:
+            for bit, level in enumerate(threshold_levels(thresholds[name], self.vdd)):
+                commands.append(f"alter vt{bit}_{name} dc = {level}")
+            commands.append(f"alter vp_{name} dc = {levels_mv[name] * 1e-3:.6e}")
+            delay = noise_delay(name)
+            amplitude = self.sigma if noisy else 0.0
+            commands.append(f"alter @vz_{name}[trrandom] = [ 2 {slicer_noise.CLOCK_PERIOD} "
+                            f"{delay:.6e} {amplitude:.6e} 0 ]")
+        self.session.command("\n".join(commands))
+
+    def decisions(self, cycles, count):
+        """Run one transient and return each slicer's last count decisions."""
+        # the odd half decides half a period later
+        stop = slicer_noise.CLOCK_START + (cycles + 0.5) * slicer_noise.CLOCK_PERIOD
+        names = " ".join(["v(cke)", "v(cko)"] + [f"v(q_{name})" for name in SLICERS])
+        data_file = self.session.folder / "trial.dat"
+        data_file.unlink(missing_ok=True)
+        self.session.command(f"destroy all\nsave {names}\ntran {TIME_STEP} {stop:.6e}\n"
+                             f"wrdata trial.dat {names}")
+        if not data_file.is_file():
+            raise TrimError("ngspice wrote no trial data")
+        data = spice.read_wrdata(data_file)
+        t = np.real(data["time"])
+        self.trials += 1
+        result = {}
+        for name in SLICERS:
+            result[name] = slicer_noise.read_decisions(
+                t, np.real(data[f"v({CLOCKS[name]})"]), np.real(data[f"v(q_{name})"]),
+                self.vdd, count, cycles - count)
+        return result
+
+
+def lockstep_search(trim):
+    """The offset loop's search on every slicer, one transient serving all four trials."""
+    # Run each search in a thread of its own, because crossing.search asks for one count at a
+    # time. The main loop waits until every unfinished search has asked, then runs one transient.
+    requests = {}
+    answers = {}
+    results = {}
+    condition = threading.Condition()
+
+    def worker(name):
+        def count(code):
+            with condition:
+                requests[name] = code
+                condition.notify_all()
+                condition.wait_for(lambda: name in answers)
+                ones = answers.pop(name)
+            if isinstance(ones, Exception):
+                raise ones
+            return ones
+        try:
+            outcome = crossing.search(count, WINDOW)
+        except Exception as error:  # handed to the main thread
+            outcome = error
+        with condition:
+            results[name] = outcome
+            condition.notify_all()
+
+    threads = [threading.Thread(target=worker, args=(name,), daemon=True) for name in SLICERS]
+    for thread in threads:
+        thread.start()
+    # serve the searches
+    codes = {name: 128 for name in SLICERS}
+    while True:
+        with condition:
+            condition.wait_for(lambda: all(name in requests or name in results for name in SLICERS))
+            if len(results) == len(SLICERS):
+                break
+            pending = dict(requests)
+            requests.clear()
+        codes.update(pending)
+        try:
+            trim.set_inputs({name: codes[name] - 128 for name in SLICERS},
+                            {name: 0.0 for name in SLICERS}, noisy=True)
+            decisions = trim.decisions(SETTLE_CYCLES + WINDOW, WINDOW)
+            counts = {name: int(decisions[name].sum()) for name in pending}
+        except Exception as error:
+            counts = {name: error for name in pending}
+        with condition:
+            answers.update(counts)
+            condition.notify_all()
+        if any(isinstance(value, Exception) for value in counts.values()):
+            break
+    for thread in threads:
+        thread.join(timeout=10)
+    for name in SLICERS:
+        outcome = results.get(name)
+        if outcome is None or isinstance(outcome, Exception):
+            raise TrimError(f"search on slicer {name} failed: {outcome}")
+    return results
+
+
+def input_offsets(trim, thresholds, span_mv, steps):
+    """Input at which each slicer's noiseless decision turns, by bisection."""
+    low = {name: -span_mv for name in SLICERS}
+    high = {name: span_mv for name in SLICERS}
+    for _ in range(steps):
+        middle = {name: (low[name] + high[name]) / 2 for name in SLICERS}
+        trim.set_inputs(thresholds, middle, noisy=False)
+        decisions = trim.decisions(FINE_CYCLES, 1)
+        for name in SLICERS:
+            if decisions[name][0]:
+                high[name] = middle[name]
+            else:
+                low[name] = middle[name]
+    offsets = {}
+    for name in SLICERS:
+        offsets[name] = (low[name] + high[name]) / 2
+        if abs(offsets[name]) > span_mv * (1 - 2.0 ** (1 - steps)):
+            raise TrimError(f"slicer {name} turns beyond the {span_mv:.0f} mV search span")
+    return offsets
+
+
+def worst_absolute(figures):
+    """Name and absolute value of the figure farthest from zero."""
+    if not figures:
+        raise TrimError("no figures to choose from")
+    values = {name: float(value) for name, value in figures.items()}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise TrimError("a figure is not a finite number")
+    name = max(values, key=lambda key: abs(values[key]))
+    return name, abs(values[name])
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"slicer_trim: {name} is not set; run the bench through signoff")
+    return value
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.parse_args()
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    folder = Path(environment("SIGNOFF_DIR"))
+    vdd = float(environment("SIGNOFF_VDD"))
+    seed = os.environ.get("SIGNOFF_SEED", "none")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise SystemExit(f"slicer_trim: {path} not found")
+
+    try:
+        # size the decision noise
+        print(f"slicer_trim: sample {seed}, summer output", flush=True)
+        vcm, resistance = slicer_noise.summer_output(header, netlist, vdd, folder)
+        print(f"slicer_trim: {vcm:.3f} V common mode, {resistance:.0f} ohm, sizing the decision noise",
+              flush=True)
+        sigma, _ = slicer_noise.input_noise_sigma(header, netlist, vdd, vcm, folder)
+        print(f"slicer_trim: {sigma * 1e3:.3f} mV rms a decision", flush=True)
+
+        session = Session(trim_deck(header, netlist, vdd, vcm, resistance, sigma), folder / "trim")
+        try:
+            trim = Trim(session, vdd, sigma)
+
+            # run the offset loop's search
+            print(f"slicer_trim: crossing search, {WINDOW} decisions a trial", flush=True)
+            searches = lockstep_search(trim)
+            trimmed = {name: searches[name].code - 128 for name in SLICERS}
+
+            # find the input offsets
+            print("slicer_trim: offset at thr = 0", flush=True)
+            untrimmed = input_offsets(trim, {name: 0 for name in SLICERS}, OFFSET_SPAN_MV, OFFSET_STEPS)
+            print("slicer_trim: offset at the trimmed codes", flush=True)
+            residual = input_offsets(trim, trimmed, OFFSET_SPAN_MV, OFFSET_STEPS)
+        finally:
+            session.close()
+    except (TrimError, slicer_noise.NoiseError, spice.SpiceError) as error:
+        print(f"slicer_trim: {error}", flush=True)
+        return 1
+
+    for name in SLICERS:
+        search = searches[name]
+        flag = " flagged" if search.flagged else ""
+        print(f"slicer {name}: code {search.code} (thr {trimmed[name]}), crossings {search.upper} "
+              f"and {search.lower}{flag}, {untrimmed[name]:.2f} mV untrimmed, "
+              f"{residual[name]:.2f} mV trimmed")
+    print(f"slicer_trim: {trim.trials} transients")
+    worst_residual, residual_mv = worst_absolute(residual)
+    worst_untrimmed, untrimmed_mv = worst_absolute(untrimmed)
+    print(f"slicer_trim: worst residual on {worst_residual}, worst untrimmed on {worst_untrimmed}")
+    print(f"noise_sigma_mv = {sigma * 1e3:.3f}")
+    print(f"common_mode_v = {vcm:.4f}")
+    print(f"source_ohm = {resistance:.0f}")
+    print(f"flagged = {sum(searches[name].flagged for name in SLICERS)}")
+    print(f"untrimmed_mv = {untrimmed_mv:.3f}")
+    print(f"residual_mv = {residual_mv:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

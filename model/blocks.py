@@ -1,0 +1,438 @@
+# Block runs for the model
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+import numpy as np
+
+from model import channel, prbs, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = 625e-12
+IREF = 20e-6
+LEVELS = ["spice/afe.sp", "spice/dfe.sp", "spice/slice.sp"]
+REPLICA_UA = 32.0
+NOMINAL_LSB_UA = 2.5
+CLOCK_EDGE = 50e-12
+
+# Pulse run: the bit of light, the record length and the clock phase. The
+# phase only places the clock ripple, which the periodic baseline removes.
+PULSE_BIT = 8
+PULSE_BITS = 18
+PULSE_PHASE = 100e-12
+PULSE_STEP = 20e-12
+
+# DC runs: rdac codes either side of the zero estimate, and a light step at
+# the last code that spans about the same slicer-input range, so that the
+# summer's compression cancels between gain and LSB
+SWEEP_CODES = (-4, 4)
+LIGHT_STEP_UA = NOMINAL_LSB_UA * (SWEEP_CODES[1] - SWEEP_CODES[0])
+TAP_CODE = 20
+TAP_LIGHT = 0.25
+TAP_STOP = 6e-9
+
+# Second pulse run with the tap on, which gives the tap step at the loop's
+# own timing and the slicer input's own swing
+PULSE_TAP_CODE = 24
+
+# Integrate the slicer-input noise to 10 GHz, past the summer's roll-off
+NOISE_START = 1e6
+NOISE_STOP = 10e9
+NOISE_DECK_STOP = 20e9
+
+# Go straight to source stepping, because gmin stepping never converges on the
+# slice's latches and only costs time
+OPERATING_POINT = ".options gminsteps=0"
+
+RUNS_AT_ONCE = 2
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+def bits_of(value, count, signed=False):
+    """Static code bits, LSB first, as node names vdd or vss."""
+    low, high = (-(1 << (count - 1)), (1 << (count - 1)) - 1) if signed else (0, (1 << count) - 1)
+    if not low <= value <= high:
+        raise ValueError(f"code {value} does not fit {count} {'signed ' if signed else ''}bits")
+    value &= (1 << count) - 1
+    return ["vdd" if value >> bit & 1 else "vss" for bit in range(count)]
+
+
+def code_pins(codes):
+    """Pins of the slice that carry static codes, in its port order."""
+    tap = codes["tap"]
+    pins = bits_of(codes["rdac"], 8) + bits_of(codes["ctle"], 4)
+    pins += bits_of(abs(tap), 6) + ["vdd" if tap < 0 else "vss"] + ["vss"]
+    for name in ("thr_d0", "thr_e0", "thr_d1", "thr_e1"):
+        pins += bits_of(codes[name], 8, signed=True)
+    return pins
+
+
+def slice_instance(codes, pins=None):
+    """The slice with its codes tied, its words loaded by logic inputs."""
+    words = [f"dq{bit}" for bit in range(8)] + [f"eq{bit}" for bit in range(8)]
+    pins = ["pad", "ck0", "ck180", "iref", "rstb"] + (pins or code_pins(codes)) + words
+    pins += ["ck200", "ck100", "vdd", "vss"]
+    lines = ["Xslice " + " ".join(pins[:5])]
+    lines += ["+ " + " ".join(pins[start:start + 12]) for start in range(5, len(pins), 12)]
+    lines[-1] += " slice"
+    lines += [f"Xload{name} load{name} {name} vlogic vss sg13g2_inv_1" for name in words]
+    lines += ["Xload200 load200 ck200 vlogic vss sg13g2_inv_4", "Xload100 load100 ck100 vlogic vss sg13g2_inv_2"]
+    return "\n".join(lines)
+
+
+def common(header, netlist, vdd):
+    """Models, cells, levels and bench sources shared by every slice deck."""
+    levels = "\n".join(f".include {ROOT / path}" for path in LEVELS)
+    return f"""* Sumlux transistor lane
+.include {header}
+.include {netlist}
+{levels}
+.include {ROOT / 'bench' / 'photodiode.sp'}
+.include sg13g2_stdcell.spice
+
+* supplies: the slice, the logic inputs that load it, the photodiode bias, ground
+Vdd vdd 0 {vdd}
+Vlogic vlogic 0 {vdd}
+Vpd pdbias 0 {vdd}
+Vss vss 0 0
+
+* 20 uA reference with a real source impedance
+Iref vref iref {IREF}
+Rref vref iref 1meg
+Vref vref 0 {vdd}
+Cref iref 0 0.5p
+"""
+
+
+def clock_sources(vdd, phase):
+    """Complementary 800 MHz clocks through 50 ohm, ck0 crossing mid-rail at phase."""
+    delay = (phase - CLOCK_EDGE / 2) * 1e12
+    edge, width, period = CLOCK_EDGE * 1e12, (UI - CLOCK_EDGE) * 1e12, 2 * UI * 1e12
+    return f"""* complementary 800 MHz clocks through 50 ohm
+Vck0 ck0s 0 pulse(0 {vdd} {delay:.3f}p {edge:g}p {edge:g}p {width:g}p {period:g}p)
+Vck180 ck180s 0 pulse({vdd} 0 {delay:.3f}p {edge:g}p {edge:g}p {width:g}p {period:g}p)
+Rck0 ck0s ck0 50
+Rck180 ck180s ck180 50
+
+* divider reset released after 2 ns
+Vrstb rstbs 0 pwl(0 0 2n 0 2.1n {vdd})
+Rrstb rstbs rstb 1k
+"""
+
+
+def mean_code(pp_ua):
+    """rdac code nearest the mean photocurrent plus the replica's sink."""
+    return int(round((5 * pp_ua / 6 + REPLICA_UA) / NOMINAL_LSB_UA))
+
+
+def floor_code(pp_ua):
+    """rdac code estimate that zeroes the slicer input with the light at its floor."""
+    return int(round((pp_ua / 3 + REPLICA_UA) / NOMINAL_LSB_UA))
+
+
+def mode_codes(mode, rdac, tap=0):
+    return {"rdac": rdac, "ctle": mode["ctle"], "tap": tap,
+            "thr_d0": 0, "thr_e0": 0, "thr_d1": 0, "thr_e1": 0}
+
+
+def pulse_deck(header, netlist, vdd, fibre, mode, tap=0):
+    """One bit of light after a run of zeros, through the channel and the slice."""
+    bits = np.zeros(PULSE_BITS, dtype=np.uint8)
+    bits[PULSE_BIT] = 1
+    times, values = prbs.pwl(bits, UI)
+    source = spice.pwl_source("Vbits", "bitsrc", "0", times, values)
+    stop = PULSE_BITS * UI + channel.FIBRE_DELAY
+    codes = mode_codes(mode, mean_code(mode["pp_ua"]), tap)
+    return common(header, netlist, vdd) + f"""
+.include {ROOT / 'bench' / f'channel_{fibre}.sp'}
+
+* one bit of light into the channel and photodiode
+{source}Rbits bitsrc bits 50
+Xchannel bits x channel_{fibre}
+Xpd x pad pdbias photodiode pp={mode['pp_ua']:g}u
+
+{clock_sources(vdd, PULSE_PHASE)}
+{slice_instance(codes)}
+
+.options klu
+{OPERATING_POINT}
+.control
+save v(xslice.xdfe.sume_p) v(xslice.xdfe.sume_n) v(xslice.xdfe.sumo_p) v(xslice.xdfe.sumo_n)
+tran 5p {stop} 0 {PULSE_STEP}
+let even = v(xslice.xdfe.sume_p) - v(xslice.xdfe.sume_n)
+let odd = v(xslice.xdfe.sumo_p) - v(xslice.xdfe.sumo_n)
+wrdata pulse.dat even odd
+.endc
+.end
+"""
+
+
+def dc_pins(codes):
+    """Code pins with rdac and the tap magnitude on sources that the sweep alters, tap sign set."""
+    pins = code_pins(codes)
+    pins[0:8] = [f"rb{bit}" for bit in range(8)]
+    pins[12:18] = [f"tb{bit}" for bit in range(6)]
+    pins[18] = "vdd"
+    return pins
+
+
+def set_code(prefix, count, value, vdd):
+    return [f"alter v{prefix}{bit} dc={vdd if value >> bit & 1 else 0}" for bit in range(count)]
+
+
+def dc_deck(header, netlist, vdd, mode, tap=True):
+    """Operating points over rdac and light, the tap step, then .noise at the mean light."""
+    start = floor_code(mode["pp_ua"])
+    mean = mean_code(mode["pp_ua"])
+    codes = mode_codes(mode, start)
+    sources = [f"Vrb{bit} rb{bit} 0 0" for bit in range(8)]
+    sources += [f"Vtb{bit} tb{bit} 0 0" for bit in range(6)]
+    slicer = "v(xslice.xdfe.sume_p) - v(xslice.xdfe.sume_n)"
+    other = "v(xslice.xdfe.sumo_p) - v(xslice.xdfe.sumo_n)"
+
+    steps = []
+    for index, offset in enumerate(SWEEP_CODES):
+        steps += set_code("rb", 8, start + offset, vdd)
+        steps += ["op", f"let code{index} = {start + offset}", f"let sweep{index} = {slicer}",
+                  f"let other{index} = {other}", f"print code{index} sweep{index} other{index}"]
+
+    # light step at the last code
+    steps += [f"alter vx dc={LIGHT_STEP_UA / mode['pp_ua']}", "op", f"let lit = {slicer}", "print lit", "alter vx dc=0"]
+
+    # Run the clocks for a few cycles at the first code with some light, where
+    # every decision is a one, without and with the tap. The tap runs with its
+    # sign bit set, so it reinforces the ones rather than fighting them. The
+    # summer output then sits near a one level, because the tap's step shrinks
+    # there as the main pair leaves saturation.
+    steps += set_code("rb", 8, start + SWEEP_CODES[0], vdd)
+    steps += [f"alter vx dc={TAP_LIGHT}"]
+    window = f"from={TAP_STOP - 2 * UI} to={TAP_STOP}"
+    for state, code in (("off", 0), ("on", TAP_CODE)) if tap else ():
+        steps += set_code("tb", 6, code, vdd)
+        steps += [f"tran 5p {TAP_STOP} 0 20p", f"let even = {slicer}", f"let odd = {other}",
+                  "let steereven = v(xslice.d1)", "let steerodd = v(xslice.d0)",
+                  f"meas tran even{state} avg even {window}", f"meas tran odd{state} avg odd {window}",
+                  f"meas tran steereven{state} avg steereven {window}",
+                  f"meas tran steerodd{state} avg steerodd {window}"]
+    steps += set_code("tb", 6, 0, vdd)
+    steps += ["alter vx dc=0"]
+
+    # noise at the mean light and code, on the default solver
+    steps += set_code("rb", 8, mean, vdd)
+    steps += ["alter vx dc=0.5",
+              f"noise v(xslice.xdfe.sume_p, xslice.xdfe.sume_n) iin dec 20 {NOISE_START} {NOISE_DECK_STOP}",
+              "setplot previous", "wrdata noise.dat onoise_spectrum"]
+
+    return common(header, netlist, vdd) + f"""
+* light as a DC level, with a small-signal current at the pad for .noise
+Vx x 0 0
+Xpd x pad pdbias photodiode pp={mode['pp_ua']:g}u
+Iin 0 pad dc 0 ac 1
+
+* rdac and tap magnitude bits on sources
+{chr(10).join(sources)}
+
+* clocks, parked at their start values for the operating points
+{clock_sources(vdd, PULSE_PHASE)}
+{slice_instance(codes, dc_pins(codes))}
+
+{OPERATING_POINT}
+.control
+{chr(10).join(steps)}
+.endc
+.end
+"""
+
+
+def periodic_baseline(t, v, start, period):
+    """v less the periodic waveform that it repeats over [start, start + period)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or t.size < 2 or np.any(np.diff(t) <= 0):
+        raise ValueError("the record needs increasing times and matching values")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("the record holds a value that is not a finite number")
+    if period <= 0 or start < t[0] or start + period > t[-1]:
+        raise ValueError("the baseline period lies outside the record")
+    grid = start + np.linspace(0.0, period, 257)
+    reference = np.interp(grid, t, v)
+    folded = start + np.mod(t - start, period)
+    return v - np.interp(folded, grid, reference)
+
+
+def pulse_response(data, fibre):
+    """Pulse at the slicer input in mV, both halves averaged, ripple removed."""
+    t = np.real(data["time"])
+    keep = np.concatenate((np.diff(t) > 0, [True]))
+    t = t[keep]
+    trace = 0.5 * (np.real(data["even"]) + np.real(data["odd"]))[keep]
+
+    # Take the baseline over the last two UI before any light can arrive
+    arrival = PULSE_BIT * UI + channel.FIBRE_DELAY - 4.0 * channel.sigma(fibre)
+    pulse = periodic_baseline(t, trace, arrival - 2 * UI, 2 * UI)
+    return t - PULSE_BIT * UI, pulse * 1e3
+
+
+def half_pulses(data, fibre):
+    """Time from the start of the record and each half's pulse in mV, ripple and tap baseline removed."""
+    t = np.real(data["time"])
+    keep = np.concatenate((np.diff(t) > 0, [True]))
+    t = t[keep]
+    arrival = PULSE_BIT * UI + channel.FIBRE_DELAY - 4.0 * channel.sigma(fibre)
+    pulses = {half: periodic_baseline(t, np.real(data[half])[keep], arrival - 2 * UI, 2 * UI) * 1e3
+              for half in ("even", "odd")}
+    return t, pulses, arrival
+
+
+def tap_in_lane(plain, tapped, fibre, sample_delay, code=PULSE_TAP_CODE, phase=PULSE_PHASE):
+    """Tap step per code, per side, at the sampling instant after the pulse's one decision."""
+    t, off, arrival = half_pulses(plain, fibre)
+    t_on, on, _ = half_pulses(tapped, fibre)
+    if abs(t[-1] - t_on[-1]) > UI:
+        raise BlockError("the two pulse records differ in length")
+
+    # Sample both halves where their slicers sample, after the light arrives
+    changes = []
+    for offset, half in ((0.0, "even"), (UI, "odd")):
+        instants = phase + offset + sample_delay + 2 * UI * np.arange(int(t[-1] / (2 * UI)) + 1)
+        instants = instants[(instants > arrival) & (instants < min(t[-1], t_on[-1]))]
+        changes += [(float(np.interp(instant, t_on, on[half]) - np.interp(instant, t, off[half])), instant)
+                    for instant in instants]
+    if not changes:
+        raise BlockError("no sampling instant lies in the pulse records")
+
+    # The bit after the one sees the tap flip from +code to -code steps
+    change, instant = min(changes)
+    if not change < 0:
+        raise BlockError(f"the tap did not follow the pulse's one decision (largest change {change:.2f} mV)")
+    others = [abs(value) for value, when in changes if when != instant]
+    if others and max(others) > 0.5 * abs(change):
+        raise BlockError(f"the tap moved the pulse by {max(others):.2f} mV away from the bit after the one,"
+                         f" against {change:.2f} mV at it")
+    return float(-change / (2 * code))
+
+
+def dc_figures(result, mode):
+    """gain_mv_per_ua, zero_ua and lsb_ua from the operating points."""
+    codes = np.array([result.measure(f"code{index}") for index in range(len(SWEEP_CODES))])
+    sweep = np.array([result.measure(f"sweep{index}") for index in range(len(SWEEP_CODES))]) * 1e3
+    light_ua = LIGHT_STEP_UA
+    last = len(SWEEP_CODES) - 1
+    gain = (result.measure("lit") - result.measure(f"sweep{last}")) * 1e3 / light_ua
+    if not gain > 0:
+        raise BlockError(f"more light moved the slicer input by {gain:.3g} mV/uA; the polarity is wrong")
+
+    slope, intercept = np.polyfit(codes, sweep, 1)
+    lsb_ua = -slope / gain
+    if not lsb_ua > 0:
+        raise BlockError(f"a higher rdac code raised the slicer input ({slope:.3g} mV a code)")
+    zero_code = -intercept / slope
+    if not 0 <= zero_code <= 255:
+        raise BlockError(f"no rdac code zeroes the slicer input at the light floor ({zero_code:.1f})")
+    return {"gain_mv_per_ua": float(gain), "lsb_ua": float(lsb_ua), "zero_ua": float(zero_code * lsb_ua)}
+
+
+def tap_step(result, vdd):
+    """Slicer-input change per tap code, per side, from both halves."""
+    steps = []
+    for half, steer in (("even", "steereven"), ("odd", "steerodd")):
+        levels = [result.measure(f"{steer}{state}") for state in ("off", "on")]
+        if any(0.1 * vdd < level < 0.9 * vdd for level in levels) or (levels[0] > vdd / 2) != (levels[1] > vdd / 2):
+            raise BlockError(f"the decision that steers the {half} tap averages {levels[0]:.2f} and {levels[1]:.2f} V")
+        sign = 1.0 if levels[1] > vdd / 2 else -1.0
+        change = (result.measure(f"{half}on") - result.measure(f"{half}off")) * 1e3
+
+        # the tap ran with its sign bit set, so it adds tap_mv a code times (2d - 1)
+        steps.append(change / (TAP_CODE * sign))
+    if min(steps) <= 0:
+        raise BlockError(f"a negative tap did not follow the previous decision ({steps})")
+    if abs(steps[0] - steps[1]) > 0.2 * max(steps):
+        raise BlockError(f"the two halves give tap steps of {steps[0]:.3f} and {steps[1]:.3f} mV")
+    return float(np.mean(steps))
+
+
+def noise_figure(data):
+    from model import stateye
+
+    spectrum = data["noise.dat"]
+    names = [name for name in spectrum if name != "frequency"]
+    if "frequency" not in spectrum or len(names) != 1:
+        raise BlockError(f"the noise record holds {sorted(spectrum)}")
+    f = np.real(spectrum["frequency"])
+    density = np.abs(spectrum[names[0]])
+    return stateye.noise_rms(f, density, NOISE_STOP) * 1e3
+
+
+def run_all(jobs):
+    """Run (name, callable) jobs, at most RUNS_AT_ONCE ngspice processes at once."""
+    with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
+        futures = {pool.submit(job): name for name, job in jobs}
+        results = {}
+        for future in as_completed(futures):
+            if future.exception() is not None:
+                for other in futures:
+                    other.cancel()
+                raise future.exception()
+            results[futures[future]] = future.result()
+        return results
+
+
+def measure(header, netlist, vdd, folder, modes):
+    """Every block figure that the model needs at this corner."""
+    folder = Path(folder)
+
+    # start the longest run first
+    jobs = [("slicer_blocks", lambda: slicer_blocks(header, netlist, vdd, folder / "slicer_blocks"))]
+    tapped = next(iter(modes))
+    for fibre, mode in modes.items():
+        jobs.append((f"pulse_{fibre}", lambda fibre=fibre, mode=mode: spice.run(
+            pulse_deck(header, netlist, vdd, fibre, mode), folder / f"pulse_{fibre}", outputs=("pulse.dat",))))
+        jobs.append((f"dc_{fibre}", lambda fibre=fibre, mode=mode: spice.run(
+            dc_deck(header, netlist, vdd, mode, tap=fibre == tapped), folder / f"dc_{fibre}",
+            outputs=("noise.dat",))))
+    jobs.append(("slicer_noise", lambda: slicer_noise(header, netlist, vdd, folder / "slicer_noise")))
+    jobs.insert(1, (f"pulse_{tapped}_tap", lambda: spice.run(
+        pulse_deck(header, netlist, vdd, tapped, modes[tapped], PULSE_TAP_CODE), folder / f"pulse_{tapped}_tap",
+        outputs=("pulse.dat",))))
+    results = run_all(jobs)
+
+    # Keep the DC tap step for the model. The step at the sampling instant
+    # from the pulse runs is reported beside it, because the model gave a
+    # worse lane agreement at two corners when it used that one.
+    sample_delay = results["slicer_blocks"]["sample_delay_ps"] * 1e-12
+    figures = {"slicer_noise": results["slicer_noise"], "slicer_blocks": results["slicer_blocks"],
+               "tap_mv": tap_step(results[f"dc_{tapped}"], vdd),
+               "tap_pulse_mv": tap_in_lane(results[f"pulse_{tapped}"].data["pulse.dat"],
+                                     results[f"pulse_{tapped}_tap"].data["pulse.dat"], tapped, sample_delay)}
+    for fibre, mode in modes.items():
+        dc = results[f"dc_{fibre}"]
+        t, pulse = pulse_response(results[f"pulse_{fibre}"].data["pulse.dat"], fibre)
+        figures[fibre] = dict(dc_figures(dc, mode), t=t, pulse_mv=pulse,
+                              frontend_noise_mv=noise_figure(dc.data))
+    return figures
+
+
+def slicer_noise(header, netlist, vdd, folder):
+    try:
+        from model import slicer_noise as module
+    except ImportError as error:
+        raise BlockError(f"the slicer noise measurement is missing ({error})") from error
+    figures = module.measure(header, netlist, vdd, folder)
+    for name in ("noise_mv", "offset_mv"):
+        if name not in figures or not np.isfinite(figures[name]):
+            raise BlockError(f"the slicer noise run gave no {name}")
+    return figures
+
+
+def slicer_blocks(header, netlist, vdd, folder):
+    try:
+        from model import slicer_blocks as module
+    except ImportError as error:
+        raise BlockError(f"the slicer block measurement is missing ({error})") from error
+    figures = module.measure(header, netlist, vdd, folder)
+    for name in ("tap_loop_ps", "aperture_ps", "sample_delay_ps", "thr_lsb_mv"):
+        if name not in figures or not np.isfinite(figures[name]):
+            raise BlockError(f"the slicer block run gave no {name}")
+    return figures

@@ -1,0 +1,210 @@
+"""Block measurement tests"""
+
+import numpy as np
+import pytest
+
+from model import blocks, spice
+
+UI = blocks.UI
+VDD = 1.2
+
+
+class Logged:
+    """Stands for an ngspice result: named values as its log printed them."""
+
+    def __init__(self, values):
+        self.values = values
+        self.folder = "test"
+
+    def measure(self, name):
+        if name not in self.values:
+            raise spice.SpiceError(f"measure {name} missing")
+        return self.values[name]
+
+
+def sweep_log(gain=3.0, lsb=2.4, zero=100.0, codes=(35, 43), light=blocks.LIGHT_STEP_UA):
+    """Slicer input in V at each code and with extra light, from a linear front end."""
+    def slicer(code, extra=0.0):
+        return gain * (zero - code * lsb + extra) * 1e-3
+    values = {}
+    for index, code in enumerate(codes):
+        values[f"code{index}"] = code
+        values[f"sweep{index}"] = slicer(code)
+        values[f"other{index}"] = slicer(code)
+    values["lit"] = slicer(codes[-1], light)
+    return values
+
+
+def test_dc_figures_recover_gain_lsb_and_zero():
+    figures = blocks.dc_figures(Logged(sweep_log()), {"pp_ua": 200.0})
+    assert figures["gain_mv_per_ua"] == pytest.approx(3.0)
+    assert figures["lsb_ua"] == pytest.approx(2.4)
+    assert figures["zero_ua"] == pytest.approx(100.0)
+
+
+def test_dc_figures_other_values():
+    figures = blocks.dc_figures(Logged(sweep_log(gain=1.5, lsb=2.0, zero=140.0, codes=(66, 74))),
+                                {"pp_ua": 400.0})
+    assert figures["gain_mv_per_ua"] == pytest.approx(1.5)
+    assert figures["lsb_ua"] == pytest.approx(2.0)
+    assert figures["zero_ua"] == pytest.approx(140.0)
+
+
+def test_dc_figures_reject_wrong_polarity():
+    with pytest.raises(blocks.BlockError):
+        blocks.dc_figures(Logged(sweep_log(gain=-3.0)), {"pp_ua": 200.0})
+    with pytest.raises(blocks.BlockError):
+        blocks.dc_figures(Logged(sweep_log(lsb=-2.4)), {"pp_ua": 200.0})
+
+
+def test_dc_figures_fail_on_a_missing_value():
+    values = sweep_log()
+    del values["lit"]
+    with pytest.raises(spice.SpiceError):
+        blocks.dc_figures(Logged(values), {"pp_ua": 200.0})
+
+
+def tap_log(step_even=1.0, step_odd=1.0, steer_even=VDD, steer_odd=VDD):
+    """Averages of both halves without and with the tap, its sign bit set."""
+    sign_even = 1 if steer_even > VDD / 2 else -1
+    sign_odd = 1 if steer_odd > VDD / 2 else -1
+    values = {"evenoff": 0.030, "oddoff": 0.031}
+    values["evenon"] = values["evenoff"] + sign_even * step_even * blocks.TAP_CODE * 1e-3
+    values["oddon"] = values["oddoff"] + sign_odd * step_odd * blocks.TAP_CODE * 1e-3
+    for state in ("off", "on"):
+        values.update({f"steereven{state}": steer_even, f"steerodd{state}": steer_odd})
+    return values
+
+
+def test_tap_step_per_code_per_side():
+    assert blocks.tap_step(Logged(tap_log()), VDD) == pytest.approx(1.0)
+    assert blocks.tap_step(Logged(tap_log(2.0, 2.0, 0.0, VDD)), VDD) == pytest.approx(2.0)
+
+
+def test_tap_step_fails_on_sign_metastability_or_mismatch():
+    values = tap_log()
+    values["evenon"], values["oddon"] = values["evenoff"] - 0.02, values["oddoff"] - 0.02
+    with pytest.raises(blocks.BlockError):
+        blocks.tap_step(Logged(values), VDD)
+    with pytest.raises(blocks.BlockError):
+        blocks.tap_step(Logged(tap_log(steer_even=0.6)), VDD)
+    values = tap_log()
+    values["steeroddon"] = 0.0
+    with pytest.raises(blocks.BlockError):
+        blocks.tap_step(Logged(values), VDD)
+    with pytest.raises(blocks.BlockError):
+        blocks.tap_step(Logged(tap_log(1.0, 1.3)), VDD)
+    with pytest.raises(blocks.BlockError):
+        blocks.tap_step(Logged(tap_log(1.3, 1.0)), VDD)
+
+
+def test_periodic_baseline_removes_ripple_only():
+    t = np.arange(0, 40 * UI, 1e-12)
+    ripple = 0.005 * np.sin(2 * np.pi * t / (2 * UI)) + 0.002 * np.sin(2 * np.pi * t / UI + 0.3)
+    step = np.where(t > 10 * UI, 0.1 * (1 - np.exp(-(t - 10 * UI) / UI)), 0.0)
+    result = blocks.periodic_baseline(t, ripple + step - 0.05, 6 * UI, 2 * UI)
+    assert result == pytest.approx(step, abs=2e-6)
+
+
+def test_periodic_baseline_rejects_a_window_outside_the_record():
+    t = np.linspace(0, 10 * UI, 1001)
+    with pytest.raises(ValueError):
+        blocks.periodic_baseline(t, np.zeros_like(t), 9 * UI, 2 * UI)
+    with pytest.raises(ValueError):
+        blocks.periodic_baseline(t, np.zeros_like(t), 2 * UI, 0.0)
+    with pytest.raises(ValueError):
+        blocks.periodic_baseline(t, np.full_like(t, np.nan), 2 * UI, 2 * UI)
+
+
+def test_pulse_response_in_mv_from_bit_start():
+    t = np.arange(0, 20 * UI, 1e-12)
+    light = blocks.PULSE_BIT * UI + 3e-9
+    pulse = 0.2 * np.exp(-((t - light) / 300e-12) ** 2)
+    ripple = 0.004 * np.sin(2 * np.pi * t / (2 * UI))
+    data = {"time": t, "even": pulse + ripple, "odd": pulse - ripple}
+    times, values = blocks.pulse_response(data, "long")
+    assert times[np.argmax(values)] == pytest.approx(3e-9, abs=2e-12)
+    assert values.max() == pytest.approx(200.0, rel=1e-3)
+
+
+def test_noise_figure_integrates_to_the_stop_frequency():
+    f = np.logspace(6, np.log10(blocks.NOISE_DECK_STOP), 200)
+    data = {"noise.dat": {"frequency": f, "onoise_spectrum": np.full_like(f, 1e-9)}}
+    rms = blocks.noise_figure(data)
+    assert rms == pytest.approx(1e-9 * np.sqrt(blocks.NOISE_STOP - f[0]) * 1e3, rel=1e-6)
+
+
+def test_noise_figure_fails_on_a_garbled_record():
+    f = np.logspace(6, 10.3, 50)
+    with pytest.raises(blocks.BlockError):
+        blocks.noise_figure({"noise.dat": {"frequency": f}})
+    with pytest.raises(ValueError):
+        blocks.noise_figure({"noise.dat": {"frequency": f, "onoise_spectrum": np.full_like(f, np.nan)}})
+
+
+def test_missing_slicer_noise_figure_fails(monkeypatch):
+    from model import slicer_noise
+
+    monkeypatch.setattr(slicer_noise, "measure", lambda *args: {"offset_mv": 0.5})
+    with pytest.raises(blocks.BlockError):
+        blocks.slicer_noise("header", "netlist", VDD, "folder")
+    monkeypatch.setattr(slicer_noise, "measure", lambda *args: {"noise_mv": float("nan"), "offset_mv": 0.5})
+    with pytest.raises(blocks.BlockError):
+        blocks.slicer_noise("header", "netlist", VDD, "folder")
+
+
+def test_codes_near_the_mean_and_the_floor():
+    assert blocks.mean_code(200.0) == 79
+    assert blocks.mean_code(400.0) == 146
+    assert blocks.floor_code(200.0) == 39
+    assert blocks.floor_code(400.0) == 66
+
+
+def test_dc_pins_put_rdac_and_tap_on_sources():
+    codes = {"rdac": 79, "ctle": 9, "tap": 0, "thr_d0": 0, "thr_e0": 0, "thr_d1": 0, "thr_e1": 0}
+    pins = blocks.dc_pins(codes)
+    assert pins[:8] == [f"rb{bit}" for bit in range(8)]
+    assert pins[8:12] == ["vdd", "vss", "vss", "vdd"]
+    assert pins[12:18] == [f"tb{bit}" for bit in range(6)]
+    assert pins[18] == "vdd"
+    assert len(pins) == len(blocks.code_pins(codes))
+
+
+def test_run_all_returns_every_result_by_name():
+    results = blocks.run_all([("a", lambda: 1), ("b", lambda: 2), ("c", lambda: 3)])
+    assert results == {"a": 1, "b": 2, "c": 3}
+
+
+def test_run_all_raises_the_first_failure():
+    def fail():
+        raise blocks.BlockError("no figure")
+    with pytest.raises(blocks.BlockError):
+        blocks.run_all([("a", lambda: 1), ("b", fail)])
+
+
+def tapped_pulses(step_mv, code=blocks.PULSE_TAP_CODE, delay=150e-12, flip=True):
+    """Pulse records without and with the tap, the tap flipping on the odd half after the one."""
+    t = np.arange(0, blocks.PULSE_BITS * UI + 2e-9, 2e-12)
+    light = blocks.PULSE_BIT * UI + 2e-9
+    pulse = 0.4 * np.exp(-((t - light) / 250e-12) ** 2)
+    plain = {"time": t, "even": pulse - 0.3, "odd": pulse - 0.3}
+
+    # Hold the tap at +code steps on the zeros, then -code steps for one UI on the odd half
+    baseline = code * step_mv * 1e-3
+    odd = blocks.PULSE_PHASE + UI + delay + 2 * UI * np.arange(40)
+    after = odd[odd > light][0]
+    window = (t > after - UI / 2) & (t < after + UI / 2)
+    flipped = np.where(window & flip, -baseline, baseline)
+    tapped = {"time": t, "even": plain["even"] + baseline, "odd": plain["odd"] + flipped}
+    return plain, tapped
+
+
+def test_tap_in_lane_from_the_flip_after_the_one():
+    plain, tapped = tapped_pulses(2.2)
+    assert blocks.tap_in_lane(plain, tapped, "long", 150e-12) == pytest.approx(2.2, rel=1e-6)
+
+
+def test_tap_in_lane_fails_when_the_tap_never_flips():
+    plain, tapped = tapped_pulses(2.2, flip=False)
+    with pytest.raises(blocks.BlockError):
+        blocks.tap_in_lane(plain, tapped, "long", 150e-12)
