@@ -6,7 +6,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup tables channel lane test signoff clean
+.PHONY: setup tables channel lane lane-cold params logic test signoff clean
 
 setup: $(VENV)/.installed
 
@@ -27,8 +27,23 @@ channel: setup
 
 # transistor lane at typical, then its eye plot
 lane: setup
-	-signoff sim signoff/sumlux.toml lane --corner typical
+	signoff sim signoff/sumlux.toml lane --corner typical
 	$(PYTHON) model/plot_eye.py build/signoff/sumlux.sim.lane/spec/lane/typical/lane.npz doc/lane_eye.png
+
+# transistor lane at ss, 1.14 V, 0 C, where the TIA output sits lowest
+lane-cold: setup
+	signoff sim signoff/sumlux.toml lane --corner slow --at temp=0
+
+# model bench at each corner, then the bit-level parameters that the logic bench reads
+params: setup
+	for corner in typical slow fast; do \
+		signoff sim signoff/sumlux.toml model --corner $$corner && \
+		$(PYTHON) model/params.py --corner $$corner || exit 1; \
+	done
+
+# logic bench and reset test on the committed parameters
+logic: setup
+	$(PYTHON) tb/run_logic.py
 
 test: setup
 	$(PYTHON) -m pytest

@@ -19,6 +19,13 @@ Two-point AC sweep returned one point
   ``ac lin 2 1k 800meg`` in ngspice 45 returned only the 1 kHz point. The tests
   use three points.
 
+Cursors outside the record came back silently
+  ``channel.cursors()`` sampled the pulse with ``np.interp``, which holds the
+  end values, so a pre-cursor asked for before the record's start came back as
+  the first sample, and a NaN in the pulse gave NaN cursors. It now checks the
+  trace and samples through ``measure.sample()``, which raises on both, and
+  ``tests/test_channel.py`` holds both cases.
+
 Inline comments after a star
   A ``*`` comment on an element line fails with "unknown parameter". Inline
   comments use ``;`` or ``$``.
@@ -69,15 +76,31 @@ Bias outputs 7% high
   Channel-length modulation of the NMOS that feeds the PMOS reference (0.69 V
   against 0.40 V) raised every output. That device is now 6% narrower.
 
-TIA output common mode low at ss, 1.14 V, 0 C
-  ``bench/frontend.sp`` gives 0.575 V there (0.630 V at slow), under the
-  0.60 V budget. A wider M2 would raise it at the cost of capacitance at the
-  output and bandwidth. This is open.
+TIA output low on the long fibre's zeros at ss, 1.14 V, 0 C
+  The output sat at 0.575 V in the dark and 0.490 V on a run of zeros of the
+  long fibre, which left the first CTLE stage's signal-side tail with 44 mV
+  (``bench/cold.sp``). M2 at 16, 24 and 32 um reached only 0.543, 0.569 and
+  0.585 V, and pushed gm2*R1 out of its budget. R1 is now split, and the
+  output is taken from a tap at three quarters of R1 while M1's drain and M2's
+  gate stay at the full R1. The output then sits a quarter of VSG2 higher. On
+  zeros it reads 0.655 V with 0.160 V of tail, and the DC transimpedance falls
+  by 2.5 dB to 59.2 dBOhm at slow (``bench/frontend.sp``). The signal at the
+  slicer falls by the same quarter.
 
 Input pole not at twice the drain pole
   The two poles sit close together (gm1 about 3.4 mS, about 50 fF at the drain
-  node), so the TIA's bandwidth is 1.46 GHz at typical and 1.04 GHz at slow.
-  The response has no peaking. This is open.
+  node), so the TIA's bandwidth is 1.52 GHz at typical and 1.07 GHz at slow.
+  A two-pole fit of ``bench/frontend.sp`` gives a complex pair at 2.05 to
+  2.09 GHz with a Q of 0.54 to 0.55 at typical, and real poles at 1.13 and
+  2.66 GHz at slow. The response has no peaking. This is open.
+
+gm2*R1 of 1.31 at ff with rsil at wcs
+  Within one process corner rsil moves by 1.32 from bcs to wcs, which leaves
+  about 4% for everything else in the 0.8 to 1.25 budget. The 7 uA copy of M2
+  carries 8.5 uA at ff and 0 C, and the OTA that forces VSG2 across the rsil
+  string is 10 mV off there. Units of 0.8 um with the copy at 6 uA gave 1.246
+  at ff with wcs and 0.842 at ss with bcs. That leaves no margin, so it was not
+  taken, and the case is listed in ``signoff/pending``.
 
 CTLE and summer
 ---------------
@@ -99,6 +122,13 @@ Cascodes cost tail headroom
   The tail VDS fell from 0.163 to 0.144 V at slow because the input devices
   needed more VGS at their lower VDS. Widening them from 48 to 64 um restored
   0.161 V.
+
+Top-code peaking short at ss with rsil at bcs
+  With ss transistors and rsil and cap_cmim at bcs, the top CTLE code gives
+  9.19 dB at 800 MHz with the inputs held at 0.60 V (10.06 dB at the TIA's own
+  0.76 V common mode) in ``bench/ctle.sp``, against the 10 dB held at slow.
+  Low rsil lowers gm*Rs while the slow transistors keep gm low. This crossed
+  corner has no row and is listed in ``signoff/pending``.
 
 Tap full scale short
   A 0.5 um DAC unit gave 101 mV at typical, because the narrow finger carries
@@ -126,11 +156,31 @@ Kickback on the threshold gates
   monotone. The switches now scale with the bit weight and each level carries
   about 100 fF of MIM decoupling.
 
-StrongARM too slow at slow
-  Regeneration stalls near mid-rail at 1.14 V and 100 C, with a time constant
-  of about 45 ps. Sizing sweeps gained about 15%, and clock to q is still
-  362 to 367 ps at slow against a budget of 270 ps (``bench/slicer.sp``). This
-  is open and leaves about 5 ps of the tap loop's 105 ps margin at slow.
+Tap loop too long at slow
+  StrongARM and SR latch took 362 ps from clock to q at slow, where
+  regeneration stalls near mid-rail at 1.14 V and 100 C. The summer's fixed
+  tail met rsil at 1.40 times typical, so its output common mode fell to
+  0.72 V with the tap on and its time constant was 79 ps. A common-mode loop
+  now holds the summer output at 0.75 vdd with a 0.8 kohm load, and the
+  StrongARM has a wider tail and regenerative pairs. The tap loop, from the
+  slicer's clock edge to the other summer within 10% of its step, is 342, 484
+  and 246 ps at typical, slow and fast, and 524 ps at ss, 1.14 V, 0 C
+  (``model/slicer_blocks.py``). The slicers and summers draw about 1.07 mA
+  more at typical.
+
+Summer common-mode loop stuck at its floor
+  A 64 um tail device needed about 0.46 V on its gate, below the loop
+  amplifier's output floor, so the common mode sat 50 mV low. A 16 um by
+  0.5 um tail device (gate at 0.62 to 0.66 V) and 2 um long sense devices fixed
+  it. With a large differential output the gate sensing still puts the common
+  mode 7 to 36 mV below 0.75 vdd, most at fast.
+
+Decision memory in the StrongARM
+  The 0.3 um precharge devices on fp and fn left 10 mV of the last decision
+  between them at typical. With an input that toggles every cycle this made
+  clock to q look 30 to 100 ps faster, and the first lane's slicer figures were
+  taken that way. fp and fn now have no precharge device and start near
+  vdd - Vt, and equalisers bring the residue under 0.1 mV.
 
 State-dependent latch load
   Driving the output latch from the StrongARM nodes made their load depend on
@@ -149,11 +199,58 @@ Binary weights from scaled widths
   A 0.15 um device carries 1.55 times the current per um of a 1.2 um one, so
   the bit weights now use parallel copies of one unit device.
 
-Threshold LSB moves with the corner
-  The LSB is 2.00 mV at typical, 1.03 mV at slow and 3.34 mV at fast, because
-  the reference ladder is a fixed fraction of vdd while the input common mode
-  moves. The transfer is monotone at every corner measured. A ladder that
-  tracks the summer's common mode is needed and is not built yet.
+Threshold LSB moved with the corner
+  The LSB was 2.00 mV at typical, 1.03 mV at slow and 3.34 mV at fast, because
+  the reference ladder is a fraction of vdd while the summer's common mode
+  followed rsil. Even with the common mode matched, 0.15 um threshold units
+  against 2.5 um input fingers gave 1.34 to 2.60 mV. The summer now holds its
+  output at 0.75 vdd, the ladder is centred there, and the input pair is built
+  from 0.3 um fingers that match 0.3 um threshold units. The block run gives
+  1.58 to 2.38 mV at all seven corners, monotone. The single-slicer design
+  deck (``bench/slicer.sp``, ideal source, threshold read at the source) reads
+  about 15% lower than the block run, with 1.52 mV at slow, and the cause is
+  not found.
+
+Kickback onto the shared summer output
+  The input pair's Cgd coupled the split of fp and fn onto the summer output
+  that the data and error slicers share. Cross-coupled 2 fF MIM neutralising
+  capacitors and the lower-impedance summer cut the kick with a 5 mV input from
+  7.0 to 0.8 mV at typical, and it lands 98 ps before the decision. A decision
+  near dlev still kicks by 9.2 mV at typical, 6.8 mV at slow and 15.9 mV at
+  fast, about 12 ps after the clock edge and inside the error slicer's
+  aperture, because the input devices are in triode there and Cgd no longer
+  matches the fixed capacitor. It shifts dlev by a fixed amount rather than
+  the tap. An isolating stage or a summer output for each slicer would remove
+  it, and neither is built.
+
+Residual offset stuck at the midscale carry
+  In the first 20-sample trim run (an earlier slicer, ``bench/slicer_trim.py``
+  at typical) two samples ended at 12.2 and 15.3 mV against the 12 mV limit.
+  In both the loop stayed at code 128 with both crossings there, because the
+  step from thr -1 to thr 0 switches every bit at once and mismatch of the
+  minimum threshold devices opened a gap wider than the offset. Without
+  mismatch the present slicer still has a 2.9 mV step at that carry (-2.29 mV
+  at thr -1, +0.65 mV at thr 0). The threshold units are now 0.3 um, and the
+  result of the 20-sample run on the present slicer is in the README. A carry
+  with a small designed overlap would remove the gap for good.
+
+Threshold DAC not linear
+  Without mismatch, thr -64, -32, +32 and +64 give -150.0, -57.9, +48.8 and
+  +87.2 mV, about 2.9 mV a code below zero and 1.2 mV a code above it. The
+  model takes its threshold step from a measurement at the corner, and the
+  nonlinearity is open.
+
+Decisions moved with the time step
+  At ngspice's default reltol the slicer's decisions moved by up to 6 mV
+  between a 5 ps and a 50 ps time step. At reltol=1e-4 they agree within
+  0.3 mV, so the trim and noise decks set it.
+
+Slicer noise fit failed on decision memory
+  On the earlier slicer at slow the decisions of a noiseless staircase
+  alternated, because the threshold after a one sat about 5 mV above the
+  threshold after a zero. The fit in ``model/slicer_noise.py`` now has one
+  threshold for each previous decision and reports the difference as
+  memory_mv. The present slicer's equalisers bring it to 0.33 to 0.36 mV.
 
 Divider and deserialiser
 ------------------------
@@ -208,6 +305,167 @@ Slow lane closed with the typical codes
   sampling instant, so the tap decision from
   the odd slicer arrives too late (clock to q of 362 ps at slow), and rdac at
   code 79 leaves about 40 mV of offset because its step is 2.37 uA there. The
-  fast lane gave no errors in 172 bits. This is open: the slicer must regain
-  its 200 ps budget at slow, and the codes per corner come from the logic,
-  which is not written yet.
+  fast lane gave no errors in 172 bits. The faster tap loop and the codes that
+  the logic now finds on the model at each corner closed it: the lane at slow
+  gives 0 errors in 172 bits with the tap loop at 484 ps (the lane bench at
+  slow, schematic).
+
+Crossed corners
+---------------
+
+Each block's shortest deck was run once outside CI at four crossings that the
+specification's ranges allow: ss at 1.14 V and 0 C, ff at 1.14 V and 100 C, ss
+transistors with rsil and cap_cmim at bcs, and ff transistors with rsil and
+cap_cmim at wcs (``bench/corners/ss_cold.inc``, ``ff_hot.inc``,
+``ss_bcs.inc``, ``ff_wcs.inc``). The front end, CTLE, summer and deserialiser
+figures come from ``bench/frontend.sp``, ``bench/ctle.sp``,
+``bench/summer_tap.sp`` and ``bench/deser.sp``, and the slicer figures from
+``model/slicer_blocks.py``, all schematic. Peaking is given with the CTLE
+inputs at 0.60 V, and in brackets at the TIA's own dark common mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 0 C
+     - ff, 100 C
+     - ss, passives bcs
+     - ff, passives wcs
+   * - TIA output, dark and on zeros (V)
+     - 0.718, 0.655
+     - 0.852, 0.792
+     - 0.762, 0.694
+     - 0.922, 0.868
+   * - First CTLE tail VDS on zeros (V)
+     - 0.160
+     - 0.418
+     - 0.248
+     - 0.430
+   * - gm2*R1 (budget 0.8 to 1.25)
+     - 0.98
+     - 1.11
+     - 0.88
+     - 1.31, over
+   * - TIA DC transimpedance (dBOhm), bandwidth (GHz), noise (uA rms)
+     - 57.5, 1.48, 0.48
+     - 56.9, 1.21, 0.58
+     - 58.0, 1.21, 0.54
+     - 56.3, 1.69, 0.50
+   * - CTLE peaking, top and bottom code (dB)
+     - 9.68 (11.24), -3.35
+     - 10.01 (10.21), -3.65
+     - 9.19 (10.06), -3.45
+     - 11.52 (12.22), -3.48
+   * - Summer tap settling and time constant (ps)
+     - 154, 72
+     - 124, 51
+     - 144, 66
+     - 128, 53
+   * - Tap loop (ps), slicer clock to q (ps), threshold LSB (mV)
+     - 524, 433, 1.63
+     - 296, 224, 1.94
+     - 467, 376, 1.58
+     - 260, 187, 2.38
+   * - Deserialiser errors in 304 bits, narrowest window (ps)
+     - 0, 443
+     - 0, 536
+     - 0, 474
+     - 0, 579
+
+Every block works at every crossing, and the threshold transfer is monotone at
+each. The ss, 0 C case missed the TIA's headroom on the long fibre's zeros and
+was mended (see Front end), and it is now held by two rows of the project's
+configuration and ``make lane-cold``. Two cases still miss and are listed in
+``signoff/pending``: gm2*R1 of 1.31 at ff with passives at wcs, and the top
+code's 9.19 dB at ss with passives at bcs. A decision near dlev kicks the
+summer output by 23.6 mV at ff with passives at wcs. At ff and 100 C the
+deserialiser deck took its slicer and buffer delays from the slow corner,
+because it picks them by vdd.
+
+Model
+-----
+
+rdac trained 7 codes off the centre
+  The pulse starts at the zero level, where the summer compresses, so its DC
+  gain (1.84 mV/uA at typical) is 20% below the gain at mid-scale (2.28). With
+  the mid-scale gain in the parameters the logic trained rdac to 68 instead of
+  75, about 40 mV off centre in the lane. The parameters now carry the pulse's
+  own DC gain, and the mid-scale gain serves only the half-step offset term.
+
+Slice operating points slow to converge
+  gmin stepping never converges on the slice's latches, and ``.nodeset`` did
+  not help. ``.options gminsteps=0`` cuts an operating point from 47 s to 16 s
+  with the same answer. The tap step therefore comes from two short transients
+  (tap off and on), because the latches sit at their metastable point in any
+  operating point.
+
+Model eye above the transistor eye (row model_agreement)
+  The model's noise-free eye on the lane's bits, tap and sampling instant
+  exceeds the transistors' by 24.2% at typical (189.5 against 152.6 mV) and
+  43.7% at slow (306.9 against 213.5 mV), and meets the 20% limit at fast
+  (121.1 against 101.1 mV, 19.8%) in the lane bench. The slice's transfer
+  from light to slicer input is not linear, with the zero side compressed. At
+  slow, with rdac at the mean code, a run of zeros sits at -311 mV and a run of
+  ones at +548 mV. A single one from the zero level peaks at 435 mV, while a
+  single zero from the one level dips by 702 mV and leaves 370 mV at the next
+  bit. The first post-cursor left after the tap therefore depends on the
+  current bit (-32 mV for a zero, +69 mV for a one at slow with tap 33), and no
+  single tap step cancels it. The worst level is a one after a zero that
+  follows a run of ones (110 mV in the lane against 189 mV from
+  superposition). Three attempts are recorded, each with the lane at typical,
+  slow and fast or on its samples:
+
+  1. The long fibre's CTLE code was lowered from 9 to 5 for less swing at the
+     summer. With an early stand-in for the slicer timing figures the error at
+     typical fell from 47.9% to 28.3%, and with the final slicer it is 24.3%
+     (slow 43.7%, fast 19.8%). The code stays.
+  2. The tap step was measured as it acts in the loop, from a pulse of the
+     whole slice with the tap on (2.22, 3.01 and 1.95 mV a code at typical,
+     slow and fast against 2.19, 2.48 and 2.08 mV at DC), and the model and
+     the logic used it. The lane gave 24.9%, 52.1% and 16.2%, worse at typical
+     and slow, so the model keeps the DC step and the lane prints both.
+  3. A rising pulse after zeros and a falling pulse after ones, with the eye
+     enumerated over the cursor window, evaluated on the lane's bits without a
+     lane run, gave 26.0%, 41.1% and 20.1% and errs low (112.7 against
+     152.4 mV at typical). It was not taken into the model.
+
+  The best figures are the ones above. A model with memory followed by the
+  static light-to-slicer curve from a DC light sweep, or a summer whose swing is
+  centred and symmetric so that superposition holds, are the next steps. The
+  row stays in ``signoff/pending``.
+
+Logic
+-----
+
+Sign-sign LMS stopped short of the post-cursor
+  On the stand-in channel a tap started at 0 stopped at 24 where 38 cancels
+  the first post-cursor, and a swapped update sign still passed. Sign-sign LMS
+  puts dlev at the median of the ones, so a first pre-cursor larger than the
+  post-cursor left after the tap sets the error sign by itself. The tap and
+  dlev now take votes only from ones with a zero after them and a zero two
+  bits before, which leaves the previous bit as the only ISI that the error
+  sees. The tap then converges from 0 and from its starting value.
+
+rdac off the eye centre after the DFE
+  CAL_REPLICA centres rdac with the tap at zero, and uneven leftover ISI
+  (pre-cursor +54.8 mV, second post-cursor -35.6 mV on a typical model) moved
+  the midpoint of the 13/16 and 3/16 crossings 2.1 codes off the eye that the
+  DFE opens. RECENTRE now runs the same loop on rdac again with the adapted
+  tap live and dlev held, and READAPT lets the tap and dlev follow in fine
+  steps. The large post-cursor case ends within 0.5 codes of the centre at
+  every corner (``tb/run_logic.py``).
+
+Reset released without synchronisation
+  Every flop took rst_n directly, so its release was untimed. Assertion stays
+  asynchronous, and release goes through two-flop synchronisers on rising
+  ck100 and on falling ck200 for the capture stage.
+
+dlev on its rail on the short fibre
+  At 400 uA pp the one level lies about 181 codes above the data slicer's
+  threshold at typical and 314 at slow, beyond dlev's reach of 127 codes, so
+  the error slicer reads 1 on every one and the tap keeps the channel mode's
+  starting value. The short-fibre cases therefore show that the starting tap
+  is good, not that the LMS adapted. At fast dlev settles at 102. A lower-gain
+  CTLE code for the short mode or a coarser error-slicer step is needed, and
+  the item is listed in ``signoff/pending``.
+

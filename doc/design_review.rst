@@ -52,8 +52,10 @@ First review
        eye, with about 6 mV of margin on one side.
      - high
      - The offset loop finds the codes where the ones fraction falls through
-       3/4 and through 1/4 and keeps their midpoint.
-     - Logic-bench cases on the bit-level model. Not built yet.
+       13/16 and through 3/16 (see S2) and keeps their midpoint.
+     - Logic-bench cases on the bit-level model (``tb/run_logic.py``): long
+       and short fibre with a +-20 uA front-end offset, rdac within 2 codes
+       of the eye centre.
    * - R4
      - The slicers sample later than the bench clock edge by the clkbuf delay
        and the StrongARM aperture, about 100 ps at slow, and the DFE eye falls
@@ -62,9 +64,10 @@ First review
      - A block run of clkbuf and slicer measures the delay, and the bench phase
        is the eye centre less that delay. Both eye heights are read at the
        real sampling instant.
-     - ``bench/slicer.sp`` prints ``sample_delay_ps`` (102, 139 and 78 ps at
-       typical, slow and fast), and the lane reads the eye at the bench edge
-       plus that delay. The phase sweep at slow is not built yet.
+     - The model and lane benches measure the delay in the same run
+       (``model/slicer_blocks.py``: 108.8, 148.0 and 84.2 ps at typical, slow
+       and fast), set the bench phase from it, and read both eyes at the bench
+       edge plus that delay. The phase sweep at slow is not built yet.
    * - R5
      - A photodiode current from 0 to 4/3 of pp gives 267 uA pp and a 133 uA
        mean for the 200 uA rows.
@@ -85,14 +88,18 @@ First review
        slicer trims absorb it.
      - medium
      - dlev is held at zero through calibration and loaded on entering ADAPT.
-     - A logic-bench case. Not built yet.
+     - Logic-bench case with a starting dlev of 40 codes and error-slicer
+       offsets of +-10 mV: the trims end within one code of minus the offset
+       and ADAPT starts at 40.
    * - R8
      - After a loss of light a self-synchronising PRBS7 checker predicts zeros
        from zeros and reads READY with no errors.
      - medium
      - The checker seeds once and then runs its own generator, and a word of
        zeros counts as errors.
-     - A logic-bench case with the light removed. Not built yet.
+     - Logic-bench cases with the light removed after ADAPT (ends in FAULT with
+       errors) and after CAL_REPLICA and RECENTRE (end in FAULT on a
+       time-out).
 
 Second review
 -------------
@@ -118,16 +125,18 @@ simulation. Each held for the plan as it stood.
      - rdac's LSB is raised to 2.5 uA (637.5 uA full scale) and the replica
        keeps its 32 uA sink, so the threshold reaches 605 uA.
      - rdac in ``spice/rdac.sp``. ``bench/frontend.sp`` gives an LSB of 2.33
-       to 2.67 uA over the corners, so code 255 sinks 594 to 681 uA. The logic
-       case that trains the short fibre at every corner is not built yet.
+       to 2.67 uA over the corners, so code 255 sinks 594 to 681 uA. The
+       logic bench trains the short fibre at 400 uA pp at every corner with
+       rdac inside both crossings.
    * - S2
      - PRBS7 has plateaus of the ones fraction at 96/127 and 32/127, both just
        above the 3/4 and 1/4 targets, so both crossings land at a plateau's
        upper end and the midpoint moves by about 0.2 of a half swing.
      - high
-     - Symmetric targets away from the plateaus, such as 13/16 and 3/16, with
-       a logic case that has a large post-cursor.
-     - Not built yet.
+     - Symmetric targets away from the plateaus, 13/16 and 3/16, with a logic
+       case that has a large post-cursor.
+     - Logic-bench case with the first post-cursor at 0.8 of the main at every
+       corner: rdac ends within 0.5 codes of the eye centre after the DFE.
    * - S3
      - The deserialiser and the logic's first register both use the rising
        edge of ck200, and the logic's clock tree can delay its edge past the
@@ -136,8 +145,8 @@ simulation. Each held for the plan as it stood.
      - The logic captures words on the falling edge of ck200, and the flow
        times ck200 and ck100 as related clocks with deserialiser delays from
        transistor runs.
-     - The lane reads each word on the falling edge of ck200. The logic and
-       flow are not built yet.
+     - The lane reads each word on the falling edge of ck200, and word_align
+       captures both words on it. The flow constraints are not built yet.
    * - S4
      - At slow on the short fibre M2 nearly turns off on long runs of ones, so
        the TIA's gain depends on the bits before and a pulse response from a
@@ -152,4 +161,94 @@ simulation. Each held for the plan as it stood.
      - high
      - A slicer noise figure at each corner from seeded transient noise and a
        fit of the decision probability, which the model must have.
-     - Not built yet.
+     - ``model/slicer_noise.py`` in the model and lane benches at every corner
+       (noise_mv of 1.02, 1.05 and 1.01 mV at typical, slow and fast), and
+       ``tests/test_slicer_noise.py``. The model stops without the figure.
+Third review
+------------
+
+The first lane was read as built (netlists, the lane's waveforms at typical
+and the figures of a sign-off run on a clean clone), and the plan for the
+logic, the model and the corners was read against the specification. Each
+case below held for the design as it stood then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Slow corner: StrongARM and SR latch took 362 ps from clock to q
+       against 270 ps in the tap-loop budget, so the other half's tap settled
+       after the next sampling instant, and the lane at slow gave 25 errors in
+       172 bits with the typical codes.
+     - high
+     - A common-mode loop holds the summer output at 0.75 vdd with a
+       0.8 kohm load, and the StrongARM has a wider tail and regenerative
+       pairs. The slicers and summers draw about 1.07 mA more at typical.
+     - The lane bench prints tap_loop_ps at every corner from a block run
+       of clkbuf, slicers and both summers (342, 484 and 246 ps at typical,
+       slow and fast, 524 ps at ss, 1.14 V, 0 C), and the lane at slow and
+       fast gives 0 errors with the logic's codes.
+   * - L2
+     - In the lane at typical the differential summer output dipped by 32 mV
+       (median, up to 48 mV) in the 30 ps before the sampling instant. The
+       data and error slicers share each summer output, so the error slicer
+       deciding near dlev saw a moved signal.
+     - medium
+     - Cross-coupled 2 fF neutralising capacitors on the input pair and
+       the lower-impedance summer. The kick with a 5 mV input fell from 7.0 to
+       0.8 mV at typical and lands about 100 ps before the decision. A
+       decision near dlev still kicks by 7 to 16 mV inside the error slicer's
+       aperture, and it is listed as open.
+     - The block run in the model and lane benches prints kick_small_mv,
+       kick_dlev_mv and kick_lead_ps at every corner, and the lane reads its
+       eye at the sampling instant.
+   * - L3
+     - A slicer with no offset, read by the offset loop as plain binary like
+       rdac: the ones fraction is 1/2 at code 0, near 0 for codes 1 to 127
+       and near 1 for 128 to 255, so the loop flags a rail and the commonest
+       case ends in FAULT.
+     - high
+     - The loop works in offset binary for every DAC with rails at 0 and 255.
+       The register block converts its code for a slicer as thr = code - 128
+       and adds dlev with saturation for the error slicers.
+     - Logic-bench cases with slicer offsets of 0, +1 and -1 LSB, which end
+       trimmed and unflagged, and a case that runs the loop against the
+       reference search of ``model/crossing.py``.
+   * - L4
+     - Short fibre at 400 uA pp with rdac at its lowest LSB (2.33 uA, 594 uA
+       at code 255): a +32 uA front-end offset puts the 3/16 crossing past the
+       rail, so the link ends in FAULT while the eye centre is well inside the
+       range.
+     - medium
+     - A crossing beyond a rail is taken at the rail, and a target is flagged
+       only when both of its crossings lie beyond a rail. The clipped midpoint
+       then lies within half the clipped distance of the centre.
+     - Logic-bench cases on the short fibre with rdac's LSB at 2.33 uA and a
+       +32 uA offset at every corner, and one whose offset puts the 3/16
+       crossing past the rail: both train unflagged, and an offset beyond the
+       range ends flagged.
+   * - L5
+     - ss, 1.14 V, 0 C: the TIA output sat at 0.575 V in the dark and fell to
+       0.49 V on a run of zeros of the long fibre, which left the first CTLE
+       stage's signal-side tail with 44 mV. That is pattern memory that one
+       tap cannot remove, and no locked corner looks there.
+     - high
+     - The TIA output is taken from a tap at three quarters of R1, while M2's
+       gate stays on M1's drain, so the output sits a quarter of VSG2 higher.
+       It reads 0.655 V on zeros with 0.160 V of tail. The transimpedance
+       falls by 2.5 dB (59.2 dBOhm at slow).
+     - Bench ``cold`` at slow with ``--at temp=0`` (rows tia_out_zeros_cold
+       and ctle_tail_zeros_cold of the project's configuration), and
+       ``make lane-cold``.
+   * - make
+     - ``make lane`` ran ``signoff sim`` behind a dash, so a lane that could
+       not run still let the target pass and plot an old eye.
+     - medium
+     - The dash is removed, so a failed run stops the target.
+     - ``make lane``.

@@ -10,7 +10,8 @@ Systems, 2010), Section II. A replica TIA makes the signal pseudo-differential,
 and a current DAC at the signal TIA's input removes the mean photocurrent. Two
 capacitively degenerated stages form the CTLE, and a half-rate one-tap DFE
 feeds StrongARM data and error slicers, whose decisions a CMOS 1:8
-deserialiser brings to 200 MHz.
+deserialiser brings to 200 MHz. SystemVerilog logic forms the 16-bit words at
+100 MHz and trains every code of the slice.
 
 ```
  PRBS7 -> VCSEL pole -> Gaussian fibre -> photodiode 200 fF           (bench)
@@ -26,50 +27,77 @@ deserialiser brings to 200 MHz.
                       slicer d0  slicer e0     slicer d1  slicer e1
                            \_________\______ deser x2 ____/________/
                                          | 8 bits at 200 MHz each
+                                         v
+                      rtl: word align, PRBS7 check, sequencer, offset loop, LMS, registers
  ck0, ck180 (800 MHz) --> clkbuf --> clkdiv (400, 200, 100 MHz)
 ```
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice, with
-junction areas and estimated wire loads. Nothing is drawn or extracted yet,
-and no figure comes from the model, which is not written yet. The lane carries
-PRBS7 over the long fibre at 200 uA pp with the codes set by hand in
-`bench/lane_codes.toml` (rdac 79, CTLE 9, tap 44), 40 settling bits and then
-at least 160 compared bits. A run of this length proves no low error rate.
+The lane bench measures the blocks at each corner, runs the statistical-eye
+model on those measurements, lets the SystemVerilog logic train the slice on
+the bit-level form of the model, and then runs the whole transistor lane with
+the codes that the logic found. Each lane run carries PRBS7 over the long
+fibre at 200 uA pp, 40 settling bits and then at least 172 compared bits. A run
+of this length proves no low error rate. Schematic figures come from ngspice
+runs with junction areas and estimated wire loads; nothing is drawn or
+extracted yet. Model figures are estimates at a BER of 1e-12 with the front
+end's noise from `.noise`, the slicer's decision noise from seeded transient
+runs, and 3 ps rms of clock jitter.
+
+| Figure | Typical | Slow | Fast | Limit | From |
+|---|---|---|---|---|---|
+| Lane bit errors, codes from the logic | 0 in 173 | 0 in 172 | 0 in 173 | 0 in at least 127 | schematic |
+| Lane inner eye at the slicer input, at the sampling instant (mV) | 152.6 | 213.5 | 101.1 | none | schematic |
+| Model eye on the same bits, tap and instant (mV) | 189.5 | 306.9 | 121.1 | none | model |
+| Model against transistors, eye height (%) | 24.2 | 43.7 | 19.8 | at most 20 | both |
+| Energy, TIA to deserialiser with clock buffers (pJ/bit) | 3.21 | 2.45 | 4.10 | 16 (stretch 10), typical | schematic |
+| Tap loop, slicer clock to the other summer within 10% (ps) | 342 | 484 | 246 | within the 625 ps UI | schematic |
+| Sample delay, bench edge to sampling instant (ps) | 108.8 | 148.0 | 84.2 | none | schematic |
+| Codes found: rdac, tap, dlev (CTLE 5) | 75, 17, 56 | 79, 33, 123 | 70, 13, 29 | none | logic on the model |
+| TIA output common mode, signal and replica (V) | 0.832, 0.831 | 0.759, 0.757 | 0.923, 0.921 | none | schematic |
+| gm2*R1 of the signal TIA | 1.06 | 1.19 | 0.99 | 0.8 to 1.25 (design budget) | schematic |
+| Long fibre opening at 1e-12 (mV) | 150.9 | 251.0 | 89.9 | at least 20 at slow | model |
+| Short fibre opening at 1e-12, 400 uA pp (mV) | 640.8 | 961.8 | 406.8 | at least 20 at slow | model |
+| Slicer decision noise (mV rms) | 1.02 | 1.05 | 1.01 | none | schematic |
+
+These come from `signoff sim signoff/sumlux.toml lane --corner X` at each
+corner (the lane bench, which also prints the model figures). The energy is
+the charge drawn from the slice's supply over the compared bits, plus the
+20 uA reference, times the supply voltage. The photodiode bias, which carries
+the mean photocurrent, and the logic inputs that load the words have supplies
+of their own and are not counted.
+
+The model's eye misses the 20% agreement at typical and slow. The slice's
+transfer from light to slicer input compresses the zero side, so the model's
+superposition of pulse responses overstates the eye. The three attempts and
+their figures are in `doc/design_notes.rst`, and the row stays open. The
+short-fibre opening superposes a 400 uA pulse whose main cursor lies far
+beyond the summer's linear range, so it is optimistic, and the transistor lane
+over the short fibre that would check it is not built yet.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Lane at typical: bit errors | 0 in 172 bits | 0 in at least 127 | `make lane` (`signoff sim signoff/sumlux.toml lane --corner typical`) |
-| Lane at typical: energy, TIA to deserialiser with clock buffers | 2.37 pJ/bit | 16 (stretch 10) | the same run |
-| Lane at typical: inner eye at the slicer input, at the sampling instant | 181 mV | none | the same run |
-| Lane at typical: TIA output common mode, signal and replica | 0.698 and 0.706 V | none | the same run |
-| Lane at typical: gm2*R1 of the signal TIA | 1.12 | 0.8 to 1.25 (design budget) | the same run |
-| Lane at slow, codes set for typical | 25 errors in 172 bits, eye closed, 1.96 pJ/bit | 0 | `make signoff` (`signoff run signoff/sumlux.toml`), lane at slow |
-| Lane at fast, codes set for typical | 0 errors in 172 bits, eye 60.4 mV, 2.83 pJ/bit | 0 | the same run, lane at fast |
-| CTLE peaking at 800 MHz, slow, top and bottom code | 11.55 and -3.90 dB | at least 10, at most 2 | `signoff sim signoff/sumlux.toml ctle --corner slow` |
-| TIA DC transimpedance, slow, schematic | 61.8 dBOhm | at least 58, on the extracted TIA | `bench/frontend.sp` at slow |
-| TIA input noise to 1.6 GHz, slow, schematic | 0.50 uA rms | at most 1.5, on the extracted TIA | `bench/frontend.sp` at slow |
-| Slicer clock to q, 5 mV input, typical and slow | 268 to 278 ps, 362 to 367 ps | 270 ps (design budget) | `bench/slicer.sp` |
-| Slicer threshold LSB, typical | 2.00 mV | 2 mV (design budget) | `bench/slicer.sp` |
-| Deserialiser word order, typical, slow, fast | 0 errors in 304 bits each | none | `bench/deser.sp` |
+| CTLE peaking at 800 MHz, slow, top and bottom code | 11.61 and -3.85 dB | at least 10, at most 2 | `signoff sim signoff/sumlux.toml ctle --corner slow` |
+| TIA output on a run of zeros, ss, 1.14 V, 0 C | 0.655 V | at least 0.60 (own row) | `signoff sim signoff/sumlux.toml cold --corner slow --at temp=0` |
+| First CTLE tail VDS on a run of zeros, ss, 1.14 V, 0 C | 0.160 V | at least 0.15 (own row) | the same run |
+| TIA DC transimpedance, slow, schematic | 59.2 dBOhm | at least 58, on the extracted TIA | `bench/frontend.sp` at slow |
+| TIA input noise to 1.6 GHz, slow, schematic | 0.53 uA rms | at most 1.5, on the extracted TIA | `bench/frontend.sp` at slow |
+| Slicer residual offset after trim, worst of four over 20 mismatch samples, typical | TRIM_RESIDUAL | at most 12 mV | `signoff sim signoff/sumlux.toml slicer --corner typical --samples 20` |
+| Slicer offset before trim, same run | TRIM_UNTRIMMED | none | the same run |
+| Logic bench: failures, cases, unknown outputs after reset | 0, 27, 0 | 0, at least 6, 0 | `make logic` |
 
-The energy is the charge drawn from the slice's supply over the compared bits,
-plus the 20 uA reference, times the supply voltage. The photodiode bias, which
-carries the mean photocurrent, and the logic inputs that load the words have
-supplies of their own and are not counted.
-
-The lane eye at typical, folded over two UI around each sampling instant of
-the compared bits, is `doc/lane_eye.png`, made by `model/plot_eye.py` from the
-run above. The channel loss of both fibres, from ngspice AC runs of the
+All figures in the second table are schematic runs except the logic bench,
+which runs the RTL in Icarus around the bit-level model at every corner. The
+lane eye at typical, folded over two UI around each sampling instant of the
+compared bits, is `doc/lane_eye.png`, made by `model/plot_eye.py` from the
+lane run above. The channel loss of both fibres, from ngspice AC runs of the
 generated ladders, is `doc/channel_loss.png`.
 
 ![Lane eye at typical](doc/lane_eye.png)
 
-The slow corner misses the lane with the typical codes, because the slicer's
-clock to q of 362 ps lets the tap settle after the even sampling instant and
-rdac's step moves with the corner. The model rows, the slicer trim row, the
-logic and flow rows, the drawn TIA and the four faults are not built yet.
+The drawn TIA, the logic's flow, both fibres through the channel-mode
+register, the datasheet and three of the four faults are not built yet.
 `signoff/pending` lists every open item with its reason.
 
 ## Blocks
@@ -81,12 +109,12 @@ levels above (`afe.sp`, `dfe.sp`, `slice.sp`) only connect leaves.
 | Block | Ports | Function |
 |---|---|---|
 | pad_esd | pad, core, vdd, vss | Kit ESD diodes and pad metal, 150 fF at the input bias |
-| tia | in, out, vb, isink, vdd, vss | Common-gate M1, PMOS feedback M2 from out to in, rsil load R1, input sink |
+| tia | in, out, vb, isink, vdd, vss | Common-gate M1, PMOS feedback M2 from M1's drain to in, rsil load R1 with the output at three quarters of it, input sink |
 | bias | iref, vb, isink, repsink, irdac, ictle1, ictle2, isume, isumo, vdd, vss | Reference mirrors, rsil-tracking TIA sink reference, replica input load (32 uA and 350 fF) |
 | rdac | out, code0 to code7, iref, vdd, vss | 8-bit NMOS sink at the signal TIA's input, 2.5 uA a code |
 | ctle_stage | inp, inn, outp, outn, rs0, rs1, cs0, cs1, ibias, vdd, vss | Source-degenerated pair with switched Rs and Cs |
-| summer | inp, inn, tapp, tapn, tap0 to tap6, zero, outp, outn, ibias, vdd, vss | Main pair plus a tap pair steered by the other half's decision |
-| slicer | inp, inn, thr0 to thr7, ck, q, qb, vdd, vss | StrongARM latch with SR latch and a threshold DAC, 2 mV a code |
+| summer | inp, inn, tapp, tapn, tap0 to tap6, zero, outp, outn, ibias, vdd, vss | Main pair plus a tap pair steered by the other half's decision, output common mode held at 0.75 vdd |
+| slicer | inp, inn, thr0 to thr7, ck, q, qb, vdd, vss | StrongARM latch with SR latch, neutralised input pair and a threshold DAC of about 2 mV a code |
 | clkbuf | ck0, ck180, cke, cko, ckd, vdd, vss | CMOS clock buffers for the slicers and the divider |
 | clkdiv | ck, ck400, ck200, ck100, rstb, vdd, vss | Divide by 2, 4 and 8 with reset |
 | deser | de, do, cke, cko, ck200, q0 to q7, vdd, vss | 1:4 on each half-rate stream, 8 bits at 200 MHz |
@@ -97,6 +125,15 @@ higher rdac or threshold code gives fewer ones. In each word q0 is the
 earliest bit, and the even bits (q0, q2, q4, q6) come from the slicers clocked
 on ck0.
 
+The logic in `rtl/` (SystemVerilog, one module a file, top `sumlux_logic`)
+captures both words on the falling edge of ck200, trims the four slicers and
+centres rdac with one offset loop, adapts the tap and dlev with sign-sign LMS,
+and checks PRBS7 before it reports READY. `rtl/README.md` gives its ports,
+states and registers. The statistical-eye model and its bit-level form are in
+`model/` (`stateye.py`, `eye_model.py`, `bitlevel.py`), and the block runs
+that feed them are `model/blocks.py`, `model/slicer_blocks.py` and
+`model/slicer_noise.py`.
+
 ## Getting started
 
 You need ngspice and signoff on PATH and the
@@ -105,18 +142,26 @@ machine, because each target first installs the Python packages of
 `requirements.txt` into `build/venv`:
 
 ```
-make lane    # the transistor lane at typical: prints its figures and writes doc/lane_eye.png
+make lane    # model, logic and transistor lane at typical: prints its figures and writes doc/lane_eye.png
 make test    # the pytest suite
 ```
+
+A lane run takes about 20 minutes on one core. `make lane-cold` runs the same
+lane at ss, 1.14 V and 0 C, where the TIA output sits lowest. `make logic` runs
+the logic bench and the reset test on the committed model parameters, and
+`make params` regenerates those parameters (`model/params/*.toml`) from the
+model bench at each corner.
 
 `make tables` builds the gm/ID and inverter delay tables that the blocks are
 sized from, `make channel` regenerates both channel ladders and the loss plot,
 and `make signoff` prints the open items and runs the whole sign-off.
 
-The ctle deck runs through signoff at any corner
+The ctle and cold decks run through signoff at any corner
 (`signoff sim signoff/sumlux.toml ctle --corner slow`). The other design decks
 in `bench/` (`frontend.sp`, `summer_tap.sp`, `slicer.sp`, `deser.sp`) include
-`bench/corners/typical.inc`, which you swap for `slow.inc` or `fast.inc`. Run
+`bench/corners/typical.inc`, which you swap for `slow.inc`, `fast.inc` or one
+of the crossed corners (`ss_cold.inc`, `ff_hot.inc`, `ss_bcs.inc`,
+`ff_wcs.inc`). Run
 them from a folder under `build/` that holds a copy of the PDK's `.spiceinit`
 and links named `bench` and `spice` to those folders, with
 `PDK=ihp-sg13g2 ngspice -b bench/NAME.sp`.
@@ -129,15 +174,19 @@ typical, slow and fast corners and holds each figure to the specification's
 limits, which are copied unchanged into `signoff/sumlux.limits.toml`. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the list of open items in
-`signoff/pending`, which CI prints on every run.
+`signoff/pending`, which CI prints on every run. Two rows of the project's
+own hold the front end's headroom at ss, 1.14 V, 0 C, and one fault (the sign
+of the tap update swapped, `tests/faults/lms_sign.patch`) must be caught by the
+logic bench.
 
 ## Folders
 
 | Folder | Contents |
 |---|---|
 | spice/ | One block a file, and the levels above |
-| bench/ | ngspice design decks, the channel ladders, the lane script and its codes |
-| model/ | Channel fit, PRBS7, ngspice runner, lane measurements and plots |
+| bench/ | ngspice design decks, the channel ladders, the lane and slicer trim scripts |
+| model/ | Channel fit, PRBS7, ngspice runner, block runs, statistical eye, bit-level model and its parameters, plots |
+| rtl/, tb/ | SystemVerilog logic, and its cocotb bench and reset test on Icarus |
 | signoff/ | Sign-off configuration, the copied limits, the open items |
-| tests/ | pytest cases |
+| tests/ | pytest cases, with cases/ and faults/ |
 | doc/ | Design review, design notes, plots |
