@@ -230,9 +230,13 @@ Residual offset stuck at the midscale carry
   step from thr -1 to thr 0 switches every bit at once and mismatch of the
   minimum threshold devices opened a gap wider than the offset. Without
   mismatch the present slicer still has a 2.9 mV step at that carry (-2.29 mV
-  at thr -1, +0.65 mV at thr 0). The threshold units are now 0.3 um, and the
-  result of the 20-sample run on the present slicer is in the README. A carry
-  with a small designed overlap would remove the gap for good.
+  at thr -1, +0.65 mV at thr 0). With the present slicer's 0.3 um threshold
+  units the 20-sample run (the slicer bench in a sign-off run of a clean
+  clone) still misses once: in sample 10 e0 stays at code 128 with 15.66 mV,
+  while the other 19 samples end at 9.66 mV or less, and the worst offset
+  before trim is 49.28 mV. A carry with a designed overlap (the top bit
+  slightly lighter than the rest together) or larger matched MSB devices is
+  the fix, and it is not built yet.
 
 Threshold DAC not linear
   Without mismatch, thr -64, -32, +32 and +64 give -150.0, -57.9, +48.8 and
@@ -433,6 +437,15 @@ Model eye above the transistor eye (row model_agreement)
   static light-to-slicer curve from a DC light sweep, or a summer whose swing is
   centred and symmetric so that superposition holds, are the next steps. The
   row stays in ``signoff/pending``.
+
+Sign-off run too long
+  A whole ``.ci/run`` on a clean clone took about 52 minutes on 8 cores, with
+  41 minutes in the sign-off's spec check. The slicer trim bench costs about
+  10 CPU minutes a sample, because the four slicers and the clock buffer need
+  reltol=1e-4 and each of the 18 search steps is a transient of 16 decisions,
+  and signoff starts those 20 samples ahead of the three lanes of about
+  20 minutes each. A cheaper trim deck (fewer decisions a step, or one slicer
+  pair a run) is not built yet.
 
 Logic
 -----

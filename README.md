@@ -83,8 +83,8 @@ over the short fibre that would check it is not built yet.
 | First CTLE tail VDS on a run of zeros, ss, 1.14 V, 0 C | 0.160 V | at least 0.15 (own row) | the same run |
 | TIA DC transimpedance, slow, schematic | 59.2 dBOhm | at least 58, on the extracted TIA | `bench/frontend.sp` at slow |
 | TIA input noise to 1.6 GHz, slow, schematic | 0.53 uA rms | at most 1.5, on the extracted TIA | `bench/frontend.sp` at slow |
-| Slicer residual offset after trim, worst of four over 20 mismatch samples, typical | TRIM_RESIDUAL | at most 12 mV | `signoff sim signoff/sumlux.toml slicer --corner typical --samples 20` |
-| Slicer offset before trim, same run | TRIM_UNTRIMMED | none | the same run |
+| Slicer residual offset after trim, worst of four over 20 mismatch samples, typical | 15.66 mV in sample 10 (e0 held at the midscale carry), 9.66 mV or less in the other 19 | at most 12 mV | `signoff sim signoff/sumlux.toml slicer --corner typical --samples 20` |
+| Slicer offset before trim, same run | 49.28 mV | none | the same run |
 | Logic bench: failures, cases, unknown outputs after reset | 0, 27, 0 | 0, at least 6, 0 | `make logic` |
 
 All figures in the second table are schematic runs except the logic bench,
@@ -96,6 +96,9 @@ generated ladders, is `doc/channel_loss.png`.
 
 ![Lane eye at typical](doc/lane_eye.png)
 
+The trim misses the specification's 12 mV in one sample of 20, where the
+threshold DAC's step from thr -1 to thr 0 opens a gap wider than the offset
+(`doc/design_notes.rst`, Slicer and clock buffer), and that row stays open.
 The drawn TIA, the logic's flow, both fibres through the channel-mode
 register, the datasheet and three of the four faults are not built yet.
 `signoff/pending` lists every open item with its reason.
@@ -174,7 +177,9 @@ typical, slow and fast corners and holds each figure to the specification's
 limits, which are copied unchanged into `signoff/sumlux.limits.toml`. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the list of open items in
-`signoff/pending`, which CI prints on every run. Two rows of the project's
+`signoff/pending`, which CI prints on every run. A whole run takes about
+52 minutes on 8 cores, most of it the slicer trim's 20 mismatch samples and
+the three lanes. Two rows of the project's
 own hold the front end's headroom at ss, 1.14 V, 0 C, and one fault (the sign
 of the tap update swapped, `tests/faults/lms_sign.patch`) must be caught by the
 logic bench.
