@@ -3,6 +3,7 @@
 * Swap the corner file for slow.inc or fast.inc to run the other corners.
 .include bench/corners/typical.inc
 .include spice/clkbuf.sp
+.include spice/thermo.sp
 .include spice/slicer.sp
 
 * The summer holds its output common mode at 0.75 vdd.

@@ -18,11 +18,15 @@ from model import crossing, slicer_noise, spice  # noqa: E402
 
 SLICERS = ("d0", "e0", "d1", "e1")
 CLOCKS = {"d0": "cke", "e0": "cke", "d1": "cko", "e1": "cko"}
+# the offset loop counts ones in a window of 16 decisions
 WINDOW = 16
-SETTLE_CYCLES = 2
-FINE_CYCLES = 3
-OFFSET_SPAN_MV = 128.0
-OFFSET_STEPS = 12
+# a trial reads the third decision of a transient that starts from the operating point
+TRIAL_CYCLES = 3
+# bisection spans and steps: 0.19 mV resolution before trim, 0.13 mV after it
+UNTRIMMED_SPAN_MV = 96.0
+UNTRIMMED_STEPS = 9
+RESIDUAL_SPAN_MV = 64.0
+RESIDUAL_STEPS = 9
 DONE = "slicer_trim_step_done"
 TIME_STEP = "50p"
 
@@ -38,14 +42,7 @@ def threshold_levels(thr, vdd):
     return [vdd if (thr & 0xFF) >> bit & 1 else 0.0 for bit in range(8)]
 
 
-def noise_delay(name):
-    """First change of a slicer's noise draw, at mid-precharge of its clock."""
-    change = slicer_noise.CLOCK_START + 0.75 * slicer_noise.CLOCK_PERIOD
-    # the odd half evaluates half a period later
-    return change + (0.5 * slicer_noise.CLOCK_PERIOD if CLOCKS[name] == "cko" else 0.0)
-
-
-def trim_deck(header, netlist, vdd, vcm, resistance, sigma):
+def trim_deck(header, netlist, vdd, vcm, resistance):
     """Four slicers on one clkbuf, each on its own copy of the summer's output impedance."""
     lines = [f"""* Slicer trim
 .include {header}
@@ -59,21 +56,22 @@ XLd ckd 0 cparasitic c=10f
 Vcm cm 0 {vcm}
 """]
     for name in SLICERS:
-        delay = noise_delay(name)
         thr = " ".join(f"thr{bit}_{name}" for bit in range(8))
+        # the summer drives each slicer differentially about its common mode
         lines.append(f"""* slicer {name}
-Vp_{name} level_{name} cm dc 0
-Vz_{name} noisy_{name} level_{name} dc 0 trrandom(2 {slicer_noise.CLOCK_PERIOD} {delay:.6e} {sigma:.6e} 0)
-Rp_{name} noisy_{name} inp_{name} {resistance:.1f}
-Rn_{name} cm inn_{name} {resistance:.1f}
+Vp_{name} sp_{name} cm dc 0
+Vn_{name} cm sn_{name} dc 0
+Rp_{name} sp_{name} inp_{name} {resistance:.1f}
+Rn_{name} sn_{name} inn_{name} {resistance:.1f}
 XCp_{name} inp_{name} 0 cparasitic c={slicer_noise.SOURCE_C}
 XCn_{name} inn_{name} 0 cparasitic c={slicer_noise.SOURCE_C}
 Xs_{name} inp_{name} inn_{name} {thr} {CLOCKS[name]} q_{name} qb_{name} vdd 0 slicer
 XLq_{name} q_{name} 0 cparasitic c=8f
 XLqb_{name} qb_{name} 0 cparasitic c=8f""")
         lines += [f"Vt{bit}_{name} thr{bit}_{name} 0 dc 0" for bit in range(8)]
-    # Tighten reltol because at the default the decisions move by up to 6 mV with the time step.
-    lines.append(".options reltol=1e-4")
+    # At the default tolerances a decision moved by up to 1.2 mV against reltol = 1e-4. A tighter
+    # truncation-error bound kept it within 0.35 mV in 0.7 of the time (sample 10 at typical).
+    lines.append(".options reltol=1e-3 trtol=2")
     lines.append(".end\n")
     return "\n".join(lines)
 
@@ -126,28 +124,25 @@ class Session:
 
 
 class Trim:
-    def __init__(self, session, vdd, sigma):
+    def __init__(self, session, vdd):
         self.session = session
         self.vdd = vdd
-        self.sigma = sigma
         self.trials = 0
 
-    def set_inputs(self, thresholds, levels_mv, noisy):
+    def set_inputs(self, thresholds, levels_mv):
         commands = []
         for name in SLICERS:
             for bit, level in enumerate(threshold_levels(thresholds[name], self.vdd)):
                 commands.append(f"alter vt{bit}_{name} dc = {level}")
-            commands.append(f"alter vp_{name} dc = {levels_mv[name] * 1e-3:.6e}")
-            delay = noise_delay(name)
-            amplitude = self.sigma if noisy else 0.0
-            commands.append(f"alter @vz_{name}[trrandom] = [ 2 {slicer_noise.CLOCK_PERIOD} "
-                            f"{delay:.6e} {amplitude:.6e} 0 ]")
+            half = levels_mv[name] * 0.5e-3
+            commands.append(f"alter vp_{name} dc = {half:.6e}")
+            commands.append(f"alter vn_{name} dc = {half:.6e}")
         self.session.command("\n".join(commands))
 
-    def decisions(self, cycles, count):
-        """Run one transient and return each slicer's last count decisions."""
+    def decide(self):
+        """Run one transient from the operating point and return each slicer's third decision."""
         # the odd half decides half a period later
-        stop = slicer_noise.CLOCK_START + (cycles + 0.5) * slicer_noise.CLOCK_PERIOD
+        stop = slicer_noise.CLOCK_START + (TRIAL_CYCLES + 0.5) * slicer_noise.CLOCK_PERIOD
         names = " ".join(["v(cke)", "v(cko)"] + [f"v(q_{name})" for name in SLICERS])
         data_file = self.session.folder / "trial.dat"
         data_file.unlink(missing_ok=True)
@@ -160,23 +155,31 @@ class Trim:
         self.trials += 1
         result = {}
         for name in SLICERS:
-            result[name] = slicer_noise.read_decisions(
+            decisions = slicer_noise.read_decisions(
                 t, np.real(data[f"v({CLOCKS[name]})"]), np.real(data[f"v(q_{name})"]),
-                self.vdd, count, cycles - count)
+                self.vdd, 1, TRIAL_CYCLES - 1)
+            result[name] = int(decisions[0])
         return result
 
 
 def lockstep_search(trim):
-    """The offset loop's search on every slicer, one transient serving all four trials."""
+    """The offset loop's search on every slicer, one transient serving all four trials.
+
+    The decisions carry no noise, so the window's 16 decisions at one code are one decision
+    counted 16 times, and a code met again in the second crossing's search keeps its count.
+    """
     # Run each search in a thread of its own, because crossing.search asks for one count at a
     # time. The main loop waits until every unfinished search has asked, then runs one transient.
     requests = {}
     answers = {}
     results = {}
+    known = {name: {} for name in SLICERS}
     condition = threading.Condition()
 
     def worker(name):
         def count(code):
+            if code in known[name]:
+                return known[name][code]
             with condition:
                 requests[name] = code
                 condition.notify_all()
@@ -184,6 +187,7 @@ def lockstep_search(trim):
                 ones = answers.pop(name)
             if isinstance(ones, Exception):
                 raise ones
+            known[name][code] = ones
             return ones
         try:
             outcome = crossing.search(count, WINDOW)
@@ -208,9 +212,9 @@ def lockstep_search(trim):
         codes.update(pending)
         try:
             trim.set_inputs({name: codes[name] - 128 for name in SLICERS},
-                            {name: 0.0 for name in SLICERS}, noisy=True)
-            decisions = trim.decisions(SETTLE_CYCLES + WINDOW, WINDOW)
-            counts = {name: int(decisions[name].sum()) for name in pending}
+                            {name: 0.0 for name in SLICERS})
+            decisions = trim.decide()
+            counts = {name: WINDOW * decisions[name] for name in pending}
         except Exception as error:
             counts = {name: error for name in pending}
         with condition:
@@ -228,15 +232,15 @@ def lockstep_search(trim):
 
 
 def input_offsets(trim, thresholds, span_mv, steps):
-    """Input at which each slicer's noiseless decision turns, by bisection."""
+    """Differential input at which each slicer's decision turns, by bisection."""
     low = {name: -span_mv for name in SLICERS}
     high = {name: span_mv for name in SLICERS}
     for _ in range(steps):
         middle = {name: (low[name] + high[name]) / 2 for name in SLICERS}
-        trim.set_inputs(thresholds, middle, noisy=False)
-        decisions = trim.decisions(FINE_CYCLES, 1)
+        trim.set_inputs(thresholds, middle)
+        decisions = trim.decide()
         for name in SLICERS:
-            if decisions[name][0]:
+            if decisions[name]:
                 high[name] = middle[name]
             else:
                 low[name] = middle[name]
@@ -279,28 +283,25 @@ def main():
             raise SystemExit(f"slicer_trim: {path} not found")
 
     try:
-        # size the decision noise
         print(f"slicer_trim: sample {seed}, summer output", flush=True)
         vcm, resistance = slicer_noise.summer_output(header, netlist, vdd, folder)
-        print(f"slicer_trim: {vcm:.3f} V common mode, {resistance:.0f} ohm, sizing the decision noise",
-              flush=True)
-        sigma, _ = slicer_noise.input_noise_sigma(header, netlist, vdd, vcm, folder)
-        print(f"slicer_trim: {sigma * 1e3:.3f} mV rms a decision", flush=True)
+        print(f"slicer_trim: {vcm:.3f} V common mode, {resistance:.0f} ohm", flush=True)
 
-        session = Session(trim_deck(header, netlist, vdd, vcm, resistance, sigma), folder / "trim")
+        session = Session(trim_deck(header, netlist, vdd, vcm, resistance), folder / "trim")
         try:
-            trim = Trim(session, vdd, sigma)
+            trim = Trim(session, vdd)
 
             # run the offset loop's search
-            print(f"slicer_trim: crossing search, {WINDOW} decisions a trial", flush=True)
+            print(f"slicer_trim: crossing search, a window of {WINDOW} decisions a trial", flush=True)
             searches = lockstep_search(trim)
             trimmed = {name: searches[name].code - 128 for name in SLICERS}
 
             # find the input offsets
             print("slicer_trim: offset at thr = 0", flush=True)
-            untrimmed = input_offsets(trim, {name: 0 for name in SLICERS}, OFFSET_SPAN_MV, OFFSET_STEPS)
+            untrimmed = input_offsets(trim, {name: 0 for name in SLICERS}, UNTRIMMED_SPAN_MV,
+                                      UNTRIMMED_STEPS)
             print("slicer_trim: offset at the trimmed codes", flush=True)
-            residual = input_offsets(trim, trimmed, OFFSET_SPAN_MV, OFFSET_STEPS)
+            residual = input_offsets(trim, trimmed, RESIDUAL_SPAN_MV, RESIDUAL_STEPS)
         finally:
             session.close()
     except (TrimError, slicer_noise.NoiseError, spice.SpiceError) as error:
@@ -317,7 +318,6 @@ def main():
     worst_residual, residual_mv = worst_absolute(residual)
     worst_untrimmed, untrimmed_mv = worst_absolute(untrimmed)
     print(f"slicer_trim: worst residual on {worst_residual}, worst untrimmed on {worst_untrimmed}")
-    print(f"noise_sigma_mv = {sigma * 1e3:.3f}")
     print(f"common_mode_v = {vcm:.4f}")
     print(f"source_ohm = {resistance:.0f}")
     print(f"flagged = {sum(searches[name].flagged for name in SLICERS)}")

@@ -206,7 +206,8 @@ Threshold LSB moved with the corner
   against 2.5 um input fingers gave 1.34 to 2.60 mV. The summer now holds its
   output at 0.75 vdd, the ladder is centred there, and the input pair is built
   from 0.3 um fingers that match 0.3 um threshold units. The block run gives
-  1.58 to 2.38 mV at all seven corners, monotone. The single-slicer design
+  1.58 to 2.38 mV at all seven corners, monotone (with the 9.2 mV fine step
+  that the thermometer change below later widened). The single-slicer design
   deck (``bench/slicer.sp``, ideal source, threshold read at the source) reads
   about 15% lower than the block run, with 1.52 mV at slow, and the cause is
   not found.
@@ -234,20 +235,53 @@ Residual offset stuck at the midscale carry
   units the 20-sample run (the slicer bench in a sign-off run of a clean
   clone) still misses once: in sample 10 e0 stays at code 128 with 15.66 mV,
   while the other 19 samples end at 9.66 mV or less, and the worst offset
-  before trim is 49.28 mV. A carry with a designed overlap (the top bit
-  slightly lighter than the rest together) or larger matched MSB devices is
-  the fix, and it is not built yet.
+  before trim is 49.28 mV.
 
-Threshold DAC not linear
-  Without mismatch, thr -64, -32, +32 and +64 give -150.0, -57.9, +48.8 and
-  +87.2 mV, about 2.9 mV a code below zero and 1.2 mV a code above it. The
-  model takes its threshold step from a measurement at the corner, and the
-  nonlinearity is open.
+  Fix: the upper three bits now drive seven equal thermometer units of
+  weight 2 through a static decoder (``spice/thermo.sp``), bit 4 drives one
+  coarse unit, and the ladder makes a coarse unit 16 fine units instead of
+  17.5 (about 15.5 in effect, since the wider gate swing compresses it). At
+  the midscale carry one weight-2 unit then turns against bit 4 and the fine
+  bits, so the mismatch of that step falls by about 2.2, and each carry into
+  the coarse levels steps less than a fine step: without mismatch at
+  typical, 1.45 mV from thr -1 to 0 and 1.41 mV from 15 to 16, against
+  1.73 and 1.87 mV a code on the even and odd halves. In the 20-sample run
+  (``bench/slicer_trim.py`` on each sample's header and the schematic
+  netlist, outside signoff) the worst residual is
+  9.13 mV, in sample 10, where e1 stays at code 128 across a midscale step
+  of more than 9 mV; the next are 4.63 mV (sample 8) and 4.38 mV (sample 12),
+  both also at code 128, and the worst offset before trim is 57.94 mV
+  (sample 8). The decoder and the units add 69 devices to each slicer. In a
+  30 ns run of the lane's deck at typical the transient took 13% longer, and
+  the operating point 25 s longer, because source stepping now fails there
+  and ngspice falls back to a transient operating point. A
+  thermometer over all four upper bits would cut the midscale mismatch by a
+  further 1.7 at 107 more devices a slicer.
+
+dlev short of the long fibre's ones at slow
+  With a coarse unit of 16 fine units instead of 17.5, the top codes carry
+  about 9% less, and in the lane at slow the LMS held dlev at its limit of
+  127 codes (tap 39; it was 123 before). The fine step went from 9.2 to
+  11.2 mV at typical, which widens every code by about 21%. The logic now
+  trains dlev to 50, 106 and 27 codes at typical, slow and fast (lane bench,
+  schematic), and the block run's LSB is 2.17, 1.86 and 2.47 mV there.
+
+Threshold DAC not linear (bench)
+  The trim deck once read thr -64, -32, +32 and +64 as -150.0, -57.9, +48.8
+  and +87.2 mV without mismatch. That deck drove inp alone, so the input
+  common mode moved by half the signal and the input pair's gm with it. The
+  deck now drives the slicer differentially about the summer's common mode,
+  as the summer does, and reads -111.1, -56.0, +60.0 and +119.4 mV on the
+  present slicer at typical (the same codes of opposite sign on the other
+  slicers give the mirror within 0.9 mV): 1.73 mV a code on the even half and
+  1.87 on the odd half, linear within 1.5%.
 
 Decisions moved with the time step
   At ngspice's default reltol the slicer's decisions moved by up to 6 mV
   between a 5 ps and a 50 ps time step. At reltol=1e-4 they agree within
-  0.3 mV, so the trim and noise decks set it.
+  0.3 mV, so the noise deck sets it. The trim deck uses reltol=1e-3 with
+  trtol=2, which kept the four offsets of sample 10 within 0.35 mV of
+  reltol=1e-4 (default trtol: within 1.2 mV) in 0.7 of the time.
 
 Slicer noise fit failed on decision memory
   On the earlier slicer at slow the decisions of a noiseless staircase
@@ -467,6 +501,15 @@ rdac off the eye centre after the DFE
   tap live and dlev held, and READAPT lets the tap and dlev follow in fine
   steps. The large post-cursor case ends within 0.5 codes of the centre at
   every corner (``tb/run_logic.py``).
+
+Trim check that assumed no slicer offset
+  The case that runs the offset loop against the reference search without
+  noise held every slicer trim to thr 0. The corner's measured slicer offset
+  stays in the model, and after the threshold DAC change it read -0.37 mV at
+  typical, so the loop rightly ended at thr +1 on all four slicers and the
+  case missed. The case now runs the reference search on each slicer with its
+  input shorted and holds each trim to that code, as it already did for rdac
+  (``tb/run_logic.py``: 0 failures in 27 cases).
 
 Reset released without synchronisation
   Every flop took rst_n directly, so its release was untimed. Assertion stays

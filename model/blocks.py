@@ -43,7 +43,9 @@ NOISE_DECK_STOP = 20e9
 # slice's latches and only costs time
 OPERATING_POINT = ".options gminsteps=0"
 
-RUNS_AT_ONCE = 2
+# The slicer runs take two processes for part of their time, so a corner's block runs hold at
+# most four at once, which lets the lane's block stage end with the slicer runs.
+RUNS_AT_ONCE = 3
 
 
 class BlockError(RuntimeError):

@@ -4,6 +4,7 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,7 +22,7 @@ LSB_CODE = 64
 SLICER_MV = 5.0
 SEARCH_STEPS = 11
 DECISION_V = 0.1
-CELLS = ("slicer", "clkbuf", "summer", "ctle_stage")
+CELLS = ("slicer", "thermo", "clkbuf", "summer", "ctle_stage")
 
 CORNERS = {
     "typical": dict(mos="tt", res="typ", cap="typ", dio="tt", temp=27, vdd=1.2),
@@ -486,10 +487,14 @@ def measure(header, netlist, vdd, folder) -> dict:
     if not thr_pos > thr_neg:
         raise BlockError(f"threshold at +{LSB_CODE} ({thr_pos:.1f} mV) is not above -{LSB_CODE} ({thr_neg:.1f} mV)")
 
-    # run the tap loop and the kickback cases
-    print("slicer_blocks: tap loop and kickback", flush=True)
+    # run the tap loop and kickback cases beside the sampling instant and aperture, which is
+    # found at the summer's output level
+    print("slicer_blocks: tap loop and kickback, sampling instant and aperture", flush=True)
     level = (thr_pos + SLICER_MV) * 1e-3
-    result = spice.run(timing_deck(header, netlist, vdd, level), folder / "timing")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        timing = pool.submit(spice.run, timing_deck(header, netlist, vdd, level), folder / "timing")
+        sampling = pool.submit(spice.run, sampling_deck(header, netlist, vdd, cm), folder / "sampling")
+        result, sampled = timing.result(), sampling.result()
     figures = {name: figure(result, name) for name in (
         "summer_cm_mv", "summer_gain", "tap_loop_rise_ps", "tap_loop_fall_ps", "tap_step_mv",
         "clk_to_q_rise_ps", "clk_to_q_fall_ps", "slicer_input_mv", "clkbuf_delay_ps",
@@ -501,12 +506,8 @@ def measure(header, netlist, vdd, folder) -> dict:
         raise BlockError(f"the tap stepped by only {figures['tap_step_mv']:.1f} mV")
     figures["tap_loop_ps"] = max(figures["tap_loop_rise_ps"], figures["tap_loop_fall_ps"])
     figures["kick_lead_ps"] = figures["kick_dlev_lead_ps"]
-
-    # find the sampling instant and aperture at the summer's output level
-    print("slicer_blocks: sampling instant and aperture", flush=True)
-    result = spice.run(sampling_deck(header, netlist, vdd, cm), folder / "sampling")
     for name in ("sample_delay_ps", "aperture_ps", "pin_to_sample_ps", "weight10_ps", "weight90_ps"):
-        figures[name] = figure(result, name)
+        figures[name] = figure(sampled, name)
     if not figures["aperture_ps"] > 0:
         raise BlockError(f"aperture of {figures['aperture_ps']:.1f} ps is not positive")
 

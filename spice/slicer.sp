@@ -51,11 +51,11 @@ XK4 qb q vss vss sg13_lv_nmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u 
 * threshold reference ladder
 * The ladder is all rsil, so its levels are fractions of vdd centred at 0.75 vdd, where the
 * summer holds its output common mode. It draws 20 uA at typical and is about 4.3 mm long.
-XR1 vdd vhm vss rsil w=0.5u l=782u $ 1564 squares, top, puts vhm at 0.981 V at typical
-XR2 vhm vhl vss rsil w=0.5u l=273u $ 546 squares, vhm to vhl, coarse step
-XR3 vhl vll vss rsil w=0.5u l=33u $ 66 squares, vhl to vll, 9.2 mV fine step
-XR4 vll vlm vss rsil w=0.5u l=273u $ 546 squares, vll to vlm, matches XR2
-XR5 vlm vss vss rsil w=0.5u l=2924.5u $ 5849 squares, bottom, puts vlm at 0.819 V at typical
+XR1 vdd vhm vss rsil w=0.5u l=751.375u $ 1502.75 squares, top, puts vhm at 0.990 V at typical
+XR2 vhm vhl vss rsil w=0.5u l=300u $ 600 squares, vhm to vhl, so a coarse unit is 16 fine units by the ladder
+XR3 vhl vll vss rsil w=0.5u l=40u $ 80 squares, vhl to vll, 11.2 mV fine step, so that dlev reaches the long fibre's ones at slow
+XR4 vll vlm vss rsil w=0.5u l=300u $ 600 squares, vll to vlm, matches XR2
+XR5 vlm vss vss rsil w=0.5u l=2894.125u $ 5788.25 squares, bottom, puts vlm at 0.810 V at typical
 * Decouple each level because the tail swing kicks every auxiliary gate at once.
 XCvhm vhm vss cap_cmim w=8u l=8u $ about 100 fF against the kick from the tail swing
 XCvhl vhl vss cap_cmim w=8u l=8u $ about 100 fF against the kick from the tail swing
@@ -63,11 +63,14 @@ XCvll vll vss cap_cmim w=8u l=8u $ about 100 fF against the kick from the tail s
 XCvlm vlm vss cap_cmim w=8u l=8u $ about 100 fF against the kick from the tail swing
 
 * threshold DAC
-* Every bit owns a pair of auxiliary devices beside the input pair, one on fp and one on fn.
-* The set bit raises the fn device to the high level and drops the fp device to the low level,
-* so the total auxiliary current does not depend on the code. Bits 0-3 use the fine levels
-* and bits 4-7 the coarse ones, with weights from m. The coarse step is 17.5 fine steps to keep
-* the transfer monotone across the segment carry. thr7 counts -128, so its pair is reversed.
+* Every unit owns a pair of auxiliary devices beside the input pair, one on fp and one on fn.
+* A set unit raises the fn device to the high level and drops the fp device to the low level,
+* so the total auxiliary current does not depend on the code. Bits 0-3 weight binary units on
+* the fine levels, bit 4 one unit on the coarse levels, and bits 5-7 seven thermometer units
+* of weight 2 on the coarse levels. A coarse unit is 16 fine units by the ladder and about 15.5
+* in effect, because the wider gate swing compresses its current a little. Each carry into
+* the coarse levels then steps about half a fine step, so mismatch of a few percent neither
+* reverses it far nor opens a gap that leaves the trim a step short.
 * bit 0
 XI0n tb0 thr0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ static, minimum
 XI0p tb0 thr0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
@@ -113,33 +116,63 @@ XS4c ga4 tb4 vlm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 XS4d ga4 thr4 vhm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, refills the gate after the tail kick
 XDA4 fp ga4 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit device, weight 1
 XDB4 fn gb4 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit device, weight 1
-* bit 5
-XI5n tb5 thr5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ static, minimum
-XI5p tb5 thr5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
-XS5a gb5 tb5 vhm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
-XS5b gb5 thr5 vlm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
-XS5c ga5 tb5 vlm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
-XS5d ga5 thr5 vhm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
-XDA5 fp ga5 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit device, weight 2
-XDB5 fn gb5 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit device, weight 2
-* bit 6
-XI6n tb6 thr6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ static, minimum
-XI6p tb6 thr6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
-XS6a gb6 tb6 vhm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 4 so gates settle alike
-XS6b gb6 thr6 vlm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 4 so gates settle alike
-XS6c ga6 tb6 vlm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 4 so gates settle alike
-XS6d ga6 thr6 vhm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 4 so gates settle alike
-XDA6 fp ga6 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit device, weight 4
-XDB6 fn gb6 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit device, weight 4
-* bit 7
+* bits 5-7
+* thr5 and thr6 with thr7 inverted count the upper three bits in offset binary, and their
+* thermometer lines switch seven equal units of weight 2. At the midscale carry one such unit
+* then turns against bit 4 and the fine bits, instead of bit 7 against bits 4-6, which cuts the
+* mismatch of that step by about 2.2.
 XI7n tb7 thr7 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ static, minimum
 XI7p tb7 thr7 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
-XS7a ga7 tb7 vhm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 8 so gates settle alike
-XS7b ga7 thr7 vlm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 8 so gates settle alike
-XS7c gb7 tb7 vlm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 8 so gates settle alike
-XS7d gb7 thr7 vhm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 8 so gates settle alike
-XDA7 fp ga7 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit device, weight 8
-XDB7 fn gb7 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit device, weight 8
+XT thr5 thr6 tb7 tc1 tc2 tc3 tc4 tc5 tc6 tc7 nc1 nc2 nc3 nc4 nc5 nc6 nc7 vdd vss thermo
+* coarse unit 1, weight 2
+XSa1 gcb1 nc1 vhm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
+XSb1 gcb1 tc1 vlm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
+XSc1 gca1 nc1 vlm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
+XSd1 gca1 tc1 vhm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
+XDAC1 fp gca1 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit devices, weight 2
+XDBC1 fn gcb1 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit devices, weight 2
+* coarse unit 2, weight 2
+XSa2 gcb2 nc2 vhm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
+XSb2 gcb2 tc2 vlm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
+XSc2 gca2 nc2 vlm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
+XSd2 gca2 tc2 vhm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
+XDAC2 fp gca2 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit devices, weight 2
+XDBC2 fn gcb2 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit devices, weight 2
+* coarse unit 3, weight 2
+XSa3 gcb3 nc3 vhm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
+XSb3 gcb3 tc3 vlm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
+XSc3 gca3 nc3 vlm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
+XSd3 gca3 tc3 vhm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
+XDAC3 fp gca3 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit devices, weight 2
+XDBC3 fn gcb3 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit devices, weight 2
+* coarse unit 4, weight 2
+XSa4 gcb4 nc4 vhm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
+XSb4 gcb4 tc4 vlm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
+XSc4 gca4 nc4 vlm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
+XSd4 gca4 tc4 vhm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
+XDAC4 fp gca4 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit devices, weight 2
+XDBC4 fn gcb4 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit devices, weight 2
+* coarse unit 5, weight 2
+XSa5 gcb5 nc5 vhm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
+XSb5 gcb5 tc5 vlm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
+XSc5 gca5 nc5 vlm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
+XSd5 gca5 tc5 vhm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
+XDAC5 fp gca5 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit devices, weight 2
+XDBC5 fn gcb5 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit devices, weight 2
+* coarse unit 6, weight 2
+XSa6 gcb6 nc6 vhm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
+XSb6 gcb6 tc6 vlm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
+XSc6 gca6 nc6 vlm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
+XSd6 gca6 tc6 vhm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
+XDAC6 fp gca6 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit devices, weight 2
+XDBC6 fn gcb6 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit devices, weight 2
+* coarse unit 7, weight 2
+XSa7 gcb7 nc7 vhm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
+XSb7 gcb7 tc7 vlm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
+XSc7 gca7 nc7 vlm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
+XSd7 gca7 tc7 vhm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, width follows weight 2 so gates settle alike
+XDAC7 fp gca7 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit devices, weight 2
+XDBC7 fn gcb7 tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit devices, weight 2
 * half-LSB pair that cancels the +1 of the balanced code
 XDAF fp vhl tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ one unit held high
 XDBF fn vll tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ one unit held low

@@ -104,6 +104,20 @@ def reference_search(params, fibre, case, thr_d0, tap=0):
     return search(count, WINDOW)
 
 
+def reference_trim(params, fibre, case, name):
+    """The reference offset loop run on one slicer of the model, its input shorted."""
+    index = ("d0", "e0", "d1", "e1").index(name)
+
+    def count(code):
+        model = case_model(params, fibre, case)
+        thresholds = [0, 0, 0, 0]
+        thresholds[index] = code - 128
+        data, error, _ = model.decide(2 * WINDOW, 128, 0, True, tuple(thresholds))
+        decisions = data if name.startswith("d") else error
+        return int(decisions[index // 2::2].sum())
+    return search(count, WINDOW)
+
+
 def clipping_offset(params, lsb_ua):
     """Smallest offset, in 4 uA steps, that puts the short fibre's 3/16 crossing past the rail, plus 8 uA."""
     for offset in range(0, 304, 4):
@@ -223,11 +237,15 @@ def check_reference(result, params, fibre, case, misses):
     if result["rdac"] != found.code:
         misses.append(f"rdac {result['rdac']} where the reference search with tap {result['recentre_tap']} "
                       f"gives {found.code}")
+    # the corner's own slicer offset stays in the model, so each trim is held to the reference
+    trims = []
     for name, trim in result["trims"].items():
-        if trim != 128:
-            misses.append(f"trim {name} at {trim - 128} with no offset and no noise")
+        expected = reference_trim(params, fibre, case, name).code
+        trims.append(f"{name} {trim - 128}")
+        if trim != expected:
+            misses.append(f"trim {name} at {trim - 128} where the reference search gives {expected - 128}")
     return (f"reference crossings with tap {result['recentre_tap']} at {found.upper} and {found.lower}, "
-            f"code {found.code}")
+            f"code {found.code}; trims {', '.join(trims)}")
 
 
 def check_out_of_range(result, params, fibre, case, misses):

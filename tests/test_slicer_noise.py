@@ -189,21 +189,20 @@ def test_transition_zone_and_its_failures():
 
 
 class FakeTrim:
-    """Four ideal slicers with known offsets, LSB and fixed noise draws."""
+    """Four ideal noiseless slicers with known offsets and LSB."""
 
-    def __init__(self, offsets_mv, lsb_mv=2.0, sigma_mv=0.9):
+    def __init__(self, offsets_mv, lsb_mv=2.0):
         self.offsets = offsets_mv
         self.lsb = lsb_mv
-        self.noise = np.random.default_rng(3).normal(0.0, sigma_mv, slicer_trim.WINDOW)
         self.thresholds = None
         self.trials = 0
 
-    def set_inputs(self, thresholds, levels_mv, noisy):
+    def set_inputs(self, thresholds, levels_mv):
         self.thresholds = dict(thresholds)
 
-    def decisions(self, cycles, count):
+    def decide(self):
         self.trials += 1
-        return {name: (self.noise - self.offsets[name] > self.thresholds[name] * self.lsb).astype(int)
+        return {name: int(-self.offsets[name] > self.thresholds[name] * self.lsb)
                 for name in slicer_trim.SLICERS}
 
 
@@ -213,18 +212,20 @@ def test_lockstep_search_matches_the_loop_on_each_slicer():
     results = slicer_trim.lockstep_search(fake)
     for name in slicer_trim.SLICERS:
         def count(code, name=name):
-            return int((fake.noise - offsets[name] > (code - 128) * fake.lsb).sum())
+            return slicer_trim.WINDOW * int(-offsets[name] > (code - 128) * fake.lsb)
         alone = crossing.search(count, slicer_trim.WINDOW)
         assert results[name] == alone
-    assert abs(results["d0"].code - 128 + 26) <= 1
-    assert abs(results["e0"].code - 128 - 9) <= 1
+    assert results["d0"].code - 128 == -26
+    assert results["e0"].code - 128 == 9
+    assert results["d1"].code - 128 == 0
     assert results["e1"].flagged and not results["d0"].flagged
-    assert fake.trials <= 18
+    # the second crossing meets only codes that the first one measured
+    assert fake.trials == 9
 
 
 def test_lockstep_search_fails_when_a_trial_fails():
     class Broken(FakeTrim):
-        def decisions(self, cycles, count):
+        def decide(self):
             raise slicer_trim.TrimError("no trial data")
 
     with pytest.raises(slicer_trim.TrimError):

@@ -48,18 +48,18 @@ runs, and 3 ps rms of clock jitter.
 | Figure | Typical | Slow | Fast | Limit | From |
 |---|---|---|---|---|---|
 | Lane bit errors, codes from the logic | 0 in 173 | 0 in 172 | 0 in 173 | 0 in at least 127 | schematic |
-| Lane inner eye at the slicer input, at the sampling instant (mV) | 152.6 | 213.5 | 101.1 | none | schematic |
+| Lane inner eye at the slicer input, at the sampling instant (mV) | 152.2 | 212.6 | 100.8 | none | schematic |
 | Model eye on the same bits, tap and instant (mV) | 189.5 | 306.9 | 121.1 | none | model |
-| Model against transistors, eye height (%) | 24.2 | 43.7 | 19.8 | at most 20 | both |
+| Model against transistors, eye height (%) | 24.5 | 44.4 | 20.1 | at most 20 | both |
 | Energy, TIA to deserialiser with clock buffers (pJ/bit) | 3.21 | 2.45 | 4.10 | 16 (stretch 10), typical | schematic |
-| Tap loop, slicer clock to the other summer within 10% (ps) | 342 | 484 | 246 | within the 625 ps UI | schematic |
-| Sample delay, bench edge to sampling instant (ps) | 108.8 | 148.0 | 84.2 | none | schematic |
-| Codes found: rdac, tap, dlev (CTLE 5) | 75, 17, 56 | 79, 33, 123 | 70, 13, 29 | none | logic on the model |
-| TIA output common mode, signal and replica (V) | 0.832, 0.831 | 0.759, 0.757 | 0.923, 0.921 | none | schematic |
-| gm2*R1 of the signal TIA | 1.06 | 1.19 | 0.99 | 0.8 to 1.25 (design budget) | schematic |
-| Long fibre opening at 1e-12 (mV) | 150.9 | 251.0 | 89.9 | at least 20 at slow | model |
-| Short fibre opening at 1e-12, 400 uA pp (mV) | 640.8 | 961.8 | 406.8 | at least 20 at slow | model |
-| Slicer decision noise (mV rms) | 1.02 | 1.05 | 1.01 | none | schematic |
+| Tap loop, slicer clock to the other summer within 10% (ps) | 346 | 488 | 251 | within the 625 ps UI | schematic |
+| Sample delay, bench edge to sampling instant (ps) | 109.6 | 148.4 | 84.6 | none | schematic |
+| Codes found: rdac, tap, dlev (CTLE 5) | 75, 17, 50 | 80, 33, 106 | 70, 13, 27 | none | logic on the model |
+| TIA output common mode, signal and replica (V) | 0.832, 0.831 | 0.756, 0.757 | 0.923, 0.921 | none | schematic |
+| gm2*R1 of the signal TIA | 1.06 | 1.22 | 0.99 | 0.8 to 1.25 (design budget) | schematic |
+| Long fibre opening at 1e-12 (mV) | 150.8 | 250.8 | 89.6 | at least 20 at slow | model |
+| Short fibre opening at 1e-12, 400 uA pp (mV) | 644.1 | 964.8 | 407.5 | at least 20 at slow | model |
+| Slicer decision noise (mV rms) | 0.99 | 1.05 | 1.01 | none | schematic |
 
 These come from `signoff sim signoff/sumlux.toml lane --corner X` at each
 corner (the lane bench, which also prints the model figures). The energy is
@@ -68,7 +68,7 @@ the charge drawn from the slice's supply over the compared bits, plus the
 the mean photocurrent, and the logic inputs that load the words have supplies
 of their own and are not counted.
 
-The model's eye misses the 20% agreement at typical and slow. The slice's
+The model's eye misses the 20% agreement at every corner. The slice's
 transfer from light to slicer input compresses the zero side, so the model's
 superposition of pulse responses overstates the eye. The three attempts and
 their figures are in `doc/design_notes.rst`, and the row stays open. The
@@ -83,8 +83,8 @@ over the short fibre that would check it is not built yet.
 | First CTLE tail VDS on a run of zeros, ss, 1.14 V, 0 C | 0.160 V | at least 0.15 (own row) | the same run |
 | TIA DC transimpedance, slow, schematic | 59.2 dBOhm | at least 58, on the extracted TIA | `bench/frontend.sp` at slow |
 | TIA input noise to 1.6 GHz, slow, schematic | 0.53 uA rms | at most 1.5, on the extracted TIA | `bench/frontend.sp` at slow |
-| Slicer residual offset after trim, worst of four over 20 mismatch samples, typical | 15.66 mV in sample 10 (e0 held at the midscale carry), 9.66 mV or less in the other 19 | at most 12 mV | `signoff sim signoff/sumlux.toml slicer --corner typical --samples 20` |
-| Slicer offset before trim, same run | 49.28 mV | none | the same run |
+| Slicer residual offset after trim, worst of four over 20 mismatch samples, typical | 9.13 mV (sample 10, e1 at the midscale carry), 4.63 mV or less in the other 19 | at most 12 mV | `signoff sim signoff/sumlux.toml slicer --corner typical --samples 20` |
+| Slicer offset before trim, same run | 57.94 mV (sample 8) | none | the same run |
 | Logic bench: failures, cases, unknown outputs after reset | 0, 27, 0 | 0, at least 6, 0 | `make logic` |
 
 All figures in the second table are schematic runs except the logic bench,
@@ -96,9 +96,13 @@ generated ladders, is `doc/channel_loss.png`.
 
 ![Lane eye at typical](doc/lane_eye.png)
 
-The trim misses the specification's 12 mV in one sample of 20, where the
-threshold DAC's step from thr -1 to thr 0 opens a gap wider than the offset
-(`doc/design_notes.rst`, Slicer and clock buffer), and that row stays open.
+The slicer bench runs the offset loop's crossing search (`model/crossing.py`,
+the search of `rtl/offset_cal.sv`) on the four slicers of each mismatch
+sample. Its decisions carry no noise: a noiseless decision repeats, so each
+trial is one decision counted as the loop's window of 16, and a code that the
+second crossing meets again keeps its count. The slicer's decision noise is
+in the model instead. The residuals above 4 mV all sit at the threshold DAC's
+midscale carry (`doc/design_notes.rst`, Slicer and clock buffer).
 The drawn TIA, the logic's flow, both fibres through the channel-mode
 register, the datasheet and three of the four faults are not built yet.
 `signoff/pending` lists every open item with its reason.
@@ -117,7 +121,8 @@ levels above (`afe.sp`, `dfe.sp`, `slice.sp`) only connect leaves.
 | rdac | out, code0 to code7, iref, vdd, vss | 8-bit NMOS sink at the signal TIA's input, 2.5 uA a code |
 | ctle_stage | inp, inn, outp, outn, rs0, rs1, cs0, cs1, ibias, vdd, vss | Source-degenerated pair with switched Rs and Cs |
 | summer | inp, inn, tapp, tapn, tap0 to tap6, zero, outp, outn, ibias, vdd, vss | Main pair plus a tap pair steered by the other half's decision, output common mode held at 0.75 vdd |
-| slicer | inp, inn, thr0 to thr7, ck, q, qb, vdd, vss | StrongARM latch with SR latch, neutralised input pair and a threshold DAC of about 2 mV a code |
+| slicer | inp, inn, thr0 to thr7, ck, q, qb, vdd, vss | StrongARM latch with SR latch, neutralised input pair and a threshold DAC of 1.9 to 2.5 mV a code, its upper three bits thermometer-coded |
+| thermo | b0 to b2, t1 to t7, n1 to n7, vdd, vss | Static three-bit to seven-line thermometer decoder inside each slicer's threshold DAC |
 | clkbuf | ck0, ck180, cke, cko, ckd, vdd, vss | CMOS clock buffers for the slicers and the divider |
 | clkdiv | ck, ck400, ck200, ck100, rstb, vdd, vss | Divide by 2, 4 and 8 with reset |
 | deser | de, do, cke, cko, ck200, q0 to q7, vdd, vss | 1:4 on each half-rate stream, 8 bits at 200 MHz |
