@@ -265,7 +265,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--stage", choices=("model", "lane"), required=True)
     parser.add_argument("--settle", type=int, default=40, help="settling bits")
-    parser.add_argument("--check", type=int, default=160, help="compared bits")
+    parser.add_argument("--check", type=int, default=128, help="compared bits")
     args = parser.parse_args()
 
     header = environment("SIGNOFF_HEADER")

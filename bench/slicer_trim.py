@@ -20,8 +20,9 @@ SLICERS = ("d0", "e0", "d1", "e1")
 CLOCKS = {"d0": "cke", "e0": "cke", "d1": "cko", "e1": "cko"}
 # the offset loop counts ones in a window of 16 decisions
 WINDOW = 16
-# a trial reads the third decision of a transient that starts from the operating point
-TRIAL_CYCLES = 3
+# A trial reads the second decision of a transient that starts from the operating point. The
+# third moved the offsets of sample 10 by 0.75 mV at most, at 1.3 times the cost.
+TRIAL_CYCLES = 2
 # bisection spans and steps: 0.19 mV resolution before trim, 0.13 mV after it
 UNTRIMMED_SPAN_MV = 96.0
 UNTRIMMED_STEPS = 9

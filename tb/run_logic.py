@@ -347,7 +347,7 @@ def cases(params):
 def main():
     parser = argparse.ArgumentParser(description="Logic bench on the bit-level model")
     parser.add_argument("--params-dir", default=str(ROOT / "model" / "params"))
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--only", help="run only the cases whose name contains this text")
     args = parser.parse_args()
 
