@@ -99,11 +99,14 @@ def environment(name):
     return value
 
 
-def run_model(header, netlist, vdd, corner, folder):
-    """Block runs at the corner, then the statistical eye of each fibre."""
+def run_model(header, netlist, vdd, corner, folder, loop=True):
+    """Block runs at the corner, then the statistical eye of each fibre.
+
+    With loop false the slicer's tap loop and kickback run, which the model does not use, is left out.
+    """
     print(f"model: block runs at {corner} (pulses, operating points, .noise, slicer noise, slicer timing)",
           flush=True)
-    figures = blocks.measure(header, netlist, vdd, folder, MODES)
+    figures = blocks.measure(header, netlist, vdd, folder, MODES, loop)
     noise = figures["slicer_noise"]
     timing = figures["slicer_blocks"]
     thr_mv = timing["thr_lsb_mv"]
@@ -154,11 +157,13 @@ def run_model(header, netlist, vdd, corner, folder):
               f" rdac LSB {section['lsb_ua']:.3f} uA, front-end noise {section['frontend_noise_mv']:.3f} mV rms,"
               f" bench phase {section['phase_ps']:.0f} ps", flush=True)
     # print the slicer block run, kickback included
-    for name in ("aperture_ps", "thr_lsb_mv", "kick_small_mv", "kick_small_lead_ps", "kick_dlev_mv",
-                 "kick_dlev_lead_ps"):
+    for name in ("aperture_ps", "thr_lsb_mv"):
         print(f"{name} = {timing[name]:.2f}", flush=True)
-    print("model: a kick lead is the time from the kick's half height to the decision, negative when the"
-          " kick lands after it", flush=True)
+    if loop:
+        for name in ("kick_small_mv", "kick_small_lead_ps", "kick_dlev_mv", "kick_dlev_lead_ps"):
+            print(f"{name} = {timing[name]:.2f}", flush=True)
+        print("model: a kick lead is the time from the kick's half height to the decision, negative when the"
+              " kick lands after it", flush=True)
 
     for fibre in MODES:
         estimate = estimates[fibre]
@@ -277,7 +282,7 @@ def main():
         if not Path(path).is_file():
             raise SystemExit(f"lane: {path} not found")
 
-    figures, sections, estimates = run_model(header, netlist, vdd, corner, folder)
+    figures, sections, estimates = run_model(header, netlist, vdd, corner, folder, args.stage == "lane")
     if args.stage == "model":
         return 0
 

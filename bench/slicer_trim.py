@@ -23,11 +23,12 @@ WINDOW = 16
 # A trial reads the second decision of a transient that starts from the operating point. The
 # third moved the offsets of sample 10 by 0.75 mV at most, at 1.3 times the cost.
 TRIAL_CYCLES = 2
-# bisection spans and steps: 0.19 mV resolution before trim, 0.13 mV after it
+# bisection spans and steps: 0.38 mV resolution before trim, 0.13 mV after it; a residual
+# beyond 32 mV ends the run as failed
 UNTRIMMED_SPAN_MV = 96.0
-UNTRIMMED_STEPS = 9
-RESIDUAL_SPAN_MV = 64.0
-RESIDUAL_STEPS = 9
+UNTRIMMED_STEPS = 8
+RESIDUAL_SPAN_MV = 32.0
+RESIDUAL_STEPS = 8
 DONE = "slicer_trim_step_done"
 TIME_STEP = "50p"
 

@@ -40,8 +40,11 @@ NOISE_STOP = 10e9
 NOISE_DECK_STOP = 20e9
 
 # Go straight to source stepping, because gmin stepping never converges on the
-# slice's latches and only costs time
-OPERATING_POINT = ".options gminsteps=0"
+# slice's latches and only costs time. A 1 Tohm shunt at every node gives the
+# stacked nodes of the threshold decoders a path at zero supply; without it
+# source stepping failed on some codes and ngspice fell back to a transient
+# operating point, 21 s slower on the lane deck.
+OPERATING_POINT = ".options gminsteps=0 rshunt=1e12"
 
 # The slicer runs take two processes for part of their time, so a corner's block runs hold at
 # most four at once, which lets the lane's block stage end with the slicer runs.
@@ -381,12 +384,12 @@ def run_all(jobs):
         return results
 
 
-def measure(header, netlist, vdd, folder, modes):
-    """Every block figure that the model needs at this corner."""
+def measure(header, netlist, vdd, folder, modes, loop=True):
+    """Every block figure that the model needs at this corner, and the tap loop when loop is true."""
     folder = Path(folder)
 
     # start the longest run first
-    jobs = [("slicer_blocks", lambda: slicer_blocks(header, netlist, vdd, folder / "slicer_blocks"))]
+    jobs = [("slicer_blocks", lambda: slicer_blocks(header, netlist, vdd, folder / "slicer_blocks", loop))]
     tapped = next(iter(modes))
     for fibre, mode in modes.items():
         jobs.append((f"pulse_{fibre}", lambda fibre=fibre, mode=mode: spice.run(
@@ -428,13 +431,13 @@ def slicer_noise(header, netlist, vdd, folder):
     return figures
 
 
-def slicer_blocks(header, netlist, vdd, folder):
+def slicer_blocks(header, netlist, vdd, folder, loop=True):
     try:
         from model import slicer_blocks as module
     except ImportError as error:
         raise BlockError(f"the slicer block measurement is missing ({error})") from error
-    figures = module.measure(header, netlist, vdd, folder)
-    for name in ("tap_loop_ps", "aperture_ps", "sample_delay_ps", "thr_lsb_mv"):
+    figures = module.measure(header, netlist, vdd, folder, loop)
+    for name in ("tap_loop_ps", "aperture_ps", "sample_delay_ps", "thr_lsb_mv")[0 if loop else 1:]:
         if name not in figures or not np.isfinite(figures[name]):
             raise BlockError(f"the slicer block run gave no {name}")
     return figures

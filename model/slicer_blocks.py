@@ -21,6 +21,9 @@ KICK_CODE = 64
 LSB_CODE = 64
 SLICER_MV = 5.0
 SEARCH_STEPS = 11
+# threshold search: +-0.3 V at the summer input in 11 halvings, 0.29 mV
+THRESHOLD_SPAN = 0.3
+THRESHOLD_STEPS = 11
 DECISION_V = 0.1
 CELLS = ("slicer", "thermo", "clkbuf", "summer", "ctle_stage")
 
@@ -279,12 +282,12 @@ def threshold_deck(header, netlist, vdd, code):
     return circuit(header, netlist, vdd, codes, 0, looped=False) + f"""
 .control
 set noaskquit
-let lo_e = -0.6
-let hi_e = 0.6
-let lo_o = -0.6
-let hi_o = 0.6
+let lo_e = -{THRESHOLD_SPAN}
+let hi_e = {THRESHOLD_SPAN}
+let lo_o = -{THRESHOLD_SPAN}
+let hi_o = {THRESHOLD_SPAN}
 let k = 0
-while k < {SEARCH_STEPS + 2}
+while k < {THRESHOLD_STEPS}
   let mid_e = (lo_e + hi_e) / 2
   let mid_o = (lo_o + hi_o) / 2
   alter vde dc = $&mid_e
@@ -335,6 +338,8 @@ meas tran level_cm find cm_e at=$&edge_e
 let thr_pos_mv = level_e * 1000
 let thr_neg_mv = level_o * 1000
 let cm_mv = level_cm * 1000
+echo "thr_input_e = $&mid_e"
+echo "thr_input_o = $&mid_o"
 echo "thr_pos_mv = $&thr_pos_mv"
 echo "thr_neg_mv = $&thr_neg_mv"
 echo "thr_cm_mv = $&cm_mv"
@@ -473,13 +478,19 @@ def figure(result, name):
     return value
 
 
-def measure(header, netlist, vdd, folder) -> dict:
-    """Tap loop, aperture, sampling delay, threshold LSB and kickback at one corner."""
+def measure(header, netlist, vdd, folder, loop=True) -> dict:
+    """Tap loop, aperture, sampling delay, threshold LSB and kickback at one corner.
+
+    With loop false the tap loop and kickback run, which the model does not use, is left out.
+    """
     folder = Path(folder)
 
     # find the threshold LSB from codes +-{LSB_CODE}
     print("slicer_blocks: threshold search", flush=True)
     result = spice.run(threshold_deck(header, netlist, vdd, LSB_CODE), folder / "threshold")
+    for name in ("thr_input_e", "thr_input_o"):
+        if abs(figure(result, name)) > 0.98 * THRESHOLD_SPAN:
+            raise BlockError(f"the threshold search ended at the edge of its +-{THRESHOLD_SPAN} V span")
     thr_pos = figure(result, "thr_pos_mv")
     thr_neg = figure(result, "thr_neg_mv")
     cm = figure(result, "thr_cm_mv") * 1e-3
@@ -489,23 +500,27 @@ def measure(header, netlist, vdd, folder) -> dict:
 
     # run the tap loop and kickback cases beside the sampling instant and aperture, which is
     # found at the summer's output level
-    print("slicer_blocks: tap loop and kickback, sampling instant and aperture", flush=True)
+    print("slicer_blocks: " + ("tap loop and kickback, " if loop else "") + "sampling instant and aperture",
+          flush=True)
     level = (thr_pos + SLICER_MV) * 1e-3
     with ThreadPoolExecutor(max_workers=2) as pool:
-        timing = pool.submit(spice.run, timing_deck(header, netlist, vdd, level), folder / "timing")
         sampling = pool.submit(spice.run, sampling_deck(header, netlist, vdd, cm), folder / "sampling")
-        result, sampled = timing.result(), sampling.result()
-    figures = {name: figure(result, name) for name in (
-        "summer_cm_mv", "summer_gain", "tap_loop_rise_ps", "tap_loop_fall_ps", "tap_step_mv",
-        "clk_to_q_rise_ps", "clk_to_q_fall_ps", "slicer_input_mv", "clkbuf_delay_ps",
-        "slicer_ua", "clkbuf_ua", "summer_ua",
-        "kick_small_mv", "kick_small_peak_mv", "kick_small_lead_ps", "kick_small_decision_ps",
-        "kick_dlev_mv", "kick_dlev_peak_mv", "kick_dlev_lead_ps", "kick_dlev_decision_ps",
-        "kick_dlev_input_mv")}
-    if abs(figures["tap_step_mv"]) < 20:
-        raise BlockError(f"the tap stepped by only {figures['tap_step_mv']:.1f} mV")
-    figures["tap_loop_ps"] = max(figures["tap_loop_rise_ps"], figures["tap_loop_fall_ps"])
-    figures["kick_lead_ps"] = figures["kick_dlev_lead_ps"]
+        timing = pool.submit(spice.run, timing_deck(header, netlist, vdd, level), folder / "timing") if loop else None
+        sampled = sampling.result()
+        result = timing.result() if loop else None
+    figures = {}
+    if loop:
+        figures = {name: figure(result, name) for name in (
+            "summer_cm_mv", "summer_gain", "tap_loop_rise_ps", "tap_loop_fall_ps", "tap_step_mv",
+            "clk_to_q_rise_ps", "clk_to_q_fall_ps", "slicer_input_mv", "clkbuf_delay_ps",
+            "slicer_ua", "clkbuf_ua", "summer_ua",
+            "kick_small_mv", "kick_small_peak_mv", "kick_small_lead_ps", "kick_small_decision_ps",
+            "kick_dlev_mv", "kick_dlev_peak_mv", "kick_dlev_lead_ps", "kick_dlev_decision_ps",
+            "kick_dlev_input_mv")}
+        if abs(figures["tap_step_mv"]) < 20:
+            raise BlockError(f"the tap stepped by only {figures['tap_step_mv']:.1f} mV")
+        figures["tap_loop_ps"] = max(figures["tap_loop_rise_ps"], figures["tap_loop_fall_ps"])
+        figures["kick_lead_ps"] = figures["kick_dlev_lead_ps"]
     for name in ("sample_delay_ps", "aperture_ps", "pin_to_sample_ps", "weight10_ps", "weight90_ps"):
         figures[name] = figure(sampled, name)
     if not figures["aperture_ps"] > 0:

@@ -4,6 +4,7 @@
 import csv
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -47,13 +48,14 @@ def cases():
             yield {"width": width, "load": "cap", "fanout": 0, "cap": float(cap)}
 
 
-def write_deck(case_list):
+def write_deck(case_list, first=0):
+    """One deck for the cases given, numbered from first."""
     lines = ["inverter delay sweep", f".include {CORNER}",
              "VDD vdd 0 {vdd}",
              f"VIN src 0 pulse(0 {{vdd}} 100p {EDGE_PS}p {EDGE_PS}p "
              f"{PERIOD_PS / 2 - EDGE_PS}p {PERIOD_PS}p)"]
     measures = []
-    for index, case in enumerate(case_list):
+    for index, case in enumerate(case_list, start=first):
         width = case["width"]
         tag = f"c{index}"
         # Shape the input edge with two stages that carry the same fan-out as the stage under test.
@@ -90,9 +92,19 @@ def write_deck(case_list):
     return "\n".join(lines)
 
 
-def run_deck(deck):
-    print("delay: running ngspice on the inverter sweep", flush=True)
-    return spice.run(deck, RUN_DIR).log
+def run_decks(case_list):
+    """One ngspice run for each width, four at once, since the step follows the fastest case."""
+    print("delay: running ngspice on the inverter sweep, one deck a width", flush=True)
+    groups = []
+    for width in NMOS_WIDTHS_UM:
+        indices = [index for index, case in enumerate(case_list) if case["width"] == width]
+        if indices != list(range(indices[0], indices[-1] + 1)):
+            sys.exit("delay: the cases of one width are not consecutive")
+        groups.append((width, indices[0], [case_list[index] for index in indices]))
+    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        logs = pool.map(lambda group: spice.run(write_deck(group[2], group[1]),
+                                                RUN_DIR / f"wn{group[0]:g}").log, groups)
+        return "\n".join(logs)
 
 
 def read_measures(log, count):
@@ -150,8 +162,7 @@ def summarize(table):
 
 def main():
     case_list = list(cases())
-    deck = write_deck(case_list)
-    values = read_measures(run_deck(deck), len(case_list))
+    values = read_measures(run_decks(case_list), len(case_list))
     table = build_table(case_list, values)
     path = write_csv(table)
     print(f"delay: wrote {path.relative_to(ROOT)} ({len(table)} rows)")
