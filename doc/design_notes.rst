@@ -246,24 +246,23 @@ Residual offset stuck at the midscale carry
   the coarse levels steps less than a fine step: without mismatch at
   typical, 1.45 mV from thr -1 to 0 and 1.41 mV from 15 to 16, against
   1.73 and 1.87 mV a code on the even and odd halves. In the 20-sample run
-  (``bench/slicer_trim.py`` on each sample's header and the schematic
-  netlist, outside signoff) the worst residual is
-  9.13 mV, in sample 10, where e1 stays at code 128 across a midscale step
-  of more than 9 mV; the next are 4.63 mV (sample 8) and 4.38 mV (sample 12),
-  both also at code 128, and the worst offset before trim is 57.94 mV
+  (the slicer bench in the sign-off run of a clean clone) the worst residual
+  is 8.63 mV, in sample 10, where e1 stays at code 128 across a midscale step
+  of more than 8 mV; the next are 4.38 mV in samples 8 and 12, where e0 also
+  stays at code 128, and the worst offset before trim is 58.88 mV
   (sample 8). The decoder and the units add 69 devices to each slicer. In a
   30 ns run of the lane's deck at typical the transient took 13% longer, and
-  the operating point 25 s longer, because source stepping now fails there
-  and ngspice falls back to a transient operating point. A
-  thermometer over all four upper bits would cut the midscale mismatch by a
-  further 1.7 at 107 more devices a slicer.
+  the operating point 25 s longer, because source stepping failed there and
+  ngspice fell back to a transient operating point (mended by the shunt in
+  Sign-off run too long). A thermometer over all four upper bits would cut
+  the midscale mismatch by a further 1.7 at 107 more devices a slicer.
 
 dlev short of the long fibre's ones at slow
   With a coarse unit of 16 fine units instead of 17.5, the top codes carry
   about 9% less, and in the lane at slow the LMS held dlev at its limit of
   127 codes (tap 39; it was 123 before). The fine step went from 9.2 to
   11.2 mV at typical, which widens every code by about 21%. The logic now
-  trains dlev to 50, 106 and 27 codes at typical, slow and fast (lane bench,
+  trains dlev to 49, 106 and 27 codes at typical, slow and fast (lane bench,
   schematic), and the block run's LSB is 2.17, 1.86 and 2.47 mV there.
 
 Threshold DAC not linear (bench)
@@ -474,12 +473,27 @@ Model eye above the transistor eye (row model_agreement)
 
 Sign-off run too long
   A whole ``.ci/run`` on a clean clone took about 52 minutes on 8 cores, with
-  41 minutes in the sign-off's spec check. The slicer trim bench costs about
-  10 CPU minutes a sample, because the four slicers and the clock buffer need
-  reltol=1e-4 and each of the 18 search steps is a transient of 16 decisions,
-  and signoff starts those 20 samples ahead of the three lanes of about
-  20 minutes each. A cheaper trim deck (fewer decisions a step, or one slicer
-  pair a run) is not built yet.
+  41 minutes in the sign-off's spec check. The slicer trim bench cost about
+  10 CPU minutes a sample, because the four slicers and the clock buffer ran
+  at reltol=1e-4 and each of the 18 search steps was a transient of 16 noisy
+  decisions, and signoff starts those 20 samples ahead of the three lanes.
+  With the thermometer-coded slicer the lane's transient also grew by 27%
+  (598 against 472 s for the same 142 ns deck at typical, 9424 time points in
+  both), since the decoders add 69 devices to each slicer. Fixes, in the
+  order they were made: the trim's decisions carry no noise, so each trial is
+  one decision of a two-cycle transient and a code met again keeps its count
+  (9 trials instead of 18), with reltol=1e-3 and trtol=2 and bisections of
+  8 steps; the lane compares 141 bits instead of 173 (at least 127 are
+  needed); the lane's block runs go three at a time, with the slicer timing
+  and sampling runs side by side; the model bench leaves out the tap-loop and
+  kickback run, which the model does not use; the threshold search spans
+  +-0.3 V in 11 steps instead of +-0.6 V in 13; a 1 Tohm shunt at every node
+  lets source stepping find the slice's operating point, where it failed on
+  some codes and ngspice fell back to a transient operating point; the logic
+  bench runs four cases at a time; and the gm/ID and delay tables build
+  beside the sign-off, the delay sweep as one deck a width. The run times of
+  the clean-clone CI runs were 35.5 minutes, 32.1 minutes and then
+  29.1 minutes.
 
 Logic
 -----

@@ -38,7 +38,7 @@ The lane bench measures the blocks at each corner, runs the statistical-eye
 model on those measurements, lets the SystemVerilog logic train the slice on
 the bit-level form of the model, and then runs the whole transistor lane with
 the codes that the logic found. Each lane run carries PRBS7 over the long
-fibre at 200 uA pp, 40 settling bits and then at least 172 compared bits. A run
+fibre at 200 uA pp, 40 settling bits and then at least 140 compared bits. A run
 of this length proves no low error rate. Schematic figures come from ngspice
 runs with junction areas and estimated wire loads; nothing is drawn or
 extracted yet. Model figures are estimates at a BER of 1e-12 with the front
@@ -47,22 +47,23 @@ runs, and 3 ps rms of clock jitter.
 
 | Figure | Typical | Slow | Fast | Limit | From |
 |---|---|---|---|---|---|
-| Lane bit errors, codes from the logic | 0 in 173 | 0 in 172 | 0 in 173 | 0 in at least 127 | schematic |
-| Lane inner eye at the slicer input, at the sampling instant (mV) | 152.2 | 212.6 | 100.8 | none | schematic |
-| Model eye on the same bits, tap and instant (mV) | 189.5 | 306.9 | 121.1 | none | model |
-| Model against transistors, eye height (%) | 24.5 | 44.4 | 20.1 | at most 20 | both |
+| Lane bit errors, codes from the logic | 0 in 141 | 0 in 140 | 0 in 141 | 0 in at least 127 | schematic |
+| Lane inner eye at the slicer input, at the sampling instant (mV) | 152.5 | 211.6 | 100.7 | none | schematic |
+| Model eye on the same bits, tap and instant (mV) | 189.8 | 307.0 | 121.1 | none | model |
+| Model against transistors, eye height (%) | 24.4 | 45.1 | 20.2 | at most 20 | both |
 | Energy, TIA to deserialiser with clock buffers (pJ/bit) | 3.21 | 2.45 | 4.10 | 16 (stretch 10), typical | schematic |
 | Tap loop, slicer clock to the other summer within 10% (ps) | 346 | 488 | 251 | within the 625 ps UI | schematic |
 | Sample delay, bench edge to sampling instant (ps) | 109.6 | 148.4 | 84.6 | none | schematic |
-| Codes found: rdac, tap, dlev (CTLE 5) | 75, 17, 50 | 80, 33, 106 | 70, 13, 27 | none | logic on the model |
-| TIA output common mode, signal and replica (V) | 0.832, 0.831 | 0.756, 0.757 | 0.923, 0.921 | none | schematic |
-| gm2*R1 of the signal TIA | 1.06 | 1.22 | 0.99 | 0.8 to 1.25 (design budget) | schematic |
-| Long fibre opening at 1e-12 (mV) | 150.8 | 250.8 | 89.6 | at least 20 at slow | model |
-| Short fibre opening at 1e-12, 400 uA pp (mV) | 644.1 | 964.8 | 407.5 | at least 20 at slow | model |
+| Codes found: rdac, tap, dlev (CTLE 5) | 76, 17, 49 | 80, 33, 106 | 70, 13, 27 | none | logic on the model |
+| TIA output common mode, signal and replica (V) | 0.830, 0.831 | 0.756, 0.757 | 0.923, 0.921 | none | schematic |
+| gm2*R1 of the signal TIA | 1.08 | 1.22 | 0.99 | 0.8 to 1.25 (design budget) | schematic |
+| Long fibre opening at 1e-12 (mV) | 151.2 | 250.8 | 89.6 | at least 20 at slow | model |
+| Short fibre opening at 1e-12, 400 uA pp (mV) | 641.1 | 961.6 | 406.6 | at least 20 at slow | model |
 | Slicer decision noise (mV rms) | 0.99 | 1.05 | 1.01 | none | schematic |
 
-These come from `signoff sim signoff/sumlux.toml lane --corner X` at each
-corner (the lane bench, which also prints the model figures). The energy is
+These come from the lane bench at each corner in a sign-off run of a clean
+clone (`.ci/run`); `signoff sim signoff/sumlux.toml lane --corner X` runs one
+corner (the lane bench also prints the model figures). The energy is
 the charge drawn from the slice's supply over the compared bits, plus the
 20 uA reference, times the supply voltage. The photodiode bias, which carries
 the mean photocurrent, and the logic inputs that load the words have supplies
@@ -71,7 +72,7 @@ of their own and are not counted.
 The model's eye misses the 20% agreement at every corner. The slice's
 transfer from light to slicer input compresses the zero side, so the model's
 superposition of pulse responses overstates the eye. The three attempts and
-their figures are in `doc/design_notes.rst`, and the row stays open. The
+their figures are in the design notes (Model), and the row stays open. The
 short-fibre opening superposes a 400 uA pulse whose main cursor lies far
 beyond the summer's linear range, so it is optimistic, and the transistor lane
 over the short fibre that would check it is not built yet.
@@ -83,8 +84,8 @@ over the short fibre that would check it is not built yet.
 | First CTLE tail VDS on a run of zeros, ss, 1.14 V, 0 C | 0.160 V | at least 0.15 (own row) | the same run |
 | TIA DC transimpedance, slow, schematic | 59.2 dBOhm | at least 58, on the extracted TIA | `bench/frontend.sp` at slow |
 | TIA input noise to 1.6 GHz, slow, schematic | 0.53 uA rms | at most 1.5, on the extracted TIA | `bench/frontend.sp` at slow |
-| Slicer residual offset after trim, worst of four over 20 mismatch samples, typical | 9.13 mV (sample 10, e1 at the midscale carry), 4.63 mV or less in the other 19 | at most 12 mV | `signoff sim signoff/sumlux.toml slicer --corner typical --samples 20` |
-| Slicer offset before trim, same run | 57.94 mV (sample 8) | none | the same run |
+| Slicer residual offset after trim, worst of four over 20 mismatch samples, typical | 8.63 mV (sample 10, e1 at the midscale carry), 4.38 mV or less in the other 19 | at most 12 mV | `signoff sim signoff/sumlux.toml slicer --corner typical --samples 20` |
+| Slicer offset before trim, same run | 58.88 mV (sample 8) | none | the same run |
 | Logic bench: failures, cases, unknown outputs after reset | 0, 27, 0 | 0, at least 6, 0 | `make logic` |
 
 All figures in the second table are schematic runs except the logic bench,
@@ -102,7 +103,7 @@ sample. Its decisions carry no noise: a noiseless decision repeats, so each
 trial is one decision counted as the loop's window of 16, and a code that the
 second crossing meets again keeps its count. The slicer's decision noise is
 in the model instead. The residuals above 4 mV all sit at the threshold DAC's
-midscale carry (`doc/design_notes.rst`, Slicer and clock buffer).
+midscale carry (Design notes, Slicer and clock buffer).
 The drawn TIA, the logic's flow, both fibres through the channel-mode
 register, the datasheet and three of the four faults are not built yet.
 `signoff/pending` lists every open item with its reason.
@@ -182,10 +183,10 @@ typical, slow and fast corners and holds each figure to the specification's
 limits, which are copied unchanged into `signoff/sumlux.limits.toml`. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the list of open items in
-`signoff/pending`, which CI prints on every run. A whole run takes about
-52 minutes on 8 cores, most of it the slicer trim's 20 mismatch samples and
-the three lanes. Two rows of the project's
-own hold the front end's headroom at ss, 1.14 V, 0 C, and one fault (the sign
+`signoff/pending`, which CI prints on every run. A whole `.ci/run` on a
+clean clone took 29.1 minutes on 8 cores, 27.5 of them in the sign-off's spec
+check, most of it the slicer trim's 20 mismatch samples and the three lanes.
+Two rows of the project's own hold the front end's headroom at ss, 1.14 V, 0 C, and one fault (the sign
 of the tap update swapped, `tests/faults/lms_sign.patch`) must be caught by the
 logic bench.
 
