@@ -419,6 +419,13 @@ summer output by 23.6 mV at ff with passives at wcs. At ff and 100 C the
 deserialiser deck took its slicer and buffer delays from the slow corner,
 because it picks them by vdd.
 
+The table was run with the earlier threshold DAC. With the thermometer-coded
+DAC the slicer block run (``model/slicer_blocks.py``) was repeated at three of
+the crossings: the tap loop takes 533 ps at ss and 0 C, 304 ps at ff, 100 C
+and 1.14 V, and 263 ps at ff with passives at wcs; the threshold LSB is 1.84,
+2.17 and 2.70 mV; and a decision near dlev kicks by 6.4, 16.9 and 25.2 mV.
+The crossing at ss with passives at bcs was not rerun for the slicer.
+
 Model
 -----
 
