@@ -186,9 +186,9 @@ that everything that failed is on the list of open items in
 `signoff/pending`, which CI prints on every run. A whole `.ci/run` on a
 clean clone took 29.1 minutes on 8 cores, 27.5 of them in the sign-off's spec
 check, most of it the slicer trim's 20 mismatch samples and the three lanes.
-Two rows of the project's own hold the front end's headroom at ss, 1.14 V, 0 C, and one fault (the sign
-of the tap update swapped, `tests/faults/lms_sign.patch`) must be caught by the
-logic bench.
+Two rows of the project's own hold the front end's headroom at ss, 1.14 V,
+0 C, and one fault (the sign of the tap update swapped,
+`tests/faults/lms_sign.patch`) must be caught by the logic bench.
 
 ## Folders
 
