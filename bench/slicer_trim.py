@@ -142,7 +142,7 @@ class Trim:
         self.session.command("\n".join(commands))
 
     def decide(self):
-        """Run one transient from the operating point and return each slicer's third decision."""
+        """Run one transient from the operating point and return each slicer's last decision."""
         # the odd half decides half a period later
         stop = slicer_noise.CLOCK_START + (TRIAL_CYCLES + 0.5) * slicer_noise.CLOCK_PERIOD
         names = " ".join(["v(cke)", "v(cko)"] + [f"v(q_{name})" for name in SLICERS])

@@ -437,7 +437,8 @@ def slicer_blocks(header, netlist, vdd, folder, loop=True):
     except ImportError as error:
         raise BlockError(f"the slicer block measurement is missing ({error})") from error
     figures = module.measure(header, netlist, vdd, folder, loop)
-    for name in ("tap_loop_ps", "aperture_ps", "sample_delay_ps", "thr_lsb_mv")[0 if loop else 1:]:
+    needed = ("aperture_ps", "sample_delay_ps", "thr_lsb_mv") + (("tap_loop_ps",) if loop else ())
+    for name in needed:
         if name not in figures or not np.isfinite(figures[name]):
             raise BlockError(f"the slicer block run gave no {name}")
     return figures

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model.bitlevel import BitLevel, load  # noqa: E402
+from model.bitlevel import SLICERS, BitLevel, load  # noqa: E402
 from model.crossing import search  # noqa: E402
 from tb import train  # noqa: E402
 
@@ -106,7 +106,7 @@ def reference_search(params, fibre, case, thr_d0, tap=0):
 
 def reference_trim(params, fibre, case, name):
     """The reference offset loop run on one slicer of the model, its input shorted."""
-    index = ("d0", "e0", "d1", "e1").index(name)
+    index = SLICERS.index(name)
 
     def count(code):
         model = case_model(params, fibre, case)
