@@ -243,9 +243,10 @@ Residual offset stuck at the midscale carry
   17.5 (about 15.5 in effect, since the wider gate swing compresses it). At
   the midscale carry one weight-2 unit then turns against bit 4 and the fine
   bits, so the mismatch of that step falls by about 2.2, and each carry into
-  the coarse levels steps less than a fine step: without mismatch at
-  typical, 1.45 mV from thr -1 to 0 and 1.41 mV from 15 to 16, against
-  1.73 and 1.87 mV a code on the even and odd halves. In the 20-sample run
+  the coarse levels steps less than a fine step: in the trim deck of
+  ``bench/slicer_trim.py`` (schematic, no mismatch) at typical, 1.45 mV from
+  thr -1 to 0 and 1.41 mV from 15 to 16, against 1.73 and 1.87 mV a code on
+  the even and odd halves. In the 20-sample run
   (the slicer bench in the sign-off run of a clean clone) the worst residual
   is 8.63 mV, in sample 10, where e1 stays at code 128 across a midscale step
   of more than 8 mV; the next are 4.38 mV in samples 8 and 12, where e0 also
@@ -270,10 +271,10 @@ Threshold DAC not linear (bench)
   and +87.2 mV without mismatch. That deck drove inp alone, so the input
   common mode moved by half the signal and the input pair's gm with it. The
   deck now drives the slicer differentially about the summer's common mode,
-  as the summer does, and reads -111.1, -56.0, +60.0 and +119.4 mV on the
-  present slicer at typical (the same codes of opposite sign on the other
-  slicers give the mirror within 0.9 mV): 1.73 mV a code on the even half and
-  1.87 on the odd half, linear within 1.5%.
+  as the summer does, and reads (schematic, no mismatch) -111.1, -56.0,
+  +60.0 and +119.4 mV on the present slicer at typical (the same codes of
+  opposite sign on the other slicers give the mirror within 0.9 mV): 1.73 mV
+  a code on the even half and 1.87 on the odd half, linear within 1.5%.
 
 Decisions moved with the time step
   At ngspice's default reltol the slicer's decisions moved by up to 6 mV
@@ -420,10 +421,11 @@ deserialiser deck took its slicer and buffer delays from the slow corner,
 because it picks them by vdd.
 
 The table was run with the earlier threshold DAC. With the thermometer-coded
-DAC the slicer block run (``model/slicer_blocks.py``) was repeated at three of
-the crossings: the tap loop takes 533 ps at ss and 0 C, 304 ps at ff, 100 C
-and 1.14 V, and 263 ps at ff with passives at wcs; the threshold LSB is 1.84,
-2.17 and 2.70 mV; and a decision near dlev kicks by 6.4, 16.9 and 25.2 mV.
+DAC the slicer block run (``model/slicer_blocks.py``, schematic) was repeated
+at three of the crossings: the tap loop takes 533 ps at ss and 0 C, 304 ps at
+ff, 100 C and 1.14 V, and 263 ps at ff with passives at wcs; the threshold
+LSB is 1.84, 2.17 and 2.70 mV; and a decision near dlev kicks by 6.4, 16.9
+and 25.2 mV.
 The crossing at ss with passives at bcs was not rerun for the slicer.
 
 Model
