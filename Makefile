@@ -6,7 +6,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup tables channel lane lane-cold params logic test signoff clean
+.PHONY: setup tables channel layout layout-plot lane lane-cold params logic test signoff clean
 
 setup: $(VENV)/.installed
 
@@ -25,17 +25,25 @@ channel: setup
 	$(PYTHON) model/channel.py
 	$(PYTHON) model/plot_channel.py
 
+# draw the TIA cell into build/layout/tia.gds
+layout: setup
+	$(PYTHON) layout/tia.py
+
+# draw it and plot it into doc/tia_layout.png
+layout-plot: setup
+	$(PYTHON) layout/tia.py --png
+
 # transistor lane at typical, then its eye plot
-lane: setup
+lane: setup layout
 	signoff sim signoff/sumlux.toml lane --corner typical
 	$(PYTHON) model/plot_eye.py build/signoff/sumlux.sim.lane/spec/lane/typical/lane.npz doc/lane_eye.png
 
 # transistor lane at ss, 1.14 V, 0 C, where the TIA output sits lowest
-lane-cold: setup
+lane-cold: setup layout
 	signoff sim signoff/sumlux.toml lane --corner slow --at temp=0
 
 # model bench at each corner, then the bit-level parameters that the logic bench reads
-params: setup
+params: setup layout
 	for corner in typical slow fast; do \
 		signoff sim signoff/sumlux.toml model --corner $$corner && \
 		$(PYTHON) model/params.py --corner $$corner || exit 1; \
@@ -48,9 +56,10 @@ logic: setup
 test: setup
 	$(PYTHON) -m pytest
 
-signoff: setup
+signoff: setup layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/tia.toml
 	signoff run signoff/sumlux.toml
 
 clean:

@@ -84,7 +84,7 @@ echo "tia_out_dark_v = $&out_dark"
 echo "rep_out_dark_v = $&rep_dark"
 
 * Hold the light at its floor, pp/3, with rdac at the code that centres the eye.
-* Bit 6 is set in every long-fibre code, so its unit stands for the rdac sink.
+* Segment 6 is on from code 48, so in every long-fibre code, and its unit stands for the rdac sink.
 alterparam pp=200u
 alterparam light=0
 alterparam code=$code_long

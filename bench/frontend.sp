@@ -82,9 +82,9 @@ let rep_in_dark = v(rin)
 let m2_ua_dark = 1e6 * @n.xtia.xm2.nsg13_lv_pmos[ids]
 let rep_m2_ua_dark = 1e6 * @n.xrep.xm2.nsg13_lv_pmos[ids]
 let m1_ua_dark = 1e6 * @n.xtia.xm1.nsg13_lv_nmos[ids]
-let r1_ohm = @n.xtia.xr1.nr1[r_dc] + @n.xtia.xr1d.nr1[r_dc]
+let r1_ohm = @n.xtia.xr1a.nr1[r_dc] + @n.xtia.xr1b.nr1[r_dc] + @n.xtia.xr1c.nr1[r_dc] + @n.xtia.xr1d.nr1[r_dc]
 let gm2r1_dark = @n.xtia.xm2.nsg13_lv_pmos[gm] * r1_ohm
-let rep_gm2r1_dark = @n.xrep.xm2.nsg13_lv_pmos[gm] * (@n.xrep.xr1.nr1[r_dc] + @n.xrep.xr1d.nr1[r_dc])
+let rep_gm2r1_dark = @n.xrep.xm2.nsg13_lv_pmos[gm] * (@n.xrep.xr1a.nr1[r_dc] + @n.xrep.xr1b.nr1[r_dc] + @n.xrep.xr1c.nr1[r_dc] + @n.xrep.xr1d.nr1[r_dc])
 let m1_vds_dark = v(xtia.drain) - v(in)
 let sink_vds_dark = v(in)
 let sink_vdsat_dark = @n.xtia.xms.nsg13_lv_nmos[vdss]
@@ -109,7 +109,7 @@ let tia_out_long = v(out)
 let rep_out_long = v(rout)
 let tia_in_long = v(in)
 let m2_ua_long = 1e6 * @n.xtia.xm2.nsg13_lv_pmos[ids]
-let gm2r1_long = @n.xtia.xm2.nsg13_lv_pmos[gm] * (@n.xtia.xr1.nr1[r_dc] + @n.xtia.xr1d.nr1[r_dc])
+let gm2r1_long = @n.xtia.xm2.nsg13_lv_pmos[gm] * (@n.xtia.xr1a.nr1[r_dc] + @n.xtia.xr1b.nr1[r_dc] + @n.xtia.xr1c.nr1[r_dc] + @n.xtia.xr1d.nr1[r_dc])
 let m1_vds_long = v(xtia.drain) - v(in)
 let rdac_vds_long = v(dacout) - v(xdac.s6)
 let rdac_vdsat_long = @n.xdac.xu6.nsg13_lv_nmos[vdss]
@@ -132,7 +132,7 @@ reset
 op
 let tia_out_zeros = v(out)
 let m2_ua_zeros = 1e6 * @n.xtia.xm2.nsg13_lv_pmos[ids]
-let gm2r1_zeros = @n.xtia.xm2.nsg13_lv_pmos[gm] * (@n.xtia.xr1.nr1[r_dc] + @n.xtia.xr1d.nr1[r_dc])
+let gm2r1_zeros = @n.xtia.xm2.nsg13_lv_pmos[gm] * (@n.xtia.xr1a.nr1[r_dc] + @n.xtia.xr1b.nr1[r_dc] + @n.xtia.xr1c.nr1[r_dc] + @n.xtia.xr1d.nr1[r_dc])
 let m1_vds_zeros = v(xtia.drain) - v(in)
 let rdac_vds_zeros = v(dacout) - v(xdac.s6)
 print tia_out_zeros m2_ua_zeros gm2r1_zeros m1_vds_zeros rdac_vds_zeros
@@ -145,7 +145,7 @@ op
 let tia_out_short = v(out)
 let tia_in_short = v(in)
 let m2_ua_short = 1e6 * @n.xtia.xm2.nsg13_lv_pmos[ids]
-let gm2r1_short = @n.xtia.xm2.nsg13_lv_pmos[gm] * (@n.xtia.xr1.nr1[r_dc] + @n.xtia.xr1d.nr1[r_dc])
+let gm2r1_short = @n.xtia.xm2.nsg13_lv_pmos[gm] * (@n.xtia.xr1a.nr1[r_dc] + @n.xtia.xr1b.nr1[r_dc] + @n.xtia.xr1c.nr1[r_dc] + @n.xtia.xr1d.nr1[r_dc])
 let m1_vds_short = v(xtia.drain) - v(in)
 let rdac_vds_short = v(dacout) - v(xdac.s7)
 let rdac_vdsat_short = @n.xdac.xu7.nsg13_lv_nmos[vdss]

@@ -45,9 +45,7 @@ Vrstb rstb 0 0
 op
 let tiacm = v(xslice.xafe.tia_out)
 let repcm = v(xslice.xafe.rep_out)
-let rone = @n.xslice.xafe.xtia.xr1.nr1[r_dc] + @n.xslice.xafe.xtia.xr1d.nr1[r_dc]
-let gm2r1 = @n.xslice.xafe.xtia.xm2.nsg13_lv_pmos[gm] * rone
-print tiacm repcm gm2r1
+print tiacm repcm
 .endc
 .end
 """
@@ -198,8 +196,7 @@ def run_lane(header, netlist, vdd, corner, folder, codes, settle, check, sample_
     """The whole transistor deck with the given codes; returns its figures and samples."""
     print(f"lane: operating point at {corner}", flush=True)
     result = spice.run(op_deck(header, netlist, vdd, codes), folder / "op")
-    figures = {"tia_out": result.measure("tiacm"), "rep_out": result.measure("repcm"),
-               "gm2r1": result.measure("gm2r1")}
+    figures = {"tia_out": result.measure("tiacm"), "rep_out": result.measure("repcm")}
 
     # run PRBS7 through the whole slice
     count = settle + check + LATENCY_BITS
@@ -324,7 +321,6 @@ def main():
     print(f"sample_delay_ps = {timing['sample_delay_ps']:.1f}")
     print(f"tia_out_cm_v = {lane['tia_out']:.4f}")
     print(f"replica_out_cm_v = {lane['rep_out']:.4f}")
-    print(f"gm2r1 = {lane['gm2r1']:.3f}")
     for name in CODE_NAMES:
         print(f"code_{name} = {codes[name]}")
     print(f"clock_phase_ps = {codes['clock_phase_ps']:.1f}")

@@ -87,12 +87,43 @@ TIA output low on the long fibre's zeros at ss, 1.14 V, 0 C
   by 2.5 dB to 59.2 dBOhm at slow (``bench/frontend.sp``). The signal at the
   slicer falls by the same quarter.
 
-Input pole not at twice the drain pole
-  The two poles sit close together (gm1 about 3.4 mS, about 50 fF at the drain
-  node), so the TIA's bandwidth is 1.52 GHz at typical and 1.07 GHz at slow.
-  A two-pole fit of ``bench/frontend.sp`` gives a complex pair at 2.05 to
-  2.09 GHz with a Q of 0.54 to 0.55 at typical, and real poles at 1.13 and
-  2.66 GHz at slow. The response has no peaking. This is open.
+Input pole near the drain pole, not at twice it
+  The tia bench (``bench/tia.sp``) reads each node's capacitance at 100 MHz
+  with the other node held at AC ground, and gives the poles in the design's
+  form: the input pole from the closed-loop input resistance and the input
+  node's capacitance, the drain pole from the drain node's own conductance
+  and capacitance. On the extracted TIA, with a real ctle_stage as the load
+  and rdac at the short fibre's code, the input pole is 1.76, 1.25 and
+  2.16 GHz and the drain pole 1.75, 1.44 and 1.96 GHz at typical, slow and
+  fast, a ratio of 1.00, 0.87 and 1.10. The bandwidth is 1.22, 0.91 and
+  1.48 GHz with no peaking, and the input node carries 488, 536 and 472 fF.
+
+  The ratio is low because M1's output conductance nearly cancels the active
+  feedback. At L = 0.13 um and 0.30 V of VDS, M1's gds is 0.26 mS against
+  gm2 of 0.45 mS at slow, so closing the loop raises the input conductance
+  by 1.27 times instead of the 2.27 times that gm2*R1 = 1.27 would give. Five
+  variants were run through the same bench at slow on the schematic, before
+  R1 was drawn in rows, and none moved the ratio above 1.03:
+
+  ============================================  =========  ========  =====
+  M1                                            Rin (ohm)  BW (GHz)  ratio
+  ============================================  =========  ========  =====
+  32 um, L 0.13 um (as built)                   234        0.95      0.83
+  64 um, L 0.13 um                              229        0.87      0.96
+  64 um, L 0.26 um                              235        0.87      0.96
+  48 um, L 0.20 um                              236        0.92      0.91
+  64 um, twice the current (bleed)              177        0.86      0.99
+  128 um, L 0.26 um, twice the current (bleed)  190        0.68      1.03
+  ============================================  =========  ========  =====
+
+  A wider or longer M1 adds as much capacitance at the drain as it removes
+  resistance at the input. The bleed was an ideal copy of the added sink
+  current into the drain with a 16 um PMOS for its drain capacitance, and
+  that drain alone cost 30 fF. The bandwidth falls in every case. A ratio of
+  2 would need M1's VDS well above 0.3 V, which the output's headroom on the
+  long fibre's zeros at ss, 0 C does not leave. The stage is kept with its poles close together. It has no
+  peaking, its noise at slow is 0.55 uA rms, and the CTLE's code makes up
+  the bandwidth in a lane that is error-free at every corner.
 
 gm2*R1 of 1.31 at ff with rsil at wcs
   Within one process corner rsil moves by 1.32 from bcs to wcs, which leaves
@@ -136,10 +167,19 @@ Tap full scale short
   the load. A 0.6 um unit gives 127 mV (``bench/summer_tap.sp``).
 
 rdac is not monotone under mismatch
-  In 100 fixed-seed mismatch samples at typical, 47 have a negative step, with
-  a worst step of -2.4 LSB at the MSB. This stays open. Thermometer coding of
-  the upper bits, or larger units behind a cascode, would fix it within the
-  input capacitance budget, and neither is done yet.
+  The binary rdac had a negative step in 7 of 20 fixed-seed samples at
+  typical in ``bench/rdac.sp``, the worst -0.93 LSB at code 128. A unit of
+  0.3 by 1 um varies by about 0.056 LSB, but the kit draws an instance's
+  width and length error once for all of its ``m`` copies, so the 128-unit
+  MSB carried about 2 LSB of error against the 127 units below it. The upper
+  five bits now switch 31 equal segments of eight of the same units through
+  a static decoder (188 minimum devices that draw only leakage), so a carry
+  trades eight units for seven and the boundary step has a sigma of
+  0.26 LSB. The worst step is +0.415 LSB in the 20 samples and +0.118 LSB in
+  a run of 100, and the input capacitance (80.8 fF at code 128) and the
+  TIA's figures are unchanged. Units of L = 1.25 or 1.5 um matched better,
+  but at slow they brought the units near triode at the 0.315 V input and
+  cut the TIA's bandwidth by 7 to 16%.
 
 Slicer and clock buffer
 -----------------------
@@ -428,6 +468,24 @@ LSB is 1.84, 2.17 and 2.70 mV; and a decision near dlev kicks by 6.4, 16.9
 and 25.2 mV.
 The crossing at ss with passives at bcs was not rerun for the slicer.
 
+Layout
+------
+
+R1 drawn in rows carried more head resistance than its copies
+  The TIA cell (``layout/tia.py``) draws R1 as four straight rsil rows joined
+  on Metal1, and the rsil model adds a 9 ohm contact head at each end of a
+  row. Drawn at the schematic's lengths, R1 came out 54 ohm above the
+  one-row copies of it in bias, which set M1's current as VSG2 over R1. M2
+  then carried the difference, and gm2*R1 in the tia bench rose from 1.25 to
+  1.36 at slow. The three upper rows are now 35.38 um each, 3.9 um shorter in
+  all, and the schematic lists the same four rows, so the extraction and the
+  copies agree again (gm2*R1 of 1.23 at slow on the extracted cell).
+
+Sink junctions overstated
+  The sink's 16 units share their diffusions when drawn as fingers, so each
+  unit's drain is 0.247 um^2 (its source 0.271 um^2) instead of 0.442 um^2.
+  The schematic now carries the drawn areas.
+
 Model
 -----
 
@@ -503,6 +561,18 @@ Sign-off run too long
   beside the sign-off, the delay sweep as one deck a width. The run times of
   the clean-clone CI runs were 35.5 minutes, 32.1 minutes and then
   29.1 minutes.
+
+A CTLE code slip does not close the long fibre's eye
+  The circuit fault that must fail row model_long at slow was first tried as
+  a Cs switch tied to the wrong code bit (cs1 for cs0) and as the Rs switch
+  of bit 0 driven from the bit instead of its complement. At the long mode's
+  code 5 the model's opening went from 250.8 to 201.2 mV and to 302.9 mV, so
+  neither can serve, and the second shows that code 5 is not the best code at
+  slow. A pair device whose gate is tied to the wrong input removes the
+  differential signal, and the model bench then stops with an error at its
+  tap-step block run, which is a crash and no catch. The fault kept is a wire estimate at the
+  signal-side output of ctle_stage typed as 5 pF instead of 5 fF
+  (``tests/faults/ctle_wire_unit.patch``), which gives -50.6 mV at slow.
 
 Logic
 -----

@@ -81,8 +81,10 @@ First review
      - medium
      - The tia bench includes pad_esd, the photodiode and rdac at the short
        fibre's code, with the ctle_stage load.
-     - In the lane, rdac sits at the signal TIA's input. The tia bench of the
-       sign-off configuration is not built yet.
+     - The tia bench (``bench/tia.sp``) at every corner, on the extracted
+       TIA, with rdac at the short fibre's code and a ctle_stage as the load
+       (rows tia_gain and tia_noise at slow). It prints the input node's
+       capacitance from the operating point.
    * - R7
      - The starting dlev is applied before the slicer trims, so the error
        slicer trims absorb it.
@@ -164,6 +166,7 @@ simulation. Each held for the plan as it stood.
      - ``model/slicer_noise.py`` in the model and lane benches at every corner
        (noise_mv of 1.02, 1.05 and 1.01 mV at typical, slow and fast), and
        ``tests/test_slicer_noise.py``. The model stops without the figure.
+
 Third review
 ------------
 
@@ -246,6 +249,31 @@ case below held for the design as it stood then.
      - Bench ``cold`` at slow with ``--at temp=0`` (rows tia_out_zeros_cold
        and ctle_tail_zeros_cold of the project's configuration), and
        ``make lane-cold``.
+   * - L6
+     - The specification designs the TIA with gm2*R1 = 1 and the input pole
+       near twice the drain pole. As built, the two poles sit close together
+       (1.46 GHz of bandwidth at typical, 1.04 GHz at slow, no peaking), and
+       no run printed either pole.
+     - medium
+     - The tia bench prints both poles, their ratio, gm2*R1 and the bandwidth
+       at every corner. The ratio stays near 1, because M1's output
+       conductance at L = 0.13 um and 0.3 V of VDS cancels most of the
+       active feedback, and five M1 variants at slow (wider, longer, twice
+       the current) raised the ratio to 1.03 at most while each lost
+       bandwidth. The design notes give the runs (Front end).
+     - The tia bench at typical, slow and fast on the extracted TIA, and the
+       variant runs of the same bench at slow in the design notes.
+   * - L7
+     - In 100 fixed-seed mismatch samples at typical, 47 had a negative rdac
+       step, the worst -2.4 LSB at the MSB. A loop that crosses the MSB can
+       step back, and the short fibre's crossings straddle code 128.
+     - medium
+     - The upper five bits of rdac switch 31 equal segments of eight units
+       through a static decoder, so every carry trades eight units for seven.
+       The input capacitance is unchanged.
+     - The rdac bench (``bench/rdac.sp``), all 256 codes at three output
+       levels in 20 fixed-seed samples at typical (row rdac_monotone of the
+       project's configuration), which prints the worst step.
    * - make
      - ``make lane`` ran ``signoff sim`` behind a dash, so a lane that could
        not run still let the target pass and plot an old eye.

@@ -39,27 +39,46 @@ model on those measurements, lets the SystemVerilog logic train the slice on
 the bit-level form of the model, and then runs the whole transistor lane with
 the codes that the logic found. Each lane run carries PRBS7 over the long
 fibre at 200 uA pp, 40 settling bits and then at least 140 compared bits. A run
-of this length proves no low error rate. Schematic figures come from ngspice
-runs with junction areas and estimated wire loads; nothing is drawn or
-extracted yet. Model figures are estimates at a BER of 1e-12 with the front
+of this length proves no low error rate. The TIA, signal and replica, is
+simulated as extracted from its layout (capacitance only). Every other block
+is simulated from its schematic, with junction areas and estimated wire
+loads, so a figure marked "extracted TIA" comes from a run in which only the
+TIA is extracted. Model figures are estimates at a BER of 1e-12 with the front
 end's noise from `.noise`, the slicer's decision noise from seeded transient
 runs, and 3 ps rms of clock jitter.
 
 | Figure | Typical | Slow | Fast | Limit | From |
 |---|---|---|---|---|---|
-| Lane bit errors, codes from the logic | 0 in 141 | 0 in 140 | 0 in 141 | 0 in at least 127 | schematic |
-| Lane inner eye at the slicer input, at the sampling instant (mV) | 152.5 | 211.6 | 100.7 | none | schematic |
-| Model eye on the same bits, tap and instant (mV) | 189.8 | 307.0 | 121.1 | none | model |
-| Model against transistors, eye height (%) | 24.4 | 45.1 | 20.2 | at most 20 | both |
-| Energy, TIA to deserialiser with clock buffers (pJ/bit) | 3.21 | 2.45 | 4.10 | 16 (stretch 10), typical | schematic |
+| Lane bit errors, codes from the logic | 0 in 141 | 0 in 140 | 0 in 141 | 0 in at least 127 | extracted TIA |
+| Lane inner eye at the slicer input, at the sampling instant (mV) | 152.4 | 208.7 | 100.8 | none | extracted TIA |
+| Model eye on the same bits, tap and instant (mV) | 189.7 | 305.3 | 121.1 | none | model |
+| Model against transistors, eye height (%) | 24.5 | 46.3 | 20.2 | at most 20 | both |
+| Energy, TIA to deserialiser with clock buffers (pJ/bit) | 3.21 | 2.45 | 4.10 | 16 (stretch 10), typical | extracted TIA |
 | Tap loop, slicer clock to the other summer within 10% (ps) | 346 | 488 | 251 | within the 625 ps UI | schematic |
 | Sample delay, bench edge to sampling instant (ps) | 109.6 | 148.4 | 84.6 | none | schematic |
-| Codes found: rdac, tap, dlev (CTLE 5) | 76, 17, 49 | 80, 33, 106 | 70, 13, 27 | none | logic on the model |
-| TIA output common mode, signal and replica (V) | 0.830, 0.831 | 0.756, 0.757 | 0.923, 0.921 | none | schematic |
-| gm2*R1 of the signal TIA | 1.08 | 1.22 | 0.99 | 0.8 to 1.25 (design budget) | schematic |
-| Long fibre opening at 1e-12 (mV) | 151.2 | 250.8 | 89.6 | at least 20 at slow | model |
-| Short fibre opening at 1e-12, 400 uA pp (mV) | 641.1 | 961.6 | 406.6 | at least 20 at slow | model |
+| Codes found: rdac, tap, dlev (CTLE 5) | 75, 18, 52 | 80, 34, 106 | 70, 13, 27 | none | logic on the model |
+| TIA output common mode, signal and replica (V) | 0.835, 0.834 | 0.760, 0.760 | 0.924, 0.923 | none | extracted TIA |
+| Long fibre opening at 1e-12 (mV) | 151.1 | 249.6 | 89.6 | at least 20 at slow | model |
+| Short fibre opening at 1e-12, 400 uA pp (mV) | 640.9 | 958.8 | 406.6 | at least 20 at slow | model |
 | Slicer decision noise (mV rms) | 0.99 | 1.05 | 1.01 | none | schematic |
+
+The tia bench drives the extracted TIA from the photodiode's 200 fF junction
+through pad_esd, with rdac at the short fibre's code on its input and a
+ctle_stage as its load. It reads each node's capacitance with the other node
+held at AC ground, and gives the input pole as 1/(2 pi Rin Cin) with the
+feedback closed and the drain pole from the drain node's own conductance and
+capacitance.
+
+| Figure | Typical | Slow | Fast | Limit | From |
+|---|---|---|---|---|---|
+| DC transimpedance, 350 fF at the input (dBOhm) | 56.70 | 58.79 | 54.95 | at least 58 at slow | extracted TIA |
+| Input noise to 1.6 GHz, .noise (uA rms) | 0.52 | 0.55 | 0.53 | at most 1.5 at slow (100 C) | extracted TIA |
+| Bandwidth (GHz), no peaking | 1.22 | 0.91 | 1.48 | none | extracted TIA |
+| Input pole, drain pole (GHz) | 1.76, 1.75 | 1.25, 1.44 | 2.16, 1.96 | none | extracted TIA |
+| Input pole over drain pole | 1.00 | 0.87 | 1.10 | near 2 in the design (Design notes, Front end) | extracted TIA |
+| gm2*R1 | 1.06 | 1.23 | 1.01 | 0.8 to 1.25 (design budget) | extracted TIA |
+| Input node capacitance (fF) | 488 | 536 | 472 | none | extracted TIA |
+
 
 These come from the lane bench at each corner in a sign-off run of a clean
 clone (`.ci/run`); `signoff sim signoff/sumlux.toml lane --corner X` runs one
@@ -82,14 +101,18 @@ over the short fibre that would check it is not built yet.
 | CTLE peaking at 800 MHz, slow, top and bottom code | 11.61 and -3.85 dB | at least 10, at most 2 | `signoff sim signoff/sumlux.toml ctle --corner slow` |
 | TIA output on a run of zeros, ss, 1.14 V, 0 C | 0.655 V | at least 0.60 (own row) | `signoff sim signoff/sumlux.toml cold --corner slow --at temp=0` |
 | First CTLE tail VDS on a run of zeros, ss, 1.14 V, 0 C | 0.160 V | at least 0.15 (own row) | the same run |
-| TIA DC transimpedance, slow, schematic | 59.2 dBOhm | at least 58, on the extracted TIA | `bench/frontend.sp` at slow |
-| TIA input noise to 1.6 GHz, slow, schematic | 0.53 uA rms | at most 1.5, on the extracted TIA | `bench/frontend.sp` at slow |
+| TIA cell: DRC errors, LVS, area, wiring | 0, match, 398.6 um2, 37.2 fF | 0 and a match | `signoff run signoff/tia.toml` |
+| TIA cell input resistance, replica's sink and 350 fF, extracted | 156.8 to 251.9 ohm (fast to slow) | at most 300 ohm (own row) | the same run |
+| rdac worst step over all codes, 20 mismatch samples, typical | +0.415 LSB (sample 11, code 176) | above 0 (own row) | `signoff sim signoff/sumlux.toml rdac --corner typical --samples 20` |
 | Slicer residual offset after trim, worst of four over 20 mismatch samples, typical | 8.63 mV (sample 10, e1 at the midscale carry), 4.38 mV or less in the other 19 | at most 12 mV | `signoff sim signoff/sumlux.toml slicer --corner typical --samples 20` |
 | Slicer offset before trim, same run | 58.88 mV (sample 8) | none | the same run |
 | Logic bench: failures, cases, unknown outputs after reset | 0, 27, 0 | 0, at least 6, 0 | `make logic` |
 
-All figures in the second table are schematic runs except the logic bench,
-which runs the RTL in Icarus around the bit-level model at every corner. The
+The figures in the table above are schematic runs except the TIA cell's,
+which are extracted, and the logic bench, which runs the RTL in Icarus around
+the bit-level model at every corner. The TIA cell's layout,
+`doc/tia_layout.png`, is plotted by `layout/tia.py` from the GDS that it
+draws. The
 lane eye at typical, folded over two UI around each sampling instant of the
 compared bits, is `doc/lane_eye.png`, made by `model/plot_eye.py` from the
 lane run above. The channel loss of both fibres, from ngspice AC runs of the
@@ -104,8 +127,8 @@ trial is one decision counted as the loop's window of 16, and a code that the
 second crossing meets again keeps its count. The slicer's decision noise is
 in the model instead. The residuals above 4 mV all sit at the threshold DAC's
 midscale carry (Design notes, Slicer and clock buffer).
-The drawn TIA, the logic's flow, both fibres through the channel-mode
-register, the datasheet and three of the four faults are not built yet.
+The logic's flow, both fibres through the channel-mode register, the
+datasheet and the second circuit fault are not built yet.
 `signoff/pending` lists every open item with its reason.
 
 ## Blocks
@@ -117,9 +140,9 @@ levels above (`afe.sp`, `dfe.sp`, `slice.sp`) only connect leaves.
 | Block | Ports | Function |
 |---|---|---|
 | pad_esd | pad, core, vdd, vss | Kit ESD diodes and pad metal, 150 fF at the input bias |
-| tia | in, out, vb, isink, vdd, vss | Common-gate M1, PMOS feedback M2 from M1's drain to in, rsil load R1 with the output at three quarters of it, input sink |
+| tia | in, out, vb, isink, vdd, vss | Common-gate M1, PMOS feedback M2 from M1's drain to in, rsil load R1 with the output at three quarters of it, input sink; drawn by `layout/tia.py` |
 | bias | iref, vb, isink, repsink, irdac, ictle1, ictle2, isume, isumo, vdd, vss | Reference mirrors, rsil-tracking TIA sink reference, replica input load (32 uA and 350 fF) |
-| rdac | out, code0 to code7, iref, vdd, vss | 8-bit NMOS sink at the signal TIA's input, 2.5 uA a code |
+| rdac | out, code0 to code7, iref, vdd, vss | 8-bit NMOS sink at the signal TIA's input, 2.5 uA a code, its upper five bits thermometer-coded into 31 segments of eight units |
 | ctle_stage | inp, inn, outp, outn, rs0, rs1, cs0, cs1, ibias, vdd, vss | Source-degenerated pair with switched Rs and Cs |
 | summer | inp, inn, tapp, tapn, tap0 to tap6, zero, outp, outn, ibias, vdd, vss | Main pair plus a tap pair steered by the other half's decision, output common mode held at 0.75 vdd |
 | slicer | inp, inn, thr0 to thr7, ck, q, qb, vdd, vss | StrongARM latch with SR latch, neutralised input pair and a threshold DAC of 1.9 to 2.5 mV a code, its upper three bits thermometer-coded |
@@ -161,11 +184,13 @@ the logic bench and the reset test on the committed model parameters, and
 `make params` regenerates those parameters (`model/params/*.toml`) from the
 model bench at each corner.
 
+`make layout` draws the TIA cell into `build/layout/tia.gds`, which every
+target that simulates the slice needs, and `make layout-plot` also plots it.
 `make tables` builds the gm/ID and inverter delay tables that the blocks are
 sized from, `make channel` regenerates both channel ladders and the loss plot,
 and `make signoff` prints the open items and runs the whole sign-off.
 
-The ctle and cold decks run through signoff at any corner
+The ctle, cold, tia and rdac decks run through signoff at any corner
 (`signoff sim signoff/sumlux.toml ctle --corner slow`). The other design decks
 in `bench/` (`frontend.sp`, `summer_tap.sp`, `slicer.sp`, `deser.sp`) include
 `bench/corners/typical.inc`, which you swap for `slow.inc`, `fast.inc` or one
@@ -180,21 +205,32 @@ and links named `bench` and `spice` to those folders, with
 The project needs `signoff`, the sign-off command installed on the machine
 (read `signoff help`). It runs the benches of `signoff/sumlux.toml` at the
 typical, slow and fast corners and holds each figure to the specification's
-limits, which are copied unchanged into `signoff/sumlux.limits.toml`. Its last
+limits, which are copied unchanged into `signoff/sumlux.limits.toml`. The
+drawn TIA cell has a configuration of its own, `signoff/tia.toml`, which
+checks its DRC in the kit's KLayout deck and its LVS, extracts it, and holds
+its input resistance at the same three corners. `signoff/sumlux.toml` then
+simulates that extraction in place of the TIA's schematic. Each run's last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the list of open items in
 `signoff/pending`, which CI prints on every run. A whole `.ci/run` on a
-clean clone took 29.1 minutes on 8 cores, 27.5 of them in the sign-off's spec
-check, most of it the slicer trim's 20 mismatch samples and the three lanes.
-Two rows of the project's own hold the front end's headroom at ss, 1.14 V,
-0 C, and one fault (the sign of the tap update swapped,
-`tests/faults/lms_sign.patch`) must be caught by the logic bench.
+clean clone took 29.1 minutes on 8 cores before the TIA was drawn, most of it
+in the slicer trim's 20 mismatch samples and the three lanes.
+Three rows of the project's own hold the front end's headroom at ss, 1.14 V,
+0 C and rdac's monotonicity under mismatch. Three faults, each a patch applied
+to a copy, must be caught:
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| Sign of the tap update swapped | `tests/faults/lms_sign.patch` | the logic bench (row logic_failures) |
+| A CTLE wire estimate typed as 5 pF instead of 5 fF | `tests/faults/ctle_wire_unit.patch` | the model at slow (row model_long) |
+| R1's rows left unlinked at the vdd end in the layout script | `tests/faults/tia_open_r1.patch` | LVS of the tia cell |
 
 ## Folders
 
 | Folder | Contents |
 |---|---|
 | spice/ | One block a file, and the levels above |
+| layout/ | gdstk script of the TIA cell |
 | bench/ | ngspice design decks, the channel ladders, the lane and slicer trim scripts |
 | model/ | Channel fit, PRBS7, ngspice runner, block runs, statistical eye, bit-level model and its parameters, plots |
 | rtl/, tb/ | SystemVerilog logic, and its cocotb bench and reset test on Icarus |
