@@ -100,7 +100,8 @@ def environment(name):
 def run_model(header, netlist, vdd, corner, folder, loop=True):
     """Block runs at the corner, then the statistical eye of each fibre.
 
-    With loop false the slicer's tap loop and kickback run, which the model does not use, is left out.
+    With loop false the slicer's tap loop and kickback run and the tapped pulse run, which the model
+    does not use, are left out.
     """
     print(f"model: block runs at {corner} (pulses, operating points, .noise, slicer noise, slicer timing)",
           flush=True)
@@ -109,10 +110,10 @@ def run_model(header, netlist, vdd, corner, folder, loop=True):
     timing = figures["slicer_blocks"]
     thr_mv = timing["thr_lsb_mv"]
     sample_delay = timing["sample_delay_ps"] * 1e-12
+    at_instant = f" ({figures['tap_pulse_mv']:.3f} at the sampling instant)" if loop else ""
     print(f"model: slicer noise {noise['noise_mv']:.3f} mV rms, offset {noise['offset_mv']:.2f} mV,"
           f" threshold LSB {thr_mv:.3f} mV, sample delay {timing['sample_delay_ps']:.1f} ps,"
-          f" tap step {figures['tap_mv']:.3f} mV a code at DC ({figures['tap_pulse_mv']:.3f} at the sampling"
-          f" instant)", flush=True)
+          f" tap step {figures['tap_mv']:.3f} mV a code at DC{at_instant}", flush=True)
 
     sections, estimates = {}, {}
     for fibre, mode in MODES.items():

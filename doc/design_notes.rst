@@ -564,15 +564,21 @@ Sign-off run too long
 
 A CTLE code slip does not close the long fibre's eye
   The circuit fault that must fail row model_long at slow was first tried as
-  a Cs switch tied to the wrong code bit (cs1 for cs0) and as the Rs switch
-  of bit 0 driven from the bit instead of its complement. At the long mode's
-  code 5 the model's opening went from 250.8 to 201.2 mV and to 302.9 mV, so
-  neither can serve, and the second shows that code 5 is not the best code at
-  slow. A pair device whose gate is tied to the wrong input removes the
-  differential signal, and the model bench then stops with an error at its
-  tap-step block run, which is a crash and no catch. The fault kept is a wire estimate at the
-  signal-side output of ctle_stage typed as 5 pF instead of 5 fF
-  (``tests/faults/ctle_wire_unit.patch``), which gives -50.6 mV at slow.
+  a slip in the CTLE's code switches at the long mode's code 5. A Cs switch
+  tied to cs1 for cs0 gave 201.2 mV against 250.8 mV, both Cs switches of
+  bit 1 tied on gave 212.1 mV, and the Rs switch of bit 0 driven from the bit
+  instead of its complement gave 302.9 mV, so code 5 is not the best code at
+  slow. The always-present 100 fF drawn ten times too wide gave 137.1 mV.
+  Slips that cut the CTLE's gain (a tail mirror ten times too wide, a signal
+  pair device or load ten times off, the Rs switch of bit 1 tied off) made
+  the block runs stop at the tapped pulse, where the large test tap moved a
+  second decision, and a stop is no catch. The fault kept is the wire
+  estimate at the signal-side output of ctle_stage typed as 5 pF instead of
+  5 fF (``tests/faults/ctle_wire_unit.patch``). It first stopped at the same
+  tapped pulse in a sign-off run, so the model bench now leaves that run out,
+  as it already left out the tap loop. The tapped pulse only gives the tap
+  step at the sampling instant that the lane reports, and the model uses the
+  DC tap step. With the fault the model's long opening at slow is -50.6 mV.
 
 Logic
 -----

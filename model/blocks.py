@@ -385,7 +385,7 @@ def run_all(jobs):
 
 
 def measure(header, netlist, vdd, folder, modes, loop=True):
-    """Every block figure that the model needs at this corner, and the tap loop when loop is true."""
+    """Every block figure that the model needs at this corner, and the tap loop and tapped pulse when loop is true."""
     folder = Path(folder)
 
     # start the longest run first
@@ -398,9 +398,10 @@ def measure(header, netlist, vdd, folder, modes, loop=True):
             dc_deck(header, netlist, vdd, mode, tap=fibre == tapped), folder / f"dc_{fibre}",
             outputs=("noise.dat",))))
     jobs.append(("slicer_noise", lambda: slicer_noise(header, netlist, vdd, folder / "slicer_noise")))
-    jobs.insert(1, (f"pulse_{tapped}_tap", lambda: spice.run(
-        pulse_deck(header, netlist, vdd, tapped, modes[tapped], PULSE_TAP_CODE), folder / f"pulse_{tapped}_tap",
-        outputs=("pulse.dat",))))
+    if loop:
+        jobs.insert(1, (f"pulse_{tapped}_tap", lambda: spice.run(
+            pulse_deck(header, netlist, vdd, tapped, modes[tapped], PULSE_TAP_CODE), folder / f"pulse_{tapped}_tap",
+            outputs=("pulse.dat",))))
     results = run_all(jobs)
 
     # Keep the DC tap step for the model. The step at the sampling instant
@@ -408,9 +409,10 @@ def measure(header, netlist, vdd, folder, modes, loop=True):
     # worse lane agreement at two corners when it used that one.
     sample_delay = results["slicer_blocks"]["sample_delay_ps"] * 1e-12
     figures = {"slicer_noise": results["slicer_noise"], "slicer_blocks": results["slicer_blocks"],
-               "tap_mv": tap_step(results[f"dc_{tapped}"], vdd),
-               "tap_pulse_mv": tap_in_lane(results[f"pulse_{tapped}"].data["pulse.dat"],
-                                     results[f"pulse_{tapped}_tap"].data["pulse.dat"], tapped, sample_delay)}
+               "tap_mv": tap_step(results[f"dc_{tapped}"], vdd)}
+    if loop:
+        figures["tap_pulse_mv"] = tap_in_lane(results[f"pulse_{tapped}"].data["pulse.dat"],
+                                              results[f"pulse_{tapped}_tap"].data["pulse.dat"], tapped, sample_delay)
     for fibre, mode in modes.items():
         dc = results[f"dc_{fibre}"]
         t, pulse = pulse_response(results[f"pulse_{fibre}"].data["pulse.dat"], fibre)
