@@ -571,8 +571,10 @@ A CTLE code slip does not close the long fibre's eye
   slow. The always-present 100 fF drawn ten times too wide gave 137.1 mV.
   Slips that cut the CTLE's gain (a tail mirror ten times too wide, a signal
   pair device or load ten times off, the Rs switch of bit 1 tied off) made
-  the block runs stop at the tapped pulse, where the large test tap moved a
-  second decision, and a stop is no catch. The fault kept is the wire
+  the block runs stop at a tap check, and a stop is no catch. Three stopped
+  at the tapped pulse, where the large test tap moved a second decision,
+  and the load stopped at the DC tap step, which differed by 36% between
+  the halves. The fault kept is the wire
   estimate at the signal-side output of ctle_stage typed as 5 pF instead of
   5 fF (``tests/faults/ctle_wire_unit.patch``). It first stopped at the same
   tapped pulse in a sign-off run, so the model bench now leaves that run out,
