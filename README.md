@@ -213,8 +213,9 @@ simulates that extraction in place of the TIA's schematic. Each run's last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the list of open items in
 `signoff/pending`, which CI prints on every run. A whole `.ci/run` on a
-clean clone took 29.1 minutes on 8 cores before the TIA was drawn, most of it
-in the slicer trim's 20 mismatch samples and the three lanes.
+clean clone took 27.1 minutes on 8 cores, 23.2 of them in the spec check of
+`signoff/sumlux.toml`, most of it the slicer trim's 20 mismatch samples and
+the three lanes, and 3.0 in its faults.
 Three rows of the project's own hold the front end's headroom at ss, 1.14 V,
 0 C and rdac's monotonicity under mismatch. Three faults, each a patch applied
 to a copy, must be caught:
