@@ -253,11 +253,12 @@ def plot(gds_path, png_path):
     import matplotlib.pyplot as plt
     from matplotlib.patches import Polygon
 
-    colours = {
-        (31, 0): ("#c9b458", 0.25), (1, 0): ("#2e8b57", 0.5), (14, 0): ("#d2691e", 0.15),
-        (5, 0): ("#d62728", 0.6), (128, 0): ("#8b0000", 0.6), (8, 0): ("#1f77b4", 0.45),
-        (10, 0): ("#9467bd", 0.35), (19, 0): ("#000000", 0.8), (6, 0): ("#000000", 0.8),
+    styles = {
+        "nwell": ("#c9b458", 0.25), "activ": ("#2e8b57", 0.5), "psd": ("#d2691e", 0.15),
+        "gatpoly": ("#d62728", 0.6), "polyres": ("#8b0000", 0.6), "metal1": ("#1f77b4", 0.45),
+        "metal2": ("#9467bd", 0.35), "via1": ("#000000", 0.8), "cont": ("#000000", 0.8),
     }
+    colours = {LAYER[name]: style for name, style in styles.items()}
     cell = gdstk.read_gds(str(gds_path)).top_level()[0]
     figure, axes = plt.subplots(figsize=(9, 3.2), dpi=110)
     for polygon in cell.polygons:
