@@ -479,7 +479,8 @@ R1 drawn in rows carried more head resistance than its copies
   then carried the difference, and gm2*R1 in the tia bench rose from 1.25 to
   1.36 at slow. The three upper rows are now 35.38 um each, 3.9 um shorter in
   all, and the schematic lists the same four rows, so the extraction and the
-  copies agree again (gm2*R1 of 1.23 at slow on the extracted cell).
+  copies agree again (gm2*R1 of 1.23 at slow on the extracted cell in
+  ``bench/tia.sp``).
 
 Sink junctions overstated
   The sink's 16 units share their diffusions when drawn as fingers, so each

@@ -67,7 +67,9 @@ through pad_esd, with rdac at the short fibre's code on its input and a
 ctle_stage as its load. It reads each node's capacitance with the other node
 held at AC ground, and gives the input pole as 1/(2 pi Rin Cin) with the
 feedback closed and the drain pole from the drain node's own conductance and
-capacitance.
+capacitance. Its figures below come from the tia bench in the sign-off run of
+a clean clone (`signoff sim signoff/sumlux.toml tia --corner X` runs one
+corner).
 
 | Figure | Typical | Slow | Fast | Limit | From |
 |---|---|---|---|---|---|
