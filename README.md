@@ -215,10 +215,10 @@ simulates that extraction in place of the TIA's schematic. Each run's last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the list of open items in
 `signoff/pending`, which CI prints on every run. A whole `.ci/run` on a
-clean clone took 27.1 and 35.2 minutes on 8 cores in two runs of the same
-design, 23.2 and 28.9 of them in the spec check of `signoff/sumlux.toml`
-(most of it the slicer trim's 20 mismatch samples and the three lanes) and
-3.0 and 5.3 in its faults.
+clean clone took 27.1, 35.2 and 44.0 minutes on 8 cores in three runs of the
+same design, 23.2, 28.9 and 35.0 of them in the spec check of
+`signoff/sumlux.toml` (most of it the slicer trim's 20 mismatch samples and
+the three lanes) and 3.0, 5.3 and 8.2 in its faults.
 Three rows of the project's own hold the front end's headroom at ss, 1.14 V,
 0 C and rdac's monotonicity under mismatch. Three faults, each a patch applied
 to a copy, must be caught:
