@@ -125,6 +125,29 @@ def ber_at(cursors_mv, main, sigma_mv, threshold_mv=0.0):
     return float(0.5 * (one_low + zero_high))
 
 
+def level_ber(cursors_mv, main, sigma_mv, thresholds_mv):
+    """BER as opening_mv counts it, at each threshold above the midpoint (mV).
+
+    opening_mv puts each edge where one level alone lies beyond it with
+    probability ber, so this takes the larger of the two levels' chances. Its
+    crossings of ber are the edges of opening_mv(ber) with no offset. ber_at
+    averages the two chances instead, which is half of this at an edge.
+    """
+    cursors, main = check_cursors(cursors_mv, main)
+    sigma = check_number("sigma_mv", sigma_mv)
+    if sigma <= 0.0:
+        raise ValueError("sigma_mv must be positive for a BER")
+    thresholds = np.asarray(thresholds_mv, dtype=float)
+    if thresholds.ndim != 1 or thresholds.size == 0 or not np.all(np.isfinite(thresholds)):
+        raise ValueError("thresholds_mv must be a non-empty vector of finite values")
+    values, probabilities = isi(cursors, main)
+
+    level = cursors[main] / 2.0
+    one_low = stats.norm.cdf((thresholds[:, None] - level - values) / sigma) @ probabilities
+    zero_high = stats.norm.sf((thresholds[:, None] + level - values) / sigma) @ probabilities
+    return np.maximum(one_low, zero_high)
+
+
 def jitter_sigma_mv(t, pulse_mv, ui, instant, jitter_rms_s, main):
     """Clock jitter as an added amplitude sigma at the slicer input, in mV.
 
