@@ -6,6 +6,7 @@ module offset_cal #(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
+    input  logic        abort,
     input  logic [2:0]  select,
     input  logic [15:0] data,
     input  logic [15:0] error,
@@ -133,6 +134,9 @@ module offset_cal #(
             done          <= 1'b0;
             flags         <= 5'd0;
             clipped       <= 5'd0;
+        end else if (abort) begin
+            phase <= IDLE;
+            done  <= 1'b0;
         end else begin
             done <= 1'b0;
             case (phase)

@@ -25,6 +25,7 @@ module regs (
     input  logic [15:0]       prbs_errors,
 
     output logic              run,
+    output logic              mode_change,
     output logic signed [6:0] tap_start,
     output logic [6:0]        dlev_start,
     output logic [3:0]        ctle,
@@ -55,6 +56,8 @@ module regs (
     logic [17:0] mode_short;
     logic [17:0] mode_long;
     logic [17:0] mode;
+    logic [17:0] mode_written;
+    logic        changes_mode;
     logic [5:0]  tap_magnitude;
     logic [5:0]  tap_magnitude_out;
 
@@ -88,19 +91,36 @@ module regs (
     assign thr_e0 = threshold(trim_e0, dlev);
     assign thr_e1 = threshold(trim_e1, dlev);
 
+    // Find writes that change the selected channel mode while run stays set
+    assign mode_written = {wdata[22:16], wdata[14:8], wdata[3:0]};
+
+    always_comb begin
+        changes_mode = 1'b0;
+        if (we && run) begin
+            case (addr)
+                CTRL:       changes_mode = wdata[0] && wdata[1] != long_fibre;
+                MODE_SHORT: changes_mode = !long_fibre && mode_written != mode_short;
+                MODE_LONG:  changes_mode = long_fibre && mode_written != mode_long;
+                default: ;
+            endcase
+        end
+    end
+
     // Write port and CTLE code
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            control    <= 2'b10;
-            mode_short <= {7'd64, 7'd0, 4'd2};
-            mode_long  <= {7'd40, 7'd40, 4'd9};
-            ctle       <= 4'd0;
+            control     <= 2'b10;
+            mode_short  <= {7'd127, 7'd14, 4'd0};
+            mode_long   <= {7'd58, 7'd18, 4'd5};
+            ctle        <= 4'd0;
+            mode_change <= 1'b0;
         end else begin
+            mode_change <= changes_mode;
             if (we) begin
                 case (addr)
                     CTRL:       control    <= wdata[1:0];
-                    MODE_SHORT: mode_short <= {wdata[22:16], wdata[14:8], wdata[3:0]};
-                    MODE_LONG:  mode_long  <= {wdata[22:16], wdata[14:8], wdata[3:0]};
+                    MODE_SHORT: mode_short <= mode_written;
+                    MODE_LONG:  mode_long  <= mode_written;
                     default: ;
                 endcase
             end

@@ -16,6 +16,7 @@ module seq #(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        run,
+    input  logic        mode_change,
     input  logic        cal_done,
     input  logic [4:0]  cal_flags,
     input  logic [15:0] lms_ones,
@@ -26,6 +27,7 @@ module seq #(
     output logic        zero,
     output logic        mode_apply,
     output logic        cal_start,
+    output logic        cal_abort,
     output logic [2:0]  cal_select,
     output logic        lms_clear,
     output logic        lms_load,
@@ -85,6 +87,7 @@ module seq #(
     end
 
     assign zero = (state == CAL_SLICER);
+    assign cal_abort = (state == RESET) || (state == SETTLE);
     assign lms_adapt = (state == ADAPT) || (state == READAPT);
     assign lms_coarse = (state == ADAPT) && cycles < 14'(ADAPT_CYCLES / 2);
     assign prbs_enable = (state == CHECK) && !waiting;
@@ -117,6 +120,18 @@ module seq #(
                 cycles       <= 14'd0;
                 lms_clear    <= 1'b1;
                 prbs_restart <= 1'b1;
+            end else if (mode_change) begin
+                // Bring the link up again on the new mode from any state. The
+                // trims and rdac keep their codes until the loop replaces them.
+                state        <= SETTLE;
+                cycles       <= 14'd0;
+                waiting      <= 1'b0;
+                cal_select   <= SEL_D0;
+                lms_clear    <= 1'b1;
+                prbs_restart <= 1'b1;
+                fault_step   <= RESET;
+                fault_reason <= NONE;
+                fault_dac    <= 3'd0;
             end else if (timed_out) begin
                 state        <= FAULT;
                 fault_step   <= state;

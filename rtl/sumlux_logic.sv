@@ -29,12 +29,14 @@ module sumlux_logic (
     logic [15:0]       error;
 
     logic              run;
+    logic              mode_change;
     logic signed [6:0] tap_start;
     logic [6:0]        dlev_start;
 
     logic [3:0]        state;
     logic              mode_apply;
     logic              cal_start;
+    logic              cal_abort;
     logic [2:0]        cal_select;
     logic              lms_clear;
     logic              lms_load;
@@ -93,6 +95,7 @@ module sumlux_logic (
         .clk          (ck100),
         .rst_n        (rst_logic_n),
         .run          (run),
+        .mode_change  (mode_change),
         .cal_done     (cal_done),
         .cal_flags    (cal_flags),
         .lms_ones     (lms_ones),
@@ -103,6 +106,7 @@ module sumlux_logic (
         .zero         (zero),
         .mode_apply   (mode_apply),
         .cal_start    (cal_start),
+        .cal_abort    (cal_abort),
         .cal_select   (cal_select),
         .lms_clear    (lms_clear),
         .lms_load     (lms_load),
@@ -121,6 +125,7 @@ module sumlux_logic (
         .clk       (ck100),
         .rst_n     (rst_logic_n),
         .start     (cal_start),
+        .abort     (cal_abort),
         .select    (cal_select),
         .data      (data),
         .error     (error),
@@ -189,6 +194,7 @@ module sumlux_logic (
         .prbs_seeded  (prbs_seeded),
         .prbs_errors  (prbs_errors),
         .run          (run),
+        .mode_change  (mode_change),
         .tap_start    (tap_start),
         .dlev_start   (dlev_start),
         .ctle         (ctle),

@@ -14,13 +14,13 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from model.bitlevel import BitLevel  # noqa: E402
+from tb.trace import STATES, TrainingTrace  # noqa: E402
 
-STATES = ("RESET", "SETTLE", "MODE", "CAL_SLICER", "CAL_REPLICA", "ADAPT", "RECENTRE", "READAPT", "CHECK",
-          "READY", "FAULT")
 REASONS = ("NONE", "TIMEOUT", "RANGE", "ERRORS")
 DACS = ("rdac", "d0", "d1", "e0", "e1")
 
-CTRL, MODE_SHORT, MODE_LONG, STATUS, CODES, TRIMS, PRBS, THRESHOLDS = range(8)
+REGISTERS = ("CTRL", "MODE_SHORT", "MODE_LONG", "STATUS", "CODES", "TRIMS", "PRBS", "THRESHOLDS")
+CTRL, MODE_SHORT, MODE_LONG, STATUS, CODES, TRIMS, PRBS, THRESHOLDS = range(len(REGISTERS))
 OUTPUTS = ("rdac", "ctle", "tap", "zero", "thr_d0", "thr_e0", "thr_d1", "thr_e1", "status", "reg_rdata")
 
 
@@ -88,10 +88,11 @@ async def read_register(dut, address):
     return int(dut.reg_rdata.value)
 
 
-async def feed_words(dut, model, running):
+async def feed_words(dut, source, running):
     """Turn the pins into decisions, one deserialiser word per ck200 edge."""
     pins = None
     while running["on"]:
+        model = source["model"]
         await RisingEdge(dut.ck200)
 
         # Read the codes where ck100 falls, clear of their own edge, and keep
@@ -107,27 +108,136 @@ async def feed_words(dut, model, running):
         dut.eq.value = error
 
 
-@cocotb.test()
-async def train_case(dut):
-    case = json.loads(Path(os.environ["SUMLUX_CASE"]).read_text())
-    params = case["params"]
-    fibre = case["fibre"]
-    model = BitLevel(
-        params, fibre, seed=case.get("seed", 1),
+def fibre_model(case, fibre, seed):
+    return BitLevel(
+        case["params"], fibre, seed=seed,
         offset_ua=case.get("offset_ua", 0.0),
         slicer_offsets_mv=case.get("slicer_offsets_mv"),
         lsb_ua=case.get("lsb_ua"),
         cursors_mv=case.get("cursors_mv"),
         main=case.get("main"),
     )
-    label = case.get("label", fibre)
+
+
+def trace_codes(dut):
+    return {
+        "state": int(dut.status.value) & 15,
+        "rdac": int(dut.rdac.value),
+        "tap": tap_from_pins(int(dut.tap.value)),
+        "dlev": int(dut.adaptation.dlev.value),
+        **{name: int(getattr(dut.calibration, f"trim_{name}").value) for name in ("d0", "d1", "e0", "e1")},
+    }
+
+
+async def follow(dut, label, source, case, cycle, stop_at=None, stop_after=0, trace=None, state=None):
+    """Follow the sequencer to READY or FAULT, or to stop_after cycles into the state stop_at."""
     light_off_at = case.get("light_off_at")
-    max_cycles = case.get("max_cycles", 40000)
+    last = cycle + case.get("max_cycles", 40000)
+    steps = [] if state is None else [{"state": state, "cycle": cycle}]
+    record = {"state": state, "steps": steps, "adapt_start": None, "recentre_tap": None, "adapt_trace": []}
+    entered = cycle
+
+    # A write that left the sequencer in READY or FAULT has nothing more to follow
+    if state in ("READY", "FAULT"):
+        last = cycle
+    while cycle < last:
+        await RisingEdge(dut.ck100)
+        cycle += 1
+        now = STATES[int(dut.status.value) & 15]
+        if trace is not None:
+            trace.add(cycle, trace_codes(dut), int(dut.data.value))
+        if now != record["state"]:
+            record["state"] = now
+            entered = cycle
+            record["steps"].append({"state": now, "cycle": cycle})
+            print(f"  {label}: cycle {cycle}, {now}", flush=True)
+            if light_off_at == now:
+                source["model"].light_off = True
+                print(f"  {label}: cycle {cycle}, light removed", flush=True)
+            if now in ("READY", "FAULT") and stop_at is None:
+                break
+        if now == stop_at and cycle >= entered + stop_after:
+            break
+        if now in ("READY", "FAULT") and stop_at is not None and now != stop_at:
+            break
+        if now in ("ADAPT", "READAPT"):
+            record["adapt_trace"].append((tap_from_pins(int(dut.tap.value)), int(dut.adaptation.dlev.value)))
+        if now == "ADAPT" and cycle == entered + 3:
+            record["adapt_start"] = {"tap": tap_from_pins(int(dut.tap.value)), "dlev": int(dut.adaptation.dlev.value)}
+        if now == "RECENTRE" and cycle == entered:
+            record["recentre_tap"] = tap_from_pins(int(dut.tap.value))
+    if trace is not None:
+        trace.finish(cycle, trace_codes(dut))
+    record["cycle"] = cycle
+    return record
+
+
+async def change_mode(dut, source, case, fibre, label, cycle):
+    """Swap the light and the fibre bit of CTRL on the same falling edge.
+
+    With clear_run in the case, run is cleared first and set again by the write
+    that changes the fibre, which is then an ordinary start. With rewrite_mode,
+    the mode register of the other fibre is written first, and then that of the
+    running fibre with the changed fields in place of the CTRL write.
+    """
+    seen = {}
+    if case.get("clear_run"):
+        await write_register(dut, CTRL, 0 if fibre == "long" else 2)
+        for _ in range(8):
+            await RisingEdge(dut.ck100)
+        seen["stopped_state"] = STATES[int(dut.status.value) & 15]
+        cycle += 9
+        print(f"  {label}: cycle {cycle}, run cleared, {seen['stopped_state']}", flush=True)
+
+    address, value = CTRL, 1 | (2 if fibre == "long" else 0)
+    if case.get("rewrite_mode"):
+        words = {}
+        for name, register in (("short", MODE_SHORT), ("long", MODE_LONG)):
+            section = dict(case["params"][name], **case["rewrite_mode"])
+            words[name] = (register, mode_word(section["ctle"], section["tap_start"], section["dlev_start"]))
+        await write_register(dut, *words["long" if fibre == "short" else "short"])
+        for _ in range(8):
+            await RisingEdge(dut.ck100)
+        seen["unselected_state"] = STATES[int(dut.status.value) & 15]
+        cycle += 9
+        print(f"  {label}: cycle {cycle}, other mode register written, {seen['unselected_state']}", flush=True)
+        address, value = words[fibre]
+    written = STATES[int(dut.status.value) & 15]
+
+    await FallingEdge(dut.ck100)
+    if fibre != case["fibre"]:
+        source["model"] = fibre_model(case, fibre, case.get("seed", 1) + 1)
+    dut.reg_addr.value = address
+    dut.reg_wdata.value = value
+    dut.reg_we.value = 1
+    print(f"  {label}: cycle {cycle}, {REGISTERS[address]} written for the {fibre} fibre", flush=True)
+    await FallingEdge(dut.ck100)
+    dut.reg_we.value = 0
+
+    # The write lands on the next rising edge and the sequencer follows one edge later
+    for waited in range(1, 9):
+        await RisingEdge(dut.ck100)
+        now = STATES[int(dut.status.value) & 15]
+        if now != written:
+            break
+    seen["restart_state"] = now
+    return seen, cycle + 1 + waited
+
+
+@cocotb.test()
+async def train_case(dut):
+    case = json.loads(Path(os.environ["SUMLUX_CASE"]).read_text())
+    params = case["params"]
+    fibre = case["fibre"]
+    switch_to = case.get("switch_to")
+    source = {"model": fibre_model(case, fibre, case.get("seed", 1))}
+    label = case.get("label", fibre)
+    trace = TrainingTrace(case["trace"]) if case.get("trace") else None
 
     await start_clocks(dut)
     await reset(dut)
     running = {"on": True}
-    cocotb.start_soon(feed_words(dut, model, running))
+    cocotb.start_soon(feed_words(dut, source, running))
 
     # Load both channel modes and start
     for address, name in ((MODE_SHORT, "short"), (MODE_LONG, "long")):
@@ -137,37 +247,27 @@ async def train_case(dut):
     await write_register(dut, CTRL, 1 | (2 if fibre == "long" else 0))
 
     # Follow the sequencer to READY or FAULT
-    state = None
-    entered = 0
-    steps = []
-    adapt_start = None
-    recentre_tap = None
-    adapt_trace = []
-    cycle = 0
-    while cycle < max_cycles:
-        await RisingEdge(dut.ck100)
-        cycle += 1
-        now = STATES[int(dut.status.value) & 15]
-        if now != state:
-            state = now
-            entered = cycle
-            steps.append({"state": now, "cycle": cycle})
-            print(f"  {label}: cycle {cycle}, {now}", flush=True)
-            if light_off_at == now:
-                model.light_off = True
-                print(f"  {label}: cycle {cycle}, light removed", flush=True)
-            if now in ("READY", "FAULT"):
-                break
-        if now in ("ADAPT", "READAPT"):
-            adapt_trace.append((tap_from_pins(int(dut.tap.value)), int(dut.adaptation.dlev.value)))
-        if now == "ADAPT" and cycle == entered + 3:
-            adapt_start = {"tap": tap_from_pins(int(dut.tap.value)), "dlev": int(dut.adaptation.dlev.value)}
-        if now == "RECENTRE" and cycle == entered:
-            recentre_tap = tap_from_pins(int(dut.tap.value))
+    stop_at = case.get("switch_at", "READY") if switch_to else None
+    record = await follow(dut, label, source, case, 0, stop_at, case.get("switch_after", 0), trace)
+    before = None
+    if switch_to:
+        # Change the mode, then follow the retraining
+        before = {
+            "state": record["state"], "cycles": record["cycle"], "steps": record["steps"],
+            "ctle": int(dut.ctle.value), "rdac": int(dut.rdac.value),
+            "tap": tap_from_pins(int(dut.tap.value)), "dlev": int(dut.adaptation.dlev.value),
+            "prbs_errors": int(dut.link_check.errors.value),
+        }
+        if record["state"] == stop_at:
+            seen, cycle = await change_mode(dut, source, case, switch_to, label, record["cycle"])
+            print(f"  {label}: cycle {cycle}, {seen['restart_state']}", flush=True)
+            before.update(seen)
+            record = await follow(dut, label, source, case, cycle, state=seen["restart_state"])
     running["on"] = False
+    state = record["state"]
 
     # Spread of the codes over the last 1024 cycles of adaptation
-    tail = adapt_trace[-1024:]
+    tail = record["adapt_trace"][-1024:]
     spread = None
     if tail:
         spread = {
@@ -184,10 +284,10 @@ async def train_case(dut):
     result = dict(status)
     result.update({
         "finished": state in ("READY", "FAULT"),
-        "cycles": cycle,
-        "steps": steps,
-        "adapt_start": adapt_start,
-        "recentre_tap": recentre_tap,
+        "cycles": record["cycle"],
+        "steps": record["steps"],
+        "adapt_start": record["adapt_start"],
+        "recentre_tap": record["recentre_tap"],
         "adapt_spread": spread,
         "rdac": codes & 255,
         "ctle": (codes >> 8) & 15,
@@ -200,7 +300,9 @@ async def train_case(dut):
         "thr_e1": signed8((thresholds >> 24) & 255),
         "prbs_seeded": bool(prbs >> 16 & 1),
         "prbs_errors": prbs & 0xFFFF,
-        "lsb_ua": model.parameters["lsb_ua"],
+        "lsb_ua": source["model"].parameters["lsb_ua"],
+        "before": before,
+        "trace": None if trace is None else trace.record(),
     })
     result["pin_mismatches"] = compare_pins(dut, result)
     Path(os.environ["SUMLUX_RESULT"]).write_text(json.dumps(result, indent=1))

@@ -16,13 +16,15 @@ if str(ROOT) not in sys.path:
 
 from model.bitlevel import SLICERS, BitLevel, load  # noqa: E402
 from model.crossing import search  # noqa: E402
-from tb import train  # noqa: E402
+from tb import trace, train  # noqa: E402
 
 CORNERS = ("typical", "slow", "fast")
+STATE_READY = 9
 CHECK_BITS = 127 * 400
 WINDOW = 1016
 DITHER_CODES = 2
 DLEV_RAIL = 127
+TRACE_STEP = 32
 
 # Sign-sign LMS settles anywhere in the gap between ISI clusters of the ones,
 # which with a large pre-cursor spans a few codes either side of the cancelling
@@ -199,6 +201,8 @@ def check_trained(result, params, fibre, case, misses):
             misses.append(f"{name} dithers over {spread[name]} codes at the end of adaptation")
     residual = check_residual(result, params, fibre, case, misses)
     note = f"model errors {errors} in {bits} bits, tap and dlev dither {spread['tap']} and {spread['dlev']}, {residual}"
+    if case.get("trace"):
+        note += "; " + check_trace(result, misses)
 
     # Say so when dlev sits on its rail. The tap votes then carry an error sign only
     # while some voted ones lie below the error threshold, so the dither and the
@@ -209,6 +213,64 @@ def check_trained(result, params, fibre, case, misses):
         note += (f"; dlev on its {DLEV_RAIL} rail with the ones {level:.0f} codes above d0's threshold, "
                  f"so the LMS saw little or no error sign: tap {result['tap']} from a starting value of {start}")
     return note
+
+
+def check_trace(result, misses):
+    """The recorded trace must end in READY on the codes read back."""
+    try:
+        columns = trace.check(result["trace"])
+    except ValueError as failure:
+        misses.append(f"trace unusable: {failure}")
+        return "no trace"
+    last = {name: values[-1] for name, values in columns.items()}
+    expected = {"state": STATE_READY, "rdac": result["rdac"], "tap": result["tap"], "dlev": result["dlev"],
+                **{name: code for name, code in result["trims"].items()}}
+    for name, value in expected.items():
+        if last[name] != value:
+            misses.append(f"trace ends with {name} {last[name]}, read back {value}")
+    return f"trace of {len(columns['cycle'])} rows every {result['trace']['step']} cycles"
+
+
+def check_switch(result, params, fibre, case, misses):
+    """Trained on one mode, then retrained after a register write changed the selected mode."""
+    before = result["before"]
+    other = case["switch_to"]
+    if before["state"] != case.get("switch_at", "READY"):
+        misses.append(f"ended in {before['state']} before the switch")
+        return ""
+    if before["state"] == "READY":
+        if before["ctle"] != params[fibre]["ctle"]:
+            misses.append(f"CTLE {before['ctle']} on the {fibre} fibre, mode gives {params[fibre]['ctle']}")
+        if before["prbs_errors"]:
+            misses.append(f"{before['prbs_errors']} PRBS errors on the {fibre} fibre")
+    if case.get("clear_run") and before["stopped_state"] != "RESET":
+        misses.append(f"{before['stopped_state']} after run was cleared")
+    if case.get("rewrite_mode") and before["unselected_state"] != before["state"]:
+        misses.append(f"{before['unselected_state']} after the other mode register was written")
+    if before["restart_state"] != "SETTLE":
+        misses.append(f"{before['restart_state']} after the mode changed, expected SETTLE")
+    if any(step["state"] == "RESET" for step in result["steps"]):
+        misses.append("passed through RESET while retraining")
+
+    note = (check_short if other == "short" else check_trained)(result, params, other, case, misses)
+    trims = trims_near(result, params, other, case, ("d0", "d1", "e0", "e1"), misses)
+    section = dict(params[other], **case.get("rewrite_mode", {}))
+    if result["ctle"] != section["ctle"]:
+        misses.append(f"CTLE {result['ctle']} after the switch, the {other} mode gives {section['ctle']}")
+    start = result["adapt_start"]
+    if start is None or (start["tap"], start["dlev"]) != (section["tap_start"], section["dlev_start"]):
+        misses.append(f"ADAPT started from {start}, the {other} mode gives tap {section['tap_start']} "
+                      f"and dlev {section['dlev_start']}")
+    first = f"{before['state']} on the {fibre} fibre at cycle {before['cycles']}"
+    if before["state"] == "READY":
+        first += f" (CTLE {before['ctle']}, rdac {before['rdac']}, tap {before['tap']}, dlev {before['dlev']})"
+    if case.get("clear_run"):
+        first += f", run cleared to {before['stopped_state']}"
+    if case.get("rewrite_mode"):
+        first += f", {before['unselected_state']} after the other mode register was written"
+    return (f"{first}, then {before['restart_state']}; CTLE {result['ctle']}, "
+            f"ADAPT from tap {start['tap'] if start else None} and dlev {start['dlev'] if start else None}, "
+            f"trims {trims}; {note}")
 
 
 def check_short(result, params, fibre, case, misses):
@@ -308,9 +370,11 @@ def cases(params):
     """Every case as (name, corner, fibre, check, extra case keys)."""
     listed = []
     for corner in CORNERS:
-        listed.append(("long fibre 200 uA pp, trained then counted", corner, "long", check_trained, {}))
+        listed.append(("long fibre 200 uA pp, trained then counted", corner, "long", check_trained,
+                       {"trace": TRACE_STEP} if corner == "typical" else {}))
     for corner in CORNERS:
-        listed.append(("short fibre 400 uA pp, rdac reaches both crossings", corner, "short", check_short, {}))
+        listed.append(("short fibre 400 uA pp, rdac reaches both crossings", corner, "short", check_short,
+                       {"trace": TRACE_STEP} if corner == "typical" else {}))
     for corner in CORNERS:
         listed.append(("short fibre, rdac LSB 2.33 uA and +32 uA offset", corner, "short", check_short_headroom,
                        {"lsb_ua": 2.33, "offset_ua": 32.0}))
@@ -336,6 +400,18 @@ def cases(params):
         section = params[corner]["long"]
         listed.append(("first post-cursor at 0.8 of the main", corner, "long", check_postcursor,
                        {"cursors_mv": postcursor_cursors(section), "main": section["main"]}))
+    for corner in CORNERS:
+        for fibre, other in (("long", "short"), ("short", "long")):
+            listed.append((f"channel mode switched from {fibre} to {other} at READY", corner, fibre, check_switch,
+                           {"switch_to": other}))
+    listed.append(("channel mode switched from short to long during CAL_SLICER", "typical", "short", check_switch,
+                   {"switch_to": "long", "switch_at": "CAL_SLICER", "switch_after": 1500}))
+    listed.append(("channel mode switched from long to short during CAL_REPLICA", "typical", "long", check_switch,
+                   {"switch_to": "short", "switch_at": "CAL_REPLICA", "switch_after": 500}))
+    listed.append(("run cleared during CAL_SLICER, then set on the short fibre", "typical", "long", check_switch,
+                   {"switch_to": "short", "switch_at": "CAL_SLICER", "switch_after": 1500, "clear_run": True}))
+    listed.append(("long mode rewritten at READY with a starting tap of zero", "typical", "long", check_switch,
+                   {"switch_to": "long", "rewrite_mode": {"tap_start": 0}}))
     listed.append(("light removed after ADAPT", "typical", "long", check_dead_link, {"light_off_at": "CHECK"}))
     listed.append(("light removed after CAL_REPLICA, ADAPT times out", "typical", "long", check_timeout,
                    {"light_off_at": "ADAPT", "timeout_step": "ADAPT"}))

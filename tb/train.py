@@ -95,13 +95,16 @@ def train(params, fibre, seed=1, **case):
     for name in FIBRES:
         if name not in params:
             raise ValueError(f"the parameters have no [{name}] table")
-    section = params[fibre]
+    final = case.get("switch_to") or fibre
+    if final not in FIBRES:
+        raise ValueError(f"switch_to must be one of {FIBRES}, not {final!r}")
+    section = params[final]
     case.setdefault("label", f"{fibre} fibre at {params.get('corner', 'an unnamed corner')}")
     result = simulate("train_case", dict(case, params=params, fibre=fibre, seed=seed))
     if not result["finished"]:
         raise SimulationError(f"the logic reached neither READY nor FAULT in {result['cycles']} cycles")
     result.update(
-        fibre=fibre,
+        fibre=final,
         pp_ua=section["pp_ua"],
         clock_phase_ps=section["phase_ps"],
         corner=params.get("corner", ""),

@@ -31,6 +31,20 @@ The sequencer waits in RESET until you set `CTRL.run`. It then steps through
 the states below and stops in READY or FAULT. Clearing `run` returns it to
 RESET from any state. A complete bring-up takes about 21,800 cycles of ck100.
 
+To move the link to the other fibre, you change the long fibre bit of CTRL
+and keep `run` set. A write that changes the selected channel mode while
+`run` is set restarts bring-up from SETTLE in any state, READY and FAULT
+included. That is a write to CTRL that flips the fibre bit with `run` still
+set, or a write that changes a field of the selected mode register. The
+sequencer enters SETTLE one cycle after the write takes effect, clears the tap,
+dlev and the PRBS count, and then applies the new mode's CTLE code in MODE and
+its starting tap and dlev in ADAPT. rdac and the slicer trims keep their codes
+until the offset loop measures them again. A write of the same value, or a
+write to the mode register that is not selected, leaves bring-up running.
+
+The offset loop is held idle in RESET and SETTLE, so a measurement cut short
+by a restart or by clearing `run` never reports to the next bring-up.
+
 | Code | State | Action | Time-out (cycles) |
 |---|---|---|---|
 | 0 | RESET | Waits for `run` | none |
@@ -133,15 +147,21 @@ counts as 16 errors, so a dead link can never read as error free.
 | Address | Name | Access | Fields |
 |---|---|---|---|
 | 0 | CTRL | read, write | run [0], long fibre [1] (reset 0b10) |
-| 1 | MODE_SHORT | read, write | CTLE code [3:0], starting tap [14:8] in sign and magnitude, starting dlev [22:16] (reset 2, 0, 64) |
-| 2 | MODE_LONG | read, write | As MODE_SHORT (reset 9, 40, 40) |
+| 1 | MODE_SHORT | read, write | CTLE code [3:0], starting tap [14:8] in sign and magnitude, starting dlev [22:16] (reset 0, 14, 127) |
+| 2 | MODE_LONG | read, write | As MODE_SHORT (reset 5, 18, 58) |
 | 3 | STATUS | read | State code [3:0], READY [4], FAULT [5], state code of the failed step [9:6], fault reason [11:10], fault DAC [14:12], flags [20:16], clipped [25:21] |
 | 4 | CODES | read | rdac [7:0], CTLE [11:8], tap pins [22:16], dlev [30:24] |
 | 5 | TRIMS | read | Loop codes of d0 [7:0], d1 [15:8], e0 [23:16], e1 [31:24] |
 | 6 | PRBS | read | Error count [15:0], seeded [16] |
 | 7 | THRESHOLDS | read | thr_d0 [7:0], thr_e0 [15:8], thr_d1 [23:16], thr_e1 [31:24] |
 
-State codes are those of the bring-up table. The fault reason is 1 for a
+The reset values of MODE_SHORT and MODE_LONG are the channel modes that the
+model gives at the typical corner (`model/params/typical.toml`). The testbench
+loads each corner's own modes before it sets `run`.
+
+A write to CTRL, MODE_SHORT or MODE_LONG that changes the selected channel
+mode while `run` is set restarts bring-up from SETTLE (see Bring-up). State
+codes are those of the bring-up table. The fault reason is 1 for a
 time-out, 2 for a DAC out of range (in CAL_SLICER, CAL_REPLICA or RECENTRE)
 and 3 for PRBS errors in CHECK. The DAC index in the fault, flag and clipped fields is 0 for
 rdac, then d0, d1, e0 and e1. Other addresses read as zero.
@@ -154,6 +174,15 @@ model (`model/bitlevel.py`). You run the whole bench with
 typical, slow and fast corners, prints each case with PASS or MISS, and ends
 with the failure count, the case count and the number of outputs left unknown
 after reset. It exits non-zero only when something could not run.
+
+The channel-mode cases train one fibre, then change the fibre bit with `run`
+still set (at READY, during CAL_SLICER and during CAL_REPLICA) and swap the
+model's light on the same clock edge. They must retrain to READY on the new
+mode's CTLE code, starting tap and dlev, with the trims back within a code.
+
+`python3 tb/plot_training.py` trains each fibre at typical as the bench's
+ordinary cases do, with a trace of the state, the codes and the ones fraction
+at d0 every 32 cycles, and plots both into `doc/training_trace.png`.
 
 To get the codes for one corner and fibre, run
 `python3 tb/train.py --params model/params/slow.toml --fibre long --out codes.toml`.
