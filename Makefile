@@ -6,7 +6,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup tables channel layout layout-plot lane lane-cold params logic test signoff clean
+.PHONY: setup tables channel layout layout-plot lane lane-cold params logic flow margin-plot training-plot test signoff clean
 
 setup: $(VENV)/.installed
 
@@ -52,6 +52,18 @@ params: setup layout
 # logic bench and reset test on the committed parameters
 logic: setup
 	$(PYTHON) tb/run_logic.py
+
+# logic through the stock OpenROAD flow into build/flow, timed at slow and fast
+flow: setup
+	$(PYTHON) flow/run_flow.py
+
+# train both fibres at typical with a trace and plot it into doc/training_trace.png
+training-plot: setup
+	$(PYTHON) tb/plot_training.py doc/training_trace.png
+
+# margin scan of the statistical-eye model on the committed parameters
+margin-plot: setup
+	$(PYTHON) model/plot_margin.py
 
 test: setup
 	$(PYTHON) -m pytest

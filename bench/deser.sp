@@ -51,9 +51,12 @@ VRST rstb 0 pwl(0 0 4.05n 0 4.15n {vdd})
 
 * Clock divider
 XDIV ckd ck400 ck200 ck100 rstb vddc 0 clkdiv
+* ck200 and ck100 carry the routed logic's clock ports, up to 29 fF and
+* 51 fF at slow in the flow's extractions, so the divider skew is measured
+* at the load that the logic places on it.
 CL400 ck400 0 5f
 CL200 ck200 0 30f
-CL100 ck100 0 20f
+CL100 ck100 0 55f
 
 * Slicer outputs
 * Bit n of each stream leaves its slicer after the n-th rising edge of its
@@ -175,6 +178,52 @@ let buf_ps = (tcke - tck0)/1p
 let div_ps = (tdiv - tckd)/1p
 echo cke after bench edge: $&buf_ps ps
 echo ck200 after ckd: $&div_ps ps
+
+* Divider skew and ck200 high time
+* ck100 is compared with the ck200 rise that it shares. The high time of
+* ck200 places its falling edge, on which the logic captures the words.
+echo measuring divider skew
+let skew_min = 1
+let skew_max = -1
+let high_min = 1
+let high_max = 0
+let shared = 0
+let n = 1
+while n le 15
+  let tr100 = -1
+  meas tran tr100 when v(ck100)=$&vth rise=$&n
+  if tr100 lt 0
+    break
+  end
+  if tr100 gt 15n & tr100 lt 100n
+    let tbefore = tr100 - 1n
+    let tr200 = -1
+    let tf200 = -1
+    meas tran tr200 when v(ck200)=$&vth rise=1 td=$&tbefore
+    meas tran tf200 when v(ck200)=$&vth fall=1 td=$&tr200
+    if tr200 lt 0 | tf200 lt 0 | tr200 gt tr100 + 1n
+      echo FAIL no ck200 rise within 1 ns of ck100 rise $&n
+      let errors = errors + 1
+      break
+    end
+    let skew_min = min(skew_min, tr100 - tr200)
+    let skew_max = max(skew_max, tr100 - tr200)
+    let high_min = min(high_min, tf200 - tr200)
+    let high_max = max(high_max, tf200 - tr200)
+    let shared = shared + 1
+  end
+  let n = n + 1
+end
+if shared lt 6
+  echo FAIL too few ck100 edges for the skew
+  let errors = errors + 1
+end
+let skew_min_ps = skew_min/1p
+let skew_max_ps = skew_max/1p
+let high_min_ps = high_min/1p
+let high_max_ps = high_max/1p
+echo ck100 after ck200 rising: $&skew_min_ps to $&skew_max_ps ps over $&shared edges
+echo ck200 high time: $&high_min_ps to $&high_max_ps ps
 
 * Words read on the ck200 falling edges
 * The word loaded by the ck200 rising edge that follows cke rising edge k

@@ -330,6 +330,36 @@ Slicer noise fit failed on decision memory
   threshold for each previous decision and reports the difference as
   memory_mv. The present slicer's equalisers bring it to 0.33 to 0.36 mV.
 
+Tap loop bench drifted from its operating point
+  In ``bench/tap_loop.sp`` the operating point left the SR latches balanced,
+  so the tap gates sat near mid-rail and the tap DAC's drain fell to 0.09 V.
+  Once the latches resolved, the summer's common-mode loop, with its pole near
+  1 MHz, drifted for the whole run, and at typical the tap's half step was
+  117 mV at the first event and 92 mV later. An ``.ic`` on every latch output
+  and on the regenerative nodes of the evaluating slicers now starts the run
+  decided, and the control voltage then stays within 4 mV.
+
+5 mV decisions went the wrong way
+  A trial aimed at 5 mV from the operating point landed near 2 to 3 mV at
+  typical. There a d0 decision at -3.2 mV came out one, and a marginal d1 bit
+  changed the taps that the correction was read with. The trial now aims at
+  10 mV, where every marginal bit decides as intended, and one step by the
+  summer's gain brings each event to 5.0 to 5.4 mV. Each bit boundary is
+  placed 250 ps after the previous bench edge, so the input step has settled
+  by the event edge (a boundary midway left 24 mV of it at slow). The loop
+  through both halves is 375, 515 and 274 ps at typical, slow and fast, 23 to
+  29 ps longer than the lane's block run, which loops one summer from
+  separate inputs.
+
+Second circuit fault
+  ``tests/faults/dfe_tap_own_half.patch`` wires the even summer's tap to d0
+  and d0b instead of d1 and d1b. The even summer then follows the even
+  decision, half a clock period after the odd decision that it must subtract,
+  and row tap_loop misses at 999.7, 1134.2 and 902.5 ps at typical, slow and
+  fast (``signoff sim`` of bench tap_loop on a patched copy, schematic). A
+  swapped polarity (d1b, d1), run once at typical and not kept as a fault,
+  is caught by row tap_sign at -197.7 mV.
+
 Divider and deserialiser
 ------------------------
 
@@ -351,6 +381,16 @@ Flip-flop characterisation with slow clock edges
   82 flip-flops on one inverter-driven clock gave 700 ps edges, so the first
   characterisation was invalid. It was rerun with complementary phases of
   60 ps edges.
+
+Divider skew measured at a light ck100 load
+  ``bench/deser.sp`` loaded ck100 with 20 fF and put ck100 24 ps ahead of
+  ck200 at slow and 14 ps ahead at fast. The routed logic's ck100 port carries
+  48 to 51 fF at slow in the flow's extraction (16 fF of root-buffer pin, the
+  rest wire from the placed pin), and its ck200 port 27 to 29 fF. The deck now
+  loads ck100 with 55 fF, which puts ck100 55 ps behind ck200 at slow and
+  25 ps behind at fast, and the SDC takes those bounds. The crossing from the
+  ck200 falling edge to ck100 keeps 2.347 ns of setup slack at fast
+  (``signoff sim signoff/sumlux.toml flow``, routed layout).
 
 Lane
 ----
@@ -627,3 +667,39 @@ dlev on its rail on the short fibre
   CTLE code for the short mode or a coarser error-slicer step is needed, and
   the item is listed in ``signoff/pending``.
 
+Fibre bit ignored while running
+  CTRL's fibre bit was read only in MODE and ADAPT, so a write that changed it
+  while the link ran left the old CTLE code, tap and rdac in place. The cases
+  that change the fibre during CAL_SLICER and CAL_REPLICA stayed in those
+  states and finished with the other mode's CTLE code. A write that changes
+  the selected channel mode while run is set now restarts bring-up from
+  SETTLE in any state, and the new mode's CTLE code, starting tap and dlev are
+  applied as in a first bring-up. Both directions retrain to READY with no
+  PRBS errors at every corner (``tb/run_logic.py``: 0 failures in 37 cases).
+
+Offset loop finished a measurement cut short
+  The offset loop leaves a crossing search only when it ends, and it ignores a
+  start while busy. With run cleared during CAL_SLICER, the next bring-up's
+  start for d0 was lost, and the old search's done, counted on live data after
+  zero was released, was taken as d0's result. d0 ended at thr +32 where
+  +0.17 codes was expected. The same happened after a mode change when the
+  loop was not stopped. The sequencer now holds the loop idle in RESET and
+  SETTLE, and every trim ends at 0 in those cases.
+
+Flow
+----
+
+Stale path ends crashed the timer
+  In ``flow/sta.tcl``, reading the points of a path end after the next
+  ``find_timing_paths`` or ``worst_slack`` stopped openroad with signal 11.
+  Each path end is now read before the next search.
+
+Edits during a flow run sent make back to synthesis
+  The SDC and the RTL are prerequisites of every stage, so an edit during a
+  run re-ran the flow from synthesis. ``flow/run_flow.py`` now copies both
+  into its work folder first.
+
+Derate read on too short a path
+  The script measures the derate by timing the worst path with and without
+  it. On a short path the early ratio came out as 0.947 because of rounding in
+  the reported delays, so it now measures on the longest of the worst paths.
