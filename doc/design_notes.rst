@@ -701,5 +701,6 @@ Edits during a flow run sent make back to synthesis
 
 Derate read on too short a path
   The script measures the derate by timing the worst path with and without
-  it. On a short path the early ratio came out as 0.947 because of rounding in
-  the reported delays, so it now measures on the longest of the worst paths.
+  it. On a short path the early ratio came out as 0.947 instead of 0.95, so
+  it now measures on the longest of the worst paths, where the ratios read
+  0.95 and 1.05.

@@ -96,5 +96,5 @@ XO400B ck400m ck400 vdd vss clkdiv_inv wn=0.6u wp=1.2u $ no deserialiser load, 1
 XO200A count1b ck200m vdd vss clkdiv_inv wn=0.4u wp=0.8u $ fanout 4 into the driver
 XO200B ck200m ck200 vdd vss clkdiv_inv wn=1.6u wp=3.2u $ 30 fF logic load, both deserialisers and their wire
 XO100A count2 ck100m vdd vss clkdiv_inv wn=0.3u wp=0.6u $ fanout 3 into the driver
-XO100B ck100m ck100 vdd vss clkdiv_inv wn=1u wp=2u $ about 25 fF to the logic
+XO100B ck100m ck100 vdd vss clkdiv_inv wn=1u wp=2u $ about 50 fF to the logic as routed
 .ends
