@@ -6,7 +6,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup tables channel layout layout-plot lane lane-cold params logic flow margin-plot training-plot test signoff clean
+.PHONY: setup tables channel layout layout-plot lane lane-cold lane-short phase-sweep params logic flow margin-plot training-plot test signoff clean
 
 setup: $(VENV)/.installed
 
@@ -41,6 +41,20 @@ lane: setup layout
 # transistor lane at ss, 1.14 V, 0 C, where the TIA output sits lowest
 lane-cold: setup layout
 	signoff sim signoff/sumlux.toml lane --corner slow --at temp=0
+
+# Short-fibre lane at 400 uA pp at slow, then its eye plot. signoff sim exits non-zero on a missed
+# row as on a failed run, so the bench's record, written only at the end of a whole run, decides.
+lane-short: setup layout
+	rm -f build/signoff/sumlux.sim.lane/spec/lane/slow/short_lane.txt
+	SUMLUX_LANE=short signoff sim signoff/sumlux.toml lane --corner slow || echo "lane-short: signoff sim exited non-zero"
+	cat build/signoff/sumlux.sim.lane/spec/lane/slow/short_lane.txt
+	$(PYTHON) model/plot_eye.py build/signoff/sumlux.sim.lane/spec/lane/slow/lane.npz doc/lane_eye_short.png
+
+# lane at slow with the bench clock phase 100 ps either way of the chosen one, then its plot
+phase-sweep: setup layout
+	rm -f build/signoff/sumlux.sim.lane/spec/lane/slow/phase_sweep.csv
+	SUMLUX_LANE=phase signoff sim signoff/sumlux.toml lane --corner slow || echo "phase-sweep: signoff sim exited non-zero"
+	$(PYTHON) model/plot_phase.py build/signoff/sumlux.sim.lane/spec/lane/slow/phase_sweep.csv doc/phase_sweep.png
 
 # model bench at each corner, then the bit-level parameters that the logic bench reads
 params: setup layout

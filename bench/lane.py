@@ -6,6 +6,7 @@ import os
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +25,20 @@ CODE_NAMES = ("rdac", "ctle", "tap", "thr_d0", "thr_e0", "thr_d1", "thr_e1", "dl
 
 # Channel modes: light at the photodiode and the CTLE code that each fibre gets
 MODES = {"long": {"pp_ua": 200.0, "ctle": 5}, "short": {"pp_ua": 400.0, "ctle": 0}}
+
+# Lanes that the lane stage can run, chosen by --lane or SUMLUX_LANE
+LANES = ("long", "short", "phase")
+
+# Phase sweep around the chosen bench phase
+PHASE_STEP_PS = 25.0
+PHASE_STEPS = 4
+PHASE_PEAK_PS = 25.0
+PHASE_LEAST_PS = 50.0
+SWEEP_RUNS = 4
+
+# Records that the short lane and the phase sweep write once they have run through
+SHORT_RECORD = "short_lane.txt"
+SWEEP_RECORD = "phase_sweep.csv"
 
 
 def op_deck(header, netlist, vdd, codes):
@@ -173,16 +188,16 @@ def run_model(header, netlist, vdd, corner, folder, loop=True):
     return figures, sections, estimates
 
 
-def train(folder):
+def train(folder, fibre=LANE_FIBRE):
     """Codes that the logic finds on the bit-level model with this corner's parameters."""
     script = ROOT / "tb" / "train.py"
     if not script.is_file():
         raise SystemExit(f"lane: {script} is missing, so the logic cannot find the codes")
     output = folder / "codes.toml"
     output.unlink(missing_ok=True)
-    print(f"lane: training the logic on the model, {LANE_FIBRE} fibre", flush=True)
+    print(f"lane: training the logic on the model, {fibre} fibre", flush=True)
     process = subprocess.run([sys.executable, str(script), "--params", str(folder / "params.toml"),
-                              "--fibre", LANE_FIBRE, "--out", str(output)], cwd=ROOT)
+                              "--fibre", fibre, "--out", str(output)], cwd=ROOT)
     if process.returncode != 0 or not output.is_file():
         raise SystemExit(f"lane: the logic did not train (exit {process.returncode})")
     with open(output, "rb") as handle:
@@ -193,17 +208,29 @@ def train(folder):
     return codes
 
 
-def run_lane(header, netlist, vdd, corner, folder, codes, settle, check, sample_delay):
-    """The whole transistor deck with the given codes; returns its figures and samples."""
+def operating_point(header, netlist, vdd, corner, folder, codes):
+    """TIA output common modes, signal and replica, at the mean light."""
     print(f"lane: operating point at {corner}", flush=True)
     result = spice.run(op_deck(header, netlist, vdd, codes), folder / "op")
-    figures = {"tia_out": result.measure("tiacm"), "rep_out": result.measure("repcm")}
+    return {"tia_out": result.measure("tiacm"), "rep_out": result.measure("repcm")}
 
-    # run PRBS7 through the whole slice
+
+def run_lane(header, netlist, vdd, corner, folder, codes, settle, check, sample_delay):
+    """The whole transistor deck with the given codes; returns its figures and samples."""
+    figures = operating_point(header, netlist, vdd, corner, folder, codes)
+    count = settle + check + LATENCY_BITS
+    print(f"lane: {count} bits of PRBS7, {(count * UI + channel.FIBRE_DELAY) * 1e9:.1f} ns of transient"
+          f" at {corner}", flush=True)
+    figures.update(transient(header, netlist, vdd, corner, folder, codes, settle, check, sample_delay))
+    print(f"lane: {figures['read']} bits read, sent bit = read bit + {figures['shift']}", flush=True)
+    return figures
+
+
+def transient(header, netlist, vdd, corner, folder, codes, settle, check, sample_delay):
+    """PRBS7 through the whole slice in folder/tran; returns the bit check, eyes, energy and samples."""
     count = settle + check + LATENCY_BITS
     bits = prbs.prbs7(count)
     stop = count * UI + channel.FIBRE_DELAY
-    print(f"lane: {count} bits of PRBS7, {stop * 1e9:.1f} ns of transient at {corner}", flush=True)
     result = spice.run(tran_deck(header, netlist, vdd, codes, bits, stop), folder / "tran",
                        outputs=("lane.dat",))
 
@@ -217,7 +244,6 @@ def run_lane(header, netlist, vdd, corner, folder, codes, settle, check, sample_
     words = [data[f"q{bit}"] for bit in range(8)]
     received = measure.read_words(t, data["word"], words, vdd / 2)
     errors, compared, shift = measure.compare(bits, received, settle, check)
-    print(f"lane: {received.size} bits read, sent bit = read bit + {shift}", flush=True)
 
     # sample the slicer inputs at the sampling instants
     even_times = measure.crossings(t, data["clock0"], vdd / 2, "rise") + sample_delay
@@ -244,10 +270,18 @@ def run_lane(header, netlist, vdd, corner, folder, codes, settle, check, sample_
     # keep the traces for the eye plot
     np.savez_compressed(folder / "lane.npz", t=t, even=data["even"], odd=data["odd"],
                         times=times, halves=halves, bits=bits, index=index, usable=usable,
-                        ui=UI, corner=corner)
-    figures.update(errors=errors, compared=compared, eyes=eyes, energy=energy, bits=bits, times=times,
-                   halves=halves, index=index, usable=usable)
-    return figures
+                        ui=UI, corner=corner, fibre=codes["fibre"], pp_ua=codes["pp_ua"],
+                        clock_phase_ps=codes["clock_phase_ps"])
+    return dict(errors=errors, compared=compared, shift=shift, read=received.size, eyes=eyes,
+                energy=energy, bits=bits, times=times, halves=halves, index=index, usable=usable,
+                swing=summer_swing(t, data, start))
+
+
+def summer_swing(t, data, start):
+    """Lowest and highest differential summer output of each half after start, in volts."""
+    window = t >= start
+    return {name: (float(data[name][window].min()), float(data[name][window].max()))
+            for name in ("even", "odd")}
 
 
 def compare_model(lane, pulse_t, pulse_mv, tap, tap_mv):
@@ -264,12 +298,118 @@ def compare_model(lane, pulse_t, pulse_mv, tap, tap_mv):
     return instant, cursors, eyes
 
 
+def sweep_phase(chosen_ps, offset_ps):
+    """Bench phase for an offset from the chosen one, a UI later when the clock would start too early."""
+    phase = chosen_ps + offset_ps
+    return phase + UI * 1e12 if phase < PHASE_LEAST_PS else phase
+
+
+def eye_peak(offsets, eyes):
+    """Offset at which the eye height is largest, and that height."""
+    offsets = np.asarray(offsets, dtype=float)
+    eyes = np.asarray(eyes, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != eyes.shape or offsets.size == 0:
+        raise ValueError("a phase sweep needs one eye height for each offset")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(eyes))):
+        raise ValueError("a phase sweep holds a value that is not a finite number")
+    if np.unique(offsets).size != offsets.size:
+        raise ValueError("a phase sweep holds an offset twice")
+    best = int(np.argmax(eyes))
+    return float(offsets[best]), float(eyes[best])
+
+
+def sweep_point(header, netlist, vdd, corner, folder, codes, settle, check, figures, offset):
+    """One transient of the phase sweep, with its eye and the model's at its sampling instant."""
+    timing = figures["slicer_blocks"]
+    phase = sweep_phase(codes["clock_phase_ps"], offset)
+    point = dict(codes, clock_phase_ps=phase)
+    name = f"phase_{'m' if offset < 0 else 'p'}{abs(offset):03.0f}"
+    print(f"lane: phase {offset:+.0f} ps, bench phase {phase:.1f} ps, in {name}", flush=True)
+    lane = transient(header, netlist, vdd, corner, folder / name, point, settle, check,
+                     timing["sample_delay_ps"] * 1e-12)
+    block = figures[codes["fibre"]]
+    instant, _, model_eyes = compare_model(lane, block["t"], block["pulse_mv"], codes["tap"], figures["tap_mv"])
+    worst_half, eye = measure.worst(lane["eyes"])
+    _, model_eye = measure.worst(model_eyes)
+    print(f"lane: phase {offset:+.0f} ps done, {lane['errors']} errors in {lane['compared']} bits,"
+          f" worst eye {eye * 1e3:.2f} mV ({worst_half})", flush=True)
+    return {"offset_ps": offset, "phase_ps": phase, "instant_ps": instant * 1e12, "errors": lane["errors"],
+            "bits": lane["compared"], "eye_mv": eye * 1e3, "eye_even_mv": lane["eyes"]["even"] * 1e3,
+            "eye_odd_mv": lane["eyes"]["odd"] * 1e3, "model_eye_mv": model_eye}
+
+
+def phase_sweep(header, netlist, vdd, corner, folder, codes, settle, check, figures):
+    """The lane at bench phases around the chosen one, on the same codes and block runs."""
+    table = folder / SWEEP_RECORD
+    table.unlink(missing_ok=True)
+    offsets = [step * PHASE_STEP_PS for step in range(-PHASE_STEPS, PHASE_STEPS + 1)]
+    count = settle + check + LATENCY_BITS
+    print(f"lane: phase sweep at {corner}, {len(offsets)} transients of {count} bits, {SWEEP_RUNS} at a time,"
+          f" around {codes['clock_phase_ps']:.1f} ps", flush=True)
+    common_modes = operating_point(header, netlist, vdd, corner, folder, codes)
+
+    # run every phase, then report the ones that could not run
+    with ThreadPoolExecutor(SWEEP_RUNS) as pool:
+        futures = {offset: pool.submit(sweep_point, header, netlist, vdd, corner, folder, codes, settle, check,
+                                       figures, offset) for offset in offsets}
+    points, failures = [], []
+    for offset, future in futures.items():
+        try:
+            points.append(future.result())
+        except (SystemExit, blocks.BlockError, spice.SpiceError, ValueError) as failure:
+            failures.append(f"phase {offset:+.0f} ps: {failure}")
+    if failures:
+        raise SystemExit("lane: the phase sweep is incomplete\n" + "\n".join(failures))
+
+    peak, peak_eye = eye_peak([point["offset_ps"] for point in points], [point["eye_mv"] for point in points])
+    within = abs(peak) <= PHASE_PEAK_PS
+    print(f"lane: phase sweep on the {codes['fibre']} fibre, {count} bits a phase, {settle} settling")
+    print("lane: offset (ps)  bench phase (ps)  instant (ps)  errors  bits  eye (mV)  even  odd  model (mV)")
+    for point in points:
+        print(f"lane: {point['offset_ps']:+6.0f} {point['phase_ps']:8.1f} {point['instant_ps']:8.1f}"
+              f" {point['errors']:4d} {point['bits']:4d} {point['eye_mv']:8.2f} {point['eye_even_mv']:8.2f}"
+              f" {point['eye_odd_mv']:8.2f} {point['model_eye_mv']:8.2f}")
+    print(f"lane: the eye height peaks at {peak:+.0f} ps from the chosen phase, "
+          + ("within" if within else "outside") + f" {PHASE_PEAK_PS:.0f} ps")
+
+    # write the table for model/plot_phase.py
+    columns = list(points[0])
+    rows = [",".join(columns)] + [",".join(f"{point[name]:g}" for name in columns) for point in points]
+    table.write_text(f"# Phase sweep written by bench/lane.py: corner {corner}, fibre {codes['fibre']},"
+                     f" chosen phase {codes['clock_phase_ps']:.2f} ps\n" + "\n".join(rows) + "\n")
+
+    for point in points:
+        name = f"{'m' if point['offset_ps'] < 0 else 'p'}{abs(point['offset_ps']):03.0f}"
+        print(f"phase_{name}_errors = {point['errors']}")
+        print(f"phase_{name}_bits = {point['bits']}")
+        print(f"phase_{name}_eye_mv = {point['eye_mv']:.2f}")
+        print(f"phase_{name}_model_eye_mv = {point['model_eye_mv']:.2f}")
+    print(f"phase_peak_offset_ps = {peak:.1f}")
+    print(f"phase_peak_eye_mv = {peak_eye:.2f}")
+    print(f"phase_peak_within = {int(within)}   1 when the peak lies within {PHASE_PEAK_PS:.0f} ps of the chosen phase")
+    print(f"clock_phase_ps = {codes['clock_phase_ps']:.1f}")
+    print(f"sample_delay_ps = {figures['slicer_blocks']['sample_delay_ps']:.1f}")
+    print(f"tia_out_cm_v = {common_modes['tia_out']:.4f}")
+    print(f"replica_out_cm_v = {common_modes['rep_out']:.4f}")
+    for name in CODE_NAMES:
+        print(f"code_{name} = {codes[name]}")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--stage", choices=("model", "lane"), required=True)
     parser.add_argument("--settle", type=int, default=40, help="settling bits")
     parser.add_argument("--check", type=int, default=128, help="compared bits")
+    parser.add_argument("--lane", default=os.environ.get("SUMLUX_LANE") or "long",
+                        help="long (default), short or phase; SUMLUX_LANE sets the default")
     args = parser.parse_args()
+    if args.lane not in LANES:
+        raise SystemExit(f"lane: lane {args.lane!r} is not one of {', '.join(LANES)}")
+    if args.stage == "model" and args.lane != "long":
+        raise SystemExit(f"lane: the model stage runs no lane, so lane {args.lane!r} cannot apply")
+    if args.lane != "long":
+        print(f"lane: running the {args.lane} lane (SUMLUX_LANE or --lane)", flush=True)
 
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
@@ -280,27 +420,42 @@ def main():
         if not Path(path).is_file():
             raise SystemExit(f"lane: {path} not found")
 
+    # drop the records of an earlier run before anything can fail
+    for name in (SHORT_RECORD, SWEEP_RECORD):
+        (folder / name).unlink(missing_ok=True)
+
     figures, sections, estimates = run_model(header, netlist, vdd, corner, folder, args.stage == "lane")
     if args.stage == "model":
         return 0
 
     # codes from the logic, phase from the model's eye centre less the sample delay
-    codes = train(folder)
+    fibre = "short" if args.lane == "short" else LANE_FIBRE
+    codes = train(folder, fibre)
     timing = figures["slicer_blocks"]
     sample_delay = timing["sample_delay_ps"] * 1e-12
-    codes.update(fibre=LANE_FIBRE, pp_ua=MODES[LANE_FIBRE]["pp_ua"],
-                 clock_phase_ps=sections[LANE_FIBRE]["phase_ps"])
+    if codes["ctle"] != MODES[fibre]["ctle"]:
+        raise SystemExit(f"lane: the logic chose CTLE {codes['ctle']} for the {fibre} fibre,"
+                         f" not the mode's {MODES[fibre]['ctle']}")
+    codes.update(fibre=fibre, pp_ua=MODES[fibre]["pp_ua"],
+                 clock_phase_ps=sections[fibre]["phase_ps"])
     print("lane: codes " + ", ".join(f"{name} {codes[name]}" for name in CODE_NAMES)
           + f", clock phase {codes['clock_phase_ps']:.0f} ps", flush=True)
+    if args.lane == "phase":
+        return phase_sweep(header, netlist, vdd, corner, folder, codes, args.settle, args.check, figures)
     lane = run_lane(header, netlist, vdd, corner, folder, codes, args.settle, args.check, sample_delay)
+    if args.lane == "short":
+        swing = lane["swing"]
+        print("lane: summer output over the compared bits, differential, "
+              + ", ".join(f"{half} {low * 1e3:.1f} to {high * 1e3:.1f} mV" for half, (low, high) in swing.items()),
+              flush=True)
 
     # model eye against the transistors' on the same bits
-    block = figures[LANE_FIBRE]
+    block = figures[fibre]
     instant, cursors, model_eyes = compare_model(lane, block["t"], block["pulse_mv"], codes["tap"],
                                                  figures["tap_mv"])
-    if abs(instant - estimates[LANE_FIBRE].instant) > 10e-12:
+    if abs(instant - estimates[fibre].instant) > 10e-12:
         raise SystemExit(f"lane: sampled {instant * 1e12:.1f} ps after the bit start, not at the model's"
-                         f" eye centre of {estimates[LANE_FIBRE].instant * 1e12:.1f} ps")
+                         f" eye centre of {estimates[fibre].instant * 1e12:.1f} ps")
     worst_half, eye = measure.worst(lane["eyes"])
     _, model_eye = measure.worst(model_eyes)
     error = eye_model.eye_error_pct(model_eye, eye * 1e3)
@@ -308,23 +463,32 @@ def main():
           + " ".join(f"{value:.1f}" for value in cursors) + " mV", flush=True)
 
     print(f"lane: worst eye on the {worst_half} half, {lane['compared']} bits compared after {args.settle}")
-    print(f"errors = {lane['errors']}")
-    print(f"bits = {lane['compared']}")
-    print(f"energy_pj = {lane['energy'] * 1e12:.3f}")
-    print(f"eye_height_mv = {eye * 1e3:.2f}")
-    print(f"eye_even_mv = {lane['eyes']['even'] * 1e3:.2f}")
-    print(f"eye_odd_mv = {lane['eyes']['odd'] * 1e3:.2f}")
-    print(f"model_eye_mv = {model_eye:.2f}   noise-free model eye on the same bits, tap and instant")
-    print(f"eye_error_pct = {error:.2f}")
-    print(f"tap_mv = {figures['tap_mv']:.4f}   tap step per code at DC, as the model uses it")
-    print(f"tap_pulse_mv = {figures['tap_pulse_mv']:.4f}   tap step per code at the sampling instant")
-    print(f"tap_loop_ps = {timing['tap_loop_ps']:.1f}")
-    print(f"sample_delay_ps = {timing['sample_delay_ps']:.1f}")
-    print(f"tia_out_cm_v = {lane['tia_out']:.4f}")
-    print(f"replica_out_cm_v = {lane['rep_out']:.4f}")
-    for name in CODE_NAMES:
-        print(f"code_{name} = {codes[name]}")
-    print(f"clock_phase_ps = {codes['clock_phase_ps']:.1f}")
+    lines = [
+        f"errors = {lane['errors']}",
+        f"bits = {lane['compared']}",
+        f"energy_pj = {lane['energy'] * 1e12:.3f}",
+        f"eye_height_mv = {eye * 1e3:.2f}",
+        f"eye_even_mv = {lane['eyes']['even'] * 1e3:.2f}",
+        f"eye_odd_mv = {lane['eyes']['odd'] * 1e3:.2f}",
+        f"model_eye_mv = {model_eye:.2f}   noise-free model eye on the same bits, tap and instant",
+        f"eye_error_pct = {error:.2f}",
+        f"tap_mv = {figures['tap_mv']:.4f}   tap step per code at DC, as the model uses it",
+        f"tap_pulse_mv = {figures['tap_pulse_mv']:.4f}   tap step per code at the sampling instant",
+        f"tap_loop_ps = {timing['tap_loop_ps']:.1f}",
+        f"sample_delay_ps = {timing['sample_delay_ps']:.1f}",
+        f"tia_out_cm_v = {lane['tia_out']:.4f}",
+        f"replica_out_cm_v = {lane['rep_out']:.4f}",
+    ]
+    lines += [f"code_{name} = {codes[name]}" for name in CODE_NAMES]
+    lines.append(f"clock_phase_ps = {codes['clock_phase_ps']:.1f}")
+    print("\n".join(lines))
+
+    # Record the short lane's figures last, so that the file exists only after a whole run. The
+    # sign-off command exits non-zero on a missed row as well as on a failed run, so the make target
+    # tells the two apart by this file.
+    if args.lane == "short":
+        (folder / SHORT_RECORD).write_text(f"# Short-fibre lane at {corner}, written by bench/lane.py\n"
+                                           + "\n".join(lines) + "\n")
     return 0
 
 

@@ -428,6 +428,28 @@ Slow lane closed with the typical codes
   gives 0 errors in 172 bits with the tap loop at 484 ps (the lane bench at
   slow, schematic).
 
+Model eye 33% above the transistors' on the short fibre at slow
+  The short-fibre lane at slow (``make lane-short``, extracted TIA, 400 uA pp,
+  CTLE 0, codes from the logic: rdac 147, tap 28, dlev 127) has no errors in
+  140 bits, but its inner eye is 763.7 mV against 1015.6 mV from the model on
+  the same bits, 33.0%. The summer's differential output spans -597 to
+  +749 mV there, against -446 to +547 mV on the long fibre, and the ones at
+  the sampling instant bunch within 64 mV (487 to 551 mV) while the zeros
+  spread over 169 mV. The model superposes a 1103 mV main cursor that the
+  summer cannot swing. No fix is built yet. The short mode needs a gain
+  setting that keeps its swing in the summer's linear range, the same change
+  that dlev's rail on this fibre asks for.
+
+Lane eye peaks 50 ps after the chosen phase at slow
+  The phase sweep (``make phase-sweep``, extracted TIA, long fibre, 0 errors
+  at every phase) gives 208.7 mV at the chosen phase and 213.4 mV at +50 ps.
+  The transistor eye is flat within 2.3% from 0 to +100 ps and falls only on
+  the early side (140.4 mV at -100 ps), while the model's noise-free eye peaks
+  at the chosen phase (305.3 mV) and falls to 217.7 mV at +100 ps. The bench
+  phase comes from the model's eye centre, so it lands at the early end of
+  the transistors' plateau. The cause of the late plateau is not established,
+  and the phase is unchanged.
+
 Crossed corners
 ---------------
 

@@ -67,7 +67,11 @@ First review
      - The model and lane benches measure the delay in the same run
        (``model/slicer_blocks.py``: 108.8, 148.0 and 84.2 ps at typical, slow
        and fast), set the bench phase from it, and read both eyes at the bench
-       edge plus that delay. The phase sweep at slow is not built yet.
+       edge plus that delay. ``make phase-sweep`` sweeps the lane at slow by
+       100 ps either way in 25 ps steps (extracted TIA): 0 errors at every
+       phase, but the eye peaks at +50 ps (213.4 against 208.7 mV at the
+       chosen phase), outside 25 ps, so the item stays in
+       ``signoff/pending``.
    * - R5
      - A photodiode current from 0 to 4/3 of pp gives 267 uA pp and a 133 uA
        mean for the 200 uA rows.
@@ -148,7 +152,11 @@ simulation. Each held for the plan as it stood.
        times ck200 and ck100 as related clocks with deserialiser delays from
        transistor runs.
      - The lane reads each word on the falling edge of ck200, and word_align
-       captures both words on it. The flow constraints are not built yet.
+       captures both words on it. ``flow/sumlux_logic.sdc`` times ck200 and
+       ck100 as related clocks, with the divider's skew, ck200's high time
+       and the deserialiser's output delay from ``bench/deser.sp`` at slow
+       and fast, and the flow bench (rows flow_setup_slow to flow_hold_fast)
+       holds the routed logic to them.
    * - S4
      - At slow on the short fibre M2 nearly turns off on long runs of ones, so
        the TIA's gain depends on the bits before and a pulse response from a
@@ -156,7 +164,10 @@ simulation. Each held for the plan as it stood.
      - medium
      - A recorded transistor lane over the short fibre at 400 uA pp at slow,
        holding the model to 20%.
-     - Not built yet.
+     - ``make lane-short`` (extracted TIA): 0 errors in 140 bits, but the
+       model's eye is 33.0% above the transistors' (1015.6 against
+       763.7 mV), because the summer cannot swing the short fibre's main
+       cursor. The item stays in ``signoff/pending`` for the gain plan.
    * - S5
      - Transient runs in ngspice have no device noise and .noise cannot
        linearise a StrongARM, so the model would take zero slicer noise.

@@ -108,7 +108,9 @@ over the short fibre that would check it is not built yet.
 | rdac worst step over all codes, 20 mismatch samples, typical | +0.415 LSB (sample 11, code 176) | above 0 (own row) | `signoff sim signoff/sumlux.toml rdac --corner typical --samples 20` |
 | Slicer residual offset after trim, worst of four over 20 mismatch samples, typical | 8.63 mV (sample 10, e1 at the midscale carry), 4.38 mV or less in the other 19 | at most 12 mV | `signoff sim signoff/sumlux.toml slicer --corner typical --samples 20` |
 | Slicer offset before trim, same run | 58.88 mV (sample 8) | none | the same run |
-| Logic bench: failures, cases, unknown outputs after reset | 0, 27, 0 | 0, at least 6, 0 | `make logic` |
+| Logic bench: failures, cases, unknown outputs after reset | 0, 37, 0 | 0, at least 6, 0 | `make logic` |
+| Tap loop through both halves of the DFE, 5 mV decision, typical, slow, fast | 375, 515, 274 ps | at most 625 ps (own row) | `signoff sim signoff/sumlux.toml tap_loop --corner slow` |
+| Tap step at the other half's summer, same runs, signed positive when it subtracts | 196.8, 263.2, 167.9 mV | above 0 (own row) | the same runs |
 
 The figures in the table above are schematic runs except the TIA cell's,
 which are extracted, and the logic bench, which runs the RTL in Icarus around
@@ -129,8 +131,14 @@ trial is one decision counted as the loop's window of 16, and a code that the
 second crossing meets again keeps its count. The slicer's decision noise is
 in the model instead. The residuals above 4 mV all sit at the threshold DAC's
 midscale carry (Design notes, Slicer and clock buffer).
-The logic's flow, both fibres through the channel-mode register, the
-datasheet and the second circuit fault are not built yet.
+Both fibres train through the channel-mode register, and the logic bench
+switches between them without a reset at every corner.
+`doc/training_trace.png`, made by `tb/plot_training.py`
+(`make training-plot`), shows one bring-up on each fibre at typical, and
+`doc/margin_scan.png`, made by `model/plot_margin.py` (`make margin-plot`),
+scans the model's error rate against the threshold on both fibres.
+`doc/datasheet.rst` is the user guide to the slice, with both fibres at every
+corner.
 `signoff/pending` lists every open item with its reason.
 
 ## Blocks
@@ -192,7 +200,7 @@ target that simulates the slice needs, and `make layout-plot` also plots it.
 sized from, `make channel` regenerates both channel ladders and the loss plot,
 and `make signoff` prints the open items and runs the whole sign-off.
 
-The ctle, cold, tia and rdac decks run through signoff at any corner
+The ctle, cold, tia, rdac and tap_loop decks run through signoff at any corner
 (`signoff sim signoff/sumlux.toml ctle --corner slow`). The other design decks
 in `bench/` (`frontend.sp`, `summer_tap.sp`, `slicer.sp`, `deser.sp`) include
 `bench/corners/typical.inc`, which you swap for `slow.inc`, `fast.inc` or one
@@ -219,15 +227,48 @@ clean clone took 27.1, 35.2 and 44.0 minutes on 8 cores in three runs of the
 same design, 23.2, 28.9 and 35.0 of them in the spec check of
 `signoff/sumlux.toml` (most of it the slicer trim's 20 mismatch samples and
 the three lanes) and 3.0, 5.3 and 8.2 in its faults.
-Three rows of the project's own hold the front end's headroom at ss, 1.14 V,
-0 C and rdac's monotonicity under mismatch. Three faults, each a patch applied
-to a copy, must be caught:
+Rows of the project's own hold the front end's headroom at ss, 1.14 V, 0 C,
+rdac's monotonicity under mismatch, and the DFE's tap loop and sign. Four
+faults, each a patch applied to a copy, must be caught:
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | Sign of the tap update swapped | `tests/faults/lms_sign.patch` | the logic bench (row logic_failures) |
 | A CTLE wire estimate typed as 5 pF instead of 5 fF | `tests/faults/ctle_wire_unit.patch` | the model at slow (row model_long) |
 | R1's rows left unlinked at the vdd end in the layout script | `tests/faults/tia_open_r1.patch` | LVS of the tia cell |
+| The even summer's tap wired to its own half's decision (d0, d0b) instead of the odd half's | `tests/faults/dfe_tap_own_half.patch` | the tap_loop bench at every corner (row tap_loop) |
+
+## Logic flow
+
+`make flow` takes the logic in `rtl/` through the kit's stock OpenROAD flow
+(OpenROAD-flow-scripts in `$FLOW_HOME`, platform ihp-sg13g2) in `build/flow`,
+on two cores unless you set `NUM_CORES`. `flow/run_flow.py` copies the RTL and
+`flow/sumlux_logic.sdc` into its work folder, runs the flow to the final
+database, and times the routed database in OpenSTA on the flow's own
+extraction at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty, one corner at a time. It prints the figures below and exits non-zero
+when a stage fails or a report that it reads is missing or cannot be parsed.
+The sign-off bench `flow` runs the same script once, in about 11 minutes and
+1100 CPU seconds on two cores.
+
+The SDC times ck200 and ck100 as related clocks. The divider's skew, the high
+time of ck200 and the deserialiser's output delay after the ck200 rise come
+from `bench/deser.sp` at slow and fast, and the SDC names the figures that
+each bound was taken from. rst_n is asynchronous, so it is held to 5 ns from
+the pin to each synchroniser flop and has no hold check. A 5% derate, late and
+early, applies at both corners. The flow's RC extraction is the platform's one
+nominal set at both corners, because the platform has no max and min RC rules.
+
+| Figure | Slow | Fast | Limit |
+|---|---|---|---|
+| Period of ck100 (ns) | 10 | 10 | at most 10 |
+| Derate (%) | 5 | 5 | at least 5 |
+| Setup slack (ns) | 1.305 | 1.957 | at least 0 |
+| Hold slack (ns) | 0.264 | 0.096 | at least 0 |
+| Routing DRC, antenna and unrouted nets | 0 | 0 | 0 |
+
+These come from the flow bench in the sign-off run of a clean clone, on the
+routed layout with the flow's RC extraction.
 
 ## Folders
 
@@ -235,6 +276,7 @@ to a copy, must be caught:
 |---|---|
 | spice/ | One block a file, and the levels above |
 | layout/ | gdstk script of the TIA cell |
+| flow/ | OpenROAD flow configuration, SDC and script for the logic |
 | bench/ | ngspice design decks, the channel ladders, the lane and slicer trim scripts |
 | model/ | Channel fit, PRBS7, ngspice runner, block runs, statistical eye, bit-level model and its parameters, plots |
 | rtl/, tb/ | SystemVerilog logic, and its cocotb bench and reset test on Icarus |
