@@ -95,8 +95,15 @@ transfer from light to slicer input compresses the zero side, so the model's
 superposition of pulse responses overstates the eye. The three attempts and
 their figures are in the design notes (Model), and the row stays open. The
 short-fibre opening superposes a 400 uA pulse whose main cursor lies far
-beyond the summer's linear range, so it is optimistic, and the transistor lane
-over the short fibre that would check it is not built yet.
+beyond the summer's linear range, so it is optimistic. The recorded
+short-fibre lane at slow (`make lane-short`, extracted TIA, codes from the
+logic: rdac 147, tap 28, dlev 127) gives 0 errors in 140 bits and an inner eye
+of 763.7 mV, against 1015.6 mV from the model on the same bits (33.0%, over
+the 20% limit), and its eye is `doc/lane_eye_short.png`. The phase sweep at
+slow (`make phase-sweep`, extracted TIA) gives 0 errors at all nine phases
+from -100 to +100 ps, and the eye peaks at +50 ps (213.4 against 208.7 mV at
+the chosen phase), outside the 25 ps that the design review asks for
+(`doc/phase_sweep.png`). Both results are listed in `signoff/pending`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -189,10 +196,17 @@ make test    # the pytest suite
 ```
 
 A lane run takes about 20 minutes on one core. `make lane-cold` runs the same
-lane at ss, 1.14 V and 0 C, where the TIA output sits lowest. `make logic` runs
+lane at ss, 1.14 V and 0 C, where the TIA output sits lowest. `make lane-short`
+runs it over the short fibre at 400 uA pp at slow (about 16 minutes and
+1630 CPU seconds), and `make phase-sweep` runs the long-fibre lane at slow at
+nine bench clock phases, four at a time (about 33 minutes and 5770 CPU
+seconds). Each records its result even when a row misses, and fails only when
+the run does not complete. `make logic` runs
 the logic bench and the reset test on the committed model parameters, and
 `make params` regenerates those parameters (`model/params/*.toml`) from the
-model bench at each corner.
+model bench at each corner. `make flow` runs the logic's OpenROAD flow (see
+Logic flow), and `make training-plot` and `make margin-plot` redraw
+`doc/training_trace.png` and `doc/margin_scan.png`.
 
 `make layout` draws the TIA cell into `build/layout/tia.gds`, which every
 target that simulates the slice needs, and `make layout-plot` also plots it.
@@ -223,10 +237,12 @@ simulates that extraction in place of the TIA's schematic. Each run's last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the list of open items in
 `signoff/pending`, which CI prints on every run. A whole `.ci/run` on a
-clean clone took 27.1, 35.2 and 44.0 minutes on 8 cores in three runs of the
-same design, 23.2, 28.9 and 35.0 of them in the spec check of
-`signoff/sumlux.toml` (most of it the slicer trim's 20 mismatch samples and
-the three lanes) and 3.0, 5.3 and 8.2 in its faults.
+clean clone of this design took 33.0 minutes on 8 cores, 26.9 of them in the
+spec check of `signoff/sumlux.toml` (most of it the slicer trim's 20 mismatch
+samples and the three lanes, with the flow beside them) and 5.1 in its faults,
+so it misses the 30-minute aim by 3 minutes. Three runs of the design before
+the flow and the tap-loop bench were added took 27.1 to 44.0 minutes on the
+same machine.
 Rows of the project's own hold the front end's headroom at ss, 1.14 V, 0 C,
 rdac's monotonicity under mismatch, and the DFE's tap loop and sign. Four
 faults, each a patch applied to a copy, must be caught:
