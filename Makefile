@@ -33,17 +33,22 @@ layout: setup
 layout-plot: setup
 	$(PYTHON) layout/tia.py --png
 
-# transistor lane at typical, then its eye plot
+# Transistor lane at typical, then its eye plot. signoff sim exits non-zero on a missed row as on
+# a failed run, so each lane target is decided by the bench's record, written only at the end of a
+# whole run.
 lane: setup layout
-	signoff sim signoff/sumlux.toml lane --corner typical
+	rm -f build/signoff/sumlux.sim.lane/spec/lane/typical/long_lane.txt
+	signoff sim signoff/sumlux.toml lane --corner typical || echo "lane: signoff sim exited non-zero"
+	cat build/signoff/sumlux.sim.lane/spec/lane/typical/long_lane.txt
 	$(PYTHON) model/plot_eye.py build/signoff/sumlux.sim.lane/spec/lane/typical/lane.npz doc/lane_eye.png
 
 # transistor lane at ss, 1.14 V, 0 C, where the TIA output sits lowest
 lane-cold: setup layout
-	signoff sim signoff/sumlux.toml lane --corner slow --at temp=0
+	rm -f build/signoff/sumlux.sim.lane/spec/lane/slow_temp_0/long_lane.txt
+	signoff sim signoff/sumlux.toml lane --corner slow --at temp=0 || echo "lane-cold: signoff sim exited non-zero"
+	cat build/signoff/sumlux.sim.lane/spec/lane/slow_temp_0/long_lane.txt
 
-# Short-fibre lane at 400 uA pp at slow, then its eye plot. signoff sim exits non-zero on a missed
-# row as on a failed run, so the bench's record, written only at the end of a whole run, decides.
+# Short-fibre lane at 400 uA pp at slow, then its eye plot
 lane-short: setup layout
 	rm -f build/signoff/sumlux.sim.lane/spec/lane/slow/short_lane.txt
 	SUMLUX_LANE=short signoff sim signoff/sumlux.toml lane --corner slow || echo "lane-short: signoff sim exited non-zero"

@@ -36,8 +36,8 @@ PHASE_PEAK_PS = 25.0
 PHASE_LEAST_PS = 50.0
 SWEEP_RUNS = 4
 
-# Records that the short lane and the phase sweep write once they have run through
-SHORT_RECORD = "short_lane.txt"
+# Records that each lane and the phase sweep write once they have run through
+LANE_RECORDS = {"long": "long_lane.txt", "short": "short_lane.txt"}
 SWEEP_RECORD = "phase_sweep.csv"
 
 
@@ -421,7 +421,7 @@ def main():
             raise SystemExit(f"lane: {path} not found")
 
     # drop the records of an earlier run before anything can fail
-    for name in (SHORT_RECORD, SWEEP_RECORD):
+    for name in (*LANE_RECORDS.values(), SWEEP_RECORD):
         (folder / name).unlink(missing_ok=True)
 
     figures, sections, estimates = run_model(header, netlist, vdd, corner, folder, args.stage == "lane")
@@ -483,12 +483,11 @@ def main():
     lines.append(f"clock_phase_ps = {codes['clock_phase_ps']:.1f}")
     print("\n".join(lines))
 
-    # Record the short lane's figures last, so that the file exists only after a whole run. The
-    # sign-off command exits non-zero on a missed row as well as on a failed run, so the make target
-    # tells the two apart by this file.
-    if args.lane == "short":
-        (folder / SHORT_RECORD).write_text(f"# Short-fibre lane at {corner}, written by bench/lane.py\n"
-                                           + "\n".join(lines) + "\n")
+    # Record the lane's figures last, so that the file exists only after a whole run. The sign-off
+    # command exits non-zero on a missed row as well as on a failed run, so the make targets tell
+    # the two apart by this file.
+    (folder / LANE_RECORDS[fibre]).write_text(f"# {fibre.capitalize()}-fibre lane at {corner}, written by"
+                                              f" bench/lane.py\n" + "\n".join(lines) + "\n")
     return 0
 
 

@@ -450,6 +450,15 @@ Lane eye peaks 50 ps after the chosen phase at slow
   the transistors' plateau. The cause of the late plateau is not established,
   and the phase is unchanged.
 
+make lane stopped before its plot
+  ``signoff sim`` exits non-zero when a row misses as well as when a run
+  fails, and model_agreement misses at every corner, so ``make lane`` stopped
+  before it drew the eye and ``make lane-cold`` reported a failure for a run
+  that had completed. The lane bench now writes its figures to a record
+  (``long_lane.txt`` or ``short_lane.txt`` in the bench's folder) as its last
+  step, and each lane target removes the record first, runs the bench, and
+  fails only when the record is missing.
+
 Crossed corners
 ---------------
 
