@@ -632,7 +632,13 @@ Sign-off run too long
   bench runs four cases at a time; and the gm/ID and delay tables build
   beside the sign-off, the delay sweep as one deck a width. The run times of
   the clean-clone CI runs were 35.5 minutes, 32.1 minutes and then
-  29.1 minutes.
+  29.1 minutes. With the flow (about 1100 CPU seconds on two cores), the
+  tap-loop bench and ten more logic cases added, two clean-clone runs took
+  33.0 and 32.1 minutes. The sign-off starts the slicer trim's samples before
+  the lanes, and the lane at slow spends about 10 of its 18 minutes in the
+  slicer block run, whose sampling and tap-loop runs wait for the threshold
+  search. No further cut is built, and the item is listed in
+  ``signoff/pending``.
 
 A CTLE code slip does not close the long fibre's eye
   The circuit fault that must fail row model_long at slow was first tried as
