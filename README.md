@@ -274,8 +274,8 @@ time of ck200 and the deserialiser's output delay after the ck200 rise come
 from `bench/deser.sp` at slow and fast, and the SDC names the figures that
 each bound was taken from. rst_n is asynchronous, so it is held to 5 ns from
 the pin to each synchroniser flop and has no hold check. A 5% derate, late and
-early, applies at both corners. The flow's RC extraction is the platform's one
-nominal set at both corners, because the platform has no max and min RC rules.
+early, applies at both corners. Both corners read the same RC extraction,
+because the platform's RCX rules hold a single corner.
 
 | Figure | Slow | Fast | Limit |
 |---|---|---|---|
