@@ -19,7 +19,7 @@ from model.crossing import search  # noqa: E402
 from tb import trace, train  # noqa: E402
 
 CORNERS = ("typical", "slow", "fast")
-STATE_READY = 9
+STATE_READY = trace.STATES.index("READY")
 CHECK_BITS = 127 * 400
 WINDOW = 1016
 DITHER_CODES = 2
