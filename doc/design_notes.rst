@@ -633,8 +633,8 @@ Sign-off run too long
   beside the sign-off, the delay sweep as one deck a width. The run times of
   the clean-clone CI runs were 35.5 minutes, 32.1 minutes and then
   29.1 minutes. With the flow (about 1100 CPU seconds on two cores), the
-  tap-loop bench and ten more logic cases added, two clean-clone runs took
-  33.0 and 32.1 minutes. The sign-off starts the slicer trim's samples before
+  tap-loop bench and ten more logic cases added, three clean-clone runs took
+  33.0, 32.1 and 40.6 minutes. The sign-off starts the slicer trim's samples before
   the lanes, and the lane at slow spends about 10 of its 18 minutes in the
   slicer block run, whose sampling and tap-loop runs wait for the threshold
   search. No further cut is built, and the item is listed in

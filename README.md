@@ -237,10 +237,11 @@ simulates that extraction in place of the TIA's schematic. Each run's last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the list of open items in
 `signoff/pending`, which CI prints on every run. A whole `.ci/run` on a
-clean clone of this design took 33.0 and 32.1 minutes on 8 cores in two runs,
-26.9 and 24.9 of them in the spec check of `signoff/sumlux.toml` (most of it
-the slicer trim's 20 mismatch samples and the three lanes, with the flow
-beside them) and 5.1 and 6.0 in its faults, so it misses the 30-minute aim.
+clean clone of this design took 33.0, 32.1 and 40.6 minutes on 8 cores in
+three runs, 26.9, 24.9 and 34.0 of them in the spec check of
+`signoff/sumlux.toml` (most of it the slicer trim's 20 mismatch samples and
+the three lanes, with the flow beside them) and 5.1, 6.0 and 5.5 in its
+faults, so it misses the 30-minute aim.
 The sign-off starts the slicer trim's samples before the lanes, and the lane
 at slow then takes about 18 minutes, half of it in its block runs. Three runs of the design before
 the flow and the tap-loop bench were added took 27.1 to 44.0 minutes on the
