@@ -51,11 +51,13 @@ VCS0 cs0 0 0
 X1 tia_out rep_out o1p o1n rs0 rs1 cs0 cs1 ictle1 vdd 0 ctle_stage
 X2 o1p o1n o2p o2n rs0 rs1 cs0 cs1 ictle2 vdd 0 ctle_stage
 
-* both summers at half-scale tap
+* all four summers at half-scale tap and the long fibre's gain code 2
 VHI hi 0 {vdd}
 VLO lo 0 0
-XSE o2p o2n hi lo lo lo lo lo lo hi lo lo sep sen isume vdd 0 summer
-XSO o2p o2n hi lo lo lo lo lo lo hi lo lo sop son isumo vdd 0 summer
+XSE o2p o2n hi lo lo lo lo lo lo hi lo lo lo hi sep sen isume vdd 0 summer
+XEE o2p o2n hi lo lo lo lo lo lo hi lo lo lo hi eep een isume vdd 0 summer
+XSO o2p o2n hi lo lo lo lo lo lo hi lo lo lo hi sop son isumo vdd 0 summer
+XEO o2p o2n hi lo lo lo lo lo lo hi lo lo lo hi eop eon isumo vdd 0 summer
 
 .control
 set noaskquit

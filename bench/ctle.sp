@@ -36,19 +36,26 @@ VCS0 cs0 0 0
 X1 in1p in1n o1p o1n rs0 rs1 cs0 cs1 ib1 vddc 0 ctle_stage
 X2 o1p o1n o2p o2n rs0 rs1 cs0 cs1 ib2 vddc 0 ctle_stage
 
-* both summers at half-scale tap with the previous decision at 1
+* all four summers at half-scale tap with the previous decision at 1, at the long
+* fibre's gain code 2
 VTAPP tapp 0 {vdd}
 VTAPN tapn 0 0
 VHI hi 0 {vdd}
 VLO lo 0 0
-XSE o2p o2n tapp tapn lo lo lo lo lo hi lo lo sep sen ibe vdds 0 summer
-XSO o2p o2n tapp tapn lo lo lo lo lo hi lo lo sop son ibo vdds 0 summer
+XSE o2p o2n tapp tapn lo lo lo lo lo hi lo lo lo hi sep sen ibe vdds 0 summer
+XEE o2p o2n tapp tapn lo lo lo lo lo hi lo lo lo hi eep een ibe vdds 0 summer
+XSO o2p o2n tapp tapn lo lo lo lo lo hi lo lo lo hi sop son ibo vdds 0 summer
+XEO o2p o2n tapp tapn lo lo lo lo lo hi lo lo lo hi eop eon ibo vdds 0 summer
 
 * data and error slicer inputs
-CSEP sep 0 16f
-CSEN sen 0 16f
-CSOP sop 0 16f
-CSON son 0 16f
+CSEP sep 0 8f
+CSEN sen 0 8f
+CEEP eep 0 8f
+CEEN een 0 8f
+CSOP sop 0 8f
+CSON son 0 8f
+CEOP eop 0 8f
+CEON eon 0 8f
 
 .control
 * set the top code and print the operating points

@@ -14,17 +14,17 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import blocks, channel, eye_model, measure, params, prbs, spice  # noqa: E402
+from model import blocks, channel, eye_model, measure, params, prbs, spice, superposition  # noqa: E402
 from model.blocks import bits_of, code_pins, common, slice_instance  # noqa: E402,F401
 
 UI = blocks.UI
 LATENCY_BITS = 24
 IREF = blocks.IREF
 LANE_FIBRE = "long"
-CODE_NAMES = ("rdac", "ctle", "tap", "thr_d0", "thr_e0", "thr_d1", "thr_e1", "dlev")
+CODE_NAMES = ("rdac", "ctle", "gain", "tap", "thr_d0", "thr_e0", "thr_d1", "thr_e1", "dlev")
 
-# Channel modes: light at the photodiode and the CTLE code that each fibre gets
-MODES = {"long": {"pp_ua": 200.0, "ctle": 5}, "short": {"pp_ua": 400.0, "ctle": 0}}
+# Channel modes: light at the photodiode and the CTLE and summer gain codes that each fibre gets
+MODES = {"long": {"pp_ua": 200.0, "ctle": 5, "gain": 2}, "short": {"pp_ua": 400.0, "ctle": 0, "gain": 0}}
 
 # Lanes that the lane stage can run, chosen by --lane or SUMLUX_LANE
 LANES = ("long", "short", "phase")
@@ -128,7 +128,8 @@ def run_model(header, netlist, vdd, corner, folder, loop=True):
     at_instant = f" ({figures['tap_pulse_mv']:.3f} at the sampling instant)" if loop else ""
     print(f"model: slicer noise {noise['noise_mv']:.3f} mV rms, offset {noise['offset_mv']:.2f} mV,"
           f" threshold LSB {thr_mv:.3f} mV, sample delay {timing['sample_delay_ps']:.1f} ps,"
-          f" tap step {figures['tap_mv']:.3f} mV a code at DC{at_instant}", flush=True)
+          f" tap step at DC {figures['long']['tap_mv']:.3f} mV a code on the long fibre{at_instant},"
+          f" {figures['short']['tap_mv']:.3f} on the short", flush=True)
 
     sections, estimates = {}, {}
     for fibre, mode in MODES.items():
@@ -137,7 +138,7 @@ def run_model(header, netlist, vdd, corner, folder, loop=True):
         # Leave half a threshold LSB and half an rdac step, because the offset
         # loop stops within half a code of each crossing's midpoint
         offset = thr_mv / 2 + block["gain_mv_per_ua"] * block["lsb_ua"] / 2
-        estimate = eye_model.estimate(block["t"], block["pulse_mv"], figures["tap_mv"],
+        estimate = eye_model.estimate(block["t"], block["pulse_mv"], block["tap_mv"],
                                       block["frontend_noise_mv"], noise["noise_mv"], offset)
         main = estimate.main
         dlev = int(np.clip(np.rint(estimate.cursors_mv[main] / (2 * thr_mv)), 0, eye_model.DLEV_LIMIT))
@@ -148,10 +149,11 @@ def run_model(header, netlist, vdd, corner, folder, loop=True):
         # cursors and the rdac current on one scale to centre the eye.
         pulse_gain = eye_model.pulse_sum(block["t"], block["pulse_mv"], estimate.instant) / mode["pp_ua"]
         sections[fibre] = {
-            "pp_ua": mode["pp_ua"], "ctle": mode["ctle"], "tap_start": estimate.tap, "dlev_start": dlev,
+            "pp_ua": mode["pp_ua"], "ctle": mode["ctle"], "gain": mode["gain"],
+            "tap_start": estimate.tap, "dlev_start": dlev,
             "cursors_mv": list(estimate.cursors_mv), "main": main,
             "gain_mv_per_ua": pulse_gain, "zero_ua": block["zero_ua"], "lsb_ua": block["lsb_ua"],
-            "tap_mv": figures["tap_mv"], "thr_mv": thr_mv, "frontend_noise_mv": block["frontend_noise_mv"],
+            "tap_mv": block["tap_mv"], "thr_mv": thr_mv, "frontend_noise_mv": block["frontend_noise_mv"],
             "slicer_noise_mv": noise["noise_mv"], "slicer_offset_mv": noise["offset_mv"],
             "phase_ps": eye_model.bench_phase(estimate.instant, sample_delay) * 1e12,
         }
@@ -185,6 +187,20 @@ def run_model(header, netlist, vdd, corner, folder, loop=True):
               f" {estimate.sigma_mv:.2f} mV (front end {sections[fibre]['frontend_noise_mv']:.2f},"
               f" slicer {noise['noise_mv']:.2f}, 3 ps rms clock jitter {estimate.jitter_mv:.2f}),"
               f" residual offset {estimate.offset_mv:.2f} mV", flush=True)
+
+    # superposition gap and the first post-cursor left after the tap for each current bit
+    for fibre in MODES if loop else ():
+        superposed = superposition.figures_of(figures[fibre]["superposition_pulses"], estimates[fibre].instant)
+        residuals = superposition.residuals_pct(superposed, 2 * estimates[fibre].tap * figures[fibre]["tap_mv"])
+        print(f"superposition_{fibre}_pct = {superposed['superposition_pct']:.2f}   full pulse against four"
+              f" quarter pulses at the model's cursor instants, rising {superposed['rising']['gap_pct']:.2f}%"
+              f" (main {superposed['rising']['main_mv']:.1f} mV), falling {superposed['falling']['gap_pct']:.2f}%"
+              f" (main {superposed['falling']['main_mv']:.1f} mV)", flush=True)
+        print(f"post_one_{fibre}_pct = {abs(residuals['one_pct']):.2f}   first post-cursor left after tap"
+              f" {estimates[fibre].tap} with a one as the current bit, {residuals['one_pct']:+.2f}% of the"
+              f" main cursor, from the pulses", flush=True)
+        print(f"post_zero_{fibre}_pct = {abs(residuals['zero_pct']):.2f}   the same with a zero as the current"
+              f" bit, {residuals['zero_pct']:+.2f}%", flush=True)
     return figures, sections, estimates
 
 
@@ -274,7 +290,7 @@ def transient(header, netlist, vdd, corner, folder, codes, settle, check, sample
                         clock_phase_ps=codes["clock_phase_ps"])
     return dict(errors=errors, compared=compared, shift=shift, read=received.size, eyes=eyes,
                 energy=energy, bits=bits, times=times, halves=halves, index=index, usable=usable,
-                swing=summer_swing(t, data, start))
+                values=values, swing=summer_swing(t, data, start))
 
 
 def summer_swing(t, data, start):
@@ -284,16 +300,22 @@ def summer_swing(t, data, start):
             for name in ("even", "odd")}
 
 
-def compare_model(lane, pulse_t, pulse_mv, tap, tap_mv):
-    """Model eye on the lane's compared bits, at its sampling instants and tap."""
+def compare_model(lane, block, codes):
+    """Model eye on the lane's compared bits, at its sampling instants, tap and rdac code.
+
+    The model sums the pulse cursors as light and applies the static curve, as the bit-level
+    model does, with the rdac code's offset from the curve's code as a shift of the light.
+    """
     usable = lane["usable"]
     index = lane["index"][usable]
     instants = lane["times"][usable] - index * UI
     instant = float(np.median(instants))
     if np.ptp(instants) > 5e-12:
         raise SystemExit(f"lane: the sampling instant wanders by {np.ptp(instants) * 1e12:.1f} ps")
-    cursors = eye_model.cursors_at(pulse_t, pulse_mv, instant)
-    values = eye_model.levels(cursors, eye_model.PRE, tap, tap_mv, lane["bits"], index)
+    cursors = eye_model.cursors_at(block["t"], block["pulse_mv"], instant)
+    shift = (block["curve_rdac"] - codes["rdac"]) * block["lsb_ua"] / codes["pp_ua"]
+    values = eye_model.curve_levels(cursors, eye_model.PRE, codes["tap"], block["tap_mv"], lane["bits"], index,
+                                    block["curve_light"], block["curve_mv"], shift)
     eyes = eye_model.half_eyes(values, lane["bits"][index], lane["halves"][usable])
     return instant, cursors, eyes
 
@@ -328,7 +350,7 @@ def sweep_point(header, netlist, vdd, corner, folder, codes, settle, check, figu
     lane = transient(header, netlist, vdd, corner, folder / name, point, settle, check,
                      timing["sample_delay_ps"] * 1e-12)
     block = figures[codes["fibre"]]
-    instant, _, model_eyes = compare_model(lane, block["t"], block["pulse_mv"], codes["tap"], figures["tap_mv"])
+    instant, _, model_eyes = compare_model(lane, block, point)
     worst_half, eye = measure.worst(lane["eyes"])
     _, model_eye = measure.worst(model_eyes)
     print(f"lane: phase {offset:+.0f} ps done, {lane['errors']} errors in {lane['compared']} bits,"
@@ -433,9 +455,10 @@ def main():
     codes = train(folder, fibre)
     timing = figures["slicer_blocks"]
     sample_delay = timing["sample_delay_ps"] * 1e-12
-    if codes["ctle"] != MODES[fibre]["ctle"]:
-        raise SystemExit(f"lane: the logic chose CTLE {codes['ctle']} for the {fibre} fibre,"
-                         f" not the mode's {MODES[fibre]['ctle']}")
+    for name in ("ctle", "gain"):
+        if codes[name] != MODES[fibre][name]:
+            raise SystemExit(f"lane: the logic chose {name} code {codes[name]} for the {fibre} fibre,"
+                             f" not the mode's {MODES[fibre][name]}")
     codes.update(fibre=fibre, pp_ua=MODES[fibre]["pp_ua"],
                  clock_phase_ps=sections[fibre]["phase_ps"])
     print("lane: codes " + ", ".join(f"{name} {codes[name]}" for name in CODE_NAMES)
@@ -451,8 +474,7 @@ def main():
 
     # model eye against the transistors' on the same bits
     block = figures[fibre]
-    instant, cursors, model_eyes = compare_model(lane, block["t"], block["pulse_mv"], codes["tap"],
-                                                 figures["tap_mv"])
+    instant, cursors, model_eyes = compare_model(lane, block, codes)
     if abs(instant - estimates[fibre].instant) > 10e-12:
         raise SystemExit(f"lane: sampled {instant * 1e12:.1f} ps after the bit start, not at the model's"
                          f" eye centre of {estimates[fibre].instant * 1e12:.1f} ps")
@@ -463,6 +485,8 @@ def main():
           + " ".join(f"{value:.1f}" for value in cursors) + " mV", flush=True)
 
     print(f"lane: worst eye on the {worst_half} half, {lane['compared']} bits compared after {args.settle}")
+    usable = lane["usable"]
+    post = measure.post_by_current_bit(lane["values"][usable] * 1e3, lane["bits"], lane["index"][usable])
     lines = [
         f"errors = {lane['errors']}",
         f"bits = {lane['compared']}",
@@ -470,9 +494,15 @@ def main():
         f"eye_height_mv = {eye * 1e3:.2f}",
         f"eye_even_mv = {lane['eyes']['even'] * 1e3:.2f}",
         f"eye_odd_mv = {lane['eyes']['odd'] * 1e3:.2f}",
-        f"model_eye_mv = {model_eye:.2f}   noise-free model eye on the same bits, tap and instant",
+        f"model_eye_mv = {model_eye:.2f}   noise-free model eye on the same bits, tap, rdac and instant,"
+        f" cursors summed as light through the static curve",
         f"eye_error_pct = {error:.2f}",
-        f"tap_mv = {figures['tap_mv']:.4f}   tap step per code at DC, as the model uses it",
+        f"post_one_pct = {abs(post['post_one_mv']) / post['main_mv'] * 100:.2f}   first post-cursor left after"
+        f" the tap with a one as the current bit, {post['post_one_mv']:.1f} mV, fitted on the compared samples"
+        f" against a main cursor of {post['main_mv']:.1f} mV",
+        f"post_zero_pct = {abs(post['post_zero_mv']) / post['main_mv'] * 100:.2f}   the same with a zero,"
+        f" {post['post_zero_mv']:.1f} mV",
+        f"tap_mv = {block['tap_mv']:.4f}   tap step per code at DC, as the model uses it",
         f"tap_pulse_mv = {figures['tap_pulse_mv']:.4f}   tap step per code at the sampling instant",
         f"tap_loop_ps = {timing['tap_loop_ps']:.1f}",
         f"sample_delay_ps = {timing['sample_delay_ps']:.1f}",

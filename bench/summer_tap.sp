@@ -21,7 +21,7 @@ RTIAN tian in1n 1k
 CTIAN in1n 0 60f
 IB1 vddb ib1 20u
 IB2 vddb ib2 20u
-IBS vddb ibs 20u
+IBS vddb ibs 10u
 VCODE code 0 {vdd}
 X1 in1p in1n o1p o1n code code code code ib1 vddc 0 ctle_stage
 X2 o1p o1n o2p o2n code code code code ib2 vddc 0 ctle_stage
@@ -47,11 +47,14 @@ VT5 t5 0 {vdd}
 VT6 t6 0 0
 VZERO zero 0 0
 
-XS o2p o2n tapp tapn t0 t1 t2 t3 t4 t5 t6 zero outp outn ibs vdds 0 summer
+* gain code 2, the long fibre's
+VG0 g0 0 0
+VG1 g1 0 {vdd}
+XS o2p o2n tapp tapn t0 t1 t2 t3 t4 t5 t6 zero g0 g1 outp outn ibs vdds 0 summer
 
-* data and error slicer inputs with their neutralising capacitors
-CSP outp 0 18f
-CSN outn 0 18f
+* data slicer input with its neutralising capacitors
+CSP outp 0 9f
+CSN outn 0 9f
 
 .control
 op
@@ -125,6 +128,51 @@ let cm = (v(outp) + v(outn)) / 2
 meas tran zero_cm find cm at=2.95n
 echo "tap_step_zero_mv = $&zero_mv"
 echo "summer_out_cm_zero = $&zero_cm"
+
+* gain of each code from the CTLE output, 10 mV apart at the TIA, tap off
+alter VZERO dc = 0
+alter VT0 dc = 0
+alter VT1 dc = 0
+alter VT2 dc = 0
+alter VT3 dc = 0
+alter VT4 dc = 0
+alter VT5 dc = 0
+op
+let low = v(tiap) - 0.005
+let high = v(tiap) + 0.005
+set low = "$&low"
+set high = "$&high"
+destroy all
+foreach code 0 1 2 3
+  if $code = 0
+    alter VG0 dc = 0
+    alter VG1 dc = 0
+  end
+  if $code = 1
+    alter VG0 dc = $supply
+    alter VG1 dc = 0
+  end
+  if $code = 2
+    alter VG0 dc = 0
+    alter VG1 dc = $supply
+  end
+  if $code = 3
+    alter VG0 dc = $supply
+    alter VG1 dc = $supply
+  end
+  alter VTIAP dc = $high
+  op
+  let outhigh = v(outp) - v(outn)
+  let inhigh = v(o2p) - v(o2n)
+  set outhigh = "$&outhigh"
+  set inhigh = "$&inhigh"
+  destroy all
+  alter VTIAP dc = $low
+  op
+  let gain = ($outhigh - (v(outp) - v(outn))) / ($inhigh - (v(o2p) - v(o2n)))
+  echo "summer_gain_code$code = $&gain"
+  destroy all
+end
 .endc
 
 .end

@@ -26,7 +26,8 @@ RTIAN tia tian 1k
 ICTLE vref ictle 20u
 XCTLE tiap tian ctlp ctln 0 vref vref 0 ictle vref 0 ctle_stage
 
-* Build the input from runs of big bits (pb) and marginal bits (m1, m2). Each marginal
+* Build the input from runs of big bits (pb), which outweigh the tap at every gain code,
+* and marginal bits (m1, m2). Each marginal
 * run starts a decision event, odd then even, and its level is set in the control
 * block so that the deciding slicer sees 5 mV at its clock edge. The input then
 * stays flat while the other summer takes the tap. Every bit boundary is placed 250 ps
@@ -36,7 +37,7 @@ XCTLE tiap tian ctlp ctln 0 vref vref 0 ictle vref 0 ctle_stage
 VPB pb 0 pwl(0 -1 1605p -1 1645p 0 3480p 0 3520p 1 4730p 1 4770p 0)
 VM1 m1 0 pwl(0 0 1605p 0 1645p 1 3480p 1 3520p 0)
 VM2 m2 0 pwl(0 0 4730p 0 4770p 1)
-VLB lb 0 0.1
+VLB lb 0 0.15
 VL1 l1 0 0
 VL2 l2 0 0
 VOFF off 0 0
@@ -74,7 +75,7 @@ VHI hi 0 {vdd}
 .ic v(d0)=0 v(xdfe.d0b)={vdd} v(d1)=0 v(xdfe.d1b)={vdd} v(e0)=0 v(xdfe.e0b)={vdd} v(e1)=0 v(xdfe.e1b)={vdd}
 .ic v(xdfe.xd1.sp)={vdd} v(xdfe.xd1.sn)=0 v(xdfe.xe1.sp)={vdd} v(xdfe.xe1.sn)=0
 
-XDFE inp inn t0 t1 t2 t3 t4 t5 t6 zero
+XDFE inp inn t0 t1 t2 t3 t4 t5 t6 zero lo hi
 + lo lo lo lo lo lo lo lo
 + lo lo hi lo hi hi lo lo
 + lo lo lo lo lo lo lo lo
@@ -127,7 +128,7 @@ set level1 = "$&level1"
 set level2 = "$&level2"
 destroy all
 alter voff dc = 0
-alter vlb dc = 0.1
+alter vlb dc = 0.15
 
 * trial pass, then one step on each to 5 mV by the summer's gain
 alter vl1 dc = $level1

@@ -82,6 +82,9 @@ Analog slice (``spice/slice.sp``):
    * - zero
      - in
      - Shorts the summer inputs and turns the tap off during slicer trim
+   * - sgain0, sgain1
+     - in
+     - Summer gain code, 0 the lowest gain (0.35) and 3 the highest (1.54)
    * - d0thr, e0thr, d1thr, e1thr (8 bits each)
      - in
      - Slicer thresholds, two's complement, about 2 mV a code
@@ -163,21 +166,22 @@ addresses read as zero.
      - MODE_SHORT
      - read, write
      - CTLE code [3:0], starting tap [14:8] in sign and magnitude, starting
-       dlev [22:16] (reset 0, 14, 127)
+       dlev [22:16], summer gain [25:24] (reset 0, 12, 33, 0)
    * - 2
      - MODE_LONG
      - read, write
-     - As MODE_SHORT (reset 5, 18, 58)
+     - As MODE_SHORT (reset 5, 12, 43, 2)
    * - 3
      - STATUS
      - read
      - State code [3:0], READY [4], FAULT [5], state code of the failed step
        [9:6], fault reason [11:10], fault DAC [14:12], flags [20:16], clipped
-       [25:21]
+       [25:21], error threshold saturated [26]
    * - 4
      - CODES
      - read
-     - rdac [7:0], CTLE [11:8], tap pins [22:16], dlev [30:24]
+     - rdac [7:0], CTLE [11:8], summer gain [13:12], tap pins [22:16], dlev
+       [30:24]
    * - 5
      - TRIMS
      - read
@@ -191,6 +195,13 @@ addresses read as zero.
      - read
      - thr_d0 [7:0], thr_e0 [15:8], thr_d1 [23:16], thr_e1 [31:24]
 
+STATUS bit 26 tells you that an error slicer's threshold, its trim plus dlev,
+went beyond the 8-bit range and was held at the rail at some cycle from ADAPT
+to READY. The bit stays set until the next bring-up enters SETTLE, so you still
+see it at READY, in FAULT or after you clear run. It does not fault the link,
+but when it is set, dlev and the tap may have settled away from the channel's
+own values.
+
 The fault reason is 1 for a time-out, 2 for a DAC out of range and 3 for PRBS
 errors in CHECK. The DAC index in the fault, flag and clipped fields is 0 for
 rdac, then d0, d1, e0 and e1. ``rtl/README.md`` gives the state codes and the
@@ -200,10 +211,12 @@ Channel modes
 -------------
 
 The slice holds one channel mode for each fibre, and CTRL bit 1 selects the
-long fibre's. Each mode gives the CTLE code that is applied when bring-up
-reaches MODE and the tap and dlev from which adaptation starts. Their reset
-values are the modes that the model gives at typical, so you need not load
-them, and bring-up trains every other code.
+long fibre's. Each mode gives the CTLE code and the summer gain code, which are
+applied when bring-up reaches MODE, and the tap and dlev from which adaptation
+starts. The long fibre runs at gain code 2 and the short fibre at code 0, so
+that both keep their levels inside the summers' range and dlev's reach (see
+Gain plan). The other fields reset to the modes that the model gives at
+typical, so you need not load them, and bring-up trains every other code.
 
 To move the link to the other fibre, you write CTRL with the new fibre bit and
 run still set. The logic restarts bring-up from SETTLE one cycle after the
@@ -215,55 +228,134 @@ bring-up in RESET. The CTLE keeps the old mode's code through SETTLE.
 
 The table gives the modes that the logic bench loads at each corner (from the
 model's pulses at that corner) and the codes that the logic found on the
-bit-level model with them (``tb/run_logic.py``, RTL in Icarus). At typical and
-slow the short fibre's one level lies beyond dlev's reach, so dlev ends at 127
-and the tap keeps its starting value there (see Limitations).
+bit-level model with them (``tb/run_logic.py``, RTL in Icarus). dlev trains off
+its rail on both fibres at every corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Fibre, corner
-     - Mode: CTLE, starting tap, starting dlev
+     - Mode: CTLE, gain, starting tap, starting dlev
      - Found: rdac, tap, dlev
    * - Long, 200 uA pp, typical
-     - 5, 18, 58
-     - 75, 18, 52
+     - 5, 2, 12, 43
+     - 74, 12, 37
    * - Long, slow
-     - 5, 34, 116
-     - 80, 34, 106
+     - 5, 2, 22, 81
+     - 78, 22, 78
    * - Long, fast
-     - 5, 13, 31
-     - 70, 13, 27
+     - 5, 2, 8, 24
+     - 69, 8, 20
    * - Short, 400 uA pp, typical
-     - 0, 14, 127
-     - 138, 14, 127
+     - 0, 0, 12, 33
+     - 139, 12, 31
    * - Short, slow
-     - 0, 28, 127
-     - 147, 28, 127
+     - 0, 0, 24, 52
+     - 148, 24, 50
    * - Short, fast
-     - 0, 8, 95
-     - 130, 8, 90
+     - 0, 0, 6, 19
+     - 130, 6, 18
 
 The logic bench also switches the mode from each fibre to the other at READY
 at every corner, and during CAL_SLICER and CAL_REPLICA at typical, and each
 case retrains to READY with no PRBS errors.
 
+Gain plan
+---------
+
+The TIA and CTLE are the same for both fibres, and the DFE summers set the gain
+that follows them. Each half of the DFE has one summer for its data slicer and
+one for its error slicer, both at the mode's gain code. The gain of each code
+is a ratio of resistors and moves little over the corners
+(``bench/summer_tap.sp``, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gain code
+     - Slow
+     - Typical
+     - Fast
+   * - 0 (short fibre)
+     - 0.344
+     - 0.351
+     - 0.347
+   * - 1
+     - 0.365
+     - 0.368
+     - 0.362
+   * - 2 (long fibre)
+     - 1.223
+     - 1.278
+     - 1.298
+   * - 3
+     - 1.538
+     - 1.545
+     - 1.537
+
+Each mode's code keeps the one level inside dlev's reach at slow, where the
+gain is highest, and the inner eye open at fast, where it is lowest. The reach
+is 150 mV: the error threshold saturates at 127 codes, the worst trim in the
+slicer bench's 20 mismatch samples is 35 codes (64.1 mV at typical), and the
+lowest threshold LSB is 1.63 mV at slow. The table gives the main cursor at the
+slicer input and the model's opening from the lane bench's block runs, and the
+one level as the dlev that the logic trains on the model times the corner's
+threshold LSB (logic bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fibre, corner
+     - Main cursor (mV)
+     - One level (mV)
+     - Model opening at 1e-12 (mV)
+   * - Long, typical
+     - 157.5
+     - 68.1
+     - 90.6
+   * - Long, slow
+     - 262.9
+     - 127.1
+     - 143.0
+   * - Long, fast
+     - 101.0
+     - 43.0
+     - 51.2
+   * - Short, typical
+     - 120.3
+     - 57.0
+     - 98.6
+   * - Short, slow
+     - 170.9
+     - 81.5
+     - 142.4
+   * - Short, fast
+     - 81.8
+     - 38.7
+     - 56.8
+
+The slice is not linear at these light levels, mostly in the TIA, whose
+feedback device cuts off on the ones. A full pulse differs from four quarter
+pulses by 18.2 to 23.6% of the main cursor on the long fibre and by 43.9 to
+99.0% on the short fibre (lane bench, superposition rows, not met), so the
+model's statistical openings, which superpose pulses, are estimates.
+
 Results
 -------
 
-The figures below come from the sign-off run of a clean clone (``.ci/run``),
-except those of the short-fibre lane, which come from ``make lane-short``.
-The sign-off holds the TIA and CTLE rows at slow only, so their typical and
-fast figures come from ``signoff sim signoff/sumlux.toml tia --corner X`` and
-``ctle --corner X`` on the same design. A lane run
-carries PRBS7 through the channel, the photodiode and the whole slice in
-ngspice, with 40 settling bits and at least 127 compared bits, so it proves no
-low error rate. The model's openings are estimates at a BER of 1e-12 with the
-front end's noise from ``.noise``, the slicer's decision noise from seeded
-transient runs, the offset loop's residual offset and 3 ps rms of clock
-jitter.
+The figures below come from the lane bench at each corner
+(``signoff sim signoff/sumlux.toml lane --corner typical,slow,fast``) and the
+other benches named, on the design as it stands, except those of the
+short-fibre lane, which come from ``make lane-short``. A lane run carries PRBS7
+through the channel, the photodiode and the whole slice in ngspice, with 40
+settling bits and at least 127 compared bits, so it proves no low error rate.
+The model's openings are estimates at a BER of 1e-12 with the front end's
+noise from ``.noise``, the slicer's decision noise from seeded transient runs,
+the offset loop's residual offset and 3 ps rms of clock jitter, from
+superposed pulses. The model's eye on the lane's bits sums the pulse cursors
+as light and applies the slice's static curve (see Limitations).
 
-Long fibre at 200 uA pp, CTLE code 5:
+Long fibre at 200 uA pp, CTLE code 5, gain code 2:
 
 .. list-table::
    :header-rows: 1
@@ -275,9 +367,9 @@ Long fibre at 200 uA pp, CTLE code 5:
      - Limit
      - From
    * - Model opening at 1e-12 (mV)
-     - 151.1
-     - 249.6
-     - 89.6
+     - 90.6
+     - 143.0
+     - 51.2
      - at least 20 at slow
      - model (lane bench)
    * - Lane bit errors, codes from the logic
@@ -287,37 +379,37 @@ Long fibre at 200 uA pp, CTLE code 5:
      - 0 in at least 127
      - extracted TIA (lane bench)
    * - Lane inner eye at the slicer input, at the sampling instant (mV)
-     - 152.4
-     - 208.7
-     - 100.8
+     - 98.3
+     - 132.7
+     - 69.7
      - none
      - extracted TIA (lane bench)
-   * - Model eye on the same bits, tap and instant (mV)
-     - 189.7
-     - 305.3
-     - 121.1
+   * - Model eye on the same bits, tap, rdac and instant (mV)
+     - 106.5
+     - 136.0
+     - 77.3
      - none
      - model (lane bench)
    * - Model against transistors, eye height (%)
-     - 24.5, missed
-     - 46.3, missed
-     - 20.2, missed
+     - 8.30
+     - 2.46
+     - 10.92
      - at most 20
      - both (lane bench)
    * - Energy, TIA to deserialiser with clock buffers (pJ/bit)
-     - 3.21
-     - 2.45
-     - 4.10
+     - 3.23
+     - 2.44
+     - 4.20
      - at most 16 at typical (stretch 10)
      - extracted TIA (lane bench)
    * - Codes found: rdac, tap, dlev
-     - 75, 18, 52
-     - 80, 34, 106
-     - 70, 13, 27
+     - 74, 12, 37
+     - 78, 22, 78
+     - 69, 8, 20
      - none
-     - logic on the model (logic bench)
+     - logic on the model (lane bench)
 
-Short fibre at 400 uA pp, CTLE code 0:
+Short fibre at 400 uA pp, CTLE code 0, gain code 0:
 
 .. list-table::
    :header-rows: 1
@@ -329,9 +421,9 @@ Short fibre at 400 uA pp, CTLE code 0:
      - Limit
      - From
    * - Model opening at 1e-12 (mV)
-     - 640.9
-     - 958.8
-     - 406.6
+     - 98.6
+     - 142.4
+     - 56.8
      - at least 20 at slow
      - model (lane bench)
    * - Lane bit errors, codes from the logic
@@ -342,32 +434,32 @@ Short fibre at 400 uA pp, CTLE code 0:
      - extracted TIA (``make lane-short``)
    * - Lane inner eye at the slicer input (mV)
      - not run
-     - 763.7
+     - 132.4
      - not run
      - none
      - extracted TIA (``make lane-short``)
    * - Model eye on the same bits (mV)
      - not run
-     - 1015.6
+     - 149.9
      - not run
      - none
      - model (``make lane-short``)
    * - Model against transistors, eye height (%)
      - not run
-     - 33.0, missed
+     - 13.17
      - not run
      - at most 20
      - both (``make lane-short``)
    * - Energy (pJ/bit)
      - not run
-     - 2.66
+     - 2.42
      - not run
      - none at slow
      - extracted TIA (``make lane-short``)
    * - Codes found: rdac, tap, dlev
-     - 138, 14, 127
-     - 147, 28, 127
-     - 130, 8, 90
+     - 139, 12, 31
+     - 148, 24, 50
+     - 130, 6, 18
      - none
      - logic on the model (logic bench)
 
@@ -394,42 +486,53 @@ Front end, CTLE, slicers and DFE:
      - 0.53
      - at most 1.5 at slow (100 C)
      - extracted TIA (tia bench)
-   * - CTLE peaking at 800 MHz, top code (dB)
-     - 10.07
-     - 11.61
-     - 8.38
+   * - CTLE peaking at 800 MHz, top code, summers at gain code 2 (dB)
+     - 10.14
+     - 11.72
+     - 8.43
      - at least 10 at slow
      - schematic (ctle bench)
    * - CTLE peaking at 800 MHz, bottom code (dB)
-     - -3.43
-     - -3.85
-     - -3.28
+     - -3.36
+     - -3.73
+     - -3.24
      - at most 2 at slow
      - schematic (ctle bench)
    * - Slicer offset before trim, worst of four over 20 mismatch samples (mV)
-     - 58.88 (d1, sample 8)
+     - 64.1 (d1, sample 8)
      - not run
      - not run
      - none
      - schematic (slicer bench)
    * - Slicer residual offset after trim, same samples (mV)
-     - 8.63 (e1, sample 10)
+     - 9.13 (e1, sample 10)
      - not run
      - not run
      - at most 12
      - schematic (slicer bench)
    * - Tap loop through both halves, 5 mV decision (ps)
-     - 375
-     - 515
-     - 274
+     - 385
+     - 536
+     - 280
      - at most 625
      - schematic (tap_loop bench)
+   * - Error decision's kick at the data slicer's input (mV)
+     - 0.01
+     - 0.00
+     - 0.03
+     - at most 5 (own row)
+     - schematic (lane bench's slicer block run)
+
+The TIA figures come from the tia bench before the gain plan, whose deck
+holds no summer. The CTLE and tap-loop figures come from ``signoff sim`` of
+their benches at each corner. The tap loop takes 587 ps at ss, 1.14 V and 0 C
+against 610 ps (own row).
 
 The slicer offsets are measured at typical, where the kit draws its mismatch,
 by the offset loop's crossing search on noiseless decisions in each of the 20
-fixed-seed samples (slicer bench, schematic). The CTLE's top code gives
-8.38 dB at fast, where the specification holds no row, against 11.61 dB at
-slow.
+fixed-seed samples (slicer bench, schematic, about 3400 CPU seconds). The
+CTLE's top code gives 8.43 dB at fast, where the specification holds no row,
+against 11.72 dB at slow.
 
 .. list-table::
    :header-rows: 1
@@ -439,28 +542,29 @@ slow.
      - Offset before trim, standard deviation (mV)
      - Residual after trim, worst (mV)
    * - d0
-     - -43.88 (sample 15)
-     - 17.6
+     - -49.88 (sample 15)
+     - 19.3
      - 3.12 (sample 5)
    * - e0
-     - 31.88 (sample 3)
-     - 17.5
-     - 4.38 (sample 12)
+     - 33.38 (sample 3)
+     - 19.2
+     - 6.12 (sample 8)
    * - d1
-     - 58.88 (sample 8)
-     - 25.7
-     - 1.88 (sample 13)
+     - 64.12 (sample 8)
+     - 28.0
+     - 2.62 (sample 12)
    * - e1
-     - 47.62 (sample 2)
-     - 23.9
-     - 8.63 (sample 10)
+     - 48.38 (sample 2)
+     - 25.7
+     - 9.12 (sample 10)
 
-The residual offsets above 4 mV sit at the threshold DAC's midscale carry.
+The worst residual, 9.12 mV on e1 in sample 10, sits at the threshold DAC's
+midscale carry (code 128).
 
 The logic, routed by the kit's stock OpenROAD flow with a 5% derate, closes
-at a 10 ns period with 1.305 ns of setup and 0.264 ns of
-hold slack at slow, 1.957 and 0.096 ns at fast, and no
-routing, antenna or unrouted-net violation (flow bench, routed layout with the
+at a 10 ns period with 1.225 ns of setup and 0.229 ns of hold slack at slow,
+1.979 and 0.100 ns at fast, and no routing, antenna or unrouted-net violation
+(``flow/run_flow.py`` on the logic with the gain field, routed layout with the
 flow's nominal RC extraction).
 
 Plots
@@ -487,7 +591,7 @@ Each plot is committed with the script that makes it.
      - ``make margin-plot`` (``model/plot_margin.py``)
    * - ``doc/phase_sweep.png``
      - Lane errors and eye height against the bench clock phase at slow
-       (extracted TIA and model)
+       (extracted TIA and model), run before the gain plan
      - ``make phase-sweep`` (``model/plot_phase.py``)
    * - ``doc/training_trace.png``
      - Codes and the ones fraction at d0 against time through one bring-up
@@ -501,8 +605,8 @@ Each plot is committed with the script that makes it.
      - ``make channel`` (``model/plot_channel.py``)
 
 The margin scan uses the committed bit-level parameters, which hold no clock
-jitter and no residual offset, so its windows at 1e-12 (161.0, 265.5 and
-96.9 mV on the long fibre, 652.5, 978.3 and 416.5 mV on the short one, at
+jitter and no residual offset, so its windows at 1e-12 (97.3, 153.4 and
+56.3 mV on the long fibre, 101.8, 146.6 and 59.8 mV on the short one, at
 typical, slow and fast) are wider than the openings above.
 
 .. image:: lane_eye.png
@@ -514,27 +618,30 @@ typical, slow and fast) are wider than the openings above.
 Limitations
 -----------
 
-The model's eye height misses the 20% agreement with the transistors on the
-long fibre at every corner and on the short fibre at slow. The summer
-compresses the zero side, so the superposed pulse responses overstate the
-eye, most of all at slow and on the short fibre, whose main cursor the summer
-cannot swing. The short fibre's model opening is therefore optimistic.
+The slice is not linear at the fibres' light levels. The TIA's feedback device
+carries about 32 uA at the mean light and cuts off on the ones, so superposed
+pulses misstate the levels by 18 to 24% of the main cursor on the long fibre
+and by 44 to 99% on the short fibre, and the first post-cursor that one tap
+step leaves depends on the current bit (26 to 29% of the main cursor behind a
+one on the long fibre, 6% or less behind a zero). The model's eye on the
+lane's bits, which applies the static curve after summing the cursors as
+light, agrees with the transistors within 11%. The model's statistical
+openings and the bit-level model that trains the logic still superpose
+pulses. With the curve in the bit-level model, the offset loop would centre
+rdac 3 to 15 codes from the eye centre, and that model chose taps that opened
+the transistor eye by about 10%.
 
-On the short fibre at typical and slow the one level lies beyond dlev's reach
-of 127 codes, so dlev ends on its rail and the tap keeps the mode's starting
-value. The link still trains to READY with no errors on the model, and the
-lane at slow carries 140 bits with no errors.
+The lane eye at slow peaked 50 ps later than the bench phase that the model
+chooses, in a sweep run before the gain plan.
 
-The lane eye at slow peaks 50 ps later than the bench phase that the model
-chooses, although it is flat within 2.3% from that phase to 100 ps later.
-
-A decision of an error slicer near dlev kicks the shared summer output by
-7.5 to 18.4 mV inside the data slicer's aperture (25.2 mV at ff with the
-passives at wcs), and the model does not carry it.
+The data slicer's own decision moves its input by up to 8.6 mV before it
+decides at ff with inputs near dlev (2.9 to 3.5 mV at ss), while the error
+decision's part stays under 0.03 mV.
 
 At the crossed corners, gm2*R1 reaches 1.31 at ff with the passives at wcs,
-over its 1.25 design bound, and the top CTLE code gives 9.19 dB at ss with
-the passives at bcs (schematic decks in the design notes).
+over its 1.25 design bound, the top CTLE code gives 9.23 dB at ss with the
+passives at bcs, and the summer's output common mode sits 45 to 95 mV under
+0.75 vdd at ff (schematic decks in the design notes).
 
 The flow's timing uses one nominal RC extraction at both corners.
 

@@ -436,9 +436,11 @@ Model eye 33% above the transistors' on the short fibre at slow
   +749 mV there, against -446 to +547 mV on the long fibre, and the ones at
   the sampling instant bunch within 64 mV (487 to 551 mV) while the zeros
   spread over 169 mV. The model superposes a 1103 mV main cursor that the
-  summer cannot swing. No fix is built yet. The short mode needs a gain
-  setting that keeps its swing in the summer's linear range, the same change
-  that dlev's rail on this fibre asks for.
+  summer cannot swing. The short mode now runs the summers at gain code 0
+  (see Gain plan), and the model applies the static curve after summing the
+  cursors as light (see Model). The same target gives 0 errors in 140 bits,
+  an inner eye of 132.4 mV against 149.85 mV from the model (13.17%), and
+  2.42 pJ/bit, with the codes rdac 148, tap 24 and dlev 50.
 
 Lane eye peaks 50 ps after the chosen phase at slow
   The phase sweep (``make phase-sweep``, extracted TIA, long fibre, 0 errors
@@ -448,7 +450,8 @@ Lane eye peaks 50 ps after the chosen phase at slow
   at the chosen phase (305.3 mV) and falls to 217.7 mV at +100 ps. The bench
   phase comes from the model's eye centre, so it lands at the early end of
   the transistors' plateau. The cause of the late plateau is not established,
-  and the phase is unchanged.
+  and the phase is unchanged. The sweep was run before the gain plan and has
+  not been run again with the present summers.
 
 make lane stopped before its plot
   ``signoff sim`` exits non-zero when a row misses as well as when a run
@@ -458,6 +461,157 @@ make lane stopped before its plot
   (``long_lane.txt`` or ``short_lane.txt`` in the bench's folder) as its last
   step, and each lane target removes the record first, runs the bench, and
   fails only when the record is missing.
+
+Gain plan
+---------
+
+The gain after the TIA is set in the DFE summers, for each channel mode, and
+the TIA and CTLE are unchanged. Each half has a data summer and an error summer
+of its own (``spice/dfe.sp``), each half the size of the former shared summer,
+so that the CTLE sees the same load and the error slicer's kick stays off the
+data slicer's input. Each summer has a pair with 0.4 kohm of rsil
+degeneration, a 1.6 kohm load and two shunts across its output that the gain
+code switches (``spice/summer.sp``). The shunts carry no common-mode current,
+so the common-mode loop is untouched, and the tap current sees the same load
+as the signal, so the tap step scales with the gain. The gains below come from
+``bench/summer_tap.sp`` (schematic, about 17 CPU seconds a corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gain code
+     - Slow
+     - Typical
+     - Fast
+   * - 0 (short fibre)
+     - 0.344
+     - 0.351
+     - 0.347
+   * - 1
+     - 0.365
+     - 0.368
+     - 0.362
+   * - 2 (long fibre)
+     - 1.223
+     - 1.278
+     - 1.298
+   * - 3
+     - 1.538
+     - 1.545
+     - 1.537
+
+The former summer gave 1.94 to 1.98. The TIA and CTLE still move the main
+cursor by 2.6 to 1 from slow to fast on the long fibre, so the gain of each
+mode sits between two limits. At slow, the highest-gain corner, the one level
+must stay inside dlev's reach, which is (127 less the worst trim) times the
+lowest threshold LSB: with 64.1 mV of offset before trim (35 codes at
+typical, slicer bench) and 1.63 mV a code at slow, that is 150 mV. At fast,
+the lowest-gain corner, the inner eye must stay at 60 mV or more.
+
+The table gives each fibre's levels after the change, from the lane bench's
+block runs and the logic bench (``tb/run_logic.py``) on their parameters. The
+one level is the dlev that the logic trains, times the corner's threshold LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fibre, corner
+     - Main cursor (mV)
+     - One level (mV)
+     - Model opening (mV)
+     - Lane inner eye (mV)
+   * - Long, typical
+     - 157.5
+     - 68.1
+     - 90.6
+     - 98.3
+   * - Long, slow
+     - 262.9
+     - 127.1
+     - 143.0
+     - 132.7
+   * - Long, fast
+     - 101.0
+     - 43.0
+     - 51.2
+     - 69.7
+   * - Short, typical
+     - 120.3
+     - 57.0
+     - 98.6
+     - not run
+   * - Short, slow
+     - 170.9
+     - 81.5
+     - 142.4
+     - 132.4
+   * - Short, fast
+     - 81.8
+     - 38.7
+     - 56.8
+     - not run
+
+Both one levels stay inside the 150 mV reach, the long fibre's with 23 mV to
+spare, and the lane's inner eye at fast is 69.7 mV. The short-fibre lane at
+slow (``make lane-short``) carries 140 bits with no errors, and its summer
+output spans -100 to +124 mV, against -597 to +749 mV before. The lane bench
+takes about 5600 CPU seconds for its three corners with the added block runs
+(``signoff sim signoff/sumlux.toml lane``, wall 21 minutes on a loaded
+machine), and ``make lane-short`` about 1820 CPU seconds. The six
+superposition pulses of a corner take about 70 to 100 CPU seconds each at
+slow, and the light sweep is one ``.dc`` in the dc deck.
+
+Superposition is limited by the TIA
+  Pulses taken once outside the benches at the TIA output, at the CTLE
+  output and at the slicer input, with the superposition decks of
+  ``model/superposition.py`` and the TIA and CTLE outputs saved (schematic),
+  give on the long fibre at slow a gap of 28.2% at the TIA output, 21.6% at
+  the CTLE output and 29.3% at the slicer input with the former summer
+  (24.8%, 21.4% and 23.5% at typical), and 31.1%, 22.8% and 25.5% with the
+  present one. On the short fibre at slow the TIA alone gives 33.1%. M2
+  carries about 32 uA at the mean light, while a light swing of I moves it
+  by gm2*R1/(1 + gm2*R1) of I, about 55 uA on the long fibre. M2 therefore
+  cuts off on the ones, the feedback opens, and the transimpedance rises
+  toward 0.75 R1. The static curve of the slicer input against light at slow
+  (the lane bench's light sweep) runs from -188 mV on a run of zeros to
+  +343 mV on a run of ones. A cut after the TIA cannot bring the gap under
+  10%. M2 would need several times the light swing in bias at the same gm2,
+  which takes about 0.25 V more VSG2, and that moves the TIA output, the
+  CTLE input and the L5 headroom by as much. The superposition and
+  post-cursor rows stay in ``signoff/pending`` with their figures.
+
+Degeneration shunted by its tails at slow
+  The first gain code switched rsil branches in the pair's degeneration,
+  from 14 kohm at code 0. At slow the pair's sources sat at 0.22 V, the
+  split tail devices were in triode, and their low resistance to ground
+  shunted the degeneration, so code 0 gave 0.56 at slow, 0.37 at typical and
+  0.30 at fast. Shunts across the output set the codes instead, and the
+  degeneration is a fixed 0.4 kohm, which the tails barely load.
+
+Shunt parasitics lengthened the tap loop
+  A 12.8 kohm rsil shunt for code 2 hangs about 90 fF on the summer outputs,
+  and the tap loop at slow rose from 536 to 607 ps in ``bench/tap_loop.sp``
+  (row limit 625 ps, 610 ps less the aperture). That shunt is now rppd,
+  whose 12.3 um adds little capacitance. It takes 18% of the gain, so rppd's
+  smaller corner swing moves code 2 by about 6% over the corners.
+
+Tap-loop bench decisions went the wrong way
+  With the summer at 1.2 instead of 1.9, the bench's 100 mV big bits no
+  longer outweighed the 44-code tap, the decisions before each event
+  followed the tap, and the measures of clock to q found no edge. The big
+  bits are now 150 mV. The deck's stand-in test (``tests/test_tap_loop_deck.py``)
+  passes at 100 and 150 mV, and reads the loop 14 ps long at 250 mV, which was
+  not traced.
+
+Kick figure counted the data slicer's own kick
+  With the error slicer on a summer of its own, a decision near dlev still
+  moved the data slicer's input by 6.6 mV at fast before the data decision.
+  A second run with the error slicer's threshold far below the input, so
+  that it decides at once, gives 6.59 mV. The kick is the data slicer's own,
+  made while it decides on its 137 mV input, and it cannot change that
+  decision. The block run now reports as kick_dlev_mv the difference of the
+  two runs from the clock edge to the data decision, which is the part that
+  the error decision makes, and keeps the total as kick_dlev_total_mv.
 
 Crossed corners
 ---------------
@@ -539,6 +693,70 @@ LSB is 1.84, 2.17 and 2.70 mV; and a decision near dlev kicks by 6.4, 16.9
 and 25.2 mV.
 The crossing at ss with passives at bcs was not rerun for the slicer.
 
+After the DFE was split into a data and an error summer for each half, the
+CTLE, summer, tap-loop and slicer runs were repeated at the four crossings
+(schematic, about 3900 CPU seconds in all). The table gives the figures in the
+order ss at 0 C, ff at 1.14 V and 100 C, ss with passives at bcs, and ff with
+passives at wcs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 0 C
+     - ff, 100 C
+     - ss, passives bcs
+     - ff, passives wcs
+   * - CTLE peaking, top and bottom code, inputs at 0.60 V (dB)
+     - 9.74, -3.29
+     - 10.05, -3.62
+     - 9.23, -3.41
+     - 11.54, -3.46
+   * - Summer gain at code 2 and code 0 (``bench/summer_tap.sp``)
+     - 1.30, 0.39
+     - 1.19, 0.33
+     - 1.14, 0.35
+     - 1.42, 0.36
+   * - Summer tap settling and time constant (ps)
+     - 151, 67
+     - 120, 47
+     - 144, 63
+     - 122, 48
+   * - Tap loop through both halves (ps), ``bench/tap_loop.sp``
+     - 587
+     - 337
+     - 516
+     - 302
+   * - Tap loop (ps) and threshold LSB (mV), ``model/slicer_blocks.py``
+     - 569, 1.63
+     - 334, 2.01
+     - 498, 1.60
+     - 294, 2.44
+   * - Error decision's kick at the data slicer's input (mV)
+     - 0.005
+     - 0.017
+     - 0.012
+     - 0.011
+   * - Data slicer's own kick before its decision, 137 to 153 mV input (mV)
+     - 2.90
+     - 8.05
+     - 3.46
+     - 8.60
+
+The top code still gives 9.23 dB at ss with passives at bcs, and that case
+stays in ``signoff/pending``.
+
+Summer output common mode low at ff
+  At ff the summer's output sits below 0.75 vdd at every tap setting:
+  0.796 V against 0.855 V at 1.14 V and 100 C, and 0.873 V against 0.945 V
+  with passives at wcs (``bench/ctle.sp``, half-scale tap). The
+  common-mode amplifier is at its floor there, with ctl at 0.542 V and cmt
+  at 0.457 V, so XC2 is near triode. Tail devices of 4 um instead of 6 um
+  raised it by about 30 mV at the ff crossings and no more
+  (``bench/summer_tap.sp``), and were not kept. No limit covers it, the
+  threshold LSB stays monotone at both crossings, and the amplifier is not
+  changed.
+
 Layout
 ------
 
@@ -605,10 +823,38 @@ Model eye above the transistor eye (row model_agreement)
      lane run, gave 26.0%, 41.1% and 20.1% and errs low (112.7 against
      152.4 mV at typical). It was not taken into the model.
 
-  The best figures are the ones above. A model with memory followed by the
-  static light-to-slicer curve from a DC light sweep, or a summer whose swing is
-  centred and symmetric so that superposition holds, are the next steps. The
-  row stays in ``signoff/pending``.
+  4. The gain plan cut the summers' gain to 1.22 to 1.30 on the long fibre
+     (see Gain plan). With the model unchanged, the lane bench gave 20.7%,
+     37.2% and 13.1%, and the transistor eyes 98.3, 132.7 and 69.7 mV.
+  5. The model now sums the pulse cursors as light and applies the static
+     curve of the slicer input against light once, after the sum. The lane
+     bench's dc deck sweeps the light from -0.3 to 1.3 of pp at the pulse
+     runs' rdac code in one ``.dc``. Each cursor is taken back to light
+     through the curve's inverse from the zero level, because a pulse from a
+     run of zeros already carries the curve's slope there, and the lane's
+     rdac code shifts the light by its current over pp. A pytest case with a
+     tanh slice checks the form (``tests/test_eye_model.py``). The lane bench
+     gives 8.30%, 2.46% and 10.92% at typical, slow and fast (model
+     106.50, 135.95 and 77.31 mV against 98.34, 132.68 and 69.70 mV), and the
+     recorded short-fibre lane at slow 13.17% (149.85 against 132.40 mV). The
+     row is met.
+
+  The bit-level model that the logic trains on was given the same form and
+  the logic bench was run on it once (parameters from the lane bench's block
+  runs at the three corners): 9 of 40 cases missed. The offset loop's
+  midpoint of the 13/16 and 3/16 crossings landed 3 to 15 codes from the eye
+  centre of the curved levels (15 on the short fibre at typical), the tap
+  and dlev trained higher (tap 41 and dlev 89 at slow, against 22 and 78),
+  so the +-60 mV case saturated, and three light-loss cases missed because
+  that model kept its levels from before the light was removed. In the lane
+  bench with the codes that the logic found on that model (tap 21 and 13 at
+  typical and fast, against 12 and 8), the transistor eye grew from 98.3 to
+  107.7 mV at typical and from 69.7 to 77.7 mV at fast, and the model held it
+  within 2.3% and 6.1%, so the curved model chooses the better tap. The
+  bit-level model was kept linear for now, so the logic still trains on
+  superposed pulses, and the two forms differ. That item stays in ``signoff/pending``:
+  the offset loop's centring must be judged on the curved levels first,
+  because the transistors' levels are curved too.
 
 Sign-off run too long
   A whole ``.ci/run`` on a clean clone took about 52 minutes on 8 cores, with
@@ -700,9 +946,23 @@ dlev on its rail on the short fibre
   threshold at typical and 314 at slow, beyond dlev's reach of 127 codes, so
   the error slicer reads 1 on every one and the tap keeps the channel mode's
   starting value. The short-fibre cases therefore show that the starting tap
-  is good, not that the LMS adapted. At fast dlev settles at 102. A lower-gain
-  CTLE code for the short mode or a coarser error-slicer step is needed, and
-  the item is listed in ``signoff/pending``.
+  is good, not that the LMS adapted. At fast dlev settles at 102. The short
+  mode now runs the summers at gain code 0 (see Gain plan), and dlev trains
+  off its rail at every corner (31, 50 and 18 codes at typical, slow and
+  fast).
+
+Error slicer held at its rail by a large offset
+  The error slicers take trim plus dlev in one 8-bit sum that saturates at
+  +127, so an error slicer trimmed t codes above midscale follows dlev only
+  up to 127 - t. Before the gain plan, dlev trained to 106 to 111 codes of
+  1.86 mV on the long fibre at slow, and with -60 mV of offset at e1 the trim
+  was +32 codes, so e1 stopped at 95 codes and its threshold sat on the rail
+  from ADAPT on, with nothing to report it (``tb/run_logic.py`` on the
+  bit-level model). STATUS bit 26 now flags an error threshold that
+  saturates from ADAPT to READY and keeps it until the next bring-up, and
+  the gain plan brings the one level inside the reach: at slow dlev trains
+  to 78 codes and the +-60 mV case ends with e1's reach at 90 codes, the bit
+  clear.
 
 Fibre bit ignored while running
   CTRL's fibre bit was read only in MODE and ADAPT, so a write that changed it

@@ -291,3 +291,100 @@ case below held for the design as it stood then.
      - medium
      - The dash is removed, so a failed run stops the target.
      - ``make lane``.
+
+Fourth review
+-------------
+
+The drawn TIA was read in the lane bench's own figures and in a sign-off run of
+a clean clone, and the gain plan was read against the landed design. Each case
+below held for the design before the gain plan. The figures under "Covered by"
+come from the lane bench at typical, slow and fast with the extracted TIA
+(``signoff sim signoff/sumlux.toml lane``, block runs on the schematic), unless
+another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L8
+     - Long fibre at 200 uA pp: the main cursor at the slicer input was 433 mV
+       at slow (250 typical, 151 fast) against an inner-eye budget of 60 mV,
+       the summer swung from -447 to +547 mV, and superposed pulses overstated
+       the eye by 24.5, 46.3 and 20.2%.
+     - high
+     - Each half has a data summer and an error summer of half the former
+       size, with a lightly degenerated pair and a gain code of two shunts
+       across the output (``spice/summer.sp``). The long fibre runs at code 2
+       (gain 1.22 to 1.30 over the corners, against 1.94 before). Pulses
+       taken at the TIA output showed that the TIA, not the summer, sets most
+       of the gap (Design notes, Gain plan).
+     - Rows model_agreement (8.30, 2.46 and 10.92% at typical, slow and
+       fast, met, with the model's static curve), superposition_long,
+       post_one_long and post_zero_long. The superposition row and the
+       post-cursor behind a one are not met and are listed in
+       ``signoff/pending``.
+   * - L9
+     - Short fibre at 400 uA pp at slow: the model's opening of 958.8 mV was
+       more than the summer can swing, and dlev sat on its rail in the logic
+       bench, so the LMS kept the starting tap.
+     - high
+     - The short fibre runs at gain code 0 (0.34 to 0.35). Its main cursor at
+       slow is 170.9 mV and dlev trains to 50 codes at slow (18 at fast, 31
+       at typical) in the logic bench.
+     - Row superposition_short (not met, listed), the logic bench's short
+       fibre cases at every corner, and ``make lane-short`` (0 errors in 140
+       bits, model within 13.17%).
+   * - L10
+     - The main cursor moved 2.9 to 1 from slow to fast, so the slow corner
+       had the widest eye and fast the narrowest (249.6 against 89.6 mV).
+     - medium
+     - The summer's gain is now a ratio of resistors and holds within 6% over
+       the corners, and it falls slightly at slow. The TIA and CTLE still
+       give 2.6 to 1 on the long fibre.
+     - Rows opening_long_every_corner and opening_short_every_corner (at
+       least 20 mV at every corner).
+   * - L11
+     - A decision near dlev kicked the shared summer output by 7.5, 10.3 and
+       18.4 mV at slow, typical and fast (25.2 mV at ff with passives at
+       wcs), before the data decision.
+     - medium
+     - The error slicer has a summer of its own, so its kick stays on that
+       summer's output. The block run now tells the error slicer's part from
+       the data slicer's own kick by a second run with the error threshold
+       far away.
+     - Row kickback at every corner, from the slicer block run of the lane
+       bench, and the crossed-corner runs in the design notes.
+   * - L12
+     - Compression judged from a DC sweep missed the tap and the edges, and a
+       static curve after pulses from a run of zeros would count the zero
+       side's compression twice.
+     - medium
+     - Superposition is judged on pulses: the full pulse against four
+       quarter pulses on the same baseline, rising after zeros and falling
+       after ones, at the model's cursor instants (``model/superposition.py``).
+     - Rows superposition_long and superposition_short at every corner.
+   * - L13
+     - Halving the CTLE's gm would have cut the top-code peaking to about
+       7 dB, and the TIA has 0.79 dB over tia_gain at slow.
+     - high
+     - The cut is made in the summers, after the CTLE, and the CTLE and TIA
+       are unchanged. The ctle bench loads the second stage with the four
+       summers at the long fibre's gain code 2.
+     - Rows ctle_peaking_top, ctle_peaking_bottom, tia_gain and tia_noise.
+   * - L14
+     - The error threshold is trim plus dlev, saturating at 127 codes. With
+       58.88 mV of offset, an error slicer trimmed toward dlev reached about
+       95 codes while the long fibre trained dlev to 106 at slow, and nothing
+       flagged it.
+     - medium
+     - The gain plan keeps both fibres' one levels inside the reach (Design
+       notes, Gain plan), and STATUS bit 26 flags an error threshold that
+       saturated from ADAPT on.
+     - Logic-bench cases at slow with e0 and e1 at +60 and -60 mV (trains
+       with the bit clear, dlev 77 against a reach of 90 codes) and with a
+       starting dlev of 120 (the bit is set).

@@ -20,7 +20,7 @@ NUMBERS = (
     "pp_ua", "gain_mv_per_ua", "zero_ua", "lsb_ua", "tap_mv", "thr_mv",
     "frontend_noise_mv", "slicer_noise_mv", "slicer_offset_mv", "phase_ps",
 )
-CODES = ("ctle", "tap_start", "dlev_start", "main")
+CODES = ("ctle", "gain", "tap_start", "dlev_start", "main")
 
 NOISE_BLOCK = 4096
 
@@ -59,6 +59,8 @@ def check_section(section, where):
         raise ValueError(f"{where}.main {checked['main']} lies outside cursors_mv")
     if not 0 <= checked["ctle"] <= 15:
         raise ValueError(f"{where}.ctle {checked['ctle']} lies outside 0 to 15")
+    if not 0 <= checked["gain"] <= 3:
+        raise ValueError(f"{where}.gain {checked['gain']} lies outside 0 to 3")
     if not -63 <= checked["tap_start"] <= 63:
         raise ValueError(f"{where}.tap_start {checked['tap_start']} lies outside -63 to 63")
     if not 0 <= checked["dlev_start"] <= 127:

@@ -34,6 +34,10 @@ TAP_STOP = 6e-9
 # own timing and the slicer input's own swing
 PULSE_TAP_CODE = 24
 
+# Light sweep of the static curve, as a fraction of pp above the light's low level. It reaches
+# past both levels, so that sums of cursors beyond them stay on measured points.
+CURVE_LIGHT = (-0.3, 1.3, 0.02)
+
 # Integrate the slicer-input noise to 10 GHz, past the summer's roll-off
 NOISE_START = 1e6
 NOISE_STOP = 10e9
@@ -68,7 +72,7 @@ def code_pins(codes):
     """Pins of the slice that carry static codes, in its port order."""
     tap = codes["tap"]
     pins = bits_of(codes["rdac"], 8) + bits_of(codes["ctle"], 4)
-    pins += bits_of(abs(tap), 6) + ["vdd" if tap < 0 else "vss"] + ["vss"]
+    pins += bits_of(abs(tap), 6) + ["vdd" if tap < 0 else "vss"] + ["vss"] + bits_of(codes["gain"], 2)
     for name in ("thr_d0", "thr_e0", "thr_d1", "thr_e1"):
         pins += bits_of(codes[name], 8, signed=True)
     return pins
@@ -138,7 +142,7 @@ def floor_code(pp_ua):
 
 
 def mode_codes(mode, rdac, tap=0):
-    return {"rdac": rdac, "ctle": mode["ctle"], "tap": tap,
+    return {"rdac": rdac, "ctle": mode["ctle"], "gain": mode["gain"], "tap": tap,
             "thr_d0": 0, "thr_e0": 0, "thr_d1": 0, "thr_e1": 0}
 
 
@@ -229,6 +233,13 @@ def dc_deck(header, netlist, vdd, mode, tap=True):
     steps += ["alter vx dc=0.5",
               f"noise v(xslice.xdfe.sume_p, xslice.xdfe.sume_n) iin dec 20 {NOISE_START} {NOISE_DECK_STOP}",
               "setplot previous", "wrdata noise.dat onoise_spectrum"]
+
+    # Sweep the static curve of the slicer input against light first, at the pulse runs' rdac
+    # code with the tap off. After the transients and .noise the sweep read a flat line.
+    curve = set_code("rb", 8, mean, vdd)
+    curve += [f"dc vx {CURVE_LIGHT[0]} {CURVE_LIGHT[1]} {CURVE_LIGHT[2]}", f"let even = {slicer}",
+              f"let odd = {other}", "wrdata curve.dat even odd", "destroy all"]
+    steps = curve + steps
 
     return common(header, netlist, vdd) + f"""
 * light as a DC level, with a small-signal current at the pad for .noise
@@ -339,6 +350,18 @@ def dc_figures(result, mode):
     return {"gain_mv_per_ua": float(gain), "lsb_ua": float(lsb_ua), "zero_ua": float(zero_code * lsb_ua)}
 
 
+def static_curve(result):
+    """Light fraction and slicer input in mV, both halves averaged, from the dc deck's light sweep."""
+    data = result.data["curve.dat"]
+    light = np.real(data["v-sweep"])
+    level = 0.5 * (np.real(data["even"]) + np.real(data["odd"])) * 1e3
+    if light.size < 3 or np.any(np.diff(light) <= 0) or not np.all(np.isfinite(level)):
+        raise BlockError("the light sweep gave no usable curve")
+    if np.any(np.diff(level) < 0):
+        raise BlockError("the slicer input falls as the light rises in the sweep")
+    return light, level
+
+
 def tap_step(result, vdd):
     """Slicer-input change per tap code, per side, from both halves."""
     steps = []
@@ -395,29 +418,44 @@ def measure(header, netlist, vdd, folder, modes, loop=True):
         jobs.append((f"pulse_{fibre}", lambda fibre=fibre, mode=mode: spice.run(
             pulse_deck(header, netlist, vdd, fibre, mode), folder / f"pulse_{fibre}", outputs=("pulse.dat",))))
         jobs.append((f"dc_{fibre}", lambda fibre=fibre, mode=mode: spice.run(
-            dc_deck(header, netlist, vdd, mode, tap=fibre == tapped), folder / f"dc_{fibre}",
-            outputs=("noise.dat",))))
+            dc_deck(header, netlist, vdd, mode), folder / f"dc_{fibre}", outputs=("noise.dat", "curve.dat"))))
     jobs.append(("slicer_noise", lambda: slicer_noise(header, netlist, vdd, folder / "slicer_noise")))
+
+    # Superposition pulses, clocked like the pulse runs, which stand as each fibre's full rising pulse
+    from model import superposition
+    others = (("rising", "quarter"), ("falling", "full"), ("falling", "quarter"))
+    for fibre, mode in modes.items() if loop else ():
+        for case, height in others:
+            jobs.append((f"superposition_{fibre}_{case}_{height}",
+                         lambda fibre=fibre, mode=mode, case=case, height=height: superposition.run_pulse(
+                             header, netlist, vdd, fibre, mode, case, height, folder / f"superposition_{fibre}")))
     if loop:
         jobs.insert(1, (f"pulse_{tapped}_tap", lambda: spice.run(
             pulse_deck(header, netlist, vdd, tapped, modes[tapped], PULSE_TAP_CODE), folder / f"pulse_{tapped}_tap",
             outputs=("pulse.dat",))))
     results = run_all(jobs)
 
-    # Keep the DC tap step for the model. The step at the sampling instant
-    # from the pulse runs is reported beside it, because the model gave a
-    # worse lane agreement at two corners when it used that one.
+    # Keep the DC tap step of each fibre's gain code for the model. The step at
+    # the sampling instant from the pulse runs is reported beside it, because
+    # the model gave a worse lane agreement at two corners when it used that one.
     sample_delay = results["slicer_blocks"]["sample_delay_ps"] * 1e-12
-    figures = {"slicer_noise": results["slicer_noise"], "slicer_blocks": results["slicer_blocks"],
-               "tap_mv": tap_step(results[f"dc_{tapped}"], vdd)}
+    figures = {"slicer_noise": results["slicer_noise"], "slicer_blocks": results["slicer_blocks"]}
     if loop:
         figures["tap_pulse_mv"] = tap_in_lane(results[f"pulse_{tapped}"].data["pulse.dat"],
                                               results[f"pulse_{tapped}_tap"].data["pulse.dat"], tapped, sample_delay)
     for fibre, mode in modes.items():
         dc = results[f"dc_{fibre}"]
         t, pulse = pulse_response(results[f"pulse_{fibre}"].data["pulse.dat"], fibre)
-        figures[fibre] = dict(dc_figures(dc, mode), t=t, pulse_mv=pulse,
-                              frontend_noise_mv=noise_figure(dc.data))
+        light, level = static_curve(dc)
+        if np.interp(1.0, light, level) - np.interp(0.0, light, level) < np.max(pulse):
+            raise BlockError(f"the {fibre} fibre's static curve rises by less than one bit's pulse")
+        figures[fibre] = dict(dc_figures(dc, mode), t=t, pulse_mv=pulse, tap_mv=tap_step(dc, vdd),
+                              frontend_noise_mv=noise_figure(dc.data), curve_light=light, curve_mv=level,
+                              curve_rdac=mean_code(mode["pp_ua"]))
+        if loop:
+            pulses = {key: results[f"superposition_{fibre}_{key[0]}_{key[1]}"] for key in others}
+            pulses[("rising", "full")] = (t, pulse)
+            figures[fibre]["superposition_pulses"] = pulses
     return figures
 
 

@@ -147,3 +147,49 @@ def eye_error_pct(model_mv, lane_mv):
     if lane_mv == 0:
         raise ValueError("the transistor eye height is zero, so no relative error exists")
     return float(100.0 * abs(model_mv - lane_mv) / abs(lane_mv))
+
+
+def curve_value(light, level, x):
+    """Static curve of the slicer input (mV) at light fractions x, straight beyond the sweep's ends."""
+    light = np.asarray(light, dtype=float)
+    level = np.asarray(level, dtype=float)
+    x = np.asarray(x, dtype=float)
+    low = (level[1] - level[0]) / (light[1] - light[0])
+    high = (level[-1] - level[-2]) / (light[-1] - light[-2])
+    inside = np.interp(x, light, level)
+    return np.where(x < light[0], level[0] + (x - light[0]) * low,
+                    np.where(x > light[-1], level[-1] + (x - light[-1]) * high, inside))
+
+
+def curve_light(light, level, y):
+    """Light fraction at which the static curve gives y (mV), straight beyond the sweep's ends.
+
+    Where the curve is flat, as when the slice saturates on the short fibre's ones at slow, the
+    first point of the flat run stands for it.
+    """
+    light = np.asarray(light, dtype=float)
+    level = np.asarray(level, dtype=float)
+    rising = np.concatenate(([True], np.diff(level) > 0))
+    return curve_value(level[rising], light[rising], y)
+
+
+def light_cursors(cursors_mv, light, level):
+    """Pulse cursors as light fractions, taken through the curve's inverse from the zero level.
+
+    The pulses start from a run of zeros, so each cursor already carries the curve's slope about
+    the zero level. Mapping it back through the curve removes that, and the curve is applied once,
+    after the cursors are summed.
+    """
+    zero = curve_value(light, level, 0.0)
+    return curve_light(light, level, zero + np.asarray(cursors_mv, dtype=float))
+
+
+def curve_levels(cursors_mv, main, tap, tap_mv, bits, index, light, level, shift=0.0):
+    """Noise-free slicer input at bits[index]: light cursors summed, the static curve, then the tap.
+
+    shift is a light fraction added to every bit, such as the rdac code's offset from the code
+    at which the curve and the pulses were taken.
+    """
+    summed = levels(light_cursors(cursors_mv, light, level), main, 0, 0.0, bits, index)
+    held = np.concatenate((np.asarray(bits), np.full(main, bits[-1]))).astype(float)
+    return curve_value(light, level, summed + shift) - tap * tap_mv * (2.0 * held[np.asarray(index) - 1] - 1.0)

@@ -133,3 +133,42 @@ def worst(figures):
         raise ValueError("no figures to choose from")
     name = min(figures, key=lambda key: figures[key])
     return name, figures[name]
+
+
+def post_by_current_bit(values, bits, index, pre=2, post=6):
+    """Main cursor and the first post-cursor for each current bit, fitted on sampled values.
+
+    Value k belongs to bit index[k]. Each value is fitted as a constant plus a cursor for every
+    bit from pre before to post after, with the bits as 0 and 1; the post-cursor is then fitted
+    again on the values whose own bit is 1, and on those whose own bit is 0.
+    """
+    values = np.asarray(values, dtype=float)
+    bits = np.asarray(bits)
+    index = np.asarray(index)
+    if values.shape != index.shape:
+        raise ValueError("values and indices differ in length")
+    keep = (index - post >= 0) & (index + pre < bits.size)
+    values, index = values[keep], index[keep]
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a sampled value is not a finite number")
+    offsets = np.arange(-pre, post + 1)
+    matrix = bits[index[:, None] - offsets[None, :]].astype(float)
+    current = matrix[:, pre]
+
+    def fit(rows, columns):
+        design = np.column_stack((np.ones(int(rows.sum())), matrix[rows][:, columns]))
+        if design.shape[0] < 2 * design.shape[1]:
+            raise ValueError(f"{design.shape[0]} values are too few for {design.shape[1]} terms")
+        solution, _, rank, _ = np.linalg.lstsq(design, values[rows], rcond=None)
+        if rank < design.shape[1]:
+            raise ValueError("the bits do not tell the cursors apart")
+        return solution[1:]
+
+    every = np.ones(values.size, dtype=bool)
+    main = fit(every, np.arange(offsets.size))[pre]
+    others = np.delete(np.arange(offsets.size), pre)
+    first_post = list(others).index(pre + 1)
+    result = {"main_mv": float(main)}
+    for name, bit in (("one", 1.0), ("zero", 0.0)):
+        result[f"post_{name}_mv"] = float(fit(current == bit, others)[first_post])
+    return result

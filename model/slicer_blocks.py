@@ -11,13 +11,18 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+import numpy as np  # noqa: E402
+
 from model import spice  # noqa: E402
+from model.measure import crossings  # noqa: E402
 
 PERIOD = 1.25e-9
 CLOCK_START = 100e-12
 TAP_CODE = 44
 CTLE_CODE = 9
+GAIN_CODE = 2
 KICK_CODE = 64
+KICK_RECORDS = ("kick_near.dat", "kick_far.dat")
 LSB_CODE = 64
 SLICER_MV = 5.0
 SEARCH_STEPS = 11
@@ -55,7 +60,7 @@ def tap_levels(code, vdd):
 
 
 def circuit(header, netlist, vdd, codes, tap, looped=True):
-    """Clock buffer, both summers on CTLE-like sources, four slicers and their loads."""
+    """Clock buffer, the four summers on CTLE-like sources at the long fibre's gain code, four slicers and their loads."""
     lines = [f"""* Slicer block run
 .include {header}
 .include {netlist}
@@ -115,19 +120,22 @@ Iso vbias ibo 20u
     lines.append("Vzero zero 0 0")
     lines.append("")
 
-    # even summer with a balanced tap, odd summer tapped by d0 unless the halves must stay apart
+    # even summers with a balanced tap, odd summers tapped by d0 unless the halves must stay apart
     taps = " ".join(f"tap{bit}" for bit in range(7))
+    gain = " ".join("vsum" if GAIN_CODE >> bit & 1 else "0" for bit in range(2))
     odd_tap = "d0 d0b" if looped else "vsum vsum"
-    lines.append(f"Xsume ine_p ine_n vsum vsum {taps} zero sume_p sume_n ibe vsum 0 summer")
-    lines.append(f"Xsumo ino_p ino_n {odd_tap} {taps} zero sumo_p sumo_n ibo vsum 0 summer")
+    lines.append(f"Xsume ine_p ine_n vsum vsum {taps} zero {gain} sume_p sume_n ibe vsum 0 summer")
+    lines.append(f"Xerre ine_p ine_n vsum vsum {taps} zero {gain} erre_p erre_n ibe vsum 0 summer")
+    lines.append(f"Xsumo ino_p ino_n {odd_tap} {taps} zero {gain} sumo_p sumo_n ibo vsum 0 summer")
+    lines.append(f"Xerro ino_p ino_n {odd_tap} {taps} zero {gain} erro_p erro_n ibo vsum 0 summer")
     lines.append("")
 
     # threshold codes and slicers
     for name, code in codes.items():
         for bit, level in enumerate(code_levels(code, vdd)):
             lines.append(f"V{name}t{bit} {name}t{bit} 0 {level}")
-    for name, summer, clock in (("d0", "sume", "cke"), ("e0", "sume", "cke"),
-                                ("d1", "sumo", "cko"), ("e1", "sumo", "cko")):
+    for name, summer, clock in (("d0", "sume", "cke"), ("e0", "erre", "cke"),
+                                ("d1", "sumo", "cko"), ("e1", "erro", "cko")):
         pins = " ".join(f"{name}t{bit}" for bit in range(8))
         lines.append(f"X{name} {summer}_p {summer}_n {pins} {clock} {name} {name}b vsl 0 slicer")
     lines.append("""
@@ -149,8 +157,25 @@ def edge_time(n):
     return CLOCK_START + 25e-12 + (n - 1) * PERIOD
 
 
-def kick_block(case, level, slicer, half):
-    """Kickback on the even summer output at a steady input (level in V at the slicer pins)."""
+def kick_block(case, level, slicer, half, late=None, record=None):
+    """Kickback on the even data summer's output at a steady input (level in V at the slicer pins).
+
+    The kick counts from the clock edge to the decision of slicer, and with late also to that
+    slicer's decision. With record the input, the slicer's split and the clock go to that file.
+    """
+    late_lines = "" if late is None else f"""
+let latesplit = abs(v(x{late}.sn) - v(x{late}.sp))
+meas tran latedecide when latesplit={DECISION_V} rise=1 td=$&kedge
+meas tran klmax max kick from=$&kedge to=$&latedecide
+meas tran klmin min kick from=$&kedge to=$&latedecide
+let late_mv = max(abs(klmax), abs(klmin)) * 1000
+let late_ps = (latedecide - kedge) * 1e12
+echo "kick_{case}_late_mv = $&late_mv"
+echo "kick_{case}_late_decision_ps = $&late_ps"
+"""
+    record_lines = "" if record is None else f"""let clock = v(cke)
+wrdata {record} indiff split clock
+"""
     return f"""
 * kickback, {case} input
 let level = {level} / $gain_text
@@ -183,13 +208,14 @@ echo "kick_{case}_peak_mv = $&peak_mv"
 echo "kick_{case}_lead_ps = $&lead_ps"
 echo "kick_{case}_decision_ps = $&decide_ps"
 echo "kick_{case}_input_mv = $&input_mv"
-destroy all
+{late_lines}{record_lines}destroy all
 """
 
 
 def timing_deck(header, netlist, vdd, dlev_level):
     """Gain, tap loop, clock to q, supply currents and kickback."""
     codes = {"d0": 0, "e0": KICK_CODE, "d1": 0, "e1": KICK_CODE}
+    far = "\n".join(f"alter ve0t{bit} dc={level}" for bit, level in enumerate(code_levels(-KICK_CODE, vdd)))
     half = vdd / 2
     toggle = edge_time(1) + 0.6e-9
     stop = edge_time(5) + 0.15e-9
@@ -266,7 +292,12 @@ echo "clkbuf_ua = $&clkbuf_ua"
 echo "summer_ua = $&summer_ua"
 destroy all
 alter @vtge[pulse] = [ 0 0 0 20p 20p 1n 2n ]
-""" + kick_block("small", f"{SLICER_MV}e-3", "d0", half) + kick_block("dlev", f"{dlev_level}", "e0", half) + """quit 0
+""" + kick_block("small", f"{SLICER_MV}e-3", "d0", half) + kick_block(
+        "dlev", f"{dlev_level}", "d0", half, late="e0", record=KICK_RECORDS[0]) + f"""
+* the same input with the error slicer's threshold far below it, so that the error slicer
+* decides at once and the data slicer's own kick can be told apart
+{far}
+""" + kick_block("far", f"{dlev_level}", "d0", half, record=KICK_RECORDS[1]) + """quit 0
 .endc
 .end
 """
@@ -471,6 +502,35 @@ quit 0
     return "\n".join(lines)
 
 
+def error_kick(near, far, half):
+    """Largest change of the data slicer's input that the error decision near dlev makes, in mV.
+
+    near and far are records of the same input with the error slicer near and far from its
+    threshold. The change counts from the third clock edge to the data slicer's decision in near.
+    """
+    def trace(record):
+        t = np.real(record["time"])
+        keep = np.concatenate((np.diff(t) > 0, [True]))
+        return t[keep], {name: np.real(record[name])[keep] for name in ("indiff", "split", "clock")}
+
+    t, near = trace(near)
+    t_far, far = trace(far)
+    edges = crossings(t, near["clock"], half, "rise")
+    if edges.size < 3:
+        raise BlockError("the kick record holds fewer than three clock edges")
+    edge = edges[2]
+    after = (t > edge) & (near["split"] >= DECISION_V)
+    if not after.any():
+        raise BlockError("the data slicer did not decide in the kick record")
+    decide = t[np.argmax(after)]
+    window = (t >= edge) & (t <= decide)
+    base = np.interp(edge, t_far, far["indiff"]) - np.interp(edge, t, near["indiff"])
+    change = near["indiff"][window] - np.interp(t[window], t_far, far["indiff"]) + base
+    if not np.all(np.isfinite(change)):
+        raise BlockError("the kick records hold a value that is not a finite number")
+    return float(np.max(np.abs(change)) * 1e3)
+
+
 def figure(result, name):
     value = result.measure(name)
     if value != value:
@@ -505,7 +565,8 @@ def measure(header, netlist, vdd, folder, loop=True) -> dict:
     level = (thr_pos + SLICER_MV) * 1e-3
     with ThreadPoolExecutor(max_workers=2) as pool:
         sampling = pool.submit(spice.run, sampling_deck(header, netlist, vdd, cm), folder / "sampling")
-        timing = pool.submit(spice.run, timing_deck(header, netlist, vdd, level), folder / "timing") if loop else None
+        timing = pool.submit(spice.run, timing_deck(header, netlist, vdd, level), folder / "timing",
+                             outputs=KICK_RECORDS) if loop else None
         sampled = sampling.result()
         result = timing.result() if loop else None
     figures = {}
@@ -515,8 +576,10 @@ def measure(header, netlist, vdd, folder, loop=True) -> dict:
             "clk_to_q_rise_ps", "clk_to_q_fall_ps", "slicer_input_mv", "clkbuf_delay_ps",
             "slicer_ua", "clkbuf_ua", "summer_ua",
             "kick_small_mv", "kick_small_peak_mv", "kick_small_lead_ps", "kick_small_decision_ps",
-            "kick_dlev_mv", "kick_dlev_peak_mv", "kick_dlev_lead_ps", "kick_dlev_decision_ps",
-            "kick_dlev_input_mv")}
+            "kick_dlev_peak_mv", "kick_dlev_lead_ps", "kick_dlev_decision_ps",
+            "kick_dlev_input_mv", "kick_dlev_late_mv", "kick_dlev_late_decision_ps", "kick_far_mv")}
+        figures["kick_dlev_total_mv"] = figure(result, "kick_dlev_mv")
+        figures["kick_dlev_mv"] = error_kick(*(result.data[name] for name in KICK_RECORDS), vdd / 2)
         if abs(figures["tap_step_mv"]) < 20:
             raise BlockError(f"the tap stepped by only {figures['tap_step_mv']:.1f} mV")
         figures["tap_loop_ps"] = max(figures["tap_loop_rise_ps"], figures["tap_loop_fall_ps"])

@@ -12,7 +12,7 @@ CLOCK_PERIOD = 1.25e-9
 CLOCK_EDGE = 50e-12
 CLOCK_START = 100e-12
 SOURCE_C = "10f"
-SUMMER_IBIAS = 20e-6
+SUMMER_IBIAS = 10e-6
 SUMMER_INPUT_CM = 1.0
 NOISE_SEED = 11
 SETTLE_CYCLES = 3
@@ -131,7 +131,7 @@ Vdd vdd 0 {vdd}
 Vcm cm 0 {SUMMER_INPUT_CM}
 Vzero zero 0 {vdd}
 Ibias vdd ibias {SUMMER_IBIAS}
-Xsummer cm cm 0 0 0 0 0 0 0 0 0 zero outp outn ibias vdd 0 summer
+Xsummer cm cm 0 0 0 0 0 0 0 0 0 zero 0 vdd outp outn ibias vdd 0 summer
 Ip 0 outp dc 0 ac 1
 In outn 0 dc 0 ac 1
 .control

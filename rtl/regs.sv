@@ -29,6 +29,7 @@ module regs (
     output logic signed [6:0] tap_start,
     output logic [6:0]        dlev_start,
     output logic [3:0]        ctle,
+    output logic [1:0]        sgain,
     output logic [6:0]        tap_pins,
     output logic [7:0]        thr_d0,
     output logic [7:0]        thr_d1,
@@ -46,20 +47,29 @@ module regs (
     localparam logic [3:0] PRBS       = 4'd6;
     localparam logic [3:0] THRESHOLDS = 4'd7;
 
-    localparam logic [3:0] READY = 4'd9;
-    localparam logic [3:0] FAULT = 4'd10;
+    // State codes of seq, where ADAPT, RECENTRE, READAPT, CHECK and READY run in order
+    localparam logic [3:0] SETTLE = 4'd1;
+    localparam logic [3:0] ADAPT  = 4'd5;
+    localparam logic [3:0] READY  = 4'd9;
+    localparam logic [3:0] FAULT  = 4'd10;
+
+    // Summer gain of each mode after reset, code 0 the lowest
+    localparam logic [1:0] SHORT_GAIN = 2'd0;
+    localparam logic [1:0] LONG_GAIN  = 2'd2;
 
     // Mode fields on the bus: CTLE code [3:0], starting tap [14:8] in sign and magnitude,
-    // starting dlev [22:16]. They are kept packed as {dlev, tap, ctle}.
+    // starting dlev [22:16], summer gain [25:24]. They are kept packed as {gain, dlev, tap, ctle}.
     logic [1:0]  control;
     logic        long_fibre;
-    logic [17:0] mode_short;
-    logic [17:0] mode_long;
-    logic [17:0] mode;
-    logic [17:0] mode_written;
+    logic [19:0] mode_short;
+    logic [19:0] mode_long;
+    logic [19:0] mode;
+    logic [19:0] mode_written;
     logic        changes_mode;
     logic [5:0]  tap_magnitude;
     logic [5:0]  tap_magnitude_out;
+    logic        saturated;
+    logic        threshold_saturated;
 
     assign run = control[0];
     assign long_fibre = control[1];
@@ -75,9 +85,13 @@ module regs (
     assign tap_pins = {tap < 0, tap_magnitude_out};
 
     // Convert loop codes for the slicers, error slicers offset by dlev
+    function automatic logic signed [9:0] threshold_sum(input logic [7:0] code, input logic [6:0] level);
+        return $signed({2'b00, code}) - 10'sd128 + $signed({3'b000, level});
+    endfunction
+
     function automatic logic [7:0] threshold(input logic [7:0] code, input logic [6:0] level);
         logic signed [9:0] sum;
-        sum = $signed({2'b00, code}) - 10'sd128 + $signed({3'b000, level});
+        sum = threshold_sum(code, level);
         if (sum > 10'sd127)
             return 8'h7f;
         else if (sum < -10'sd128)
@@ -86,13 +100,33 @@ module regs (
             return sum[7:0];
     endfunction
 
+    function automatic logic beyond_range(input logic [7:0] code, input logic [6:0] level);
+        logic signed [9:0] sum;
+        sum = threshold_sum(code, level);
+        return sum > 10'sd127 || sum < -10'sd128;
+    endfunction
+
     assign thr_d0 = threshold(trim_d0, 7'd0);
     assign thr_d1 = threshold(trim_d1, 7'd0);
     assign thr_e0 = threshold(trim_e0, dlev);
     assign thr_e1 = threshold(trim_e1, dlev);
 
+    // Flag an error threshold held at a rail, from ADAPT to READY
+    // The flag is kept until the next bring-up reaches SETTLE, so a saturation
+    // that adaptation later leaves is still seen at READY or after run is cleared.
+    assign saturated = beyond_range(trim_e0, dlev) || beyond_range(trim_e1, dlev);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            threshold_saturated <= 1'b0;
+        else if (state == SETTLE)
+            threshold_saturated <= 1'b0;
+        else if (saturated && state >= ADAPT && state <= READY)
+            threshold_saturated <= 1'b1;
+    end
+
     // Find writes that change the selected channel mode while run stays set
-    assign mode_written = {wdata[22:16], wdata[14:8], wdata[3:0]};
+    assign mode_written = {wdata[25:24], wdata[22:16], wdata[14:8], wdata[3:0]};
 
     always_comb begin
         changes_mode = 1'b0;
@@ -106,13 +140,14 @@ module regs (
         end
     end
 
-    // Write port and CTLE code
+    // Write port, CTLE code and summer gain
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             control     <= 2'b10;
-            mode_short  <= {7'd127, 7'd14, 4'd0};
-            mode_long   <= {7'd58, 7'd18, 4'd5};
+            mode_short  <= {SHORT_GAIN, 7'd33, 7'd12, 4'd0};
+            mode_long   <= {LONG_GAIN, 7'd43, 7'd12, 4'd5};
             ctle        <= 4'd0;
+            sgain       <= 2'd0;
             mode_change <= 1'b0;
         end else begin
             mode_change <= changes_mode;
@@ -124,10 +159,17 @@ module regs (
                     default: ;
                 endcase
             end
-            if (mode_apply)
-                ctle <= mode[3:0];
+            if (mode_apply) begin
+                ctle  <= mode[3:0];
+                sgain <= mode[19:18];
+            end
         end
     end
+
+    // Place a mode's fields on the bus
+    function automatic logic [31:0] mode_fields(input logic [19:0] fields);
+        return {6'd0, fields[19:18], 1'b0, fields[17:11], 1'b0, fields[10:4], 4'd0, fields[3:0]};
+    endfunction
 
     // Read port, one cycle after the address
     always_ff @(posedge clk or negedge rst_n) begin
@@ -136,11 +178,11 @@ module regs (
         end else begin
             case (addr)
                 CTRL:       rdata <= {30'd0, control};
-                MODE_SHORT: rdata <= {9'd0, mode_short[17:11], 1'b0, mode_short[10:4], 4'd0, mode_short[3:0]};
-                MODE_LONG:  rdata <= {9'd0, mode_long[17:11], 1'b0, mode_long[10:4], 4'd0, mode_long[3:0]};
-                STATUS:     rdata <= {6'd0, cal_clipped, cal_flags, 1'b0, fault_dac, fault_reason, fault_step,
-                                      state == FAULT, state == READY, state};
-                CODES:      rdata <= {1'b0, dlev, 1'b0, tap_pins, 4'd0, ctle, rdac_code};
+                MODE_SHORT: rdata <= mode_fields(mode_short);
+                MODE_LONG:  rdata <= mode_fields(mode_long);
+                STATUS:     rdata <= {5'd0, threshold_saturated, cal_clipped, cal_flags, 1'b0, fault_dac,
+                                      fault_reason, fault_step, state == FAULT, state == READY, state};
+                CODES:      rdata <= {1'b0, dlev, 1'b0, tap_pins, 2'd0, sgain, ctle, rdac_code};
                 TRIMS:      rdata <= {trim_e1, trim_e0, trim_d1, trim_d0};
                 PRBS:       rdata <= {15'd0, prbs_seeded, prbs_errors};
                 THRESHOLDS: rdata <= {thr_e1, thr_d1, thr_e0, thr_d0};

@@ -13,6 +13,7 @@ module sumlux_logic (
 
     output logic [7:0]  rdac,
     output logic [3:0]  ctle,
+    output logic [1:0]  sgain,
     output logic [6:0]  tap,
     output logic        zero,
     output logic [7:0]  thr_d0,
@@ -198,6 +199,7 @@ module sumlux_logic (
         .tap_start    (tap_start),
         .dlev_start   (dlev_start),
         .ctle         (ctle),
+        .sgain        (sgain),
         .tap_pins     (tap),
         .thr_d0       (thr_d0),
         .thr_d1       (thr_d1),

@@ -19,9 +19,11 @@ from tb.trace import STATES, TrainingTrace  # noqa: E402
 REASONS = ("NONE", "TIMEOUT", "RANGE", "ERRORS")
 DACS = ("rdac", "d0", "d1", "e0", "e1")
 
+SATURATION_STATES = ("ADAPT", "RECENTRE", "READAPT", "CHECK", "READY")
+
 REGISTERS = ("CTRL", "MODE_SHORT", "MODE_LONG", "STATUS", "CODES", "TRIMS", "PRBS", "THRESHOLDS")
 CTRL, MODE_SHORT, MODE_LONG, STATUS, CODES, TRIMS, PRBS, THRESHOLDS = range(len(REGISTERS))
-OUTPUTS = ("rdac", "ctle", "tap", "zero", "thr_d0", "thr_e0", "thr_d1", "thr_e1", "status", "reg_rdata")
+OUTPUTS = ("rdac", "ctle", "sgain", "tap", "zero", "thr_d0", "thr_e0", "thr_d1", "thr_e1", "status", "reg_rdata")
 
 
 def signed8(value):
@@ -32,9 +34,11 @@ def tap_from_pins(value):
     return -(value & 63) if value & 64 else value & 63
 
 
-def mode_word(ctle, tap, dlev):
+def mode_word(section):
+    tap = section["tap_start"]
     magnitude = abs(tap)
-    return ctle | (magnitude << 8) | ((1 << 14) if tap < 0 else 0) | (dlev << 16)
+    return (section["ctle"] | (magnitude << 8) | ((1 << 14) if tap < 0 else 0) | (section["dlev_start"] << 16)
+            | (section["gain"] << 24))
 
 
 def decode_status(value):
@@ -47,6 +51,7 @@ def decode_status(value):
         "fault_dac": DACS[(value >> 12) & 7] if ((value >> 12) & 7) < len(DACS) else "none",
         "flags": {name: bool(flags >> index & 1) for index, name in enumerate(DACS)},
         "clipped": {name: bool(clipped >> index & 1) for index, name in enumerate(DACS)},
+        "threshold_saturated": bool(value >> 26 & 1),
     }
 
 
@@ -119,6 +124,16 @@ def fibre_model(case, fibre, seed):
     )
 
 
+def error_threshold_saturated(dut):
+    """Whether trim plus dlev lies beyond the 8-bit range at either error slicer."""
+    level = int(dut.adaptation.dlev.value)
+    for name in ("trim_e0", "trim_e1"):
+        total = int(getattr(dut.calibration, name).value) - 128 + level
+        if not -128 <= total <= 127:
+            return True
+    return False
+
+
 def trace_codes(dut):
     return {
         "state": int(dut.status.value) & 15,
@@ -134,7 +149,8 @@ async def follow(dut, label, source, case, cycle, stop_at=None, stop_after=0, tr
     light_off_at = case.get("light_off_at")
     last = cycle + case.get("max_cycles", 40000)
     steps = [] if state is None else [{"state": state, "cycle": cycle}]
-    record = {"state": state, "steps": steps, "adapt_start": None, "recentre_tap": None, "adapt_trace": []}
+    record = {"state": state, "steps": steps, "adapt_start": None, "recentre_tap": None, "adapt_trace": [],
+              "sgain_applied": None, "saturation_seen": False}
     entered = cycle
 
     # A write that left the sequencer in READY or FAULT has nothing more to follow
@@ -162,6 +178,15 @@ async def follow(dut, label, source, case, cycle, stop_at=None, stop_after=0, tr
             break
         if now in ("ADAPT", "READAPT"):
             record["adapt_trace"].append((tap_from_pins(int(dut.tap.value)), int(dut.adaptation.dlev.value)))
+        # Keep the gain that MODE applied, and the saturation since SETTLE
+        if now == "SETTLE":
+            record["sgain_applied"] = None
+            record["saturation_seen"] = False
+        if now == "CAL_SLICER" and cycle == entered:
+            record["sgain_applied"] = int(dut.sgain.value)
+        if now in SATURATION_STATES and not record["saturation_seen"]:
+            record["saturation_seen"] = error_threshold_saturated(dut)
+
         if now == "ADAPT" and cycle == entered + 3:
             record["adapt_start"] = {"tap": tap_from_pins(int(dut.tap.value)), "dlev": int(dut.adaptation.dlev.value)}
         if now == "RECENTRE" and cycle == entered:
@@ -194,7 +219,7 @@ async def change_mode(dut, source, case, fibre, label, cycle):
         words = {}
         for name, register in (("short", MODE_SHORT), ("long", MODE_LONG)):
             section = dict(case["params"][name], **case["rewrite_mode"])
-            words[name] = (register, mode_word(section["ctle"], section["tap_start"], section["dlev_start"]))
+            words[name] = (register, mode_word(section))
         await write_register(dut, *words["long" if fibre == "short" else "short"])
         for _ in range(8):
             await RisingEdge(dut.ck100)
@@ -243,7 +268,7 @@ async def train_case(dut):
     for address, name in ((MODE_SHORT, "short"), (MODE_LONG, "long")):
         section = dict(params[name])
         section.update(case.get("mode", {}) if name == fibre else {})
-        await write_register(dut, address, mode_word(section["ctle"], section["tap_start"], section["dlev_start"]))
+        await write_register(dut, address, mode_word(section))
     await write_register(dut, CTRL, 1 | (2 if fibre == "long" else 0))
 
     # Follow the sequencer to READY or FAULT
@@ -254,7 +279,7 @@ async def train_case(dut):
         # Change the mode, then follow the retraining
         before = {
             "state": record["state"], "cycles": record["cycle"], "steps": record["steps"],
-            "ctle": int(dut.ctle.value), "rdac": int(dut.rdac.value),
+            "ctle": int(dut.ctle.value), "sgain": int(dut.sgain.value), "rdac": int(dut.rdac.value),
             "tap": tap_from_pins(int(dut.tap.value)), "dlev": int(dut.adaptation.dlev.value),
             "prbs_errors": int(dut.link_check.errors.value),
         }
@@ -291,6 +316,9 @@ async def train_case(dut):
         "adapt_spread": spread,
         "rdac": codes & 255,
         "ctle": (codes >> 8) & 15,
+        "gain": (codes >> 12) & 3,
+        "sgain_applied": record["sgain_applied"],
+        "saturation_seen": record["saturation_seen"],
         "tap": tap_from_pins((codes >> 16) & 127),
         "dlev": (codes >> 24) & 127,
         "trims": {name: (trims >> 8 * index) & 255 for index, name in enumerate(("d0", "d1", "e0", "e1"))},
@@ -317,6 +345,7 @@ def compare_pins(dut, result):
     trims = result["trims"]
     expected = {
         "rdac": result["rdac"],
+        "sgain": result["gain"],
         "tap": result["tap"],
         "thr_d0": expected_threshold(trims["d0"], 0),
         "thr_d1": expected_threshold(trims["d1"], 0),
@@ -325,6 +354,7 @@ def compare_pins(dut, result):
     }
     pins = {
         "rdac": int(dut.rdac.value),
+        "sgain": int(dut.sgain.value),
         "tap": tap_from_pins(int(dut.tap.value)),
         **{name: signed8(int(getattr(dut, name).value)) for name in ("thr_d0", "thr_d1", "thr_e0", "thr_e1")},
     }

@@ -13,7 +13,6 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model.bitlevel import load  # noqa: E402
 from tb import trace, train  # noqa: E402
 from tb.trace import STATES  # noqa: E402
 
@@ -106,7 +105,7 @@ def main():
     args = parser.parse_args()
 
     try:
-        params = load(args.params)
+        params = train.load_params(args.params)
     except (OSError, ValueError) as failure:
         print(f"error: {failure}", file=sys.stderr)
         return 2

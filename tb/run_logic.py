@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model.bitlevel import SLICERS, BitLevel, load  # noqa: E402
+from model.bitlevel import SLICERS, BitLevel  # noqa: E402
 from model.crossing import search  # noqa: E402
 from tb import trace, train  # noqa: E402
 
@@ -24,6 +24,7 @@ CHECK_BITS = 127 * 400
 WINDOW = 1016
 DITHER_CODES = 2
 DLEV_RAIL = 127
+THRESHOLD_RAIL = 127
 TRACE_STEP = 32
 
 # Sign-sign LMS settles anywhere in the gap between ISI clusters of the ones,
@@ -130,12 +131,38 @@ def clipping_offset(params, lsb_ua):
 
 
 def summary(result):
+    saturated = ", error threshold saturated" if result["threshold_saturated"] else ""
     if result["state"] == "FAULT":
         dac = f", {result['fault_dac']}" if result["fault_step"].startswith("CAL_") else ""
-        return f"FAULT at {result['fault_step']} ({result['fault_reason']}{dac})"
-    return (f"READY: rdac {result['rdac']}, tap {result['tap']}, dlev {result['dlev']}, "
+        return f"FAULT at {result['fault_step']} ({result['fault_reason']}{dac}), sgain {result['gain']}{saturated}"
+    return (f"READY: rdac {result['rdac']}, sgain {result['gain']}, tap {result['tap']}, dlev {result['dlev']}, "
             f"thr {result['thr_d0']} {result['thr_e0']} {result['thr_d1']} {result['thr_e1']}, "
-            f"PRBS errors {result['prbs_errors']}")
+            f"PRBS errors {result['prbs_errors']}{saturated}")
+
+
+def final_mode(params, fibre, case):
+    """The channel mode that the last bring-up of a case runs on."""
+    if case.get("switch_to"):
+        return dict(params[case["switch_to"]], **case.get("rewrite_mode", {}))
+    return dict(params[fibre], **case.get("mode", {}))
+
+
+def check_gain(result, params, fibre, case, misses):
+    """sgain must carry the summer gain of the mode in use once MODE has applied it."""
+    gain = final_mode(params, fibre, case)["gain"]
+    applied = result["sgain_applied"]
+    if applied is None:
+        misses.append("the last bring-up never left MODE, so the applied summer gain was not seen")
+    elif applied != gain:
+        misses.append(f"sgain {applied} after MODE, the mode gives {gain}")
+
+
+def check_saturation_bit(result, misses):
+    """The STATUS bit against the bench's own watch of trim plus dlev from ADAPT on."""
+    if result["threshold_saturated"] != result["saturation_seen"]:
+        seen = "saw" if result["saturation_seen"] else "did not see"
+        misses.append(f"STATUS saturation bit {int(result['threshold_saturated'])}, while the bench {seen} "
+                      f"trim plus dlev beyond the 8-bit range from ADAPT on")
 
 
 def expect_ready(result, misses):
@@ -179,6 +206,8 @@ def run_case(name, corner, params, fibre, check, case):
     start = time.time()
     result = train.train(params, fibre, label=f"{name} at {corner}", **case)
     misses = list(result["pin_mismatches"])
+    check_gain(result, params, fibre, case, misses)
+    check_saturation_bit(result, misses)
     note = check(result, params, fibre, case, misses)
     return {
         "name": name, "corner": corner, "misses": misses,
@@ -241,6 +270,8 @@ def check_switch(result, params, fibre, case, misses):
     if before["state"] == "READY":
         if before["ctle"] != params[fibre]["ctle"]:
             misses.append(f"CTLE {before['ctle']} on the {fibre} fibre, mode gives {params[fibre]['ctle']}")
+        if before["sgain"] != params[fibre]["gain"]:
+            misses.append(f"sgain {before['sgain']} on the {fibre} fibre, mode gives {params[fibre]['gain']}")
         if before["prbs_errors"]:
             misses.append(f"{before['prbs_errors']} PRBS errors on the {fibre} fibre")
     if case.get("clear_run") and before["stopped_state"] != "RESET":
@@ -257,18 +288,21 @@ def check_switch(result, params, fibre, case, misses):
     section = dict(params[other], **case.get("rewrite_mode", {}))
     if result["ctle"] != section["ctle"]:
         misses.append(f"CTLE {result['ctle']} after the switch, the {other} mode gives {section['ctle']}")
+    if result["gain"] != section["gain"]:
+        misses.append(f"sgain {result['gain']} after the switch, the {other} mode gives {section['gain']}")
     start = result["adapt_start"]
     if start is None or (start["tap"], start["dlev"]) != (section["tap_start"], section["dlev_start"]):
         misses.append(f"ADAPT started from {start}, the {other} mode gives tap {section['tap_start']} "
                       f"and dlev {section['dlev_start']}")
     first = f"{before['state']} on the {fibre} fibre at cycle {before['cycles']}"
     if before["state"] == "READY":
-        first += f" (CTLE {before['ctle']}, rdac {before['rdac']}, tap {before['tap']}, dlev {before['dlev']})"
+        first += (f" (CTLE {before['ctle']}, sgain {before['sgain']}, rdac {before['rdac']}, tap {before['tap']}, "
+                  f"dlev {before['dlev']})")
     if case.get("clear_run"):
         first += f", run cleared to {before['stopped_state']}"
     if case.get("rewrite_mode"):
         first += f", {before['unselected_state']} after the other mode register was written"
-    return (f"{first}, then {before['restart_state']}; CTLE {result['ctle']}, "
+    return (f"{first}, then {before['restart_state']}; CTLE {result['ctle']}, sgain {result['gain']}, "
             f"ADAPT from tap {start['tap'] if start else None} and dlev {start['dlev'] if start else None}, "
             f"trims {trims}; {note}")
 
@@ -330,6 +364,34 @@ def check_dlev_hold(result, params, fibre, case, misses):
     if start is None or start["dlev"] != case["mode"]["dlev_start"]:
         misses.append(f"ADAPT started at dlev {None if start is None else start['dlev']}")
     return note + (f", ADAPT from dlev {start['dlev']}" if start else "")
+
+
+def error_reach(result):
+    """Highest dlev that each error slicer follows before its threshold saturates."""
+    return {name: min(DLEV_RAIL, THRESHOLD_RAIL - (result["trims"][name] - 128)) for name in ("e0", "e1")}
+
+
+def check_error_reach(result, params, fibre, case, misses):
+    expect_ready(result, misses)
+    note = trims_near(result, params, fibre, case, ("d0", "d1", "e0", "e1"), misses)
+    if result["threshold_saturated"]:
+        misses.append("STATUS reports an error threshold saturated")
+    if not 0 < result["dlev"] < DLEV_RAIL:
+        misses.append(f"dlev {result['dlev']} on its rail")
+    reach = error_reach(result)
+    return note + f"; dlev {result['dlev']}, reach of e0 and e1 {reach['e0']} and {reach['e1']}"
+
+
+def check_saturated(result, params, fibre, case, misses):
+    if not result["threshold_saturated"]:
+        misses.append("STATUS does not report the saturated error threshold")
+    note = trims_near(result, params, fibre, case, ("e0", "e1"), misses)
+    start = result["adapt_start"]
+    if start is None or start["dlev"] != case["mode"]["dlev_start"]:
+        misses.append(f"ADAPT started at dlev {None if start is None else start['dlev']}")
+    reach = error_reach(result)
+    return (note + f"; ADAPT from dlev {start['dlev'] if start else None}, dlev {result['dlev']}, "
+            f"reach of e0 and e1 {reach['e0']} and {reach['e1']}")
 
 
 def check_centred(result, params, fibre, case, misses):
@@ -396,6 +458,13 @@ def cases(params):
                        {"slicer_offsets_mv": dict.fromkeys(("d0", "e0", "d1", "e1"), offset)}))
     listed.append(("starting dlev 40 with error-slicer offsets of +-10 mV", "typical", "long", check_dlev_hold,
                    {"slicer_offsets_mv": {"e0": 10.0, "e1": -10.0}, "mode": {"dlev_start": 40}}))
+
+    # Error-slicer offsets of +-60 mV at slow, where dlev trains highest
+    wide = {"e0": 60.0, "e1": -60.0}
+    listed.append(("long fibre 200 uA pp, error-slicer offsets of +-60 mV, threshold within range", "slow", "long",
+                   check_error_reach, {"slicer_offsets_mv": wide}))
+    listed.append(("long fibre, error-slicer offsets of +-60 mV and starting dlev 120, threshold saturates", "slow",
+                   "long", check_saturated, {"slicer_offsets_mv": wide, "mode": {"dlev_start": 120}}))
     for corner in CORNERS:
         section = params[corner]["long"]
         listed.append(("first post-cursor at 0.8 of the main", corner, "long", check_postcursor,
@@ -412,6 +481,8 @@ def cases(params):
                    {"switch_to": "short", "switch_at": "CAL_SLICER", "switch_after": 1500, "clear_run": True}))
     listed.append(("long mode rewritten at READY with a starting tap of zero", "typical", "long", check_switch,
                    {"switch_to": "long", "rewrite_mode": {"tap_start": 0}}))
+    listed.append(("long mode rewritten at READY with summer gain 3", "typical", "long", check_switch,
+                   {"switch_to": "long", "rewrite_mode": {"gain": 3}}))
     listed.append(("light removed after ADAPT", "typical", "long", check_dead_link, {"light_off_at": "CHECK"}))
     listed.append(("light removed after CAL_REPLICA, ADAPT times out", "typical", "long", check_timeout,
                    {"light_off_at": "ADAPT", "timeout_step": "ADAPT"}))
@@ -432,7 +503,7 @@ def main():
     for corner in CORNERS:
         path = Path(args.params_dir) / f"{corner}.toml"
         try:
-            params[corner] = load(path)
+            params[corner] = train.load_params(path)
         except (OSError, ValueError) as failure:
             print(f"error: {failure}", file=sys.stderr)
             return 2

@@ -15,6 +15,8 @@ if str(ROOT) not in sys.path:
 
 from model.bitlevel import FIBRES, load  # noqa: E402
 
+GAIN_CODES = (0, 3)
+
 RTL = ("reset_sync", "word_align", "prbs7_check", "offset_cal", "dfe_lms", "seq", "regs", "sumlux_logic")
 TOP = "sumlux_logic"
 
@@ -48,6 +50,25 @@ def simulator():
             raise SimulationError(f"the RTL did not compile: {failure}\n{detail}") from failure
         _build.update(runner=runner, folder=folder)
     return _build["runner"], _build["folder"]
+
+
+def gain_code(section, where):
+    """The summer gain code of one fibre's section, or raise ValueError."""
+    if "gain" not in section:
+        raise ValueError(f"{where} has no gain")
+    value = section["gain"]
+    low, high = GAIN_CODES
+    if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
+        raise ValueError(f"{where}.gain must be an integer from {low} to {high}, not {value!r}")
+    return value
+
+
+def load_params(path):
+    """Read model/params/<corner>.toml, each fibre's summer gain code included."""
+    params = load(path)
+    for fibre in FIBRES:
+        gain_code(params[fibre], f"{path} [{fibre}]")
+    return params
 
 
 def plain(value):
@@ -95,6 +116,7 @@ def train(params, fibre, seed=1, **case):
     for name in FIBRES:
         if name not in params:
             raise ValueError(f"the parameters have no [{name}] table")
+        gain_code(params[name], f"[{name}]")
     final = case.get("switch_to") or fibre
     if final not in FIBRES:
         raise ValueError(f"switch_to must be one of {FIBRES}, not {final!r}")
@@ -127,7 +149,7 @@ def toml_value(value):
 def codes_toml(result):
     """Lane codes first, then the record of the run."""
     lines = [f"# Codes found by the logic on the bit-level model at {result['corner']}"]
-    keys = ("fibre", "pp_ua", "rdac", "ctle", "tap", "thr_d0", "thr_e0", "thr_d1", "thr_e1",
+    keys = ("fibre", "pp_ua", "rdac", "ctle", "gain", "tap", "thr_d0", "thr_e0", "thr_d1", "thr_e1",
             "dlev", "clock_phase_ps", "state", "fault_step", "fault_reason", "prbs_errors")
     lines += [f"{key} = {toml_value(result[key])}" for key in keys]
     lines.append("")
@@ -149,7 +171,7 @@ def main():
     args = parser.parse_args()
 
     try:
-        params = load(args.params)
+        params = load_params(args.params)
     except (OSError, ValueError) as failure:
         print(f"error: {failure}", file=sys.stderr)
         return 2
@@ -162,8 +184,9 @@ def main():
 
     Path(args.out).write_text(codes_toml(result))
     print(f"{result['state']} after {result['cycles']} cycles: rdac {result['rdac']}, ctle {result['ctle']}, "
-          f"tap {result['tap']}, dlev {result['dlev']}, thresholds {result['thr_d0']} {result['thr_e0']} "
-          f"{result['thr_d1']} {result['thr_e1']}, PRBS errors {result['prbs_errors']}", flush=True)
+          f"gain {result['gain']}, tap {result['tap']}, dlev {result['dlev']}, "
+          f"thresholds {result['thr_d0']} {result['thr_e0']} {result['thr_d1']} {result['thr_e1']}, "
+          f"PRBS errors {result['prbs_errors']}", flush=True)
     print(f"codes written to {args.out}", flush=True)
     if result["state"] != "READY":
         print(f"error: FAULT at {result['fault_step']} ({result['fault_reason']})", file=sys.stderr)

@@ -7,7 +7,7 @@ from model.bitlevel import BitLevel, check_section, load
 from model.prbs import prbs7
 
 QUIET = {
-    "pp_ua": 200.0, "ctle": 9, "tap_start": 0, "dlev_start": 40,
+    "pp_ua": 200.0, "ctle": 9, "gain": 2, "tap_start": 0, "dlev_start": 40,
     "cursors_mv": [100.0], "main": 0,
     "gain_mv_per_ua": 1.0, "zero_ua": 0.0, "lsb_ua": 2.5, "tap_mv": 1.0, "thr_mv": 2.0,
     "frontend_noise_mv": 0.0, "slicer_noise_mv": 0.0, "slicer_offset_mv": 0.0, "phase_ps": 0.0,

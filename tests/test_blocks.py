@@ -161,7 +161,7 @@ def test_codes_near_the_mean_and_the_floor():
 
 
 def test_dc_pins_put_rdac_and_tap_on_sources():
-    codes = {"rdac": 79, "ctle": 9, "tap": 0, "thr_d0": 0, "thr_e0": 0, "thr_d1": 0, "thr_e1": 0}
+    codes = {"rdac": 79, "ctle": 9, "gain": 2, "tap": 0, "thr_d0": 0, "thr_e0": 0, "thr_d1": 0, "thr_e1": 0}
     pins = blocks.dc_pins(codes)
     assert pins[:8] == [f"rb{bit}" for bit in range(8)]
     assert pins[8:12] == ["vdd", "vss", "vss", "vdd"]

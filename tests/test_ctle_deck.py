@@ -29,7 +29,7 @@ Vsp sp vss 0.2
 Vsn sn vss 0.2
 .ends ctle_stage
 
-.subckt summer inp inn tapp tapn tap0 tap1 tap2 tap3 tap4 tap5 tap6 zero outp outn ibias vdd vss
+.subckt summer inp inn tapp tapn tap0 tap1 tap2 tap3 tap4 tap5 tap6 zero sgain0 sgain1 outp outn ibias vdd vss
 Vcm cm vss 0.8
 Ep outp cm inp inn 0.5
 En outn cm inp inn -0.5

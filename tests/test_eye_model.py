@@ -174,3 +174,48 @@ def test_pulse_sum_adds_every_whole_ui():
     assert eye_model.pulse_sum(t, pulse, 0.0) == pytest.approx(170.0, abs=1e-6)
     assert eye_model.pulse_sum(t, pulse, 0.5 * UI) == pytest.approx(170.0, abs=1e-6)
     assert eye_model.pulse_sum(t, 2 * pulse, 0.0) == pytest.approx(340.0, abs=1e-6)
+
+
+def test_curve_after_light_cursors_reproduces_a_tanh_slice():
+    print("test: a tanh slice after a linear channel, modelled from a pulse taken after zeros")
+    from model import prbs
+    light = np.linspace(-0.3, 1.3, 81)
+    scale = 200.0
+
+    def slice_mv(x):
+        return scale * np.tanh(1.5 * (x - 0.5))
+
+    level = slice_mv(light)
+    channel = np.array([0.05, 0.2, 0.55, 0.25, -0.05])
+    main = 2
+
+    # pulse of one bit after zeros, as the block runs take it, which carries the curve once
+    pulse = slice_mv(channel) - slice_mv(0.0)
+    bits = prbs.prbs7(200)
+    index = np.arange(20, 180)
+    truth = np.zeros(index.size)
+    for position, cursor in enumerate(channel):
+        truth += cursor * bits[index - (position - main)]
+    truth = slice_mv(truth)
+
+    modelled = eye_model.curve_levels(pulse, main, 0, 1.0, bits, index, light, level)
+    assert np.max(np.abs(modelled - truth)) < 0.5
+
+    # superposing the pulses alone misses the compression
+    linear = eye_model.levels(pulse, main, 0, 1.0, bits, index) + slice_mv(0.0)
+    assert np.max(np.abs(linear - truth)) > 15.0
+
+
+def test_curve_is_straight_beyond_the_sweep():
+    light = np.array([0.0, 0.5, 1.0])
+    level = np.array([-100.0, 0.0, 50.0])
+    assert eye_model.curve_value(light, level, -0.5) == pytest.approx(-200.0)
+    assert eye_model.curve_value(light, level, 1.5) == pytest.approx(100.0)
+    assert eye_model.curve_light(light, level, 25.0) == pytest.approx(0.75)
+
+
+def test_flat_top_of_the_curve_inverts_to_its_first_point():
+    light = np.array([0.0, 0.5, 1.0, 1.2, 1.4])
+    level = np.array([-100.0, 0.0, 80.0, 80.0, 80.0])
+    assert eye_model.curve_light(light, level, 80.0) == pytest.approx(1.0)
+    assert eye_model.curve_light(light, level, 40.0) == pytest.approx(0.75)

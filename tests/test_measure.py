@@ -157,3 +157,25 @@ def test_worst_in_both_orders():
     assert measure.worst({"even": 0.05, "odd": 0.03}) == ("odd", 0.03)
     with pytest.raises(ValueError):
         measure.worst({})
+
+
+def test_post_cursor_for_each_current_bit_known_answer():
+    print("test: fitting the post-cursor for each current bit on a level-dependent channel")
+    from model import prbs
+    bits = prbs.prbs7(300)
+    index = np.arange(10, 290)
+    current = bits[index]
+    previous = bits[index - 1]
+    values = -50.0 + 200.0 * current + 30.0 * bits[index + 1] + np.where(current == 1, 8.0, -4.0) * previous
+    values += -6.0 * bits[index - 2]
+    figures = measure.post_by_current_bit(values, bits, index)
+    assert figures["post_one_mv"] == pytest.approx(8.0, abs=1e-6)
+    assert figures["post_zero_mv"] == pytest.approx(-4.0, abs=1e-6)
+    # about half of the 12 mV interaction with the previous bit lands in the main cursor
+    assert figures["main_mv"] == pytest.approx(206.0, abs=2.0)
+
+
+def test_post_cursor_fit_refuses_too_few_values():
+    bits = np.array([0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0], dtype=np.uint8)
+    with pytest.raises(ValueError):
+        measure.post_by_current_bit(np.zeros(3), bits, np.array([6, 7, 8]))

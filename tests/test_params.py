@@ -6,7 +6,7 @@ import pytest
 
 from model import params
 
-SECTION = {"pp_ua": 200.0, "ctle": 9, "tap_start": 12, "dlev_start": 45, "cursors_mv": [1.5, 60.2, 180.4, 20.1],
+SECTION = {"pp_ua": 200.0, "ctle": 9, "gain": 2, "tap_start": 12, "dlev_start": 45, "cursors_mv": [1.5, 60.2, 180.4, 20.1],
            "main": 2, "gain_mv_per_ua": 3.61, "zero_ua": 101.3, "lsb_ua": 2.47, "tap_mv": 0.98, "thr_mv": 2.01,
            "frontend_noise_mv": 1.21, "slicer_noise_mv": 0.83, "slicer_offset_mv": -0.4, "phase_ps": 161.0}
 

@@ -44,7 +44,7 @@ Rsp sp vss 1k
 Rsn sn vss 1k
 .ends slicer
 
-.subckt summer inp inn tapp tapn tap0 tap1 tap2 tap3 tap4 tap5 tap6 zero outp outn ibias vdd vss
+.subckt summer inp inn tapp tapn tap0 tap1 tap2 tap3 tap4 tap5 tap6 zero sgain0 sgain1 outp outn ibias vdd vss
 Bx x vss v={GAIN}*(v(inp)-v(inn)) {SIGN} {TAP}*(v(tapp)-v(tapn))/v(vdd)
 Rx x y 1k
 Cx y vss {CAP}
@@ -79,6 +79,10 @@ def deck_with_standins(dfe, **options):
     if ".include spice/dfe.sp" not in lines:
         raise AssertionError("bench/tap_loop.sp no longer includes spice/dfe.sp")
     body = [f".include {dfe}" if line == ".include spice/dfe.sp" else line for line in lines[1:]]
+
+    # Drop the .ic on the slicers' regenerative nodes, which the stand-ins lack. With the
+    # patched dfe that line made ngspice abort in malloc.
+    body = [line for line in body if not line.startswith(".ic v(xdfe.xd1.sp)")]
     header = (ROOT / "bench" / "corners" / "typical.inc").read_text()
     return lines[0] + "\n" + header + standins(**options) + "\n".join(body) + "\n"
 

@@ -1,0 +1,132 @@
+"""Superposition figure tests"""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import blocks, eye_model, superposition
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("lane", ROOT / "bench" / "lane.py")
+lane = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(lane)
+
+UI = blocks.UI
+PEAK = 2.0e-9
+STEP = 5e-12
+SIZE_MV = 400.0
+
+
+def linear_pulse(height_mv, stop=PEAK + (eye_model.POST + 2) * UI):
+    """Pulse of narrow bumps on the cursor instants around PEAK, in mV."""
+    t = np.arange(-UI, stop, STEP)
+    shape = sum(weight * np.exp(-0.5 * ((t - PEAK - offset * UI) / (0.25 * UI)) ** 2)
+                for offset, weight in ((-1, 0.05), (0, 1.0), (1, 0.25), (2, -0.1)))
+    return t, height_mv * shape
+
+
+def compressed(record, size_mv=SIZE_MV):
+    t, pulse = record
+    return t, size_mv * np.tanh(pulse / size_mv)
+
+
+def pulses(transfer, sign=1.0, height_mv=SIZE_MV):
+    return {(case, height): transfer(linear_pulse(sign * (-1 if case == "falling" else 1) * height_mv * scale))
+            for case in superposition.CASES
+            for height, scale in (("full", 1.0), ("quarter", superposition.QUARTER))}
+
+
+def test_linear_slice_gives_no_gap():
+    print("superposition: linear pulses")
+    figures = superposition.figures_of(pulses(lambda record: record))
+    assert figures["superposition_pct"] == pytest.approx(0.0, abs=1e-9)
+    for case in superposition.CASES:
+        assert figures[case]["instant_ps"] == pytest.approx(PEAK * 1e12, abs=STEP * 1e12)
+
+
+def test_tanh_compression_gives_the_gap_at_the_main_cursor():
+    print("superposition: tanh compression, main cursor at the tanh scale")
+    figures = superposition.figures_of(pulses(compressed))
+
+    # The linear main cursor equals the tanh scale, so the gap is
+    # (4 tanh(1/4) - tanh(1)) / tanh(1) = (0.979674 - 0.761594) / 0.761594
+    expected = 28.635
+    for case in superposition.CASES:
+        assert figures[case]["gap_pct"] == pytest.approx(expected, abs=0.01)
+        assert figures[case]["gap_cursor"] == 0
+        assert abs(figures[case]["main_mv"]) == pytest.approx(SIZE_MV * np.tanh(1.0), rel=1e-4)
+    assert figures["superposition_pct"] == pytest.approx(expected, abs=0.01)
+
+
+def test_falling_case_takes_the_trough():
+    figures = superposition.figures_of(pulses(compressed))
+    assert figures["falling"]["main_mv"] < 0 < figures["rising"]["main_mv"]
+    assert figures["falling"]["post_mv"] == pytest.approx(-figures["rising"]["post_mv"])
+    assert figures["falling"]["post_pct"] == pytest.approx(-figures["rising"]["post_pct"])
+
+
+def test_post_cursor_and_residuals():
+    figures = superposition.figures_of(pulses(lambda record: record))
+    t, pulse = linear_pulse(SIZE_MV)
+    post = np.interp(PEAK + UI, t, pulse)
+    assert figures["rising"]["post_mv"] == pytest.approx(post, rel=1e-3)
+    assert figures["rising"]["post_pct"] == pytest.approx(100 * post / SIZE_MV, rel=1e-3)
+
+    correction = 0.8 * post
+    residuals = superposition.residuals_pct(figures, correction)
+    assert residuals["one_pct"] == pytest.approx(100 * (post - correction) / SIZE_MV, rel=1e-3)
+    assert residuals["zero_pct"] == pytest.approx(100 * (post - correction) / SIZE_MV, rel=1e-3)
+
+
+def test_record_that_misses_the_last_cursor_raises():
+    print("superposition: record cut before the last post-cursor")
+    short = linear_pulse(SIZE_MV, stop=PEAK + (eye_model.POST - 0.5) * UI)
+    records = pulses(lambda record: record)
+    records[("rising", "quarter")] = (short[0], short[1] * superposition.QUARTER)
+    with pytest.raises(blocks.BlockError):
+        superposition.figures_of(records)
+    records = pulses(lambda record: record)
+    records[("falling", "full")] = (short[0], -short[1])
+    with pytest.raises(blocks.BlockError):
+        superposition.figures_of(records)
+
+
+def test_non_finite_value_raises():
+    records = pulses(lambda record: record)
+    t, pulse = records[("rising", "full")]
+    pulse = pulse.copy()
+    pulse[10] = np.nan
+    records[("rising", "full")] = (t, pulse)
+    with pytest.raises(blocks.BlockError):
+        superposition.figures_of(records)
+
+
+def test_wrong_polarity_raises():
+    with pytest.raises(blocks.BlockError):
+        superposition.figures_of(pulses(lambda record: record, sign=-1.0))
+
+
+def test_full_rising_deck_is_the_pulse_deck():
+    mode = lane.MODES["long"]
+    deck = superposition.pulse_deck("header.sp", "cells.sp", 1.14, "long", mode)
+    assert deck == blocks.pulse_deck("header.sp", "cells.sp", 1.14, "long", mode)
+
+
+def test_falling_quarter_deck_scales_the_bits_and_keeps_the_clocks():
+    mode = lane.MODES["short"]
+    deck = superposition.pulse_deck("header.sp", "cells.sp", 1.2, "short", mode, 1.0, -0.25)
+    assert "Vck0 ck0s 0 pulse(" in deck
+    points = [value for value in deck.split("Vbits bitsrc 0 pwl(")[1].split(")")[0].split() if value != "+"]
+    levels = [float(value) for value in points[1::2]]
+    assert min(levels) == pytest.approx(0.75)
+    assert max(levels) == pytest.approx(1.0)
+    assert levels[0] == levels[-1] == pytest.approx(1.0)
+
+
+def test_rising_post_cursor_falls_on_a_current_zero():
+    figures = {"rising": {"post_mv": 30.0, "main_mv": 100.0}, "falling": {"post_mv": -10.0, "main_mv": -125.0}}
+    residuals = superposition.residuals_pct(figures, 10.0)
+    assert residuals["zero_pct"] == pytest.approx(20.0)
+    assert residuals["one_pct"] == pytest.approx(0.0)

@@ -50,17 +50,21 @@ runs, and 3 ps rms of clock jitter.
 | Figure | Typical | Slow | Fast | Limit | From |
 |---|---|---|---|---|---|
 | Lane bit errors, codes from the logic | 0 in 141 | 0 in 140 | 0 in 141 | 0 in at least 127 | extracted TIA |
-| Lane inner eye at the slicer input, at the sampling instant (mV) | 152.4 | 208.7 | 100.8 | none | extracted TIA |
-| Model eye on the same bits, tap and instant (mV) | 189.7 | 305.3 | 121.1 | none | model |
-| Model against transistors, eye height (%) | 24.5 | 46.3 | 20.2 | at most 20 | both |
-| Energy, TIA to deserialiser with clock buffers (pJ/bit) | 3.21 | 2.45 | 4.10 | 16 (stretch 10), typical | extracted TIA |
-| Tap loop, slicer clock to the other summer within 10% (ps) | 346 | 488 | 251 | within the 625 ps UI | schematic |
-| Sample delay, bench edge to sampling instant (ps) | 109.6 | 148.4 | 84.6 | none | schematic |
-| Codes found: rdac, tap, dlev (CTLE 5) | 75, 18, 52 | 80, 34, 106 | 70, 13, 27 | none | logic on the model |
-| TIA output common mode, signal and replica (V) | 0.835, 0.834 | 0.760, 0.760 | 0.924, 0.923 | none | extracted TIA |
-| Long fibre opening at 1e-12 (mV) | 151.1 | 249.6 | 89.6 | at least 20 at slow | model |
-| Short fibre opening at 1e-12, 400 uA pp (mV) | 640.9 | 958.8 | 406.6 | at least 20 at slow | model |
-| Slicer decision noise (mV rms) | 0.99 | 1.05 | 1.01 | none | schematic |
+| Lane inner eye at the slicer input, at the sampling instant (mV) | 98.3 | 132.7 | 69.7 | none | extracted TIA |
+| Model eye on the same bits, tap, rdac and instant (mV) | 106.5 | 136.0 | 77.3 | none | model |
+| Model against transistors, eye height (%) | 8.30 | 2.46 | 10.92 | at most 20 | both |
+| Energy, TIA to deserialiser with clock buffers (pJ/bit) | 3.23 | 2.44 | 4.20 | 16 (stretch 10), typical; 5 at every corner (own row) | extracted TIA |
+| Tap loop, slicer clock to the other summer within 10% (ps) | 372 | 519 | 273 | within the 625 ps UI | schematic |
+| Sample delay, bench edge to sampling instant (ps) | 109.6 | 149.1 | 84.6 | none | schematic |
+| Codes found: rdac, tap, dlev (CTLE 5, gain 2) | 74, 12, 37 | 78, 22, 78 | 69, 8, 20 | none | logic on the model |
+| TIA output common mode, signal and replica (V) | 0.837, 0.834 | 0.764, 0.760 | 0.926, 0.923 | none | extracted TIA |
+| Long fibre opening at 1e-12 (mV) | 90.6 | 143.0 | 51.2 | at least 20 at slow, and at every corner (own row) | model |
+| Short fibre opening at 1e-12, 400 uA pp (mV) | 98.6 | 142.4 | 56.8 | at least 20 at slow, and at every corner (own row) | model |
+| Slicer decision noise (mV rms) | 0.86 | 1.04 | 1.28 | none | schematic |
+| Superposition gap, long and short fibre (% of the main cursor) | 21.7, 48.9 | 23.6, 99.0 | 18.2, 43.9 | at most 10 (own rows), not met | schematic blocks, extracted TIA |
+| First post-cursor left behind a one, long (lane) and short (pulses) (%) | 28.6, 12.1 | 27.7, 0.4 | 25.7, 10.3 | at most 10 (own rows), not met | both |
+| First post-cursor left behind a zero, long (lane) and short (pulses) (%) | 3.8, 0.0 | 1.6, 0.0 | 5.9, 0.0 | at most 10 (own rows) | both |
+| Error decision's kick at the data slicer's input (mV) | 0.01 | 0.00 | 0.03 | at most 5 (own row) | schematic |
 
 The tia bench drives the extracted TIA from the photodiode's 200 fF junction
 through pad_esd, with rdac at the short fibre's code on its input and a
@@ -82,42 +86,44 @@ corner).
 | Input node capacitance (fF) | 488 | 536 | 472 | none | extracted TIA |
 
 
-These come from the lane bench at each corner in a sign-off run of a clean
-clone (`.ci/run`); `signoff sim signoff/sumlux.toml lane --corner X` runs one
-corner (the lane bench also prints the model figures). The energy is
+These come from the lane bench at each corner
+(`signoff sim signoff/sumlux.toml lane --corner typical,slow,fast`, about
+5600 CPU seconds for the three corners), which also prints the model
+figures; `.ci/run` runs the same bench. The energy is
 the charge drawn from the slice's supply over the compared bits, plus the
 20 uA reference, times the supply voltage. The photodiode bias, which carries
 the mean photocurrent, and the logic inputs that load the words have supplies
 of their own and are not counted.
 
-The model's eye misses the 20% agreement at every corner. The slice's
-transfer from light to slicer input compresses the zero side, so the model's
-superposition of pulse responses overstates the eye. The three attempts and
-their figures are in the design notes (Model), and the row stays open. The
-short-fibre opening superposes a 400 uA pulse whose main cursor lies far
-beyond the summer's linear range, so it is optimistic. The recorded
-short-fibre lane at slow (`make lane-short`, extracted TIA, codes from the
-logic: rdac 147, tap 28, dlev 127) gives 0 errors in 140 bits and an inner eye
-of 763.7 mV, against 1015.6 mV from the model on the same bits (33.0%, over
-the 20% limit), and its eye is `doc/lane_eye_short.png`. The phase sweep at
-slow (`make phase-sweep`, extracted TIA) gives 0 errors at all nine phases
-from -100 to +100 ps, and the eye peaks at +50 ps (213.4 against 208.7 mV at
-the chosen phase), outside the 25 ps that the design review asks for
-(`doc/phase_sweep.png`). Both results are listed in `signoff/pending`.
+The model's eye on the lane's bits sums the pulse cursors as light and then
+applies the slice's static curve, measured by a light sweep in the dc deck of
+each corner, so that it agrees with the transistors within 11% (Design notes,
+Model). The slice is not linear at these light levels, mostly in the TIA, so
+the superposition and post-cursor rows of the gain plan are not met, and the
+statistical openings and the bit-level model, which superpose pulses, are
+estimates (Design notes, Gain plan). The recorded short-fibre lane at slow
+(`make lane-short`, extracted TIA, gain code 0, codes from the logic: rdac
+148, tap 24, dlev 50) gives 0 errors in 140 bits and an inner eye of 132.4 mV,
+against 149.9 mV from the model on the same bits (13.17%), and its eye is
+`doc/lane_eye_short.png`. The phase sweep at slow (`make phase-sweep`), run
+before the gain plan, peaked at +50 ps, outside the 25 ps that the design
+review asks for (`doc/phase_sweep.png`). The open items are listed in
+`signoff/pending`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| CTLE peaking at 800 MHz, slow, top and bottom code | 11.61 and -3.85 dB | at least 10, at most 2 | `signoff sim signoff/sumlux.toml ctle --corner slow` |
-| TIA output on a run of zeros, ss, 1.14 V, 0 C | 0.655 V | at least 0.60 (own row) | `signoff sim signoff/sumlux.toml cold --corner slow --at temp=0` |
-| First CTLE tail VDS on a run of zeros, ss, 1.14 V, 0 C | 0.160 V | at least 0.15 (own row) | the same run |
+| CTLE peaking at 800 MHz, slow, top and bottom code, four summers at gain code 2 as load | 11.72 and -3.73 dB | at least 10, at most 2 | `signoff sim signoff/sumlux.toml ctle --corner slow` |
+| TIA output on a run of zeros, ss, 1.14 V, 0 C | 0.659 V | at least 0.60 (own row) | `signoff sim signoff/sumlux.toml cold --corner slow --at temp=0` |
+| First CTLE tail VDS on a run of zeros, ss, 1.14 V, 0 C | 0.163 V | at least 0.15 (own row) | the same run |
 | TIA cell: DRC errors, LVS, area, wiring | 0, match, 398.6 um2, 37.2 fF | 0 and a match | `signoff run signoff/tia.toml` |
 | TIA cell input resistance, replica's sink and 350 fF, extracted | 156.8 to 251.9 ohm (fast to slow) | at most 300 ohm (own row) | the same run |
 | rdac worst step over all codes, 20 mismatch samples, typical | +0.415 LSB (sample 11, code 176) | above 0 (own row) | `signoff sim signoff/sumlux.toml rdac --corner typical --samples 20` |
-| Slicer residual offset after trim, worst of four over 20 mismatch samples, typical | 8.63 mV (sample 10, e1 at the midscale carry), 4.38 mV or less in the other 19 | at most 12 mV | `signoff sim signoff/sumlux.toml slicer --corner typical --samples 20` |
-| Slicer offset before trim, same run | 58.88 mV (sample 8) | none | the same run |
-| Logic bench: failures, cases, unknown outputs after reset | 0, 37, 0 | 0, at least 6, 0 | `make logic` |
-| Tap loop through both halves of the DFE, 5 mV decision, typical, slow, fast | 375, 515, 274 ps | at most 625 ps (own row) | `signoff sim signoff/sumlux.toml tap_loop --corner slow` |
-| Tap step at the other half's summer, same runs, signed positive when it subtracts | 196.8, 263.2, 167.9 mV | above 0 (own row) | the same runs |
+| Slicer residual offset after trim, worst of four over 20 mismatch samples, typical | 9.13 mV (sample 10, e1 at the midscale carry), 6.13 mV or less in the other 19 | at most 12 mV | `signoff sim signoff/sumlux.toml slicer --corner typical --samples 20` |
+| Slicer offset before trim, same run | 64.13 mV (sample 8) | none | the same run |
+| Logic bench: failures, cases, unknown outputs after reset | 0, 40, 0 | 0, at least 6, 0 | `make logic` |
+| Tap loop through both halves of the DFE, 5 mV decision, typical, slow, fast | 385, 536, 280 ps | at most 625 ps (own row) | `signoff sim signoff/sumlux.toml tap_loop --corner slow` |
+| Tap loop at ss, 1.14 V, 0 C | 587 ps | at most 610 ps (own row) | `signoff sim signoff/sumlux.toml tap_loop --corner slow --at temp=0` |
+| Tap step at the other half's summer, same runs, signed positive when it subtracts | 174.2, 222.9, 153.3 mV | above 0 (own row) | the same runs |
 
 The figures in the table above are schematic runs except the TIA cell's,
 which are extracted, and the logic bench, which runs the RTL in Icarus around
@@ -151,7 +157,7 @@ corner.
 ## Blocks
 
 Every leaf block is one hand-written SPICE subcircuit in `spice/`, on sg13_lv
-MOS, rsil and cap_cmim, with junction areas and estimated wire loads. The
+MOS, rsil, rppd and cap_cmim, with junction areas and estimated wire loads. The
 levels above (`afe.sp`, `dfe.sp`, `slice.sp`) only connect leaves.
 
 | Block | Ports | Function |
@@ -161,7 +167,7 @@ levels above (`afe.sp`, `dfe.sp`, `slice.sp`) only connect leaves.
 | bias | iref, vb, isink, repsink, irdac, ictle1, ictle2, isume, isumo, vdd, vss | Reference mirrors, rsil-tracking TIA sink reference, replica input load (32 uA and 350 fF) |
 | rdac | out, code0 to code7, iref, vdd, vss | 8-bit NMOS sink at the signal TIA's input, 2.5 uA a code, its upper five bits thermometer-coded into 31 segments of eight units |
 | ctle_stage | inp, inn, outp, outn, rs0, rs1, cs0, cs1, ibias, vdd, vss | Source-degenerated pair with switched Rs and Cs |
-| summer | inp, inn, tapp, tapn, tap0 to tap6, zero, outp, outn, ibias, vdd, vss | Main pair plus a tap pair steered by the other half's decision, output common mode held at 0.75 vdd |
+| summer | inp, inn, tapp, tapn, tap0 to tap6, zero, sgain0, sgain1, outp, outn, ibias, vdd, vss | Lightly degenerated main pair plus a tap pair steered by the other half's decision, two output shunts for the gain code (0.35 to 1.54), output common mode held at 0.75 vdd; each half has one for its data slicer and one for its error slicer |
 | slicer | inp, inn, thr0 to thr7, ck, q, qb, vdd, vss | StrongARM latch with SR latch, neutralised input pair and a threshold DAC of 1.9 to 2.5 mV a code, its upper three bits thermometer-coded |
 | thermo | b0 to b2, t1 to t7, n1 to n7, vdd, vss | Static three-bit to seven-line thermometer decoder inside each slicer's threshold DAC |
 | clkbuf | ck0, ck180, cke, cko, ckd, vdd, vss | CMOS clock buffers for the slicers and the divider |
@@ -282,12 +288,13 @@ because the platform's RCX rules hold a single corner.
 |---|---|---|---|
 | Period of ck100 (ns) | 10 | 10 | at most 10 |
 | Derate (%) | 5 | 5 | at least 5 |
-| Setup slack (ns) | 1.305 | 1.957 | at least 0 |
-| Hold slack (ns) | 0.264 | 0.096 | at least 0 |
+| Setup slack (ns) | 1.225 | 1.979 | at least 0 |
+| Hold slack (ns) | 0.229 | 0.100 | at least 0 |
 | Routing DRC, antenna and unrouted nets | 0 | 0 | 0 |
 
-These come from the flow bench in the sign-off run of a clean clone, on the
-routed layout with the flow's RC extraction.
+These come from one run of `flow/run_flow.py` on the logic with the summer
+gain field (about 1010 CPU seconds), on the routed layout with the flow's RC
+extraction.
 
 ## Folders
 

@@ -37,8 +37,8 @@ and keep `run` set. A write that changes the selected channel mode while
 included. That is a write to CTRL that flips the fibre bit with `run` still
 set, or a write that changes a field of the selected mode register. The
 sequencer enters SETTLE one cycle after the write takes effect, clears the tap,
-dlev and the PRBS count, and then applies the new mode's CTLE code in MODE and
-its starting tap and dlev in ADAPT. rdac and the slicer trims keep their codes
+dlev and the PRBS count, and then applies the new mode's CTLE code and summer
+gain in MODE and its starting tap and dlev in ADAPT. rdac and the slicer trims keep their codes
 until the offset loop measures them again. A write of the same value, or a
 write to the mode register that is not selected, leaves bring-up running.
 
@@ -49,7 +49,7 @@ by a restart or by clearing `run` never reports to the next bring-up.
 |---|---|---|---|
 | 0 | RESET | Waits for `run` | none |
 | 1 | SETTLE | Waits 64 cycles | 128 |
-| 2 | MODE | Applies the CTLE code of the selected channel mode | 16 |
+| 2 | MODE | Applies the CTLE code and summer gain of the selected channel mode | 16 |
 | 3 | CAL_SLICER | Trims d0, d1, e0 and e1 in turn with `zero` asserted | 12,000 |
 | 4 | CAL_REPLICA | Centres rdac on live data at d0, with the tap and dlev at zero | 3,000 |
 | 5 | ADAPT | Loads the mode's starting tap and dlev, then adapts for 4,096 cycles, which must contain at least 4,096 ones | 8,192 |
@@ -94,6 +94,20 @@ flagged, and the sequencer then stops in FAULT with the reason RANGE.
 The slicers take `thr = code - 128`, and the error slicers take
 `thr = code - 128 + dlev`, saturated to -128 and 127.
 
+## Error threshold saturation
+
+An error slicer trimmed t codes above midscale (a loop code of 128 + t)
+follows dlev only up to 127 - t. Above that, its threshold is held at the rail
+while dlev still moves. The logic reports this in STATUS bit 26, which is set
+when `code - 128 + dlev` of e0 or e1 lies outside -128 to 127 at any cycle of
+ADAPT, RECENTRE, READAPT, CHECK or READY. The bit is sticky. It stays set
+through the rest of the bring-up, in FAULT and after `run` is cleared, and it
+is cleared only when the next bring-up enters SETTLE, so a saturation that
+adaptation passed through is still seen at READY. The bit does not fault the
+link. When you see it at READY, one error slicer has compared against a lower
+level than dlev, so dlev and the tap may have settled away from the values
+that the channel needs.
+
 ## DFE adaptation
 
 `dfe_lms` votes on bits decided as a one that have a zero after them and a
@@ -137,6 +151,7 @@ counts as 16 errors, so a dead link can never read as error free.
 | reg_rdata[31:0] | out | Register read data, one cycle after the address |
 | rdac[7:0] | out | rdac code |
 | ctle[3:0] | out | CTLE code {rs1 rs0 cs1 cs0} |
+| sgain[1:0] | out | Summer gain code to the slice's sgain1 and sgain0, 0 the lowest gain and 3 the highest |
 | tap[6:0] | out | DFE tap, magnitude in [5:0], [6] set for a negative tap |
 | zero | out | Shorts the summer inputs during CAL_SLICER |
 | thr_d0, thr_e0, thr_d1, thr_e1 [7:0] | out | Slicer thresholds, two's complement |
@@ -147,16 +162,18 @@ counts as 16 errors, so a dead link can never read as error free.
 | Address | Name | Access | Fields |
 |---|---|---|---|
 | 0 | CTRL | read, write | run [0], long fibre [1] (reset 0b10) |
-| 1 | MODE_SHORT | read, write | CTLE code [3:0], starting tap [14:8] in sign and magnitude, starting dlev [22:16] (reset 0, 14, 127) |
-| 2 | MODE_LONG | read, write | As MODE_SHORT (reset 5, 18, 58) |
-| 3 | STATUS | read | State code [3:0], READY [4], FAULT [5], state code of the failed step [9:6], fault reason [11:10], fault DAC [14:12], flags [20:16], clipped [25:21] |
-| 4 | CODES | read | rdac [7:0], CTLE [11:8], tap pins [22:16], dlev [30:24] |
+| 1 | MODE_SHORT | read, write | CTLE code [3:0], starting tap [14:8] in sign and magnitude, starting dlev [22:16], summer gain [25:24] (reset 0, 12, 33, 0) |
+| 2 | MODE_LONG | read, write | As MODE_SHORT (reset 5, 12, 43, 2) |
+| 3 | STATUS | read | State code [3:0], READY [4], FAULT [5], state code of the failed step [9:6], fault reason [11:10], fault DAC [14:12], flags [20:16], clipped [25:21], error threshold saturated [26] |
+| 4 | CODES | read | rdac [7:0], CTLE [11:8], summer gain [13:12], tap pins [22:16], dlev [30:24] |
 | 5 | TRIMS | read | Loop codes of d0 [7:0], d1 [15:8], e0 [23:16], e1 [31:24] |
 | 6 | PRBS | read | Error count [15:0], seeded [16] |
 | 7 | THRESHOLDS | read | thr_d0 [7:0], thr_e0 [15:8], thr_d1 [23:16], thr_e1 [31:24] |
 
 The reset values of MODE_SHORT and MODE_LONG are the channel modes that the
-model gives at the typical corner (`model/params/typical.toml`). The testbench
+model gives at the typical corner (`model/params/typical.toml`). The summer
+gain codes after reset are the parameters `SHORT_GAIN` and `LONG_GAIN` at the
+top of `regs.sv`, which is the only place that you change them. The testbench
 loads each corner's own modes before it sets `run`.
 
 A write to CTRL, MODE_SHORT or MODE_LONG that changes the selected channel
@@ -175,10 +192,26 @@ typical, slow and fast corners, prints each case with PASS or MISS, and ends
 with the failure count, the case count and the number of outputs left unknown
 after reset. It exits non-zero only when something could not run.
 
+The bench takes each fibre's summer gain from the `gain` key of its section in
+the parameter file, and a file without it is an error. In every case the bench
+checks that `sgain` carries the gain of the mode in use from the end of MODE,
+that the pins match the CODES register, and that STATUS bit 26 matches its
+own watch of trim plus dlev at e0 and e1 from ADAPT on.
+
+Two cases at slow put +60 mV of offset on e0 and -60 mV on e1 of the long
+fibre at 200 uA pp. e1 is then trimmed about 32 codes above midscale and
+follows dlev only to about 95 codes. The first case starts from the mode's own
+dlev and must reach READY with no PRBS errors, every trim within a code of
+minus its offset, the saturation bit clear and dlev off its rails. The second
+starts ADAPT from a dlev of 120 and must set the saturation bit.
+
 The channel-mode cases train one fibre, then change the fibre bit with `run`
 still set (at READY, during CAL_SLICER and during CAL_REPLICA) and swap the
 model's light on the same clock edge. They must retrain to READY on the new
-mode's CTLE code, starting tap and dlev, with the trims back within a code.
+mode's CTLE code, summer gain, starting tap and dlev, with the trims back
+within a code. Two more cases rewrite the long mode at READY, one with a
+starting tap of zero and one with a summer gain of 3, and must restart from
+SETTLE and apply the new field.
 
 `python3 tb/plot_training.py` trains each fibre at typical as the bench's
 ordinary cases do, with a trace of the state, the codes and the ones fraction
