@@ -562,23 +562,22 @@ superposition pulses of a corner take about 70 to 100 CPU seconds each at
 slow, and the light sweep is one ``.dc`` in the dc deck.
 
 Superposition is limited by the TIA
-  Pulses taken once outside the benches at the TIA output, at the CTLE
-  output and at the slicer input, with the superposition decks of
-  ``model/superposition.py`` and the TIA and CTLE outputs saved (schematic),
-  give on the long fibre at slow a gap of 28.2% at the TIA output, 21.6% at
-  the CTLE output and 29.3% at the slicer input with the former summer
-  (24.8%, 21.4% and 23.5% at typical), and 31.1%, 22.8% and 25.5% with the
-  present one. On the short fibre at slow the TIA alone gives 33.1%. M2
-  carries about 32 uA at the mean light, while a light swing of I moves it
-  by gm2*R1/(1 + gm2*R1) of I, about 55 uA on the long fibre. M2 therefore
-  cuts off on the ones, the feedback opens, and the transimpedance rises
-  toward 0.75 R1. The static curve of the slicer input against light at slow
-  (the lane bench's light sweep) runs from -188 mV on a run of zeros to
-  +343 mV on a run of ones. A cut after the TIA cannot bring the gap under
-  10%. M2 would need several times the light swing in bias at the same gm2,
-  which takes about 0.25 V more VSG2, and that moves the TIA output, the
-  CTLE input and the L5 headroom by as much. The superposition and
-  post-cursor rows stay in ``signoff/pending`` with their figures.
+  Pulses taken once outside the benches, with a copy of the pulse deck that
+  also saved the TIA and CTLE outputs (schematic TIA, long fibre, summers as
+  they were before the gain plan), give a gap of 28.2% at the TIA output,
+  21.6% at the CTLE output and 29.3% at the slicer input at slow, and 24.8%,
+  21.4% and 23.5% at typical. On the short fibre at slow the TIA alone gives
+  33.1%. The present summers give 23.6% at the slicer input at slow in the
+  lane bench. M2 carries about 32 uA at the mean light, while a light swing
+  of I moves it by gm2*R1/(1 + gm2*R1) of I, about 55 uA on the long fibre.
+  M2 therefore cuts off on the ones, the feedback opens, and the
+  transimpedance rises toward 0.75 R1. The lane bench's light sweep at slow
+  gives -192 mV at the low light level, +6 mV midway and +334 mV at the high
+  level. A cut after the TIA cannot bring the gap under 10%. M2 would need
+  several times the light swing in bias at the same gm2, which takes about
+  0.25 V more VSG2, and that moves the TIA output, the CTLE input and the L5
+  headroom by as much. The superposition and post-cursor rows stay in
+  ``signoff/pending`` with their figures.
 
 Degeneration shunted by its tails at slow
   The first gain code switched rsil branches in the pair's degeneration,
@@ -589,10 +588,11 @@ Degeneration shunted by its tails at slow
   degeneration is a fixed 0.4 kohm, which the tails barely load.
 
 Shunt parasitics lengthened the tap loop
-  A 12.8 kohm rsil shunt for code 2 hangs about 90 fF on the summer outputs,
-  and the tap loop at slow rose from 536 to 607 ps in ``bench/tap_loop.sp``
+  A 12.8 kohm rsil shunt for code 2, 914 um of 0.5 um rsil, hangs tens of fF
+  of body capacitance on the summer outputs, and the tap loop at slow was
+  607 ps in ``bench/tap_loop.sp``, against 536 ps with the shunt in rppd
   (row limit 625 ps, 610 ps less the aperture). That shunt is now rppd,
-  whose 12.3 um adds little capacitance. It takes 18% of the gain, so rppd's
+  whose 12.3 um adds little capacitance. It takes 17% of the gain, so rppd's
   smaller corner swing moves code 2 by about 6% over the corners.
 
 Tap-loop bench decisions went the wrong way
@@ -612,6 +612,17 @@ Kick figure counted the data slicer's own kick
   decision. The block run now reports as kick_dlev_mv the difference of the
   two runs from the clock edge to the data decision, which is the part that
   the error decision makes, and keeps the total as kick_dlev_total_mv.
+
+Superposition pulses with the clocks parked
+  A superposition deck with both clocks held low would take half the time
+  of a clocked one, but the operating point leaves each decision latch at
+  mid-rail, and the latch then resolves nanoseconds into the run and kicks
+  the other half's summer through the tap switches. With the latches held by
+  ``.ic``, the long fibre's zero level at the slicer input at slow still sat
+  at -311.8 mV against -278.9 mV with the clocks running, and the full
+  pulse's main cursor came out 8.6% lower (runs of the earlier summers). The
+  superposition pulses therefore run with the clocks, as the pulse runs do,
+  and each fibre's pulse run serves as its full rising pulse.
 
 Crossed corners
 ---------------

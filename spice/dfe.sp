@@ -7,7 +7,7 @@
 + cke cko isume isumo d0 e0 d1 e1 vdd vss
 
 * Give the data and error slicers of each half a summer of their own, tapped by the
-* other half, so that an error decision near dlev never kicks the data slicer's input.
+* other half, so that an error decision near dlev does not kick the data slicer's input.
 Xsume inp inn d1 d1b tap0 tap1 tap2 tap3 tap4 tap5 tap6 zero sgain0 sgain1 sume_p sume_n isume vdd vss summer
 Xerre inp inn d1 d1b tap0 tap1 tap2 tap3 tap4 tap5 tap6 zero sgain0 sgain1 erre_p erre_n isume vdd vss summer
 Xsumo inp inn d0 d0b tap0 tap1 tap2 tap3 tap4 tap5 tap6 zero sgain0 sgain1 sumo_p sumo_n isumo vdd vss summer

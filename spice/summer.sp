@@ -8,27 +8,27 @@ XMTP sp ctl vss vss sg13_lv_nmos w=6u l=0.5u ng=2 as=1.44p ad=1.02p ps=9.88u pd=
 XMTN sn ctl vss vss sg13_lv_nmos w=6u l=0.5u ng=2 as=1.44p ad=1.02p ps=9.88u pd=6.68u ; matches XMTP
 
 * main pair
-XM1 outn inp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=0.68p ps=7u pd=4.68u ; half of the earlier shared summer, so the CTLE load stays the same
+XM1 outn inp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=0.68p ps=7u pd=4.68u ; half size, because the data and error summers both load the CTLE
 XM2 outp inn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=0.68p ps=7u pd=4.68u ; matches XM1
 
 * Degenerate the pair with rsil for linear range
-XRG sp sn vss rsil w=0.5u l=28.6u ; 0.4 kohm typical, about 0.2 of the pair's own 1/gm
+XRG sp sn vss rsil w=0.5u l=28.6u ; 0.4 kohm typical, light enough that the tails barely load it at slow
 
 * Set the gain with shunts across the output, so that the tap step scales with the
 * signal and the common-mode loop sees no change. A low code bit switches its shunt in,
 * through a PMOS switch, because the output sits near 0.75 vdd. Shunt A is rppd, because
-* 12.8 kohm of rsil would hang about 90 fF on the outputs and cost 60 ps of tap loop at
-* slow. It takes 18% of the gain, so rppd's smaller corner swing moves code 2 by about 5%.
+* 12.8 kohm of rsil would hang tens of fF on the outputs and cost 70 ps of tap loop at
+* slow. It takes 17% of the gain, so rppd's smaller corner swing moves code 2 by about 6%.
 * Shunt B is rsil and tracks the load.
 XRSA1 outp sa1 vss rppd w=0.5u l=12.3u ; half of shunt A, in at codes 0 and 2, gain 1.27 at code 2 for the long fibre
-XSSA sa1 sgain0 sa2 vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.02p ad=0.68p ps=7u pd=4.68u ; about 0.3 kohm against 12.8 kohm
+XSSA sa1 sgain0 sa2 vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.02p ad=0.68p ps=7u pd=4.68u ; small beside its 12.8 kohm shunt
 XRSA2 sa2 outn vss rppd w=0.5u l=12.3u ; half of shunt A
 XRSB1 outp sb1 vss rsil w=0.5u l=15.3u ; half of shunt B, in at codes 0 and 1, gain 0.35 at code 0 for the short fibre
-XSSB sb1 sgain1 sb2 vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=1.52p ad=1.52p ps=11.04u pd=11.04u ; about 0.15 kohm against 0.43 kohm, which moves code 0 by 2% over the corners
+XSSB sb1 sgain1 sb2 vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=1.52p ad=1.52p ps=11.04u pd=11.04u ; its on-resistance beside the 0.43 kohm shunt moves code 0 by 2% over the corners
 XRSB2 sb2 outn vss rsil w=0.5u l=15.3u ; half of shunt B
 
 * loads
-XRLP vdd outp vss rsil w=0.5u l=115.2u ; 1.6 kohm typical, twice the shared summer's at half its current
+XRLP vdd outp vss rsil w=0.5u l=115.2u ; 1.6 kohm typical, for the output common mode at the half tail current
 XRLN vdd outn vss rsil w=0.5u l=115.2u ; matches XRLP
 
 * Hold the output common mode at 0.75 vdd. The tail current then follows 1/rsil, the
