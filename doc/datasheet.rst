@@ -562,9 +562,9 @@ The worst residual, 9.12 mV on e1 in sample 10, sits at the threshold DAC's
 midscale carry (code 128).
 
 The logic, routed by the kit's stock OpenROAD flow with a 5% derate, closes
-at a 10 ns period with 1.225 ns of setup and 0.229 ns of hold slack at slow,
-1.979 and 0.100 ns at fast, and no routing, antenna or unrouted-net violation
-(``flow/run_flow.py`` on the logic with the gain field, routed layout with the
+at a 10 ns period with 1.036 ns of setup and 0.264 ns of hold slack at slow,
+1.970 and 0.099 ns at fast, and no routing, antenna or unrouted-net violation
+(flow bench in the sign-off run of a clean clone, routed layout with the
 flow's nominal RC extraction).
 
 Plots

@@ -892,10 +892,11 @@ Sign-off run too long
   29.1 minutes. With the flow (about 1100 CPU seconds on two cores), the
   tap-loop bench and ten more logic cases added, three clean-clone runs took
   33.0, 32.1 and 40.6 minutes. The sign-off starts the slicer trim's samples before
-  the lanes, and the lane at slow spends about 10 of its 18 minutes in the
+  the lanes, and the lane at slow spent about 10 of its 18 minutes in the
   slicer block run, whose sampling and tap-loop runs wait for the threshold
-  search. No further cut is built, and the item is listed in
-  ``signoff/pending``.
+  search. With the gain plan's summers, a clean-clone run took 27.7 minutes
+  (spec check 1384 s, faults 230 s), although each lane corner now runs six
+  more pulses. The cause of the shorter run was not measured.
 
 A CTLE code slip does not close the long fibre's eye
   The circuit fault that must fail row model_long at slow was first tried as

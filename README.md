@@ -243,15 +243,10 @@ simulates that extraction in place of the TIA's schematic. Each run's last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the list of open items in
 `signoff/pending`, which CI prints on every run. A whole `.ci/run` on a
-clean clone of this design took 33.0, 32.1 and 40.6 minutes on 8 cores in
-three runs, 26.9, 24.9 and 34.0 of them in the spec check of
-`signoff/sumlux.toml` (most of it the slicer trim's 20 mismatch samples and
-the three lanes, with the flow beside them) and 5.1, 6.0 and 5.5 in its
-faults, so it misses the 30-minute aim.
-The sign-off starts the slicer trim's samples before the lanes, and the lane
-at slow then takes about 18 minutes, half of it in its block runs. Three runs of the design before
-the flow and the tap-loop bench were added took 27.1 to 44.0 minutes on the
-same machine.
+clean clone of this design took 27.7 minutes on 8 cores, 23.1 of them in the
+spec check of `signoff/sumlux.toml` (most of it the slicer trim's 20 mismatch
+samples and the three lanes, with the flow beside them) and 3.8 in its faults.
+Earlier forms of the design, before the gain plan, took 32.1 to 40.6 minutes.
 Rows of the project's own hold the front end's headroom at ss, 1.14 V, 0 C,
 rdac's monotonicity under mismatch, and the DFE's tap loop and sign. Four
 faults, each a patch applied to a copy, must be caught:
@@ -288,13 +283,12 @@ because the platform's RCX rules hold a single corner.
 |---|---|---|---|
 | Period of ck100 (ns) | 10 | 10 | at most 10 |
 | Derate (%) | 5 | 5 | at least 5 |
-| Setup slack (ns) | 1.225 | 1.979 | at least 0 |
-| Hold slack (ns) | 0.229 | 0.100 | at least 0 |
+| Setup slack (ns) | 1.036 | 1.970 | at least 0 |
+| Hold slack (ns) | 0.264 | 0.099 | at least 0 |
 | Routing DRC, antenna and unrouted nets | 0 | 0 | 0 |
 
-These come from one run of `flow/run_flow.py` on the logic with the summer
-gain field (about 1010 CPU seconds), on the routed layout with the flow's RC
-extraction.
+These come from the flow bench in the sign-off run of a clean clone, on the
+routed layout with the flow's RC extraction.
 
 ## Folders
 
