@@ -591,7 +591,7 @@ Each plot is committed with the script that makes it.
      - ``make margin-plot`` (``model/plot_margin.py``)
    * - ``doc/phase_sweep.png``
      - Lane errors and eye height against the bench clock phase at slow
-       (extracted TIA and model), run before the gain plan
+       (extracted TIA and model)
      - ``make phase-sweep`` (``model/plot_phase.py``)
    * - ``doc/training_trace.png``
      - Codes and the ones fraction at d0 against time through one bring-up
@@ -631,8 +631,9 @@ pulses. With the curve in the bit-level model, the offset loop would centre
 rdac 3 to 15 codes from the eye centre, and that model chose taps that opened
 the transistor eye by about 10%.
 
-The lane eye at slow peaked 50 ps later than the bench phase that the model
-chooses, in a sweep run before the gain plan.
+The lane eye at slow peaks 50 ps later than the bench phase that the model
+chooses (146.8 against 132.7 mV, ``make phase-sweep``). The model with the
+static curve peaks there too, but the phase is chosen on superposed pulses.
 
 The data slicer's own decision moves its input by up to 8.6 mV before it
 decides at ff with inputs near dlev (2.9 to 3.5 mV at ss), while the error

@@ -450,8 +450,17 @@ Lane eye peaks 50 ps after the chosen phase at slow
   at the chosen phase (305.3 mV) and falls to 217.7 mV at +100 ps. The bench
   phase comes from the model's eye centre, so it lands at the early end of
   the transistors' plateau. The cause of the late plateau is not established,
-  and the phase is unchanged. The sweep was run before the gain plan and has
-  not been run again with the present summers.
+  and the phase is unchanged.
+
+  With the gain plan's summers the sweep (``make phase-sweep``, about 4500
+  CPU seconds) gives 0 errors at all nine phases and 132.7 mV at the chosen
+  phase, and the eye rises to 145.7, 146.8, 146.6 and 145.0 mV at +25, +50,
+  +75 and +100 ps, so it still peaks at +50 ps. The model's eye with the
+  static curve follows it within 4% at every phase (135.9 mV at the chosen
+  phase, 152.3 mV at +50 ps). The bench phase comes from the eye centre of
+  the superposed pulses, which lies about 50 ps early, so a phase chosen on
+  the curved model would meet the 25 ps of review R4. That change is not
+  built.
 
 make lane stopped before its plot
   ``signoff sim`` exits non-zero when a row misses as well as when a run

@@ -105,9 +105,11 @@ estimates (Design notes, Gain plan). The recorded short-fibre lane at slow
 (`make lane-short`, extracted TIA, gain code 0, codes from the logic: rdac
 148, tap 24, dlev 50) gives 0 errors in 140 bits and an inner eye of 132.4 mV,
 against 149.9 mV from the model on the same bits (13.17%), and its eye is
-`doc/lane_eye_short.png`. The phase sweep at slow (`make phase-sweep`), run
-before the gain plan, peaked at +50 ps, outside the 25 ps that the design
-review asks for (`doc/phase_sweep.png`). The open items are listed in
+`doc/lane_eye_short.png`. The phase sweep at slow (`make phase-sweep`,
+extracted TIA) gives 0 errors at all nine phases from -100 to +100 ps, and the
+eye peaks at +50 ps (146.8 against 132.7 mV at the chosen phase), outside the
+25 ps that the design review asks for, while the model with the static curve
+follows it within 4% (`doc/phase_sweep.png`). The open items are listed in
 `signoff/pending`.
 
 | Figure | Value | Limit | Run |
