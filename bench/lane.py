@@ -303,8 +303,9 @@ def summer_swing(t, data, start):
 def compare_model(lane, block, codes):
     """Model eye on the lane's compared bits, at its sampling instants, tap and rdac code.
 
-    The model sums the pulse cursors as light and applies the static curve, as the bit-level
-    model does, with the rdac code's offset from the curve's code as a shift of the light.
+    The model sums the pulse cursors as light and applies the static curve, with the rdac code's
+    offset from the curve's code as a shift of the light. The bit-level model that trains the
+    logic still superposes the pulses.
     """
     usable = lane["usable"]
     index = lane["index"][usable]
