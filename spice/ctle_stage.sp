@@ -21,13 +21,13 @@ XRLP vdd outp vss rsil w=0.5u l=85u ; 1.16 kohm typical, output pole and common 
 XRLN vdd outn vss rsil w=0.5u l=85u ; 1.16 kohm typical, output pole and common mode
 
 * degeneration resistors
-XR0 sp sn vss rsil w=0.5u l=120u ; 1.66 kohm typical, Rs of the top Rs code
+XR0 sp sn vss rsil w=0.5u l=140u ; 1.94 kohm typical, Rs of the top Rs code, long enough for 10 dB at ss with rsil at bcs
 XRA1 sp ra1 vss rsil w=0.5u l=114u ; half of the branch cut by rs0
 XSA ra1 rs0b ra2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; on-resistance small beside 3.2 kohm
 XRA2 ra2 sn vss rsil w=0.5u l=114u ; half of the branch cut by rs0
-XRB1 sp rb1 vss rsil w=0.5u l=29u ; half of the branch cut by rs1
-XSB rb1 rs1b rb2 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; on-resistance small beside 0.85 kohm
-XRB2 rb2 sn vss rsil w=0.5u l=29u ; half of the branch cut by rs1
+XRB1 sp rb1 vss rsil w=0.5u l=28.5u ; half of the branch cut by rs1, short so that R0 with this branch keeps codes 0 and 5
+XSB rb1 rs1b rb2 vss sg13_lv_nmos w=5.2u l=0.13u ng=2 as=1.768p ad=0.988p ps=11.76u pd=5.96u ; on 0.17 kohm in the first stage and 0.9 kohm in the second at typical, widened with the shorter branch so that codes 0 and 5 track R0 over the corners
+XRB2 rb2 sn vss rsil w=0.5u l=28.5u ; half of the branch cut by rs1, short so that R0 with this branch keeps codes 0 and 5
 
 * Split each switched capacitor into two halves, each grounded through its own
 * switch to the opposite source. A plate between two capacitors would float up
