@@ -52,11 +52,13 @@ VRST rstb 0 pwl(0 0 4.05n 0 4.15n {vdd})
 * Clock divider
 XDIV ckd ck400 ck200 ck100 rstb vddc 0 clkdiv
 * ck200 and ck100 carry the routed logic's clock ports, up to 29 fF and
-* 51 fF at slow in the flow's extractions, so the divider skew is measured
-* at the load that the logic places on it.
+* 67 fF at slow with the flow's maximum RC and 27 and 52 fF at fast with its
+* minimum RC, so the divider skew is measured at the load that the logic
+* places on it at each corner.
+.param cl100={ternary_fcn(vdd > 1.23, 52f, 67f)}
 CL400 ck400 0 5f
 CL200 ck200 0 30f
-CL100 ck100 0 55f
+CL100 ck100 0 {cl100}
 
 * Slicer outputs
 * Bit n of each stream leaves its slicer after the n-th rising edge of its

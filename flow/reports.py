@@ -38,6 +38,53 @@ def sta_figures(text, corner):
     return figures
 
 
+def scale_spef(text, resistance, capacitance):
+    """SPEF text with every resistance and capacitance scaled, and its net count"""
+    if not text.lstrip().startswith("*SPEF"):
+        raise ReportError("spef: no *SPEF header")
+    nets = 0
+    section = "header"
+    lines = []
+
+    def scaled(parts, factor):
+        try:
+            value = float(parts[-1])
+        except ValueError:
+            raise ReportError(f"spef: unparsed value in {' '.join(parts)!r}") from None
+        return " ".join(parts[:-1] + [f"{value * factor:.6g}"])
+
+    # Copy the header, name map and ports, and scale each net
+    for line in text.splitlines():
+        parts = line.split()
+        keyword = parts[0] if parts else ""
+        if not parts:
+            lines.append(line)
+        elif keyword == "*D_NET":
+            if section not in ("header", "*END") or len(parts) != 3:
+                raise ReportError(f"spef: unparsed line {line!r}")
+            section = keyword
+            nets += 1
+            lines.append(scaled(parts, capacitance))
+        elif section == "header":
+            lines.append(line)
+        elif keyword in ("*CONN", "*CAP", "*RES", "*END") and section != "*END":
+            section = keyword
+            lines.append(line)
+        elif section == "*CONN" and keyword in ("*I", "*P"):
+            lines.append(line)
+        elif section == "*CAP" and len(parts) in (3, 4) and parts[0].isdigit():
+            lines.append(scaled(parts, capacitance))
+        elif section == "*RES" and len(parts) == 4 and parts[0].isdigit():
+            lines.append(scaled(parts, resistance))
+        else:
+            raise ReportError(f"spef: unparsed line {line!r}")
+    if nets == 0:
+        raise ReportError("spef: no nets")
+    if section != "*END":
+        raise ReportError("spef: the last net has no *END")
+    return "\n".join(lines) + "\n", nets
+
+
 def route_violations(log_text, drc_text):
     """Violations left by the detailed router
 

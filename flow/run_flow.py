@@ -20,6 +20,44 @@ LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
+# Wire spread of Metal1 to Metal5 (min, target, max) in the SG13G2 Process
+# Specification, Rev. 1.2: sheet resistance in mOhm/sq (Section 2.13) and
+# area capacitance in aF/um2 (Section 2.17)
+SHEET_RESISTANCE = {
+    "Metal1": (85, 110, 135),
+    "Metal2": (73, 88, 103),
+    "Metal3": (73, 88, 103),
+    "Metal4": (73, 88, 103),
+    "Metal5": (73, 88, 103),
+}
+AREA_CAPACITANCE = {
+    "Metal1 to Activ": (49, 59, 69),
+    "Metal1 to substrate": (31, 37, 43),
+    "Metal1 to Metal2": (54, 68, 82),
+    "Metal2 to Metal3": (54, 68, 82),
+    "Metal3 to Metal4": (54, 68, 82),
+    "Metal4 to Metal5": (54, 68, 82),
+}
+
+
+def spread(table):
+    """Lowest and highest ratio to the target over the table"""
+    return (min(low / target for low, target, _ in table.values()),
+            max(high / target for _, target, high in table.values()))
+
+
+# Wire R and C factors on the flow's extraction, max RC at slow and min RC at fast
+# The platform's RCX rules are the kit's nominal deck, with the metals at the
+# target sheet resistance. Each corner takes the widest ratio to the target
+# over the layers (135/110 and 82/68 at slow, 85/110 and 54/68 at fast). The
+# specification gives no spread of the coupling capacitance, so the area
+# figures scale it too. Via cuts come from the tech LEF at 20 ohm, the maximum
+# of Section 2.14, and are scaled with the wires, so fast keeps them near
+# 15 ohm against a minimum of 5 ohm.
+WIRE_RC = {
+    "slow": (spread(SHEET_RESISTANCE)[1], spread(AREA_CAPACITANCE)[1]),
+    "fast": (spread(SHEET_RESISTANCE)[0], spread(AREA_CAPACITANCE)[0]),
+}
 FIGURES = ("period_ns", "derate_pct", "setup_slack_slow_ns", "hold_slack_slow_ns",
            "setup_slack_fast_ns", "hold_slack_fast_ns", "violations")
 
@@ -100,13 +138,19 @@ def main():
             fail(f"{needed} missing")
     sta = {}
     try:
+        nominal = reports.read_text(base / "6_final.spef")
         for corner, liberty in LIBERTY.items():
-            print(f"flow: timing at {corner}", flush=True)
+            resistance, capacitance = WIRE_RC[corner]
+            spef = work / f"sta_{corner}.spef"
+            scaled, nets = reports.scale_spef(nominal, resistance, capacitance)
+            spef.write_text(scaled)
+            print(f"flow: timing at {corner}, wire R x{resistance:.3f} and C x{capacitance:.3f} "
+                  f"on {nets} nets", flush=True)
             sta_env = dict(env,
                            SUMLUX_CORNER=corner,
                            SUMLUX_LIB=str(Path(flow_home) / "platforms" / "ihp-sg13g2" / "lib" / liberty),
                            SUMLUX_ODB=str(base / "6_final.odb"),
-                           SUMLUX_SPEF=str(base / "6_final.spef"),
+                           SUMLUX_SPEF=str(spef),
                            SUMLUX_SDC=str(sdc))
             log = work / f"sta_{corner}.log"
             status = run_logged(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / "sta.tcl")],

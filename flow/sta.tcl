@@ -13,6 +13,7 @@ foreach lib $::env(SUMLUX_LIB) {
 }
 read_db $::env(SUMLUX_ODB)
 read_spef $::env(SUMLUX_SPEF)
+puts "sta: parasitics from $::env(SUMLUX_SPEF)"
 read_sdc $::env(SUMLUX_SDC)
 set_propagated_clock [all_clocks]
 set sta_recovery_removal_checks_enabled 1

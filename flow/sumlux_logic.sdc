@@ -4,12 +4,13 @@
 # Taken from schematic runs of bench/deser.sp at slow (ss, 1.14 V, 100 C)
 # and fast (ff, 1.26 V, 0 C), the worse corner for each bound, rounded outward.
 # q after ck200 rising: 449.63 to 504.29 ps slow, 220.95 to 249.52 ps fast.
-# ck100 after ck200 rising: 54.87 to 55.11 ps slow, 25.02 to 25.82 ps fast.
+# ck100 after ck200 rising: 81.68 to 81.93 ps slow, 21.71 to 22.51 ps fast,
+# with ck100 loaded as the routed port with max RC at slow and min RC at fast.
 # ck200 high time: 2506.78 to 2507.09 ps slow, 2507.52 to 2508.87 ps fast.
 set q_min_ns 0.220
 set q_max_ns 0.505
-set ck100_skew_min_ns 0.025
-set ck100_skew_max_ns 0.056
+set ck100_skew_min_ns 0.021
+set ck100_skew_max_ns 0.082
 set ck200_high_min_ns 2.506
 set ck200_high_max_ns 2.509
 

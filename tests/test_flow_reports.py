@@ -4,9 +4,45 @@ from pathlib import Path
 
 import pytest
 
-from flow import reports
+from flow import reports, run_flow
 
 CASES = Path(__file__).parent / "cases"
+
+SPEF = """*SPEF "ieee 1481-1999"
+*DESIGN "sumlux_logic"
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*NAME_MAP
+*1 _0000_
+*2 _0001_
+
+*PORTS
+ck100 I
+
+*D_NET *1 0.0005
+*CONN
+*I *10:D I *D sg13g2_dfrbpq_1
+*I *11:Y O *D sg13g2_a21oi_1
+*CAP
+1 *10:D 0.0001
+2 *1:8 0.0002
+3 *1:8 *2:4 0.0002
+*RES
+1 *11:Y *1:8 41.5
+2 *1:8 *10:D 40
+*END
+
+*D_NET *2 0.0002
+*CONN
+*P ck100 I
+*I *12:A I *L 0.002
+*CAP
+1 *2:4 0.0002
+*RES
+1 ck100 *12:A 20
+*END
+"""
 
 
 def case(name):
@@ -110,3 +146,53 @@ def test_route_log_without_antenna_check_raises():
 def test_missing_report_raises(tmp_path):
     with pytest.raises(reports.ReportError, match="missing"):
         reports.read_text(tmp_path / "5_route_drc.rpt")
+
+
+def test_spef_scaled_at_each_net():
+    scaled, nets = reports.scale_spef(SPEF, resistance=1.5, capacitance=2.0)
+    lines = scaled.splitlines()
+    assert nets == 2
+    assert "*D_NET *1 0.001" in lines and "*D_NET *2 0.0004" in lines
+    assert "3 *1:8 *2:4 0.0004" in lines
+    assert "1 *11:Y *1:8 62.25" in lines and "1 ck100 *12:A 30" in lines
+    assert "*I *12:A I *L 0.002" in lines
+    assert "ck100 I" in lines and "*C_UNIT 1 PF" in lines
+
+
+def test_spef_unscaled_is_unchanged():
+    scaled, _ = reports.scale_spef(SPEF, resistance=1.0, capacitance=1.0)
+    assert [line.split() for line in scaled.splitlines()] == \
+        [line.split() for line in SPEF.splitlines()]
+
+
+def test_spef_garbled_value_raises():
+    with pytest.raises(reports.ReportError, match="unparsed"):
+        reports.scale_spef(SPEF.replace("2 *1:8 *10:D 40", "2 *1:8 *10:D 40k"), 1.2, 1.2)
+
+
+def test_spef_stray_line_raises():
+    with pytest.raises(reports.ReportError, match="unparsed"):
+        reports.scale_spef(SPEF.replace("*CAP\n1 *2:4", "*CAP\n*C 1.0 2.0\n1 *2:4"), 1.2, 1.2)
+
+
+def test_spef_truncated_raises():
+    truncated = SPEF[:SPEF.rindex("*END")]
+    with pytest.raises(reports.ReportError, match="no \\*END"):
+        reports.scale_spef(truncated, 1.2, 1.2)
+    with pytest.raises(reports.ReportError, match="unparsed"):
+        reports.scale_spef(SPEF.replace("*END\n\n*D_NET *2", "\n*D_NET *2"), 1.2, 1.2)
+
+
+def test_spef_without_nets_raises():
+    with pytest.raises(reports.ReportError, match="no nets"):
+        reports.scale_spef(SPEF[:SPEF.index("*D_NET")], 1.2, 1.2)
+    with pytest.raises(reports.ReportError, match="header"):
+        reports.scale_spef("", 1.2, 1.2)
+
+
+def test_wire_rc_from_the_process_figures():
+    resistance, capacitance = run_flow.WIRE_RC["slow"]
+    assert resistance == pytest.approx(135 / 110) and capacitance == pytest.approx(82 / 68)
+    resistance, capacitance = run_flow.WIRE_RC["fast"]
+    assert resistance == pytest.approx(85 / 110) and capacitance == pytest.approx(54 / 68)
+    assert set(run_flow.WIRE_RC) == set(run_flow.LIBERTY)
