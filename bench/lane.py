@@ -250,10 +250,7 @@ def transient(header, netlist, vdd, corner, folder, codes, settle, check, sample
     result = spice.run(tran_deck(header, netlist, vdd, codes, bits, stop), folder / "tran",
                        outputs=("lane.dat",))
 
-    # drop the repeated time points that ngspice writes at breakpoints
-    raw = result.data["lane.dat"]
-    keep = np.concatenate((np.diff(np.real(raw["time"])) > 0, [True]))
-    data = {name: np.real(vector)[keep] for name, vector in raw.items()}
+    data = spice.distinct_times(result.data["lane.dat"])
     t = data["time"]
 
     # compare the deserialised words with the bits sent

@@ -191,7 +191,7 @@ def set_code(prefix, count, value, vdd):
     return [f"alter v{prefix}{bit} dc={vdd if value >> bit & 1 else 0}" for bit in range(count)]
 
 
-def dc_deck(header, netlist, vdd, mode, tap=True):
+def dc_deck(header, netlist, vdd, mode):
     """Operating points over rdac and light, the tap step, then .noise at the mean light."""
     start = floor_code(mode["pp_ua"])
     mean = mean_code(mode["pp_ua"])
@@ -218,7 +218,7 @@ def dc_deck(header, netlist, vdd, mode, tap=True):
     steps += set_code("rb", 8, start + SWEEP_CODES[0], vdd)
     steps += [f"alter vx dc={TAP_LIGHT}"]
     window = f"from={TAP_STOP - 2 * UI} to={TAP_STOP}"
-    for state, code in (("off", 0), ("on", TAP_CODE)) if tap else ():
+    for state, code in (("off", 0), ("on", TAP_CODE)):
         steps += set_code("tb", 6, code, vdd)
         steps += [f"tran 5p {TAP_STOP} 0 20p", f"let even = {slicer}", f"let odd = {other}",
                   "let steereven = v(xslice.d1)", "let steerodd = v(xslice.d0)",
@@ -280,10 +280,9 @@ def periodic_baseline(t, v, start, period):
 
 def pulse_response(data, fibre):
     """Pulse at the slicer input in mV, both halves averaged, ripple removed."""
-    t = np.real(data["time"])
-    keep = np.concatenate((np.diff(t) > 0, [True]))
-    t = t[keep]
-    trace = 0.5 * (np.real(data["even"]) + np.real(data["odd"]))[keep]
+    record = spice.distinct_times(data, ("even", "odd"))
+    t = record["time"]
+    trace = 0.5 * (record["even"] + record["odd"])
 
     # Take the baseline over the last two UI before any light can arrive
     arrival = PULSE_BIT * UI + channel.FIBRE_DELAY - 4.0 * channel.sigma(fibre)
@@ -293,11 +292,10 @@ def pulse_response(data, fibre):
 
 def half_pulses(data, fibre):
     """Time from the start of the record and each half's pulse in mV, ripple and tap baseline removed."""
-    t = np.real(data["time"])
-    keep = np.concatenate((np.diff(t) > 0, [True]))
-    t = t[keep]
+    record = spice.distinct_times(data, ("even", "odd"))
+    t = record["time"]
     arrival = PULSE_BIT * UI + channel.FIBRE_DELAY - 4.0 * channel.sigma(fibre)
-    pulses = {half: periodic_baseline(t, np.real(data[half])[keep], arrival - 2 * UI, 2 * UI) * 1e3
+    pulses = {half: periodic_baseline(t, record[half], arrival - 2 * UI, 2 * UI) * 1e3
               for half in ("even", "odd")}
     return t, pulses, arrival
 

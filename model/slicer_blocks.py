@@ -508,13 +508,9 @@ def error_kick(near, far, half):
     near and far are records of the same input with the error slicer near and far from its
     threshold. The change counts from the third clock edge to the data slicer's decision in near.
     """
-    def trace(record):
-        t = np.real(record["time"])
-        keep = np.concatenate((np.diff(t) > 0, [True]))
-        return t[keep], {name: np.real(record[name])[keep] for name in ("indiff", "split", "clock")}
-
-    t, near = trace(near)
-    t_far, far = trace(far)
+    near = spice.distinct_times(near, ("indiff", "split", "clock"))
+    far = spice.distinct_times(far, ("indiff", "split", "clock"))
+    t, t_far = near["time"], far["time"]
     edges = crossings(t, near["clock"], half, "rise")
     if edges.size < 3:
         raise BlockError("the kick record holds fewer than three clock edges")

@@ -72,6 +72,13 @@ def read_wrdata(path):
     return columns
 
 
+def distinct_times(record, names=None):
+    """Real vectors of a wrdata record without the repeated time points that ngspice writes at breakpoints."""
+    t = np.real(record["time"])
+    keep = np.concatenate((np.diff(t) > 0, [True]))
+    return {name: np.real(record[name])[keep] for name in (record if names is None else ("time", *names))}
+
+
 def run(deck_text, workdir=None, outputs=()) -> Result:
     """Run deck_text in ngspice batch mode and return a Result.
 
