@@ -239,22 +239,22 @@ its rail on both fibres at every corner.
      - Found: rdac, tap, dlev
    * - Long, 200 uA pp, typical
      - 5, 2, 12, 43
-     - 74, 12, 37
+     - 73, 12, 37
    * - Long, slow
-     - 5, 2, 22, 81
-     - 78, 22, 78
+     - 5, 2, 22, 83
+     - 77, 22, 79
    * - Long, fast
-     - 5, 2, 8, 24
-     - 69, 8, 20
+     - 5, 2, 9, 23
+     - 68, 9, 20
    * - Short, 400 uA pp, typical
      - 0, 0, 12, 33
-     - 139, 12, 31
+     - 137, 12, 31
    * - Short, slow
-     - 0, 0, 24, 52
-     - 148, 24, 50
+     - 0, 0, 36, 55
+     - 146, 36, 52
    * - Short, fast
-     - 0, 0, 6, 19
-     - 130, 6, 18
+     - 0, 0, 7, 19
+     - 129, 7, 18
 
 The logic bench also switches the mode from each fibre to the other at READY
 at every corner, and during CAL_SLICER and CAL_REPLICA at typical, and each
@@ -310,34 +310,34 @@ threshold LSB (logic bench).
      - One level (mV)
      - Model opening at 1e-12 (mV)
    * - Long, typical
-     - 157.5
+     - 158.5
      - 68.1
-     - 90.6
+     - 91.7
    * - Long, slow
-     - 262.9
-     - 127.1
-     - 143.0
+     - 270.4
+     - 128.7
+     - 148.3
    * - Long, fast
-     - 101.0
+     - 99.8
      - 43.0
-     - 51.2
+     - 51.7
    * - Short, typical
-     - 120.3
+     - 120.4
      - 57.0
-     - 98.6
+     - 98.8
    * - Short, slow
-     - 170.9
-     - 81.5
-     - 142.4
+     - 180.2
+     - 84.7
+     - 148.9
    * - Short, fast
-     - 81.8
+     - 81.4
      - 38.7
-     - 56.8
+     - 56.9
 
 The slice is not linear at these light levels, mostly in the TIA, whose
 feedback device cuts off on the ones. A full pulse differs from four quarter
-pulses by 18.2 to 23.6% of the main cursor on the long fibre and by 43.9 to
-99.0% on the short fibre (lane bench, superposition rows, not met), so the
+pulses by 18.4 to 25.1% of the main cursor on the long fibre and by 44.6 to
+93.0% on the short fibre (lane bench, superposition rows, not met), so the
 model's statistical openings, which superpose pulses, are estimates.
 
 Results
@@ -367,9 +367,9 @@ Long fibre at 200 uA pp, CTLE code 5, gain code 2:
      - Limit
      - From
    * - Model opening at 1e-12 (mV)
-     - 90.6
-     - 143.0
-     - 51.2
+     - 91.7
+     - 148.3
+     - 51.7
      - at least 20 at slow
      - model (lane bench)
    * - Lane bit errors, codes from the logic
@@ -379,33 +379,33 @@ Long fibre at 200 uA pp, CTLE code 5, gain code 2:
      - 0 in at least 127
      - extracted TIA (lane bench)
    * - Lane inner eye at the slicer input, at the sampling instant (mV)
-     - 98.3
-     - 132.7
-     - 69.7
+     - 99.0
+     - 131.4
+     - 69.9
      - none
      - extracted TIA (lane bench)
    * - Model eye on the same bits, tap, rdac and instant (mV)
-     - 106.5
-     - 136.0
-     - 77.3
+     - 108.5
+     - 138.7
+     - 78.2
      - none
      - model (lane bench)
    * - Model against transistors, eye height (%)
-     - 8.30
-     - 2.46
-     - 10.92
+     - 9.60
+     - 5.52
+     - 11.92
      - at most 20
      - both (lane bench)
    * - Energy, TIA to deserialiser with clock buffers (pJ/bit)
-     - 3.23
-     - 2.44
-     - 4.20
+     - 3.29
+     - 2.49
+     - 4.27
      - at most 16 at typical (stretch 10)
      - extracted TIA (lane bench)
    * - Codes found: rdac, tap, dlev
-     - 74, 12, 37
-     - 78, 22, 78
-     - 69, 8, 20
+     - 73, 12, 37
+     - 77, 22, 79
+     - 68, 9, 20
      - none
      - logic on the model (lane bench)
 
@@ -421,9 +421,9 @@ Short fibre at 400 uA pp, CTLE code 0, gain code 0:
      - Limit
      - From
    * - Model opening at 1e-12 (mV)
-     - 98.6
-     - 142.4
-     - 56.8
+     - 98.8
+     - 148.9
+     - 56.9
      - at least 20 at slow
      - model (lane bench)
    * - Lane bit errors, codes from the logic
@@ -434,32 +434,32 @@ Short fibre at 400 uA pp, CTLE code 0, gain code 0:
      - extracted TIA (``make lane-short``)
    * - Lane inner eye at the slicer input (mV)
      - not run
-     - 132.4
+     - 117.5
      - not run
      - none
      - extracted TIA (``make lane-short``)
    * - Model eye on the same bits (mV)
      - not run
-     - 149.9
+     - 128.1
      - not run
      - none
      - model (``make lane-short``)
    * - Model against transistors, eye height (%)
      - not run
-     - 13.17
+     - 9.01
      - not run
      - at most 20
      - both (``make lane-short``)
    * - Energy (pJ/bit)
      - not run
-     - 2.42
+     - 2.45
      - not run
      - none at slow
      - extracted TIA (``make lane-short``)
    * - Codes found: rdac, tap, dlev
-     - 139, 12, 31
-     - 148, 24, 50
-     - 130, 6, 18
+     - 137, 12, 31
+     - 146, 36, 52
+     - 129, 7, 18
      - none
      - logic on the model (logic bench)
 
@@ -475,21 +475,21 @@ Front end, CTLE, slicers and DFE:
      - Limit
      - From
    * - TIA DC transimpedance, 350 fF at the input (dBOhm)
-     - 56.70
-     - 58.79
-     - 54.95
+     - 56.80
+     - 59.11
+     - 55.07
      - at least 58 at slow
      - extracted TIA (tia bench)
    * - TIA input noise to 1.6 GHz, ``.noise`` (uA rms)
-     - 0.52
-     - 0.55
+     - 0.51
      - 0.53
+     - 0.52
      - at most 1.5 at slow (100 C)
      - extracted TIA (tia bench)
    * - CTLE peaking at 800 MHz, top code, summers at gain code 2 (dB)
-     - 10.14
-     - 11.72
-     - 8.43
+     - 11.80
+     - 13.40
+     - 10.01
      - at least 10 at slow
      - schematic (ctle bench)
    * - CTLE peaking at 800 MHz, bottom code (dB)
@@ -523,16 +523,15 @@ Front end, CTLE, slicers and DFE:
      - at most 5 (own row)
      - schematic (lane bench's slicer block run)
 
-The TIA figures come from the tia bench before the gain plan, whose deck
-holds no summer. The CTLE and tap-loop figures come from ``signoff sim`` of
+The TIA figures come from the tia bench, whose deck holds no summer. The CTLE and tap-loop figures come from ``signoff sim`` of
 their benches at each corner. The tap loop takes 587 ps at ss, 1.14 V and 0 C
 against 610 ps (own row).
 
 The slicer offsets are measured at typical, where the kit draws its mismatch,
 by the offset loop's crossing search on noiseless decisions in each of the 20
 fixed-seed samples (slicer bench, schematic, about 3400 CPU seconds). The
-CTLE's top code gives 8.43 dB at fast, where the specification holds no row,
-against 11.72 dB at slow.
+CTLE's top code gives 10.01 dB at fast, where the specification holds no row,
+against 13.40 dB at slow.
 
 .. list-table::
    :header-rows: 1
@@ -562,10 +561,11 @@ The worst residual, 9.12 mV on e1 in sample 10, sits at the threshold DAC's
 midscale carry (code 128).
 
 The logic, routed by the kit's stock OpenROAD flow with a 5% derate, closes
-at a 10 ns period with 1.036 ns of setup and 0.264 ns of hold slack at slow,
+at a 10 ns period with 0.597 ns of setup and 0.265 ns of hold slack at slow,
 1.970 and 0.099 ns at fast, and no routing, antenna or unrouted-net violation
 (flow bench in the sign-off run of a clean clone, routed layout with the
-flow's nominal RC extraction).
+flow's RC extraction scaled to the maximum wire RC at slow and the minimum
+at fast).
 
 Plots
 -----
@@ -632,18 +632,21 @@ rdac 3 to 15 codes from the eye centre, and that model chose taps that opened
 the transistor eye by about 10%.
 
 The lane eye at slow peaks 50 ps later than the bench phase that the model
-chooses (146.8 against 132.7 mV, ``make phase-sweep``). The model with the
-static curve peaks there too, but the phase is chosen on superposed pulses.
+chooses (148.8 against 131.4 mV, ``make phase-sweep``). The model with the
+static curve peaks there too. The phase is chosen on superposed pulses, and
+the logic's tap cancels the post-cursor of those pulses, which is smaller
+than the post-cursor behind a one.
 
 The data slicer's own decision moves its input by up to 8.6 mV before it
 decides at ff with inputs near dlev (2.9 to 3.5 mV at ss), while the error
 decision's part stays under 0.03 mV.
 
-At the crossed corners, gm2*R1 reaches 1.31 at ff with the passives at wcs,
-over its 1.25 design bound, the top CTLE code gives 9.23 dB at ss with the
-passives at bcs, and the summer's output common mode sits 45 to 95 mV under
-0.75 vdd at ff (schematic decks in the design notes).
+At the crossed corners gm2*R1 stays between 0.91 and 1.16, and the summer's
+output common mode sits 45 to 95 mV under 0.75 vdd at ff (schematic decks in
+the design notes). Under the kit's mismatch at typical gm2*R1 has a sigma of
+0.075 (20 samples, 0.94 to 1.17, schematic).
 
-The flow's timing uses one nominal RC extraction at both corners.
+The flow's timing scales one nominal RC extraction to each corner, with
+the via cuts held near the maximum resistance at fast.
 
 ``signoff/pending`` lists every open item with its figure.

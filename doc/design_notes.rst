@@ -42,8 +42,9 @@ OTA output lost headroom at fast
   The rsil string of the VSG/R reference sat 59 mV off the copied VSG and M2
   rose to 74 uA, because the low gate voltage of the mirror device MV left the
   OTA's output device in triode. MV was moved to strong inversion (1 um by
-  2 um) and the OTA to L = 2 um. The error is now under 6 mV
-  (``bench/frontend.sp``, fast).
+  2 um) and the OTA to L = 2 um, which brought the error under 6 mV
+  (``bench/frontend.sp``, fast). The OTA now has a PMOS input and MV is 2 um
+  by 2 um (see gm2*R1 at ff with rsil at wcs).
 
 Sink mirror ratio of 14.5 instead of 16
   Channel-length modulation at L = 0.5 um, with the reference diode at 0.5 V
@@ -53,15 +54,16 @@ Sink mirror ratio of 14.5 instead of 16
 
 M2 carried 20% more than its copy at the same VSG
   M2 runs at a VSD near 0.87 V against the copy's 0.5 V. The copy's current
-  was set to 7 uA instead of 9 uA to make up for it.
+  was set to 7 uA instead of 9 uA to make up for it. It is now 16 uA, because
+  M2 no longer carries the replica's share (see gm2*R1 at ff with rsil at
+  wcs).
 
 gm2*R1 reached 1.3 at slow with M2 at 40 uA
   R1 rises by 1.40 at slow while gm2 at a fixed current falls only about 8% at
   100 C. gm2*R1 is now centred at 1.0 at typical with M2 near 36 uA, and no
-  fixed 40 uA share is added to the sink, because the replica's 32 uA (or the
-  matching rdac excess on the signal side) already flows through M1 and M2.
-  The deck gives gm2*R1 from 0.94 to 1.16 over typical, slow, fast and ss at
-  1.14 V, 0 C.
+  fixed 40 uA share is added to the sink. The replica's 32 uA, or the
+  matching rdac excess on the signal side, was later taken off the sink (see
+  gm2*R1 at ff with rsil at wcs).
 
 rdac gate switching loaded the input
   Gate switches left the on-units' gates on a high-resistance node and added
@@ -93,10 +95,11 @@ Input pole near the drain pole, not at twice it
   form: the input pole from the closed-loop input resistance and the input
   node's capacitance, the drain pole from the drain node's own conductance
   and capacitance. On the extracted TIA, with a real ctle_stage as the load
-  and rdac at the short fibre's code, the input pole is 1.76, 1.25 and
-  2.16 GHz and the drain pole 1.75, 1.44 and 1.96 GHz at typical, slow and
-  fast, a ratio of 1.00, 0.87 and 1.10. The bandwidth is 1.22, 0.91 and
-  1.48 GHz with no peaking, and the input node carries 488, 536 and 472 fF.
+  and rdac at the short fibre's code, the input pole is 1.72, 1.24 and
+  2.11 GHz and the drain pole 1.80, 1.49 and 1.98 GHz at typical, slow and
+  fast, a ratio of 0.96, 0.83 and 1.06. The bandwidth is 1.20, 0.90 and
+  1.47 GHz with no peaking, and the input node carries 485, 503 and 471 fF
+  (with the bias of gm2*R1 at ff with rsil at wcs).
 
   The ratio is low because M1's output conductance nearly cancels the active
   feedback. At L = 0.13 um and 0.30 V of VDS, M1's gds is 0.26 mS against
@@ -121,17 +124,74 @@ Input pole near the drain pole, not at twice it
   current into the drain with a 16 um PMOS for its drain capacitance, and
   that drain alone cost 30 fF. The bandwidth falls in every case. A ratio of
   2 would need M1's VDS well above 0.3 V, which the output's headroom on the
-  long fibre's zeros at ss, 0 C does not leave. The stage is kept with its poles close together. It has no
-  peaking, its noise at slow is 0.55 uA rms, and the CTLE's code makes up
+  long fibre's zeros at ss, 0 C does not leave. The stage is kept with its
+  poles close together. It has no peaking, its noise at slow is 0.53 uA rms,
+  and the CTLE's code makes up
   the bandwidth in a lane that is error-free at every corner.
 
 gm2*R1 of 1.31 at ff with rsil at wcs
   Within one process corner rsil moves by 1.32 from bcs to wcs, which leaves
-  about 4% for everything else in the 0.8 to 1.25 budget. The 7 uA copy of M2
-  carries 8.5 uA at ff and 0 C, and the OTA that forces VSG2 across the rsil
-  string is 10 mV off there. Units of 0.8 um with the copy at 6 uA gave 1.246
-  at ff with wcs and 0.842 at ss with bcs. That leaves no margin, so it was not
-  taken, and the case is listed in ``signoff/pending``.
+  about 4% for everything else in the 0.8 to 1.25 budget. ff with passives at
+  wcs runs at 0 C and ss with passives at bcs at 100 C, so R1 is nearly the
+  same at both (2079 and 2123 ohm), and the spread was M2's current, 45.1
+  against 31.0 uA. M2 carried the replica's 32 uA plus the sink's error, and
+  at ff the sink ran 4.8% high: the bias OTA's PMOS load sat 0.18 V off its
+  output and left the string 9.9 mV above the copy's VSG (8.6 mV below at
+  ss), the mirrors added 2.6%, and the 0.4 um copy units carried 8.5 against
+  7.0 uA. With a fixed share in M2, gm2*R1 also follows R1 from 1585 ohm
+  (fast) to 2786 ohm (slow). ``bench/frontend.sp`` gave 0.863 (ss, passives
+  at bcs) to 1.273 (ff, passives at wcs) in the dark. Units of 0.8 um with the
+  copy at 6 uA had given 1.246 at ff with wcs and 0.842 at ss with bcs, with
+  no margin. Three changes were run on schematic copies at the seven corners
+  (typical, slow, fast and the four crossings):
+
+  ===================================================  ==============
+  Change                                               gm2*R1
+  ===================================================  ==============
+  R1 3.5% shorter                                      0.816 to 1.227
+  Sink less the replica's 32 uA, 15 uA copy of M2      0.820 to 1.212
+  The same with a PMOS-input OTA and full-width units  0.890 to 1.160
+  ===================================================  ==============
+
+  The third held the budget, but its OTA tail sat at 0.10 to 0.13 V of VSD,
+  under its saturation voltage, and carried 3.9 to 4.35 uA instead of 5 uA.
+  The pair's inputs sit one copy VSG under vdd, so the tail gets only that
+  VSG less the pair's own.
+
+  The sink now takes the replica's 32 uA off its reference, so M2 carries the
+  difference between its copy's VSG and its own over R1, which follows 1/R1
+  as in a constant-gm bias. The copy of M2 runs at 16 uA in eight full-width
+  units. The OTA has a PMOS pair in its own well with NMOS mirror loads at
+  MV's current density. Its tail is mirrored from a weak-inversion diode of
+  its own, and the pair is 8 um by 0.5 um with three fingers a side for a low
+  VSG. MV is 2 um wide, so that the OTA output stays 0.25 V or more under the
+  tail at ss. The wide pair adds a pole at the string node, and the
+  compensation is 5 pF.
+
+  At the seven corners ``bench/frontend.sp`` gives gm2*R1 of 0.910 to 1.162
+  in the dark and 0.896 to 1.140 on the long fibre (schematic, about
+  8 CPU seconds a run at slow). The tail has 0.195 to 0.255 V of VSD against
+  a saturation voltage of 0.099 to 0.134 V and carries 4.81 to 5.27 uA. The
+  OTA is 0.7 mV or less off, and a 20 to 21 uA reference step overshoots by
+  2.0% or less. From a 1 us supply ramp with every node at 0 V, the bias
+  leaves its zero-current state within about 1 us and settles to the DC
+  point within 0.02% at every corner. On the extracted TIA the tia bench
+  gives gm2*R1 of 1.04, 1.16 and 0.98 at typical, slow and fast.
+
+Sink reference mismatch set the spread of gm2*R1
+  M2 carries only about 35 uA of the TIA's 250 uA input sink, so a 1% error
+  in the sink moves M2 by about 7%. With a single reference unit against the
+  sixteen of each sink, 20 mismatch samples at typical (``bench/frontend.sp``,
+  kit mismatch, fixed seeds) gave gm2*R1 in the dark a sigma of 0.108 and a
+  worst case of 1.284, where the sink units carried 17.6 uA against 15.6 uA
+  in the reference. The reference is now four units, with its PMOS source,
+  its M1 copy and its 2 uA offset devices scaled by four, so each sink unit
+  carries what it did before. On the same seeds the sigma is 0.075 and the
+  range 0.938 to 1.165. The figures over the seven corners do not change, the
+  input noise falls by about 1%, and the front end draws 52.5 uA more at
+  typical. The long fibre's spread stays near 0.13 (0.784 to 1.240), because
+  the deck picks the rdac code from a single unit's current, where the slice
+  centres rdac on its output.
 
 CTLE and summer
 ---------------
@@ -155,11 +215,22 @@ Cascodes cost tail headroom
   0.161 V.
 
 Top-code peaking short at ss with rsil at bcs
-  With ss transistors and rsil and cap_cmim at bcs, the top CTLE code gives
-  9.19 dB at 800 MHz with the inputs held at 0.60 V (10.06 dB at the TIA's own
-  0.76 V common mode) in ``bench/ctle.sp``, against the 10 dB held at slow.
-  Low rsil lowers gm*Rs while the slow transistors keep gm low. This crossed
-  corner has no row and is listed in ``signoff/pending``.
+  With ss transistors and rsil and cap_cmim at bcs, the top CTLE code gave
+  9.23 dB at 800 MHz with the inputs at 0.60 V in ``bench/ctle.sp`` (four
+  summers at gain code 2 as load), against the 10 dB held at slow. Low rsil
+  lowers gm*Rs while the slow transistors keep gm low, and only R0
+  degenerates the top code. R0 is now 140 um long instead of 120 um
+  (1.94 kohm typical), and the top code gives 10.80 dB at that crossing and
+  13.40 dB at slow. Codes 5 and 0, which the long and the short fibre use, see
+  R0 in parallel with the rs1 branch, so that branch was shortened to keep
+  the parallel value. Its switch is not small beside the branch's rsil: an
+  operating point gave 0.23 kohm in the first stage and 1.23 kohm in the
+  second at typical, because the second stage's sources sit near 0.54 V, so
+  shortening the rsil alone cannot hold both stages. Each half of the branch
+  went from 29 to 28.5 um and the switch from 4 to 5.2 um. Codes 5 and 0 move
+  by at most 0.015 dB in DC and 800 MHz gain at typical, slow and fast, and
+  by at most 0.028 dB at the four crossings (schematic, about 8 CPU seconds a
+  ctle run at slow). Codes 8 to 15 gain 1 to 1.7 dB of peaking.
 
 Tap full scale short
   A 0.5 um DAC unit gave 101 mV at typical, because the narrow finger carries
@@ -439,8 +510,9 @@ Model eye 33% above the transistors' on the short fibre at slow
   summer cannot swing. The short mode now runs the summers at gain code 0
   (see Gain plan), and the model applies the static curve after summing the
   cursors as light (see Model). The same target gives 0 errors in 140 bits,
-  an inner eye of 132.4 mV against 149.85 mV from the model (13.17%), and
-  2.42 pJ/bit, with the codes rdac 148, tap 24 and dlev 50.
+  an inner eye of 117.5 mV against 128.1 mV from the model (9.01%), and
+  2.45 pJ/bit, with the codes rdac 146, tap 36 and dlev 52 (with the bias of
+  gm2*R1 at ff with rsil at wcs, about 1740 CPU seconds).
 
 Lane eye peaks 50 ps after the chosen phase at slow
   The phase sweep (``make phase-sweep``, extracted TIA, long fibre, 0 errors
@@ -458,9 +530,35 @@ Lane eye peaks 50 ps after the chosen phase at slow
   +75 and +100 ps, so it still peaks at +50 ps. The model's eye with the
   static curve follows it within 4% at every phase (135.9 mV at the chosen
   phase, 152.3 mV at +50 ps). The bench phase comes from the eye centre of
-  the superposed pulses, which lies about 50 ps early, so a phase chosen on
-  the curved model would meet the 25 ps of review R4. That change is not
-  built.
+  the superposed pulses, which lies about 50 ps early.
+
+  A third run chose the model's instant where the eye through the static
+  curve, on two periods of PRBS7 with the tap that cancels the first
+  post-cursor, is widest. That put the long fibre's instant 76 ps later at
+  slow (the short fibre's 3 ps later), the logic then trained tap 14 instead
+  of 22, and the sweep (``make phase-sweep``, about 4200 CPU seconds, with
+  the CTLE's R0 before it was lengthened and the bias before M2's current
+  followed 1/R1)
+  gave 0 errors at all nine phases and 134.2 mV at the chosen phase. The eye
+  rose to 143.0 and 144.1 mV at +25 and +50 ps and fell to 139.3 mV at
+  +75 ps, so it still peaks at +50 ps, and the curved model peaks there too
+  (145.2 mV). The cause lies in the tap rather than the instant. The logic's
+  LMS trains on superposed pulses and cancels the first post-cursor of those
+  pulses, which is smaller than the post-cursor behind a one in the
+  transistors (see Model). With that tap fixed, the curved model's eye
+  peaks 35 to 40 ps after any instant from -30 to +100 ps around the
+  pulses' centre, and with tap 28 to 36 it peaks at the pulses' centre
+  itself (150.6 mV at slow). The instant was returned to the pulses' eye
+  centre, and the item waits on the bit-level model (``bitlevel_curve``).
+
+  A fourth run, with the top-code R0 of the CTLE and the bias of gm2*R1 at
+  ff with rsil at wcs, chose the instant on the superposed pulses again
+  (``make phase-sweep``, about 4320 CPU seconds). It gave 0 errors at all
+  nine phases, 131.4 mV at the chosen phase, 145.1, 148.8 and 148.4 mV at
+  +25, +50 and +75 ps and about 147 mV at +100 ps (``doc/phase_sweep.png``),
+  so the eye peaks at +50 ps as before. The curved model's eye is highest from
+  +50 to +75 ps and stays 0 to 7% above the transistors at every phase, read
+  from the plot.
 
 make lane stopped before its plot
   ``signoff sim`` exits non-zero when a row misses as well as when a run
@@ -530,38 +628,39 @@ one level is the dlev that the logic trains, times the corner's threshold LSB.
      - Model opening (mV)
      - Lane inner eye (mV)
    * - Long, typical
-     - 157.5
+     - 158.5
      - 68.1
-     - 90.6
-     - 98.3
+     - 91.7
+     - 99.0
    * - Long, slow
-     - 262.9
-     - 127.1
-     - 143.0
-     - 132.7
+     - 270.4
+     - 128.7
+     - 148.3
+     - 131.4
    * - Long, fast
-     - 101.0
+     - 99.8
      - 43.0
-     - 51.2
-     - 69.7
+     - 51.7
+     - 69.9
    * - Short, typical
-     - 120.3
+     - 120.4
      - 57.0
-     - 98.6
+     - 98.8
      - not run
    * - Short, slow
-     - 170.9
-     - 81.5
-     - 142.4
-     - 132.4
+     - 180.2
+     - 84.7
+     - 148.9
+     - 117.5
    * - Short, fast
-     - 81.8
+     - 81.4
      - 38.7
-     - 56.8
+     - 56.9
      - not run
 
-Both one levels stay inside the 150 mV reach, the long fibre's with 23 mV to
-spare, and the lane's inner eye at fast is 69.7 mV. The short-fibre lane at
+Both one levels stay inside the 150 mV reach, the long fibre's with 21 mV to
+spare, and the lane's inner eye at fast is 69.9 mV (with the bias of gm2*R1
+at ff with rsil at wcs). The short-fibre lane at
 slow (``make lane-short``) carries 140 bits with no errors, and its summer
 output spans -100 to +124 mV, against -597 to +749 mV before. The lane bench
 takes about 5600 CPU seconds for its three corners with the added block runs
@@ -698,9 +797,11 @@ inputs at 0.60 V, and in brackets at the TIA's own dark common mode.
 Every block works at every crossing, and the threshold transfer is monotone at
 each. The ss, 0 C case missed the TIA's headroom on the long fibre's zeros and
 was mended (see Front end), and it is now held by two rows of the project's
-configuration and ``make lane-cold``. Two cases still miss and are listed in
-``signoff/pending``: gm2*R1 of 1.31 at ff with passives at wcs, and the top
-code's 9.19 dB at ss with passives at bcs. A decision near dlev kicks the
+configuration and ``make lane-cold``. Two cases missed and were mended later:
+gm2*R1 of 1.31 at ff with passives at wcs (see Front end) and the top code's
+9.19 dB at ss with passives at bcs (see CTLE and summer). With the present
+bias gm2*R1 is 0.96, 1.03, 0.91 and 1.16 at the four crossings in the dark
+(``bench/frontend.sp``, schematic). A decision near dlev kicks the
 summer output by 23.6 mV at ff with passives at wcs. At ff and 100 C the
 deserialiser deck took its slicer and buffer delays from the slow corner,
 because it picks them by vdd.
@@ -763,8 +864,10 @@ passives at wcs.
      - 3.46
      - 8.60
 
-The top code still gives 9.23 dB at ss with passives at bcs, and that case
-stays in ``signoff/pending``.
+R0 was then lengthened and the rs1 branch resized (see CTLE and summer). The
+top code now gives 11.27, 11.73, 10.80 and 13.28 dB at the four crossings in
+the order of the table, and the bottom code moves by less than 0.01 dB
+(``bench/ctle.sp``, schematic).
 
 Summer output common mode low at ff
   At ff the summer's output sits below 0.75 vdd at every tap setting:
@@ -789,7 +892,7 @@ R1 drawn in rows carried more head resistance than its copies
   1.36 at slow. The three upper rows are now 35.38 um each, 3.9 um shorter in
   all, and the schematic lists the same four rows, so the extraction and the
   copies agree again (gm2*R1 of 1.23 at slow on the extracted cell in
-  ``bench/tia.sp``).
+  ``bench/tia.sp``, and 1.16 with the present bias).
 
 Sink junctions overstated
   The sink's 16 units share their diffusions when drawn as fingers, so each
@@ -857,7 +960,10 @@ Model eye above the transistor eye (row model_agreement)
      gives 8.30%, 2.46% and 10.92% at typical, slow and fast (model
      106.50, 135.95 and 77.31 mV against 98.34, 132.68 and 69.70 mV), and the
      recorded short-fibre lane at slow 13.17% (149.85 against 132.40 mV). The
-     row is met.
+     row is met. With the bias of gm2*R1 at ff with rsil at wcs (see Front
+     end) the lane bench gives 9.60%, 5.52% and 11.92% (108.54, 138.67 and
+     78.17 mV against 99.03, 131.42 and 69.85 mV) and the short-fibre lane
+     9.01% (128.11 against 117.52 mV).
 
   The bit-level model that the logic trains on was given the same form and
   the logic bench was run on it once (parameters from the lane bench's block
@@ -875,6 +981,43 @@ Model eye above the transistor eye (row model_agreement)
   superposed pulses, and the two forms differ. That item stays in ``signoff/pending``:
   the offset loop's centring must be judged on the curved levels first,
   because the transistors' levels are curved too.
+
+  A second try, in a copy of the tree, gave the bit-level model the static
+  curve with each fibre's parameters carrying the lane bench's light sweep
+  (curve_light, curve_mv and curve_rdac at the mean code). The cursors were
+  summed as light over the PRBS7 period, rdac and any offset current shifted
+  the light by their current over pp, and the curve was applied once before
+  the tap. With the light off every bit sat at the dark level, -1/3 of pp,
+  and on a straight curve the levels equalled the linear model's within
+  3e-12 mV. The testbench took the eye centre and the post-cursor left by
+  the tap on the same curved levels. On the lane bench's parameters the
+  logic bench (about 300 CPU seconds a run) missed 7 of 40 cases with the
+  offset loop's 13/16 and 3/16 targets and 6 of 40 with 9/16 and 7/16,
+  against 0 of 40 on the linear model. The light-loss cases passed.
+
+  The short fibre's rdac ended 14 to 15 codes below the centre of the curved
+  levels with either pair. rdac moves the light at the TIA input, so the
+  loop's midpoint in codes is the middle of the inner eye in light. Without
+  noise or tap the loop lands within a code of that point at every corner
+  (144, 153 and 136 at typical, slow and fast), while the centre of the
+  curved levels lies at 153.2, 158.6 and 144.9, because the short fibre's
+  ones sit where the curve flattens. No pair from 13/3 to 9/7 moved the
+  short fibre's code by more than about 2 codes. Targets near one half also
+  put both crossings of a shorted slicer on one code, so every trim rounded
+  up (+1 where +0.13 to +0.39 codes were expected).
+
+  The tap and dlev trained higher on the curved model (tap 21, 41 and 13 and
+  dlev 46, 89 and 24 on the long fibre at typical, slow and fast, against
+  12, 22 and 8 and 37, 78 and 20), because the LMS votes on ones, and the
+  post-cursor behind them through the curve is 86.5, 205.5 and 49.7 mV
+  against 50.9, 108.5 and 32.2 mV in the pulses. At slow tap 41 narrows the
+  noise-free curved eye at the pulses' instant to 130.9 mV, against
+  135.3 mV with tap 22 and 150.6 mV with tap 27, so a tap voted on the ones
+  alone over-cancels the zeros. The one level of 145 to 155 mV at slow also
+  reaches past the gain plan's 150 mV reach, and e1 saturated in the
+  +-60 mV case. The targets stay at 13/16 and 3/16 and the bit-level model
+  stays linear. A centring loop that judges the eye at the slicer's own
+  threshold and a tap vote that weighs ones and zeros alike were not tried.
 
 Sign-off run too long
   A whole ``.ci/run`` on a clean clone took about 52 minutes on 8 cores, with
@@ -969,7 +1112,7 @@ dlev on its rail on the short fibre
   starting value. The short-fibre cases therefore show that the starting tap
   is good, not that the LMS adapted. At fast dlev settles at 102. The short
   mode now runs the summers at gain code 0 (see Gain plan), and dlev trains
-  off its rail at every corner (31, 50 and 18 codes at typical, slow and
+  off its rail at every corner (31, 52 and 18 codes at typical, slow and
   fast).
 
 Error slicer held at its rail by a large offset
@@ -982,7 +1125,7 @@ Error slicer held at its rail by a large offset
   bit-level model). STATUS bit 26 now flags an error threshold that
   saturates from ADAPT to READY and keeps it until the next bring-up, and
   the gain plan brings the one level inside the reach: at slow dlev trains
-  to 78 codes and the +-60 mV case ends with e1's reach at 90 codes, the bit
+  to 79 codes and the +-60 mV case ends with e1's reach at 90 codes, the bit
   clear.
 
 Fibre bit ignored while running
@@ -1022,3 +1165,28 @@ Derate read on too short a path
   it. On a short path the early ratio came out as 0.947 instead of 0.95, so
   it now measures on the longest of the worst paths, where the ratios read
   0.95 and 1.05.
+
+One extraction timed at both corners
+  The platform's RCX rules hold a single corner, so slow and fast were timed
+  on the same nominal wire RC. ``flow/run_flow.py`` now scales every
+  resistance and capacitance of ``6_final.spef`` before each corner is timed,
+  by the widest ratio to the target over Metal1 to Metal5 in the SG13G2
+  Process Specification (Sections 2.13 and 2.17): R x1.227 and C x1.206 at
+  slow, R x0.773 and C x0.794 at fast. The specification gives no spread of
+  the coupling capacitance, so the area figures scale it too. Setup slack at
+  slow fell from 1.036 to 0.597 ns, and the other slacks moved by less than
+  2 ps (``signoff sim signoff/sumlux.toml flow``, routed layout, about
+  690 CPU seconds). The extraction holds the via cuts at the tech LEF's
+  20 ohm, the specification's maximum, and scales them with the wires, so
+  fast keeps them near 15 ohm against 5 ohm. With every resistance at x0.25
+  the fast slacks moved by 3 ps or less.
+
+ck100 skew taken at a stale load
+  The SDC's ck100 skew of 25 to 56 ps came from ``bench/deser.sp`` with ck100
+  loaded by 55 fF. With the scaled extraction the routed ck100 port carries
+  65.9 to 66.5 fF at slow and 51.3 to 51.7 fF at fast (OpenSTA's
+  ``report_net`` on the routed database). The deck now loads ck100 with 67 fF
+  at slow and typical and 52 fF at fast, which puts ck100 81.7 to 81.9 ps
+  behind ck200 at slow and 21.7 to 22.5 ps at fast (schematic, about
+  120 CPU seconds a corner), and the SDC takes 21 to 82 ps. Timed with 20 to
+  82 ps on the same routed database, the worst slacks did not move.

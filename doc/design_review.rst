@@ -42,10 +42,14 @@ First review
        fixed 40 uA share for M2 was dropped in the circuit, because the
        replica's 32 uA (or the matching rdac excess on the signal side)
        already flows through M1 and M2, and both together would put M2 near
-       56 uA. gm2*R1 stays within 0.8 to 1.25.
+       56 uA. The replica's 32 uA was later taken off the sink, so M2
+       carries the difference between its copy's VSG and its own over R1,
+       as in a constant-gm bias. gm2*R1
+       stays within 0.8 to 1.25.
      - The front-end design deck (``bench/frontend.sp``) at typical, slow,
-       fast and ss at 1.14 V and 0 C, and the lane, which prints the TIA
-       output common mode and gm2*R1 at each corner it runs.
+       fast and the four crossed corners (Design notes, Front end), and the
+       lane, which prints the TIA output common mode and gm2*R1 at each
+       corner it runs.
    * - R3
      - Long fibre, tap at zero: inside the open eye the ones fraction is 64/127
        for about 37 codes, so a loop aimed at one half stops at an edge of the
@@ -70,8 +74,8 @@ First review
        edge plus that delay. ``make phase-sweep`` sweeps the lane at slow by
        100 ps either way in 25 ps steps (extracted TIA): 0 errors at every
        phase, but the eye peaks at +50 ps (213.4 against 208.7 mV at the
-       chosen phase), outside 25 ps, so the item stays in
-       ``signoff/pending``.
+       chosen phase), outside 25 ps, and in three later runs too (Design
+       notes, Lane), so the item stays in ``signoff/pending``.
    * - R5
      - A photodiode current from 0 to 4/3 of pp gives 267 uA pp and a 133 uA
        mean for the 200 uA rows.
@@ -323,7 +327,7 @@ another run is named.
        (gain 1.22 to 1.30 over the corners, against 1.94 before). Pulses
        taken at the TIA output showed that the TIA, not the summer, sets most
        of the gap (Design notes, Gain plan).
-     - Rows model_agreement (8.30, 2.46 and 10.92% at typical, slow and
+     - Rows model_agreement (9.60, 5.52 and 11.92% at typical, slow and
        fast, met, with the model's static curve), superposition_long,
        post_one_long and post_zero_long. The superposition row and the
        post-cursor behind a one are not met and are listed in
@@ -334,11 +338,11 @@ another run is named.
        bench, so the LMS kept the starting tap.
      - high
      - The short fibre runs at gain code 0 (0.34 to 0.35). Its main cursor at
-       slow is 170.9 mV and dlev trains to 50 codes at slow (18 at fast, 31
+       slow is 180.2 mV and dlev trains to 52 codes at slow (18 at fast, 31
        at typical) in the logic bench.
      - Row superposition_short (not met, listed), the logic bench's short
        fibre cases at every corner, and ``make lane-short`` (0 errors in 140
-       bits, model within 13.17%).
+       bits, model within 9.01%).
    * - L10
      - The main cursor moved 2.9 to 1 from slow to fast, so the slow corner
        had the widest eye and fast the narrowest (249.6 against 89.6 mV).
@@ -386,5 +390,5 @@ another run is named.
        notes, Gain plan), and STATUS bit 26 flags an error threshold that
        saturated from ADAPT on.
      - Logic-bench cases at slow with e0 and e1 at +60 and -60 mV (trains
-       with the bit clear, dlev 77 against a reach of 90 codes) and with a
+       with the bit clear, dlev 79 against a reach of 90 codes) and with a
        starting dlev of 120 (the bit is set).

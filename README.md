@@ -50,20 +50,20 @@ runs, and 3 ps rms of clock jitter.
 | Figure | Typical | Slow | Fast | Limit | From |
 |---|---|---|---|---|---|
 | Lane bit errors, codes from the logic | 0 in 141 | 0 in 140 | 0 in 141 | 0 in at least 127 | extracted TIA |
-| Lane inner eye at the slicer input, at the sampling instant (mV) | 98.3 | 132.7 | 69.7 | none | extracted TIA |
-| Model eye on the same bits, tap, rdac and instant (mV) | 106.5 | 136.0 | 77.3 | none | model |
-| Model against transistors, eye height (%) | 8.30 | 2.46 | 10.92 | at most 20 | both |
-| Energy, TIA to deserialiser with clock buffers (pJ/bit) | 3.23 | 2.44 | 4.20 | 16 (stretch 10), typical; 5 at every corner (own row) | extracted TIA |
+| Lane inner eye at the slicer input, at the sampling instant (mV) | 99.0 | 131.4 | 69.9 | none | extracted TIA |
+| Model eye on the same bits, tap, rdac and instant (mV) | 108.5 | 138.7 | 78.2 | none | model |
+| Model against transistors, eye height (%) | 9.60 | 5.52 | 11.92 | at most 20 | both |
+| Energy, TIA to deserialiser with clock buffers (pJ/bit) | 3.29 | 2.49 | 4.27 | 16 (stretch 10), typical; 5 at every corner (own row) | extracted TIA |
 | Tap loop, slicer clock to the other summer within 10% (ps) | 372 | 519 | 273 | within the 625 ps UI | schematic |
 | Sample delay, bench edge to sampling instant (ps) | 109.6 | 149.1 | 84.6 | none | schematic |
-| Codes found: rdac, tap, dlev (CTLE 5, gain 2) | 74, 12, 37 | 78, 22, 78 | 69, 8, 20 | none | logic on the model |
-| TIA output common mode, signal and replica (V) | 0.837, 0.834 | 0.764, 0.760 | 0.926, 0.923 | none | extracted TIA |
-| Long fibre opening at 1e-12 (mV) | 90.6 | 143.0 | 51.2 | at least 20 at slow, and at every corner (own row) | model |
-| Short fibre opening at 1e-12, 400 uA pp (mV) | 98.6 | 142.4 | 56.8 | at least 20 at slow, and at every corner (own row) | model |
+| Codes found: rdac, tap, dlev (CTLE 5, gain 2) | 73, 12, 37 | 77, 22, 79 | 68, 9, 20 | none | logic on the model |
+| TIA output common mode, signal and replica (V) | 0.837, 0.834 | 0.767, 0.762 | 0.927, 0.923 | none | extracted TIA |
+| Long fibre opening at 1e-12 (mV) | 91.7 | 148.3 | 51.7 | at least 20 at slow, and at every corner (own row) | model |
+| Short fibre opening at 1e-12, 400 uA pp (mV) | 98.8 | 148.9 | 56.9 | at least 20 at slow, and at every corner (own row) | model |
 | Slicer decision noise (mV rms) | 0.86 | 1.04 | 1.28 | none | schematic |
-| Superposition gap, long and short fibre (% of the main cursor) | 21.7, 48.9 | 23.6, 99.0 | 18.2, 43.9 | at most 10 (own rows), not met | schematic blocks, extracted TIA |
-| First post-cursor left behind a one, long (lane) and short (pulses) (%) | 28.6, 12.1 | 27.7, 0.4 | 25.7, 10.3 | at most 10 (own rows), not met | both |
-| First post-cursor left behind a zero, long (lane) and short (pulses) (%) | 3.8, 0.0 | 1.6, 0.0 | 5.9, 0.0 | at most 10 (own rows) | both |
+| Superposition gap, long and short fibre (% of the main cursor) | 22.4, 50.3 | 25.1, 93.0 | 18.4, 44.6 | at most 10 (own rows), not met | schematic blocks, extracted TIA |
+| First post-cursor left behind a one, long (lane) and short (pulses) (%) | 29.4, 12.5 | 28.9, 5.0 | 27.9, 11.4 | at most 10 (own rows), not met | both |
+| First post-cursor left behind a zero, long (lane) and short (pulses) (%) | 4.5, 0.0 | 3.0, 0.0 | 7.1, 0.0 | at most 10 (own rows) | both |
 | Error decision's kick at the data slicer's input (mV) | 0.01 | 0.00 | 0.03 | at most 5 (own row) | schematic |
 
 The tia bench drives the extracted TIA from the photodiode's 200 fF junction
@@ -77,13 +77,13 @@ corner).
 
 | Figure | Typical | Slow | Fast | Limit | From |
 |---|---|---|---|---|---|
-| DC transimpedance, 350 fF at the input (dBOhm) | 56.70 | 58.79 | 54.95 | at least 58 at slow | extracted TIA |
-| Input noise to 1.6 GHz, .noise (uA rms) | 0.52 | 0.55 | 0.53 | at most 1.5 at slow (100 C) | extracted TIA |
-| Bandwidth (GHz), no peaking | 1.22 | 0.91 | 1.48 | none | extracted TIA |
-| Input pole, drain pole (GHz) | 1.76, 1.75 | 1.25, 1.44 | 2.16, 1.96 | none | extracted TIA |
-| Input pole over drain pole | 1.00 | 0.87 | 1.10 | near 2 in the design (Design notes, Front end) | extracted TIA |
-| gm2*R1 | 1.06 | 1.23 | 1.01 | 0.8 to 1.25 (design budget) | extracted TIA |
-| Input node capacitance (fF) | 488 | 536 | 472 | none | extracted TIA |
+| DC transimpedance, 350 fF at the input (dBOhm) | 56.80 | 59.11 | 55.07 | at least 58 at slow | extracted TIA |
+| Input noise to 1.6 GHz, .noise (uA rms) | 0.51 | 0.53 | 0.52 | at most 1.5 at slow (100 C) | extracted TIA |
+| Bandwidth (GHz), no peaking | 1.20 | 0.90 | 1.47 | none | extracted TIA |
+| Input pole, drain pole (GHz) | 1.72, 1.80 | 1.24, 1.49 | 2.11, 1.98 | none | extracted TIA |
+| Input pole over drain pole | 0.96 | 0.83 | 1.06 | near 2 in the design (Design notes, Front end) | extracted TIA |
+| gm2*R1 | 1.04 | 1.16 | 0.98 | 0.8 to 1.25 (design budget) | extracted TIA |
+| Input node capacitance (fF) | 485 | 503 | 471 | none | extracted TIA |
 
 
 These come from the lane bench at each corner
@@ -103,22 +103,24 @@ the superposition and post-cursor rows of the gain plan are not met, and the
 statistical openings and the bit-level model, which superpose pulses, are
 estimates (Design notes, Gain plan). The recorded short-fibre lane at slow
 (`make lane-short`, extracted TIA, gain code 0, codes from the logic: rdac
-148, tap 24, dlev 50) gives 0 errors in 140 bits and an inner eye of 132.4 mV,
-against 149.9 mV from the model on the same bits (13.17%), and its eye is
+146, tap 36, dlev 52) gives 0 errors in 140 bits and an inner eye of 117.5 mV,
+against 128.1 mV from the model on the same bits (9.01%), and its eye is
 `doc/lane_eye_short.png`. The phase sweep at slow (`make phase-sweep`,
 extracted TIA) gives 0 errors at all nine phases from -100 to +100 ps, and the
-eye peaks at +50 ps (146.8 against 132.7 mV at the chosen phase), outside the
+eye peaks at +50 ps (148.8 against 131.4 mV at the chosen phase), outside the
 25 ps that the design review asks for, while the model with the static curve
-follows it within 4% (`doc/phase_sweep.png`). The open items are listed in
+stays 0 to 7% above it (`doc/phase_sweep.png`). A run with the instant chosen
+on the curved model peaked at +50 ps too, because the logic's tap is trained
+on superposed pulses (Design notes, Lane). The open items are listed in
 `signoff/pending`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| CTLE peaking at 800 MHz, slow, top and bottom code, four summers at gain code 2 as load | 11.72 and -3.73 dB | at least 10, at most 2 | `signoff sim signoff/sumlux.toml ctle --corner slow` |
-| TIA output on a run of zeros, ss, 1.14 V, 0 C | 0.659 V | at least 0.60 (own row) | `signoff sim signoff/sumlux.toml cold --corner slow --at temp=0` |
-| First CTLE tail VDS on a run of zeros, ss, 1.14 V, 0 C | 0.163 V | at least 0.15 (own row) | the same run |
+| CTLE peaking at 800 MHz, slow, top and bottom code, four summers at gain code 2 as load | 13.40 and -3.73 dB | at least 10, at most 2 | `signoff sim signoff/sumlux.toml ctle --corner slow` |
+| TIA output on a run of zeros, ss, 1.14 V, 0 C | 0.657 V | at least 0.60 (own row) | `signoff sim signoff/sumlux.toml cold --corner slow --at temp=0` |
+| First CTLE tail VDS on a run of zeros, ss, 1.14 V, 0 C | 0.161 V | at least 0.15 (own row) | the same run |
 | TIA cell: DRC errors, LVS, area, wiring | 0, match, 398.6 um2, 37.2 fF | 0 and a match | `signoff run signoff/tia.toml` |
-| TIA cell input resistance, replica's sink and 350 fF, extracted | 156.8 to 251.9 ohm (fast to slow) | at most 300 ohm (own row) | the same run |
+| TIA cell input resistance, replica's sink and 350 fF, extracted | 159.7 to 265.1 ohm (fast to slow) | at most 300 ohm (own row) | the same run |
 | rdac worst step over all codes, 20 mismatch samples, typical | +0.415 LSB (sample 11, code 176) | above 0 (own row) | `signoff sim signoff/sumlux.toml rdac --corner typical --samples 20` |
 | Slicer residual offset after trim, worst of four over 20 mismatch samples, typical | 9.13 mV (sample 10, e1 at the midscale carry), 6.13 mV or less in the other 19 | at most 12 mV | `signoff sim signoff/sumlux.toml slicer --corner typical --samples 20` |
 | Slicer offset before trim, same run | 64.13 mV (sample 8) | none | the same run |
@@ -166,7 +168,7 @@ levels above (`afe.sp`, `dfe.sp`, `slice.sp`) only connect leaves.
 |---|---|---|
 | pad_esd | pad, core, vdd, vss | Kit ESD diodes and pad metal, 150 fF at the input bias |
 | tia | in, out, vb, isink, vdd, vss | Common-gate M1, PMOS feedback M2 from M1's drain to in, rsil load R1 with the output at three quarters of it, input sink; drawn by `layout/tia.py` |
-| bias | iref, vb, isink, repsink, irdac, ictle1, ictle2, isume, isumo, vdd, vss | Reference mirrors, rsil-tracking TIA sink reference, replica input load (32 uA and 350 fF) |
+| bias | iref, vb, isink, repsink, irdac, ictle1, ictle2, isume, isumo, vdd, vss | Reference mirrors, rsil-tracking TIA sink reference less the replica's 32 uA, replica input load (32 uA and 350 fF) |
 | rdac | out, code0 to code7, iref, vdd, vss | 8-bit NMOS sink at the signal TIA's input, 2.5 uA a code, its upper five bits thermometer-coded into 31 segments of eight units |
 | ctle_stage | inp, inn, outp, outn, rs0, rs1, cs0, cs1, ibias, vdd, vss | Source-degenerated pair with switched Rs and Cs |
 | summer | inp, inn, tapp, tapn, tap0 to tap6, zero, sgain0, sgain1, outp, outn, ibias, vdd, vss | Lightly degenerated main pair plus a tap pair steered by the other half's decision, two output shunts for the gain code (0.35 to 1.54), output common mode held at 0.75 vdd; each half has one for its data slicer and one for its error slicer |
@@ -205,9 +207,9 @@ make test    # the pytest suite
 
 A lane run takes about 20 minutes on one core. `make lane-cold` runs the same
 lane at ss, 1.14 V and 0 C, where the TIA output sits lowest. `make lane-short`
-runs it over the short fibre at 400 uA pp at slow (about 16 minutes and
-1630 CPU seconds), and `make phase-sweep` runs the long-fibre lane at slow at
-nine bench clock phases, four at a time (about 33 minutes and 5770 CPU
+runs it over the short fibre at 400 uA pp at slow (about 17 minutes and
+1740 CPU seconds), and `make phase-sweep` runs the long-fibre lane at slow at
+nine bench clock phases, four at a time (about 24 minutes and 4320 CPU
 seconds). Each records its result even when a row misses, and fails only when
 the run does not complete. `make logic` runs
 the logic bench and the reset test on the committed model parameters, and
@@ -270,27 +272,30 @@ database, and times the routed database in OpenSTA on the flow's own
 extraction at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
 Liberty, one corner at a time. It prints the figures below and exits non-zero
 when a stage fails or a report that it reads is missing or cannot be parsed.
-The sign-off bench `flow` runs the same script once, in about 11 minutes and
-1100 CPU seconds on two cores.
+The sign-off bench `flow` runs the same script once, in about 7 to 11 minutes
+and 700 to 1100 CPU seconds on two cores.
 
 The SDC times ck200 and ck100 as related clocks. The divider's skew, the high
 time of ck200 and the deserialiser's output delay after the ck200 rise come
 from `bench/deser.sp` at slow and fast, and the SDC names the figures that
 each bound was taken from. rst_n is asynchronous, so it is held to 5 ns from
 the pin to each synchroniser flop and has no hold check. A 5% derate, late and
-early, applies at both corners. Both corners read the same RC extraction,
-because the platform's RCX rules hold a single corner.
+early, applies at both corners. The platform's RCX rules hold a single corner,
+so the script scales every resistance and capacitance of the flow's
+extraction for each corner by the widest spread of Metal1 to Metal5 in the
+SG13G2 Process Specification (Sections 2.13 and 2.17), which is R x1.227 and
+C x1.206 at slow and R x0.773 and C x0.794 at fast.
 
 | Figure | Slow | Fast | Limit |
 |---|---|---|---|
 | Period of ck100 (ns) | 10 | 10 | at most 10 |
 | Derate (%) | 5 | 5 | at least 5 |
-| Setup slack (ns) | 1.036 | 1.970 | at least 0 |
-| Hold slack (ns) | 0.264 | 0.099 | at least 0 |
+| Setup slack (ns) | 0.597 | 1.970 | at least 0 |
+| Hold slack (ns) | 0.265 | 0.099 | at least 0 |
 | Routing DRC, antenna and unrouted nets | 0 | 0 | 0 |
 
 These come from the flow bench in the sign-off run of a clean clone, on the
-routed layout with the flow's RC extraction.
+routed layout with the flow's RC extraction scaled to each corner.
 
 ## Folders
 
