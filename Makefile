@@ -44,9 +44,9 @@ lane: setup layout
 
 # transistor lane at ss, 1.14 V, 0 C, where the TIA output sits lowest
 lane-cold: setup layout
-	rm -f build/signoff/sumlux.sim.lane/spec/lane/slow_temp_0/long_lane.txt
+	rm -f build/signoff/sumlux.sim.lane/spec/lane/slow_temp_0.0/long_lane.txt
 	signoff sim signoff/sumlux.toml lane --corner slow --at temp=0 || echo "lane-cold: signoff sim exited non-zero"
-	cat build/signoff/sumlux.sim.lane/spec/lane/slow_temp_0/long_lane.txt
+	cat build/signoff/sumlux.sim.lane/spec/lane/slow_temp_0.0/long_lane.txt
 
 # Short-fibre lane at 400 uA pp at slow, then its eye plot
 lane-short: setup layout

@@ -687,6 +687,47 @@ Superposition is limited by the TIA
   headroom by as much. The superposition and post-cursor rows stay in
   ``signoff/pending`` with their figures.
 
+M2 cut off on the ones
+  A pulse run of the TIA alone, with pad, photodiode, rdac at the pulse runs'
+  code, replica and a ctle_stage load, and the four superposition pulses in
+  one deck (about 25 CPU seconds a fibre at slow, schematic), gives 15.2% on
+  a rising and 16.6% on a falling pulse of the long fibre at slow, and 34.9%
+  and 19.0% on the short fibre. In a light sweep at slow M2 carries 85 uA on
+  the long fibre's zeros and 0.6 uA on its ones, and the slope of the output
+  against light runs from 644 to 1828 ohm. The 28.2% and 24.8% above were not
+  reproduced with the quarter pulse of ``model/superposition.py``; a quarter
+  pulse made by scaling pp, which also lowers the light's floor, gives 27.1%
+  and 22.4%.
+
+  Two changes were run on schematic copies of the TIA and bias. In the first,
+  a 16 um M2 with 75 um of rsil in its source ran at 74 to 127 uA, with the
+  tap at 0.62 of an R1 made 15% longer. The long fibre's gap fell to 9.4% or
+  less, but the larger VSG2 came out of M1's drain. On the long fibre's zeros
+  at ss, 1.14 V, 0 C, M1 kept 0.080 V and the CTLE tail 0.147 V. The
+  transimpedance at slow fell to 57.5 dBOhm, and M2 still cut off on the
+  short fibre (34.1%).
+
+  In the second, an NMOS source follower (16 um by 0.26 um, on two sink
+  units) drives M2's gate from M1's drain, so that M2's VSG exceeds the drop
+  across R1 by the follower's VGS. M2 is 8 um by 0.18 um with 45 um of rsil
+  in its source, and its bias copy is degenerated in the same ratio and held
+  across the R1 string. M2 then carries 52 uA or more on the ones of both
+  fibres at all seven corners. The gap at the TIA output is 2.2% or less on
+  the long fibre and 8.2% or less on the short fibre at typical, slow and
+  fast, and gm2*R1 is 0.96 to 0.99. The transimpedance stays within 0.33 dB
+  of the present TIA's, the bandwidth is 1 to 6% higher and the noise 6 to
+  8% higher (0.56 uA rms at slow). On the long fibre's zeros at ss, 1.14 V,
+  0 C, the output sits at 0.713 V with 0.208 V of CTLE tail. The front end
+  draws 0.41 to 0.65 mW more. M1 keeps only 0.084 V on the short fibre's
+  zeros at slow, and the follower's sink leaves saturation there.
+
+  With both CTLE stages and the four summers behind it, the long fibre's gap
+  at slow grows from 1.0% at the TIA output to 3.9%, 16.1% and 19.1% after
+  each stage, and the short fibre's from 8.1% to 59.1%. The slice's own pulse
+  deck gives 22.5% at slow on the long fibre against 27.8% with the present
+  TIA. The second CTLE stage and the summers compress at these levels too, so
+  the TIA is unchanged and both superposition rows stay open.
+
 Degeneration shunted by its tails at slow
   The first gain code switched rsil branches in the pair's degeneration,
   from 14 kohm at code 0. At slow the pair's sources sat at 0.22 V, the
@@ -915,6 +956,29 @@ Slice operating points slow to converge
   with the same answer. The tap step therefore comes from two short transients
   (tap off and on), because the latches sit at their metastable point in any
   operating point.
+
+Tap step read before it settled
+  ``make lane-cold`` stops in the dc deck of the short fibre at ss, 1.14 V
+  and 0 C, where the two halves give tap steps of 0.492 and 0.388 mV a code,
+  more than the block run's 20% check allows. The same deck with the bias and
+  CTLE of the previous design gave the same figures, so the gain plan's
+  summers brought it in. Each tap transient runs for 6 ns, and the summer
+  outputs with the tap on are still moving. Run for 12 ns the halves agreed
+  within 1% at ss and 0 C, and run for 40 ns they agree within 0.3% at slow,
+  where the long fibre's step falls from 2.45 to 2.27 mV and the short
+  fibre's from 0.567 to 0.412 mV (schematic decks of the lane bench's block
+  runs). The settled step is not the one that the loop sees, though. With
+  40 ns tap transients the lane bench gave 7.38%, 0.52% and 10.89% at
+  typical, slow and fast (eyes 101.3, 139.2 and 70.7 mV, about 2550 CPU
+  seconds a corner against 1790), and ``make lane-cold`` ran through with
+  0 errors in 141 bits and 1.23%, but the short-fibre lane at slow trained
+  tap 49 instead of 36, the tap over-cancelled (the post-cursor left was
+  -31% behind a one and -27% behind a zero), and the eye fell to 91.1 mV
+  against 128.3 mV from the model (40.85%). The tap transients were returned
+  to 6 ns. A tap step taken at the loop's own timing for each fibre, as the
+  long fibre's tapped pulse run gives it, would serve both, and is not built.
+  The make target also read its record from a folder that the sign-off no
+  longer writes (``slow_temp_0`` for ``slow_temp_0.0``), which is mended.
 
 Model eye above the transistor eye (row model_agreement)
   The model's noise-free eye on the lane's bits, tap and sampling instant

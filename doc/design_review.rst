@@ -263,7 +263,8 @@ case below held for the design as it stood then.
        falls by 2.5 dB (59.2 dBOhm at slow).
      - Bench ``cold`` at slow with ``--at temp=0`` (rows tia_out_zeros_cold
        and ctle_tail_zeros_cold of the project's configuration), and
-       ``make lane-cold``.
+       ``make lane-cold``, which now stops at the block run's tap-step check
+       and is listed in ``signoff/pending``.
    * - L6
      - The specification designs the TIA with gm2*R1 = 1 and the input pole
        near twice the drain pole. As built, the two poles sit close together

@@ -206,7 +206,8 @@ make test    # the pytest suite
 ```
 
 A lane run takes about 20 minutes on one core. `make lane-cold` runs the same
-lane at ss, 1.14 V and 0 C, where the TIA output sits lowest. `make lane-short`
+lane at ss, 1.14 V and 0 C, where the TIA output sits lowest; it stops at
+present in the block runs' tap-step check (`signoff/pending`, lane_cold). `make lane-short`
 runs it over the short fibre at 400 uA pp at slow (about 17 minutes and
 1740 CPU seconds), and `make phase-sweep` runs the long-fibre lane at slow at
 nine bench clock phases, four at a time (about 24 minutes and 4320 CPU
