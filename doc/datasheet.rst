@@ -523,8 +523,9 @@ Front end, CTLE, slicers and DFE:
      - at most 5 (own row)
      - schematic (lane bench's slicer block run)
 
-The TIA figures come from the tia bench, whose deck holds no summer. The CTLE and tap-loop figures come from ``signoff sim`` of
-their benches at each corner. The tap loop takes 587 ps at ss, 1.14 V and 0 C
+The TIA figures come from the tia bench, whose deck holds no summer. The CTLE
+and tap-loop figures come from ``signoff sim`` of their benches at each
+corner. The tap loop takes 587 ps at ss, 1.14 V and 0 C
 against 610 ps (own row).
 
 The slicer offsets are measured at typical, where the kit draws its mismatch,
