@@ -1112,7 +1112,13 @@ Sign-off run too long
   slicer block run, whose sampling and tap-loop runs wait for the threshold
   search. With the gain plan's summers, a clean-clone run took 27.7 minutes
   (spec check 1384 s, faults 230 s), although each lane corner now runs six
-  more pulses. The cause of the shorter run was not measured.
+  more pulses. The cause of the shorter run was not measured. With the bias,
+  CTLE and flow changes after it, a clean-clone run took 35.0 minutes (spec
+  check 1767 s, faults 280 s). In that run the slicer trim's 20 samples held
+  the cores for the first five minutes, the three lanes then ran from 5 to
+  30 minutes into the spec check (1400 to 1460 s each, against about
+  1790 CPU seconds each when run alone), and the flow bench took 24 minutes
+  of wall time on its two cores beside them. The run was not repeated.
 
 A CTLE code slip does not close the long fibre's eye
   The circuit fault that must fail row model_long at slow was first tried as
@@ -1237,10 +1243,12 @@ One extraction timed at both corners
   by the widest ratio to the target over Metal1 to Metal5 in the SG13G2
   Process Specification (Sections 2.13 and 2.17): R x1.227 and C x1.206 at
   slow, R x0.773 and C x0.794 at fast. The specification gives no spread of
-  the coupling capacitance, so the area figures scale it too. Setup slack at
-  slow fell from 1.036 to 0.597 ns, and the other slacks moved by less than
-  2 ps (``signoff sim signoff/sumlux.toml flow``, routed layout, about
-  690 CPU seconds). The extraction holds the via cuts at the tech LEF's
+  the coupling capacitance, so the area figures scale it too. On one routed
+  database, setup slack at slow fell from 1.036 to 0.597 ns, and the other
+  slacks moved by less than 2 ps (``signoff sim signoff/sumlux.toml flow``,
+  routed layout, about 690 CPU seconds). With the ck100 skew below the flow
+  routes another database, and the clean-clone sign-off run gives 0.911 and
+  0.262 ns of setup and hold slack at slow and 1.970 and 0.098 ns at fast. The extraction holds the via cuts at the tech LEF's
   20 ohm, the specification's maximum, and scales them with the wires, so
   fast keeps them near 15 ohm against 5 ohm. With every resistance at x0.25
   the fast slacks moved by 3 ps or less.

@@ -71,9 +71,9 @@ through pad_esd, with rdac at the short fibre's code on its input and a
 ctle_stage as its load. It reads each node's capacitance with the other node
 held at AC ground, and gives the input pole as 1/(2 pi Rin Cin) with the
 feedback closed and the drain pole from the drain node's own conductance and
-capacitance. Its figures below come from the tia bench in the sign-off run of
-a clean clone (`signoff sim signoff/sumlux.toml tia --corner X` runs one
-corner).
+capacitance. Its figures at slow below come from the tia bench in the
+sign-off run of a clean clone, and those at typical and fast from
+`signoff sim signoff/sumlux.toml tia --corner X` on the same files.
 
 | Figure | Typical | Slow | Fast | Limit | From |
 |---|---|---|---|---|---|
@@ -248,10 +248,12 @@ simulates that extraction in place of the TIA's schematic. Each run's last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the list of open items in
 `signoff/pending`, which CI prints on every run. A whole `.ci/run` on a
-clean clone of this design took 27.7 minutes on 8 cores, 23.1 of them in the
-spec check of `signoff/sumlux.toml` (most of it the slicer trim's 20 mismatch
-samples and the three lanes, with the flow beside them) and 3.8 in its faults.
-Earlier forms of the design, before the gain plan, took 32.1 to 40.6 minutes.
+clean clone of this design took 35.0 minutes on 8 cores, over the 30 minutes
+that CI aims at (listed in `signoff/pending`), 29.5 of them in the spec check
+of `signoff/sumlux.toml` (most of it the slicer trim's 20 mismatch samples and
+the three lanes, with the flow beside them) and 4.7 in its faults. The design
+before the bias and CTLE changes took 27.7 to 29.5 minutes, and earlier forms
+before the gain plan 32.1 to 40.6 minutes.
 Rows of the project's own hold the front end's headroom at ss, 1.14 V, 0 C,
 rdac's monotonicity under mismatch, and the DFE's tap loop and sign. Four
 faults, each a patch applied to a copy, must be caught:
@@ -291,8 +293,8 @@ C x1.206 at slow and R x0.773 and C x0.794 at fast.
 |---|---|---|---|
 | Period of ck100 (ns) | 10 | 10 | at most 10 |
 | Derate (%) | 5 | 5 | at least 5 |
-| Setup slack (ns) | 0.597 | 1.970 | at least 0 |
-| Hold slack (ns) | 0.265 | 0.099 | at least 0 |
+| Setup slack (ns) | 0.911 | 1.970 | at least 0 |
+| Hold slack (ns) | 0.262 | 0.098 | at least 0 |
 | Routing DRC, antenna and unrouted nets | 0 | 0 | 0 |
 
 These come from the flow bench in the sign-off run of a clean clone, on the
