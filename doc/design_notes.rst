@@ -538,8 +538,8 @@ Lane eye peaks 50 ps after the chosen phase at slow
   slow (the short fibre's 3 ps later), the logic then trained tap 14 instead
   of 22, and the sweep (``make phase-sweep``, about 4200 CPU seconds, with
   the CTLE's R0 before it was lengthened and the bias before M2's current
-  followed 1/R1)
-  gave 0 errors at all nine phases and 134.2 mV at the chosen phase. The eye
+  followed 1/R1) gave 0 errors at all nine phases and 134.2 mV at the chosen
+  phase. The eye
   rose to 143.0 and 144.1 mV at +25 and +50 ps and fell to 139.3 mV at
   +75 ps, so it still peaks at +50 ps, and the curved model peaks there too
   (145.2 mV). The cause lies in the tap rather than the instant. The logic's
