@@ -1118,7 +1118,8 @@ Sign-off run too long
   the cores for the first five minutes, the three lanes then ran from 5 to
   30 minutes into the spec check (1400 to 1460 s each, against about
   1790 CPU seconds each when run alone), and the flow bench took 24 minutes
-  of wall time on its two cores beside them. The run was not repeated.
+  of wall time on its two cores beside them. A second clean-clone run took
+  34.0 minutes (spec check 1722 s, faults 264 s) with the same figures.
 
 A CTLE code slip does not close the long fibre's eye
   The circuit fault that must fail row model_long at slow was first tried as

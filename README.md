@@ -248,8 +248,8 @@ simulates that extraction in place of the TIA's schematic. Each run's last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the list of open items in
 `signoff/pending`, which CI prints on every run. A whole `.ci/run` on a
-clean clone of this design took 35.0 minutes on 8 cores, over the 30 minutes
-that CI aims at (listed in `signoff/pending`), 29.5 of them in the spec check
+clean clone of this design took 35.0 minutes on 8 cores, and 34.0 in a second
+run, over the 30 minutes that CI aims at (listed in `signoff/pending`), 29.5 of them in the spec check
 of `signoff/sumlux.toml` (most of it the slicer trim's 20 mismatch samples and
 the three lanes, with the flow beside them) and 4.7 in its faults. The design
 before the bias and CTLE changes took 27.7 to 29.5 minutes, and earlier forms
