@@ -198,10 +198,8 @@ wrdata integration.dat clock drains
 .end
 """
     result = spice.run(deck, Path(folder) / "integration", outputs=("integration.dat",))
-    data = result.data["integration.dat"]
-    t = np.real(data["time"])
-    keep = np.concatenate((np.diff(t) > 0, [True]))
-    t, clock, drains = t[keep], np.real(data["clock"])[keep], np.real(data["drains"])[keep]
+    data = spice.distinct_times(result.data["integration.dat"], ("clock", "drains"))
+    t, clock, drains = data["time"], data["clock"], data["drains"]
     edges = traces.crossings(t, clock, vdd / 2, "rise")
     if edges.size < 2:
         raise NoiseError("the slicer clock rose fewer than two times")
