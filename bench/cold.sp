@@ -48,8 +48,8 @@ VCS1 cs1 0 0
 VCS0 cs0 0 0
 
 * two CTLE stages
-X1 tia_out rep_out o1p o1n rs0 rs1 cs0 cs1 ictle1 vdd 0 ctle_stage
-X2 o1p o1n o2p o2n rs0 rs1 cs0 cs1 ictle2 vdd 0 ctle_stage
+X1 tia_out rep_out o1p o1n rs0 rs1 cs0 cs1 vdd vdd ictle1 vdd 0 ctle_stage
+X2 o1p o1n o2p o2n rs0 rs1 cs0 cs1 vdd vdd ictle2 vdd 0 ctle_stage
 
 * all four summers at half-scale tap and the long fibre's gain code 2
 VHI hi 0 {vdd}

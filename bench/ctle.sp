@@ -26,15 +26,17 @@ IB2 vddb ib2 20u
 IBE vddb ibe 20u
 IBO vddb ibo 20u
 
-* code bits
+* code bits, load code at the top gain
+VL1 load1 0 {vdd}
+VL0 load0 0 {vdd}
 VRS1 rs1 0 0
 VRS0 rs0 0 0
 VCS1 cs1 0 0
 VCS0 cs0 0 0
 
 * two stages
-X1 in1p in1n o1p o1n rs0 rs1 cs0 cs1 ib1 vddc 0 ctle_stage
-X2 o1p o1n o2p o2n rs0 rs1 cs0 cs1 ib2 vddc 0 ctle_stage
+X1 in1p in1n o1p o1n rs0 rs1 cs0 cs1 load0 load1 ib1 vddc 0 ctle_stage
+X2 o1p o1n o2p o2n rs0 rs1 cs0 cs1 vddc vddc ib2 vddc 0 ctle_stage
 
 * all four summers at half-scale tap with the previous decision at 1, at the long
 * fibre's gain code 2
@@ -103,17 +105,48 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   echo "dc_gain_db_code$code = $dcdb"
   echo "gain_800m_db_code$code = $&hf_db"
   echo "peaking_db_code$code = $&peak"
-  if $code = 0
-    set peak_bottom = "$&peak"
-  end
   if $code = 15
-    set peak_top = "$&peak"
     echo "summer_dc_gain_db = $sumdb"
   end
 end
 
-echo "peaking_top_db = $peak_top"
-echo "peaking_bottom_db = $peak_bottom"
+* Measure the top and bottom codes at every load code of the first stage, and keep the
+* least top-code and the most bottom-code peaking for the rows
+set worst_top = 100
+set worst_bottom = -100
+foreach load 0 1 2 3
+  let level = floor($load / 2) * $supply
+  alter VL1 dc = $&level
+  let level = ($load - 2 * floor($load / 2)) * $supply
+  alter VL0 dc = $&level
+  foreach code 0 15
+    let level = floor($code / 8) * $supply
+    alter VRS1 dc = $&level
+    alter VRS0 dc = $&level
+    alter VCS1 dc = $&level
+    alter VCS0 dc = $&level
+    ac lin 1 1k 1k
+    let dc_db = db(mag(v(o2p) - v(o2n)))
+    set dcdb = "$&dc_db"
+    ac lin 1 800meg 800meg
+    let hf_db = db(mag(v(o2p) - v(o2n)))
+    let peak = hf_db - $dcdb
+    echo "dc_gain_db_load$load""_code$code = $dcdb"
+    echo "peaking_db_load$load""_code$code = $&peak"
+    if $code = 15
+      if $&peak < $worst_top
+        set worst_top = "$&peak"
+      end
+    else
+      if $&peak > $worst_bottom
+        set worst_bottom = "$&peak"
+      end
+    end
+  end
+end
+
+echo "peaking_top_db = $worst_top"
+echo "peaking_bottom_db = $worst_bottom"
 .endc
 
 .end

@@ -21,10 +21,11 @@ UI = blocks.UI
 LATENCY_BITS = 24
 IREF = blocks.IREF
 LANE_FIBRE = "long"
-CODE_NAMES = ("rdac", "ctle", "gain", "tap", "thr_d0", "thr_e0", "thr_d1", "thr_e1", "dlev")
+CODE_NAMES = ("rdac", "ctle", "gain", "load", "tap", "thr_d0", "thr_e0", "thr_d1", "thr_e1", "dlev")
 
 # Channel modes: light at the photodiode and the CTLE and summer gain codes that each fibre gets
-MODES = {"long": {"pp_ua": 200.0, "ctle": 5, "gain": 2}, "short": {"pp_ua": 400.0, "ctle": 0, "gain": 0}}
+MODES = {"long": {"pp_ua": 200.0, "ctle": 5, "gain": 2, "divide": 0, "load": 3},
+         "short": {"pp_ua": 400.0, "ctle": 0, "gain": 0, "divide": 1, "load": 3}}
 
 # Lanes that the lane stage can run, chosen by --lane or SUMLUX_LANE
 LANES = ("long", "short", "phase")
@@ -150,6 +151,7 @@ def run_model(header, netlist, vdd, corner, folder, loop=True):
         pulse_gain = eye_model.pulse_sum(block["t"], block["pulse_mv"], estimate.instant) / mode["pp_ua"]
         sections[fibre] = {
             "pp_ua": mode["pp_ua"], "ctle": mode["ctle"], "gain": mode["gain"],
+            "divide": mode["divide"], "load": mode["load"],
             "tap_start": estimate.tap, "dlev_start": dlev,
             "cursors_mv": list(estimate.cursors_mv), "main": main,
             "gain_mv_per_ua": pulse_gain, "zero_ua": block["zero_ua"], "lsb_ua": block["lsb_ua"],
@@ -190,18 +192,59 @@ def run_model(header, netlist, vdd, corner, folder, loop=True):
 
     # superposition gap and the first post-cursor left after the tap for each current bit
     for fibre in MODES if loop else ():
-        superposed = superposition.figures_of(figures[fibre]["superposition_pulses"], estimates[fibre].instant)
-        residuals = superposition.residuals_pct(superposed, 2 * estimates[fibre].tap * figures[fibre]["tap_mv"])
-        print(f"superposition_{fibre}_pct = {superposed['superposition_pct']:.2f}   full pulse against four"
-              f" quarter pulses at the model's cursor instants, rising {superposed['rising']['gap_pct']:.2f}%"
-              f" (main {superposed['rising']['main_mv']:.1f} mV), falling {superposed['falling']['gap_pct']:.2f}%"
-              f" (main {superposed['falling']['main_mv']:.1f} mV)", flush=True)
-        print(f"post_one_{fibre}_pct = {abs(residuals['one_pct']):.2f}   first post-cursor left after tap"
-              f" {estimates[fibre].tap} with a one as the current bit, {residuals['one_pct']:+.2f}% of the"
-              f" main cursor, from the pulses", flush=True)
-        print(f"post_zero_{fibre}_pct = {abs(residuals['zero_pct']):.2f}   the same with a zero as the current"
-              f" bit, {residuals['zero_pct']:+.2f}%", flush=True)
+        print_levels(fibre, figures[fibre], estimates[fibre])
     return figures, sections, estimates
+
+
+def stage_pulses(pulses, stage):
+    return {key: records[stage] for key, records in pulses.items()}
+
+
+def print_levels(fibre, block, estimate):
+    """Superposition gap of every stage, each stage's steering, M2's current and the post-cursors left."""
+    pulses = block["superposition_pulses"]
+    tap = block["superposition_tap"]
+    superposed = superposition.figures_of(stage_pulses(pulses, "slicer"), estimate.instant)
+    residuals = superposition.residuals_pct(superposed, 2 * tap * block["tap_mv"])
+    eye_mv = eye_model.worst_eye(estimate.residual_mv, estimate.main)
+    gap_mv = max(abs(superposed[case]["gap_pct"] * superposed[case]["main_mv"]) / 100
+                 for case in superposition.CASES)
+    print(f"superposition_{fibre}_pct = {superposed['superposition_pct']:.2f}   full pulse against four"
+          f" quarter pulses at the model's cursor instants, tap {tap}, rising {superposed['rising']['gap_pct']:.2f}%"
+          f" (main {superposed['rising']['main_mv']:.1f} mV), falling {superposed['falling']['gap_pct']:.2f}%"
+          f" (main {superposed['falling']['main_mv']:.1f} mV)", flush=True)
+    if eye_mv > 0:
+        print(f"superposition_{fibre}_eye_pct = {100 * gap_mv / eye_mv:.2f}   the larger gap, {gap_mv:.1f} mV,"
+              f" against the model's noise-free inner eye of {eye_mv:.1f} mV", flush=True)
+    else:
+        print(f"lane: the {fibre} fibre's noise-free inner eye is {eye_mv:.1f} mV, so its gap of {gap_mv:.1f} mV"
+              " has no share of it", flush=True)
+
+    # each stage's own gap, main cursor at its own peak
+    before = 0.0
+    for stage in ("tia", "ctle1", "ctle2"):
+        gap = superposition.figures_of(stage_pulses(pulses, stage))["superposition_pct"]
+        print(f"gap_{stage}_{fibre}_pct = {gap:.2f}   added {gap - before:+.2f}", flush=True)
+        before = gap
+    print(f"gap_added_summer_{fibre}_pct = {superposed['superposition_pct'] - before:.2f}", flush=True)
+    for stage in superposition.PAIRS:
+        share = max(records["steering"][stage] for records in pulses.values())
+        print(f"steering_{stage}_{fibre} = {share:.3f}   largest share of the pair current steered", flush=True)
+
+    # M2 at the mean light, on a run of ones, and over the pulses
+    light, current = block["m2_curve_ua"]
+    bias = float(np.interp(0.5, light, current))
+    ones = float(np.interp(1.0, light, current))
+    lowest = min(ones, *(records["m2_ua"][0] for records in pulses.values()))
+    print(f"m2_bias_{fibre}_ua = {bias:.2f}   at the mean light", flush=True)
+    print(f"m2_low_{fibre}_ua = {lowest:.2f}   lowest over the ones, {ones:.2f} on a run of ones", flush=True)
+    print(f"m2_low_{fibre}_share = {lowest / bias:.3f}", flush=True)
+
+    print(f"post_one_{fibre}_pct = {abs(residuals['one_pct']):.2f}   first post-cursor left after tap"
+          f" {tap} with a one as the current bit, {residuals['one_pct']:+.2f}% of the"
+          f" main cursor, from the pulses", flush=True)
+    print(f"post_zero_{fibre}_pct = {abs(residuals['zero_pct']):.2f}   the same with a zero as the current"
+          f" bit, {residuals['zero_pct']:+.2f}%", flush=True)
 
 
 def train(folder, fibre=LANE_FIBRE):
@@ -453,7 +496,7 @@ def main():
     codes = train(folder, fibre)
     timing = figures["slicer_blocks"]
     sample_delay = timing["sample_delay_ps"] * 1e-12
-    for name in ("ctle", "gain"):
+    for name in ("ctle", "gain", "divide", "load"):
         if codes[name] != MODES[fibre][name]:
             raise SystemExit(f"lane: the logic chose {name} code {codes[name]} for the {fibre} fibre,"
                              f" not the mode's {MODES[fibre][name]}")

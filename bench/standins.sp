@@ -45,7 +45,7 @@ I5 vdd isumo 20u
 .ends bias
 
 * flat gain of 1.5 with a 2 GHz pole
-.subckt ctle_stage inp inn outp outn rs0 rs1 cs0 cs1 ibias vdd vss
+.subckt ctle_stage inp inn outp outn rs0 rs1 cs0 cs1 load0 load1 ibias vdd vss
 Bp op vss V = 0.8 + 0.75*(v(inp)-v(inn))
 Bn on vss V = 0.8 - 0.75*(v(inp)-v(inn))
 Rp op outp 1k

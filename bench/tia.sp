@@ -55,7 +55,7 @@ XRREFC rr2 rr3 0 rsil w=0.5u l=35.38u
 XRREFD rr3 0 0 rsil w=0.5u l=37u
 
 * first CTLE stage at the short fibre's code 0
-X1 out rep_out o1p o1n 0 0 0 0 ictle1 vdd 0 ctle_stage
+X1 out rep_out o1p o1n 0 0 0 0 vdd vdd ictle1 vdd 0 ctle_stage
 
 * Probe each node's own capacitance. A current is driven into one node while the
 * other is held at AC ground through 1 F, which leaves the operating point alone.

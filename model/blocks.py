@@ -1,5 +1,5 @@
 # Block runs for the model
-from concurrent.futures import ThreadPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -31,8 +31,9 @@ TAP_LIGHT = 0.25
 TAP_STOP = 6e-9
 
 # Second pulse run with the tap on, which gives the tap step at the loop's
-# own timing and the slicer input's own swing
-PULSE_TAP_CODE = 24
+# own timing and the slicer input's own swing. It runs at the model's tap, and at
+# least at this code so that the step stands clear of the clock ripple.
+PULSE_TAP_LEAST = 4
 
 # Light sweep of the static curve, as a fraction of pp above the light's low level. It reaches
 # past both levels, so that sums of cursors beyond them stay on measured points.
@@ -73,6 +74,7 @@ def code_pins(codes):
     tap = codes["tap"]
     pins = bits_of(codes["rdac"], 8) + bits_of(codes["ctle"], 4)
     pins += bits_of(abs(tap), 6) + ["vdd" if tap < 0 else "vss"] + ["vss"] + bits_of(codes["gain"], 2)
+    pins += bits_of(codes["load"], 2)
     for name in ("thr_d0", "thr_e0", "thr_d1", "thr_e1"):
         pins += bits_of(codes[name], 8, signed=True)
     return pins
@@ -142,7 +144,7 @@ def floor_code(pp_ua):
 
 
 def mode_codes(mode, rdac, tap=0):
-    return {"rdac": rdac, "ctle": mode["ctle"], "gain": mode["gain"], "tap": tap,
+    return {"rdac": rdac, "ctle": mode["ctle"], "gain": mode["gain"], "load": mode["load"], "tap": tap,
             "thr_d0": 0, "thr_e0": 0, "thr_d1": 0, "thr_e1": 0}
 
 
@@ -191,7 +193,7 @@ def set_code(prefix, count, value, vdd):
     return [f"alter v{prefix}{bit} dc={vdd if value >> bit & 1 else 0}" for bit in range(count)]
 
 
-def dc_deck(header, netlist, vdd, mode):
+def dc_deck(header, netlist, vdd, mode, feedback=()):
     """Operating points over rdac and light, the tap step, then .noise at the mean light."""
     start = floor_code(mode["pp_ua"])
     mean = mean_code(mode["pp_ua"])
@@ -234,11 +236,17 @@ def dc_deck(header, netlist, vdd, mode):
               f"noise v(xslice.xdfe.sume_p, xslice.xdfe.sume_n) iin dec 20 {NOISE_START} {NOISE_DECK_STOP}",
               "setplot previous", "wrdata noise.dat onoise_spectrum"]
 
-    # Sweep the static curve of the slicer input against light first, at the pulse runs' rdac
-    # code with the tap off. After the transients and .noise the sweep read a flat line.
+    # Sweep the static curve of the slicer input, and M2's current, against light first, at the
+    # pulse runs' rdac code with the tap off. After the transients and .noise the sweep read a
+    # flat line.
+    currents = [f"@n.xslice.xafe.xtia.{device}.nsg13_lv_pmos[ids]" for device in feedback]
     curve = set_code("rb", 8, mean, vdd)
+    curve += [f"save all {' '.join(currents)}"] if currents else []
     curve += [f"dc vx {CURVE_LIGHT[0]} {CURVE_LIGHT[1]} {CURVE_LIGHT[2]}", f"let even = {slicer}",
-              f"let odd = {other}", "wrdata curve.dat even odd", "destroy all"]
+              f"let odd = {other}"]
+    curve += [f"let m2_{index} = {vector}" for index, vector in enumerate(currents)]
+    curve += [f"wrdata curve.dat even odd {' '.join(f'm2_{index}' for index in range(len(currents)))}",
+              "destroy all", "save all"]
     steps = curve + steps
 
     return common(header, netlist, vdd) + f"""
@@ -300,7 +308,11 @@ def half_pulses(data, fibre):
     return t, pulses, arrival
 
 
-def tap_in_lane(plain, tapped, fibre, sample_delay, code=PULSE_TAP_CODE, phase=PULSE_PHASE):
+def pulse_tap(model_code):
+    return max(PULSE_TAP_LEAST, abs(int(model_code)))
+
+
+def tap_in_lane(plain, tapped, fibre, sample_delay, code, phase=PULSE_PHASE):
     """Tap step per code, per side, at the sampling instant after the pulse's one decision."""
     t, off, arrival = half_pulses(plain, fibre)
     t_on, on, _ = half_pulses(tapped, fibre)
@@ -360,6 +372,16 @@ def static_curve(result):
     return light, level
 
 
+def feedback_current(result, count):
+    """Light fraction and M2's current in uA over the dc deck's light sweep."""
+    data = result.data["curve.dat"]
+    names = [f"m2_{index}" for index in range(count)]
+    if not names or any(name not in data for name in names):
+        raise BlockError("the light sweep holds no M2 current")
+    current = np.abs(sum(np.real(data[name]) for name in names)) * 1e6
+    return np.real(data["v-sweep"]), current
+
+
 def tap_step(result, vdd):
     """Slicer-input change per tap code, per side, from both halves."""
     steps = []
@@ -391,23 +413,49 @@ def noise_figure(data):
     return stateye.noise_rms(f, density, NOISE_STOP) * 1e3
 
 
-def run_all(jobs):
-    """Run (name, callable) jobs, at most RUNS_AT_ONCE ngspice processes at once."""
+def run_all(jobs, follow=None):
+    """Run (name, callable) jobs, at most RUNS_AT_ONCE ngspice processes at once.
+
+    After each job ends, follow(name, results), when given, returns further jobs to run.
+    """
     with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
         futures = {pool.submit(job): name for name, job in jobs}
         results = {}
-        for future in as_completed(futures):
-            if future.exception() is not None:
-                for other in futures:
-                    other.cancel()
-                raise future.exception()
-            results[futures[future]] = future.result()
+        while futures:
+            done, _ = wait(futures, return_when=FIRST_COMPLETED)
+            for future in done:
+                name = futures.pop(future)
+                if future.exception() is not None:
+                    for other in futures:
+                        other.cancel()
+                    raise future.exception()
+                results[name] = future.result()
+                for later, job in (follow(name, results) if follow else ()):
+                    futures[pool.submit(job)] = later
         return results
 
 
+def model_tap(pulse_result, dc_result, fibre, vdd):
+    """Tap code that the model's eye centre gives, from a fibre's pulse and dc runs."""
+    from model import eye_model
+
+    t, pulse = pulse_response(pulse_result.data["pulse.dat"], fibre)
+    tap_mv = tap_step(dc_result, vdd)
+    instant = eye_model.eye_centre(t, pulse, tap_mv)
+    cursors = eye_model.cursors_at(t, pulse, instant)
+    return eye_model.tap_code(cursors[eye_model.PRE + 1], tap_mv)
+
+
 def measure(header, netlist, vdd, folder, modes, loop=True):
-    """Every block figure that the model needs at this corner, and the tap loop and tapped pulse when loop is true."""
+    """Every block figure that the model needs at this corner.
+
+    With loop true it adds the tap loop and tapped pulse, and the superposition pulses, which
+    start once a fibre's pulse and dc runs give the model's tap.
+    """
+    from model import superposition
+
     folder = Path(folder)
+    feedback = superposition.feedback_devices(Path(netlist).read_text())
 
     # start the longest run first
     jobs = [("slicer_blocks", lambda: slicer_blocks(header, netlist, vdd, folder / "slicer_blocks", loop))]
@@ -416,22 +464,34 @@ def measure(header, netlist, vdd, folder, modes, loop=True):
         jobs.append((f"pulse_{fibre}", lambda fibre=fibre, mode=mode: spice.run(
             pulse_deck(header, netlist, vdd, fibre, mode), folder / f"pulse_{fibre}", outputs=("pulse.dat",))))
         jobs.append((f"dc_{fibre}", lambda fibre=fibre, mode=mode: spice.run(
-            dc_deck(header, netlist, vdd, mode), folder / f"dc_{fibre}", outputs=("noise.dat", "curve.dat"))))
+            dc_deck(header, netlist, vdd, mode, feedback), folder / f"dc_{fibre}",
+            outputs=("noise.dat", "curve.dat"))))
     jobs.append(("slicer_noise", lambda: slicer_noise(header, netlist, vdd, folder / "slicer_noise")))
 
-    # Superposition pulses, clocked like the pulse runs, which stand as each fibre's full rising pulse
-    from model import superposition
-    others = (("rising", "quarter"), ("falling", "full"), ("falling", "quarter"))
-    for fibre, mode in modes.items() if loop else ():
-        for case, height in others:
-            jobs.append((f"superposition_{fibre}_{case}_{height}",
-                         lambda fibre=fibre, mode=mode, case=case, height=height: superposition.run_pulse(
-                             header, netlist, vdd, fibre, mode, case, height, folder / f"superposition_{fibre}")))
-    if loop:
-        jobs.insert(1, (f"pulse_{tapped}_tap", lambda: spice.run(
-            pulse_deck(header, netlist, vdd, tapped, modes[tapped], PULSE_TAP_CODE), folder / f"pulse_{tapped}_tap",
-            outputs=("pulse.dat",))))
-    results = run_all(jobs)
+    # Once a fibre's pulse and dc runs have ended, run its superposition pulses parked at the
+    # model's tap, and for the first fibre the tapped pulse at that tap. A test tap fixed in
+    # codes outgrew the pulse at low light and drove the decisions after the one.
+    taps = {}
+
+    def follow(name, results):
+        later = []
+        for fibre, mode in modes.items() if loop else ():
+            if fibre in taps or f"pulse_{fibre}" not in results or f"dc_{fibre}" not in results:
+                continue
+            taps[fibre] = model_tap(results[f"pulse_{fibre}"], results[f"dc_{fibre}"], fibre, vdd)
+            if fibre == tapped:
+                later.append((f"pulse_{fibre}_tap", lambda fibre=fibre, mode=mode: spice.run(
+                    pulse_deck(header, netlist, vdd, fibre, mode, pulse_tap(taps[fibre])),
+                    folder / f"pulse_{fibre}_tap", outputs=("pulse.dat",))))
+            for case in superposition.CASES:
+                for height in ("full", "quarter"):
+                    later.append((f"superposition_{fibre}_{case}_{height}",
+                                  lambda fibre=fibre, mode=mode, case=case, height=height: superposition.run_pulse(
+                                      header, netlist, vdd, fibre, mode, case, height,
+                                      folder / f"superposition_{fibre}", taps[fibre], feedback)))
+        return later
+
+    results = run_all(jobs, follow)
 
     # Keep the DC tap step of each fibre's gain code for the model. The step at
     # the sampling instant from the pulse runs is reported beside it, because
@@ -440,7 +500,8 @@ def measure(header, netlist, vdd, folder, modes, loop=True):
     figures = {"slicer_noise": results["slicer_noise"], "slicer_blocks": results["slicer_blocks"]}
     if loop:
         figures["tap_pulse_mv"] = tap_in_lane(results[f"pulse_{tapped}"].data["pulse.dat"],
-                                              results[f"pulse_{tapped}_tap"].data["pulse.dat"], tapped, sample_delay)
+                                              results[f"pulse_{tapped}_tap"].data["pulse.dat"], tapped,
+                                              sample_delay, pulse_tap(taps[tapped]))
     for fibre, mode in modes.items():
         dc = results[f"dc_{fibre}"]
         t, pulse = pulse_response(results[f"pulse_{fibre}"].data["pulse.dat"], fibre)
@@ -449,11 +510,12 @@ def measure(header, netlist, vdd, folder, modes, loop=True):
             raise BlockError(f"the {fibre} fibre's static curve rises by less than one bit's pulse")
         figures[fibre] = dict(dc_figures(dc, mode), t=t, pulse_mv=pulse, tap_mv=tap_step(dc, vdd),
                               frontend_noise_mv=noise_figure(dc.data), curve_light=light, curve_mv=level,
-                              curve_rdac=mean_code(mode["pp_ua"]))
+                              curve_rdac=mean_code(mode["pp_ua"]), m2_curve_ua=feedback_current(dc, len(feedback)))
         if loop:
-            pulses = {key: results[f"superposition_{fibre}_{key[0]}_{key[1]}"] for key in others}
-            pulses[("rising", "full")] = (t, pulse)
-            figures[fibre]["superposition_pulses"] = pulses
+            figures[fibre]["superposition_tap"] = taps[fibre]
+            figures[fibre]["superposition_pulses"] = {
+                (case, height): results[f"superposition_{fibre}_{case}_{height}"]
+                for case in superposition.CASES for height in ("full", "quarter")}
     return figures
 
 

@@ -12,21 +12,73 @@ QUARTER = 0.25
 # Bits source base and amplitude: a one after zeros, and a zero after ones
 CASES = {"rising": (0.0, 1.0), "falling": (1.0, -1.0)}
 
-def pulse_deck(header, netlist, vdd, fibre, mode, base=0.0, amplitude=1.0):
+# Differential stage outputs that the superposition pulses save, the TIA against its replica
+STAGES = {
+    "tia": ("xslice.xafe.tia_out", "xslice.xafe.rep_out"),
+    "ctle1": ("xslice.xafe.ctle1p", "xslice.xafe.ctle1n"),
+    "ctle2": ("xslice.ctlep", "xslice.ctlen"),
+    "even": ("xslice.xdfe.sume_p", "xslice.xdfe.sume_n"),
+    "odd": ("xslice.xdfe.sumo_p", "xslice.xdfe.sumo_n"),
+}
+
+# Input pairs whose share of their own current gives each stage's steering
+PAIRS = {"ctle1": ("xslice.xafe.xctle1",), "ctle2": ("xslice.xafe.xctle2",),
+         "summer": ("xslice.xdfe.xsume", "xslice.xdfe.xsumo")}
+
+# Decision latches held by .ic, even decision one and odd decision zero, so that each
+# summer carries the tap current of the trained code
+LATCHES = {"xslice.d0": 1, "xslice.xdfe.d0b": 0, "xslice.d1": 0, "xslice.xdfe.d1b": 1}
+
+
+def feedback_devices(netlist_text):
+    """Names of the PMOS devices of the tia cell with a drain or source on its input: M2's fingers."""
+    names, inside = [], False
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "tia"
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x") and len(words) > 5 and words[5].lower() == "sg13_lv_pmos":
+            if "in" in (words[1].lower(), words[3].lower()):
+                names.append(keyword)
+    if not names:
+        raise blocks.BlockError("the tia cell has no PMOS on its input, so M2's current cannot be read")
+    return names
+
+
+def current_vector(device, model):
+    return f"@n.{device}.n{model}[ids]"
+
+
+def pulse_deck(header, netlist, vdd, fibre, mode, base=0.0, amplitude=1.0, tap=0, feedback=()):
     """One bit of light from base to base + amplitude and back, through the channel and the slice.
 
-    With base 0 and amplitude 1 the deck is blocks.pulse_deck's.
+    The clocks are parked low and the decision latches held by .ic, so that the tap carries
+    its code's current without deciding, and every stage output is saved.
     """
     bits = np.zeros(blocks.PULSE_BITS, dtype=np.uint8)
     bits[blocks.PULSE_BIT] = 1
     times, values = prbs.pwl(bits, UI, v0=base, v1=base + amplitude)
     source = spice.pwl_source("Vbits", "bitsrc", "0", times, values)
     stop = blocks.PULSE_BITS * UI + channel.FIBRE_DELAY
-    codes = blocks.mode_codes(mode, blocks.mean_code(mode["pp_ua"]))
+    codes = blocks.mode_codes(mode, blocks.mean_code(mode["pp_ua"]), tap)
 
-    # Keep the clocks running as in the pulse runs, because parked clocks move
-    # the zero level at the slicer input
-    clocks = blocks.clock_sources(vdd, blocks.PULSE_PHASE)
+    nodes = [node for pair in STAGES.values() for node in pair]
+    lets = [f"let {stage} = v({plus}) - v({minus})" for stage, (plus, minus) in STAGES.items()]
+    currents = []
+    for stage, pairs in PAIRS.items():
+        for index, pair in enumerate(pairs):
+            for side in ("xm1", "xm2"):
+                vector = current_vector(f"{pair}.{side}", "sg13_lv_nmos")
+                currents.append((f"{stage}{index}_{side[-1]}", vector))
+    currents += [(f"m2_{index}", current_vector(f"xslice.xafe.xtia.{device}", "sg13_lv_pmos"))
+                 for index, device in enumerate(feedback)]
+    lets += [f"let {name} = {vector}" for name, vector in currents]
+    held = " ".join(f"v({node})={vdd if level else 0}" for node, level in LATCHES.items())
     light = "one bit of light"
     if (base, amplitude) != (0.0, 1.0):
         light = f"light from {base:g} by {amplitude:g} for one bit"
@@ -39,20 +91,60 @@ def pulse_deck(header, netlist, vdd, fibre, mode, base=0.0, amplitude=1.0):
 Xchannel bits x channel_{fibre}
 Xpd x pad pdbias photodiode pp={mode['pp_ua']:g}u
 
-{clocks}
+* clocks parked low, divider in reset, decisions held
+Vck0 ck0 0 0
+Vck180 ck180 0 0
+Vrstb rstb 0 0
+.ic {held}
+
 {blocks.slice_instance(codes)}
 
 .options klu
 {blocks.OPERATING_POINT}
 .control
-save v(xslice.xdfe.sume_p) v(xslice.xdfe.sume_n) v(xslice.xdfe.sumo_p) v(xslice.xdfe.sumo_n)
+save {' '.join(f'v({node})' for node in nodes)} {' '.join(vector for _, vector in currents)}
 tran 5p {stop} 0 {blocks.PULSE_STEP}
-let even = v(xslice.xdfe.sume_p) - v(xslice.xdfe.sume_n)
-let odd = v(xslice.xdfe.sumo_p) - v(xslice.xdfe.sumo_n)
-wrdata pulse.dat even odd
+{chr(10).join(lets)}
+wrdata pulse.dat {' '.join(STAGES)} {' '.join(name for name, _ in currents)}
 .endc
 .end
 """
+
+
+def steering(record, stage):
+    """Largest share of a stage's pair current that the signal steers, over the record."""
+    shares = []
+    for index in range(len(PAIRS[stage])):
+        first = np.abs(record[f"{stage}{index}_1"])
+        second = np.abs(record[f"{stage}{index}_2"])
+        total = first + second
+        if not np.all(total > 0):
+            raise blocks.BlockError(f"the {stage} pair carries no current")
+        shares.append(np.max(np.abs(first - second) / total))
+    return float(max(shares))
+
+
+def stage_records(data, fibre, feedback_count):
+    """Each stage's pulse in mV with its baseline removed, the steering and M2's current range."""
+    names = [*STAGES, *(f"{stage}{index}_{side}" for stage, pairs in PAIRS.items()
+                        for index in range(len(pairs)) for side in "12")]
+    names += [f"m2_{index}" for index in range(feedback_count)]
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise blocks.BlockError(f"the pulse record lacks {', '.join(missing)}")
+    record = spice.distinct_times(data, names)
+    t = record["time"]
+    arrival = blocks.PULSE_BIT * UI + channel.FIBRE_DELAY - 4.0 * channel.sigma(fibre)
+    traces = {stage: blocks.periodic_baseline(t, record[stage], arrival - 2 * UI, 2 * UI) * 1e3
+              for stage in STAGES}
+    traces["slicer"] = 0.5 * (traces.pop("even") + traces.pop("odd"))
+    shifted = t - blocks.PULSE_BIT * UI
+    result = {stage: (shifted, trace) for stage, trace in traces.items()}
+    result["steering"] = {stage: steering(record, stage) for stage in PAIRS}
+    if feedback_count:
+        m2 = np.abs(sum(record[f"m2_{index}"] for index in range(feedback_count))) * 1e6
+        result["m2_ua"] = (float(np.min(m2)), float(np.max(m2)))
+    return result
 
 
 def cursors(t, pulse_mv, instant):
@@ -120,11 +212,11 @@ def residuals_pct(figures, tap_correction_mv):
     return {"one_pct": float(one), "zero_pct": float(zero)}
 
 
-def run_pulse(header, netlist, vdd, fibre, mode, case, height, folder):
-    """Run one pulse deck and return its (t, mV) at the slicer input."""
+def run_pulse(header, netlist, vdd, fibre, mode, case, height, folder, tap=0, feedback=()):
+    """Run one pulse deck and return its stage records (see stage_records)."""
     base, amplitude = CASES[case]
     scale = 1.0 if height == "full" else QUARTER
-    deck = pulse_deck(header, netlist, vdd, fibre, mode, base, amplitude * scale)
-    print(f"superposition: {fibre} fibre, {case} {height} pulse", flush=True)
+    deck = pulse_deck(header, netlist, vdd, fibre, mode, base, amplitude * scale, tap, feedback)
+    print(f"superposition: {fibre} fibre, {case} {height} pulse, tap {tap}", flush=True)
     result = spice.run(deck, Path(folder) / f"{case}_{height}", outputs=("pulse.dat",))
-    return blocks.pulse_response(result.data["pulse.dat"], fibre)
+    return stage_records(result.data["pulse.dat"], fibre, len(feedback))

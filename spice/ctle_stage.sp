@@ -1,6 +1,6 @@
 * CTLE stage
 
-.subckt ctle_stage inp inn outp outn rs0 rs1 cs0 cs1 ibias vdd vss
+.subckt ctle_stage inp inn outp outn rs0 rs1 cs0 cs1 load0 load1 ibias vdd vss
 
 * bias mirror
 XMB ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA at 5 uA/um, L for mirror accuracy
@@ -19,6 +19,18 @@ XMC2 outp vdd dp vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u 
 * loads
 XRLP vdd outp vss rsil w=0.5u l=85u ; 1.16 kohm typical, output pole and common mode
 XRLN vdd outn vss rsil w=0.5u l=85u ; 1.16 kohm typical, output pole and common mode
+
+* Set the gain with shunts across the output for the load code, so that the common mode and
+* the peaking stay as they are. A low code bit switches its shunt in through a PMOS switch,
+* because the output sits near 0.95 V. The shunts are rppd, which keeps their body
+* capacitance off the outputs. They move about 0.5 dB against the rsil load over the corners,
+* which the code chosen at each corner absorbs.
+XRAP outp la1 vss rppd w=1u l=9.6u ; half of shunt A, 5.8 kohm in all, gain 0.71 of the open load at code 2
+XSLA la1 load0 la2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 0.8 kohm, narrow so its junctions barely load the output when off
+XRAN la2 outn vss rppd w=1u l=9.6u ; half of shunt A
+XRBP outp lb1 vss rppd w=1u l=4.8u ; half of shunt B, 2.9 kohm in all, gain 0.56 at code 1 and 0.46 with shunt A at code 0
+XSLB lb1 load1 lb2 vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.02p ad=0.68p ps=7u pd=4.68u ; about 0.4 kohm, narrow like XSLA
+XRBN lb2 outn vss rppd w=1u l=4.8u ; half of shunt B
 
 * degeneration resistors
 XR0 sp sn vss rsil w=0.5u l=140u ; 1.94 kohm typical, Rs of the top Rs code, long enough for 10 dB at ss with rsil at bcs

@@ -161,7 +161,7 @@ def test_codes_near_the_mean_and_the_floor():
 
 
 def test_dc_pins_put_rdac_and_tap_on_sources():
-    codes = {"rdac": 79, "ctle": 9, "gain": 2, "tap": 0, "thr_d0": 0, "thr_e0": 0, "thr_d1": 0, "thr_e1": 0}
+    codes = {"rdac": 79, "ctle": 9, "gain": 2, "load": 3, "tap": 0, "thr_d0": 0, "thr_e0": 0, "thr_d1": 0, "thr_e1": 0}
     pins = blocks.dc_pins(codes)
     assert pins[:8] == [f"rb{bit}" for bit in range(8)]
     assert pins[8:12] == ["vdd", "vss", "vss", "vdd"]
@@ -175,6 +175,24 @@ def test_run_all_returns_every_result_by_name():
     assert results == {"a": 1, "b": 2, "c": 3}
 
 
+def test_run_all_runs_what_follow_adds():
+    added = []
+
+    def follow(name, results):
+        if "a" in results and "b" in results and not added:
+            added.append("c")
+            return [("c", lambda: results["a"] + results["b"])]
+        return []
+    results = blocks.run_all([("a", lambda: 1), ("b", lambda: 2)], follow)
+    assert results == {"a": 1, "b": 2, "c": 3}
+
+
+def test_pulse_tap_follows_the_model_and_keeps_a_floor():
+    assert blocks.pulse_tap(22) == 22
+    assert blocks.pulse_tap(-9) == 9
+    assert blocks.pulse_tap(1) == blocks.PULSE_TAP_LEAST
+
+
 def test_run_all_raises_the_first_failure():
     def fail():
         raise blocks.BlockError("no figure")
@@ -182,7 +200,10 @@ def test_run_all_raises_the_first_failure():
         blocks.run_all([("a", lambda: 1), ("b", fail)])
 
 
-def tapped_pulses(step_mv, code=blocks.PULSE_TAP_CODE, delay=150e-12, flip=True):
+TEST_TAP = 24
+
+
+def tapped_pulses(step_mv, code=TEST_TAP, delay=150e-12, flip=True):
     """Pulse records without and with the tap, the tap flipping on the odd half after the one."""
     t = np.arange(0, blocks.PULSE_BITS * UI + 2e-9, 2e-12)
     light = blocks.PULSE_BIT * UI + 2e-9
@@ -201,10 +222,10 @@ def tapped_pulses(step_mv, code=blocks.PULSE_TAP_CODE, delay=150e-12, flip=True)
 
 def test_tap_in_lane_from_the_flip_after_the_one():
     plain, tapped = tapped_pulses(2.2)
-    assert blocks.tap_in_lane(plain, tapped, "long", 150e-12) == pytest.approx(2.2, rel=1e-6)
+    assert blocks.tap_in_lane(plain, tapped, "long", 150e-12, TEST_TAP) == pytest.approx(2.2, rel=1e-6)
 
 
 def test_tap_in_lane_fails_when_the_tap_never_flips():
     plain, tapped = tapped_pulses(2.2, flip=False)
     with pytest.raises(blocks.BlockError):
-        blocks.tap_in_lane(plain, tapped, "long", 150e-12)
+        blocks.tap_in_lane(plain, tapped, "long", 150e-12, TEST_TAP)

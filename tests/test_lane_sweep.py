@@ -131,7 +131,7 @@ def fake_sweep(monkeypatch, fail_at=None):
 
     monkeypatch.setattr(lane, "transient", transient)
     monkeypatch.setattr(lane, "compare_model", lambda run, *args: (run["phase"] * 1e-12, None, {"even": 80.0}))
-    codes = dict(rdac=80, ctle=5, gain=2, tap=10, thr_d0=0, thr_e0=0, thr_d1=0, thr_e1=0, dlev=50, fibre="long",
+    codes = dict(rdac=80, ctle=5, gain=2, load=3, tap=10, thr_d0=0, thr_e0=0, thr_d1=0, thr_e1=0, dlev=50, fibre="long",
                  pp_ua=200.0, clock_phase_ps=63.0)
     figures = {"slicer_blocks": {"sample_delay_ps": 148.0}, "long": {"t": None, "pulse_mv": None, "tap_mv": 1.0}}
     return codes, figures

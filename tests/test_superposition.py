@@ -108,21 +108,85 @@ def test_wrong_polarity_raises():
         superposition.figures_of(pulses(lambda record: record, sign=-1.0))
 
 
-def test_full_rising_deck_is_the_pulse_deck():
+def test_deck_parks_the_clocks_and_holds_the_decisions():
     mode = lane.MODES["long"]
-    deck = superposition.pulse_deck("header.sp", "cells.sp", 1.14, "long", mode)
-    assert deck == blocks.pulse_deck("header.sp", "cells.sp", 1.14, "long", mode)
+    deck = superposition.pulse_deck("header.sp", "cells.sp", 1.14, "long", mode, tap=22, feedback=("x2", "x15"))
+    assert "Vck0 ck0 0 0" in deck and "Vck180 ck180 0 0" in deck
+    assert "pulse(" not in deck
+    assert ".ic v(xslice.d0)=1.14 v(xslice.xdfe.d0b)=0 v(xslice.d1)=0 v(xslice.xdfe.d1b)=1.14" in deck
+    assert "@n.xslice.xafe.xtia.x15.nsg13_lv_pmos[ids]" in deck
+    assert "@n.xslice.xdfe.xsumo.xm2.nsg13_lv_nmos[ids]" in deck
 
 
-def test_falling_quarter_deck_scales_the_bits_and_keeps_the_clocks():
+def test_deck_carries_the_tap_code():
+    mode = lane.MODES["long"]
+    plain = superposition.pulse_deck("header.sp", "cells.sp", 1.14, "long", mode, tap=0)
+    tapped = superposition.pulse_deck("header.sp", "cells.sp", 1.14, "long", mode, tap=22)
+    codes = blocks.mode_codes(mode, blocks.mean_code(mode["pp_ua"]), 22)
+    assert blocks.slice_instance(codes) in tapped
+    assert blocks.slice_instance(codes) not in plain
+
+
+def test_falling_quarter_deck_scales_the_bits():
     mode = lane.MODES["short"]
     deck = superposition.pulse_deck("header.sp", "cells.sp", 1.2, "short", mode, 1.0, -0.25)
-    assert "Vck0 ck0s 0 pulse(" in deck
     points = [value for value in deck.split("Vbits bitsrc 0 pwl(")[1].split(")")[0].split() if value != "+"]
     levels = [float(value) for value in points[1::2]]
     assert min(levels) == pytest.approx(0.75)
     assert max(levels) == pytest.approx(1.0)
     assert levels[0] == levels[-1] == pytest.approx(1.0)
+
+
+SCHEMATIC_TIA = """.subckt tia in out vb isink vdd vss
+XM1 drain vb in vss sg13_lv_nmos w=32u l=0.13u
+XM2 in drain vdd vdd sg13_lv_pmos w=8u l=0.13u
+XMS in isink vss vss sg13_lv_nmos w=1.3u l=0.5u
+.ends tia
+.subckt other in out vdd vss
+XP in out vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends other
+"""
+
+
+def test_feedback_devices_in_either_orientation():
+    finger = "sg13_lv_pmos w=2u l=0.13u"
+    extracted = SCHEMATIC_TIA.replace("XM2 in drain vdd vdd sg13_lv_pmos w=8u l=0.13u",
+                                      f"X2 vdd drain in vdd {finger}\nX15 in drain vdd vdd {finger}")
+    assert superposition.feedback_devices(SCHEMATIC_TIA) == ["xm2"]
+    assert superposition.feedback_devices(extracted) == ["x2", "x15"]
+
+
+def test_feedback_devices_missing_raises():
+    with pytest.raises(blocks.BlockError):
+        superposition.feedback_devices(SCHEMATIC_TIA.replace("sg13_lv_pmos w=8u", "sg13_lv_nmos w=8u"))
+
+
+def pair_record(first, second):
+    return {"ctle10_1": np.array(first), "ctle10_2": np.array(second)}
+
+
+def test_steering_is_the_largest_share_steered():
+    record = pair_record([100e-6, 130e-6, 40e-6], [100e-6, 70e-6, 160e-6])
+    assert superposition.steering(record, "ctle1") == pytest.approx(0.6)
+
+
+def test_steering_in_both_orders():
+    forward = pair_record([130e-6, 100e-6], [70e-6, 100e-6])
+    backward = pair_record([70e-6, 100e-6], [130e-6, 100e-6])
+    assert superposition.steering(forward, "ctle1") == pytest.approx(0.3)
+    assert superposition.steering(backward, "ctle1") == pytest.approx(0.3)
+
+
+def test_steering_without_current_raises():
+    with pytest.raises(blocks.BlockError):
+        superposition.steering(pair_record([0.0, 0.0], [0.0, 0.0]), "ctle1")
+
+
+def test_stage_records_missing_vector_raises():
+    t = np.linspace(0, 12e-9, 100)
+    data = {"time": t, **{stage: np.zeros(t.size) for stage in superposition.STAGES}}
+    with pytest.raises(blocks.BlockError):
+        superposition.stage_records(data, "long", 0)
 
 
 def test_rising_post_cursor_falls_on_a_current_zero():
