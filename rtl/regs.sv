@@ -30,6 +30,8 @@ module regs (
     output logic [6:0]        dlev_start,
     output logic [3:0]        ctle,
     output logic [1:0]        sgain,
+    output logic [1:0]        load,
+    output logic              divide,
     output logic [6:0]        tap_pins,
     output logic [7:0]        thr_d0,
     output logic [7:0]        thr_d1,
@@ -53,18 +55,25 @@ module regs (
     localparam logic [3:0] READY  = 4'd9;
     localparam logic [3:0] FAULT  = 4'd10;
 
-    // Summer gain of each mode after reset, code 0 the lowest
-    localparam logic [1:0] SHORT_GAIN = 2'd0;
-    localparam logic [1:0] LONG_GAIN  = 2'd2;
+    // Codes of each mode after reset, gain and load 0 the lowest
+    // The short fibre sets divide, which turns on the TIA's input divider and
+    // lowers its transimpedance by about 6 dB for the 400 uA pp of that fibre.
+    localparam logic [1:0] SHORT_GAIN   = 2'd0;
+    localparam logic [1:0] LONG_GAIN    = 2'd2;
+    localparam logic [1:0] SHORT_LOAD   = 2'd3;
+    localparam logic [1:0] LONG_LOAD    = 2'd3;
+    localparam logic       SHORT_DIVIDE = 1'b1;
+    localparam logic       LONG_DIVIDE  = 1'b0;
 
     // Mode fields on the bus: CTLE code [3:0], starting tap [14:8] in sign and magnitude,
-    // starting dlev [22:16], summer gain [25:24]. They are kept packed as {gain, dlev, tap, ctle}.
+    // starting dlev [22:16], summer gain [25:24], front-end load [27:26], TIA divider [28].
+    // They are kept packed as {divide, load, gain, dlev, tap, ctle}.
     logic [1:0]  control;
     logic        long_fibre;
-    logic [19:0] mode_short;
-    logic [19:0] mode_long;
-    logic [19:0] mode;
-    logic [19:0] mode_written;
+    logic [22:0] mode_short;
+    logic [22:0] mode_long;
+    logic [22:0] mode;
+    logic [22:0] mode_written;
     logic        changes_mode;
     logic [5:0]  tap_magnitude;
     logic [5:0]  tap_magnitude_out;
@@ -126,7 +135,7 @@ module regs (
     end
 
     // Find writes that change the selected channel mode while run stays set
-    assign mode_written = {wdata[25:24], wdata[22:16], wdata[14:8], wdata[3:0]};
+    assign mode_written = {wdata[28:24], wdata[22:16], wdata[14:8], wdata[3:0]};
 
     always_comb begin
         changes_mode = 1'b0;
@@ -140,14 +149,16 @@ module regs (
         end
     end
 
-    // Write port, CTLE code and summer gain
+    // Write port, and the codes that MODE applies
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             control     <= 2'b10;
-            mode_short  <= {SHORT_GAIN, 7'd33, 7'd12, 4'd0};
-            mode_long   <= {LONG_GAIN, 7'd43, 7'd12, 4'd5};
+            mode_short  <= {SHORT_DIVIDE, SHORT_LOAD, SHORT_GAIN, 7'd33, 7'd12, 4'd0};
+            mode_long   <= {LONG_DIVIDE, LONG_LOAD, LONG_GAIN, 7'd43, 7'd12, 4'd5};
             ctle        <= 4'd0;
             sgain       <= 2'd0;
+            load        <= 2'd0;
+            divide      <= 1'b0;
             mode_change <= 1'b0;
         end else begin
             mode_change <= changes_mode;
@@ -160,15 +171,17 @@ module regs (
                 endcase
             end
             if (mode_apply) begin
-                ctle  <= mode[3:0];
-                sgain <= mode[19:18];
+                ctle   <= mode[3:0];
+                sgain  <= mode[19:18];
+                load   <= mode[21:20];
+                divide <= mode[22];
             end
         end
     end
 
     // Place a mode's fields on the bus
-    function automatic logic [31:0] mode_fields(input logic [19:0] fields);
-        return {6'd0, fields[19:18], 1'b0, fields[17:11], 1'b0, fields[10:4], 4'd0, fields[3:0]};
+    function automatic logic [31:0] mode_fields(input logic [22:0] fields);
+        return {3'd0, fields[22:18], 1'b0, fields[17:11], 1'b0, fields[10:4], 4'd0, fields[3:0]};
     endfunction
 
     // Read port, one cycle after the address
@@ -182,7 +195,7 @@ module regs (
                 MODE_LONG:  rdata <= mode_fields(mode_long);
                 STATUS:     rdata <= {5'd0, threshold_saturated, cal_clipped, cal_flags, 1'b0, fault_dac,
                                       fault_reason, fault_step, state == FAULT, state == READY, state};
-                CODES:      rdata <= {1'b0, dlev, 1'b0, tap_pins, 2'd0, sgain, ctle, rdac_code};
+                CODES:      rdata <= {divide, dlev, 1'b0, tap_pins, load, sgain, ctle, rdac_code};
                 TRIMS:      rdata <= {trim_e1, trim_e0, trim_d1, trim_d0};
                 PRBS:       rdata <= {15'd0, prbs_seeded, prbs_errors};
                 THRESHOLDS: rdata <= {thr_e1, thr_d1, thr_e0, thr_d0};

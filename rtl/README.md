@@ -37,10 +37,11 @@ and keep `run` set. A write that changes the selected channel mode while
 included. That is a write to CTRL that flips the fibre bit with `run` still
 set, or a write that changes a field of the selected mode register. The
 sequencer enters SETTLE one cycle after the write takes effect, clears the tap,
-dlev and the PRBS count, and then applies the new mode's CTLE code and summer
-gain in MODE and its starting tap and dlev in ADAPT. rdac and the slicer trims keep their codes
-until the offset loop measures them again. A write of the same value, or a
-write to the mode register that is not selected, leaves bring-up running.
+dlev and the PRBS count, and then applies the new mode's CTLE code, summer
+gain, front-end load code and TIA divider in MODE and its starting tap and dlev
+in ADAPT. rdac and the slicer trims keep their codes until the offset loop
+measures them again. A write of the same value, or a write to the mode
+register that is not selected, leaves bring-up running.
 
 The offset loop is held idle in RESET and SETTLE, so a measurement cut short
 by a restart or by clearing `run` never reports to the next bring-up.
@@ -49,7 +50,7 @@ by a restart or by clearing `run` never reports to the next bring-up.
 |---|---|---|---|
 | 0 | RESET | Waits for `run` | none |
 | 1 | SETTLE | Waits 64 cycles | 128 |
-| 2 | MODE | Applies the CTLE code and summer gain of the selected channel mode | 16 |
+| 2 | MODE | Applies the CTLE code, summer gain, front-end load code and TIA divider of the selected channel mode | 16 |
 | 3 | CAL_SLICER | Trims d0, d1, e0 and e1 in turn with `zero` asserted | 12,000 |
 | 4 | CAL_REPLICA | Centres rdac on live data at d0, with the tap and dlev at zero | 3,000 |
 | 5 | ADAPT | Loads the mode's starting tap and dlev, then adapts for 4,096 cycles, which must contain at least 4,096 ones | 8,192 |
@@ -152,6 +153,8 @@ counts as 16 errors, so a dead link can never read as error free.
 | rdac[7:0] | out | rdac code |
 | ctle[3:0] | out | CTLE code {rs1 rs0 cs1 cs0} |
 | sgain[1:0] | out | Summer gain code to the slice's sgain1 and sgain0, 0 the lowest gain and 3 the highest |
+| load[1:0] | out | Load code of the first CTLE stage, 0 the lowest gain and 3 the highest |
+| divide | out | TIA input-current divider, asserted for about 6 dB less transimpedance |
 | tap[6:0] | out | DFE tap, magnitude in [5:0], [6] set for a negative tap |
 | zero | out | Shorts the summer inputs during CAL_SLICER |
 | thr_d0, thr_e0, thr_d1, thr_e1 [7:0] | out | Slicer thresholds, two's complement |
@@ -162,19 +165,20 @@ counts as 16 errors, so a dead link can never read as error free.
 | Address | Name | Access | Fields |
 |---|---|---|---|
 | 0 | CTRL | read, write | run [0], long fibre [1] (reset 0b10) |
-| 1 | MODE_SHORT | read, write | CTLE code [3:0], starting tap [14:8] in sign and magnitude, starting dlev [22:16], summer gain [25:24] (reset 0, 12, 33, 0) |
-| 2 | MODE_LONG | read, write | As MODE_SHORT (reset 5, 12, 43, 2) |
+| 1 | MODE_SHORT | read, write | CTLE code [3:0], starting tap [14:8] in sign and magnitude, starting dlev [22:16], summer gain [25:24], front-end load code [27:26], TIA divider [28] (reset 0, 12, 33, 0, 3, 1) |
+| 2 | MODE_LONG | read, write | As MODE_SHORT (reset 5, 12, 43, 2, 3, 0) |
 | 3 | STATUS | read | State code [3:0], READY [4], FAULT [5], state code of the failed step [9:6], fault reason [11:10], fault DAC [14:12], flags [20:16], clipped [25:21], error threshold saturated [26] |
-| 4 | CODES | read | rdac [7:0], CTLE [11:8], summer gain [13:12], tap pins [22:16], dlev [30:24] |
+| 4 | CODES | read | rdac [7:0], CTLE [11:8], summer gain [13:12], front-end load code [15:14], tap pins [22:16], dlev [30:24], TIA divider [31] |
 | 5 | TRIMS | read | Loop codes of d0 [7:0], d1 [15:8], e0 [23:16], e1 [31:24] |
 | 6 | PRBS | read | Error count [15:0], seeded [16] |
 | 7 | THRESHOLDS | read | thr_d0 [7:0], thr_e0 [15:8], thr_d1 [23:16], thr_e1 [31:24] |
 
 The reset values of MODE_SHORT and MODE_LONG are the channel modes that the
 model gives at the typical corner (`model/params/typical.toml`). The summer
-gain codes after reset are the parameters `SHORT_GAIN` and `LONG_GAIN` at the
-top of `regs.sv`, which is the only place that you change them. The testbench
-loads each corner's own modes before it sets `run`.
+gain, load and divider codes after reset are the parameters `SHORT_GAIN`,
+`LONG_GAIN`, `SHORT_LOAD`, `LONG_LOAD`, `SHORT_DIVIDE` and `LONG_DIVIDE` at
+the top of `regs.sv`, which is the only place that you change them. The
+testbench loads each corner's own modes before it sets `run`.
 
 A write to CTRL, MODE_SHORT or MODE_LONG that changes the selected channel
 mode while `run` is set restarts bring-up from SETTLE (see Bring-up). State
@@ -192,11 +196,13 @@ typical, slow and fast corners, prints each case with PASS or MISS, and ends
 with the failure count, the case count and the number of outputs left unknown
 after reset. It exits non-zero only when something could not run.
 
-The bench takes each fibre's summer gain from the `gain` key of its section in
-the parameter file, and a file without it is an error. In every case the bench
-checks that `sgain` carries the gain of the mode in use from the end of MODE,
-that the pins match the CODES register, and that STATUS bit 26 matches its
-own watch of trim plus dlev at e0 and e1 from ADAPT on.
+The bench takes each fibre's summer gain, TIA divider and load code from the
+`gain`, `divide` and `load` keys of its section in the parameter file, and a
+file without one of them is an error. In every case the bench checks that
+`ctle`, `sgain`, `load` and `divide` carry the codes of the mode in use from
+the end of MODE until READY or FAULT, that the pins and the CODES register
+agree with that mode, and that STATUS bit 26 matches its own watch of trim plus
+dlev at e0 and e1 from ADAPT on.
 
 Two cases at slow put +60 mV of offset on e0 and -60 mV on e1 of the long
 fibre at 200 uA pp. e1 is then trimmed about 32 codes above midscale and
@@ -208,10 +214,10 @@ starts ADAPT from a dlev of 120 and must set the saturation bit.
 The channel-mode cases train one fibre, then change the fibre bit with `run`
 still set (at READY, during CAL_SLICER and during CAL_REPLICA) and swap the
 model's light on the same clock edge. They must retrain to READY on the new
-mode's CTLE code, summer gain, starting tap and dlev, with the trims back
-within a code. Two more cases rewrite the long mode at READY, one with a
-starting tap of zero and one with a summer gain of 3, and must restart from
-SETTLE and apply the new field.
+mode's CTLE code, summer gain, load code, divider, starting tap and dlev, with
+the trims back within a code. Three more cases rewrite the long mode at READY,
+with a starting tap of zero, a summer gain of 3 and a load code of 1, and must
+restart from SETTLE and apply the new field.
 
 `python3 tb/plot_training.py` trains each fibre at typical as the bench's
 ordinary cases do, with a trace of the state, the codes and the ones fraction
@@ -219,5 +225,5 @@ at d0 every 32 cycles, and plots both into `doc/training_trace.png`.
 
 To get the codes for one corner and fibre, run
 `python3 tb/train.py --params model/params/slow.toml --fibre long --out codes.toml`.
-It writes the codes under the names that the lane reads, and exits non-zero
-when the logic ends in FAULT.
+It writes the codes under the names that the lane reads, with `divide` and
+`load` beside `gain`, and exits non-zero when the logic ends in FAULT.
