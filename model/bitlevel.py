@@ -21,6 +21,7 @@ NUMBERS = (
     "frontend_noise_mv", "slicer_noise_mv", "slicer_offset_mv", "phase_ps",
 )
 CODES = ("ctle", "gain", "tap_start", "dlev_start", "main")
+FRONT_END_CODES = {"divide": 1, "load": 3}
 
 NOISE_BLOCK = 4096
 
@@ -71,6 +72,16 @@ def check_section(section, where):
     for key in ("frontend_noise_mv", "slicer_noise_mv"):
         if checked[key] < 0:
             raise ValueError(f"{where}.{key} must not be negative, not {checked[key]}")
+
+    # Carry the front-end codes when given. They are optional here because only
+    # the logic bench needs them, and its own loader requires them.
+    for key, high in FRONT_END_CODES.items():
+        if key not in section:
+            continue
+        value = section[key]
+        if isinstance(value, bool) or not isinstance(value, numbers.Integral) or not 0 <= value <= high:
+            raise ValueError(f"{where}.{key} must be an integer from 0 to {high}, not {value!r}")
+        checked[key] = int(value)
     return checked
 
 

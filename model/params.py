@@ -13,10 +13,10 @@ SOURCE = "build/signoff/sumlux.sim.model/spec/model/{corner}/params.toml"
 TARGET = ROOT / "model" / "params"
 
 # Keys of each fibre's section, in the order they are written
-KEYS = ("pp_ua", "ctle", "gain", "tap_start", "dlev_start", "cursors_mv", "main", "gain_mv_per_ua", "zero_ua",
-        "lsb_ua", "tap_mv", "thr_mv", "frontend_noise_mv", "slicer_noise_mv", "slicer_offset_mv",
-        "phase_ps")
-INTEGERS = ("ctle", "gain", "tap_start", "dlev_start", "main")
+KEYS = ("pp_ua", "ctle", "gain", "divide", "load", "tap_start", "dlev_start", "cursors_mv", "main",
+        "gain_mv_per_ua", "zero_ua", "lsb_ua", "tap_mv", "thr_mv", "frontend_noise_mv", "slicer_noise_mv",
+        "slicer_offset_mv", "phase_ps")
+INTEGERS = ("ctle", "gain", "divide", "load", "tap_start", "dlev_start", "main")
 
 
 def value_text(value):

@@ -23,7 +23,9 @@ SATURATION_STATES = ("ADAPT", "RECENTRE", "READAPT", "CHECK", "READY")
 
 REGISTERS = ("CTRL", "MODE_SHORT", "MODE_LONG", "STATUS", "CODES", "TRIMS", "PRBS", "THRESHOLDS")
 CTRL, MODE_SHORT, MODE_LONG, STATUS, CODES, TRIMS, PRBS, THRESHOLDS = range(len(REGISTERS))
-OUTPUTS = ("rdac", "ctle", "sgain", "tap", "zero", "thr_d0", "thr_e0", "thr_d1", "thr_e1", "status", "reg_rdata")
+OUTPUTS = ("rdac", "ctle", "sgain", "load", "divide", "tap", "zero", "thr_d0", "thr_e0", "thr_d1", "thr_e1", "status",
+           "reg_rdata")
+MODE_PINS = ("ctle", "sgain", "load", "divide")
 
 
 def signed8(value):
@@ -38,7 +40,7 @@ def mode_word(section):
     tap = section["tap_start"]
     magnitude = abs(tap)
     return (section["ctle"] | (magnitude << 8) | ((1 << 14) if tap < 0 else 0) | (section["dlev_start"] << 16)
-            | (section["gain"] << 24))
+            | (section["gain"] << 24) | (section["load"] << 26) | (section["divide"] << 28))
 
 
 def decode_status(value):
@@ -134,6 +136,10 @@ def error_threshold_saturated(dut):
     return False
 
 
+def mode_pins(dut):
+    return {name: int(getattr(dut, name).value) for name in MODE_PINS}
+
+
 def trace_codes(dut):
     return {
         "state": int(dut.status.value) & 15,
@@ -150,7 +156,7 @@ async def follow(dut, label, source, case, cycle, stop_at=None, stop_after=0, tr
     last = cycle + case.get("max_cycles", 40000)
     steps = [] if state is None else [{"state": state, "cycle": cycle}]
     record = {"state": state, "steps": steps, "adapt_start": None, "recentre_tap": None, "adapt_trace": [],
-              "sgain_applied": None, "saturation_seen": False}
+              "mode_pins": None, "mode_pins_moved": None, "saturation_seen": False}
     entered = cycle
 
     # A write that left the sequencer in READY or FAULT has nothing more to follow
@@ -178,12 +184,18 @@ async def follow(dut, label, source, case, cycle, stop_at=None, stop_after=0, tr
             break
         if now in ("ADAPT", "READAPT"):
             record["adapt_trace"].append((tap_from_pins(int(dut.tap.value)), int(dut.adaptation.dlev.value)))
-        # Keep the gain that MODE applied, and the saturation since SETTLE
+        # Keep the codes that MODE applied and the first cycle that moves them,
+        # and the saturation since SETTLE
         if now == "SETTLE":
-            record["sgain_applied"] = None
+            record["mode_pins"] = None
+            record["mode_pins_moved"] = None
             record["saturation_seen"] = False
         if now == "CAL_SLICER" and cycle == entered:
-            record["sgain_applied"] = int(dut.sgain.value)
+            record["mode_pins"] = mode_pins(dut)
+        elif record["mode_pins"] is not None and record["mode_pins_moved"] is None:
+            pins = mode_pins(dut)
+            if pins != record["mode_pins"]:
+                record["mode_pins_moved"] = {"cycle": cycle, "state": now, **pins}
         if now in SATURATION_STATES and not record["saturation_seen"]:
             record["saturation_seen"] = error_threshold_saturated(dut)
 
@@ -279,7 +291,7 @@ async def train_case(dut):
         # Change the mode, then follow the retraining
         before = {
             "state": record["state"], "cycles": record["cycle"], "steps": record["steps"],
-            "ctle": int(dut.ctle.value), "sgain": int(dut.sgain.value), "rdac": int(dut.rdac.value),
+            **mode_pins(dut), "rdac": int(dut.rdac.value),
             "tap": tap_from_pins(int(dut.tap.value)), "dlev": int(dut.adaptation.dlev.value),
             "prbs_errors": int(dut.link_check.errors.value),
         }
@@ -317,7 +329,10 @@ async def train_case(dut):
         "rdac": codes & 255,
         "ctle": (codes >> 8) & 15,
         "gain": (codes >> 12) & 3,
-        "sgain_applied": record["sgain_applied"],
+        "load": (codes >> 14) & 3,
+        "divide": codes >> 31 & 1,
+        "mode_pins": record["mode_pins"],
+        "mode_pins_moved": record["mode_pins_moved"],
         "saturation_seen": record["saturation_seen"],
         "tap": tap_from_pins((codes >> 16) & 127),
         "dlev": (codes >> 24) & 127,
@@ -345,7 +360,10 @@ def compare_pins(dut, result):
     trims = result["trims"]
     expected = {
         "rdac": result["rdac"],
+        "ctle": result["ctle"],
         "sgain": result["gain"],
+        "load": result["load"],
+        "divide": result["divide"],
         "tap": result["tap"],
         "thr_d0": expected_threshold(trims["d0"], 0),
         "thr_d1": expected_threshold(trims["d1"], 0),
@@ -354,7 +372,7 @@ def compare_pins(dut, result):
     }
     pins = {
         "rdac": int(dut.rdac.value),
-        "sgain": int(dut.sgain.value),
+        **mode_pins(dut),
         "tap": tap_from_pins(int(dut.tap.value)),
         **{name: signed8(int(getattr(dut, name).value)) for name in ("thr_d0", "thr_d1", "thr_e0", "thr_e1")},
     }

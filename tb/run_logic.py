@@ -32,6 +32,9 @@ TRACE_STEP = 32
 # tap. The tap is judged by what it leaves of the first post-cursor instead.
 RESIDUAL_FRACTION = 0.1
 
+# Codes of a channel mode that MODE applies, each with its pin
+MODE_PINS = {"ctle": "ctle", "gain": "sgain", "load": "load", "divide": "divide"}
+
 # Large first post-cursor for the rdac centring case, kept within reach of the tap
 POSTCURSOR_RATIO = 0.8
 POSTCURSOR_TAP_CODES = 50
@@ -130,12 +133,16 @@ def clipping_offset(params, lsb_ua):
     return None
 
 
+def front_end(codes):
+    return f"sgain {codes['gain']}, load {codes['load']}, divide {codes['divide']}"
+
+
 def summary(result):
     saturated = ", error threshold saturated" if result["threshold_saturated"] else ""
     if result["state"] == "FAULT":
         dac = f", {result['fault_dac']}" if result["fault_step"].startswith("CAL_") else ""
-        return f"FAULT at {result['fault_step']} ({result['fault_reason']}{dac}), sgain {result['gain']}{saturated}"
-    return (f"READY: rdac {result['rdac']}, sgain {result['gain']}, tap {result['tap']}, dlev {result['dlev']}, "
+        return f"FAULT at {result['fault_step']} ({result['fault_reason']}{dac}), {front_end(result)}{saturated}"
+    return (f"READY: rdac {result['rdac']}, {front_end(result)}, tap {result['tap']}, dlev {result['dlev']}, "
             f"thr {result['thr_d0']} {result['thr_e0']} {result['thr_d1']} {result['thr_e1']}, "
             f"PRBS errors {result['prbs_errors']}{saturated}")
 
@@ -147,14 +154,22 @@ def final_mode(params, fibre, case):
     return dict(params[fibre], **case.get("mode", {}))
 
 
-def check_gain(result, params, fibre, case, misses):
-    """sgain must carry the summer gain of the mode in use once MODE has applied it."""
-    gain = final_mode(params, fibre, case)["gain"]
-    applied = result["sgain_applied"]
+def check_mode_pins(result, params, fibre, case, misses):
+    """The mode's CTLE, gain, load and divide codes on the pins from the end of MODE, and in CODES."""
+    mode = final_mode(params, fibre, case)
+    applied = result["mode_pins"]
     if applied is None:
-        misses.append("the last bring-up never left MODE, so the applied summer gain was not seen")
-    elif applied != gain:
-        misses.append(f"sgain {applied} after MODE, the mode gives {gain}")
+        misses.append("the last bring-up never left MODE, so the applied codes were not seen")
+        return
+    for key, pin in MODE_PINS.items():
+        if applied[pin] != mode[key]:
+            misses.append(f"{pin} {applied[pin]} after MODE, the mode gives {mode[key]}")
+        if result[key] != mode[key]:
+            misses.append(f"CODES reads {key} {result[key]}, the mode gives {mode[key]}")
+    moved = result["mode_pins_moved"]
+    if moved:
+        pins = ", ".join(f"{pin} {moved[pin]}" for pin in MODE_PINS.values())
+        misses.append(f"the mode's pins moved to {pins} at cycle {moved['cycle']} in {moved['state']}")
 
 
 def check_saturation_bit(result, misses):
@@ -206,7 +221,7 @@ def run_case(name, corner, params, fibre, check, case):
     start = time.time()
     result = train.train(params, fibre, label=f"{name} at {corner}", **case)
     misses = list(result["pin_mismatches"])
-    check_gain(result, params, fibre, case, misses)
+    check_mode_pins(result, params, fibre, case, misses)
     check_saturation_bit(result, misses)
     note = check(result, params, fibre, case, misses)
     return {
@@ -268,10 +283,9 @@ def check_switch(result, params, fibre, case, misses):
         misses.append(f"ended in {before['state']} before the switch")
         return ""
     if before["state"] == "READY":
-        if before["ctle"] != params[fibre]["ctle"]:
-            misses.append(f"CTLE {before['ctle']} on the {fibre} fibre, mode gives {params[fibre]['ctle']}")
-        if before["sgain"] != params[fibre]["gain"]:
-            misses.append(f"sgain {before['sgain']} on the {fibre} fibre, mode gives {params[fibre]['gain']}")
+        for key, pin in MODE_PINS.items():
+            if before[pin] != params[fibre][key]:
+                misses.append(f"{pin} {before[pin]} on the {fibre} fibre, mode gives {params[fibre][key]}")
         if before["prbs_errors"]:
             misses.append(f"{before['prbs_errors']} PRBS errors on the {fibre} fibre")
     if case.get("clear_run") and before["stopped_state"] != "RESET":
@@ -280,29 +294,29 @@ def check_switch(result, params, fibre, case, misses):
         misses.append(f"{before['unselected_state']} after the other mode register was written")
     if before["restart_state"] != "SETTLE":
         misses.append(f"{before['restart_state']} after the mode changed, expected SETTLE")
+        return f"{before['state']} on the {fibre} fibre, then {before['restart_state']} after the write"
     if any(step["state"] == "RESET" for step in result["steps"]):
         misses.append("passed through RESET while retraining")
 
     note = (check_short if other == "short" else check_trained)(result, params, other, case, misses)
     trims = trims_near(result, params, other, case, ("d0", "d1", "e0", "e1"), misses)
     section = dict(params[other], **case.get("rewrite_mode", {}))
-    if result["ctle"] != section["ctle"]:
-        misses.append(f"CTLE {result['ctle']} after the switch, the {other} mode gives {section['ctle']}")
-    if result["gain"] != section["gain"]:
-        misses.append(f"sgain {result['gain']} after the switch, the {other} mode gives {section['gain']}")
+    for key, pin in MODE_PINS.items():
+        if result[key] != section[key]:
+            misses.append(f"{pin} {result[key]} after the switch, the {other} mode gives {section[key]}")
     start = result["adapt_start"]
     if start is None or (start["tap"], start["dlev"]) != (section["tap_start"], section["dlev_start"]):
         misses.append(f"ADAPT started from {start}, the {other} mode gives tap {section['tap_start']} "
                       f"and dlev {section['dlev_start']}")
     first = f"{before['state']} on the {fibre} fibre at cycle {before['cycles']}"
     if before["state"] == "READY":
-        first += (f" (CTLE {before['ctle']}, sgain {before['sgain']}, rdac {before['rdac']}, tap {before['tap']}, "
-                  f"dlev {before['dlev']})")
+        first += (f" (CTLE {before['ctle']}, sgain {before['sgain']}, load {before['load']}, "
+                  f"divide {before['divide']}, rdac {before['rdac']}, tap {before['tap']}, dlev {before['dlev']})")
     if case.get("clear_run"):
         first += f", run cleared to {before['stopped_state']}"
     if case.get("rewrite_mode"):
         first += f", {before['unselected_state']} after the other mode register was written"
-    return (f"{first}, then {before['restart_state']}; CTLE {result['ctle']}, sgain {result['gain']}, "
+    return (f"{first}, then {before['restart_state']}; CTLE {result['ctle']}, {front_end(result)}, "
             f"ADAPT from tap {start['tap'] if start else None} and dlev {start['dlev'] if start else None}, "
             f"trims {trims}; {note}")
 
@@ -483,6 +497,8 @@ def cases(params):
                    {"switch_to": "long", "rewrite_mode": {"tap_start": 0}}))
     listed.append(("long mode rewritten at READY with summer gain 3", "typical", "long", check_switch,
                    {"switch_to": "long", "rewrite_mode": {"gain": 3}}))
+    listed.append(("long mode rewritten at READY with front-end load code 1", "typical", "long", check_switch,
+                   {"switch_to": "long", "rewrite_mode": {"load": 1}}))
     listed.append(("light removed after ADAPT", "typical", "long", check_dead_link, {"light_off_at": "CHECK"}))
     listed.append(("light removed after CAL_REPLICA, ADAPT times out", "typical", "long", check_timeout,
                    {"light_off_at": "ADAPT", "timeout_step": "ADAPT"}))

@@ -15,7 +15,8 @@ if str(ROOT) not in sys.path:
 
 from model.bitlevel import FIBRES, load  # noqa: E402
 
-GAIN_CODES = (0, 3)
+# Codes of each channel mode that MODE applies, with their ranges
+MODE_CODES = {"gain": (0, 3), "divide": (0, 1), "load": (0, 3)}
 
 RTL = ("reset_sync", "word_align", "prbs7_check", "offset_cal", "dfe_lms", "seq", "regs", "sumlux_logic")
 TOP = "sumlux_logic"
@@ -52,22 +53,33 @@ def simulator():
     return _build["runner"], _build["folder"]
 
 
-def gain_code(section, where):
-    """The summer gain code of one fibre's section, or raise ValueError."""
-    if "gain" not in section:
-        raise ValueError(f"{where} has no gain")
-    value = section["gain"]
-    low, high = GAIN_CODES
+def mode_code(section, key, where):
+    """One code of a fibre's section that MODE applies, or raise ValueError."""
+    if key not in section:
+        raise ValueError(f"{where} has no {key}")
+    value = section[key]
+    low, high = MODE_CODES[key]
     if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
-        raise ValueError(f"{where}.gain must be an integer from {low} to {high}, not {value!r}")
+        raise ValueError(f"{where}.{key} must be an integer from {low} to {high}, not {value!r}")
     return value
 
 
+def gain_code(section, where):
+    """The summer gain code of one fibre's section, or raise ValueError."""
+    return mode_code(section, "gain", where)
+
+
+def check_mode_codes(section, where):
+    """Raise ValueError unless the section holds the summer gain, TIA divider and load codes."""
+    for key in MODE_CODES:
+        mode_code(section, key, where)
+
+
 def load_params(path):
-    """Read model/params/<corner>.toml, each fibre's summer gain code included."""
+    """Read model/params/<corner>.toml, each fibre's gain, divide and load codes included."""
     params = load(path)
     for fibre in FIBRES:
-        gain_code(params[fibre], f"{path} [{fibre}]")
+        check_mode_codes(params[fibre], f"{path} [{fibre}]")
     return params
 
 
@@ -116,7 +128,7 @@ def train(params, fibre, seed=1, **case):
     for name in FIBRES:
         if name not in params:
             raise ValueError(f"the parameters have no [{name}] table")
-        gain_code(params[name], f"[{name}]")
+        check_mode_codes(params[name], f"[{name}]")
     final = case.get("switch_to") or fibre
     if final not in FIBRES:
         raise ValueError(f"switch_to must be one of {FIBRES}, not {final!r}")
@@ -149,8 +161,8 @@ def toml_value(value):
 def codes_toml(result):
     """Lane codes first, then the record of the run."""
     lines = [f"# Codes found by the logic on the bit-level model at {result['corner']}"]
-    keys = ("fibre", "pp_ua", "rdac", "ctle", "gain", "tap", "thr_d0", "thr_e0", "thr_d1", "thr_e1",
-            "dlev", "clock_phase_ps", "state", "fault_step", "fault_reason", "prbs_errors")
+    keys = ("fibre", "pp_ua", "rdac", "ctle", "gain", "divide", "load", "tap", "thr_d0", "thr_e0", "thr_d1",
+            "thr_e1", "dlev", "clock_phase_ps", "state", "fault_step", "fault_reason", "prbs_errors")
     lines += [f"{key} = {toml_value(result[key])}" for key in keys]
     lines.append("")
     lines.append("[flags]")
@@ -184,8 +196,8 @@ def main():
 
     Path(args.out).write_text(codes_toml(result))
     print(f"{result['state']} after {result['cycles']} cycles: rdac {result['rdac']}, ctle {result['ctle']}, "
-          f"gain {result['gain']}, tap {result['tap']}, dlev {result['dlev']}, "
-          f"thresholds {result['thr_d0']} {result['thr_e0']} {result['thr_d1']} {result['thr_e1']}, "
+          f"gain {result['gain']}, divide {result['divide']}, load {result['load']}, tap {result['tap']}, "
+          f"dlev {result['dlev']}, thresholds {result['thr_d0']} {result['thr_e0']} {result['thr_d1']} {result['thr_e1']}, "
           f"PRBS errors {result['prbs_errors']}", flush=True)
     print(f"codes written to {args.out}", flush=True)
     if result["state"] != "READY":

@@ -6,8 +6,8 @@ import pytest
 
 from model import params
 
-SECTION = {"pp_ua": 200.0, "ctle": 9, "gain": 2, "tap_start": 12, "dlev_start": 45, "cursors_mv": [1.5, 60.2, 180.4, 20.1],
-           "main": 2, "gain_mv_per_ua": 3.61, "zero_ua": 101.3, "lsb_ua": 2.47, "tap_mv": 0.98, "thr_mv": 2.01,
+SECTION = {"pp_ua": 200.0, "ctle": 9, "gain": 2, "divide": 0, "load": 3, "tap_start": 12, "dlev_start": 45,
+           "cursors_mv": [1.5, 60.2, 180.4, 20.1], "main": 2, "gain_mv_per_ua": 3.61, "zero_ua": 101.3, "lsb_ua": 2.47, "tap_mv": 0.98, "thr_mv": 2.01,
            "frontend_noise_mv": 1.21, "slicer_noise_mv": 0.83, "slicer_offset_mv": -0.4, "phase_ps": 161.0}
 
 
@@ -32,6 +32,40 @@ def test_check_fails_on_wrong_corner_or_missing_key():
     del parsed["short"]["lsb_ua"]
     with pytest.raises(ValueError):
         params.check("slow", parsed)
+
+
+def test_front_end_codes_follow_the_gain_as_integers():
+    text = params.text("slow", {"long": dict(SECTION, divide=0.0, load=3.0), "short": dict(SECTION, divide=1, load=2)})
+    keys = [line.split(" = ")[0] for line in text.split("[short]")[1].splitlines() if " = " in line]
+    assert keys[keys.index("gain") + 1:keys.index("gain") + 3] == ["divide", "load"]
+    parsed = tomllib.loads(text)
+    assert parsed["long"]["divide"] == 0 and isinstance(parsed["long"]["divide"], int)
+    assert parsed["long"]["load"] == 3 and isinstance(parsed["long"]["load"], int)
+    assert (parsed["short"]["divide"], parsed["short"]["load"]) == (1, 2)
+
+
+@pytest.mark.parametrize("key", ["divide", "load"])
+def test_check_fails_on_a_missing_front_end_code(key):
+    parsed = tomllib.loads(params.text("slow", sections()))
+    del parsed["long"][key]
+    with pytest.raises(ValueError, match=key):
+        params.check("slow", parsed)
+
+
+def test_text_fails_without_a_front_end_code():
+    section = dict(SECTION)
+    del section["load"]
+    with pytest.raises(KeyError):
+        params.text("slow", {"long": section, "short": dict(SECTION)})
+
+
+def test_committed_parameters_carry_the_front_end_codes():
+    for corner in params.CORNERS:
+        with open(params.TARGET / f"{corner}.toml", "rb") as handle:
+            parsed = tomllib.load(handle)
+        params.check(corner, parsed)
+        assert (parsed["long"]["divide"], parsed["long"]["load"]) == (0, 3)
+        assert (parsed["short"]["divide"], parsed["short"]["load"]) == (1, 3)
 
 
 def test_check_fails_on_main_outside_cursors():
