@@ -6,7 +6,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup tables channel layout layout-plot lane lane-cold lane-short phase-sweep params logic flow margin-plot training-plot test signoff clean
+.PHONY: setup tables channel layout layout-plot lane lane-cold lane-short lane-small phase-sweep params logic flow margin-plot training-plot test signoff clean
 
 setup: $(VENV)/.installed
 
@@ -54,6 +54,12 @@ lane-short: setup layout
 	SUMLUX_LANE=short signoff sim signoff/sumlux.toml lane --corner slow || echo "lane-short: signoff sim exited non-zero"
 	cat build/signoff/sumlux.sim.lane/spec/lane/slow/short_lane.txt
 	$(PYTHON) model/plot_eye.py build/signoff/sumlux.sim.lane/spec/lane/slow/lane.npz doc/lane_eye_short.png
+
+# Long-fibre lane at 50 uA pp at slow, the least light that the gain plan serves
+lane-small: setup layout
+	rm -f build/signoff/sumlux.sim.lane/spec/lane/slow/long_lane.txt
+	SUMLUX_PP=50 signoff sim signoff/sumlux.toml lane --corner slow || echo "lane-small: signoff sim exited non-zero"
+	cat build/signoff/sumlux.sim.lane/spec/lane/slow/long_lane.txt
 
 # lane at slow with the bench clock phase 100 ps either way of the chosen one, then its plot
 phase-sweep: setup layout

@@ -25,7 +25,7 @@ CODE_NAMES = ("rdac", "ctle", "gain", "load", "tap", "thr_d0", "thr_e0", "thr_d1
 
 # Channel modes: light at the photodiode and the CTLE and summer gain codes that each fibre gets
 MODES = {"long": {"pp_ua": 200.0, "ctle": 5, "gain": 2, "divide": 0, "load": 3},
-         "short": {"pp_ua": 400.0, "ctle": 0, "gain": 0, "divide": 1, "load": 3}}
+         "short": {"pp_ua": 400.0, "ctle": 0, "gain": 2, "divide": 1, "load": 3}}
 
 # Lanes that the lane stage can run, chosen by --lane or SUMLUX_LANE
 LANES = ("long", "short", "phase")
@@ -133,8 +133,9 @@ def run_model(header, netlist, vdd, corner, folder, loop=True):
           f" {figures['short']['tap_mv']:.3f} on the short", flush=True)
 
     sections, estimates = {}, {}
-    for fibre, mode in MODES.items():
+    for fibre in MODES:
         block = figures[fibre]
+        mode = block["mode"]
 
         # Leave half a threshold LSB and half an rdac step, because the offset
         # loop stops within half a code of each crossing's midpoint
@@ -166,7 +167,10 @@ def run_model(header, netlist, vdd, corner, folder, loop=True):
     for fibre in MODES:
         section, estimate = sections[fibre], estimates[fibre]
         cursors = " ".join(f"{value:.1f}" for value in estimate.cursors_mv)
-        print(f"model: {fibre} fibre at {section['pp_ua']:.0f} uA pp, CTLE {section['ctle']}:"
+        print(f"gain_divide_{fibre} = {section['divide']}", flush=True)
+        print(f"gain_load_{fibre} = {section['load']}", flush=True)
+        print(f"model: {fibre} fibre at {section['pp_ua']:.0f} uA pp, CTLE {section['ctle']}, divide"
+              f" {section['divide']}, load {section['load']}, summer gain {section['gain']}:"
               f" cursors {cursors} mV (main {estimate.main}) at {estimate.instant * 1e12:.0f} ps after"
               f" the bit start, tap {estimate.tap}, first post-cursor left"
               f" {estimate.residual_mv[estimate.main + 1]:.1f} mV", flush=True)
@@ -466,7 +470,14 @@ def main():
     parser.add_argument("--check", type=int, default=128, help="compared bits")
     parser.add_argument("--lane", default=os.environ.get("SUMLUX_LANE") or "long",
                         help="long (default), short or phase; SUMLUX_LANE sets the default")
+    parser.add_argument("--pp", type=float, default=float(os.environ.get("SUMLUX_PP") or MODES["long"]["pp_ua"]),
+                        help="long fibre's light in uA pp, 50 to 400; SUMLUX_PP sets the default")
     args = parser.parse_args()
+    if not 50.0 <= args.pp <= 400.0:
+        raise SystemExit(f"lane: {args.pp:g} uA pp lies outside 50 to 400 uA pp")
+    if args.pp != MODES["long"]["pp_ua"]:
+        print(f"lane: the long fibre at {args.pp:g} uA pp (SUMLUX_PP or --pp)", flush=True)
+        MODES["long"]["pp_ua"] = args.pp
     if args.lane not in LANES:
         raise SystemExit(f"lane: lane {args.lane!r} is not one of {', '.join(LANES)}")
     if args.stage == "model" and args.lane != "long":
@@ -497,9 +508,9 @@ def main():
     timing = figures["slicer_blocks"]
     sample_delay = timing["sample_delay_ps"] * 1e-12
     for name in ("ctle", "gain", "divide", "load"):
-        if codes[name] != MODES[fibre][name]:
+        if codes[name] != sections[fibre][name]:
             raise SystemExit(f"lane: the logic chose {name} code {codes[name]} for the {fibre} fibre,"
-                             f" not the mode's {MODES[fibre][name]}")
+                             f" not the mode's {sections[fibre][name]}")
     codes.update(fibre=fibre, pp_ua=MODES[fibre]["pp_ua"],
                  clock_phase_ps=sections[fibre]["phase_ps"])
     print("lane: codes " + ", ".join(f"{name} {codes[name]}" for name in CODE_NAMES)
@@ -529,6 +540,7 @@ def main():
     usable = lane["usable"]
     post = measure.post_by_current_bit(lane["values"][usable] * 1e3, lane["bits"], lane["index"][usable])
     lines = [
+        f"pp_ua = {codes['pp_ua']:g}",
         f"errors = {lane['errors']}",
         f"bits = {lane['compared']}",
         f"energy_pj = {lane['energy'] * 1e12:.3f}",

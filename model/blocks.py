@@ -35,6 +35,12 @@ TAP_STOP = 6e-9
 # least at this code so that the step stands clear of the clock ripple.
 PULSE_TAP_LEAST = 4
 
+# Gain choice: from the mode's own setting down, the first whose stages all steer at most
+# STEERING_LIMIT of their pair current and whose one level lies inside dlev's reach, which is
+# 92 codes (127 less the worst trim of the slicer bench) at the lowest threshold LSB
+STEERING_LIMIT = 0.3
+REACH_MV = 150.0
+
 # Light sweep of the static curve, as a fraction of pp above the light's low level. It reaches
 # past both levels, so that sums of cursors beyond them stay on measured points.
 CURVE_LIGHT = (-0.3, 1.3, 0.02)
@@ -435,6 +441,16 @@ def run_all(jobs, follow=None):
         return results
 
 
+def level_job(header, netlist, vdd, folder, choice, feedback):
+    """A parked level run at the choice's present setting, as a named job."""
+    from model import superposition
+
+    divide, load = choice.setting()
+    name = f"level_{choice.fibre}_{divide}{load}"
+    mode = dict(choice.mode)
+    return name, lambda: superposition.run_level(header, netlist, vdd, choice.fibre, mode, folder / name, feedback)
+
+
 def model_tap(pulse_result, dc_result, fibre, vdd):
     """Tap code that the model's eye centre gives, from a fibre's pulse and dc runs."""
     from model import eye_model
@@ -444,6 +460,47 @@ def model_tap(pulse_result, dc_result, fibre, vdd):
     instant = eye_model.eye_centre(t, pulse, tap_mv)
     cursors = eye_model.cursors_at(t, pulse, instant)
     return eye_model.tap_code(cursors[eye_model.PRE + 1], tap_mv)
+
+
+class GainChoice:
+    """The written gain rule, one parked level run a step, from a mode's own setting toward less gain.
+
+    The divider is the only cut ahead of the first CTLE stage, so a first stage that steers too
+    far turns it on. Otherwise each step lowers the first stage's load code.
+    """
+
+    def __init__(self, fibre, mode):
+        self.fibre = fibre
+        self.mode = dict(mode)
+        self.steps = []
+        self.done = False
+
+    def setting(self):
+        return self.mode["divide"], self.mode["load"]
+
+    def judge(self, records):
+        """Record one level run and move to the next setting, or stop."""
+        main = records["main_mv"]
+        level = records["ones_mv"] / 2
+        steering = records["steering"]
+        self.steps.append({"divide": self.mode["divide"], "load": self.mode["load"], "main_mv": main,
+                           "one_level_mv": level, **{f"steering_{stage}": value for stage, value in steering.items()}})
+        later = [stage for stage in steering if stage != "ctle1"]
+        if steering["ctle1"] > STEERING_LIMIT and self.mode["divide"] == 0:
+            self.mode.update(divide=1, load=3)
+        elif (any(steering[stage] > STEERING_LIMIT for stage in later) or level > REACH_MV) and self.mode["load"] > 0:
+            self.mode["load"] -= 1
+        else:
+            self.done = True
+
+    def report(self):
+        lines = []
+        for step in self.steps:
+            shares = ", ".join(f"{name[9:]} {value:.3f}" for name, value in step.items() if name.startswith("steering_"))
+            lines.append(f"gain choice: {self.fibre} fibre, divide {step['divide']}, load {step['load']}: main cursor"
+                         f" {step['main_mv']:.1f} mV, one level {step['one_level_mv']:.1f} mV, steering {shares}")
+        lines.append(f"gain choice: {self.fibre} fibre takes divide {self.mode['divide']}, load {self.mode['load']}")
+        return "\n".join(lines)
 
 
 def measure(header, netlist, vdd, folder, modes, loop=True):
@@ -457,16 +514,21 @@ def measure(header, netlist, vdd, folder, modes, loop=True):
     folder = Path(folder)
     feedback = superposition.feedback_devices(Path(netlist).read_text())
 
-    # start the longest run first
+    # Start the longest run first, and the gain choice of each fibre. The fibre's own runs
+    # follow once its gain is chosen.
+    choices = {fibre: GainChoice(fibre, mode) for fibre, mode in modes.items()}
     jobs = [("slicer_blocks", lambda: slicer_blocks(header, netlist, vdd, folder / "slicer_blocks", loop))]
-    tapped = next(iter(modes))
-    for fibre, mode in modes.items():
-        jobs.append((f"pulse_{fibre}", lambda fibre=fibre, mode=mode: spice.run(
-            pulse_deck(header, netlist, vdd, fibre, mode), folder / f"pulse_{fibre}", outputs=("pulse.dat",))))
-        jobs.append((f"dc_{fibre}", lambda fibre=fibre, mode=mode: spice.run(
-            dc_deck(header, netlist, vdd, mode, feedback), folder / f"dc_{fibre}",
-            outputs=("noise.dat", "curve.dat"))))
     jobs.append(("slicer_noise", lambda: slicer_noise(header, netlist, vdd, folder / "slicer_noise")))
+    jobs += [level_job(header, netlist, vdd, folder, choice, feedback) for choice in choices.values()]
+    tapped = next(iter(modes))
+
+    def fibre_runs(fibre):
+        mode = choices[fibre].mode
+        return [(f"pulse_{fibre}", lambda: spice.run(
+                    pulse_deck(header, netlist, vdd, fibre, mode), folder / f"pulse_{fibre}", outputs=("pulse.dat",))),
+                (f"dc_{fibre}", lambda: spice.run(
+                    dc_deck(header, netlist, vdd, mode, feedback), folder / f"dc_{fibre}",
+                    outputs=("noise.dat", "curve.dat")))]
 
     # Once a fibre's pulse and dc runs have ended, run its superposition pulses parked at the
     # model's tap, and for the first fibre the tapped pulse at that tap. A test tap fixed in
@@ -475,9 +537,18 @@ def measure(header, netlist, vdd, folder, modes, loop=True):
 
     def follow(name, results):
         later = []
-        for fibre, mode in modes.items() if loop else ():
+        if name.startswith("level_"):
+            choice = choices[name.split("_")[1]]
+            choice.judge(results.pop(name))
+            if choice.done:
+                print(choice.report(), flush=True)
+                later += fibre_runs(choice.fibre)
+            else:
+                later.append(level_job(header, netlist, vdd, folder, choice, feedback))
+        for fibre in modes if loop else ():
             if fibre in taps or f"pulse_{fibre}" not in results or f"dc_{fibre}" not in results:
                 continue
+            mode = choices[fibre].mode
             taps[fibre] = model_tap(results[f"pulse_{fibre}"], results[f"dc_{fibre}"], fibre, vdd)
             if fibre == tapped:
                 later.append((f"pulse_{fibre}_tap", lambda fibre=fibre, mode=mode: spice.run(
@@ -502,7 +573,8 @@ def measure(header, netlist, vdd, folder, modes, loop=True):
         figures["tap_pulse_mv"] = tap_in_lane(results[f"pulse_{tapped}"].data["pulse.dat"],
                                               results[f"pulse_{tapped}_tap"].data["pulse.dat"], tapped,
                                               sample_delay, pulse_tap(taps[tapped]))
-    for fibre, mode in modes.items():
+    for fibre in modes:
+        mode = choices[fibre].mode
         dc = results[f"dc_{fibre}"]
         t, pulse = pulse_response(results[f"pulse_{fibre}"].data["pulse.dat"], fibre)
         light, level = static_curve(dc)
@@ -510,7 +582,8 @@ def measure(header, netlist, vdd, folder, modes, loop=True):
             raise BlockError(f"the {fibre} fibre's static curve rises by less than one bit's pulse")
         figures[fibre] = dict(dc_figures(dc, mode), t=t, pulse_mv=pulse, tap_mv=tap_step(dc, vdd),
                               frontend_noise_mv=noise_figure(dc.data), curve_light=light, curve_mv=level,
-                              curve_rdac=mean_code(mode["pp_ua"]), m2_curve_ua=feedback_current(dc, len(feedback)))
+                              curve_rdac=mean_code(mode["pp_ua"]), m2_curve_ua=feedback_current(dc, len(feedback)),
+                              mode=mode, gain_steps=choices[fibre].steps)
         if loop:
             figures[fibre]["superposition_tap"] = taps[fibre]
             figures[fibre]["superposition_pulses"] = {

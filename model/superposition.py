@@ -12,6 +12,10 @@ QUARTER = 0.25
 # Bits source base and amplitude: a one after zeros, and a zero after ones
 CASES = {"rising": (0.0, 1.0), "falling": (1.0, -1.0)}
 
+# Level run of the gain choice: the lone one's cursors end before the run of ones starts
+LEVEL_GAP = 8
+LEVEL_RUN = 8
+
 # Differential stage outputs that the superposition pulses save, the TIA against its replica
 STAGES = {
     "tia": ("xslice.xafe.tia_out", "xslice.xafe.rep_out"),
@@ -54,17 +58,31 @@ def current_vector(device, model):
     return f"@n.{device}.n{model}[ids]"
 
 
-def pulse_deck(header, netlist, vdd, fibre, mode, base=0.0, amplitude=1.0, tap=0, feedback=()):
+def pulse_bits():
+    bits = np.zeros(blocks.PULSE_BITS, dtype=np.uint8)
+    bits[blocks.PULSE_BIT] = 1
+    return bits
+
+
+def level_bits():
+    """A lone one after zeros, then zeros for LEVEL_GAP bits and a run of LEVEL_RUN ones."""
+    bits = np.zeros(blocks.PULSE_BIT + 1 + LEVEL_GAP + LEVEL_RUN, dtype=np.uint8)
+    bits[blocks.PULSE_BIT] = 1
+    bits[-LEVEL_RUN:] = 1
+    return bits
+
+
+def pulse_deck(header, netlist, vdd, fibre, mode, base=0.0, amplitude=1.0, tap=0, feedback=(), bits=None):
     """One bit of light from base to base + amplitude and back, through the channel and the slice.
 
     The clocks are parked low and the decision latches held by .ic, so that the tap carries
-    its code's current without deciding, and every stage output is saved.
+    its code's current without deciding, and every stage output is saved. Other bits can
+    take the place of the one bit.
     """
-    bits = np.zeros(blocks.PULSE_BITS, dtype=np.uint8)
-    bits[blocks.PULSE_BIT] = 1
+    bits = pulse_bits() if bits is None else np.asarray(bits, dtype=np.uint8)
     times, values = prbs.pwl(bits, UI, v0=base, v1=base + amplitude)
     source = spice.pwl_source("Vbits", "bitsrc", "0", times, values)
-    stop = blocks.PULSE_BITS * UI + channel.FIBRE_DELAY
+    stop = bits.size * UI + channel.FIBRE_DELAY
     codes = blocks.mode_codes(mode, blocks.mean_code(mode["pp_ua"]), tap)
 
     nodes = [node for pair in STAGES.values() for node in pair]
@@ -210,6 +228,19 @@ def residuals_pct(figures, tap_correction_mv):
     zero = 100.0 * (rising["post_mv"] - tap_correction_mv) / abs(rising["main_mv"])
     one = 100.0 * (abs(falling["post_mv"]) - tap_correction_mv) / abs(falling["main_mv"])
     return {"one_pct": float(one), "zero_pct": float(zero)}
+
+
+def run_level(header, netlist, vdd, fibre, mode, folder, feedback=()):
+    """Stage records of the level run, with the lone one's main cursor and the run of ones' level in mV."""
+    deck = pulse_deck(header, netlist, vdd, fibre, mode, feedback=feedback, bits=level_bits())
+    print(f"superposition: {fibre} fibre, level run at divide {mode['divide']}, load {mode['load']}", flush=True)
+    result = spice.run(deck, Path(folder), outputs=("pulse.dat",))
+    records = stage_records(result.data["pulse.dat"], fibre, len(feedback))
+    t, pulse = records["slicer"]
+    lone = t < (1 + LEVEL_GAP) * UI + channel.FIBRE_DELAY
+    records["main_mv"] = float(np.max(pulse[lone]))
+    records["ones_mv"] = float(np.mean(pulse[t > t[-1] - UI]))
+    return records
 
 
 def run_pulse(header, netlist, vdd, fibre, mode, case, height, folder, tap=0, feedback=()):

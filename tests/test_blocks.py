@@ -229,3 +229,41 @@ def test_tap_in_lane_fails_when_the_tap_never_flips():
     plain, tapped = tapped_pulses(2.2, flip=False)
     with pytest.raises(blocks.BlockError):
         blocks.tap_in_lane(plain, tapped, "long", 150e-12, TEST_TAP)
+
+
+def level_records(ctle1, ctle2, summer, ones_mv=200.0, main_mv=150.0):
+    return {"main_mv": main_mv, "ones_mv": ones_mv,
+            "steering": {"ctle1": ctle1, "ctle2": ctle2, "summer": summer}}
+
+
+def test_gain_choice_steps_the_load_until_every_stage_is_in_range():
+    choice = blocks.GainChoice("long", {"divide": 0, "load": 3})
+    choice.judge(level_records(0.2, 0.5, 0.4))
+    assert choice.setting() == (0, 2) and not choice.done
+    choice.judge(level_records(0.2, 0.25, 0.31))
+    assert choice.setting() == (0, 1) and not choice.done
+    choice.judge(level_records(0.2, 0.2, 0.29))
+    assert choice.setting() == (0, 1) and choice.done
+
+
+def test_gain_choice_turns_the_divider_on_for_the_first_stage():
+    choice = blocks.GainChoice("long", {"divide": 0, "load": 2})
+    choice.judge(level_records(0.35, 0.1, 0.1))
+    assert choice.setting() == (1, 3) and not choice.done
+    choice.judge(level_records(0.36, 0.1, 0.1))
+    assert choice.done and choice.setting() == (1, 3)
+
+
+def test_gain_choice_holds_the_one_level_inside_the_reach():
+    choice = blocks.GainChoice("short", {"divide": 1, "load": 3})
+    choice.judge(level_records(0.1, 0.1, 0.1, ones_mv=2 * blocks.REACH_MV + 10))
+    assert choice.setting() == (1, 2) and not choice.done
+    choice.judge(level_records(0.1, 0.1, 0.1, ones_mv=2 * blocks.REACH_MV - 10))
+    assert choice.done
+
+
+def test_gain_choice_stops_at_the_lowest_load():
+    choice = blocks.GainChoice("short", {"divide": 1, "load": 0})
+    choice.judge(level_records(0.5, 0.5, 0.5))
+    assert choice.done and choice.setting() == (1, 0)
+    assert "takes divide 1, load 0" in choice.report()

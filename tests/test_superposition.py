@@ -194,3 +194,10 @@ def test_rising_post_cursor_falls_on_a_current_zero():
     residuals = superposition.residuals_pct(figures, 10.0)
     assert residuals["zero_pct"] == pytest.approx(20.0)
     assert residuals["one_pct"] == pytest.approx(0.0)
+
+
+def test_level_bits_hold_a_lone_one_then_a_run_of_ones():
+    bits = superposition.level_bits()
+    assert bits[blocks.PULSE_BIT] == 1 and bits[:blocks.PULSE_BIT].sum() == 0
+    assert bits[blocks.PULSE_BIT + 1:blocks.PULSE_BIT + 1 + superposition.LEVEL_GAP].sum() == 0
+    assert bits[-superposition.LEVEL_RUN:].sum() == superposition.LEVEL_RUN
