@@ -171,10 +171,11 @@ let target2 = start2 + 0.9 * (final2 - start2)
 meas tran settle1 when sume=$&target1 cross=1 td=$&edge1
 meas tran settle2 when sumo=$&target2 cross=1 td=$&edge2
 
-* Time the step from 10% to 90%, which gives the summer's time constant as that time
-* over ln 9. The tap switch's own edge is in it, so the figure is an upper bound.
-let early1 = start1 + 0.1 * (final1 - start1)
-let early2 = start2 + 0.1 * (final2 - start2)
+* Time the step from half its height to 90%, which gives the summer's time constant as
+* that time over ln 5. The tap switch's edge still lies partly in it, so the figure is an
+* upper bound.
+let early1 = start1 + 0.5 * (final1 - start1)
+let early2 = start2 + 0.5 * (final2 - start2)
 meas tran rise1 when sume=$&early1 cross=1 td=$&edge1
 meas tran rise2 when sumo=$&early2 cross=1 td=$&edge2
 
@@ -188,8 +189,8 @@ let q_odd = (q1 - edge1) * 1e12
 let q_even = (q2 - edge2) * 1e12
 let input_odd = input1 * 1000
 let input_even = input2 * 1000
-let tau_odd = (settle1 - rise1) / ln(9) * 1e12
-let tau_even = (settle2 - rise2) / ln(9) * 1e12
+let tau_odd = (settle1 - rise1) / ln(5) * 1e12
+let tau_even = (settle2 - rise2) / ln(5) * 1e12
 let summer_tau = max(tau_odd, tau_even)
 let tap_loop = max(loop_odd, loop_even)
 let tap_step = min(step_odd, step_even)
