@@ -344,12 +344,12 @@ def summer_swing(t, data, start):
             for name in ("even", "odd")}
 
 
-def compare_model(lane, block, codes):
+def compare_model(lane, block, codes, curve=True):
     """Model eye on the lane's compared bits, at its sampling instants, tap and rdac code.
 
-    The model sums the pulse cursors as light and applies the static curve, with the rdac code's
-    offset from the curve's code as a shift of the light. The bit-level model that trains the
-    logic still superposes the pulses.
+    With curve true the model sums the pulse cursors as light and applies the static curve,
+    with the rdac code's offset from the curve's code as a shift of the light. Otherwise it
+    superposes the pulses, as the bit-level model that trains the logic does.
     """
     usable = lane["usable"]
     index = lane["index"][usable]
@@ -358,9 +358,12 @@ def compare_model(lane, block, codes):
     if np.ptp(instants) > 5e-12:
         raise SystemExit(f"lane: the sampling instant wanders by {np.ptp(instants) * 1e12:.1f} ps")
     cursors = eye_model.cursors_at(block["t"], block["pulse_mv"], instant)
-    shift = (block["curve_rdac"] - codes["rdac"]) * block["lsb_ua"] / codes["pp_ua"]
-    values = eye_model.curve_levels(cursors, eye_model.PRE, codes["tap"], block["tap_mv"], lane["bits"], index,
-                                    block["curve_light"], block["curve_mv"], shift)
+    if curve:
+        shift = (block["curve_rdac"] - codes["rdac"]) * block["lsb_ua"] / codes["pp_ua"]
+        values = eye_model.curve_levels(cursors, eye_model.PRE, codes["tap"], block["tap_mv"], lane["bits"], index,
+                                        block["curve_light"], block["curve_mv"], shift)
+    else:
+        values = eye_model.levels(cursors, eye_model.PRE, codes["tap"], block["tap_mv"], lane["bits"], index)
     eyes = eye_model.half_eyes(values, lane["bits"][index], lane["halves"][usable])
     return instant, cursors, eyes
 
@@ -533,6 +536,8 @@ def main():
     worst_half, eye = measure.worst(lane["eyes"])
     _, model_eye = measure.worst(model_eyes)
     error = eye_model.eye_error_pct(model_eye, eye * 1e3)
+    _, plain_eye = measure.worst(compare_model(lane, block, codes, curve=False)[2])
+    plain_error = eye_model.eye_error_pct(plain_eye, eye * 1e3)
     print(f"lane: sampled {instant * 1e12:.1f} ps after the bit start, model cursors "
           + " ".join(f"{value:.1f}" for value in cursors) + " mV", flush=True)
 
@@ -550,6 +555,8 @@ def main():
         f"model_eye_mv = {model_eye:.2f}   noise-free model eye on the same bits, tap, rdac and instant,"
         f" cursors summed as light through the static curve",
         f"eye_error_pct = {error:.2f}",
+        f"model_eye_plain_mv = {plain_eye:.2f}   the same with the pulses superposed, as the bit-level model does",
+        f"eye_error_plain_pct = {plain_error:.2f}",
         f"post_one_pct = {abs(post['post_one_mv']) / post['main_mv'] * 100:.2f}   first post-cursor left after"
         f" the tap with a one as the current bit, {post['post_one_mv']:.1f} mV, fitted on the compared samples"
         f" against a main cursor of {post['main_mv']:.1f} mV",
