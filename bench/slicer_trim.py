@@ -73,7 +73,10 @@ XLqb_{name} qb_{name} 0 cparasitic c=8f""")
         lines += [f"Vt{bit}_{name} thr{bit}_{name} 0 dc 0" for bit in range(8)]
     # At the default tolerances a decision moved by up to 1.2 mV against reltol = 1e-4. A tighter
     # truncation-error bound kept it within 0.35 mV in 0.7 of the time (sample 10 at typical).
-    lines.append(".options reltol=1e-3 trtol=2")
+    # The plain Newton attempt at the operating point failed on all 500 trials of the 20 samples
+    # before gmin stepping solved it. Skipping it (noopiter) left the operating point of sample 10
+    # the same to 1e-15 A, while other stepping put some latches in their other state.
+    lines.append(".options reltol=1e-3 trtol=2 noopiter noinit")
     lines.append(".end\n")
     return "\n".join(lines)
 
@@ -126,10 +129,12 @@ class Session:
 
 
 class Trim:
-    def __init__(self, session, vdd):
+    def __init__(self, session, vdd, latch):
         self.session = session
         self.vdd = vdd
+        self.latch = latch
         self.trials = 0
+        self.completed = 0
 
     def set_inputs(self, thresholds, levels_mv):
         commands = []
@@ -141,30 +146,98 @@ class Trim:
             commands.append(f"alter vn_{name} dc = {half:.6e}")
         self.session.command("\n".join(commands))
 
-    def decide(self):
-        """Run one transient from the operating point and return each slicer's last decision."""
-        # the odd half decides half a period later
-        stop = slicer_noise.CLOCK_START + (TRIAL_CYCLES + 0.5) * slicer_noise.CLOCK_PERIOD
-        names = " ".join(["v(cke)", "v(cko)"] + [f"v(q_{name})" for name in SLICERS])
+    def record(self, names):
         data_file = self.session.folder / "trial.dat"
         data_file.unlink(missing_ok=True)
-        self.session.command(f"destroy all\nsave {names}\ntran {TIME_STEP} {stop:.6e}\n"
-                             f"wrdata trial.dat {names}")
+        self.session.command(f"wrdata trial.dat {' '.join(names)}")
         if not data_file.is_file():
             raise TrimError("ngspice wrote no trial data")
         data = spice.read_wrdata(data_file)
-        t = np.real(data["time"])
+        return np.real(data["time"]), {name: np.real(data[name]) for name in names}
+
+    def read(self, t, data, name, after):
+        decisions = slicer_noise.read_decisions(
+            t, data[f"v({CLOCKS[name]})"], data[f"v(q_{name})"], self.vdd, 1, TRIAL_CYCLES - 1, after)
+        return int(decisions[0])
+
+    def settled(self, data, name):
+        """The last decision of a slicer still in evaluation at the end of the record, if it is final.
+
+        A latch that has split fully cannot turn back, and q then holds its side.
+        """
+        positive, negative = (data[f"v(xs_{name}.{node})"][-1] for node in self.latch)
+        q = data[f"v(q_{name})"][-1]
+        if abs(positive - negative) < 0.8 * self.vdd or 0.2 * self.vdd < q < 0.8 * self.vdd:
+            return None
+        decision = int(q > self.vdd / 2)
+        return decision if decision == int(positive < negative) else None
+
+    def decide(self):
+        """Run one transient from the operating point and return each slicer's second decision."""
+        # The run is the one that the odd half needs to read its second decision 0.8 period
+        # after its edge. It pauses where the bench clock starts its next rising edge and ends
+        # there when each odd latch has already split fully, which leaves it the same run.
+        stop = slicer_noise.CLOCK_START + (TRIAL_CYCLES + 0.5) * slicer_noise.CLOCK_PERIOD
+        pause = slicer_noise.CLOCK_START + TRIAL_CYCLES * slicer_noise.CLOCK_PERIOD - 10e-12
+        odd = [name for name in SLICERS if CLOCKS[name] == "cko"]
+        names = (["v(cke)", "v(cko)"] + [f"v(q_{name})" for name in SLICERS]
+                 + [f"v(xs_{name}.{node})" for name in odd for node in self.latch])
+        self.session.command(f"destroy all\ndelete all\nstop when time > {pause:.6e}\n"
+                             f"save {' '.join(names)}\ntran {TIME_STEP} {stop:.6e}")
         self.trials += 1
-        result = {}
-        for name in SLICERS:
-            decisions = slicer_noise.read_decisions(
-                t, np.real(data[f"v({CLOCKS[name]})"]), np.real(data[f"v(q_{name})"]),
-                self.vdd, 1, TRIAL_CYCLES - 1)
-            result[name] = int(decisions[0])
-        return result
+        t, data = self.record(names)
+        result = {name: self.read(t, data, name, 0.8) for name in SLICERS if name not in odd}
+        early = {name: self.settled(data, name) for name in odd}
+        if all(decision is not None for decision in early.values()):
+            result.update(early)
+            return result
+
+        # finish the run where a latch is still deciding
+        self.completed += 1
+        self.session.command("delete all\nresume")
+        t, data = self.record(names)
+        if t[-1] < stop * (1 - 1e-6):
+            raise TrimError(f"the trial ended at {t[-1] * 1e9:.3f} ns, short of {stop * 1e9:.3f} ns")
+        return {name: self.read(t, data, name, 0.8) for name in SLICERS}
 
 
-def lockstep_search(trim):
+def latch_nodes(netlist_text):
+    """Drains of the slicer's cross-coupled NMOS pair, the node on the inp side first."""
+    evaluation = slicer_noise.evaluation_copy(netlist_text)
+    sense = (evaluation.sense_positive.lower(), evaluation.sense_negative.lower())
+
+    # collect NMOS whose sources sit on the integrating nodes
+    candidates = {node: [] for node in sense}
+    for line in slicer_noise.subckt_lines(netlist_text, "slicer")[1:-1]:
+        if not line.lower().startswith("x"):
+            continue
+        _, nodes, model, _ = slicer_noise.instance_nodes(line)
+        if "nmos" in model.lower() and len(nodes) == 4 and nodes[2].lower() in candidates:
+            candidates[nodes[2].lower()].append((nodes[0].lower(), nodes[1].lower()))
+
+    # keep the pair whose gates sit on each other's drains
+    pairs = [(positive, negative) for positive, gate_p in candidates[sense[0]]
+             for negative, gate_n in candidates[sense[1]] if gate_p == negative and gate_n == positive]
+    if len(pairs) != 1:
+        raise TrimError("the slicer has no single cross-coupled pair on its integrating nodes")
+    return pairs[0]
+
+
+def decide_at(trim, taken, thresholds, levels_mv):
+    """Each slicer's decision at its threshold and input, running a transient only for a new one.
+
+    A slicer keeps the first decision taken at a threshold and input, as the loop keeps a count.
+    """
+    keys = {name: (name, thresholds[name], round(float(levels_mv[name]), 9)) for name in SLICERS}
+    if any(key not in taken for key in keys.values()):
+        trim.set_inputs(thresholds, levels_mv)
+        decisions = trim.decide()
+        for name, key in keys.items():
+            taken.setdefault(key, decisions[name])
+    return {name: taken[key] for name, key in keys.items()}
+
+
+def lockstep_search(trim, taken=None):
     """The offset loop's search on every slicer, one transient serving all four trials.
 
     The decisions carry no noise, so the window's 16 decisions at one code are one decision
@@ -172,6 +245,7 @@ def lockstep_search(trim):
     """
     # Run each search in a thread of its own, because crossing.search asks for one count at a
     # time. The main loop waits until every unfinished search has asked, then runs one transient.
+    taken = {} if taken is None else taken
     requests = {}
     answers = {}
     results = {}
@@ -213,9 +287,8 @@ def lockstep_search(trim):
             requests.clear()
         codes.update(pending)
         try:
-            trim.set_inputs({name: codes[name] - 128 for name in SLICERS},
-                            {name: 0.0 for name in SLICERS})
-            decisions = trim.decide()
+            decisions = decide_at(trim, taken, {name: codes[name] - 128 for name in SLICERS},
+                                  {name: 0.0 for name in SLICERS})
             counts = {name: WINDOW * decisions[name] for name in pending}
         except Exception as error:
             counts = {name: error for name in pending}
@@ -233,14 +306,14 @@ def lockstep_search(trim):
     return results
 
 
-def input_offsets(trim, thresholds, span_mv, steps):
+def input_offsets(trim, thresholds, span_mv, steps, taken=None):
     """Differential input at which each slicer's decision turns, by bisection."""
+    taken = {} if taken is None else taken
     low = {name: -span_mv for name in SLICERS}
     high = {name: span_mv for name in SLICERS}
     for _ in range(steps):
         middle = {name: (low[name] + high[name]) / 2 for name in SLICERS}
-        trim.set_inputs(thresholds, middle)
-        decisions = trim.decide()
+        decisions = decide_at(trim, taken, thresholds, middle)
         for name in SLICERS:
             if decisions[name]:
                 high[name] = middle[name]
@@ -291,19 +364,21 @@ def main():
 
         session = Session(trim_deck(header, netlist, vdd, vcm, resistance), folder / "trim")
         try:
-            trim = Trim(session, vdd)
+            trim = Trim(session, vdd, latch_nodes(Path(netlist).read_text()))
 
             # run the offset loop's search
             print(f"slicer_trim: crossing search, a window of {WINDOW} decisions a trial", flush=True)
-            searches = lockstep_search(trim)
+            taken = {}
+            searches = lockstep_search(trim, taken)
             trimmed = {name: searches[name].code - 128 for name in SLICERS}
 
-            # find the input offsets
+            # Find the input offsets. The first step at thr = 0 repeats the search's trial at
+            # code 128, and a first step at a trimmed code can repeat one too.
             print("slicer_trim: offset at thr = 0", flush=True)
             untrimmed = input_offsets(trim, {name: 0 for name in SLICERS}, UNTRIMMED_SPAN_MV,
-                                      UNTRIMMED_STEPS)
+                                      UNTRIMMED_STEPS, taken)
             print("slicer_trim: offset at the trimmed codes", flush=True)
-            residual = input_offsets(trim, trimmed, RESIDUAL_SPAN_MV, RESIDUAL_STEPS)
+            residual = input_offsets(trim, trimmed, RESIDUAL_SPAN_MV, RESIDUAL_STEPS, taken)
         finally:
             session.close()
     except (TrimError, slicer_noise.NoiseError, spice.SpiceError) as error:
@@ -316,7 +391,7 @@ def main():
         print(f"slicer {name}: code {search.code} (thr {trimmed[name]}), crossings {search.upper} "
               f"and {search.lower}{flag}, {untrimmed[name]:.2f} mV untrimmed, "
               f"{residual[name]:.2f} mV trimmed")
-    print(f"slicer_trim: {trim.trials} transients")
+    print(f"slicer_trim: {trim.trials} transients, {trim.completed} of them run to the end")
     worst_residual, residual_mv = worst_absolute(residual)
     worst_untrimmed, untrimmed_mv = worst_absolute(untrimmed)
     print(f"slicer_trim: worst residual on {worst_residual}, worst untrimmed on {worst_untrimmed}")

@@ -359,15 +359,19 @@ wrdata decisions.dat clock decision
 """
 
 
-def read_decisions(t, clock, q, vdd, count, skip):
-    """Decisions on q, each read shortly before the next slicer clock edge, after skip edges."""
+def read_decisions(t, clock, q, vdd, count, skip, after=0.8):
+    """Decisions on q, each read after periods past its slicer clock edge, after skip edges.
+
+    The default reads q shortly before the next edge.
+    """
     t = np.asarray(t, dtype=float)
     keep = np.concatenate((np.diff(t) > 0, [True]))
     t, clock, q = t[keep], np.asarray(clock, dtype=float)[keep], np.asarray(q, dtype=float)[keep]
     above = clock >= vdd / 2
     edges = t[1:][~above[:-1] & above[1:]]
-    # read q 0.8 period after its own edge
-    times = edges[skip:skip + count] + 0.8 * CLOCK_PERIOD
+    if not 0 < after < 1:
+        raise NoiseError(f"a decision read {after} periods after its edge is not inside its own period")
+    times = edges[skip:skip + count] + after * CLOCK_PERIOD
     if times.size < count or times[-1] > t[-1]:
         raise NoiseError(f"the run holds {times.size} of {count} decisions")
     values = np.interp(times, t, q)
