@@ -230,3 +230,36 @@ def test_lockstep_search_fails_when_a_trial_fails():
 
     with pytest.raises(slicer_trim.TrimError):
         slicer_trim.lockstep_search(Broken({name: 0.0 for name in slicer_trim.SLICERS}))
+
+
+def test_read_decisions_after_a_part_of_the_period():
+    sent = [1, 0, 1, 1, 0]
+    t, clock, q = clocked_trace(sent)
+    assert list(slicer_noise.read_decisions(t, clock, q, 1.2, count=4, skip=1, after=0.5)) == sent[1:]
+    with pytest.raises(NoiseError):
+        slicer_noise.read_decisions(t, clock, q, 1.2, count=4, skip=1, after=1.0)
+
+
+class CountingTrim:
+    def __init__(self, answers):
+        self.answers = answers
+        self.runs = 0
+
+    def set_inputs(self, thresholds, levels_mv):
+        self.thresholds = dict(thresholds)
+
+    def decide(self):
+        self.runs += 1
+        return {name: self.answers(name, self.thresholds[name]) for name in slicer_trim.SLICERS}
+
+
+def test_decide_at_runs_once_for_a_repeated_point():
+    trim = CountingTrim(lambda name, thr: int(thr < 3))
+    taken = {}
+    levels = {name: 0.0 for name in slicer_trim.SLICERS}
+    first = slicer_trim.decide_at(trim, taken, {name: 0 for name in slicer_trim.SLICERS}, levels)
+    again = slicer_trim.decide_at(trim, taken, {name: 0 for name in slicer_trim.SLICERS}, levels)
+    assert first == again == {name: 1 for name in slicer_trim.SLICERS}
+    assert trim.runs == 1
+    other = slicer_trim.decide_at(trim, taken, {name: 5 for name in slicer_trim.SLICERS}, levels)
+    assert other == {name: 0 for name in slicer_trim.SLICERS} and trim.runs == 2
