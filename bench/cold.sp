@@ -1,14 +1,15 @@
-Front end on a run of zeros, long fibre
+Front end on a run of zeros, long and short fibre
 
 .include spice/pad_esd.sp
 .include spice/tia.sp
+.include spice/divider.sp
 .include spice/bias.sp
 .include spice/rdac.sp
 .include spice/ctle_stage.sp
 .include spice/summer.sp
 .include bench/photodiode.sp
 
-.param pp=200u light=0.5 code=80
+.param pp=200u light=0.5 code=80 div=0
 
 * supplies and the 20 uA reference
 VDD vdd 0 {vdd}
@@ -17,15 +18,17 @@ VREF vref 0 {vdd}
 IREF vref iref 20u
 RREF iref 0 1meg
 
-XBIAS iref vb isink repsink irdac ictle1 ictle2 isume isumo vdd 0 bias
+XBIAS iref vb isink isinkf repsink irdac ictle1 ictle2 isume isumo vdd 0 bias
 
 * Drive the real pad from the bench photodiode, light set per step below
 VX x 0 {light}
 XPD x pad pdbias photodiode pp={pp}
 XPAD pad in vdd 0 pad_esd
 
-* signal TIA with rdac
-XTIA in tia_out vb isink vdd 0 tia
+* signal TIA with rdac, divider set by div
+XTIA in tia_out vb isink isinkf vdd 0 tia
+XDIV in vb isink divide vdd 0 divider
+VDIV divide 0 {div*vdd}
 VMD in dacout 0
 XDAC dacout c0 c1 c2 c3 c4 c5 c6 c7 irdac vdd 0 rdac
 VC0 c0 0 {vdd*(floor(code/1)-2*floor(code/2))}
@@ -38,7 +41,7 @@ VC6 c6 0 {vdd*(floor(code/64)-2*floor(code/128))}
 VC7 c7 0 {vdd*(floor(code/128)-2*floor(code/256))}
 
 * replica TIA, its 32 uA sink and 350 fF in bias
-XREP rep_in rep_out vb isink vdd 0 tia
+XREP rep_in rep_out vb isink isinkf vdd 0 tia
 VMR repsink rep_in 0
 
 * CTLE code bits
@@ -68,12 +71,15 @@ let lsb_ua = 1e6 * i(vmd) / 80
 let repsink_ua = -1e6 * i(vmr)
 let code_dark = floor(repsink_ua / lsb_ua + 0.5)
 let code_long = floor((166.7 + repsink_ua) / lsb_ua + 0.5)
+let code_short = floor((333.3 + repsink_ua) / lsb_ua + 0.5)
 echo "rdac_lsb_ua = $&lsb_ua"
 echo "repsink_ua = $&repsink_ua"
 echo "code_dark = $&code_dark"
 echo "code_long = $&code_long"
+echo "code_short = $&code_short"
 set code_dark = "$&code_dark"
 set code_long = "$&code_long"
+set code_short = "$&code_short"
 
 * Dark point, rdac cancelling the replica sink
 alterparam pp=0
@@ -94,11 +100,15 @@ reset
 op
 let out_zeros = v(tia_out)
 let in_zeros = v(in)
-let m1_vds = v(xtia.drain) - v(in)
+let m1_vds = v(tia_out) - v(in)
+let m1_margin = m1_vds - @n.xtia.xm1.nsg13_lv_nmos[vdss]
+let follower_sink_margin = v(xtia.g2) - @n.xtia.xmfs.nsg13_lv_nmos[vdss]
 let rdac_vds = v(dacout) - v(xdac.s6)
 echo "tia_out_zeros_v = $&out_zeros"
 echo "tia_in_zeros_v = $&in_zeros"
 echo "m1_vds_zeros_v = $&m1_vds"
+echo "m1_vds_margin_v = $&m1_margin"
+echo "follower_sink_margin_v = $&follower_sink_margin"
 echo "rdac_vds_zeros_v = $&rdac_vds"
 
 * Step through every CTLE code and keep the lowest signal-side tail
@@ -127,6 +137,48 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 echo "ctle_tail_vds_zeros_v = $tail_min"
 echo "ctle_out_cm_zeros_v = $cm_min"
+
+* Hold the short fibre's light at its floor with rdac at its code and the divider on.
+* Segment 7 is on from code 128, so in every short-fibre code, and its unit stands for the rdac sink.
+alterparam pp=400u
+alterparam light=0
+alterparam code=$code_short
+alterparam div=1
+reset
+op
+let out_zeros = v(tia_out)
+let m1_margin = v(tia_out) - v(in) - @n.xtia.xm1.nsg13_lv_nmos[vdss]
+let follower_sink_margin = v(xtia.g2) - @n.xtia.xmfs.nsg13_lv_nmos[vdss]
+let rdac_vds = v(dacout) - v(xdac.s7)
+echo "tia_out_zeros_short_v = $&out_zeros"
+echo "m1_vds_margin_short_v = $&m1_margin"
+echo "follower_sink_margin_short_v = $&follower_sink_margin"
+echo "rdac_vds_zeros_short_v = $&rdac_vds"
+
+* Step through every CTLE code again on the short fibre's zeros
+set tail_min = 10
+set cm_min = 10
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let level = floor($code / 8) * $supply
+  alter VRS1 dc = $&level
+  let level = (floor($code / 4) - 2 * floor($code / 8)) * $supply
+  alter VRS0 dc = $&level
+  let level = (floor($code / 2) - 2 * floor($code / 4)) * $supply
+  alter VCS1 dc = $&level
+  let level = ($code - 2 * floor($code / 2)) * $supply
+  alter VCS0 dc = $&level
+  op
+  let tail = v(x1.sp)
+  let cm = (v(o1p) + v(o1n)) / 2
+  if tail < $tail_min
+    set tail_min = "$&tail"
+  end
+  if cm < $cm_min
+    set cm_min = "$&cm"
+  end
+end
+echo "ctle_tail_vds_zeros_short_v = $tail_min"
+echo "ctle_out_cm_zeros_short_v = $cm_min"
 .endc
 
 .end

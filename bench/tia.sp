@@ -2,6 +2,7 @@ TIA gain, noise and poles with the slice's input and load
 
 .include spice/pad_esd.sp
 .include spice/tia.sp
+.include spice/divider.sp
 .include spice/bias.sp
 .include spice/rdac.sp
 .include spice/ctle_stage.sp
@@ -9,7 +10,7 @@ TIA gain, noise and poles with the slice's input and load
 * KLU gives wrong .noise results, so keep the sparse solver even if an init file selects KLU.
 .options sparse
 
-.param iph=0 code=128 acpd=1 acin=0 acdrain=0 rgin=1e15 rgdrain=1e15
+.param iph=0 code=128 div=0 acpd=1 acin=0 acdrain=0 rgin=1e15 rgdrain=1e15
 
 * supplies and the 20 uA reference
 VDD vdd 0 {vdd}
@@ -17,7 +18,7 @@ VREF vref 0 {vdd}
 IREF vref iref 20u
 RREF iref 0 1meg
 
-XBIAS iref vb isink repsink irdac ictle1 ictle2 isume isumo vdd 0 bias
+XBIAS iref vb isink isinkf repsink irdac ictle1 ictle2 isume isumo vdd 0 bias
 
 * Load the other bias outputs with diodes like those of the second stage and the summers
 XL2 ictle2 ictle2 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -29,9 +30,11 @@ IPD 0 pad dc {iph} ac {acpd}
 CPD pad 0 200f
 XPAD pad in vdd 0 pad_esd
 
-* signal TIA with rdac at its input
-XTIA in out vb isink vddt 0 tia
+* signal TIA with rdac at its input, divider set by div
+XTIA in out vb isink isinkf vddt 0 tia
+XDIV in vb isink divide vdd 0 divider
 VDDT vdd vddt 0
+VDIV divide 0 {div*vdd}
 VMD in dacout 0
 XDAC dacout c0 c1 c2 c3 c4 c5 c6 c7 irdac vdd 0 rdac
 VC0 c0 0 {vdd*(floor(code/1)-2*floor(code/2))}
@@ -44,15 +47,14 @@ VC6 c6 0 {vdd*(floor(code/64)-2*floor(code/128))}
 VC7 c7 0 {vdd*(floor(code/128)-2*floor(code/256))}
 
 * replica TIA, its 32 uA sink and 350 fF in bias
-XREP rep_in rep_out vb isink vdd 0 tia
+XREP rep_in rep_out vb isink isinkf vdd 0 tia
 VMR repsink rep_in 0
 
 * rsil rows drawn as R1's, for R1's value at this corner
 IRREF 0 rref 100u
 XRREFA rref rr1 0 rsil w=0.5u l=35.38u
 XRREFB rr1 rr2 0 rsil w=0.5u l=35.38u
-XRREFC rr2 rr3 0 rsil w=0.5u l=35.38u
-XRREFD rr3 0 0 rsil w=0.5u l=37u
+XRREFC rr2 0 0 rsil w=0.5u l=35.38u
 
 * first CTLE stage at the short fibre's code 0
 X1 out rep_out o1p o1n 0 0 0 0 ictle1 vdd 0 ctle_stage
@@ -61,10 +63,10 @@ X1 out rep_out o1p o1n 0 0 0 0 ictle1 vdd 0 ctle_stage
 * other is held at AC ground through 1 F, which leaves the operating point alone.
 * The probes read at 100 MHz, above the bias loops and well below both poles.
 IIN 0 in dc 0 ac {acin}
-IDR 0 xtia.drain dc 0 ac {acdrain}
+IDR 0 out dc 0 ac {acdrain}
 CGIN in gin 1
 RGIN gin 0 {rgin}
-CGDR xtia.drain gdr 1
+CGDR out gdr 1
 RGDR gdr 0 {rgdrain}
 
 .control
@@ -87,11 +89,11 @@ op
 let out_v = v(out)
 let rep_v = v(rep_out)
 let in_v = v(in)
-let drain_v = v(xtia.drain)
+let g2_v = v(xtia.g2)
 echo "out_cm_v = $&out_v"
 echo "rep_out_v = $&rep_v"
 echo "in_v = $&in_v"
-echo "drain_v = $&drain_v"
+echo "g2_v = $&g2_v"
 let r1 = v(rref) / 100u
 echo "r1_ohm = $&r1"
 set r1 = "$&r1"
@@ -100,6 +102,7 @@ set r1 = "$&r1"
 ac dec 20 1k 20g
 let zt_db = db(v(out))
 meas ac zt_dbohm find zt_db at=1e3
+set zt = "$&zt_dbohm"
 meas ac peak_dbohm max zt_db
 let limit = zt_dbohm - 3
 meas ac bw_hz when zt_db=limit fall=1
@@ -134,10 +137,10 @@ alterparam rgdrain=1e15
 alterparam rgin=1e-3
 reset
 ac lin 1 100meg 100meg
-let ydr = 1 / v(xtia.drain)
+let ydr = 1 / v(out)
 let gdrain = real(ydr)
 let cdrain_ff = 1e15 * imag(ydr) / (2 * pi * 1e8)
-let gm2 = -real(i(vddt) / v(xtia.drain)) - 1 / $r1
+let gm2 = -real(i(vddt) / v(out)) - 1 / $r1
 let gm2r1 = gm2 * $r1
 echo "cdrain_ff = $&cdrain_ff"
 echo "gm2r1 = $&gm2r1"
@@ -158,6 +161,22 @@ reset
 noise v(out) IPD dec 40 1k 1.6g
 let noise_ua = 1e6 * inoise_total
 echo "noise_ua = $&noise_ua"
+
+* transimpedance with the divider on, the short fibre's setting
+alterparam div=1
+reset
+ac dec 20 1k 20g
+let zt_db = db(v(out))
+meas ac zt_divide_dbohm find zt_db at=1e3
+meas ac peak_divide_dbohm max zt_db
+let limit = zt_divide_dbohm - 3
+meas ac bw_divide_hz when zt_db=limit fall=1
+let bw_divide_ghz = bw_divide_hz / 1e9
+let peaking_divide_db = peak_divide_dbohm - zt_divide_dbohm
+let step_db = zt_divide_dbohm - $zt
+echo "bw_divide_ghz = $&bw_divide_ghz"
+echo "peaking_divide_db = $&peaking_divide_db"
+echo "zt_step_db = $&step_db"
 .endc
 
 .end

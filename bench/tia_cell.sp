@@ -9,7 +9,7 @@ VREF vref 0 {vdd}
 IREF vref iref 20u
 RREF iref 0 1meg
 
-XBIAS iref vb isink repsink irdac ictle1 ictle2 isume isumo vdd 0 bias
+XBIAS iref vb isink isinkf repsink irdac ictle1 ictle2 isume isumo vdd 0 bias
 
 * Load the other bias outputs with diodes like those of rdac, ctle_stage and summer
 XLD irdac irdac 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -19,7 +19,7 @@ XL3 isume isume 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XL4 isumo isumo 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Drive the input as the replica is driven, from repsink with its 350 fF, plus a test current
-XTIA in out vb isink vdd 0 tia
+XTIA in out vb isink isinkf vdd 0 tia
 VMR repsink in 0
 ISIG 0 in dc 0 ac 1
 
