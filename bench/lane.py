@@ -21,7 +21,7 @@ UI = blocks.UI
 LATENCY_BITS = 24
 IREF = blocks.IREF
 LANE_FIBRE = "long"
-CODE_NAMES = ("rdac", "ctle", "gain", "load", "tap", "thr_d0", "thr_e0", "thr_d1", "thr_e1", "dlev")
+CODE_NAMES = ("rdac", "ctle", "gain", "divide", "load", "tap", "thr_d0", "thr_e0", "thr_d1", "thr_e1", "dlev")
 
 # Channel modes: light at the photodiode and the CTLE and summer gain codes that each fibre gets
 MODES = {"long": {"pp_ua": 200.0, "ctle": 5, "gain": 2, "divide": 0, "load": 3},

@@ -80,7 +80,7 @@ def code_pins(codes):
     tap = codes["tap"]
     pins = bits_of(codes["rdac"], 8) + bits_of(codes["ctle"], 4)
     pins += bits_of(abs(tap), 6) + ["vdd" if tap < 0 else "vss"] + ["vss"] + bits_of(codes["gain"], 2)
-    pins += bits_of(codes["load"], 2)
+    pins += bits_of(codes["divide"], 1) + bits_of(codes["load"], 2)
     for name in ("thr_d0", "thr_e0", "thr_d1", "thr_e1"):
         pins += bits_of(codes[name], 8, signed=True)
     return pins
@@ -150,7 +150,8 @@ def floor_code(pp_ua):
 
 
 def mode_codes(mode, rdac, tap=0):
-    return {"rdac": rdac, "ctle": mode["ctle"], "gain": mode["gain"], "load": mode["load"], "tap": tap,
+    return {"rdac": rdac, "ctle": mode["ctle"], "gain": mode["gain"], "divide": mode["divide"], "load": mode["load"],
+            "tap": tap,
             "thr_d0": 0, "thr_e0": 0, "thr_d1": 0, "thr_e1": 0}
 
 
