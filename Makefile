@@ -6,7 +6,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup tables channel layout layout-plot lane lane-cold lane-short lane-small phase-sweep params logic flow margin-plot training-plot test signoff clean
+.PHONY: setup tables channel channel-check layout layout-plot lane lane-cold lane-short lane-small phase-sweep params logic flow margin-plot training-plot test signoff clean
 
 setup: $(VENV)/.installed
 
@@ -24,6 +24,10 @@ tables: setup
 channel: setup
 	$(PYTHON) model/channel.py
 	$(PYTHON) model/plot_channel.py
+
+# regenerate the channel ladders in memory and compare them with the committed ones
+channel-check: setup
+	$(PYTHON) model/channel.py --check
 
 # draw the TIA cell into build/layout/tia.gds
 layout: setup

@@ -240,7 +240,65 @@ def ladder_path(fibre):
     return ROOT / "bench" / f"channel_{fibre}.sp"
 
 
+# The vector fit iterates in floating point, so another machine's linear algebra moves
+# the last digits of the ladder. A regenerated ladder matches the committed one when
+# every word is the same and every number agrees to this relative tolerance, far
+# below anything that moves a pulse response.
+CHECK_TOLERANCE = 1e-5
+
+
+def number(word):
+    try:
+        return float(word)
+    except ValueError:
+        return None
+
+
+def ladder_differences(expected, actual):
+    """Return the lines where two ladder texts differ beyond CHECK_TOLERANCE."""
+    old_lines = expected.splitlines()
+    new_lines = actual.splitlines()
+    if len(old_lines) != len(new_lines):
+        return [f"{len(old_lines)} lines committed, {len(new_lines)} regenerated"]
+    found = []
+    for index, (old, new) in enumerate(zip(old_lines, new_lines), start=1):
+        old_words, new_words = old.split(), new.split()
+        same = len(old_words) == len(new_words)
+        for a, b in zip(old_words, new_words):
+            x, y = number(a), number(b)
+            if x is None or y is None:
+                same = same and a == b
+            else:
+                same = same and abs(x - y) <= CHECK_TOLERANCE * max(abs(x), abs(y))
+        if not same:
+            found.append(f"line {index}: committed '{old}', regenerated '{new}'")
+    return found
+
+
+def check():
+    """Regenerate each ladder in memory and compare it with the committed one."""
+    failed = False
+    for fibre in FIBRES:
+        path = ladder_path(fibre)
+        if not path.is_file():
+            print(f"{fibre}: {path.relative_to(ROOT)} is missing")
+            failed = True
+            continue
+        found = ladder_differences(path.read_text(), ladder_text(fibre))
+        for line in found:
+            print(f"{fibre}: {line}")
+        print(f"{fibre}: {path.relative_to(ROOT)} {'differs' if found else 'matches'}"
+              f" (relative tolerance {CHECK_TOLERANCE:g})")
+        failed = failed or bool(found)
+    return 1 if failed else 0
+
+
 def main():
+    if sys.argv[1:] == ["--check"]:
+        return check()
+    if sys.argv[1:]:
+        print("usage: channel.py [--check]")
+        return 2
     for fibre in FIBRES:
         model = fit(fibre)
         print(f"{fibre}: sigma {sigma(fibre) * 1e12:.2f} ps,"

@@ -262,3 +262,11 @@ def test_cursors_of_garbled_pulse_fail():
         channel.cursors(t[:-1], p)
     with pytest.raises(ValueError):
         channel.cursors(t[::-1], p)
+
+
+def test_ladder_check_tolerates_last_digits_only():
+    text = "R1 s1 0 36.62649759\nC1 s1 0 1e-12\n"
+    assert channel.ladder_differences(text, "R1 s1 0 36.62649732\nC1 s1 0 1e-12\n") == []
+    assert len(channel.ladder_differences(text, "R1 s1 0 36.6270\nC1 s1 0 1e-12\n")) == 1
+    assert len(channel.ladder_differences(text, "R1 s2 0 36.62649759\nC1 s1 0 1e-12\n")) == 1
+    assert len(channel.ladder_differences(text, "R1 s1 0 36.62649759\n")) == 1

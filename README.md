@@ -223,7 +223,9 @@ Logic flow), and `make training-plot` and `make margin-plot` redraw
 target that simulates the slice needs, and `make layout-plot` also plots it.
 `make tables` builds the gm/ID and inverter delay tables that the blocks are
 sized from, `make channel` regenerates both channel ladders and the loss plot,
-and `make signoff` prints the open items and runs the whole sign-off.
+`make channel-check` regenerates the ladders in memory and fails when a word
+differs or a number moves by more than 1e-5 relative (the vector fit's last
+digits follow the machine's linear algebra), and `make signoff` prints the open items and runs the whole sign-off.
 
 The ctle, cold, tia, rdac and tap_loop decks run through signoff at any corner
 (`signoff sim signoff/sumlux.toml ctle --corner slow`). The other design decks
