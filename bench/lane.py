@@ -53,6 +53,7 @@ Xpd x pad pdbias photodiode pp={codes['pp_ua']:g}u
 Vck0 ck0 0 0
 Vck180 ck180 0 {vdd}
 Vrstb rstb 0 0
+{blocks.latch_ic(vdd, ".nodeset")}
 
 {slice_instance(codes)}
 

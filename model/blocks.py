@@ -123,6 +123,14 @@ Cref iref 0 0.5p
 """
 
 
+# Decision latches of the slice, even decision one and odd decision zero
+LATCHES = {"xslice.d0": 1, "xslice.xdfe.d0b": 0, "xslice.d1": 0, "xslice.xdfe.d1b": 1}
+
+
+def latch_ic(vdd, card=".ic"):
+    return card + " " + " ".join(f"v({node})={vdd if level else 0}" for node, level in LATCHES.items())
+
+
 def clock_sources(vdd, phase):
     """Complementary 800 MHz clocks through 50 ohm, ck0 crossing mid-rail at phase."""
     delay = (phase - CLOCK_EDGE / 2) * 1e12
@@ -136,6 +144,10 @@ Rck180 ck180s ck180 50
 * divider reset released after 2 ns
 Vrstb rstbs 0 pwl(0 0 2n 0 2.1n {vdd})
 Rrstb rstbs rstb 1k
+
+* Start the decision latches apart. Left free, the operating point on the divided input at
+* slow failed in source stepping with a latch at mid-rail, and the first clock edge overwrites them.
+{latch_ic(vdd)}
 """
 
 

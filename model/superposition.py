@@ -29,10 +29,6 @@ STAGES = {
 PAIRS = {"ctle1": ("xslice.xafe.xctle1",), "ctle2": ("xslice.xafe.xctle2",),
          "summer": ("xslice.xdfe.xsume", "xslice.xdfe.xsumo")}
 
-# Decision latches held by .ic, even decision one and odd decision zero, so that each
-# summer carries the tap current of the trained code
-LATCHES = {"xslice.d0": 1, "xslice.xdfe.d0b": 0, "xslice.d1": 0, "xslice.xdfe.d1b": 1}
-
 
 def feedback_devices(netlist_text):
     """Names of the PMOS devices of the tia cell with a drain or source on its input: M2's fingers."""
@@ -96,7 +92,6 @@ def pulse_deck(header, netlist, vdd, fibre, mode, base=0.0, amplitude=1.0, tap=0
     currents += [(f"m2_{index}", current_vector(f"xslice.xafe.xtia.{device}", "sg13_lv_pmos"))
                  for index, device in enumerate(feedback)]
     lets += [f"let {name} = {vector}" for name, vector in currents]
-    held = " ".join(f"v({node})={vdd if level else 0}" for node, level in LATCHES.items())
     light = "one bit of light"
     if (base, amplitude) != (0.0, 1.0):
         light = f"light from {base:g} by {amplitude:g} for one bit"
@@ -113,7 +108,7 @@ Xpd x pad pdbias photodiode pp={mode['pp_ua']:g}u
 Vck0 ck0 0 0
 Vck180 ck180 0 0
 Vrstb rstb 0 0
-.ic {held}
+{blocks.latch_ic(vdd)}
 
 {blocks.slice_instance(codes)}
 
