@@ -9,14 +9,17 @@ import gdstk
 
 # Device sizes (um)
 M1_WIDTH, M1_FINGERS, M1_LENGTH = 32.0, 16, 0.13
-M2_WIDTH, M2_FINGERS, M2_LENGTH = 8.0, 4, 0.13
-MS_UNIT_WIDTH, MS_UNITS, MS_LENGTH = 1.3, 16, 0.5
-R1_WIDTH = 0.5
+MF_WIDTH, MF_FINGERS, MF_LENGTH = 48.0, 24, 0.13
+MFS_WIDTH, MFS_FINGERS, MFS_LENGTH = 24.0, 8, 0.5
+M2_WIDTH, M2_FINGERS, M2_LENGTH = 16.0, 8, 0.13
+MS_UNIT_WIDTH, MS_UNITS, MS_LENGTH = 1.3, 24, 0.5
+RES_WIDTH = 0.5
 
-# Every rsil row adds two contact heads of 9 ohm each at this width, so R1 keeps to a few long rows,
-# and the rows are 3.9 um shorter in all than the single-row copies of R1 in bias, which carry two heads.
-R1_SEGMENTS = [35.38, 35.38, 35.38]  # upper three quarters, vdd end first
-R1D_SEGMENTS = [37.0]  # lower quarter, ends at the drain
+# Every rsil row adds two contact heads of 9 ohm each at this width, so R1 keeps to three long rows,
+# 2.56 um shorter in all than the one-row copies of R1 in bias. RS2 is one straight row, because a
+# second row would add heads that its schematic lacks.
+R1_SEGMENTS = [35.38, 35.38, 35.38]  # out end first
+RS2_LENGTH = 46.0
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 GDS_PATH = ROOT / "build" / "layout" / "tia.gds"
@@ -38,15 +41,30 @@ STRIP = 210  # Metal1 wide enough for Via1 with its 10 nm enclosure
 ENDCAP = 50
 GATE_BAR = (180, 480)  # poly bar above every active, joins the fingers
 GATE_CONT = (250, 410)
-IN_BUS = (700, 1300)
-LOW_BUS = (-2900, -2300)
+UP_BUS = (700, 1300)
 TOP_EDGE = 1600
 RES_HEAD, RES_CONT_GAP = 350, 120
+RES_PAD = RES_CONT_GAP + CONT // 2  # pad centre beyond the body's end
 ROW_PITCH = 1000
+
+# Rows of the cell (nm): the input row on top, the follower row below it, then the resistors
+LOW_BUS = (-2900, -2300)
+FOLLOWER_TOP = -4600
+FOLLOWER_LOW_BUS = (-8500, -7900)
+R1_TOP_ROW = -9400
+RS2_GAP = 1200  # rows apart from R1's last row, keeps the two blocking boxes apart
 
 
 def nm(value_um):
     return int(round(value_um * 1000))
+
+
+def middle(span):
+    return (span[0] + span[1]) // 2
+
+
+def shifted(span, offset):
+    return (span[0] + offset, span[1] + offset)
 
 
 class Drawing:
@@ -88,57 +106,66 @@ class Drawing:
         self.cell.add(gdstk.Label(name, (x / 1000, y / 1000), layer=number, texttype=texttype))
 
 
+def pitch(length):
+    return length + 2 * CONT_TO_GATE + CONT
+
+
+def mos_width(fingers, length):
+    return 300 + fingers * pitch(length)
+
+
+def strip_centres(x0, fingers, length):
+    return [x0 + ACTIV_OVER_CONT + CONT // 2 + index * pitch(length) for index in range(fingers + 1)]
+
+
 def gate_left(strips):
     return strips[0] + CONT // 2 + CONT_TO_GATE
 
 
-def mos_width(fingers, length):
-    return 300 + fingers * (length + 2 * CONT_TO_GATE + CONT)
+def gate_right(strips):
+    return strips[-1] - CONT // 2 - CONT_TO_GATE
 
 
-def transistor(draw, x0, finger_width, length, fingers, up_odd):
-    """Draw a row of fingers with its top at y = 0 and return the strip centres and those going up."""
-    pitch = length + 2 * CONT_TO_GATE + CONT
+def transistor(draw, x0, top, finger_width, length, fingers, up_odd, up_bus, low_bus):
+    """Draw a row of fingers with its top at y = top and return the strip centres and those going up."""
     width = mos_width(fingers, length)
-    draw.box("activ", x0, -finger_width, x0 + width, 0)
+    draw.box("activ", x0, top - finger_width, x0 + width, top)
 
     # Join the gates in a bar above the active
-    centres = [x0 + ACTIV_OVER_CONT + CONT // 2 + index * pitch for index in range(fingers + 1)]
+    centres = strip_centres(x0, fingers, length)
     for index in range(fingers):
         left = centres[index] + CONT // 2 + CONT_TO_GATE
-        draw.box("gatpoly", left, -finger_width - POLY_ENDCAP, left + length, GATE_BAR[1])
-    first_gate = centres[0] + CONT // 2 + CONT_TO_GATE
-    draw.box("gatpoly", first_gate, GATE_BAR[0], first_gate + (fingers - 1) * pitch + length, GATE_BAR[1])
+        draw.box("gatpoly", left, top - finger_width - POLY_ENDCAP, left + length, top + GATE_BAR[1])
+    draw.box("gatpoly", gate_left(centres), top + GATE_BAR[0], gate_right(centres), top + GATE_BAR[1])
 
-    # Strap in to the bus above and the other terminal to the bus below
+    # Strap one terminal to the bus above and the other to the bus below
     # Strips stay at contact width over the active, which cuts the drain-to-in coupling by 13%.
     ups = [x for index, x in enumerate(centres) if (index % 2 == 1) == up_odd]
     for x in centres:
-        draw.contacts_column(x, -finger_width, 0)
+        draw.contacts_column(x, top - finger_width, top)
+        draw.box("metal1", x - CONT // 2, top - finger_width, x + CONT // 2, top)
         if x in ups:
-            via_y = (IN_BUS[0] + IN_BUS[1]) // 2
-            draw.box("metal1", x - CONT // 2, -finger_width, x + CONT // 2, 0)
-            draw.box("metal1", x - STRIP // 2, 0, x + STRIP // 2, via_y + VIA // 2 + ENDCAP)
+            via_y = middle(up_bus)
+            draw.box("metal1", x - STRIP // 2, top, x + STRIP // 2, via_y + VIA // 2 + ENDCAP)
         else:
-            via_y = (LOW_BUS[0] + LOW_BUS[1]) // 2
-            draw.box("metal1", x - CONT // 2, -finger_width, x + CONT // 2, 0)
-            draw.box("metal1", x - STRIP // 2, via_y - VIA // 2 - ENDCAP, x + STRIP // 2, -finger_width)
+            via_y = middle(low_bus)
+            draw.box("metal1", x - STRIP // 2, via_y - VIA // 2 - ENDCAP, x + STRIP // 2, top - finger_width)
         draw.via(x, via_y)
     return centres, ups
 
 
-def gate_contact(draw, x, bar_end, route_to):
+def gate_contact(draw, x, top, bar_end, route_to):
     """Extend a gate bar to a contact at x and run Metal1 from it to route_to."""
-    draw.box("gatpoly", min(x - CONT // 2 - POLY_OVER_CONT, bar_end), GATE_BAR[0],
-             max(x + CONT // 2 + POLY_OVER_CONT, bar_end), GATE_BAR[1])
-    draw.box("cont", x - CONT // 2, GATE_CONT[0], x + CONT // 2, GATE_CONT[1])
-    draw.box("metal1", x - STRIP // 2, min(GATE_CONT[0] - ENDCAP, route_to),
-             x + STRIP // 2, max(GATE_CONT[1] + ENDCAP, route_to))
+    draw.box("gatpoly", min(x - CONT // 2 - POLY_OVER_CONT, bar_end), top + GATE_BAR[0],
+             max(x + CONT // 2 + POLY_OVER_CONT, bar_end), top + GATE_BAR[1])
+    draw.box("cont", x - CONT // 2, top + GATE_CONT[0], x + CONT // 2, top + GATE_CONT[1])
+    draw.box("metal1", x - STRIP // 2, min(top + GATE_CONT[0] - ENDCAP, route_to),
+             x + STRIP // 2, max(top + GATE_CONT[1] + ENDCAP, route_to))
 
 
 def resistor(draw, x0, y, length):
     """Draw one straight rsil segment from x0 with its axis at y and return the pad centres."""
-    half = nm(R1_WIDTH) // 2
+    half = nm(RES_WIDTH) // 2
     draw.box("polyres", x0, y - half, x0 + length, y + half)
     draw.box("res", x0, y - half, x0 + length, y + half)
     pads = []
@@ -153,97 +180,127 @@ def resistor(draw, x0, y, length):
     return pads
 
 
+def block_resistors(draw, left, right, top_y, bottom_y):
+    draw.box("extblock", left - RES_HEAD - 180, bottom_y - 250 - 180, right + RES_HEAD + 180, top_y + 250 + 180)
+
+
 def draw_tia():
     draw = Drawing("tia")
     m1_width, m2_width = nm(M1_WIDTH / M1_FINGERS), nm(M2_WIDTH / M2_FINGERS)
+    mf_width, mfs_width = nm(MF_WIDTH / MF_FINGERS), nm(MFS_WIDTH / MFS_FINGERS)
     m1_length, m2_length, ms_length = nm(M1_LENGTH), nm(M2_LENGTH), nm(MS_LENGTH)
-    ms_span = mos_width(MS_UNITS, ms_length)
-    m1_span = mos_width(M1_FINGERS, m1_length)
-    m2_span = mos_width(M2_FINGERS, m2_length)
-    rows = R1D_SEGMENTS + R1_SEGMENTS[::-1]
-    lengths = [nm(length) for length in rows]
+    mf_length, mfs_length = nm(MF_LENGTH), nm(MFS_LENGTH)
+    r1_lengths = [nm(length) for length in R1_SEGMENTS]
+    rs2_length = nm(RS2_LENGTH)
 
-    # Place the resistor rows under the transistors, drain end on the right
-    ntap_width = 400
-    res_left = 1800
-    res_right = res_left + max(lengths)
-    row_span = 450 + ms_span + 800 + m1_span + 1000 + m2_span + 400 + ntap_width + 240 + 600
-    vdd_strap = max(res_right + 900, 1000 + row_span)
-    nwell_right = vdd_strap - 600
-    ntap_left = nwell_right - 240 - ntap_width
-    m2_left = ntap_left - 400 - m2_span
+    # Line M2's last source strip up with RS2's far pad, so that s2 drops straight onto it
+    rs2_left = 1800
+    m2_last_strip = rs2_left + rs2_length + RES_PAD
+    m2_left = m2_last_strip - strip_centres(0, M2_FINGERS, m2_length)[-1]
+    m2_right = m2_left + mos_width(M2_FINGERS, m2_length)
     # Leave 1 um between M1 and M2 for the well edge and M2's gate route
-    m1_left = m2_left - 1000 - m1_span
-    ms_left = m1_left - 800 - ms_span
+    m1_left = m2_left - 1000 - mos_width(M1_FINGERS, m1_length)
+    ms_left = m1_left - 800 - mos_width(MS_UNITS, ms_length)
+    ntap_width = 400
+    ntap_left = m2_right + 400
+    nwell_right = ntap_left + ntap_width + 240
+    vdd_strap = nwell_right + 600
+    right_edge = vdd_strap + 300
 
-    # Draw MS, M1 and M2 along one row, every strip of net in going up to the in bus
-    ms_strips, ms_ups = transistor(draw, ms_left, nm(MS_UNIT_WIDTH), ms_length, MS_UNITS, up_odd=True)
-    m1_strips, _ = transistor(draw, m1_left, m1_width, m1_length, M1_FINGERS, up_odd=False)
-    m2_strips, m2_ups = transistor(draw, m2_left, m2_width, m2_length, M2_FINGERS, up_odd=True)
+    # Draw MS, M1 and M2 along the input row, every strip of net in going up to the in bus
+    ms_strips, ms_ups = transistor(draw, ms_left, 0, nm(MS_UNIT_WIDTH), ms_length, MS_UNITS, True, UP_BUS, LOW_BUS)
+    m1_strips, _ = transistor(draw, m1_left, 0, m1_width, m1_length, M1_FINGERS, False, UP_BUS, LOW_BUS)
+    m2_strips, m2_ups = transistor(draw, m2_left, 0, m2_width, m2_length, M2_FINGERS, True, UP_BUS, LOW_BUS)
 
     # Wrap M2 in its well with a tap on vdd
-    m2_right = m2_left + m2_span
     draw.box("psd", m2_left - 180, -m2_width - 300, m2_right + 180, 300)
     draw.box("activ", ntap_left, -m2_width, ntap_left + ntap_width, 0)
     tap_x = ntap_left + ntap_width // 2
     draw.contacts_column(tap_x, -m2_width, 0)
-    via_y = (LOW_BUS[0] + LOW_BUS[1]) // 2
-    draw.box("metal1", tap_x - STRIP // 2, via_y - VIA // 2 - ENDCAP, tap_x + STRIP // 2, 0)
-    draw.via(tap_x, via_y)
+    draw.box("metal1", tap_x - STRIP // 2, middle(LOW_BUS) - VIA // 2 - ENDCAP, tap_x + STRIP // 2, 0)
+    draw.via(tap_x, middle(LOW_BUS))
     draw.box("nwell", m2_left - 310, -m2_width - 310, nwell_right, 310)
 
-    # Bring the gates out: isink and vb to the top edge, M2's down to the drain
-    gate_contact(draw, ms_left - 300, gate_left(ms_strips), TOP_EDGE)
-    gate_contact(draw, m1_left - 300, gate_left(m1_strips), TOP_EDGE)
-    drain_x = m2_left - 500
-    drain_run = (-3350, -3140)
-    gate_contact(draw, drain_x, gate_left(m2_strips), drain_run[0])
-    draw.via(drain_x, via_y)
+    # Place the follower under M1 with its gate contact on M1's last drain strip
+    out_x = m1_strips[-2]
+    mf_left = out_x - 300 - mos_width(MF_FINGERS, mf_length)
+    mfs_left = mf_left - 800 - mos_width(MFS_FINGERS, mfs_length)
+    follower_bus = shifted(UP_BUS, FOLLOWER_TOP)
+    mfs_strips, mfs_ups = transistor(draw, mfs_left, FOLLOWER_TOP, mfs_width, mfs_length, MFS_FINGERS, True,
+                                     follower_bus, FOLLOWER_LOW_BUS)
+    mf_strips, _ = transistor(draw, mf_left, FOLLOWER_TOP, mf_width, mf_length, MF_FINGERS, True,
+                              follower_bus, FOLLOWER_LOW_BUS)
 
-    # Run the buses
-    draw.box("metal2", ms_ups[0] - 400, IN_BUS[0], m2_ups[-1] + 400, IN_BUS[1])
+    # Bring the gates out: isink and vb to the top edge, isinkf to the left edge, M2's down to g2
+    gate_contact(draw, ms_left - 300, 0, gate_left(ms_strips), TOP_EDGE)
+    gate_contact(draw, m1_left - 300, 0, gate_left(m1_strips), TOP_EDGE)
+    isinkf_x = mfs_left - 300
+    gate_contact(draw, isinkf_x, FOLLOWER_TOP, gate_left(mfs_strips), FOLLOWER_TOP)
+    isinkf_y = FOLLOWER_TOP + middle(GATE_CONT)
+    draw.box("metal1", 1000, isinkf_y - STRIP // 2, isinkf_x, isinkf_y + STRIP // 2)
+    g2_x = m2_left - 500
+    gate_contact(draw, g2_x, 0, gate_left(m2_strips), middle(follower_bus))
+    draw.via(g2_x, middle(follower_bus))
+    gate_contact(draw, out_x, FOLLOWER_TOP, gate_right(mf_strips), FOLLOWER_TOP)
+
+    # Run the input row's buses
+    draw.box("metal2", ms_ups[0] - 400, UP_BUS[0], m2_ups[-1] + 400, UP_BUS[1])
     draw.box("metal2", 200, LOW_BUS[0], ms_strips[-1] + VIA // 2 + ENDCAP, LOW_BUS[1])
-    draw.box("metal2", m1_strips[1] - VIA // 2 - ENDCAP, LOW_BUS[0], drain_x + VIA // 2 + ENDCAP, LOW_BUS[1])
-    draw.box("metal2", m2_strips[0] - VIA // 2 - ENDCAP, LOW_BUS[0], vdd_strap + 300, LOW_BUS[1])
+    draw.box("metal2", m1_strips[1] - VIA // 2 - ENDCAP, LOW_BUS[0], m1_strips[-2] + VIA // 2 + ENDCAP, LOW_BUS[1])
+    draw.box("metal2", m2_strips[0] - VIA // 2 - ENDCAP, LOW_BUS[0], m2_strips[-1] + VIA // 2 + ENDCAP, LOW_BUS[1])
+    draw.box("metal2", tap_x - VIA // 2 - ENDCAP, LOW_BUS[0], right_edge, LOW_BUS[1])
 
-    # Lay R1D and R1 as a serpentine, links alternating right and left
-    rows_y = [-3800 - index * ROW_PITCH for index in range(len(rows))]
-    pads = [resistor(draw, res_left, y, length) for y, length in zip(rows_y, lengths)]
-    half_pad = nm(R1_WIDTH) // 2 - POLY_OVER_CONT + ENDCAP
-    for index in range(len(rows) - 1):
+    # Run the follower row's buses, g2 out to M2's gate route
+    draw.box("metal2", mfs_ups[0] - 400, follower_bus[0], g2_x + VIA // 2 + ENDCAP, follower_bus[1])
+    draw.box("metal2", 200, FOLLOWER_LOW_BUS[0], mfs_strips[-1] + VIA // 2 + ENDCAP, FOLLOWER_LOW_BUS[1])
+    draw.box("metal2", mf_strips[0] - VIA // 2 - ENDCAP, FOLLOWER_LOW_BUS[0], right_edge, FOLLOWER_LOW_BUS[1])
+
+    # Lay R1 as a serpentine ending under out, links alternating left and right
+    r1_left = out_x - RES_PAD - max(r1_lengths)
+    rows_y = [R1_TOP_ROW - index * ROW_PITCH for index in range(len(r1_lengths))]
+    pads = [resistor(draw, r1_left, y, length) for y, length in zip(rows_y, r1_lengths)]
+    half_pad = nm(RES_WIDTH) // 2 - POLY_OVER_CONT + ENDCAP
+    for index in range(len(r1_lengths) - 1):
         side = 0 if index % 2 == 0 else 1
         x = pads[index][side]
         draw.box("metal1", x - 130, rows_y[index + 1] - half_pad, x + 130, rows_y[index] + half_pad)
-    draw.box("extblock", res_left - RES_HEAD - 180, rows_y[-1] - 250 - 180,
-             res_right + RES_HEAD + 180, rows_y[0] + 250 + 180)
+    block_resistors(draw, r1_left, r1_left + max(r1_lengths), rows_y[0], rows_y[-1])
 
-    # Tie the drain end to M2's gate route
-    drain_pad = pads[0][1]
-    draw.box("metal1", drain_x - STRIP // 2, drain_run[0], drain_pad + 130, drain_run[1])
-    draw.box("metal1", drain_pad - 130, rows_y[0], drain_pad + 130, drain_run[1])
+    # Tie R1's out end to the follower's gate and M1's drains
+    draw.box("metal1", out_x - 130, rows_y[0], out_x + 130, LOW_BUS[0] + 100)
 
-    # Strap the vdd end up the right edge
-    vdd_pad = pads[-1][1]
-    draw.box("metal1", vdd_pad - 130, rows_y[-1] - 130, vdd_strap + 150, rows_y[-1] + 130)
-    draw.via(vdd_strap, rows_y[-1])
-    draw.box("metal2", vdd_strap - 300, rows_y[-1] - 300, vdd_strap + 300, LOW_BUS[1])
+    # Lay RS2 below R1 and drop s2 onto M2
+    rs2_y = rows_y[-1] - RS2_GAP
+    rs2_pads = resistor(draw, rs2_left, rs2_y, rs2_length)
+    block_resistors(draw, rs2_left, rs2_left + rs2_length, rs2_y, rs2_y)
+    draw.box("metal1", m2_last_strip - 130, rs2_y, m2_last_strip + 130, LOW_BUS[0] + 100)
+
+    # Join the vdd ends of R1 and RS2 and strap them to the right edge
+    rail_y = rs2_y - 900
+    vdd_x = rs2_pads[0]
+    draw.box("metal1", vdd_x - 130, rail_y - 130, vdd_x + 130, rows_y[-1] + 130)
+    draw.box("metal1", vdd_x - 130, rows_y[-1] - 130, pads[-1][0] + 130, rows_y[-1] + 130)
+    draw.via(vdd_x, rail_y)
+    draw.box("metal2", vdd_x - 300, rail_y - 300, right_edge, rail_y + 300)
+    draw.box("metal2", vdd_strap - 300, rail_y - 300, right_edge, LOW_BUS[1])
 
     # Tie the substrate along the bottom, strapped to vss on the left edge
-    tap_y = rows_y[-1] - 1300
-    draw.box("activ", 200, tap_y - 200, vdd_strap + 300, tap_y + 200)
-    draw.box("psd", 170, tap_y - 230, vdd_strap + 330, tap_y + 230)
-    draw.contacts_row(200, vdd_strap + 300, tap_y)
-    draw.box("metal1", 200, tap_y - 130, vdd_strap + 300, tap_y + 130)
+    tap_y = rail_y - 900
+    draw.box("activ", 200, tap_y - 200, right_edge, tap_y + 200)
+    draw.box("psd", 170, tap_y - 230, right_edge + 30, tap_y + 230)
+    draw.contacts_row(200, right_edge, tap_y)
+    draw.box("metal1", 200, tap_y - 130, right_edge, tap_y + 130)
     draw.via(500, tap_y)
     draw.box("metal2", 200, tap_y - 300, 800, LOW_BUS[1])
 
     # Label the ports
-    draw.port("metal2", "in", (m1_strips[0] + m1_strips[-1]) // 2, (IN_BUS[0] + IN_BUS[1]) // 2)
-    draw.port("metal1", "out", pads[0][0], (rows_y[0] + rows_y[1]) // 2)
+    draw.port("metal2", "in", (m1_strips[0] + m1_strips[-1]) // 2, middle(UP_BUS))
+    draw.port("metal1", "out", out_x, (LOW_BUS[0] + follower_bus[1]) // 2)
     draw.port("metal1", "vb", m1_left - 300, TOP_EDGE - STRIP // 2)
     draw.port("metal1", "isink", ms_left - 300, TOP_EDGE - STRIP // 2)
-    draw.port("metal2", "vdd", vdd_strap, (rows_y[0] + rows_y[-1]) // 2)
-    draw.port("metal2", "vss", 500, (rows_y[0] + rows_y[-1]) // 2)
+    draw.port("metal1", "isinkf", 1000 + STRIP // 2, isinkf_y)
+    draw.port("metal2", "vdd", vdd_strap, middle(FOLLOWER_LOW_BUS))
+    draw.port("metal2", "vss", 500, middle(FOLLOWER_LOW_BUS))
     return draw.cell
 
 
