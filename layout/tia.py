@@ -239,7 +239,7 @@ def draw_tia():
     isinkf_y = FOLLOWER_TOP + middle(GATE_CONT)
     draw.box("metal1", 1000, isinkf_y - STRIP // 2, isinkf_x, isinkf_y + STRIP // 2)
     g2_x = m2_left - 500
-    gate_contact(draw, g2_x, 0, gate_left(m2_strips), middle(follower_bus))
+    gate_contact(draw, g2_x, 0, gate_left(m2_strips), middle(follower_bus) - VIA // 2 - ENDCAP)
     draw.via(g2_x, middle(follower_bus))
     gate_contact(draw, out_x, FOLLOWER_TOP, gate_right(mf_strips), FOLLOWER_TOP)
 
@@ -267,18 +267,18 @@ def draw_tia():
     block_resistors(draw, r1_left, r1_left + max(r1_lengths), rows_y[0], rows_y[-1])
 
     # Tie R1's out end to the follower's gate and M1's drains
-    draw.box("metal1", out_x - 130, rows_y[0], out_x + 130, LOW_BUS[0] + 100)
+    draw.box("metal1", out_x - STRIP // 2, rows_y[0], out_x + STRIP // 2, middle(LOW_BUS))
 
     # Lay RS2 below R1 and drop s2 onto M2
     rs2_y = rows_y[-1] - RS2_GAP
     rs2_pads = resistor(draw, rs2_left, rs2_y, rs2_length)
     block_resistors(draw, rs2_left, rs2_left + rs2_length, rs2_y, rs2_y)
-    draw.box("metal1", m2_last_strip - 130, rs2_y, m2_last_strip + 130, LOW_BUS[0] + 100)
+    draw.box("metal1", m2_last_strip - STRIP // 2, rs2_y, m2_last_strip + STRIP // 2, middle(LOW_BUS))
 
     # Join the vdd ends of R1 and RS2 and strap them to the right edge
     rail_y = rs2_y - 900
     vdd_x = rs2_pads[0]
-    draw.box("metal1", vdd_x - 130, rail_y - 130, vdd_x + 130, rows_y[-1] + 130)
+    draw.box("metal1", vdd_x - 130, rail_y - VIA // 2 - ENDCAP, vdd_x + 130, rows_y[-1] + 130)
     draw.box("metal1", vdd_x - 130, rows_y[-1] - 130, pads[-1][0] + 130, rows_y[-1] + 130)
     draw.via(vdd_x, rail_y)
     draw.box("metal2", vdd_x - 300, rail_y - 300, right_edge, rail_y + 300)
