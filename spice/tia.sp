@@ -19,6 +19,6 @@ XRS2 vdd s2 vss rsil w=0.5u l=46u $ 0.64 kohm, about gm2 times its value, linear
 XM2 in g2 s2 vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ 200 uA, gm/ID 8, drains inner
 
 * Sink the input bias
-XMS in isink vss vss sg13_lv_nmos w=1.3u l=0.5u ng=1 m=24 as=0.271p ad=0.247p ps=1.88u pd=1.68u $ 24 copies of the bias sink unit, gm/ID 9 for low noise
+XMS in isink vss vss sg13_lv_nmos w=1.3u l=0.5u ng=1 m=24 as=0.263p ad=0.247p ps=1.81u pd=1.68u $ 24 copies of the bias sink unit, gm/ID 9 for low noise
 
 .ends tia
