@@ -47,12 +47,12 @@ RES_HEAD, RES_CONT_GAP = 350, 120
 RES_PAD = RES_CONT_GAP + CONT // 2  # pad centre beyond the body's end
 ROW_PITCH = 1000
 
-# Rows of the cell (nm): the input row on top, the follower row below it, then the resistors
+# Row positions (nm), input row at the top
 LOW_BUS = (-2900, -2300)
 FOLLOWER_TOP = -4600
-FOLLOWER_LOW_BUS = (-8500, -7900)
+FOLLOWER_LOW_BUS = (-8500, -7900)  # 300 nm under MFS's 3 um fingers
 R1_TOP_ROW = -9400
-RS2_GAP = 1200  # rows apart from R1's last row, keeps the two blocking boxes apart
+RS2_GAP = 1200  # below R1's last row, keeps the two EXTBlock boxes apart
 
 
 def nm(value_um):
@@ -221,7 +221,7 @@ def draw_tia():
     draw.via(tap_x, middle(LOW_BUS))
     draw.box("nwell", m2_left - 310, -m2_width - 310, nwell_right, 310)
 
-    # Place the follower under M1 with its gate contact on M1's last drain strip
+    # Place the follower row under M1, MF's gate contact on M1's last drain strip
     out_x = m1_strips[-2]
     mf_left = out_x - 300 - mos_width(MF_FINGERS, mf_length)
     mfs_left = mf_left - 800 - mos_width(MFS_FINGERS, mfs_length)
