@@ -51,8 +51,9 @@ VCS1 cs1 0 0
 VCS0 cs0 0 0
 
 * two CTLE stages
-X1 tia_out rep_out o1p o1n rs0 rs1 cs0 cs1 vdd vdd ictle1 vdd 0 ctle_stage
-X2 o1p o1n o2p o2n rs0 rs1 cs0 cs1 vdd vdd ictle2 vdd 0 ctle_stage
+XRCM vdd vload1 0 rsil w=0.5u l=46u m=2
+X1 tia_out rep_out o1p o1n rs0 rs1 cs0 cs1 vdd vdd ictle1 vload1 vdd 0 ctle_stage
+X2 o1p o1n o2p o2n rs0 rs1 cs0 cs1 vdd vdd ictle2 vdd vdd 0 ctle_stage
 
 * all four summers at half-scale tap and the long fibre's gain code 2
 VHI hi 0 {vdd}
@@ -91,7 +92,8 @@ let rep_dark = v(rep_out)
 echo "tia_out_dark_v = $&out_dark"
 echo "rep_out_dark_v = $&rep_dark"
 
-* Hold the light at its floor, pp/3, with rdac at the code that centres the eye.
+* Hold the light at its floor, pp/3, with rdac at the code that centres the eye. The extracted
+* cell numbers its devices by finger, so only node voltages are read inside it.
 * Segment 6 is on from code 48, so in every long-fibre code, and its unit stands for the rdac sink.
 alterparam pp=200u
 alterparam light=0
@@ -101,14 +103,12 @@ op
 let out_zeros = v(tia_out)
 let in_zeros = v(in)
 let m1_vds = v(tia_out) - v(in)
-let m1_margin = m1_vds - @n.xtia.xm1.nsg13_lv_nmos[vdss]
-let follower_sink_margin = v(xtia.g2) - @n.xtia.xmfs.nsg13_lv_nmos[vdss]
+let follower_sink_vds = v(xtia.g2)
 let rdac_vds = v(dacout) - v(xdac.s6)
 echo "tia_out_zeros_v = $&out_zeros"
 echo "tia_in_zeros_v = $&in_zeros"
 echo "m1_vds_zeros_v = $&m1_vds"
-echo "m1_vds_margin_v = $&m1_margin"
-echo "follower_sink_margin_v = $&follower_sink_margin"
+echo "follower_sink_vds_zeros_v = $&follower_sink_vds"
 echo "rdac_vds_zeros_v = $&rdac_vds"
 
 * Step through every CTLE code and keep the lowest signal-side tail
@@ -147,12 +147,12 @@ alterparam div=1
 reset
 op
 let out_zeros = v(tia_out)
-let m1_margin = v(tia_out) - v(in) - @n.xtia.xm1.nsg13_lv_nmos[vdss]
-let follower_sink_margin = v(xtia.g2) - @n.xtia.xmfs.nsg13_lv_nmos[vdss]
+let m1_vds = v(tia_out) - v(in)
+let follower_sink_vds = v(xtia.g2)
 let rdac_vds = v(dacout) - v(xdac.s7)
 echo "tia_out_zeros_short_v = $&out_zeros"
-echo "m1_vds_margin_short_v = $&m1_margin"
-echo "follower_sink_margin_short_v = $&follower_sink_margin"
+echo "m1_vds_zeros_short_v = $&m1_vds"
+echo "follower_sink_vds_zeros_short_v = $&follower_sink_vds"
 echo "rdac_vds_zeros_short_v = $&rdac_vds"
 
 * Step through every CTLE code again on the short fibre's zeros

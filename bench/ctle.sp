@@ -35,8 +35,9 @@ VCS1 cs1 0 0
 VCS0 cs0 0 0
 
 * two stages
-X1 in1p in1n o1p o1n rs0 rs1 cs0 cs1 load0 load1 ib1 vddc 0 ctle_stage
-X2 o1p o1n o2p o2n rs0 rs1 cs0 cs1 vddc vddc ib2 vddc 0 ctle_stage
+XRCM vddc vload1 0 rsil w=0.5u l=46u m=2
+X1 in1p in1n o1p o1n rs0 rs1 cs0 cs1 load0 load1 ib1 vload1 vddc 0 ctle_stage
+X2 o1p o1n o2p o2n rs0 rs1 cs0 cs1 vddc vddc ib2 vddc vddc 0 ctle_stage
 
 * all four summers at half-scale tap with the previous decision at 1, at the long
 * fibre's gain code 2

@@ -345,7 +345,7 @@ def summer_swing(t, data, start):
             for name in ("even", "odd")}
 
 
-def compare_model(lane, block, codes, curve=True):
+def compare_model(lane, block, codes, curve=False):
     """Model eye on the lane's compared bits, at its sampling instants, tap and rdac code.
 
     With curve true the model sums the pulse cursors as light and applies the static curve,
@@ -537,8 +537,8 @@ def main():
     worst_half, eye = measure.worst(lane["eyes"])
     _, model_eye = measure.worst(model_eyes)
     error = eye_model.eye_error_pct(model_eye, eye * 1e3)
-    _, plain_eye = measure.worst(compare_model(lane, block, codes, curve=False)[2])
-    plain_error = eye_model.eye_error_pct(plain_eye, eye * 1e3)
+    _, curve_eye = measure.worst(compare_model(lane, block, codes, curve=True)[2])
+    curve_error = eye_model.eye_error_pct(curve_eye, eye * 1e3)
     print(f"lane: sampled {instant * 1e12:.1f} ps after the bit start, model cursors "
           + " ".join(f"{value:.1f}" for value in cursors) + " mV", flush=True)
 
@@ -554,10 +554,10 @@ def main():
         f"eye_even_mv = {lane['eyes']['even'] * 1e3:.2f}",
         f"eye_odd_mv = {lane['eyes']['odd'] * 1e3:.2f}",
         f"model_eye_mv = {model_eye:.2f}   noise-free model eye on the same bits, tap, rdac and instant,"
-        f" cursors summed as light through the static curve",
+        f" pulses superposed as the bit-level model does",
         f"eye_error_pct = {error:.2f}",
-        f"model_eye_plain_mv = {plain_eye:.2f}   the same with the pulses superposed, as the bit-level model does",
-        f"eye_error_plain_pct = {plain_error:.2f}",
+        f"model_eye_curve_mv = {curve_eye:.2f}   the same with the cursors summed as light through the static curve",
+        f"eye_error_curve_pct = {curve_error:.2f}",
         f"post_one_pct = {abs(post['post_one_mv']) / post['main_mv'] * 100:.2f}   first post-cursor left after"
         f" the tap with a one as the current bit, {post['post_one_mv']:.1f} mV, fitted on the compared samples"
         f" against a main cursor of {post['main_mv']:.1f} mV",

@@ -23,8 +23,9 @@ IB1 vddb ib1 20u
 IB2 vddb ib2 20u
 IBS vddb ibs 10u
 VCODE code 0 {vdd}
-X1 in1p in1n o1p o1n code code code code code code ib1 vddc 0 ctle_stage
-X2 o1p o1n o2p o2n code code code code code code ib2 vddc 0 ctle_stage
+XRCM vddc vload1 0 rsil w=0.5u l=46u m=2
+X1 in1p in1n o1p o1n code code code code code code ib1 vload1 vddc 0 ctle_stage
+X2 o1p o1n o2p o2n code code code code code code ib2 vddc vddc 0 ctle_stage
 
 * Drive the decision through inverters, as the latch does, so that the tap edge is real.
 * The previous decision is 0 (tapn high) until 1 ns, then 1 until 3 ns.

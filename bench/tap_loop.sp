@@ -24,7 +24,7 @@ VTIA tia 0 0.65
 RTIAP tia tiap 1k
 RTIAN tia tian 1k
 ICTLE vref ictle 20u
-XCTLE tiap tian ctlp ctln 0 vref vref 0 vref vref ictle vref 0 ctle_stage
+XCTLE tiap tian ctlp ctln 0 vref vref 0 vref vref ictle vref vref 0 ctle_stage
 
 * Build the input from runs of big bits (pb), which outweigh the tap at every gain code,
 * and marginal bits (m1, m2). Each marginal

@@ -57,7 +57,8 @@ XRREFB rr1 rr2 0 rsil w=0.5u l=35.38u
 XRREFC rr2 0 0 rsil w=0.5u l=35.38u
 
 * first CTLE stage at the short fibre's code 0
-X1 out rep_out o1p o1n 0 0 0 0 vdd vdd ictle1 vdd 0 ctle_stage
+XRCM vdd vload1 0 rsil w=0.5u l=46u m=2
+X1 out rep_out o1p o1n 0 0 0 0 vdd vdd ictle1 vload1 vdd 0 ctle_stage
 
 * Probe each node's own capacitance. A current is driven into one node while the
 * other is held at AC ground through 1 F, which leaves the operating point alone.

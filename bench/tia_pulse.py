@@ -46,13 +46,15 @@ Rref vdd iref 1meg
 Cref iref 0 0.5p
 Xbias iref vb isink isinkf repsink irdac ictle1 ictle2 isume isumo vdd 0 bias
 
-* signal TIA with rdac at the mean code, replica with its sink in bias
-Xtia in out vb isink isinkf {divide} vdd 0 tia
+* signal TIA with its divider and rdac at the mean code, replica with its sink in bias
+Xtia in out vb isink isinkf vdd 0 tia
+Xdiv in vb isink {divide} vdd 0 divider
 Xrdac in {rdac} irdac vdd 0 rdac
-Xrep repsink rep vb isink isinkf 0 vdd 0 tia
+Xrep repsink rep vb isink isinkf vdd 0 tia
 
-* first CTLE stage at the fibre's code, other bias outputs on diodes
-Xctle out rep ctlep ctlen {ctle[2]} {ctle[3]} {ctle[0]} {ctle[1]} ictle1 vdd 0 ctle_stage
+* first CTLE stage at the fibre's code and the top load code, other bias outputs on diodes
+XRCM vdd vload1 0 rsil w=0.5u l=46u m=2
+Xctle out rep ctlep ctlen {ctle[2]} {ctle[3]} {ctle[0]} {ctle[1]} vdd vdd ictle1 vload1 vdd 0 ctle_stage
 XL2 ictle2 ictle2 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XL3 isume isume 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XL4 isumo isumo 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -72,7 +74,7 @@ def deck(corner, fibre):
     lines = [f"TIA superposition pulses, {fibre} fibre",
              f".include {ROOT / 'bench' / 'corners' / f'{corner}.inc'}"]
     lines += [f".include {ROOT / path}" for path in
-              ("spice/pad_esd.sp", "spice/tia.sp", "spice/bias.sp", "spice/rdac.sp",
+              ("spice/pad_esd.sp", "spice/tia.sp", "spice/divider.sp", "spice/bias.sp", "spice/rdac.sp",
                "spice/ctle_stage.sp", "bench/photodiode.sp")]
     lines += [channel_text, frontend(mode), "VDD vdd 0 {vdd}", "VPD pdbias 0 {vdd}"]
 

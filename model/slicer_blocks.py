@@ -88,7 +88,7 @@ Vtia tia 0 0.65
 Rtiap tia tiap 1k
 Rtian tia tian 1k
 Ictle vbias ictle 20u
-Xctle tiap tian ctlp ctln 0 vbias vbias 0 vbias vbias ictle vbias 0 ctle_stage
+Xctle tiap tian ctlp ctln 0 vbias vbias 0 vbias vbias ictle vbias vbias 0 ctle_stage
 
 * summer inputs: CTLE level plus a differential signal, through the CTLE's own load resistor
 Vde de1 0 0

@@ -1,6 +1,6 @@
 * CTLE stage
 
-.subckt ctle_stage inp inn outp outn rs0 rs1 cs0 cs1 load0 load1 ibias vdd vss
+.subckt ctle_stage inp inn outp outn rs0 rs1 cs0 cs1 load0 load1 ibias vload vdd vss
 
 * bias mirror
 XMB ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA at 5 uA/um, L for mirror accuracy
@@ -16,9 +16,9 @@ XM2 dp inn sn vss sg13_lv_nmos w=64u l=0.13u ng=8 as=14.6p ad=12.2p ps=83.6u pd=
 XMC1 outn vdd dn vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u ; small drain capacitance at the output
 XMC2 outp vdd dp vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u ; small drain capacitance at the output
 
-* loads
-XRLP vdd outp vss rsil w=0.5u l=85u ; 1.16 kohm typical, output pole and common mode
-XRLN vdd outn vss rsil w=0.5u l=85u ; 1.16 kohm typical, output pole and common mode
+* Hang the loads from vload, which the first stage takes through a common-mode resistor
+XRLP vload outp vss rsil w=0.5u l=85u ; 1.16 kohm typical, output pole and common mode
+XRLN vload outn vss rsil w=0.5u l=85u ; 1.16 kohm typical, output pole and common mode
 
 * Set the gain with shunts across the output for the load code, so that the common mode and
 * the peaking stay as they are. A low code bit switches its shunt in through a PMOS switch,
