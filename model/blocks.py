@@ -50,12 +50,11 @@ NOISE_START = 1e6
 NOISE_STOP = 10e9
 NOISE_DECK_STOP = 20e9
 
-# Go straight to source stepping, because gmin stepping never converges on the
-# slice's latches and only costs time. A 1 Tohm shunt at every node gives the
-# stacked nodes of the threshold decoders a path at zero supply; without it
-# source stepping failed on some codes and ngspice fell back to a transient
-# operating point, 21 s slower on the lane deck.
-OPERATING_POINT = ".options gminsteps=0 rshunt=1e12"
+# A 1 Tohm shunt at every node gives the stacked nodes of the threshold decoders a path
+# at zero supply. Gmin stepping stays on, because with the divider on, source stepping
+# alone failed on parked and clocked decks at typical and slow, and with the decision
+# latches started apart gmin stepping takes no longer.
+OPERATING_POINT = ".options rshunt=1e12"
 
 # The slicer runs take two processes for part of their time, so a corner's block runs hold at
 # most four at once, which lets the lane's block stage end with the slicer runs.
