@@ -168,6 +168,7 @@ def run_model(header, netlist, vdd, corner, folder, loop=True):
     for fibre in MODES:
         section, estimate = sections[fibre], estimates[fibre]
         cursors = " ".join(f"{value:.1f}" for value in estimate.cursors_mv)
+        print(f"gain_summer_{fibre} = {section['gain']}", flush=True)
         print(f"gain_divide_{fibre} = {section['divide']}", flush=True)
         print(f"gain_load_{fibre} = {section['load']}", flush=True)
         print(f"model: {fibre} fibre at {section['pp_ua']:.0f} uA pp, CTLE {section['ctle']}, divide"

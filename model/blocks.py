@@ -458,7 +458,7 @@ def level_job(header, netlist, vdd, folder, choice, feedback):
     from model import superposition
 
     divide, load = choice.setting()
-    name = f"level_{choice.fibre}_{divide}{load}"
+    name = f"level_{choice.fibre}_{choice.mode['gain']}{divide}{load}"
     mode = dict(choice.mode)
     return name, lambda: superposition.run_level(header, netlist, vdd, choice.fibre, mode, folder / name, feedback)
 
@@ -478,7 +478,9 @@ class GainChoice:
     """The written gain rule, one parked level run a step, from a mode's own setting toward less gain.
 
     The divider is the only cut ahead of the first CTLE stage, so a first stage that steers too
-    far turns it on. Otherwise each step lowers the first stage's load code.
+    far turns it on. Otherwise each step lowers the first stage's load code, and once that is at
+    its lowest, a summer that steers too far or a one level beyond dlev's reach takes the
+    summers from gain code 2 to 1.
     """
 
     def __init__(self, fibre, mode):
@@ -495,13 +497,16 @@ class GainChoice:
         main = records["main_mv"]
         level = records["ones_mv"] / 2
         steering = records["steering"]
-        self.steps.append({"divide": self.mode["divide"], "load": self.mode["load"], "main_mv": main,
+        self.steps.append({"gain": self.mode["gain"], "divide": self.mode["divide"], "load": self.mode["load"],
+                           "main_mv": main,
                            "one_level_mv": level, **{f"steering_{stage}": value for stage, value in steering.items()}})
         later = [stage for stage in steering if stage != "ctle1"]
         if steering["ctle1"] > STEERING_LIMIT and self.mode["divide"] == 0:
             self.mode.update(divide=1, load=3)
         elif (any(steering[stage] > STEERING_LIMIT for stage in later) or level > REACH_MV) and self.mode["load"] > 0:
             self.mode["load"] -= 1
+        elif (steering["summer"] > STEERING_LIMIT or level > REACH_MV) and self.mode["gain"] == 2:
+            self.mode["gain"] = 1
         else:
             self.done = True
 
@@ -509,9 +514,11 @@ class GainChoice:
         lines = []
         for step in self.steps:
             shares = ", ".join(f"{name[9:]} {value:.3f}" for name, value in step.items() if name.startswith("steering_"))
-            lines.append(f"gain choice: {self.fibre} fibre, divide {step['divide']}, load {step['load']}: main cursor"
+            lines.append(f"gain choice: {self.fibre} fibre, gain {step['gain']}, divide {step['divide']},"
+                         f" load {step['load']}: main cursor"
                          f" {step['main_mv']:.1f} mV, one level {step['one_level_mv']:.1f} mV, steering {shares}")
-        lines.append(f"gain choice: {self.fibre} fibre takes divide {self.mode['divide']}, load {self.mode['load']}")
+        lines.append(f"gain choice: {self.fibre} fibre takes gain {self.mode['gain']}, divide {self.mode['divide']},"
+                     f" load {self.mode['load']}")
         return "\n".join(lines)
 
 

@@ -237,7 +237,7 @@ def level_records(ctle1, ctle2, summer, ones_mv=200.0, main_mv=150.0):
 
 
 def test_gain_choice_steps_the_load_until_every_stage_is_in_range():
-    choice = blocks.GainChoice("long", {"divide": 0, "load": 3})
+    choice = blocks.GainChoice("long", {"gain": 2, "divide": 0, "load": 3})
     choice.judge(level_records(0.2, 0.5, 0.4))
     assert choice.setting() == (0, 2) and not choice.done
     choice.judge(level_records(0.2, 0.25, 0.31))
@@ -247,7 +247,7 @@ def test_gain_choice_steps_the_load_until_every_stage_is_in_range():
 
 
 def test_gain_choice_turns_the_divider_on_for_the_first_stage():
-    choice = blocks.GainChoice("long", {"divide": 0, "load": 2})
+    choice = blocks.GainChoice("long", {"gain": 2, "divide": 0, "load": 2})
     choice.judge(level_records(0.35, 0.1, 0.1))
     assert choice.setting() == (1, 3) and not choice.done
     choice.judge(level_records(0.36, 0.1, 0.1))
@@ -255,15 +255,23 @@ def test_gain_choice_turns_the_divider_on_for_the_first_stage():
 
 
 def test_gain_choice_holds_the_one_level_inside_the_reach():
-    choice = blocks.GainChoice("short", {"divide": 1, "load": 3})
+    choice = blocks.GainChoice("short", {"gain": 2, "divide": 1, "load": 3})
     choice.judge(level_records(0.1, 0.1, 0.1, ones_mv=2 * blocks.REACH_MV + 10))
     assert choice.setting() == (1, 2) and not choice.done
     choice.judge(level_records(0.1, 0.1, 0.1, ones_mv=2 * blocks.REACH_MV - 10))
     assert choice.done
 
 
-def test_gain_choice_stops_at_the_lowest_load():
-    choice = blocks.GainChoice("short", {"divide": 1, "load": 0})
+def test_gain_choice_lowers_the_summer_gain_after_the_lowest_load():
+    choice = blocks.GainChoice("short", {"gain": 2, "divide": 1, "load": 0})
+    choice.judge(level_records(0.1, 0.1, 0.1, ones_mv=2 * blocks.REACH_MV + 10))
+    assert choice.mode["gain"] == 1 and choice.setting() == (1, 0) and not choice.done
+    choice.judge(level_records(0.1, 0.1, 0.1, ones_mv=2 * blocks.REACH_MV / 3))
+    assert choice.done and choice.mode["gain"] == 1
+
+
+def test_gain_choice_stops_at_the_lowest_load_and_gain():
+    choice = blocks.GainChoice("short", {"gain": 1, "divide": 1, "load": 0})
     choice.judge(level_records(0.5, 0.5, 0.5))
     assert choice.done and choice.setting() == (1, 0)
-    assert "takes divide 1, load 0" in choice.report()
+    assert "takes gain 1, divide 1, load 0" in choice.report()
