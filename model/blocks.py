@@ -479,8 +479,8 @@ class GainChoice:
 
     The divider is the only cut ahead of the first CTLE stage, so a first stage that steers too
     far turns it on. Otherwise each step lowers the first stage's load code, and once that is at
-    its lowest, a summer that steers too far or a one level beyond dlev's reach takes the
-    summers from gain code 2 to 1.
+    its lowest, a one level beyond dlev's reach takes the summers from gain code 2 to 1. The
+    gain code shunts the summer's output, so it moves the level but not the summer's steering.
     """
 
     def __init__(self, fibre, mode):
@@ -505,7 +505,7 @@ class GainChoice:
             self.mode.update(divide=1, load=3)
         elif (any(steering[stage] > STEERING_LIMIT for stage in later) or level > REACH_MV) and self.mode["load"] > 0:
             self.mode["load"] -= 1
-        elif (steering["summer"] > STEERING_LIMIT or level > REACH_MV) and self.mode["gain"] == 2:
+        elif level > REACH_MV and self.mode["gain"] == 2:
             self.mode["gain"] = 1
         else:
             self.done = True

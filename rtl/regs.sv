@@ -55,15 +55,15 @@ module regs (
     localparam logic [3:0] READY  = 4'd9;
     localparam logic [3:0] FAULT  = 4'd10;
 
-    // Codes of each mode after reset, gain and load 0 the lowest
-    // The short fibre sets divide, which turns on the TIA's input divider and
-    // lowers its transimpedance by about 6 dB for the 400 uA pp of that fibre.
-    localparam logic [1:0] SHORT_GAIN   = 2'd0;
+    // Codes of each mode after reset, those that the gain rule chooses at typical.
+    // Gain and load 0 are the lowest, and divide turns on the TIA's input divider,
+    // about 6 dB less transimpedance, which both fibres need at typical.
+    localparam logic [1:0] SHORT_GAIN   = 2'd2;
     localparam logic [1:0] LONG_GAIN    = 2'd2;
-    localparam logic [1:0] SHORT_LOAD   = 2'd3;
+    localparam logic [1:0] SHORT_LOAD   = 2'd1;
     localparam logic [1:0] LONG_LOAD    = 2'd3;
     localparam logic       SHORT_DIVIDE = 1'b1;
-    localparam logic       LONG_DIVIDE  = 1'b0;
+    localparam logic       LONG_DIVIDE  = 1'b1;
 
     // Mode fields on the bus: CTLE code [3:0], starting tap [14:8] in sign and magnitude,
     // starting dlev [22:16], summer gain [25:24], front-end load [27:26], TIA divider [28].
@@ -153,8 +153,8 @@ module regs (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             control     <= 2'b10;
-            mode_short  <= {SHORT_DIVIDE, SHORT_LOAD, SHORT_GAIN, 7'd33, 7'd12, 4'd0};
-            mode_long   <= {LONG_DIVIDE, LONG_LOAD, LONG_GAIN, 7'd43, 7'd12, 4'd5};
+            mode_short  <= {SHORT_DIVIDE, SHORT_LOAD, SHORT_GAIN, 7'd55, 7'd9, 4'd0};
+            mode_long   <= {LONG_DIVIDE, LONG_LOAD, LONG_GAIN, 7'd31, 7'd13, 4'd5};
             ctle        <= 4'd0;
             sgain       <= 2'd0;
             load        <= 2'd0;

@@ -451,6 +451,14 @@ def cases(params):
     for corner in CORNERS:
         listed.append(("short fibre 400 uA pp, rdac reaches both crossings", corner, "short", check_short,
                        {"trace": TRACE_STEP} if corner == "typical" else {}))
+    # A quarter of the long fibre's light on the same codes: the cursors scale by a quarter,
+    # and the light's floor, a third of pp, comes 50 uA lower
+    section = params["slow"]["long"]
+    listed.append(("long fibre 50 uA pp on the 200 uA pp codes, trained then counted", "slow", "long",
+                   check_trained, {"cursors_mv": [value / 4 for value in section["cursors_mv"]],
+                                   "main": section["main"], "offset_ua": -50.0,
+                                   "mode": {"tap_start": section["tap_start"] // 4,
+                                            "dlev_start": section["dlev_start"] // 4}}))
     for corner in CORNERS:
         listed.append(("short fibre, rdac LSB 2.33 uA and +32 uA offset", corner, "short", check_short_headroom,
                        {"lsb_ua": 2.33, "offset_ua": 32.0}))

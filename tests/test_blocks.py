@@ -262,6 +262,12 @@ def test_gain_choice_holds_the_one_level_inside_the_reach():
     assert choice.done
 
 
+def test_gain_choice_keeps_the_summer_gain_for_steering_alone():
+    choice = blocks.GainChoice("short", {"gain": 2, "divide": 1, "load": 0})
+    choice.judge(level_records(0.1, 0.1, 0.4))
+    assert choice.done and choice.mode["gain"] == 2
+
+
 def test_gain_choice_lowers_the_summer_gain_after_the_lowest_load():
     choice = blocks.GainChoice("short", {"gain": 2, "divide": 1, "load": 0})
     choice.judge(level_records(0.1, 0.1, 0.1, ones_mv=2 * blocks.REACH_MV + 10))
@@ -272,6 +278,6 @@ def test_gain_choice_lowers_the_summer_gain_after_the_lowest_load():
 
 def test_gain_choice_stops_at_the_lowest_load_and_gain():
     choice = blocks.GainChoice("short", {"gain": 1, "divide": 1, "load": 0})
-    choice.judge(level_records(0.5, 0.5, 0.5))
+    choice.judge(level_records(0.5, 0.5, 0.5, ones_mv=2 * blocks.REACH_MV + 10))
     assert choice.done and choice.setting() == (1, 0)
     assert "takes gain 1, divide 1, load 0" in choice.report()

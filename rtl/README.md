@@ -165,8 +165,8 @@ counts as 16 errors, so a dead link can never read as error free.
 | Address | Name | Access | Fields |
 |---|---|---|---|
 | 0 | CTRL | read, write | run [0], long fibre [1] (reset 0b10) |
-| 1 | MODE_SHORT | read, write | CTLE code [3:0], starting tap [14:8] in sign and magnitude, starting dlev [22:16], summer gain [25:24], front-end load code [27:26], TIA divider [28] (reset 0, 12, 33, 0, 3, 1) |
-| 2 | MODE_LONG | read, write | As MODE_SHORT (reset 5, 12, 43, 2, 3, 0) |
+| 1 | MODE_SHORT | read, write | CTLE code [3:0], starting tap [14:8] in sign and magnitude, starting dlev [22:16], summer gain [25:24], front-end load code [27:26], TIA divider [28] (reset 0, 9, 55, 2, 1, 1) |
+| 2 | MODE_LONG | read, write | As MODE_SHORT (reset 5, 13, 31, 2, 3, 1) |
 | 3 | STATUS | read | State code [3:0], READY [4], FAULT [5], state code of the failed step [9:6], fault reason [11:10], fault DAC [14:12], flags [20:16], clipped [25:21], error threshold saturated [26] |
 | 4 | CODES | read | rdac [7:0], CTLE [11:8], summer gain [13:12], front-end load code [15:14], tap pins [22:16], dlev [30:24], TIA divider [31] |
 | 5 | TRIMS | read | Loop codes of d0 [7:0], d1 [15:8], e0 [23:16], e1 [31:24] |
