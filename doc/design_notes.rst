@@ -770,8 +770,141 @@ Superposition pulses with the clocks parked
   ``.ic``, the long fibre's zero level at the slicer input at slow still sat
   at -311.8 mV against -278.9 mV with the clocks running, and the full
   pulse's main cursor came out 8.6% lower (runs of the earlier summers). The
-  superposition pulses therefore run with the clocks, as the pulse runs do,
-  and each fibre's pulse run serves as its full rising pulse.
+  superposition pulses therefore ran with the clocks, as the pulse runs do,
+  and each fibre's pulse run served as its full rising pulse. They now run
+  parked again, with the tap at the model's code (see Level plan).
+
+Level plan
+----------
+
+The slice is now held linear stage by stage. The TIA's M2 never cuts off, an
+input divider cuts the light ahead of M1 when the first CTLE stage would
+steer too far, the first stage's load code cuts the gain ahead of the second
+stage and the summers, and each stage's share of the superposition gap and
+its steering are printed from the lane bench's pulse runs at every corner.
+The steering of a stage is the largest share of its pair current that the
+signal moves, (I1 - I2)/(I1 + I2) over the pulse. The targets are a gap of
+1.5% (long fibre) and 2.5% (short fibre) at the TIA output, 1.5% added by
+each later stage, and a steering of 0.3 or less in every stage.
+
+M2 cut off on the ones (second round)
+  In the TIA before this plan M2 carried about 32 uA at the mean light and
+  the light swing moved it by about 55 uA, so it cut off on the ones and the
+  transimpedance rose toward 0.75 R1 (see Gain plan). M2 is now 16 um with
+  0.64 kohm of rsil in its source, and a 48 um NMOS follower on 23 uA drives
+  its gate from M1's drain, so that its VSG is the drop across R1 plus the
+  follower's VGS. It carries about 200 uA and stays above 0.77 of its bias
+  on the ones of both fibres at slow. R1 is 1.5 kohm with the output at M1's
+  drain, and the input sink is a fixed copy of the bias sink (24 units). On
+  the schematic, a pulse run of the TIA alone (``bench/tia_pulse.py``, about
+  25 CPU seconds a fibre) gives a gap of 1.14% (long) and 1.04% (short) at
+  slow, 1.02% and 0.81% at typical and 0.78% and 0.41% at fast. The
+  transimpedance at slow is 59.43 dBOhm and the noise 0.60 uA rms (tia bench,
+  extracted TIA).
+
+M1 had no headroom on the short fibre's zeros
+  Whatever tap of R1 the output takes, M2 must carry gm2*R1/(1 + gm2*R1) of
+  the input swing, and M1's drain hangs on the whole of R1, so at 400 uA pp
+  the drain fell 0.25 to 0.31 V on the zeros. The short fibre now turns on
+  ``spice/divider.sp``: a 64 um common-gate device in parallel with M1, its
+  drain on its own R1/2 so that it sees M1's VDS at every light level, its
+  own sink, and its gate switched between vb and ground. It takes about half
+  of the input current (-5.76 dB of transimpedance at slow, tia bench). On
+  the short fibre's zeros at ss, 1.14 V, 0 C the TIA output sits at
+  0.741 V and the first CTLE tail at 0.229 V, now rows of their own (cold
+  deck, extracted TIA).
+
+Second CTLE stage in triode
+  With the TIA linear, the short fibre's gap still grew from 1.6% after the
+  first CTLE stage to 9.7% after the second at typical (lane bench pulses,
+  schematic TIA). The second stage's input common mode is the first stage's
+  output, about 1.0 V, which puts its sources at 0.50 V, while its cascode
+  gates at vdd hold the pair's drains at 0.59 to 0.63 V. Its pair ran at 56
+  and 130 mV of VDS against 149 and 135 mV of VDSAT, and its gm rose by 9%
+  as the pulse moved it off the zero level. A switch in the degeneration was
+  ruled out first: a linear 900 ohm resistor in its place left 8.5%. The
+  first stage's loads now hang from vload1, 0.32 kohm of rsil below vdd, so
+  that its output and the second stage's sources sit 0.1 V lower. On copies
+  of the same pulses the second stage's gap fell to 4.4% at typical with
+  0.33 kohm and to 3.9% with 0.45 kohm, and the long fibre's from 3.3% to
+  1.2%. A larger first-stage tail (30 and 40 uA of bias) did the same but
+  raised the gain at slow by half.
+
+Gain chosen for the level that arrives
+  A gain code fixed per fibre scales every corner alike, while the main
+  cursor moves about 2.5 to 1 from slow to fast. The lane bench therefore
+  chooses the gain at each corner by a written rule (``model/blocks.py``,
+  GainChoice). Each step is a parked level run, with a lone one and then
+  eight ones, that prints the steering of each stage and the one level. A
+  first CTLE stage above 0.3 turns the divider on. A later stage above 0.3,
+  or a one level beyond dlev's reach (150 mV), lowers the first stage's load
+  code, and once that is at 0, a one level beyond the reach takes the summers
+  from gain code 2 to 1. The gain code shunts the summer's output, so it does
+  not move the summer's steering (0.374 at code 2 and 0.406 at code 1 on the
+  short fibre at slow). Each
+  level run takes about 16 CPU seconds. The logic then trains with the
+  chosen codes, which the channel-mode register carries (load [27:26] and
+  divide [28] of each mode).
+
+Operating point failed with the divider on
+  With the divider on, source stepping alone failed on the parked and the
+  clocked decks at slow and at typical ("timestep too small" in the
+  transient operating point), with a decision latch at mid-rail. Every
+  clocked deck now starts the four decision latches apart by ``.ic``, which
+  the first clock edge overwrites, and gmin stepping is allowed again, which
+  took no longer on the failing decks (9.7 against 9.3 CPU seconds on a
+  0.2 ns cut of the pulse deck).
+
+Cold deck read device parameters inside the extracted TIA
+  The extracted cell numbers its devices by finger, so ``@n.xtia.xm1`` and
+  its VDSAT exist only on the schematic, and the cold deck failed on the
+  extraction. It now reads node voltages only (M1's VDS and the follower
+  sink's drain).
+
+Channel ladders differed in their last digits on another machine
+  The vector fit iterates in floating point, and a clean clone regenerated
+  the ladders with values moved by up to 2e-7 relative, so CI's comparison
+  with the committed files failed. ``make channel-check`` now compares word
+  by word and each number to 1e-5 relative.
+
+First-stage load code cost peaking
+  The load code's shunts across the first stage's output also load its
+  peaking network, and with the shunts in rppd behind PMOS switches the
+  top code's peaking at slow fell from 13.40 to 12.98 dB. With vload1 the
+  ctle bench gives 12.68, 13.68 and 11.14 dB at the top code and -2.45,
+  -2.51 and -2.45 dB at the bottom code at typical, slow and fast, worst
+  over the load codes (schematic, about 50 CPU seconds for the three
+  corners).
+
+Superposition pulses with the tap at zero
+  The pulse runs once held the tap at zero, while a trained tap of 22 to 41
+  codes takes 13 to 24% of the summer's current from its main pair. The
+  superposition and level runs now park both clocks low, hold the decision
+  latches by ``.ic`` and set the tap at the model's code, and they save every
+  stage's output, each pair's currents and M2's current. A parked pulse takes
+  about 16 CPU seconds at slow, against 70 to 100 for a clocked one.
+
+Summer time constant read through the switch edge
+  The tap_loop bench first read the summer's time constant from 10% to 90% of
+  its step over ln 9, which gave 90 ps at ss, 1.14 V, 0 C because the step
+  includes the tap switch's own edge. It now reads t90 - t50 over ln 5, which
+  starts after the switch has turned, and gives 33.4 ps there (row
+  summer_tau_cold, limit 77 ps, about 42 CPU seconds).
+
+Slicer trim was the longest bench in CPU time
+  The slicer bench's 20 mismatch samples took 1224 CPU seconds. Its
+  operating points now skip the plain Newton attempt, a decision already
+  taken at the same threshold and input is reused, and a trial stops once
+  every odd latch has split. The bench takes 856 CPU seconds with the same
+  figures (residual 9.125 mV, offset before trim 64.125 mV).
+
+Model agreement on superposed pulses
+  With the TIA linear, the model's eye on the lane's bits from superposed
+  pulses agrees with the transistors within 8.3 to 11.9% over the corners,
+  and the static curve gives 7.8 to 11.5%. Row model_agreement and the
+  bit-level model that trains the logic therefore both superpose pulses, and
+  the lane record prints the curved figure beside it (lane bench, extracted
+  TIA).
 
 Crossed corners
 ---------------

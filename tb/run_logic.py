@@ -125,11 +125,18 @@ def reference_trim(params, fibre, case, name):
 
 
 def clipping_offset(params, lsb_ua):
-    """Smallest offset, in 4 uA steps, that puts the short fibre's 3/16 crossing past the rail, plus 8 uA."""
+    """Smallest offset, in 4 uA steps, that puts the short fibre's 3/16 crossing past the rail.
+
+    The search is noiseless, so the offset adds 8 uA and four sigma of the slicer input's noise,
+    in uA of photocurrent, to keep the noisy crossing past the rail too.
+    """
+    section = params["short"]
+    sigma_mv = (section["frontend_noise_mv"] ** 2 + section["slicer_noise_mv"] ** 2) ** 0.5
+    margin = 8.0 + 4.0 * sigma_mv / section["gain_mv_per_ua"]
     for offset in range(0, 304, 4):
         found = reference_search(quiet(params), "short", {"lsb_ua": lsb_ua, "offset_ua": float(offset)}, 0)
         if found.lower == 256 and found.upper < 256:
-            return offset + 8.0
+            return offset + margin
     return None
 
 
