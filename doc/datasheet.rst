@@ -7,7 +7,8 @@ multimode fibre to its pad, give it complementary 800 MHz clocks and a 20 uA
 reference, and it delivers 16-bit words at 100 MHz. The photocurrent enters a
 common-gate TIA with a PMOS active feedback, and a replica TIA makes the signal
 pseudo-differential. A current DAC (rdac) at the signal TIA's input removes
-the mean photocurrent. Two capacitively degenerated stages form the CTLE, and a
+the mean photocurrent, and a switched divider beside it takes about half of
+the light when the level would overdrive the CTLE. Two capacitively degenerated stages form the CTLE, and a
 half-rate one-tap DFE feeds StrongARM data and error slicers. A CMOS 1:8
 deserialiser brings their decisions to 200 MHz, and the logic forms the words,
 trains every code and checks PRBS7 before it reports READY.
@@ -76,6 +77,12 @@ Analog slice (``spice/slice.sp``):
    * - rs0, rs1, cs0, cs1
      - in
      - CTLE code {rs1 rs0 cs1 cs0}
+   * - divide
+     - in
+     - TIA input divider, high for about 6 dB less transimpedance
+   * - load0, load1
+     - in
+     - Load code of the first CTLE stage, 0 the lowest gain and 3 the highest
    * - tap0 to tap6
      - in
      - DFE tap, magnitude in tap0 to tap5, tap6 set for a negative tap
@@ -166,11 +173,12 @@ addresses read as zero.
      - MODE_SHORT
      - read, write
      - CTLE code [3:0], starting tap [14:8] in sign and magnitude, starting
-       dlev [22:16], summer gain [25:24] (reset 0, 12, 33, 0)
+       dlev [22:16], summer gain [25:24], first-stage load code [27:26], TIA
+       divider [28] (reset 0, 9, 55, 2, 1, 1)
    * - 2
      - MODE_LONG
      - read, write
-     - As MODE_SHORT (reset 5, 12, 43, 2)
+     - As MODE_SHORT (reset 5, 13, 31, 2, 3, 1)
    * - 3
      - STATUS
      - read
@@ -180,8 +188,8 @@ addresses read as zero.
    * - 4
      - CODES
      - read
-     - rdac [7:0], CTLE [11:8], summer gain [13:12], tap pins [22:16], dlev
-       [30:24]
+     - rdac [7:0], CTLE [11:8], summer gain [13:12], load code [15:14], tap
+       pins [22:16], dlev [30:24], TIA divider [31]
    * - 5
      - TRIMS
      - read
@@ -211,12 +219,13 @@ Channel modes
 -------------
 
 The slice holds one channel mode for each fibre, and CTRL bit 1 selects the
-long fibre's. Each mode gives the CTLE code and the summer gain code, which are
-applied when bring-up reaches MODE, and the tap and dlev from which adaptation
-starts. The long fibre runs at gain code 2 and the short fibre at code 0, so
-that both keep their levels inside the summers' range and dlev's reach (see
-Gain plan). The other fields reset to the modes that the model gives at
-typical, so you need not load them, and bring-up trains every other code.
+long fibre's. Each mode gives the CTLE code, the divider, the first stage's
+load code and the summer gain code, which are applied when bring-up reaches
+MODE, and the tap and dlev from which adaptation starts. The gain codes keep
+every stage in its linear range and the one level inside dlev's reach (see
+Level plan). The fields reset to the modes chosen at typical, so you need not
+load them there, and bring-up trains every other code. At another corner you
+load the codes that the level plan gives for it.
 
 To move the link to the other fibre, you write CTRL with the new fibre bit and
 run still set. The logic restarts bring-up from SETTLE one cycle after the
@@ -235,48 +244,53 @@ its rail on both fibres at every corner.
    :header-rows: 1
 
    * - Fibre, corner
-     - Mode: CTLE, gain, starting tap, starting dlev
+     - Mode: CTLE, divider, load, gain, starting tap, starting dlev
      - Found: rdac, tap, dlev
    * - Long, 200 uA pp, typical
-     - 5, 2, 12, 43
-     - 73, 12, 37
+     - 5, 1, 3, 2, 13, 31
+     - 83, 13, 27
    * - Long, slow
-     - 5, 2, 22, 83
-     - 77, 22, 79
+     - 5, 1, 1, 2, 9, 36
+     - 87, 9, 34
    * - Long, fast
-     - 5, 2, 9, 23
-     - 68, 9, 20
+     - 5, 1, 3, 2, 9, 18
+     - 72, 9, 17
    * - Short, 400 uA pp, typical
-     - 0, 0, 12, 33
-     - 137, 12, 31
+     - 0, 1, 1, 2, 9, 55
+     - 144, 9, 55
    * - Short, slow
-     - 0, 0, 36, 55
-     - 146, 36, 52
+     - 0, 1, 0, 1, 6, 25
+     - 154, 6, 23
    * - Short, fast
-     - 0, 0, 7, 19
-     - 129, 7, 18
+     - 0, 1, 1, 2, 4, 35
+     - 130, 4, 34
 
 The logic bench also switches the mode from each fibre to the other at READY
 at every corner, and during CAL_SLICER and CAL_REPLICA at typical, and each
 case retrains to READY with no PRBS errors.
 
-Gain plan
----------
+Level plan
+----------
 
-The TIA and CTLE are the same for both fibres, and the DFE summers set the gain
-that follows them. Each half of the DFE has one summer for its data slicer and
-one for its error slicer, both at the mode's gain code. The gain of each code
-is a ratio of resistors and moves little over the corners
-(``bench/summer_tap.sp``, schematic).
+The slice is held linear stage by stage, so that superposed pulses describe
+it. Three codes of each mode cut the level where it would leave a stage's
+range: the divider ahead of the TIA's M1, the first CTLE stage's load code
+ahead of the second stage and the summers, and the summer gain code, which
+shunts the summers' outputs. The lane bench chooses them at each corner by a
+written rule on parked level runs. A first CTLE stage that steers more than
+0.3 of its current turns the divider on. A later stage above 0.3, or a one
+level beyond dlev's reach of 150 mV, lowers the load code, and at load 0 a
+one level beyond the reach takes the summers from gain code 2 to 1. The
+summer gains come from ``bench/summer_tap.sp`` (schematic).
 
 .. list-table::
    :header-rows: 1
 
-   * - Gain code
+   * - Summer gain code
      - Slow
      - Typical
      - Fast
-   * - 0 (short fibre)
+   * - 0
      - 0.344
      - 0.351
      - 0.347
@@ -284,7 +298,7 @@ is a ratio of resistors and moves little over the corners
      - 0.365
      - 0.368
      - 0.362
-   * - 2 (long fibre)
+   * - 2
      - 1.223
      - 1.278
      - 1.298
@@ -293,52 +307,53 @@ is a ratio of resistors and moves little over the corners
      - 1.545
      - 1.537
 
-Each mode's code keeps the one level inside dlev's reach at slow, where the
-gain is highest, and the inner eye open at fast, where it is lowest. The reach
-is 150 mV: the error threshold saturates at 127 codes, the worst trim in the
-slicer bench's 20 mismatch samples is 35 codes (64.1 mV at typical), and the
-lowest threshold LSB is 1.63 mV at slow. The table gives the main cursor at the
-slicer input and the model's opening from the lane bench's block runs, and the
-one level as the dlev that the logic trains on the model times the corner's
-threshold LSB (logic bench).
+The table gives the codes chosen and the resulting levels at the slicer
+input from the lane bench's level runs, and the model's opening.
 
 .. list-table::
    :header-rows: 1
 
    * - Fibre, corner
+     - Divider, load, gain
      - Main cursor (mV)
      - One level (mV)
      - Model opening at 1e-12 (mV)
    * - Long, typical
-     - 158.5
-     - 68.1
-     - 91.7
+     - 1, 3, 2
+     - 122.3
+     - 89.1
+     - 52.75
    * - Long, slow
-     - 270.4
-     - 128.7
-     - 148.3
+     - 1, 1, 2
+     - 122.4
+     - 84.0
+     - 43.82
    * - Long, fast
-     - 99.8
-     - 43.0
-     - 51.7
+     - 1, 3, 2
+     - 82.1
+     - 61.1
+     - 29.59
    * - Short, typical
-     - 120.4
-     - 57.0
-     - 98.8
+     - 1, 1, 2
+     - 212.4
+     - 122.0
+     - 171.76
    * - Short, slow
-     - 180.2
-     - 84.7
-     - 148.9
+     - 1, 0, 1
+     - 79.0
+     - 46.2
+     - 55.74
    * - Short, fast
-     - 81.4
-     - 38.7
-     - 56.9
+     - 1, 1, 2
+     - 153.5
+     - 85.6
+     - 117.92
 
-The slice is not linear at these light levels, mostly in the TIA, whose
-feedback device cuts off on the ones. A full pulse differs from four quarter
-pulses by 18.4 to 25.1% of the main cursor on the long fibre and by 44.6 to
-93.0% on the short fibre (lane bench, superposition rows, not met), so the
-model's statistical openings, which superpose pulses, are estimates.
+A full pulse differs from four quarter pulses by 1.5 to 2.3% of the main
+cursor on the long fibre and by 3.9 to 6.8% on the short fibre (lane bench,
+rows superposition_long and superposition_short). The short fibre's first
+CTLE stage still steers 0.33 to 0.43 of its current, above the 0.3 that the
+level plan aims at, because the divider has one step.
 
 Results
 -------
@@ -352,10 +367,10 @@ settling bits and at least 127 compared bits, so it proves no low error rate.
 The model's openings are estimates at a BER of 1e-12 with the front end's
 noise from ``.noise``, the slicer's decision noise from seeded transient runs,
 the offset loop's residual offset and 3 ps rms of clock jitter, from
-superposed pulses. The model's eye on the lane's bits sums the pulse cursors
-as light and applies the slice's static curve (see Limitations).
+superposed pulses. The model's eye on the lane's bits superposes the pulses
+as the bit-level model does.
 
-Long fibre at 200 uA pp, CTLE code 5, gain code 2:
+Long fibre at 200 uA pp, CTLE code 5, divider on:
 
 .. list-table::
    :header-rows: 1
@@ -367,49 +382,55 @@ Long fibre at 200 uA pp, CTLE code 5, gain code 2:
      - Limit
      - From
    * - Model opening at 1e-12 (mV)
-     - 91.7
-     - 148.3
-     - 51.7
+     - 52.75
+     - 43.82
+     - 29.59
      - at least 20 at slow
      - model (lane bench)
    * - Lane bit errors, codes from the logic
      - 0 in 141
-     - 0 in 140
+     - 0 in 141
      - 0 in 141
      - 0 in at least 127
      - extracted TIA (lane bench)
    * - Lane inner eye at the slicer input, at the sampling instant (mV)
-     - 99.0
-     - 131.4
-     - 69.9
+     - 76.84
+     - 66.88
+     - 54.52
      - none
      - extracted TIA (lane bench)
    * - Model eye on the same bits, tap, rdac and instant (mV)
-     - 108.5
-     - 138.7
-     - 78.2
+     - 83.08
+     - 74.75
+     - 59.06
      - none
      - model (lane bench)
    * - Model against transistors, eye height (%)
-     - 9.60
-     - 5.52
-     - 11.92
+     - 8.12
+     - 11.78
+     - 8.33
      - at most 20
      - both (lane bench)
    * - Energy, TIA to deserialiser with clock buffers (pJ/bit)
-     - 3.29
-     - 2.49
-     - 4.27
+     - 3.967
+     - 3.136
+     - 4.993
      - at most 16 at typical (stretch 10)
      - extracted TIA (lane bench)
+   * - Load and summer gain codes
+     - 3, 2
+     - 1, 2
+     - 3, 2
+     - none
+     - lane bench's gain rule
    * - Codes found: rdac, tap, dlev
-     - 73, 12, 37
-     - 77, 22, 79
-     - 68, 9, 20
+     - 83, 13, 27
+     - 87, 9, 34
+     - 72, 9, 17
      - none
      - logic on the model (lane bench)
 
-Short fibre at 400 uA pp, CTLE code 0, gain code 0:
+Short fibre at 400 uA pp, CTLE code 0, divider on:
 
 .. list-table::
    :header-rows: 1
@@ -421,9 +442,9 @@ Short fibre at 400 uA pp, CTLE code 0, gain code 0:
      - Limit
      - From
    * - Model opening at 1e-12 (mV)
-     - 98.8
-     - 148.9
-     - 56.9
+     - 171.76
+     - 55.74
+     - 117.92
      - at least 20 at slow
      - model (lane bench)
    * - Lane bit errors, codes from the logic
@@ -434,32 +455,38 @@ Short fibre at 400 uA pp, CTLE code 0, gain code 0:
      - extracted TIA (``make lane-short``)
    * - Lane inner eye at the slicer input (mV)
      - not run
-     - 117.5
+     - 69.92
      - not run
      - none
      - extracted TIA (``make lane-short``)
    * - Model eye on the same bits (mV)
      - not run
-     - 128.1
+     - 74.50
      - not run
      - none
      - model (``make lane-short``)
    * - Model against transistors, eye height (%)
      - not run
-     - 9.01
+     - 6.55
      - not run
      - at most 20
      - both (``make lane-short``)
    * - Energy (pJ/bit)
      - not run
-     - 2.45
+     - 3.139
      - not run
      - none at slow
      - extracted TIA (``make lane-short``)
+   * - Load and summer gain codes
+     - 1, 2
+     - 0, 1
+     - 1, 2
+     - none
+     - lane bench's gain rule
    * - Codes found: rdac, tap, dlev
-     - 137, 12, 31
-     - 146, 36, 52
-     - 129, 7, 18
+     - 144, 9, 55
+     - 154, 6, 23
+     - 130, 4, 34
      - none
      - logic on the model (logic bench)
 
@@ -475,27 +502,33 @@ Front end, CTLE, slicers and DFE:
      - Limit
      - From
    * - TIA DC transimpedance, 350 fF at the input (dBOhm)
-     - 56.80
-     - 59.11
-     - 55.07
+     - 56.90
+     - 59.43
+     - 55.09
      - at least 58 at slow
      - extracted TIA (tia bench)
    * - TIA input noise to 1.6 GHz, ``.noise`` (uA rms)
-     - 0.51
-     - 0.53
-     - 0.52
+     - 0.59
+     - 0.60
+     - 0.60
      - at most 1.5 at slow (100 C)
      - extracted TIA (tia bench)
-   * - CTLE peaking at 800 MHz, top code, summers at gain code 2 (dB)
-     - 11.80
-     - 13.40
-     - 10.01
+   * - TIA transimpedance step with the divider on (dB)
+     - -5.91
+     - -5.76
+     - -6.01
+     - none
+     - extracted TIA (tia bench)
+   * - CTLE peaking at 800 MHz, top code, worst load code, summers at gain code 2 (dB)
+     - 12.68
+     - 13.68
+     - 11.14
      - at least 10 at slow
      - schematic (ctle bench)
-   * - CTLE peaking at 800 MHz, bottom code (dB)
-     - -3.36
-     - -3.73
-     - -3.24
+   * - CTLE peaking at 800 MHz, bottom code, worst load code (dB)
+     - -2.45
+     - -2.51
+     - -2.45
      - at most 2 at slow
      - schematic (ctle bench)
    * - Slicer offset before trim, worst of four over 20 mismatch samples (mV)
@@ -525,14 +558,15 @@ Front end, CTLE, slicers and DFE:
 
 The TIA figures come from the tia bench, whose deck holds no summer. The CTLE
 and tap-loop figures come from ``signoff sim`` of their benches at each
-corner. The tap loop takes 587 ps at ss, 1.14 V and 0 C
-against 610 ps (own row).
+corner. The tap loop takes 587 ps at ss, 1.14 V and 0 C against 610 ps, and
+the summer settles with a time constant of 33.4 ps there against 77 ps (own
+rows).
 
 The slicer offsets are measured at typical, where the kit draws its mismatch,
 by the offset loop's crossing search on noiseless decisions in each of the 20
 fixed-seed samples (slicer bench, schematic, about 3400 CPU seconds). The
-CTLE's top code gives 10.01 dB at fast, where the specification holds no row,
-against 13.40 dB at slow.
+CTLE's top code gives 11.14 dB at fast, where the specification holds no row,
+against 13.68 dB at slow.
 
 .. list-table::
    :header-rows: 1
@@ -606,8 +640,8 @@ Each plot is committed with the script that makes it.
      - ``make channel`` (``model/plot_channel.py``)
 
 The margin scan uses the committed bit-level parameters, which hold no clock
-jitter and no residual offset, so its windows at 1e-12 (97.3, 153.4 and
-56.3 mV on the long fibre, 101.8, 146.6 and 59.8 mV on the short one, at
+jitter and no residual offset, so its windows at 1e-12 (57.5, 48.1 and
+33.7 mV on the long fibre, 176.1, 58.1 and 121.5 mV on the short one, at
 typical, slow and fast) are wider than the openings above.
 
 .. image:: lane_eye.png
@@ -619,33 +653,23 @@ typical, slow and fast) are wider than the openings above.
 Limitations
 -----------
 
-The slice is not linear at the fibres' light levels. The TIA's feedback device
-carries about 32 uA at the mean light and cuts off on the ones, so superposed
-pulses misstate the levels by 18 to 24% of the main cursor on the long fibre
-and by 44 to 99% on the short fibre, and the first post-cursor that one tap
-step leaves depends on the current bit (26 to 29% of the main cursor behind a
-one on the long fibre, 6% or less behind a zero). The model's eye on the
-lane's bits, which applies the static curve after summing the cursors as
-light, agrees with the transistors within 11%. The model's statistical
-openings and the bit-level model that trains the logic still superpose
-pulses. With the curve in the bit-level model, the offset loop would centre
-rdac 3 to 15 codes from the eye centre, and that model chose taps that opened
-the transistor eye by about 10%.
+The short fibre's light is twice the long fibre's, and the divider has one
+step, so the short fibre's first CTLE stage steers 0.33 to 0.43 of its
+current and its stages add up to 2.45% of gap each, above the 0.3 and 1.5%
+that the level plan aims at. Its superposition gap of 3.9 to 6.8% stays
+within the 10% row.
 
-The lane eye at slow peaks 50 ps later than the bench phase that the model
-chooses (148.8 against 131.4 mV, ``make phase-sweep``). The model with the
-static curve peaks there too. The phase is chosen on superposed pulses, and
-the logic's tap cancels the post-cursor of those pulses, which is smaller
-than the post-cursor behind a one.
+The channel modes reset to the codes chosen at typical. The logic does not
+choose the divider, load and gain codes from the level that arrives, so at
+another corner you load the codes of the level plan's table.
 
 The data slicer's own decision moves its input by up to 8.6 mV before it
 decides at ff with inputs near dlev (2.9 to 3.5 mV at ss), while the error
 decision's part stays under 0.03 mV.
 
-At the crossed corners gm2*R1 stays between 0.91 and 1.16, and the summer's
-output common mode sits 45 to 95 mV under 0.75 vdd at ff (schematic decks in
-the design notes). Under the kit's mismatch at typical gm2*R1 has a sigma of
-0.075 (20 samples, 0.94 to 1.17, schematic).
+At the crossed corners the summer's output common mode sits 45 to 95 mV under
+0.75 vdd at ff (schematic decks in the design notes, run before the level
+plan).
 
 The flow's timing scales one nominal RC extraction to each corner, with
 the via cuts held near the maximum resistance at fast.

@@ -861,6 +861,22 @@ Cold deck read device parameters inside the extracted TIA
   extraction. It now reads node voltages only (M1's VDS and the follower
   sink's drain).
 
+Cold lane stops at the tapped-pulse check
+  With the level plan, ``make lane-cold`` (ss, 1.14 V, 0 C, extracted TIA,
+  about 12 minutes and 1690 CPU seconds on a loaded machine) passes the dc
+  deck's tap-step check but stops at the long fibre's tapped-pulse check. The
+  tap moved the pulse by 38.43 mV at a bit other than the one after the
+  pulse's one, against -41.11 mV at it, so the check finds no single step to
+  read. The cause is not established and the item stays open.
+
+Clipped-crossing case lost its margin
+  The logic-bench case that puts the short fibre's 3/16 crossing past the
+  rail found its offset by a noiseless search plus 8 uA. With the divider on,
+  the short fibre's gain is 0.62 mV/uA at typical, and the noise moved the
+  crossing back inside the range (rdac 178 at +28 uA, no crossing at the
+  rail). The offset now adds four sigma of the slicer input's noise in uA of
+  photocurrent (+38 uA), and the case passes with the rail reached.
+
 Channel ladders differed in their last digits on another machine
   The vector fit iterates in floating point, and a clean clone regenerated
   the ladders with values moved by up to 2e-7 relative, so CI's comparison
@@ -1273,6 +1289,9 @@ A CTLE code slip does not close the long fibre's eye
   as it already left out the tap loop. The tapped pulse only gives the tap
   step at the sampling instant that the lane reports, and the model uses the
   DC tap step. With the fault the model's long opening at slow is -50.6 mV.
+  The fault now fails row ctle_peaking_top instead (0.97 dB at slow against
+  at least 10 dB), because the ctle bench takes about 20 CPU seconds where the
+  model bench at slow takes about 15 CPU minutes of the sign-off's budget.
 
 Logic
 -----

@@ -16,7 +16,7 @@ deserialiser brings to 200 MHz. SystemVerilog logic forms the 16-bit words at
 ```
  PRBS7 -> VCSEL pole -> Gaussian fibre -> photodiode 200 fF           (bench)
                                             |
-                      pad_esd --> tia (signal) <-- rdac
+                      pad_esd --> tia (signal) <-- rdac, divider
                                    |
             bias --> tia (replica) |--> ctle_stage --> ctle_stage
                                                            |
@@ -34,110 +34,127 @@ deserialiser brings to 200 MHz. SystemVerilog logic forms the 16-bit words at
 
 ## Results
 
-The lane bench measures the blocks at each corner, runs the statistical-eye
-model on those measurements, lets the SystemVerilog logic train the slice on
-the bit-level form of the model, and then runs the whole transistor lane with
-the codes that the logic found. Each lane run carries PRBS7 over the long
-fibre at 200 uA pp, 40 settling bits and then at least 140 compared bits. A run
-of this length proves no low error rate. The TIA, signal and replica, is
-simulated as extracted from its layout (capacitance only). Every other block
-is simulated from its schematic, with junction areas and estimated wire
-loads, so a figure marked "extracted TIA" comes from a run in which only the
-TIA is extracted. Model figures are estimates at a BER of 1e-12 with the front
-end's noise from `.noise`, the slicer's decision noise from seeded transient
-runs, and 3 ps rms of clock jitter.
+The lane bench measures the blocks at each corner, chooses the gain for the
+level that arrives, runs the statistical-eye model on those measurements,
+lets the SystemVerilog logic train the slice on the bit-level form of the
+model, and then runs the whole transistor lane with the codes that the logic
+found. Each lane run carries PRBS7 over the long fibre at 200 uA pp, 40
+settling bits and then at least 140 compared bits. A run of this length
+proves no low error rate. The TIA, signal and replica, is simulated as
+extracted from its layout (capacitance only). Every other block is simulated
+from its schematic, with junction areas and estimated wire loads, so a figure
+marked "extracted TIA" comes from a run in which only the TIA is extracted.
+Model figures are estimates at a BER of 1e-12 with the front end's noise from
+`.noise`, the slicer's decision noise from seeded transient runs, and 3 ps rms
+of clock jitter.
 
 | Figure | Typical | Slow | Fast | Limit | From |
 |---|---|---|---|---|---|
-| Lane bit errors, codes from the logic | 0 in 141 | 0 in 140 | 0 in 141 | 0 in at least 127 | extracted TIA |
-| Lane inner eye at the slicer input, at the sampling instant (mV) | 99.0 | 131.4 | 69.9 | none | extracted TIA |
-| Model eye on the same bits, tap, rdac and instant (mV) | 108.5 | 138.7 | 78.2 | none | model |
-| Model against transistors, eye height (%) | 9.60 | 5.52 | 11.92 | at most 20 | both |
-| Energy, TIA to deserialiser with clock buffers (pJ/bit) | 3.29 | 2.49 | 4.27 | 16 (stretch 10), typical; 5 at every corner (own row) | extracted TIA |
+| Lane bit errors, codes from the logic | 0 in 141 | 0 in 141 | 0 in 141 | 0 in at least 127 | extracted TIA |
+| Lane inner eye at the slicer input, at the sampling instant (mV) | 76.84 | 66.88 | 54.52 | none | extracted TIA |
+| Model eye on the same bits, tap, rdac and instant, superposed pulses (mV) | 83.08 | 74.75 | 59.06 | none | model |
+| Model against transistors, eye height (%) | 8.12 | 11.78 | 8.33 | at most 20 | both |
+| The same with the static curve (%) | 7.98 | 11.44 | 7.82 | none | both |
+| Energy, TIA to deserialiser with clock buffers (pJ/bit) | 3.967 | 3.136 | 4.993 | 16 (stretch 10), typical; 5 at every corner (own row) | extracted TIA |
 | Tap loop, slicer clock to the other summer within 10% (ps) | 372 | 519 | 273 | within the 625 ps UI | schematic |
 | Sample delay, bench edge to sampling instant (ps) | 109.6 | 149.1 | 84.6 | none | schematic |
-| Codes found: rdac, tap, dlev (CTLE 5, gain 2) | 73, 12, 37 | 77, 22, 79 | 68, 9, 20 | none | logic on the model |
-| TIA output common mode, signal and replica (V) | 0.837, 0.834 | 0.767, 0.762 | 0.927, 0.923 | none | extracted TIA |
-| Long fibre opening at 1e-12 (mV) | 91.7 | 148.3 | 51.7 | at least 20 at slow, and at every corner (own row) | model |
-| Short fibre opening at 1e-12, 400 uA pp (mV) | 98.8 | 148.9 | 56.9 | at least 20 at slow, and at every corner (own row) | model |
+| Long fibre's codes chosen: divider, load, summer gain | 1, 3, 2 | 1, 1, 2 | 1, 3, 2 | none | lane bench's gain rule |
+| Short fibre's codes chosen: divider, load, summer gain | 1, 1, 2 | 1, 0, 1 | 1, 1, 2 | none | lane bench's gain rule |
+| Codes found on the long fibre: rdac, tap, dlev (CTLE 5) | 83, 13, 27 | 87, 9, 34 | 72, 9, 17 | none | logic on the model |
+| TIA output common mode, signal and replica (V) | 0.848, 0.848 | 0.674, 0.673 | 0.972, 0.971 | none | extracted TIA |
+| Long fibre opening at 1e-12 (mV) | 52.75 | 43.82 | 29.59 | at least 20 at slow, and at every corner (own row) | model |
+| Short fibre opening at 1e-12, 400 uA pp (mV) | 171.76 | 55.74 | 117.92 | at least 20 at slow, and at every corner (own row) | model |
 | Slicer decision noise (mV rms) | 0.86 | 1.04 | 1.28 | none | schematic |
-| Superposition gap, long and short fibre (% of the main cursor) | 22.4, 50.3 | 25.1, 93.0 | 18.4, 44.6 | at most 10 (own rows), not met | schematic blocks, extracted TIA |
-| First post-cursor left behind a one, long (lane) and short (pulses) (%) | 29.4, 12.5 | 28.9, 5.0 | 27.9, 11.4 | at most 10 (own rows), not met | both |
-| First post-cursor left behind a zero, long (lane) and short (pulses) (%) | 4.5, 0.0 | 3.0, 0.0 | 7.1, 0.0 | at most 10 (own rows) | both |
+| Superposition gap, long and short fibre (% of the main cursor) | 2.28, 4.27 | 1.92, 6.82 | 1.54, 3.89 | at most 10 (own rows) | schematic blocks, extracted TIA |
+| First post-cursor left behind a one, long (lane) and short (pulses) (%) | 1.58, 0.91 | 3.06, 0.01 | 1.63, 0.70 | at most 10 (own rows) | both |
+| First post-cursor left behind a zero, long (lane) and short (pulses) (%) | 2.07, 0.06 | 4.23, 1.00 | 1.63, 0.13 | at most 10 (own rows) | both |
 | Error decision's kick at the data slicer's input (mV) | 0.01 | 0.00 | 0.03 | at most 5 (own row) | schematic |
 
+The superposition gap is a full pulse against four quarter pulses at the
+model's cursor instants, with the clocks parked, the decision latches held
+and the tap at the model's code, and the same pulses save every stage's
+output. The table gives each stage's gap and the added part, the steering of
+each stage (the largest share of its pair current that the signal moves) and
+M2's lowest current over the ones as a share of its bias, from the same runs.
+
+| Figure, long fibre | Typical | Slow | Fast | Target |
+|---|---|---|---|---|
+| Gap at the TIA output (%) | 0.31 | 0.36 | 0.23 | at most 1.5 |
+| Added by CTLE stage 1, stage 2, the summers (%) | 0.20, 0.86, 0.91 | 0.79, 0.23, 0.54 | 0.28, 0.77, 0.26 | at most 1.5 each |
+| Steering of CTLE stage 1, stage 2, the summers | 0.168, 0.240, 0.220 | 0.242, 0.230, 0.274 | 0.144, 0.181, 0.133 | at most 0.3 |
+| M2's lowest current over its bias | 0.893 | 0.883 | 0.906 | at least 1/3 |
+
+| Figure, short fibre | Typical | Slow | Fast | Target |
+|---|---|---|---|---|
+| Gap at the TIA output (%) | 1.09 | 1.44 | 0.64 | at most 2.5 |
+| Added by CTLE stage 1, stage 2, the summers (%) | 0.45, 1.91, 0.82 | 2.45, 1.09, 1.84 | 0.63, 2.12, 0.50 | at most 1.5 each, not met |
+| Steering of CTLE stage 1, stage 2, the summers | 0.345, 0.274, 0.249 | 0.429, 0.337, 0.414 | 0.325, 0.251, 0.180 | at most 0.3, not met |
+| M2's lowest current over its bias | 0.791 | 0.771 | 0.817 | at least 1/3 |
+
+The short fibre's light is twice the long fibre's, and the divider has one
+step, so its first CTLE stage steers past 0.3 at every corner (Design notes,
+Level plan, and `signoff/pending`).
+
 The tia bench drives the extracted TIA from the photodiode's 200 fF junction
-through pad_esd, with rdac at the short fibre's code on its input and a
-ctle_stage as its load. It reads each node's capacitance with the other node
-held at AC ground, and gives the input pole as 1/(2 pi Rin Cin) with the
-feedback closed and the drain pole from the drain node's own conductance and
-capacitance. Its figures at slow below come from the tia bench in the
-sign-off run of a clean clone, and those at typical and fast from
-`signoff sim signoff/sumlux.toml tia --corner X` on the same files.
+through pad_esd, with rdac at the short fibre's code and the divider on its
+input and a ctle_stage as its load. It reads each node's capacitance with the
+other node held at AC ground, and gives the input pole as 1/(2 pi Rin Cin)
+with the feedback closed and the drain pole from the drain node's own
+conductance and capacitance. Its figures come from
+`signoff sim signoff/sumlux.toml tia --corner typical,slow,fast` (about 53 CPU
+seconds for the three corners).
 
 | Figure | Typical | Slow | Fast | Limit | From |
 |---|---|---|---|---|---|
-| DC transimpedance, 350 fF at the input (dBOhm) | 56.80 | 59.11 | 55.07 | at least 58 at slow | extracted TIA |
-| Input noise to 1.6 GHz, .noise (uA rms) | 0.51 | 0.53 | 0.52 | at most 1.5 at slow (100 C) | extracted TIA |
-| Bandwidth (GHz), no peaking | 1.20 | 0.90 | 1.47 | none | extracted TIA |
-| Input pole, drain pole (GHz) | 1.72, 1.80 | 1.24, 1.49 | 2.11, 1.98 | none | extracted TIA |
-| Input pole over drain pole | 0.96 | 0.83 | 1.06 | near 2 in the design (Design notes, Front end) | extracted TIA |
-| gm2*R1 | 1.04 | 1.16 | 0.98 | 0.8 to 1.25 (design budget) | extracted TIA |
-| Input node capacitance (fF) | 485 | 503 | 471 | none | extracted TIA |
+| DC transimpedance, 350 fF at the input (dBOhm) | 56.90 | 59.43 | 55.09 | at least 58 at slow | extracted TIA |
+| Transimpedance step with the divider on (dB) | -5.91 | -5.76 | -6.01 | none | extracted TIA |
+| Input noise to 1.6 GHz, .noise (uA rms) | 0.59 | 0.60 | 0.60 | at most 1.5 at slow (100 C) | extracted TIA |
+| Bandwidth (GHz), no peaking | 1.27 | 1.01 | 1.46 | none | extracted TIA |
+| Input pole, drain pole (GHz) | 1.56, 1.22 | 1.26, 1.09 | 1.76, 1.38 | none | extracted TIA |
+| Input pole over drain pole | 1.28 | 1.16 | 1.27 | near 2 in the design (Design notes, Front end) | extracted TIA |
+| gm2*R1 | 0.93 | 0.98 | 0.90 | 0.8 to 1.25 (design budget) | extracted TIA |
+| Input node capacitance (fF) | 566 | 593 | 552 | none | extracted TIA |
 
+The lane figures come from the lane bench at each corner
+(`signoff sim signoff/sumlux.toml lane --corner typical,slow,fast`, about 33 to
+35 CPU minutes a corner on a loaded machine), which also prints the model
+figures; `.ci/run` runs the same bench. The energy is the charge drawn from
+the slice's supply over the compared bits, plus the 20 uA reference, times the
+supply voltage. The photodiode bias, which carries the mean photocurrent, and
+the logic inputs that load the words have supplies of their own and are not
+counted.
 
-These come from the lane bench at each corner
-(`signoff sim signoff/sumlux.toml lane --corner typical,slow,fast`, about
-5600 CPU seconds for the three corners), which also prints the model
-figures; `.ci/run` runs the same bench. The energy is
-the charge drawn from the slice's supply over the compared bits, plus the
-20 uA reference, times the supply voltage. The photodiode bias, which carries
-the mean photocurrent, and the logic inputs that load the words have supplies
-of their own and are not counted.
-
-The model's eye on the lane's bits sums the pulse cursors as light and then
-applies the slice's static curve, measured by a light sweep in the dc deck of
-each corner, so that it agrees with the transistors within 11% (Design notes,
-Model). The slice is not linear at these light levels, mostly in the TIA, so
-the superposition and post-cursor rows of the gain plan are not met, and the
-statistical openings and the bit-level model, which superpose pulses, are
-estimates (Design notes, Gain plan). The recorded short-fibre lane at slow
-(`make lane-short`, extracted TIA, gain code 0, codes from the logic: rdac
-146, tap 36, dlev 52) gives 0 errors in 140 bits and an inner eye of 117.5 mV,
-against 128.1 mV from the model on the same bits (9.01%), and its eye is
-`doc/lane_eye_short.png`. The phase sweep at slow (`make phase-sweep`,
-extracted TIA) gives 0 errors at all nine phases from -100 to +100 ps, and the
-eye peaks at +50 ps (148.8 against 131.4 mV at the chosen phase), outside the
-25 ps that the design review asks for, while the model with the static curve
-stays 0 to 7% above it (`doc/phase_sweep.png`). A run with the instant chosen
-on the curved model peaked at +50 ps too, because the logic's tap is trained
-on superposed pulses (Design notes, Lane). The open items are listed in
-`signoff/pending`.
+With the slice linear, the model's eye on the lane's bits from superposed
+pulses agrees with the transistors within 12%, so row model_agreement and the
+bit-level model that trains the logic both superpose pulses, and the figure
+with the static curve is printed beside it. RESULTS_SHORT RESULTS_PHASE
+RESULTS_SMALL RESULTS_COLD The open items are listed in `signoff/pending`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| CTLE peaking at 800 MHz, slow, top and bottom code, four summers at gain code 2 as load | 13.40 and -3.73 dB | at least 10, at most 2 | `signoff sim signoff/sumlux.toml ctle --corner slow` |
-| TIA output on a run of zeros, ss, 1.14 V, 0 C | 0.657 V | at least 0.60 (own row) | `signoff sim signoff/sumlux.toml cold --corner slow --at temp=0` |
-| First CTLE tail VDS on a run of zeros, ss, 1.14 V, 0 C | 0.161 V | at least 0.15 (own row) | the same run |
-| TIA cell: DRC errors, LVS, area, wiring | 0, match, 398.6 um2, 37.2 fF | 0 and a match | `signoff run signoff/tia.toml` |
-| TIA cell input resistance, replica's sink and 350 fF, extracted | 159.7 to 265.1 ohm (fast to slow) | at most 300 ohm (own row) | the same run |
+| CTLE peaking at 800 MHz, top and bottom code, worst over the load codes, four summers at gain code 2 as load, typical, slow, fast | 12.68, 13.68, 11.14 dB and -2.45, -2.51, -2.45 dB | at least 10 and at most 2, at slow | `signoff sim signoff/sumlux.toml ctle --corner typical,slow,fast` |
+| TIA output on a run of zeros, ss, 1.14 V, 0 C, long and short fibre | 0.727 and 0.741 V | at least 0.60 (own rows) | `signoff sim signoff/sumlux.toml cold --corner slow --at temp=0` |
+| First CTLE tail VDS on a run of zeros, ss, 1.14 V, 0 C, long and short fibre | 0.219 and 0.229 V | at least 0.15 (own rows) | the same run |
+| TIA cell: DRC errors, LVS, area, wiring | 0, match, 814.2 um2, 71.2 fF | 0 and a match | `signoff run signoff/tia.toml` |
+| TIA cell input resistance, replica's sink and 350 fF, extracted | 162.7 to 213.9 ohm (fast to slow) | at most 300 ohm (own row) | the same run |
 | rdac worst step over all codes, 20 mismatch samples, typical | +0.415 LSB (sample 11, code 176) | above 0 (own row) | `signoff sim signoff/sumlux.toml rdac --corner typical --samples 20` |
 | Slicer residual offset after trim, worst of four over 20 mismatch samples, typical | 9.13 mV (sample 10, e1 at the midscale carry), 6.13 mV or less in the other 19 | at most 12 mV | `signoff sim signoff/sumlux.toml slicer --corner typical --samples 20` |
 | Slicer offset before trim, same run | 64.13 mV (sample 8) | none | the same run |
-| Logic bench: failures, cases, unknown outputs after reset | 0, 40, 0 | 0, at least 6, 0 | `make logic` |
+| Logic bench: failures, cases, unknown outputs after reset | 0, 42, 0 | 0, at least 6, 0 | `make logic` |
 | Tap loop through both halves of the DFE, 5 mV decision, typical, slow, fast | 385, 536, 280 ps | at most 625 ps (own row) | `signoff sim signoff/sumlux.toml tap_loop --corner slow` |
 | Tap loop at ss, 1.14 V, 0 C | 587 ps | at most 610 ps (own row) | `signoff sim signoff/sumlux.toml tap_loop --corner slow --at temp=0` |
+| Summer time constant at ss, 1.14 V, 0 C, t90 - t50 over ln 5 | 33.4 ps | at most 77 ps (own row) | the same run |
 | Tap step at the other half's summer, same runs, signed positive when it subtracts | 174.2, 222.9, 153.3 mV | above 0 (own row) | the same runs |
 
-The figures in the table above are schematic runs except the TIA cell's,
+The figures in the table above are schematic runs except the TIA's,
 which are extracted, and the logic bench, which runs the RTL in Icarus around
 the bit-level model at every corner. The TIA cell's layout,
 `doc/tia_layout.png`, is plotted by `layout/tia.py` from the GDS that it
-draws. The
-lane eye at typical, folded over two UI around each sampling instant of the
-compared bits, is `doc/lane_eye.png`, made by `model/plot_eye.py` from the
-lane run above. The channel loss of both fibres, from ngspice AC runs of the
-generated ladders, is `doc/channel_loss.png`.
+draws. The lane eye at typical, folded over two UI around each sampling
+instant of the compared bits, is `doc/lane_eye.png`, made by
+`model/plot_eye.py` from the lane run above. The channel loss of both
+fibres, from ngspice AC runs of the generated ladders, is
+`doc/channel_loss.png`.
 
 ![Lane eye at typical](doc/lane_eye.png)
 
@@ -167,10 +184,11 @@ levels above (`afe.sp`, `dfe.sp`, `slice.sp`) only connect leaves.
 | Block | Ports | Function |
 |---|---|---|
 | pad_esd | pad, core, vdd, vss | Kit ESD diodes and pad metal, 150 fF at the input bias |
-| tia | in, out, vb, isink, vdd, vss | Common-gate M1, PMOS feedback M2 from M1's drain to in, rsil load R1 with the output at three quarters of it, input sink; drawn by `layout/tia.py` |
-| bias | iref, vb, isink, repsink, irdac, ictle1, ictle2, isume, isumo, vdd, vss | Reference mirrors, rsil-tracking TIA sink reference less the replica's 32 uA, replica input load (32 uA and 350 fF) |
+| tia | in, out, vb, isink, isinkf, vdd, vss | Common-gate M1 with its rsil load R1 (1.5 kohm), PMOS feedback M2 (about 200 uA, rsil in its source) driven from M1's drain through an NMOS follower, fixed input sink; drawn by `layout/tia.py` |
+| divider | in, vb, isink, divide, vdd, vss | Switched common-gate device in parallel with M1, on its own R1/2 and sink, that takes about half of the input current (about 6 dB less transimpedance) |
+| bias | iref, vb, isink, isinkf, repsink, irdac, ictle1, ictle2, isume, isumo, vdd, vss | Reference mirrors, TIA and follower sink references, replica input load (32 uA and 350 fF) |
 | rdac | out, code0 to code7, iref, vdd, vss | 8-bit NMOS sink at the signal TIA's input, 2.5 uA a code, its upper five bits thermometer-coded into 31 segments of eight units |
-| ctle_stage | inp, inn, outp, outn, rs0, rs1, cs0, cs1, ibias, vdd, vss | Source-degenerated pair with switched Rs and Cs |
+| ctle_stage | inp, inn, outp, outn, rs0, rs1, cs0, cs1, load0, load1, ibias, vload, vdd, vss | Source-degenerated cascoded pair with switched Rs and Cs, loads hung from vload, and two switched output shunts for the load code (first stage only); the first stage's vload sits 0.1 V below vdd |
 | summer | inp, inn, tapp, tapn, tap0 to tap6, zero, sgain0, sgain1, outp, outn, ibias, vdd, vss | Lightly degenerated main pair plus a tap pair steered by the other half's decision, two output shunts for the gain code (0.35 to 1.54), output common mode held at 0.75 vdd; each half has one for its data slicer and one for its error slicer |
 | slicer | inp, inn, thr0 to thr7, ck, q, qb, vdd, vss | StrongARM latch with SR latch, neutralised input pair and a threshold DAC of 1.9 to 2.5 mV a code, its upper three bits thermometer-coded |
 | thermo | b0 to b2, t1 to t7, n1 to n7, vdd, vss | Static three-bit to seven-line thermometer decoder inside each slicer's threshold DAC |
@@ -263,7 +281,7 @@ faults, each a patch applied to a copy, must be caught:
 | Fault | Patch | Caught by |
 |---|---|---|
 | Sign of the tap update swapped | `tests/faults/lms_sign.patch` | the logic bench (row logic_failures) |
-| A CTLE wire estimate typed as 5 pF instead of 5 fF | `tests/faults/ctle_wire_unit.patch` | the model at slow (row model_long) |
+| A CTLE wire estimate typed as 5 pF instead of 5 fF | `tests/faults/ctle_wire_unit.patch` | the ctle bench at slow (row ctle_peaking_top, 0.97 dB against at least 10) |
 | R1's rows left unlinked at the vdd end in the layout script | `tests/faults/tia_open_r1.patch` | LVS of the tia cell |
 | The even summer's tap wired to its own half's decision (d0, d0b) instead of the odd half's | `tests/faults/dfe_tap_own_half.patch` | the tap_loop bench at every corner (row tap_loop) |
 
