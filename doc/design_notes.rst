@@ -1290,8 +1290,8 @@ A CTLE code slip does not close the long fibre's eye
   step at the sampling instant that the lane reports, and the model uses the
   DC tap step. With the fault the model's long opening at slow is -50.6 mV.
   The fault now fails row ctle_peaking_top instead (0.97 dB at slow against
-  at least 10 dB), because the ctle bench takes about 20 CPU seconds where the
-  model bench at slow takes about 15 CPU minutes of the sign-off's budget.
+  at least 10 dB), because the ctle bench takes about 20 CPU seconds at slow,
+  while the model bench runs every block run of the corner.
 
 Logic
 -----
