@@ -313,12 +313,13 @@ C x1.206 at slow and R x0.773 and C x0.794 at fast.
 |---|---|---|---|
 | Period of ck100 (ns) | 10 | 10 | at most 10 |
 | Derate (%) | 5 | 5 | at least 5 |
-| Setup slack (ns) | 0.911 | 1.970 | at least 0 |
-| Hold slack (ns) | 0.262 | 0.098 | at least 0 |
+| Setup slack (ns) | 0.639 | 1.964 | at least 0 |
+| Hold slack (ns) | 0.267 | 0.102 | at least 0 |
 | Routing DRC, antenna and unrouted nets | 0 | 0 | 0 |
 
-These come from the flow bench in the sign-off run of a clean clone, on the
-routed layout with the flow's RC extraction scaled to each corner.
+These come from `make flow` on the logic with the present reset values (8.2
+minutes and 820 CPU seconds on a loaded machine), on the routed layout with
+the flow's RC extraction scaled to each corner.
 
 ## Folders
 
