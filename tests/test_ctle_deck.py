@@ -16,7 +16,7 @@ R1, C1, R2 = 3e3, 1e-12, 1e3
 SOURCE_R, SOURCE_C = 1e3, 60e-15
 
 STANDINS = f"""
-.subckt ctle_stage inp inn outp outn rs0 rs1 cs0 cs1 load0 load1 ibias vdd vss
+.subckt ctle_stage inp inn outp outn rs0 rs1 cs0 cs1 load0 load1 ibias vload vdd vss
 Ed d vss inp inn 1
 R1 d m {R1}
 C1 d m {C1}

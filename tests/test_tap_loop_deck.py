@@ -59,7 +59,7 @@ Eo cko vss ck180 vss 1
 Ed ckd vss ck0 vss 1
 .ends clkbuf
 
-.subckt ctle_stage inp inn outp outn rs0 rs1 cs0 cs1 load0 load1 ibias vdd vss
+.subckt ctle_stage inp inn outp outn rs0 rs1 cs0 cs1 load0 load1 ibias vload vdd vss
 Vp outp vss 0.9
 Vn outn vss 0.9
 Rb ibias vss 10k

@@ -127,8 +127,16 @@ counted.
 With the slice linear, the model's eye on the lane's bits from superposed
 pulses agrees with the transistors within 12%, so row model_agreement and the
 bit-level model that trains the logic both superpose pulses, and the figure
-with the static curve is printed beside it. RESULTS_SHORT RESULTS_PHASE
-RESULTS_SMALL RESULTS_COLD The open items are listed in `signoff/pending`.
+with the static curve is printed beside it. The recorded short-fibre lane at slow
+(`make lane-short`, extracted TIA, divider on, load 0, gain code 1, codes from
+the logic: rdac 154, tap 6, dlev 23) gives 0 errors in 140 bits and an inner
+eye of 69.92 mV, against 74.50 mV from the model on the same bits (6.55%), and
+its eye is `doc/lane_eye_short.png`. RESULTS_PHASE At 50 uA pp at slow
+(`make lane-small`) the gain rule turns the divider off, and the lane gives 0
+errors in 140 bits and an inner eye of 54.39 mV against 58.93 mV from the
+model (8.33%). The model's opening there is 17.67 mV at 1e-12, with 2.19 mV
+rms of front-end noise. `make lane-cold` stops in the block runs at the
+tapped-pulse check. The open items are listed in `signoff/pending`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -223,14 +231,16 @@ make lane    # model, logic and transistor lane at typical: prints its figures a
 make test    # the pytest suite
 ```
 
-A lane run takes about 20 minutes on one core. `make lane-cold` runs the same
-lane at ss, 1.14 V and 0 C, where the TIA output sits lowest; it stops at
-present in the block runs' tap-step check (`signoff/pending`, lane_cold). `make lane-short`
-runs it over the short fibre at 400 uA pp at slow (about 17 minutes and
-1740 CPU seconds), and `make phase-sweep` runs the long-fibre lane at slow at
-nine bench clock phases, four at a time (about 24 minutes and 4320 CPU
-seconds). Each records its result even when a row misses, and fails only when
-the run does not complete. `make logic` runs
+A lane run takes about 20 minutes and 33 CPU minutes. `make lane-cold` runs
+the same lane at ss, 1.14 V and 0 C, where the TIA output sits lowest; it
+stops at present in the block runs' tapped-pulse check (`signoff/pending`,
+lane_cold). `make lane-short` runs it over the short fibre at 400 uA pp at
+slow (about 19 minutes and 35 CPU minutes), `make lane-small` runs the long
+fibre at 50 uA pp at slow (about 16 minutes and 30 CPU minutes), and
+`make phase-sweep` runs the long-fibre lane at slow at nine bench clock
+phases, four at a time (PHASE_TIME). These times come from a machine loaded
+with other runs. Each target records its result even when a row misses, and
+fails only when the run does not complete. `make logic` runs
 the logic bench and the reset test on the committed model parameters, and
 `make params` regenerates those parameters (`model/params/*.toml`) from the
 model bench at each corner. `make flow` runs the logic's OpenROAD flow (see
