@@ -560,6 +560,15 @@ Lane eye peaks 50 ps after the chosen phase at slow
   +50 to +75 ps and stays 0 to 7% above the transistors at every phase, read
   from the plot.
 
+  With the level plan the tap that the logic trains on superposed pulses is
+  also the tap that the transistors need, and the sweep (``make
+  phase-sweep``, about 31 minutes and 92 CPU minutes on a loaded machine)
+  gives 0 errors at all nine phases, 66.88 mV at the chosen phase and
+  69.75 mV at -25 ps, the peak, with 64.77 and 60.91 mV at -50 and +25 ps.
+  The model's eye peaks at the chosen phase (74.75 mV). It lies within 12% of
+  the transistors' from -100 ps to the chosen phase, and 13 to 15% above them
+  at +25 and +50 ps.
+
 make lane stopped before its plot
   ``signoff sim`` exits non-zero when a row misses as well as when a run
   fails, and model_agreement misses at every corner, so ``make lane`` stopped

@@ -393,3 +393,112 @@ another run is named.
      - Logic-bench cases at slow with e0 and e1 at +60 and -60 mV (trains
        with the bit clear, dlev 79 against a reach of 90 codes) and with a
        starting dlev of 120 (the bit is set).
+
+Fifth review
+------------
+
+The level plan was read against the landed design and the clean-clone
+figures (L17 to L21), and L15 and L16 came from the lane's waveforms and from
+runs of the lane bench and the logic bench at other amplitudes. Each case
+below held for the design before the level plan. The figures under "Covered
+by" come from the lane bench at typical, slow and fast with the extracted TIA
+(``signoff sim signoff/sumlux.toml lane``, block runs on the schematic), in
+that order, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L15
+     - Long fibre at 200 uA pp: the TIA output ran from -72 to +139 mV at
+       slow against its replica, because M2 took about 55 uA of swing on
+       32 uA of bias and cut off on the ones. The slicer-input gap was 22.4,
+       25.1 and 18.4% (long) and 50.3, 93.0 and 44.6% (short), and the tap
+       left 28 to 29% of the main cursor behind a one.
+     - high
+     - M2 is driven from M1's drain through a source follower, degenerated
+       in rsil and biased at about 200 uA. An input divider, the first CTLE
+       stage's load code and the summer gain cut the level stage by stage,
+       and the second CTLE stage's pair is kept saturated (Design notes,
+       Level plan).
+     - Rows superposition_long (2.28, 1.92 and 1.54%), superposition_short (4.27, 6.82 and 3.89%),
+       post_one_long (1.58, 3.06 and 1.63%, lane) and post_one_short (0.91, 0.01 and 0.70%, pulses), and the stage gaps
+       printed beside them. The phase sweep (``make phase-sweep``) gives 0 errors at all nine
+       phases and peaks at -25 ps (69.75 against 66.88 mV at the chosen
+       phase).
+   * - L16
+     - The long fibre at 100 uA pp at fast and 50 uA pp at slow stopped in
+       the block runs at the tapped-pulse check, whose test tap was fixed
+       while the pulse shrank, and the logic on the bit-level model ended in
+       FAULT at CHECK at 50 uA pp.
+     - medium
+     - The tapped pulse runs at the model's own tap (at least 4 codes), and
+       the bench runs from 50 to 400 uA pp (``--pp`` or ``SUMLUX_PP``).
+     - ``make lane-small`` (long fibre at 50 uA pp at slow, divider off by the gain rule): 0 errors in 140 bits, inner eye 54.39 mV against 58.93 mV from the model, superposition gap 1.30%. The logic-bench
+       case at slow with a quarter of the long fibre's light on its 200 uA
+       pp codes trains to READY with no model errors.
+   * - L17
+     - The long fibre's main cursor at the slicer input was 270.4 mV at slow
+       and 99.8 mV at fast. One gain code per fibre scales every corner
+       alike, so at slow the second CTLE stage and the summers steered 54 to
+       67% of their current.
+     - high
+     - The lane bench chooses the divider, load and summer gain codes at
+       each corner by a written rule on parked level runs, with each stage's
+       steering at most 0.3 and the one level inside dlev's reach, and the
+       logic trains with the chosen codes.
+     - The gain choice and each stage's steering printed at every corner.
+       The long fibre takes divider on, load 3, 1 and 3 (steering at most
+       0.274). The short fibre's first stage still steers 0.325 to 0.429, because
+       the divider has one step (``signoff/pending``). The logic does not
+       choose the gain from the measured level at bring-up
+       (``signoff/pending``).
+   * - L18
+     - Short fibre at 400 uA pp: M2 needed 133 to 167 uA of bias, and M1's
+       drain fell by 0.25 to 0.31 V on the zeros from about 0.30 V of VDS.
+       No row looked at the short fibre's zeros at ss, 1.14 V, 0 C.
+     - high
+     - A switched common-gate divider in parallel with M1 takes about half of
+       the input current, with its drain on its own R1/2
+       (``spice/divider.sp``), and M2 carries about 200 uA.
+     - Rows tia_out_zeros_cold_short (0.741 V) and ctle_tail_zeros_cold_short
+       (0.229 V) of the cold deck at ss, 1.14 V, 0 C, extracted TIA, and
+       ``make lane-cold``, which now stops at the long fibre's tapped-pulse
+       check (``signoff/pending``).
+   * - L19
+     - Shares of 3% for each of four stages added to 12 and 14% against the
+       10% rows, and agreement errors ran at about 1.5 times the gap.
+     - medium
+     - 1.5% (long) and 2.5% (short) for the TIA and 1.5% added by each later
+       stage, the gap also printed in % of the inner eye, and the static
+       curve kept only until superposed pulses agree within 15%.
+     - Long fibre: 0.23 to 0.36% at the TIA, at most 0.91% added by a later stage. Short
+       fibre: 0.64 to 1.44% at the TIA, up to 2.45% added by a later stage (``signoff/pending``). Superposed
+       pulses agree within 8.1 to 11.8%, so row model_agreement and the bit-level
+       model both superpose pulses, and the curved figure is printed beside
+       it (7.8 to 11.4%).
+   * - L20
+     - The tap loop at ss, 1.14 V, 0 C read 587 of 610 ps with the summer
+       settling at about 67 ps, and the tap_loop bench held gain code 2
+       whatever the modes used.
+     - medium
+     - The summer's time constant is held to 77 ps at ss, 1.14 V, 0 C, and
+       the bench runs at gain code 2, the highest-resistance code that any
+       mode uses.
+     - Rows tap_loop_cold (587.0 ps) and summer_tau_cold (33.4 ps, from
+       t90 - t50 over ln 5 of the summer's step) of the tap_loop bench at
+       ss, 1.14 V, 0 C.
+   * - L21
+     - The summer's common-mode loop held about 254 uA at slow, and a trained
+       tap of 22 to 41 codes took 13 to 24% of it from the main pair, while
+       the pulse runs had the tap at zero.
+     - medium
+     - The superposition pulses run with the clocks parked, the decision
+       latches held by ``.ic`` and the tap at the model's code.
+     - The lane bench's superposition pulses (tap 13, 9 and 9 on the long
+       fibre).

@@ -131,7 +131,11 @@ with the static curve is printed beside it. The recorded short-fibre lane at slo
 (`make lane-short`, extracted TIA, divider on, load 0, gain code 1, codes from
 the logic: rdac 154, tap 6, dlev 23) gives 0 errors in 140 bits and an inner
 eye of 69.92 mV, against 74.50 mV from the model on the same bits (6.55%), and
-its eye is `doc/lane_eye_short.png`. RESULTS_PHASE At 50 uA pp at slow
+its eye is `doc/lane_eye_short.png`. The phase sweep at slow (`make phase-sweep`, extracted TIA) gives 0 errors at
+all nine phases from -100 to +100 ps, and the eye peaks at -25 ps (69.75
+against 66.88 mV at the chosen phase), within the 25 ps that the design review
+asks for, while the model's eye peaks at the chosen phase
+(`doc/phase_sweep.png`). At 50 uA pp at slow
 (`make lane-small`) the gain rule turns the divider off, and the lane gives 0
 errors in 140 bits and an inner eye of 54.39 mV against 58.93 mV from the
 model (8.33%). The model's opening there is 17.67 mV at 1e-12, with 2.19 mV
@@ -238,7 +242,7 @@ lane_cold). `make lane-short` runs it over the short fibre at 400 uA pp at
 slow (about 19 minutes and 35 CPU minutes), `make lane-small` runs the long
 fibre at 50 uA pp at slow (about 16 minutes and 30 CPU minutes), and
 `make phase-sweep` runs the long-fibre lane at slow at nine bench clock
-phases, four at a time (PHASE_TIME). These times come from a machine loaded
+phases, four at a time (about 31 minutes and 92 CPU minutes). These times come from a machine loaded
 with other runs. Each target records its result even when a row misses, and
 fails only when the run does not complete. `make logic` runs
 the logic bench and the reset test on the committed model parameters, and
