@@ -430,6 +430,12 @@ Long fibre at 200 uA pp, CTLE code 5, divider on:
      - none
      - logic on the model (lane bench)
 
+A sweep of the bench clock phase at slow (``make phase-sweep``, extracted
+TIA) gives 0 errors at nine phases from -100 to +100 ps, with the eye's peak
+at -25 ps (69.75 mV against 66.88 mV at the chosen phase). At 50 uA pp at
+slow (``make lane-small``) the gain rule turns the divider off, and the lane
+gives 0 errors in 140 bits with an inner eye of 54.39 mV.
+
 Short fibre at 400 uA pp, CTLE code 0, divider on:
 
 .. list-table::
