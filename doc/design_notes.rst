@@ -870,6 +870,62 @@ Cold deck read device parameters inside the extracted TIA
   extraction. It now reads node voltages only (M1's VDS and the follower
   sink's drain).
 
+Linear TIA at the corners and crossings
+  ``bench/frontend.sp`` (schematic, about 10 CPU seconds a corner) was run on
+  the linear TIA at the three corners and the four crossings. The table gives
+  M2's lowest current over the ones as a share of its bias, and the VDS less
+  VDSAT of M1 and of the follower's sink on a run of zeros, with rdac at each
+  fibre's code and the divider on for the short fibre.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - M2 low share, long and short
+       - M1 margin, long and short (V)
+       - Follower sink margin, long and short (V)
+       - TIA output on zeros, long (V)
+     * - typical
+       - 0.783, 0.779
+       - 0.270, 0.277
+       - 0.257, 0.263
+       - 0.794
+     * - slow
+       - 0.766, 0.758
+       - 0.084, 0.091
+       - 0.063, 0.071
+       - 0.601
+     * - fast
+       - 0.803, 0.804
+       - 0.421, 0.424
+       - 0.412, 0.415
+       - 0.929
+     * - ss, 0 C
+       - 0.757, 0.749
+       - 0.225, 0.237
+       - 0.143, 0.153
+       - 0.728
+     * - ff, 100 C
+       - 0.797, 0.798
+       - 0.244, 0.245
+       - 0.252, 0.253
+       - 0.712
+     * - ss, passives bcs
+       - 0.764, 0.758
+       - 0.182, 0.198
+       - 0.150, 0.166
+       - 0.703
+     * - ff, passives wcs
+       - 0.801, 0.801
+       - 0.352, 0.346
+       - 0.342, 0.336
+       - 0.848
+
+  The slow corner, at 100 C, leaves the least margin, 0.063 V on the
+  follower's sink. The cold deck, which runs on the extracted TIA, reads node
+  voltages only, so these margins come from the schematic. gm2*R1 runs from
+  0.88 to 1.01 and the front end draws 1.15 to 1.46 mW over the seven.
+
 Cold lane stops at the tapped-pulse check
   With the level plan, ``make lane-cold`` (ss, 1.14 V, 0 C, extracted TIA,
   about 12 minutes and 1690 CPU seconds on a loaded machine) passes the dc
