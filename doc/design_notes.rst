@@ -840,20 +840,20 @@ Second CTLE stage in triode
   raised the gain at slow by half.
 
 Gain chosen for the level that arrives
-  A gain code fixed per fibre scales every corner alike, while the main
-  cursor moves about 2.5 to 1 from slow to fast. The lane bench therefore
-  chooses the gain at each corner by a written rule (``model/blocks.py``,
-  GainChoice). Each step is a parked level run, with a lone one and then
-  eight ones, that prints the steering of each stage and the one level. A
-  first CTLE stage above 0.3 turns the divider on. A later stage above 0.3,
-  or a one level beyond dlev's reach (150 mV), lowers the first stage's load
-  code, and once that is at 0, a one level beyond the reach takes the summers
-  from gain code 2 to 1. The gain code shunts the summer's output, so it does
-  not move the summer's steering (0.374 at code 2 and 0.406 at code 1 on the
-  short fibre at slow). Each
-  level run takes about 16 CPU seconds. The logic then trains with the
-  chosen codes, which the channel-mode register carries (load [27:26] and
-  divide [28] of each mode).
+  A gain code fixed per fibre scales every corner alike, while the main cursor
+  moves about 2.5 to 1 from slow to fast. The lane bench therefore chooses the
+  gain at each corner by a written rule (``model/blocks.py``, GainChoice).
+  Each step is a parked level run, with a lone one and then eight ones, that
+  prints the steering of each stage and the one level. A first CTLE stage
+  above 0.3 turns the divider on. A later stage above 0.3, or a one level
+  beyond dlev's reach (150 mV), lowers the first stage's load code, and once
+  that is at 0, a one level beyond the reach takes the summers from gain code
+  2 to 1. The gain code shunts the summer's output, so it does not move the
+  summer's steering (0.374 at code 2 and 0.406 at code 1 on the short fibre at
+  slow). Each level run takes about 39 CPU seconds at slow with the extracted
+  TIA (one run timed alone). The logic then trains with the chosen codes,
+  which the channel-mode register carries (load [27:26] and divide [28] of
+  each mode).
 
 Operating point failed with the divider on
   With the divider on, source stepping alone failed on the parked and the
@@ -963,7 +963,8 @@ Superposition pulses with the tap at zero
   superposition and level runs now park both clocks low, hold the decision
   latches by ``.ic`` and set the tap at the model's code, and they save every
   stage's output, each pair's currents and M2's current. A parked pulse takes
-  about 16 CPU seconds at slow, against 70 to 100 for a clocked one.
+  about 16 CPU seconds at slow with the schematic TIA of the earlier design,
+  against 70 to 100 for a clocked one.
 
 Summer time constant read through the switch edge
   The tap_loop bench first read the summer's time constant from 10% to 90% of
