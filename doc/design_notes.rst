@@ -1336,6 +1336,18 @@ Sign-off run too long
   of wall time on its two cores beside them. A second clean-clone run took
   34.0 minutes (spec check 1722 s, faults 264 s) with the same figures.
 
+  With the level plan, a clean-clone run with an empty HOME first stopped
+  when the model bench at slow passed its 15-minute time-out, after 33.6
+  minutes and 204 CPU-minutes. That bench's gain rule runs up to six level
+  runs in turn on the short fibre at slow, each about 100 s of wall time on
+  the loaded machine. With 30 minutes the run was green in 30.9 minutes and
+  192.9 CPU-minutes (spec check 1732 s, faults 73 s). The CTLE fault now runs
+  the ctle bench instead of the model bench, which took the faults from 264 to
+  73 s. Folder times in that run's lane at slow give the slicer block runs
+  (timing 467 s, sampling 439 s, threshold 311 s), the slicer noise's fine
+  search (274 s), the dc decks (283 and 196 s), the level runs (75 to 133 s
+  each, nine of them) and the lane transient (466 s) as the longest steps.
+
 A CTLE code slip does not close the long fibre's eye
   The circuit fault that must fail row model_long at slow was first tried as
   a slip in the CTLE's code switches at the long mode's code 5. A Cs switch

@@ -282,12 +282,14 @@ simulates that extraction in place of the TIA's schematic. Each run's last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the list of open items in
 `signoff/pending`, which CI prints on every run. A whole `.ci/run` on a
-clean clone of this design took 35.0 minutes on 8 cores, and 34.0 in a second
-run, over the 30 minutes that CI aims at (listed in `signoff/pending`), 29.5 of them in the spec check
-of `signoff/sumlux.toml` (most of it the slicer trim's 20 mismatch samples and
-the three lanes, with the flow beside them) and 4.7 in its faults. The design
-before the bias and CTLE changes took 27.7 to 29.5 minutes, and earlier forms
-before the gain plan 32.1 to 40.6 minutes.
+clean clone of this design with an empty HOME was green in 30.9 minutes on 8
+cores and 192.9 CPU-minutes (user and system time of its children, from the
+shell's `times`), over the 30 minutes and 150 CPU-minutes that CI aims at
+(listed in `signoff/pending`). The spec check of `signoff/sumlux.toml` took
+1732 s of it and its faults 73 s. In the spec check the three lanes and the
+model bench at slow each run the block runs before the lanes' transients,
+beside the slicer trim's 20 mismatch samples and the flow. A first
+run stopped when the model bench at slow passed its 15-minute time-out.
 Rows of the project's own hold the front end's headroom at ss, 1.14 V, 0 C,
 rdac's monotonicity under mismatch, and the DFE's tap loop and sign. Four
 faults, each a patch applied to a copy, must be caught:
