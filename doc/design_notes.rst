@@ -1343,7 +1343,7 @@ Sign-off run too long
   the loaded machine. With 30 minutes the run was green in 30.9 minutes and
   192.9 CPU-minutes (spec check 1732 s, faults 73 s). The CTLE fault now runs
   the ctle bench instead of the model bench, which took the faults from 264 to
-  73 s. Folder times in that run's lane at slow give the slicer block runs
+  73 s. Folder times in the first run's lane at slow give the slicer block runs
   (timing 467 s, sampling 439 s, threshold 311 s), the slicer noise's fine
   search (274 s), the dc decks (283 and 196 s), the level runs (75 to 133 s
   each, nine of them) and the lane transient (466 s) as the longest steps.
