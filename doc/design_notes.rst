@@ -855,6 +855,16 @@ Gain chosen for the level that arrives
   which the channel-mode register carries (load [27:26] and divide [28] of
   each mode).
 
+Gain rule ran its level runs one after another
+  On the short fibre at slow the rule stepped through load codes 3, 2, 1 and
+  0 and then the summer gain, six level runs in turn of about 100 s of wall
+  time each on a loaded machine, and the model bench passed its time-out. A
+  load code's level scales by about 0.75, 0.80 and 0.83 a step (level runs
+  at slow), so the rule now skips a code whose steering or one level, scaled
+  from the last run, would still fail by more than a tenth. On the figures
+  of the recorded runs it lands on the same codes with two to four runs
+  fewer a corner.
+
 Operating point failed with the divider on
   With the divider on, source stepping alone failed on the parked and the
   clocked decks at slow and at typical ("timestep too small" in the
@@ -1370,6 +1380,13 @@ A CTLE code slip does not close the long fibre's eye
   The fault now fails row ctle_peaking_top instead (0.97 dB at slow against
   at least 10 dB), because the ctle bench takes about 20 CPU seconds at slow,
   while the model bench runs every block run of the corner.
+
+Tap-loop deck test crashed at random
+  The pytest stand-ins of the tap_loop deck delayed the slicer's decision by
+  ngspice's lossless line, and over the deck's several transients ngspice
+  died with signal 11 in 11 of 24 work folders of different path lengths
+  (``tests/test_tap_loop_deck.py``). A 40-section LC ladder of the same
+  200 ps and 50 ohm takes its place, and no run of 48 crashed.
 
 Logic
 -----

@@ -41,6 +41,12 @@ PULSE_TAP_LEAST = 4
 STEERING_LIMIT = 0.3
 REACH_MV = 150.0
 
+# Level at each first-stage load code over the level at code 3, from the level runs at slow.
+# The gain choice skips a code whose level, scaled from the last run, would still fail by
+# more than CLEAR_MARGIN, so that it runs fewer level runs in turn.
+LOAD_SCALE = (0.50, 0.60, 0.75, 1.0)
+CLEAR_MARGIN = 1.1
+
 # Light sweep of the static curve, as a fraction of pp above the light's low level. It reaches
 # past both levels, so that sums of cursors beyond them stay on measured points.
 CURVE_LIGHT = (-0.3, 1.3, 0.02)
@@ -504,11 +510,21 @@ class GainChoice:
         if steering["ctle1"] > STEERING_LIMIT and self.mode["divide"] == 0:
             self.mode.update(divide=1, load=3)
         elif (any(steering[stage] > STEERING_LIMIT for stage in later) or level > REACH_MV) and self.mode["load"] > 0:
-            self.mode["load"] -= 1
+            load = self.mode["load"]
+            target = load - 1
+            while target > 0 and self.fails_clearly(steering, later, level, LOAD_SCALE[target] / LOAD_SCALE[load]):
+                target -= 1
+            self.mode["load"] = target
         elif level > REACH_MV and self.mode["gain"] == 2:
             self.mode["gain"] = 1
         else:
             self.done = True
+
+    @staticmethod
+    def fails_clearly(steering, later, level, scale):
+        """Whether a later stage's steering or the one level, scaled, would fail by more than CLEAR_MARGIN."""
+        worst = max(steering[stage] for stage in later)
+        return worst * scale > STEERING_LIMIT * CLEAR_MARGIN or level * scale > REACH_MV * CLEAR_MARGIN
 
     def report(self):
         lines = []

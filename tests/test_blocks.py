@@ -238,12 +238,27 @@ def level_records(ctle1, ctle2, summer, ones_mv=200.0, main_mv=150.0):
 
 def test_gain_choice_steps_the_load_until_every_stage_is_in_range():
     choice = blocks.GainChoice("long", {"gain": 2, "divide": 0, "load": 3})
-    choice.judge(level_records(0.2, 0.5, 0.4))
+    choice.judge(level_records(0.2, 0.42, 0.4))
     assert choice.setting() == (0, 2) and not choice.done
     choice.judge(level_records(0.2, 0.25, 0.31))
     assert choice.setting() == (0, 1) and not choice.done
     choice.judge(level_records(0.2, 0.2, 0.29))
     assert choice.setting() == (0, 1) and choice.done
+
+
+def test_gain_choice_skips_load_codes_that_would_clearly_fail():
+    choice = blocks.GainChoice("short", {"gain": 2, "divide": 1, "load": 3})
+    choice.judge(level_records(0.42, 0.65, 0.64, ones_mv=2 * 334.0))
+    assert choice.setting() == (1, 0) and not choice.done
+
+
+def test_gain_choice_keeps_a_load_code_near_the_limit():
+    choice = blocks.GainChoice("short", {"gain": 2, "divide": 1, "load": 3})
+    choice.judge(level_records(0.2, 0.445, 0.369, ones_mv=2 * 203.7))
+    assert choice.setting() == (1, 1)
+    choice = blocks.GainChoice("long", {"gain": 2, "divide": 1, "load": 3})
+    choice.judge(level_records(0.2, 0.393, 0.434, ones_mv=2 * 146.4))
+    assert choice.setting() == (1, 2)
 
 
 def test_gain_choice_turns_the_divider_on_for_the_first_stage():

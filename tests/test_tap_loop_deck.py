@@ -21,7 +21,9 @@ GAIN = 1.5
 TAP = 0.1
 
 # The slicer samples at its clock edge and switches q one line delay later. The
-# summer subtracts the tap when tapp is high, through one RC pole.
+# summer subtracts the tap when tapp is high, through one RC pole. The line is a
+# lumped LC ladder, because ngspice's lossless line crashed at random (signal 11)
+# over the deck's several transients.
 STANDINS = """
 .model track sw vt=0 vh=0 ron=10 roff=1e12
 
@@ -34,7 +36,7 @@ Eb mb vss mh vss 1
 Ss mb sh ck mid track
 Cs sh vss 10f
 Bq qr vss v={DECISION}
-Tq qr vss qd vss z0=50 td={DELAY}
+{LINE}
 Rt qd vss 50
 Eq qx vss qd vss 1
 Rq qx q 10
@@ -67,8 +69,23 @@ Rb ibias vss 10k
 """
 
 
+LINE_SECTIONS = 40
+LINE_IMPEDANCE = 50.0
+
+
+def delay_line():
+    """CLOCK_TO_Q of 50 ohm line from qr to qd in LINE_SECTIONS LC sections."""
+    step = CLOCK_TO_Q / LINE_SECTIONS
+    nodes = ["qr"] + [f"ql{index}" for index in range(1, LINE_SECTIONS)] + ["qd"]
+    lines = []
+    for index in range(LINE_SECTIONS):
+        lines.append(f"Lq{index} {nodes[index]} {nodes[index + 1]} {step * LINE_IMPEDANCE:g}")
+        lines.append(f"Cq{index} {nodes[index + 1]} vss {step / LINE_IMPEDANCE:g}")
+    return "\n".join(lines)
+
+
 def standins(sign="-", decision="v(vdd)*(0.5+0.5*tanh(v(sh)*2e4))"):
-    return (STANDINS.replace("{DECISION}", decision).replace("{DELAY}", f"{CLOCK_TO_Q:g}")
+    return (STANDINS.replace("{DECISION}", decision).replace("{LINE}", delay_line())
             .replace("{GAIN}", f"{GAIN:g}").replace("{SIGN}", sign).replace("{TAP}", f"{TAP:g}")
             .replace("{CAP}", f"{TAU / 1e3:g}"))
 
