@@ -862,8 +862,8 @@ Gain rule ran its level runs one after another
   load code's level scales by about 0.75, 0.80 and 0.83 a step (level runs
   at slow), so the rule now skips a code whose steering or one level, scaled
   from the last run, would still fail by more than a tenth. On the figures
-  of the recorded runs it lands on the same codes with two to four runs
-  fewer a corner.
+  of the recorded runs it lands on the same codes with one or two runs
+  fewer on the short fibre.
 
 Operating point failed with the divider on
   With the divider on, source stepping alone failed on the parked and the
@@ -1384,7 +1384,7 @@ A CTLE code slip does not close the long fibre's eye
 Tap-loop deck test crashed at random
   The pytest stand-ins of the tap_loop deck delayed the slicer's decision by
   ngspice's lossless line, and over the deck's several transients ngspice
-  died with signal 11 in 11 of 24 work folders of different path lengths
+  died with signal 11 in 12 of 24 work folders of different path lengths
   (``tests/test_tap_loop_deck.py``). A 40-section LC ladder of the same
   200 ps and 50 ohm takes its place, and no run of 48 crashed.
 
