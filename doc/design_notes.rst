@@ -1357,6 +1357,9 @@ Sign-off run too long
   (timing 467 s, sampling 439 s, threshold 311 s), the slicer noise's fine
   search (274 s), the dc decks (283 and 196 s), the level runs (75 to 133 s
   each, nine of them) and the lane transient (466 s) as the longest steps.
+  With the gain rule skipping the load codes that clearly fail, a third
+  clean-clone run was green in 30.5 minutes and 191.1 CPU-minutes (spec check
+  1704 s, faults 82 s) with the same codes and figures.
 
 A CTLE code slip does not close the long fibre's eye
   The circuit fault that must fail row model_long at slow was first tried as

@@ -282,11 +282,11 @@ simulates that extraction in place of the TIA's schematic. Each run's last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the list of open items in
 `signoff/pending`, which CI prints on every run. A whole `.ci/run` on a
-clean clone of this design with an empty HOME was green in 30.9 minutes on 8
-cores and 192.9 CPU-minutes (user and system time of its children, from the
+clean clone of this design with an empty HOME was green in 30.5 minutes on 8
+cores and 191.1 CPU-minutes (user and system time of its children, from the
 shell's `times`), over the 30 minutes and 150 CPU-minutes that CI aims at
 (listed in `signoff/pending`). The spec check of `signoff/sumlux.toml` took
-1732 s of it and its faults 73 s. In the spec check the three lanes and the
+1704 s of it and its faults 82 s. In the spec check the three lanes and the
 model bench at slow each run the block runs before the lanes' transients,
 beside the slicer trim's 20 mismatch samples and the flow. A first
 run stopped when the model bench at slow passed its 15-minute time-out.
