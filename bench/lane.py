@@ -468,6 +468,14 @@ def phase_sweep(header, netlist, vdd, corner, folder, codes, settle, check, figu
     return 0
 
 
+def print_cpu(folder, stage):
+    """CPU seconds of the ngspice runs made in this folder, and the runs taken from the other bench."""
+    own = [float(path.read_text()) for path in folder.rglob(spice.CPU_NAME)]
+    copied = len(list(folder.rglob(spice.SHARED_NOTE)))
+    print(f"lane: {stage} took {sum(own):.0f} CPU seconds in {len(own)} ngspice runs made here, and"
+          f" {copied} runs were copied from the same decks run by the other bench", flush=True)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--stage", choices=("model", "lane"), required=True)
@@ -503,7 +511,12 @@ def main():
     for name in (*LANE_RECORDS.values(), SWEEP_RECORD):
         (folder / name).unlink(missing_ok=True)
 
+    # Share identical decks with the other bench at this corner. The sign-off empties its spec
+    # folder at each run, so nothing is shared between two sign-off runs.
+    os.environ.setdefault(spice.SHARED_RUNS, str(folder.parents[1] / "shared_runs"))
+
     figures, sections, estimates = run_model(header, netlist, vdd, corner, folder, args.stage == "lane")
+    print_cpu(folder, "block runs")
     if args.stage == "model":
         return 0
 
@@ -580,6 +593,7 @@ def main():
     # the two apart by this file.
     (folder / LANE_RECORDS[fibre]).write_text(f"# {fibre.capitalize()}-fibre lane at {corner}, written by"
                                               f" bench/lane.py\n" + "\n".join(lines) + "\n")
+    print_cpu(folder, "the whole bench")
     return 0
 
 
