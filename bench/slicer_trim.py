@@ -23,10 +23,9 @@ WINDOW = 16
 # A trial reads the second decision of a transient that starts from the operating point. The
 # third moved the offsets of sample 10 by 0.75 mV at most, at 1.3 times the cost.
 TRIAL_CYCLES = 2
-# bisection spans and steps: 0.38 mV resolution before trim, 0.13 mV after it; a residual
-# beyond 32 mV ends the run as failed
-UNTRIMMED_SPAN_MV = 96.0
-UNTRIMMED_STEPS = 8
+# Bisection span and steps after trim, 0.13 mV resolution; a residual beyond 32 mV ends the
+# run as failed. The offset before trim is not bisected, because the trim code gives it in
+# threshold steps and it cost a third of the bench's transients.
 RESIDUAL_SPAN_MV = 32.0
 RESIDUAL_STEPS = 8
 DONE = "slicer_trim_step_done"
@@ -372,11 +371,7 @@ def main():
             searches = lockstep_search(trim, taken)
             trimmed = {name: searches[name].code - 128 for name in SLICERS}
 
-            # Find the input offsets. The first step at thr = 0 repeats the search's trial at
-            # code 128, and a first step at a trimmed code can repeat one too.
-            print("slicer_trim: offset at thr = 0", flush=True)
-            untrimmed = input_offsets(trim, {name: 0 for name in SLICERS}, UNTRIMMED_SPAN_MV,
-                                      UNTRIMMED_STEPS, taken)
+            # find the input offsets at the trimmed codes
             print("slicer_trim: offset at the trimmed codes", flush=True)
             residual = input_offsets(trim, trimmed, RESIDUAL_SPAN_MV, RESIDUAL_STEPS, taken)
         finally:
@@ -389,16 +384,15 @@ def main():
         search = searches[name]
         flag = " flagged" if search.flagged else ""
         print(f"slicer {name}: code {search.code} (thr {trimmed[name]}), crossings {search.upper} "
-              f"and {search.lower}{flag}, {untrimmed[name]:.2f} mV untrimmed, "
-              f"{residual[name]:.2f} mV trimmed")
+              f"and {search.lower}{flag}, {residual[name]:.2f} mV trimmed")
     print(f"slicer_trim: {trim.trials} transients, {trim.completed} of them run to the end")
     worst_residual, residual_mv = worst_absolute(residual)
-    worst_untrimmed, untrimmed_mv = worst_absolute(untrimmed)
-    print(f"slicer_trim: worst residual on {worst_residual}, worst untrimmed on {worst_untrimmed}")
+    worst_code = max(SLICERS, key=lambda name: abs(trimmed[name]))
+    print(f"slicer_trim: worst residual on {worst_residual}, largest trim on {worst_code}")
     print(f"common_mode_v = {vcm:.4f}")
     print(f"source_ohm = {resistance:.0f}")
     print(f"flagged = {sum(searches[name].flagged for name in SLICERS)}")
-    print(f"untrimmed_mv = {untrimmed_mv:.3f}")
+    print(f"largest_trim_codes = {abs(trimmed[worst_code])}")
     print(f"residual_mv = {residual_mv:.3f}")
     return 0
 
