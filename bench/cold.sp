@@ -66,6 +66,12 @@ XEO o2p o2n hi lo lo lo lo lo lo hi lo lo lo hi eop eon isumo vdd 0 summer
 .control
 set noaskquit
 
+* List the fingers of M1 and of the follower sink
+* The extraction names the TIA's devices by finger and in no fixed order, so the lists are read
+* from the cells that signoff writes next to the deck (cells.spice), and the deck stops if one is empty.
+shell python3 $ROOT/bench/fingers.py cells.spice tia xtia tia_fingers.cir m1:sg13_lv_nmos:vb:out:in follower_sink:sg13_lv_nmos:isinkf:g2:vss
+source tia_fingers.cir
+
 * Find the rdac step at the long fibre's mean
 op
 let lsb_ua = 1e6 * i(vmd) / 80
@@ -92,8 +98,7 @@ let rep_dark = v(rep_out)
 echo "tia_out_dark_v = $&out_dark"
 echo "rep_out_dark_v = $&rep_dark"
 
-* Hold the light at its floor, pp/3, with rdac at the code that centres the eye. The extracted
-* cell numbers its devices by finger, so only node voltages are read inside it.
+* Hold the light at its floor, pp/3, with rdac at the code that centres the eye.
 * Segment 6 is on from code 48, so in every long-fibre code, and its unit stands for the rdac sink.
 alterparam pp=200u
 alterparam light=0
@@ -110,6 +115,24 @@ echo "tia_in_zeros_v = $&in_zeros"
 echo "m1_vds_zeros_v = $&m1_vds"
 echo "follower_sink_vds_zeros_v = $&follower_sink_vds"
 echo "rdac_vds_zeros_v = $&rdac_vds"
+
+* Keep the worst finger's VDS less VDSAT
+let m1_margin = 10
+foreach finger $m1_fingers
+  let margin = @{$finger}[vds] - @{$finger}[vdss]
+  if margin < m1_margin
+    let m1_margin = margin
+  end
+end
+let follower_sink_margin = 10
+foreach finger $follower_sink_fingers
+  let margin = @{$finger}[vds] - @{$finger}[vdss]
+  if margin < follower_sink_margin
+    let follower_sink_margin = margin
+  end
+end
+echo "m1_vds_margin_zeros_v = $&m1_margin"
+echo "follower_sink_margin_zeros_v = $&follower_sink_margin"
 
 * Step through every CTLE code and keep the lowest signal-side tail
 let level = v(vdd)
@@ -154,6 +177,24 @@ echo "tia_out_zeros_short_v = $&out_zeros"
 echo "m1_vds_zeros_short_v = $&m1_vds"
 echo "follower_sink_vds_zeros_short_v = $&follower_sink_vds"
 echo "rdac_vds_zeros_short_v = $&rdac_vds"
+
+* Keep the worst finger's VDS less VDSAT
+let m1_margin = 10
+foreach finger $m1_fingers
+  let margin = @{$finger}[vds] - @{$finger}[vdss]
+  if margin < m1_margin
+    let m1_margin = margin
+  end
+end
+let follower_sink_margin = 10
+foreach finger $follower_sink_fingers
+  let margin = @{$finger}[vds] - @{$finger}[vdss]
+  if margin < follower_sink_margin
+    let follower_sink_margin = margin
+  end
+end
+echo "m1_vds_margin_zeros_short_v = $&m1_margin"
+echo "follower_sink_margin_zeros_short_v = $&follower_sink_margin"
 
 * Step through every CTLE code again on the short fibre's zeros
 set tail_min = 10
