@@ -117,14 +117,18 @@ echo "follower_sink_vds_zeros_v = $&follower_sink_vds"
 echo "rdac_vds_zeros_v = $&rdac_vds"
 
 * Keep the worst finger's VDS less VDSAT
-let m1_margin = 10
+* Start from the first finger rather than from a bound, so that a device that cannot be read
+* leaves the figure without a number.
+set finger = $m1_fingers[1]
+let m1_margin = @{$finger}[vds] - @{$finger}[vdss]
 foreach finger $m1_fingers
   let margin = @{$finger}[vds] - @{$finger}[vdss]
   if margin < m1_margin
     let m1_margin = margin
   end
 end
-let follower_sink_margin = 10
+set finger = $follower_sink_fingers[1]
+let follower_sink_margin = @{$finger}[vds] - @{$finger}[vdss]
 foreach finger $follower_sink_fingers
   let margin = @{$finger}[vds] - @{$finger}[vdss]
   if margin < follower_sink_margin
@@ -179,14 +183,16 @@ echo "follower_sink_vds_zeros_short_v = $&follower_sink_vds"
 echo "rdac_vds_zeros_short_v = $&rdac_vds"
 
 * Keep the worst finger's VDS less VDSAT
-let m1_margin = 10
+set finger = $m1_fingers[1]
+let m1_margin = @{$finger}[vds] - @{$finger}[vdss]
 foreach finger $m1_fingers
   let margin = @{$finger}[vds] - @{$finger}[vdss]
   if margin < m1_margin
     let m1_margin = margin
   end
 end
-let follower_sink_margin = 10
+set finger = $follower_sink_fingers[1]
+let follower_sink_margin = @{$finger}[vds] - @{$finger}[vdss]
 foreach finger $follower_sink_fingers
   let margin = @{$finger}[vds] - @{$finger}[vdss]
   if margin < follower_sink_margin
