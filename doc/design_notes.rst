@@ -875,10 +875,35 @@ Operating point failed with the divider on
   0.2 ns cut of the pulse deck).
 
 Cold deck read device parameters inside the extracted TIA
-  The extracted cell numbers its devices by finger, so ``@n.xtia.xm1`` and
-  its VDSAT exist only on the schematic, and the cold deck failed on the
-  extraction. It now reads node voltages only (M1's VDS and the follower
-  sink's drain).
+  The extraction names the TIA's devices by finger and in no fixed order.
+  M1 becomes 16 devices (``x8`` to ``x81``, some drawn with drain and source
+  swapped) and the follower's sink 8, so ``@n.xtia.xm1.nsg13_lv_nmos``
+  exists only on the schematic, and the cold deck failed on the extraction.
+  The deck now calls ``bench/fingers.py``, which lists the instances of M1
+  and of the follower's sink from the cells that signoff writes next to the
+  deck, by model, gate and the nets at drain and source. It prints the worst
+  finger's VDS less VDSAT (the PSP instance's ``vds`` and ``vdss``) on both
+  fibres' zeros. An empty list or a device that cannot be read voids the
+  run.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - VDS less VDSAT on a run of zeros, ss, 1.14 V, 0 C (V)
+       - Cold bench, extracted TIA, long and short
+       - ``bench/frontend.sp``, schematic, long and short
+     * - M1
+       - 0.224, 0.237
+       - 0.225, 0.237
+     * - Follower sink
+       - 0.141, 0.154
+       - 0.143, 0.153
+
+  The cold bench (``signoff sim signoff/sumlux.toml cold --corner slow --at
+  temp=0``) took 88 and 131 CPU seconds in two runs on a loaded machine. With
+  ``--schematic`` it prints the same margins to the sixth digit, so the 1 to
+  2 mV against ``bench/frontend.sp`` come from the two decks and not from the
+  extraction.
 
 Linear TIA at the corners and crossings
   ``bench/frontend.sp`` (schematic, about 10 CPU seconds a corner) was run on
@@ -932,8 +957,8 @@ Linear TIA at the corners and crossings
        - 0.848
 
   The slow corner, at 100 C, leaves the least margin, 0.063 V on the
-  follower's sink. The cold deck, which runs on the extracted TIA, reads node
-  voltages only, so these margins come from the schematic. gm2*R1 runs from
+  follower's sink. At ss, 1.14 V, 0 C the cold deck gives the margins on the
+  extracted TIA as well (above). gm2*R1 runs from
   0.88 to 1.01 and the front end draws 1.15 to 1.46 mW over the seven.
 
 Cold lane stops at the tapped-pulse check

@@ -147,6 +147,7 @@ tapped-pulse check. The open items are listed in `signoff/pending`.
 | CTLE peaking at 800 MHz, top and bottom code, worst over the load codes, four summers at gain code 2 as load, typical, slow, fast | 12.68, 13.68, 11.14 dB and -2.45, -2.51, -2.45 dB | at least 10 and at most 2, at slow | `signoff sim signoff/sumlux.toml ctle --corner typical,slow,fast` |
 | TIA output on a run of zeros, ss, 1.14 V, 0 C, long and short fibre | 0.727 and 0.741 V | at least 0.60 (own rows) | `signoff sim signoff/sumlux.toml cold --corner slow --at temp=0` |
 | First CTLE tail VDS on a run of zeros, ss, 1.14 V, 0 C, long and short fibre | 0.219 and 0.229 V | at least 0.15 (own rows) | the same run |
+| VDS less VDSAT of M1 and of the follower sink on a run of zeros, worst finger, ss, 1.14 V, 0 C, extracted TIA, long and short fibre | 0.224 and 0.237 V, 0.141 and 0.154 V | none | the same run |
 | TIA cell: DRC errors, LVS, area, wiring | 0, match, 814.2 um2, 71.2 fF | 0 and a match | `signoff run signoff/tia.toml` |
 | TIA cell input resistance, replica's sink and 350 fF, extracted | 162.7 to 213.9 ohm (fast to slow) | at most 300 ohm (own row) | the same run |
 | rdac worst step over all codes, 20 mismatch samples, typical | +0.415 LSB (sample 11, code 176) | above 0 (own row) | `signoff sim signoff/sumlux.toml rdac --corner typical --samples 20` |
