@@ -194,11 +194,13 @@ Xpd x pad pdbias photodiode pp={mode['pp_ua']:g}u
 .options klu
 {OPERATING_POINT}
 .control
-save v(xslice.xdfe.sume_p) v(xslice.xdfe.sume_n) v(xslice.xdfe.sumo_p) v(xslice.xdfe.sumo_n)
+save v(xslice.xdfe.sume_p) v(xslice.xdfe.sume_n) v(xslice.xdfe.sumo_p) v(xslice.xdfe.sumo_n) v(xslice.d0) v(xslice.d1)
 tran 5p {stop} 0 {PULSE_STEP}
 let even = v(xslice.xdfe.sume_p) - v(xslice.xdfe.sume_n)
 let odd = v(xslice.xdfe.sumo_p) - v(xslice.xdfe.sumo_n)
-wrdata pulse.dat even odd
+let steereven = v(xslice.d1)
+let steerodd = v(xslice.d0)
+wrdata pulse.dat even odd steereven steerodd
 .endc
 .end
 """
@@ -336,32 +338,54 @@ def pulse_tap(model_code):
     return max(PULSE_TAP_LEAST, abs(int(model_code)))
 
 
-def tap_in_lane(plain, tapped, fibre, sample_delay, code, phase=PULSE_PHASE):
-    """Tap step per code, per side, at the sampling instant after the pulse's one decision."""
+def tap_in_lane(plain, tapped, fibre, sample_delay, code, vdd, phase=PULSE_PHASE):
+    """Tap step per code, per side, at the sampling instant after the pulse's one decision.
+
+    Also returns the bits, in UI from the pulse's main cursor, that the slicers decided as ones.
+    """
     t, off, arrival = half_pulses(plain, fibre)
     t_on, on, _ = half_pulses(tapped, fibre)
     if abs(t[-1] - t_on[-1]) > UI:
         raise BlockError("the two pulse records differ in length")
+    record = spice.distinct_times(tapped)
+    if "steereven" not in record or "steerodd" not in record:
+        raise BlockError("the tapped pulse record holds no decisions")
 
-    # Sample both halves where their slicers sample, after the light arrives
-    changes = []
+    # Sample both halves where their slicers sample, with the decision that steers each tap
+    samples = []
     for offset, half in ((0.0, "even"), (UI, "odd")):
         instants = phase + offset + sample_delay + 2 * UI * np.arange(int(t[-1] / (2 * UI)) + 1)
-        instants = instants[(instants > arrival) & (instants < min(t[-1], t_on[-1]))]
-        changes += [(float(np.interp(instant, t_on, on[half]) - np.interp(instant, t, off[half])), instant)
-                    for instant in instants]
-    if not changes:
+        instants = instants[(instants > arrival - 2 * UI) & (instants < min(t[-1], t_on[-1]))]
+        for instant in instants:
+            steer = float(np.interp(instant, record["time"], record[f"steer{half}"]))
+            if 0.1 * vdd < steer < 0.9 * vdd:
+                raise BlockError(f"the decision that steers the {half} tap sits at {steer:.2f} V"
+                                 f" at {instant * 1e9:.3f} ns")
+            change = float(np.interp(instant, t_on, on[half]) - np.interp(instant, t, off[half]))
+            samples.append((instant, change, steer > vdd / 2, float(np.interp(instant, t, off[half]))))
+    samples.sort()
+    if any(one for instant, _, one, _ in samples if instant <= arrival):
+        raise BlockError("a decision before the light arrived was a one, so the tap had no zero baseline")
+    samples = [sample for sample in samples if sample[0] > arrival]
+    if len(samples) < 2:
         raise BlockError("no sampling instant lies in the pulse records")
 
-    # The bit after the one sees the tap flip from +code to -code steps
-    change, instant = min(changes)
-    if not change < 0:
-        raise BlockError(f"the tap did not follow the pulse's one decision (largest change {change:.2f} mV)")
-    others = [abs(value) for value, when in changes if when != instant]
-    if others and max(others) > 0.5 * abs(change):
-        raise BlockError(f"the tap moved the pulse by {max(others):.2f} mV away from the bit after the one,"
-                         f" against {change:.2f} mV at it")
-    return float(-change / (2 * code))
+    # Read the step at the bit after the main cursor. The tap lifts the zeros, so the first
+    # pre-cursor can also cross the threshold and steer the main cursor's own tap. Each bit is
+    # therefore judged by the decision that steered its tap.
+    main = max(range(len(samples) - 1), key=lambda index: samples[index][3])
+    _, change, one, _ = samples[main + 1]
+    if not one or not change < 0:
+        raise BlockError(f"the tap did not follow the pulse's one decision (change {change:.2f} mV)")
+    for instant, other, followed, _ in samples:
+        if followed and not other < -0.5 * abs(change):
+            raise BlockError(f"the tap moved the pulse by {other:.2f} mV after a decision of one"
+                             f" at {instant * 1e9:.3f} ns, against {change:.2f} mV after the pulse's one")
+        if not followed and abs(other) > 0.5 * abs(change):
+            raise BlockError(f"the tap moved the pulse by {other:.2f} mV after a decision of zero"
+                             f" at {instant * 1e9:.3f} ns, against {change:.2f} mV after the pulse's one")
+    ones = [round((instant - samples[main][0]) / UI) - 1 for instant, _, one, _ in samples if one]
+    return float(-change / (2 * code)), ones
 
 
 def dc_figures(result, mode):
@@ -605,9 +629,12 @@ def measure(header, netlist, vdd, folder, modes, loop=True):
     sample_delay = results["slicer_blocks"]["sample_delay_ps"] * 1e-12
     figures = {"slicer_noise": results["slicer_noise"], "slicer_blocks": results["slicer_blocks"]}
     if loop:
-        figures["tap_pulse_mv"] = tap_in_lane(results[f"pulse_{tapped}"].data["pulse.dat"],
-                                              results[f"pulse_{tapped}_tap"].data["pulse.dat"], tapped,
-                                              sample_delay, pulse_tap(taps[tapped]))
+        code = pulse_tap(taps[tapped])
+        figures["tap_pulse_mv"], ones = tap_in_lane(results[f"pulse_{tapped}"].data["pulse.dat"],
+                                                    results[f"pulse_{tapped}_tap"].data["pulse.dat"], tapped,
+                                                    sample_delay, code, vdd)
+        print(f"tapped pulse: {tapped} fibre at tap {code}, ones decided at bits"
+              f" {', '.join(f'{bit:+d}' for bit in ones)} from the main cursor", flush=True)
     for fibre in modes:
         mode = choices[fibre].mode
         dc = results[f"dc_{fibre}"]

@@ -203,32 +203,85 @@ def test_run_all_raises_the_first_failure():
 TEST_TAP = 24
 
 
-def tapped_pulses(step_mv, code=TEST_TAP, delay=150e-12, flip=True):
-    """Pulse records without and with the tap, the tap flipping on the odd half after the one."""
+def tapped_pulses(step_mv, code=TEST_TAP, delay=150e-12, flips=(1,), moves=None, shift=0.0, vdd=VDD):
+    """Pulse records without and with the tap and its decisions.
+
+    flips are the bits, from the main cursor, whose tap a decision of one steered, and moves
+    the bits that the tap moved (flips when None).
+    """
     t = np.arange(0, blocks.PULSE_BITS * UI + 2e-9, 2e-12)
-    light = blocks.PULSE_BIT * UI + 2e-9
+    light = blocks.PULSE_BIT * UI + 2e-9 + shift
     pulse = 0.4 * np.exp(-((t - light) / 250e-12) ** 2)
     plain = {"time": t, "even": pulse - 0.3, "odd": pulse - 0.3}
 
-    # Hold the tap at +code steps on the zeros, then -code steps for one UI on the odd half
+    # Find the main cursor among both halves' sampling instants
+    instants = sorted((blocks.PULSE_PHASE + offset + delay + 2 * UI * index, half)
+                      for offset, half in ((0.0, "even"), (UI, "odd")) for index in range(20))
+    main = max(range(len(instants)), key=lambda index: np.interp(instants[index][0], t, pulse))
+
+    # Hold the tap at +code steps on the zeros, and at -code steps for one UI where it moved
     baseline = code * step_mv * 1e-3
-    odd = blocks.PULSE_PHASE + UI + delay + 2 * UI * np.arange(40)
-    after = odd[odd > light][0]
-    window = (t > after - UI / 2) & (t < after + UI / 2)
-    flipped = np.where(window & flip, -baseline, baseline)
-    tapped = {"time": t, "even": plain["even"] + baseline, "odd": plain["odd"] + flipped}
+    tapped = {"time": t, "even": plain["even"] + baseline, "odd": plain["odd"] + baseline,
+              "steereven": np.zeros_like(t), "steerodd": np.zeros_like(t)}
+    for bits, name, value in ((flips, "steer", vdd), (flips if moves is None else moves, "", -2 * baseline)):
+        for bit in bits:
+            instant, half = instants[main + bit]
+            window = (t > instant - UI / 2) & (t < instant + UI / 2)
+            tapped[name + half] = tapped[name + half] + np.where(window, value, 0.0)
     return plain, tapped
 
 
-def test_tap_in_lane_from_the_flip_after_the_one():
-    plain, tapped = tapped_pulses(2.2)
-    assert blocks.tap_in_lane(plain, tapped, "long", 150e-12, TEST_TAP) == pytest.approx(2.2, rel=1e-6)
+@pytest.mark.parametrize("shift", [0.0, UI])
+def test_tap_in_lane_from_the_flip_after_the_one(shift):
+    plain, tapped = tapped_pulses(2.2, shift=shift)
+    step, ones = blocks.tap_in_lane(plain, tapped, "long", 150e-12, TEST_TAP, VDD)
+    assert step == pytest.approx(2.2, rel=1e-6)
+    assert ones == [0]
+
+
+def test_tap_in_lane_follows_a_pre_cursor_decided_as_a_one():
+    plain, tapped = tapped_pulses(2.2, flips=(0, 1))
+    step, ones = blocks.tap_in_lane(plain, tapped, "long", 150e-12, TEST_TAP, VDD)
+    assert step == pytest.approx(2.2, rel=1e-6)
+    assert ones == [-1, 0]
 
 
 def test_tap_in_lane_fails_when_the_tap_never_flips():
-    plain, tapped = tapped_pulses(2.2, flip=False)
-    with pytest.raises(blocks.BlockError):
-        blocks.tap_in_lane(plain, tapped, "long", 150e-12, TEST_TAP)
+    plain, tapped = tapped_pulses(2.2, flips=())
+    with pytest.raises(blocks.BlockError, match="did not follow"):
+        blocks.tap_in_lane(plain, tapped, "long", 150e-12, TEST_TAP, VDD)
+
+
+def test_tap_in_lane_fails_when_the_tap_moves_without_a_decision():
+    plain, tapped = tapped_pulses(2.2, moves=(1, 3))
+    with pytest.raises(blocks.BlockError, match="decision of zero"):
+        blocks.tap_in_lane(plain, tapped, "long", 150e-12, TEST_TAP, VDD)
+
+
+def test_tap_in_lane_fails_when_a_decision_does_not_move_the_tap():
+    plain, tapped = tapped_pulses(2.2, flips=(1, 2), moves=(1,))
+    with pytest.raises(blocks.BlockError, match="decision of one"):
+        blocks.tap_in_lane(plain, tapped, "long", 150e-12, TEST_TAP, VDD)
+
+
+def test_tap_in_lane_fails_without_decisions():
+    plain, tapped = tapped_pulses(2.2)
+    del tapped["steerodd"]
+    with pytest.raises(blocks.BlockError, match="no decisions"):
+        blocks.tap_in_lane(plain, tapped, "long", 150e-12, TEST_TAP, VDD)
+
+
+def test_tap_in_lane_fails_on_a_decision_at_mid_rail():
+    plain, tapped = tapped_pulses(2.2)
+    tapped["steereven"] = tapped["steereven"] + VDD / 2
+    with pytest.raises(blocks.BlockError, match="sits at"):
+        blocks.tap_in_lane(plain, tapped, "long", 150e-12, TEST_TAP, VDD)
+
+
+def test_tap_in_lane_fails_on_a_one_before_the_light():
+    plain, tapped = tapped_pulses(2.2, flips=(-4, 1), moves=(1,))
+    with pytest.raises(blocks.BlockError, match="before the light"):
+        blocks.tap_in_lane(plain, tapped, "long", 150e-12, TEST_TAP, VDD)
 
 
 def level_records(ctle1, ctle2, summer, ones_mv=200.0, main_mv=150.0):
