@@ -936,13 +936,31 @@ Linear TIA at the corners and crossings
   voltages only, so these margins come from the schematic. gm2*R1 runs from
   0.88 to 1.01 and the front end draws 1.15 to 1.46 mW over the seven.
 
-Cold lane stops at the tapped-pulse check
-  With the level plan, ``make lane-cold`` (ss, 1.14 V, 0 C, extracted TIA,
-  about 12 minutes and 1690 CPU seconds on a loaded machine) passes the dc
-  deck's tap-step check but stops at the long fibre's tapped-pulse check. The
-  tap moved the pulse by 38.43 mV at a bit other than the one after the
-  pulse's one, against -41.11 mV at it, so the check finds no single step to
-  read. The cause is not established and the item stays open.
+Cold lane stopped at the tapped-pulse check
+  ``make lane-cold`` (ss, 1.14 V, 0 C, extracted TIA) stopped at the long
+  fibre's tapped-pulse check, which found the tap moving the pulse at two
+  bits (-41.11 and -38.43 mV) where it expected one. The pulse runs hold rdac
+  at the nominal mean code (79), while the logic trains 95 there, so the
+  threshold sits 31 mV below the middle of the light on the static curve.
+  The tap at 11 codes lifts the zeros by 19 mV, the first pre-cursor reaches
+  +8.0 mV and is decided as a one, and the main cursor's tap follows that
+  decision as it should. The loop was sound, and the check had assumed a
+  single one.
+
+  The pulse runs now save both decision latches, and the check judges each
+  bit by the decision that steered its tap. The step is still read at the
+  bit after the main cursor. A bit whose tap follows a one must move by at
+  least half of that step, and every other bit by at most half. Saving two
+  more vectors leaves the transients as they were (the tapped cold pulse
+  rerun with them matched to 0 V). At the other corners the check passed
+  with one moved bit, which is the bit now read, so their figures do not
+  move (2.5039 mV a code at slow on the 50 uA pp record).
+
+  The cold lane then gives 0 errors in 141 bits and an inner eye of
+  61.83 mV, against 69.30 mV from the model on the same bits (12.08%). The
+  tap step is 1.708 mV a code at DC and 1.747 at the sampling instant. The
+  run took 15.9 minutes and 1958 CPU seconds on 3 cores (lane bench,
+  extracted TIA, ss, 1.14 V, 0 C).
 
 Clipped-crossing case lost its margin
   The logic-bench case that puts the short fibre's 3/16 crossing past the

@@ -139,8 +139,11 @@ asks for, while the model's eye peaks at the chosen phase
 (`make lane-small`) the gain rule turns the divider off, and the lane gives 0
 errors in 140 bits and an inner eye of 54.39 mV against 58.93 mV from the
 model (8.33%). The model's opening there is 17.67 mV at 1e-12, with 2.19 mV
-rms of front-end noise. `make lane-cold` stops in the block runs at the
-tapped-pulse check. The open items are listed in `signoff/pending`.
+rms of front-end noise. At ss, 1.14 V and 0 C (`make lane-cold`, extracted
+TIA, divider on, load 2, gain code 2, codes from the logic: rdac 95, tap 11,
+dlev 28) the lane gives 0 errors in 141 bits and an inner eye of 61.83 mV,
+against 69.30 mV from the model on the same bits (12.08%). The open items are
+listed in `signoff/pending`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -236,10 +239,9 @@ make test    # the pytest suite
 ```
 
 A lane run takes about 20 minutes and 33 CPU minutes. `make lane-cold` runs
-the same lane at ss, 1.14 V and 0 C, where the TIA output sits lowest; it
-stops at present in the block runs' tapped-pulse check (`signoff/pending`,
-lane_cold). `make lane-short` runs it over the short fibre at 400 uA pp at
-slow (about 19 minutes and 35 CPU minutes), `make lane-small` runs the long
+the same lane at ss, 1.14 V and 0 C, where the TIA output sits lowest (about
+16 minutes and 33 CPU minutes). `make lane-short` runs it over the short
+fibre at 400 uA pp at slow (about 19 minutes and 35 CPU minutes), `make lane-small` runs the long
 fibre at 50 uA pp at slow (about 16 minutes and 30 CPU minutes), and
 `make phase-sweep` runs the long-fibre lane at slow at nine bench clock
 phases, four at a time (about 31 minutes and 92 CPU minutes). These times come from a machine loaded
