@@ -952,15 +952,18 @@ Cold lane stopped at the tapped-pulse check
   bit after the main cursor. A bit whose tap follows a one must move by at
   least half of that step, and every other bit by at most half. Saving two
   more vectors leaves the transients as they were (the tapped cold pulse
-  rerun with them matched to 0 V). At the other corners the check passed
+  rerun with them matched the saved one exactly). At the other corners the check passed
   with one moved bit, which is the bit now read, so their figures do not
-  move (2.5039 mV a code at slow on the 50 uA pp record).
+  move. The lane bench at typical gives the same figures as before (0 errors
+  in 141 bits, inner eye 76.84 mV, 8.12%), and on its pulse runs the former
+  and the present check both read 1.9979 mV a code. On the saved pulse runs
+  of the 50 uA pp lane at slow both read 2.5039.
 
   The cold lane then gives 0 errors in 141 bits and an inner eye of
   61.83 mV, against 69.30 mV from the model on the same bits (12.08%). The
   tap step is 1.708 mV a code at DC and 1.747 at the sampling instant. The
-  run took 15.9 minutes and 1958 CPU seconds on 3 cores (lane bench,
-  extracted TIA, ss, 1.14 V, 0 C).
+  run took 15.9 minutes and 1958 CPU seconds on a loaded machine (lane
+  bench, extracted TIA, ss, 1.14 V, 0 C).
 
 Clipped-crossing case lost its margin
   The logic-bench case that puts the short fibre's 3/16 crossing past the
