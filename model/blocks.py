@@ -358,7 +358,7 @@ def tap_in_lane(plain, tapped, fibre, sample_delay, code, vdd, phase=PULSE_PHASE
         instants = instants[(instants > arrival - 2 * UI) & (instants < min(t[-1], t_on[-1]))]
         for instant in instants:
             steer = float(np.interp(instant, record["time"], record[f"steer{half}"]))
-            if 0.1 * vdd < steer < 0.9 * vdd:
+            if not np.isfinite(steer) or 0.1 * vdd < steer < 0.9 * vdd:
                 raise BlockError(f"the decision that steers the {half} tap sits at {steer:.2f} V"
                                  f" at {instant * 1e9:.3f} ns")
             change = float(np.interp(instant, t_on, on[half]) - np.interp(instant, t, off[half]))

@@ -271,9 +271,10 @@ def test_tap_in_lane_fails_without_decisions():
         blocks.tap_in_lane(plain, tapped, "long", 150e-12, TEST_TAP, VDD)
 
 
-def test_tap_in_lane_fails_on_a_decision_at_mid_rail():
+@pytest.mark.parametrize("level", [VDD / 2, np.nan])
+def test_tap_in_lane_fails_on_a_decision_at_mid_rail(level):
     plain, tapped = tapped_pulses(2.2)
-    tapped["steereven"] = tapped["steereven"] + VDD / 2
+    tapped["steereven"] = tapped["steereven"] + level
     with pytest.raises(blocks.BlockError, match="sits at"):
         blocks.tap_in_lane(plain, tapped, "long", 150e-12, TEST_TAP, VDD)
 
