@@ -962,8 +962,9 @@ Cold lane stopped at the tapped-pulse check
   The cold lane then gives 0 errors in 141 bits and an inner eye of
   61.83 mV, against 69.30 mV from the model on the same bits (12.08%). The
   tap step is 1.708 mV a code at DC and 1.747 at the sampling instant. The
-  run took 15.9 minutes and 1958 CPU seconds on a loaded machine (lane
-  bench, extracted TIA, ss, 1.14 V, 0 C).
+  run took 15.9 minutes and 1958 CPU seconds on a loaded machine, and a
+  repeat held to three cores gave the same record in 16.1 minutes and 1823
+  CPU seconds (lane bench, extracted TIA, ss, 1.14 V, 0 C).
 
 Clipped-crossing case lost its margin
   The logic-bench case that puts the short fibre's 3/16 crossing past the
