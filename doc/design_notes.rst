@@ -1408,6 +1408,32 @@ Sign-off run too long
   clean-clone run was green in 30.5 minutes and 191.1 CPU-minutes (spec check
   1704 s, faults 82 s) with the same codes and figures.
 
+  A fourth clean-clone run, on the same design with the documents brought up
+  to date, took 28.9 minutes and 181.2 CPU-minutes. Three changes cut the CPU
+  time after it. The model bench at slow ran the same decks as the lane bench
+  at slow, 1063 CPU seconds in 19 ngspice runs when run alone
+  (``signoff sim signoff/sumlux.toml model --corner slow``, schematic and
+  extracted TIA). Both benches now share a folder beside their run folders,
+  keyed by a digest of each deck and the files that it includes, less their
+  comment lines. The first bench to reach a deck runs it while holding the
+  deck's lock, and the other waits and copies its log and outputs, with a
+  note in its own run folder. A failed run is not shared, and the sign-off
+  empties the folder at each run. Each ngspice run now leaves its own CPU
+  seconds beside its log, and the lane bench prints the sum for its folder.
+  The slicer trim no longer bisects the offset before trim, which no row
+  reads and which the trim code gives in threshold steps. That took the trim
+  from 23 to 16 transients a sample and from 74 to 52 CPU seconds on sample 1
+  at typical (two runs each, alternated, schematic). The dc deck runs on KLU
+  and switches to the sparse solver for its .noise, which KLU does not run.
+  That took the long fibre's dc deck at slow from 134 to 114 CPU seconds, with
+  the same noise spectrum and static curves within 5 uV. KLU on the slicer
+  block decks gave no saving that stood out from the machine's load (sampling
+  133 against 154 CPU seconds, threshold 119 against 107), and on the slicer
+  noise staircase a transient stopped with a time step too small, so those
+  decks stay on the sparse solver. Skipping ngspice's first Newton attempt at
+  the operating point saved 1 of 38 CPU seconds on a level run and was left
+  out.
+
 A CTLE code slip does not close the long fibre's eye
   The circuit fault that must fail row model_long at slow was first tried as
   a slip in the CTLE's code switches at the long mode's code 5. A Cs switch
