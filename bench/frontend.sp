@@ -10,7 +10,7 @@
 * KLU gives wrong .noise results, so keep the sparse solver even if an init file selects KLU.
 .options sparse
 
-.param iph=0 code=1 div=0 acpd=1 acdrain=0 rgin=1e15
+.param iph=0 code=1 div0=0 div1=0 acpd=1 acdrain=0 rgin=1e15
 
 * Supply the slice and the 20 uA reference
 VDD vdd 0 {vdd}
@@ -35,10 +35,11 @@ IPD 0 pad dc {iph} ac {acpd}
 CPD pad 0 200f
 XPAD pad in vdd 0 pad_esd
 
-* Build the signal TIA with rdac at its input and the divider set by div
+* Build the signal TIA with rdac at its input and the divider set by div0 and div1
 XTIA in out vb isink isinkf vdd 0 tia
-XDIV in vb isink divide vdd 0 divider
-VDIV divide 0 {div*vdd}
+XDIV in vb isink divide0 divide1 vdd 0 divider
+VDIV0 divide0 0 {div0*vdd}
+VDIV1 divide1 0 {div1*vdd}
 VMD irdac rdref 0
 VMO in dacout 0
 XDAC dacout c0 c1 c2 c3 c4 c5 c6 c7 rdref vdd 0 rdac
@@ -178,16 +179,17 @@ let m2_ua_ones = 1e6 * @n.xtia.xm2.nsg13_lv_pmos[ids]
 let m2_ones_over_bias = m2_ua_ones / $m2_long
 print tia_out_ones m2_ua_ones m2_ones_over_bias
 
-* Check the short fibre mean of 333.3 uA with the divider on, where rdac is noisiest
+* Check the short fibre mean of 333.3 uA at divider code 2, the least division that the
+* short fibre takes, where rdac is noisiest
 alterparam iph=333.3u
 alterparam code=$code_short
-alterparam div=1
+alterparam div1=1
 reset
 op
 let tia_out_short = v(out)
 let tia_in_short = v(in)
 let m1_ua_short = 1e6 * @n.xtia.xm1.nsg13_lv_nmos[ids]
-let md_ua_short = 1e6 * @n.xtia.xmd.nsg13_lv_nmos[ids]
+let md_ua_short = 1e6 * @n.xdiv.xmb.nsg13_lv_nmos[ids]
 let m2_ua_short = 1e6 * @n.xtia.xm2.nsg13_lv_pmos[ids]
 let rdac_vds_short = v(dacout) - v(xdac.s7)
 let rdac_vdsat_short = @n.xdac.xu7.nsg13_lv_nmos[vdss]
@@ -221,6 +223,38 @@ op
 let m2_ua_ones_short = 1e6 * @n.xtia.xm2.nsg13_lv_pmos[ids]
 let m2_ones_over_bias_short = m2_ua_ones_short / $m2_short
 print m2_ua_ones_short m2_ones_over_bias_short
+
+* Share of the signal current that M1 keeps at each divider code, from the low-frequency
+* transimpedance against code 0, at the short fibre's zeros, mean and ones
+foreach light 133.3u 333.3u 533.3u
+  alterparam iph=$light
+  alterparam div0=0
+  alterparam div1=0
+  reset
+  ac lin 1 1k 1k
+  let zt_off = mag(v(out))
+  set zt_off = "$&zt_off"
+  op
+  let m2_ua = 1e6 * @n.xtia.xm2.nsg13_lv_pmos[ids]
+  echo "divider code 0 at $light: M2 $&m2_ua uA"
+  foreach divcode 1 2 3
+    let bit0 = $divcode - 2 * floor($divcode / 2)
+    let bit1 = floor($divcode / 2)
+    alterparam div0=$&bit0
+    alterparam div1=$&bit1
+    reset
+    ac lin 1 1k 1k
+    let share = mag(v(out)) / $zt_off
+    set share = "$&share"
+    op
+    let m2_ua = 1e6 * @n.xtia.xm2.nsg13_lv_pmos[ids]
+    let m1_margin = v(out) - v(in) - @n.xtia.xm1.nsg13_lv_nmos[vdss]
+    let sink_margin = v(xtia.g2) - @n.xtia.xmfs.nsg13_lv_nmos[vdss]
+    let tia_out_v = v(out)
+    let frontend_mw = 1e3 * v(vdd) * (-i(vdd) - i(vm1) - i(vm2) - i(vm3) - i(vm4) - i(vmd) + i(vmr) - i(vmo))
+    echo "divider code $divcode at $light: share $share, M2 $&m2_ua uA, M1 margin $&m1_margin V, follower sink margin $&sink_margin V, TIA output $&tia_out_v V, front end $&frontend_mw mW"
+  end
+end
 .endc
 
 .end
