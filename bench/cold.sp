@@ -9,7 +9,7 @@ Front end on a run of zeros, long and short fibre
 .include spice/summer.sp
 .include bench/photodiode.sp
 
-.param pp=200u light=0.5 code=80 div=0
+.param pp=200u light=0.5 code=80 div0=0 div1=0
 
 * supplies and the 20 uA reference
 VDD vdd 0 {vdd}
@@ -25,10 +25,11 @@ VX x 0 {light}
 XPD x pad pdbias photodiode pp={pp}
 XPAD pad in vdd 0 pad_esd
 
-* signal TIA with rdac, divider set by div
+* signal TIA with rdac, divider set by div0 and div1
 XTIA in tia_out vb isink isinkf vdd 0 tia
-XDIV in vb isink divide vdd 0 divider
-VDIV divide 0 {div*vdd}
+XDIV in vb isink divide0 divide1 vdd 0 divider
+VDIV0 divide0 0 {div0*vdd}
+VDIV1 divide1 0 {div1*vdd}
 VMD in dacout 0
 XDAC dacout c0 c1 c2 c3 c4 c5 c6 c7 irdac vdd 0 rdac
 VC0 c0 0 {vdd*(floor(code/1)-2*floor(code/2))}
@@ -138,12 +139,13 @@ end
 echo "ctle_tail_vds_zeros_v = $tail_min"
 echo "ctle_out_cm_zeros_v = $cm_min"
 
-* Hold the short fibre's light at its floor with rdac at its code and the divider on.
+* Hold the short fibre's light at its floor with rdac at its code and the divider at code 2,
+* the least division that the short fibre's gain rule starts from.
 * Segment 7 is on from code 128, so in every short-fibre code, and its unit stands for the rdac sink.
 alterparam pp=400u
 alterparam light=0
 alterparam code=$code_short
-alterparam div=1
+alterparam div1=1
 reset
 op
 let out_zeros = v(tia_out)

@@ -25,7 +25,7 @@ CODE_NAMES = ("rdac", "ctle", "gain", "divide", "load", "tap", "thr_d0", "thr_e0
 
 # Channel modes: light at the photodiode and the CTLE and summer gain codes that each fibre gets
 MODES = {"long": {"pp_ua": 200.0, "ctle": 5, "gain": 2, "divide": 0, "load": 3},
-         "short": {"pp_ua": 400.0, "ctle": 0, "gain": 2, "divide": 1, "load": 3}}
+         "short": {"pp_ua": 400.0, "ctle": 0, "gain": 2, "divide": 2, "load": 3}}
 
 # Lanes that the lane stage can run, chosen by --lane or SUMLUX_LANE
 LANES = ("long", "short", "phase")

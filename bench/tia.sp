@@ -10,7 +10,7 @@ TIA gain, noise and poles with the slice's input and load
 * KLU gives wrong .noise results, so keep the sparse solver even if an init file selects KLU.
 .options sparse
 
-.param iph=0 code=128 div=0 acpd=1 acin=0 acdrain=0 rgin=1e15 rgdrain=1e15
+.param iph=0 code=128 div0=0 div1=0 acpd=1 acin=0 acdrain=0 rgin=1e15 rgdrain=1e15
 
 * supplies and the 20 uA reference
 VDD vdd 0 {vdd}
@@ -30,11 +30,12 @@ IPD 0 pad dc {iph} ac {acpd}
 CPD pad 0 200f
 XPAD pad in vdd 0 pad_esd
 
-* signal TIA with rdac at its input, divider set by div
+* signal TIA with rdac at its input, divider set by div0 and div1
 XTIA in out vb isink isinkf vddt 0 tia
-XDIV in vb isink divide vdd 0 divider
+XDIV in vb isink divide0 divide1 vdd 0 divider
 VDDT vdd vddt 0
-VDIV divide 0 {div*vdd}
+VDIV0 divide0 0 {div0*vdd}
+VDIV1 divide1 0 {div1*vdd}
 VMD in dacout 0
 XDAC dacout c0 c1 c2 c3 c4 c5 c6 c7 irdac vdd 0 rdac
 VC0 c0 0 {vdd*(floor(code/1)-2*floor(code/2))}
@@ -163,21 +164,26 @@ noise v(out) IPD dec 40 1k 1.6g
 let noise_ua = 1e6 * inoise_total
 echo "noise_ua = $&noise_ua"
 
-* transimpedance with the divider on, the short fibre's setting
-alterparam div=1
-reset
-ac dec 20 1k 20g
-let zt_db = db(v(out))
-meas ac zt_divide_dbohm find zt_db at=1e3
-meas ac peak_divide_dbohm max zt_db
-let limit = zt_divide_dbohm - 3
-meas ac bw_divide_hz when zt_db=limit fall=1
-let bw_divide_ghz = bw_divide_hz / 1e9
-let peaking_divide_db = peak_divide_dbohm - zt_divide_dbohm
-let step_db = zt_divide_dbohm - $zt
-echo "bw_divide_ghz = $&bw_divide_ghz"
-echo "peaking_divide_db = $&peaking_divide_db"
-echo "zt_step_db = $&step_db"
+* transimpedance at each divider code, against code 0
+foreach divcode 1 2 3
+  let bit0 = $divcode - 2 * floor($divcode / 2)
+  let bit1 = floor($divcode / 2)
+  alterparam div0=$&bit0
+  alterparam div1=$&bit1
+  reset
+  ac dec 20 1k 20g
+  let zt_db = db(v(out))
+  meas ac zt_divide_dbohm find zt_db at=1e3
+  meas ac peak_divide_dbohm max zt_db
+  let limit = zt_divide_dbohm - 3
+  meas ac bw_divide_hz when zt_db=limit fall=1
+  let bw_divide_ghz = bw_divide_hz / 1e9
+  let peaking_divide_db = peak_divide_dbohm - zt_divide_dbohm
+  let step_db = zt_divide_dbohm - $zt
+  echo "bw_ghz_divide$divcode = $&bw_divide_ghz"
+  echo "peaking_db_divide$divcode = $&peaking_divide_db"
+  echo "zt_step_db_divide$divcode = $&step_db"
+end
 .endc
 
 .end

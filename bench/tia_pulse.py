@@ -15,7 +15,7 @@ from model import blocks, channel, prbs, spice, superposition  # noqa: E402
 
 UI = blocks.UI
 MODES = {"long": {"pp_ua": 200.0, "ctle": 5, "divide": 0},
-         "short": {"pp_ua": 400.0, "ctle": 0, "divide": 1}}
+         "short": {"pp_ua": 400.0, "ctle": 0, "divide": 2}}
 HEIGHTS = {"full": 1.0, "quarter": superposition.QUARTER}
 PROBE = "@n.x{copy}.xtia.xm2.nsg13_lv_pmos[ids]"
 
@@ -33,7 +33,7 @@ def frontend(mode):
     """Channel, photodiode, pad and both TIAs with rdac, bias and a ctle_stage load, per copy."""
     rdac = code_nodes(blocks.mean_code(mode["pp_ua"]), 8)
     ctle = code_nodes(mode["ctle"], 4).split()
-    divide = "vdd" if mode["divide"] else "0"
+    divide = " ".join("vdd" if mode["divide"] >> bit & 1 else "0" for bit in range(2))
     return f"""
 .subckt frontend bits out rep vdd pdbias
 Xchannel bits x channel

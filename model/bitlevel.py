@@ -21,7 +21,7 @@ NUMBERS = (
     "frontend_noise_mv", "slicer_noise_mv", "slicer_offset_mv", "phase_ps",
 )
 CODES = ("ctle", "gain", "tap_start", "dlev_start", "main")
-FRONT_END_CODES = {"divide": 1, "load": 3}
+FRONT_END_CODES = {"divide": 3, "load": 3}
 
 NOISE_BLOCK = 4096
 

@@ -47,6 +47,10 @@ REACH_MV = 150.0
 LOAD_SCALE = (0.50, 0.60, 0.75, 1.0)
 CLEAR_MARGIN = 1.1
 
+# Share of the signal current that M1 keeps at each divider code, from bench/frontend.sp at
+# slow on the short fibre's mean light. The gain choice skips divider codes in the same way.
+DIVIDE_SHARE = (1.0, 0.68, 0.35, 0.30)
+
 # Light sweep of the static curve, as a fraction of pp above the light's low level. It reaches
 # past both levels, so that sums of cursors beyond them stay on measured points.
 CURVE_LIGHT = (-0.3, 1.3, 0.02)
@@ -85,7 +89,7 @@ def code_pins(codes):
     tap = codes["tap"]
     pins = bits_of(codes["rdac"], 8) + bits_of(codes["ctle"], 4)
     pins += bits_of(abs(tap), 6) + ["vdd" if tap < 0 else "vss"] + ["vss"] + bits_of(codes["gain"], 2)
-    pins += bits_of(codes["divide"], 1) + bits_of(codes["load"], 2)
+    pins += bits_of(codes["divide"], 2) + bits_of(codes["load"], 2)
     for name in ("thr_d0", "thr_e0", "thr_d1", "thr_e1"):
         pins += bits_of(codes[name], 8, signed=True)
     return pins
@@ -484,9 +488,10 @@ class GainChoice:
     """The written gain rule, one parked level run a step, from a mode's own setting toward less gain.
 
     The divider is the only cut ahead of the first CTLE stage, so a first stage that steers too
-    far turns it on. Otherwise each step lowers the first stage's load code, and once that is at
-    its lowest, a one level beyond dlev's reach takes the summers from gain code 2 to 1. The
-    gain code shunts the summer's output, so it moves the level but not the summer's steering.
+    far steps the divider code up, with the load code back at its top. Otherwise each step lowers
+    the first stage's load code, and once that is at its lowest, a one level beyond dlev's reach
+    takes the summers from gain code 2 to 1. The gain code shunts the summer's output, so it
+    moves the level but not the summer's steering.
     """
 
     def __init__(self, fibre, mode):
@@ -507,8 +512,13 @@ class GainChoice:
                            "main_mv": main,
                            "one_level_mv": level, **{f"steering_{stage}": value for stage, value in steering.items()}})
         later = [stage for stage in steering if stage != "ctle1"]
-        if steering["ctle1"] > STEERING_LIMIT and self.mode["divide"] == 0:
-            self.mode.update(divide=1, load=3)
+        divide = self.mode["divide"]
+        if steering["ctle1"] > STEERING_LIMIT and divide < len(DIVIDE_SHARE) - 1:
+            target = divide + 1
+            while (target < len(DIVIDE_SHARE) - 1 and steering["ctle1"] * DIVIDE_SHARE[target] / DIVIDE_SHARE[divide]
+                   > STEERING_LIMIT * CLEAR_MARGIN):
+                target += 1
+            self.mode.update(divide=target, load=3)
         elif (any(steering[stage] > STEERING_LIMIT for stage in later) or level > REACH_MV) and self.mode["load"] > 0:
             load = self.mode["load"]
             target = load - 1

@@ -31,7 +31,7 @@ module regs (
     output logic [3:0]        ctle,
     output logic [1:0]        sgain,
     output logic [1:0]        load,
-    output logic              divide,
+    output logic [1:0]        divide,
     output logic [6:0]        tap_pins,
     output logic [7:0]        thr_d0,
     output logic [7:0]        thr_d1,
@@ -56,24 +56,24 @@ module regs (
     localparam logic [3:0] FAULT  = 4'd10;
 
     // Codes of each mode after reset, those that the gain rule chooses at typical.
-    // Gain and load 0 are the lowest, and divide turns on the TIA's input divider,
-    // about 6 dB less transimpedance, which both fibres need at typical.
+    // Gain, load and divide 0 are the lowest, and each divide step takes more of the
+    // input current past the TIA (M1 keeps about 0.68, 0.35 and 0.30 at codes 1 to 3).
     localparam logic [1:0] SHORT_GAIN   = 2'd2;
     localparam logic [1:0] LONG_GAIN    = 2'd2;
     localparam logic [1:0] SHORT_LOAD   = 2'd1;
     localparam logic [1:0] LONG_LOAD    = 2'd3;
-    localparam logic       SHORT_DIVIDE = 1'b1;
-    localparam logic       LONG_DIVIDE  = 1'b1;
+    localparam logic [1:0] SHORT_DIVIDE = 2'd2;
+    localparam logic [1:0] LONG_DIVIDE  = 2'd1;
 
     // Mode fields on the bus: CTLE code [3:0], starting tap [14:8] in sign and magnitude,
-    // starting dlev [22:16], summer gain [25:24], front-end load [27:26], TIA divider [28].
+    // starting dlev [22:16], summer gain [25:24], front-end load [27:26], TIA divider [29:28].
     // They are kept packed as {divide, load, gain, dlev, tap, ctle}.
     logic [1:0]  control;
     logic        long_fibre;
-    logic [22:0] mode_short;
-    logic [22:0] mode_long;
-    logic [22:0] mode;
-    logic [22:0] mode_written;
+    logic [23:0] mode_short;
+    logic [23:0] mode_long;
+    logic [23:0] mode;
+    logic [23:0] mode_written;
     logic        changes_mode;
     logic [5:0]  tap_magnitude;
     logic [5:0]  tap_magnitude_out;
@@ -135,7 +135,7 @@ module regs (
     end
 
     // Find writes that change the selected channel mode while run stays set
-    assign mode_written = {wdata[28:24], wdata[22:16], wdata[14:8], wdata[3:0]};
+    assign mode_written = {wdata[29:24], wdata[22:16], wdata[14:8], wdata[3:0]};
 
     always_comb begin
         changes_mode = 1'b0;
@@ -158,7 +158,7 @@ module regs (
             ctle        <= 4'd0;
             sgain       <= 2'd0;
             load        <= 2'd0;
-            divide      <= 1'b0;
+            divide      <= 2'd0;
             mode_change <= 1'b0;
         end else begin
             mode_change <= changes_mode;
@@ -174,14 +174,14 @@ module regs (
                 ctle   <= mode[3:0];
                 sgain  <= mode[19:18];
                 load   <= mode[21:20];
-                divide <= mode[22];
+                divide <= mode[23:22];
             end
         end
     end
 
     // Place a mode's fields on the bus
-    function automatic logic [31:0] mode_fields(input logic [22:0] fields);
-        return {3'd0, fields[22:18], 1'b0, fields[17:11], 1'b0, fields[10:4], 4'd0, fields[3:0]};
+    function automatic logic [31:0] mode_fields(input logic [23:0] fields);
+        return {2'd0, fields[23:18], 1'b0, fields[17:11], 1'b0, fields[10:4], 4'd0, fields[3:0]};
     endfunction
 
     // Read port, one cycle after the address
@@ -195,7 +195,7 @@ module regs (
                 MODE_LONG:  rdata <= mode_fields(mode_long);
                 STATUS:     rdata <= {5'd0, threshold_saturated, cal_clipped, cal_flags, 1'b0, fault_dac,
                                       fault_reason, fault_step, state == FAULT, state == READY, state};
-                CODES:      rdata <= {divide, dlev, 1'b0, tap_pins, load, sgain, ctle, rdac_code};
+                CODES:      rdata <= {divide, dlev, tap_pins, load, sgain, ctle, rdac_code};
                 TRIMS:      rdata <= {trim_e1, trim_e0, trim_d1, trim_d0};
                 PRBS:       rdata <= {15'd0, prbs_seeded, prbs_errors};
                 THRESHOLDS: rdata <= {thr_e1, thr_d1, thr_e0, thr_d0};

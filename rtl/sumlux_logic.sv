@@ -15,7 +15,7 @@ module sumlux_logic (
     output logic [3:0]  ctle,
     output logic [1:0]  sgain,
     output logic [1:0]  load,
-    output logic        divide,
+    output logic [1:0]  divide,
     output logic [6:0]  tap,
     output logic        zero,
     output logic [7:0]  thr_d0,

@@ -1,7 +1,7 @@
 * Sumlux analog front end
 .subckt afe pad outp outn
 + rdac0 rdac1 rdac2 rdac3 rdac4 rdac5 rdac6 rdac7
-+ rs0 rs1 cs0 cs1 divide load0 load1 iref isume isumo vdd vss
++ rs0 rs1 cs0 cs1 divide0 divide1 load0 load1 iref isume isumo vdd vss
 
 * bias and reference currents
 Xbias iref vb isink isinkf rep_in irdac ictle1 ictle2 isume isumo vdd vss bias
@@ -9,7 +9,7 @@ Xbias iref vb isink isinkf rep_in irdac ictle1 ictle2 isume isumo vdd vss bias
 * signal TIA with mean-current DAC and input divider
 Xpad pad tia_in vdd vss pad_esd
 Xtia tia_in tia_out vb isink isinkf vdd vss tia
-Xdiv tia_in vb isink divide vdd vss divider
+Xdiv tia_in vb isink divide0 divide1 vdd vss divider
 Xrdac tia_in rdac0 rdac1 rdac2 rdac3 rdac4 rdac5 rdac6 rdac7 irdac vdd vss rdac
 
 * replica TIA, dark, its input load in bias

@@ -1,7 +1,7 @@
 * Sumlux receive slice
 .subckt slice pad ck0 ck180 iref rstb
 + rdac0 rdac1 rdac2 rdac3 rdac4 rdac5 rdac6 rdac7 rs0 rs1 cs0 cs1
-+ tap0 tap1 tap2 tap3 tap4 tap5 tap6 zero sgain0 sgain1 divide load0 load1
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 zero sgain0 sgain1 divide0 divide1 load0 load1
 + d0thr0 d0thr1 d0thr2 d0thr3 d0thr4 d0thr5 d0thr6 d0thr7
 + e0thr0 e0thr1 e0thr2 e0thr3 e0thr4 e0thr5 e0thr6 e0thr7
 + d1thr0 d1thr1 d1thr2 d1thr3 d1thr4 d1thr5 d1thr6 d1thr7
@@ -11,7 +11,7 @@
 + ck200 ck100 vdd vss
 
 * front end and CTLE
-Xafe pad ctlep ctlen rdac0 rdac1 rdac2 rdac3 rdac4 rdac5 rdac6 rdac7 rs0 rs1 cs0 cs1 divide load0 load1 iref isume isumo vdd vss afe
+Xafe pad ctlep ctlen rdac0 rdac1 rdac2 rdac3 rdac4 rdac5 rdac6 rdac7 rs0 rs1 cs0 cs1 divide0 divide1 load0 load1 iref isume isumo vdd vss afe
 
 * DFE and slicers
 Xdfe ctlep ctlen tap0 tap1 tap2 tap3 tap4 tap5 tap6 zero sgain0 sgain1

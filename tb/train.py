@@ -16,7 +16,7 @@ if str(ROOT) not in sys.path:
 from model.bitlevel import FIBRES, load  # noqa: E402
 
 # Codes of each channel mode that MODE applies, with their ranges
-MODE_CODES = {"gain": (0, 3), "divide": (0, 1), "load": (0, 3)}
+MODE_CODES = {"gain": (0, 3), "divide": (0, 3), "load": (0, 3)}
 
 RTL = ("reset_sync", "word_align", "prbs7_check", "offset_cal", "dfe_lms", "seq", "regs", "sumlux_logic")
 TOP = "sumlux_logic"

@@ -247,9 +247,9 @@ def test_gain_choice_steps_the_load_until_every_stage_is_in_range():
 
 
 def test_gain_choice_skips_load_codes_that_would_clearly_fail():
-    choice = blocks.GainChoice("short", {"gain": 2, "divide": 1, "load": 3})
+    choice = blocks.GainChoice("short", {"gain": 2, "divide": 3, "load": 3})
     choice.judge(level_records(0.42, 0.65, 0.64, ones_mv=2 * 334.0))
-    assert choice.setting() == (1, 0) and not choice.done
+    assert choice.setting() == (3, 0) and not choice.done
 
 
 def test_gain_choice_keeps_a_load_code_near_the_limit():
@@ -261,12 +261,34 @@ def test_gain_choice_keeps_a_load_code_near_the_limit():
     assert choice.setting() == (1, 2)
 
 
-def test_gain_choice_turns_the_divider_on_for_the_first_stage():
+def test_gain_choice_steps_the_divider_for_the_first_stage():
     choice = blocks.GainChoice("long", {"gain": 2, "divide": 0, "load": 2})
     choice.judge(level_records(0.35, 0.1, 0.1))
     assert choice.setting() == (1, 3) and not choice.done
-    choice.judge(level_records(0.36, 0.1, 0.1))
-    assert choice.done and choice.setting() == (1, 3)
+    choice.judge(level_records(0.31, 0.1, 0.1))
+    assert choice.setting() == (2, 3) and not choice.done
+    choice.judge(level_records(0.31, 0.1, 0.1))
+    assert choice.setting() == (3, 3) and not choice.done
+    choice.judge(level_records(0.31, 0.1, 0.1))
+    assert choice.done and choice.setting() == (3, 3)
+
+
+def test_gain_choice_skips_divider_codes_that_would_clearly_fail():
+    choice = blocks.GainChoice("long", {"gain": 2, "divide": 0, "load": 3})
+    choice.judge(level_records(0.52, 0.1, 0.1))
+    assert choice.setting() == (2, 3) and not choice.done
+    choice = blocks.GainChoice("short", {"gain": 2, "divide": 0, "load": 3})
+    choice.judge(level_records(1.2, 0.1, 0.1))
+    assert choice.setting() == (3, 3) and not choice.done
+
+
+def test_gain_choice_keeps_a_divider_code_near_the_limit():
+    choice = blocks.GainChoice("long", {"gain": 2, "divide": 0, "load": 3})
+    choice.judge(level_records(0.48, 0.1, 0.1))
+    assert choice.setting() == (1, 3)
+    choice = blocks.GainChoice("short", {"gain": 2, "divide": 2, "load": 1})
+    choice.judge(level_records(0.45, 0.1, 0.1))
+    assert choice.setting() == (3, 3)
 
 
 def test_gain_choice_holds_the_one_level_inside_the_reach():
@@ -292,7 +314,7 @@ def test_gain_choice_lowers_the_summer_gain_after_the_lowest_load():
 
 
 def test_gain_choice_stops_at_the_lowest_load_and_gain():
-    choice = blocks.GainChoice("short", {"gain": 1, "divide": 1, "load": 0})
+    choice = blocks.GainChoice("short", {"gain": 1, "divide": 3, "load": 0})
     choice.judge(level_records(0.5, 0.5, 0.5, ones_mv=2 * blocks.REACH_MV + 10))
-    assert choice.done and choice.setting() == (1, 0)
-    assert "takes gain 1, divide 1, load 0" in choice.report()
+    assert choice.done and choice.setting() == (3, 0)
+    assert "takes gain 1, divide 3, load 0" in choice.report()

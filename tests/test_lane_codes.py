@@ -10,7 +10,7 @@ SPEC = importlib.util.spec_from_file_location("lane", ROOT / "bench" / "lane.py"
 lane = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(lane)
 
-CODES = {"rdac": 79, "ctle": 9, "gain": 2, "divide": 1, "load": 1, "tap": 44, "thr_d0": 0, "thr_d1": -1, "thr_e0": 100, "thr_e1": -128}
+CODES = {"rdac": 79, "ctle": 9, "gain": 2, "divide": 2, "load": 1, "tap": 44, "thr_d0": 0, "thr_d1": -1, "thr_e0": 100, "thr_e1": -128}
 
 
 def test_bits_lsb_first():
@@ -34,18 +34,18 @@ def test_codes_out_of_range_fail():
 
 def test_code_pins_follow_slice_port_order():
     pins = lane.code_pins(CODES)
-    assert len(pins) == 8 + 4 + 7 + 1 + 2 + 1 + 2 + 32
+    assert len(pins) == 8 + 4 + 7 + 1 + 2 + 2 + 2 + 32
     assert pins[:8] == lane.bits_of(79, 8)
     assert pins[8:12] == ["vdd", "vss", "vss", "vdd"]
     assert pins[12:18] == lane.bits_of(44, 6) and pins[18] == "vss"
     assert pins[19] == "vss"
     assert pins[20:22] == ["vss", "vdd"]
-    assert pins[22] == "vdd"
-    assert pins[23:25] == ["vdd", "vss"]
-    assert pins[25:33] == ["vss"] * 8
-    assert pins[33:41] == lane.bits_of(100, 8)
-    assert pins[41:49] == ["vdd"] * 8
-    assert pins[49:57] == ["vss"] * 7 + ["vdd"]
+    assert pins[22:24] == ["vss", "vdd"]
+    assert pins[24:26] == ["vdd", "vss"]
+    assert pins[26:34] == ["vss"] * 8
+    assert pins[34:42] == lane.bits_of(100, 8)
+    assert pins[42:50] == ["vdd"] * 8
+    assert pins[50:58] == ["vss"] * 7 + ["vdd"]
 
 
 def test_negative_tap_sets_sign_bit():
