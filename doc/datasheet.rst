@@ -7,8 +7,9 @@ multimode fibre to its pad, give it complementary 800 MHz clocks and a 20 uA
 reference, and it delivers 16-bit words at 100 MHz. The photocurrent enters a
 common-gate TIA with a PMOS active feedback, and a replica TIA makes the signal
 pseudo-differential. A current DAC (rdac) at the signal TIA's input removes
-the mean photocurrent, and a switched divider beside it takes about half of
-the light when the level would overdrive the CTLE. Two capacitively degenerated stages form the CTLE, and a
+the mean photocurrent, and a divider of two switched branches beside it takes
+a third, two thirds or 70% of the light when the level would overdrive the
+CTLE. Two capacitively degenerated stages form the CTLE, and a
 half-rate one-tap DFE feeds StrongARM data and error slicers. A CMOS 1:8
 deserialiser brings their decisions to 200 MHz, and the logic forms the words,
 trains every code and checks PRBS7 before it reports READY.
@@ -77,9 +78,9 @@ Analog slice (``spice/slice.sp``):
    * - rs0, rs1, cs0, cs1
      - in
      - CTLE code {rs1 rs0 cs1 cs0}
-   * - divide
+   * - divide0, divide1
      - in
-     - TIA input divider, high for about 6 dB less transimpedance
+     - TIA input divider code, 0 for the full transimpedance and 3 for the least
    * - load0, load1
      - in
      - Load code of the first CTLE stage, 0 the lowest gain and 3 the highest
@@ -174,7 +175,7 @@ addresses read as zero.
      - read, write
      - CTLE code [3:0], starting tap [14:8] in sign and magnitude, starting
        dlev [22:16], summer gain [25:24], first-stage load code [27:26], TIA
-       divider [28] (reset 0, 9, 55, 2, 1, 1)
+       divider [29:28] (reset 0, 9, 55, 2, 1, 2)
    * - 2
      - MODE_LONG
      - read, write
@@ -189,7 +190,7 @@ addresses read as zero.
      - CODES
      - read
      - rdac [7:0], CTLE [11:8], summer gain [13:12], load code [15:14], tap
-       pins [22:16], dlev [30:24], TIA divider [31]
+       pins [22:16], dlev [29:23], TIA divider [31:30]
    * - 5
      - TRIMS
      - read

@@ -823,6 +823,90 @@ M1 had no headroom on the short fibre's zeros
   0.741 V and the first CTLE tail at 0.229 V, now rows of their own (cold
   deck, extracted TIA).
 
+Divider in two branches
+  With the one step of about half, the short fibre's first CTLE stage still
+  steered 0.345, 0.429 and 0.325 of its current at typical, slow and fast,
+  and the long fibre's steered 0.312 at fast without the divider, so the
+  step that it needed cost the eye at fast (59.0 mV in the model against the
+  60 mV of the gain window). The divider now has two branches, each a
+  common-gate device at M1's current density with its drain on R1 over its
+  width ratio and a sink of its own, switched by divide0 and divide1. Branch
+  A is M1's size (32 um, 13 sink units) and branch B four times it (128 um,
+  50 units). M1 with its feedback shows about (1 + gm2*R1) times its own gm
+  at the input, so with branches of x times M1's width in all it keeps about
+  2/(2 + x) of the signal. ``bench/frontend.sp`` (schematic, 26 to 50 CPU
+  seconds a corner) reads the share from the transimpedance at 1 kHz against
+  code 0's at the short fibre's zeros, mean and ones (133.3, 333.3 and
+  533.3 uA):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Code 1
+       - Code 2
+       - Code 3
+       - Front end at codes 1, 2, 3 (mW)
+     * - typical
+       - 0.671 (0.651 to 0.682)
+       - 0.338 (0.323 to 0.348)
+       - 0.290 (0.277 to 0.298)
+       - 1.17, 1.93, 2.20
+     * - slow
+       - 0.679 (0.656 to 0.688)
+       - 0.346 (0.329 to 0.355)
+       - 0.297 (0.282 to 0.305)
+       - 1.01, 1.70, 1.95
+     * - fast
+       - 0.666 (0.647 to 0.678)
+       - 0.333 (0.320 to 0.343)
+       - 0.286 (0.274 to 0.294)
+       - 1.34, 2.19, 2.49
+     * - ss, 0 C
+       - 0.673 (0.650 to 0.684)
+       - 0.340 (0.323 to 0.349)
+       - 0.291 (0.276 to 0.300)
+       - 1.01, 1.70, 1.94
+     * - ff, 100 C
+       - 0.671 (0.650 to 0.686)
+       - 0.339 (0.323 to 0.352)
+       - 0.291 (0.276 to 0.302)
+       - 1.13, 1.87, 2.15
+     * - ss, passives bcs
+       - 0.667 (0.642 to 0.680)
+       - 0.334 (0.315 to 0.345)
+       - 0.286 (0.269 to 0.296)
+       - 1.04, 1.73, 1.97
+     * - ff, passives wcs
+       - 0.678 (0.661 to 0.688)
+       - 0.346 (0.333 to 0.354)
+       - 0.297 (0.286 to 0.304)
+       - 1.31, 2.16, 2.46
+
+  The share is given at the mean, with its range from the ones to the zeros
+  in brackets. It falls by 4.7, 7.3 and 7.5% from the zeros to the ones at
+  slow, against 6.2% for the one-step divider (0.525 to 0.493) in the same
+  deck. At code 2, the least division that the short fibre starts from, M2
+  keeps at least 0.829 of its bias on the short fibre's ones at the seven
+  points, and on its zeros M1 keeps 0.122 V and the follower's sink 0.100 V
+  over VDSAT at slow (0.071 V before), the least of the seven. gm2*R1 in the
+  dark is 0.88 to 1.01.
+
+  The steering does not fall in proportion to the share, because the first
+  stage compresses near 0.43. On the short fibre at slow (lane bench level
+  runs, extracted TIA) it steers 0.317 at code 2 and 0.277 at code 3, where
+  the shares would give 0.285 and 0.248. A branch B three times M1's width
+  would have given about 0.33 of the light at code 3 and left the stage
+  above 0.3, so B is four times M1.
+
+  With both branches off, their source junctions and gate overlap add to
+  the input node. At code 0 on the long fibre ``bench/frontend.sp`` gives a
+  bandwidth of 1.16 GHz at slow against 1.30 GHz with the one-step divider,
+  and 0.580 against 0.549 uA rms of noise (schematic). Code 0 now serves only
+  the weakest light, since the long fibre at 200 uA pp takes code 1 at slow.
+  When a branch is on its gm lowers the input resistance, so the input pole
+  rises with it.
+
 Second CTLE stage in triode
   With the TIA linear, the short fibre's gap still grew from 1.6% after the
   first CTLE stage to 9.7% after the second at typical (lane bench pulses,
@@ -844,16 +928,19 @@ Gain chosen for the level that arrives
   moves about 2.5 to 1 from slow to fast. The lane bench therefore chooses the
   gain at each corner by a written rule (``model/blocks.py``, GainChoice).
   Each step is a parked level run, with a lone one and then eight ones, that
-  prints the steering of each stage and the one level. A first CTLE stage
-  above 0.3 turns the divider on. A later stage above 0.3, or a one level
+  prints the steering of each stage and the one level. While the first CTLE
+  stage steers more than 0.3, the divider code steps up and the load code
+  returns to 3. A divider code whose share of the light (0.68, 0.35 and 0.30
+  of code 0's at codes 1 to 3) would leave the steering more than a tenth
+  above 0.3 is skipped, as for the load code below. Then a later stage above 0.3, or a one level
   beyond dlev's reach (150 mV), lowers the first stage's load code, and once
   that is at 0, a one level beyond the reach takes the summers from gain code
   2 to 1. The gain code shunts the summer's output, so it does not move the
   summer's steering (0.374 at code 2 and 0.406 at code 1 on the short fibre at
   slow). Each level run takes about 39 CPU seconds at slow with the extracted
   TIA (one run timed alone). The logic then trains with the chosen codes,
-  which the channel-mode register carries (load [27:26] and divide [28] of
-  each mode).
+  which the channel-mode register carries (load [27:26] and divide [29:28]
+  of each mode).
 
 Gain rule ran its level runs one after another
   On the short fibre at slow the rule stepped through load codes 3, 2, 1 and

@@ -69,10 +69,10 @@ def test_missing_front_end_code_is_an_error(tmp_path, key):
         load_params(write(tmp_path, short_front_end=kept))
 
 
-@pytest.mark.parametrize("text", ["divide = 2\nload = 3\n", "divide = -1\nload = 3\n", "divide = 0\nload = 4\n",
+@pytest.mark.parametrize("text", ["divide = 4\nload = 3\n", "divide = -1\nload = 3\n", "divide = 0\nload = 4\n",
                                   "divide = 0\nload = 1.0\n", "divide = true\nload = 3\n", 'divide = 0\nload = "3"\n'])
 def test_front_end_code_outside_its_range_is_an_error(tmp_path, text):
-    with pytest.raises(ValueError, match=r"\.(divide|load) must be an integer from 0 to [13]"):
+    with pytest.raises(ValueError, match=r"\.(divide|load) must be an integer from 0 to 3"):
         load_params(write(tmp_path, long_front_end=text))
 
 

@@ -66,7 +66,7 @@ def test_committed_parameters_carry_the_front_end_codes():
         params.check(corner, parsed)
         for fibre in params.FIBRES:
             section = parsed[fibre]
-            assert section["divide"] in (0, 1)
+            assert section["divide"] in range(4)
             assert section["load"] in range(4) and section["gain"] in range(4)
 
 

@@ -197,7 +197,7 @@ levels above (`afe.sp`, `dfe.sp`, `slice.sp`) only connect leaves.
 |---|---|---|
 | pad_esd | pad, core, vdd, vss | Kit ESD diodes and pad metal, 150 fF at the input bias |
 | tia | in, out, vb, isink, isinkf, vdd, vss | Common-gate M1 with its rsil load R1 (1.5 kohm), PMOS feedback M2 (about 200 uA, rsil in its source) driven from M1's drain through an NMOS follower, fixed input sink; drawn by `layout/tia.py` |
-| divider | in, vb, isink, divide, vdd, vss | Switched common-gate device in parallel with M1, on its own R1/2 and sink, that takes about half of the input current (about 6 dB less transimpedance) |
+| divider | in, vb, isink, divide0, divide1, vdd, vss | Two switched common-gate branches in parallel with M1, of one and four times its width, each on its own share of R1 and its own sink, which leave M1 about 0.68, 0.35 and 0.30 of the input current at codes 1, 2 and 3 |
 | bias | iref, vb, isink, isinkf, repsink, irdac, ictle1, ictle2, isume, isumo, vdd, vss | Reference mirrors, TIA and follower sink references, replica input load (32 uA and 350 fF) |
 | rdac | out, code0 to code7, iref, vdd, vss | 8-bit NMOS sink at the signal TIA's input, 2.5 uA a code, its upper five bits thermometer-coded into 31 segments of eight units |
 | ctle_stage | inp, inn, outp, outn, rs0, rs1, cs0, cs1, load0, load1, ibias, vload, vdd, vss | Source-degenerated cascoded pair with switched Rs and Cs, loads hung from vload, and two switched output shunts for the load code (first stage only); the first stage's vload sits 0.1 V below vdd |
