@@ -514,6 +514,8 @@ def cases(params):
                    {"switch_to": "long", "rewrite_mode": {"gain": 3}}))
     listed.append(("long mode rewritten at READY with front-end load code 1", "typical", "long", check_switch,
                    {"switch_to": "long", "rewrite_mode": {"load": 1}}))
+    listed.append(("long mode rewritten at READY with divider code 3", "typical", "long", check_switch,
+                   {"switch_to": "long", "rewrite_mode": {"divide": 3}}))
     listed.append(("light removed after ADAPT", "typical", "long", check_dead_link, {"light_off_at": "CHECK"}))
     listed.append(("light removed after CAL_REPLICA, ADAPT times out", "typical", "long", check_timeout,
                    {"light_off_at": "ADAPT", "timeout_step": "ADAPT"}))

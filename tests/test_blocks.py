@@ -238,11 +238,11 @@ def level_records(ctle1, ctle2, summer, ones_mv=200.0, main_mv=150.0):
 
 def test_gain_choice_steps_the_load_until_every_stage_is_in_range():
     choice = blocks.GainChoice("long", {"gain": 2, "divide": 0, "load": 3})
-    choice.judge(level_records(0.2, 0.42, 0.4))
+    choice.judge(level_records(0.2, 0.33, 0.32))
     assert choice.setting() == (0, 2) and not choice.done
-    choice.judge(level_records(0.2, 0.25, 0.31))
+    choice.judge(level_records(0.2, 0.25, 0.28))
     assert choice.setting() == (0, 1) and not choice.done
-    choice.judge(level_records(0.2, 0.2, 0.29))
+    choice.judge(level_records(0.2, 0.2, 0.26))
     assert choice.setting() == (0, 1) and choice.done
 
 
@@ -257,7 +257,7 @@ def test_gain_choice_keeps_a_load_code_near_the_limit():
     choice.judge(level_records(0.2, 0.445, 0.369, ones_mv=2 * 203.7))
     assert choice.setting() == (1, 1)
     choice = blocks.GainChoice("long", {"gain": 2, "divide": 1, "load": 3})
-    choice.judge(level_records(0.2, 0.393, 0.434, ones_mv=2 * 146.4))
+    choice.judge(level_records(0.2, 0.36, 0.39, ones_mv=2 * 146.4))
     assert choice.setting() == (1, 2)
 
 
@@ -265,11 +265,11 @@ def test_gain_choice_steps_the_divider_for_the_first_stage():
     choice = blocks.GainChoice("long", {"gain": 2, "divide": 0, "load": 2})
     choice.judge(level_records(0.35, 0.1, 0.1))
     assert choice.setting() == (1, 3) and not choice.done
-    choice.judge(level_records(0.31, 0.1, 0.1))
+    choice.judge(level_records(0.26, 0.1, 0.1))
     assert choice.setting() == (2, 3) and not choice.done
-    choice.judge(level_records(0.31, 0.1, 0.1))
+    choice.judge(level_records(0.26, 0.1, 0.1))
     assert choice.setting() == (3, 3) and not choice.done
-    choice.judge(level_records(0.31, 0.1, 0.1))
+    choice.judge(level_records(0.26, 0.1, 0.1))
     assert choice.done and choice.setting() == (3, 3)
 
 
@@ -284,7 +284,7 @@ def test_gain_choice_skips_divider_codes_that_would_clearly_fail():
 
 def test_gain_choice_keeps_a_divider_code_near_the_limit():
     choice = blocks.GainChoice("long", {"gain": 2, "divide": 0, "load": 3})
-    choice.judge(level_records(0.48, 0.1, 0.1))
+    choice.judge(level_records(0.40, 0.1, 0.1))
     assert choice.setting() == (1, 3)
     choice = blocks.GainChoice("short", {"gain": 2, "divide": 2, "load": 1})
     choice.judge(level_records(0.45, 0.1, 0.1))
