@@ -329,13 +329,14 @@ C x1.206 at slow and R x0.773 and C x0.794 at fast.
 |---|---|---|---|
 | Period of ck100 (ns) | 10 | 10 | at most 10 |
 | Derate (%) | 5 | 5 | at least 5 |
-| Setup slack (ns) | 0.639 | 1.964 | at least 0 |
-| Hold slack (ns) | 0.267 | 0.102 | at least 0 |
+| Setup slack (ns) | 0.790 | 1.971 | at least 0 |
+| Hold slack (ns) | 0.214 | 0.100 | at least 0 |
 | Routing DRC, antenna and unrouted nets | 0 | 0 | 0 |
 
-These come from `make flow` on the logic with the present reset values (8.2
-minutes and 820 CPU seconds on a loaded machine), on the routed layout with
-the flow's RC extraction scaled to each corner.
+These come from `signoff sim signoff/sumlux.toml flow` on the logic with the
+two-bit divider field and the present reset values (7.5 minutes and 765 CPU
+seconds on a loaded machine), on the routed layout with the flow's RC
+extraction scaled to each corner.
 
 ## Folders
 
