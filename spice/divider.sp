@@ -13,7 +13,7 @@ XMA outa ga in vss sg13_lv_nmos w=32u l=0.13u ng=16 as=6.08p ad=6.68p ps=38.08u 
 XRAA vdd raa vss rsil w=0.5u l=35.38u $ R1's three rows
 XRAB raa rab vss rsil w=0.5u l=35.38u
 XRAC rab outa vss rsil w=0.5u l=35.38u
-XMAS in gsa vss vss sg13_lv_nmos w=1.3u l=0.5u ng=1 m=13 as=0.271p ad=0.247p ps=1.88u pd=1.68u $ M1's current is 12.5 sink units, rounded up
+XMAS in gsa vss vss sg13_lv_nmos w=1.3u l=0.5u ng=1 m=13 as=0.271p ad=0.247p ps=1.88u pd=1.68u $ M1 carries 12.9 to 13.2 sink units at typical, slow and fast
 XCA ga vss cap_cmim w=16u l=16u $ the former branch's MIM area per um of gate, 0.38 pF
 
 * Branch B, on with divide1
@@ -21,7 +21,7 @@ XMB outb gb in vss sg13_lv_nmos w=128u l=0.13u ng=64 as=24.32p ad=24.92p ps=152.
 XRBA vdd rba vss rsil w=0.5u l=35.38u m=4 $ R1's rows four abreast, R1/4
 XRBB rba rbb vss rsil w=0.5u l=35.38u m=4
 XRBC rbb outb vss rsil w=0.5u l=35.38u m=4
-XMBS in gsb vss vss sg13_lv_nmos w=1.3u l=0.5u ng=1 m=50 as=0.271p ad=0.247p ps=1.88u pd=1.68u $ four times M1's 12.5 units
+XMBS in gsb vss vss sg13_lv_nmos w=1.3u l=0.5u ng=1 m=52 as=0.271p ad=0.247p ps=1.88u pd=1.68u $ four times M1 in sink units, 13.1 at slow (12.5 left 15 uA over at the input)
 XCB gb vss cap_cmim w=31u l=31u $ the same area per um of gate, 1.44 pF
 
 * Switch branch A by its gates
