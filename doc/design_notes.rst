@@ -832,7 +832,7 @@ Divider in two branches
   common-gate device at M1's current density with its drain on R1 over its
   width ratio and a sink of its own, switched by divide0 and divide1. Branch
   A is M1's size (32 um, 13 sink units) and branch B four times it (128 um,
-  50 units). M1 with its feedback shows about (1 + gm2*R1) times its own gm
+  52 units). M1 with its feedback shows about (1 + gm2*R1) times its own gm
   at the input, so with branches of x times M1's width in all it keeps about
   2/(2 + x) of the signal. ``bench/frontend.sp`` (schematic, 26 to 50 CPU
   seconds a corner) reads the share from the transimpedance at 1 kHz against
@@ -891,6 +891,20 @@ Divider in two branches
   points, and on its zeros M1 keeps 0.122 V and the follower's sink 0.100 V
   over VDSAT at slow (0.071 V before), the least of the seven. gm2*R1 in the
   dark is 0.88 to 1.01.
+
+  A branch whose sink carries less than the branch at M1's density leaves the
+  difference flowing into the input, as extra light would. M1 carries 12.8
+  to 13.2 sink units at typical, slow and fast. With 50 units on branch B,
+  B carried 15 uA more than its sink at slow, which moved the TIA output by
+  14 mV at code 2 (about 43 uA at the input), and the short fibre's logic
+  found rdac 16 codes above the mean code. The offset loop removes it, but
+  the pulse runs sit at the mean code, and on the long fibre at slow at code
+  2 and load 2 the tapped pulse's zeros lay only 21 mV below the threshold,
+  so the pre-cursor turned the tap and the lane bench stopped at its
+  tapped-pulse check. With 52 units the TIA output moves by 2.3, 4.2 and
+  -2.7 mV at code 2 at typical, slow and fast, and by up to 18 mV at the
+  crossings, where M1's density and the sink unit part (schematic,
+  ``bench/frontend.sp`` at the long fibre's mean).
 
   The steering does not fall in proportion to the share, because the first
   stage compresses near 0.43. On the short fibre at slow (lane bench level

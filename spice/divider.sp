@@ -13,7 +13,7 @@ XMA outa ga in vss sg13_lv_nmos w=32u l=0.13u ng=16 as=6.08p ad=6.68p ps=38.08u 
 XRAA vdd raa vss rsil w=0.5u l=35.38u $ R1's three rows
 XRAB raa rab vss rsil w=0.5u l=35.38u
 XRAC rab outa vss rsil w=0.5u l=35.38u
-XMAS in gsa vss vss sg13_lv_nmos w=1.3u l=0.5u ng=1 m=13 as=0.271p ad=0.247p ps=1.88u pd=1.68u $ M1 carries 12.9 to 13.2 sink units at typical, slow and fast
+XMAS in gsa vss vss sg13_lv_nmos w=1.3u l=0.5u ng=1 m=13 as=0.271p ad=0.247p ps=1.88u pd=1.68u $ M1 carries 12.8 to 13.2 sink units at typical, slow and fast
 XCA ga vss cap_cmim w=16u l=16u $ the former branch's MIM area per um of gate, 0.38 pF
 
 * Branch B, on with divide1
