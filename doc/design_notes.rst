@@ -834,7 +834,7 @@ Divider in two branches
   A is M1's size (32 um, 13 sink units) and branch B four times it (128 um,
   52 units). M1 with its feedback shows about (1 + gm2*R1) times its own gm
   at the input, so with branches of x times M1's width in all it keeps about
-  2/(2 + x) of the signal. ``bench/frontend.sp`` (schematic, 26 to 50 CPU
+  2/(2 + x) of the signal. ``bench/frontend.sp`` (schematic, 23 to 42 CPU
   seconds a corner) reads the share from the transimpedance at 1 kHz against
   code 0's at the short fibre's zeros, mean and ones (133.3, 333.3 and
   533.3 uA):
@@ -849,46 +849,46 @@ Divider in two branches
        - Front end at codes 1, 2, 3 (mW)
      * - typical
        - 0.671 (0.651 to 0.682)
-       - 0.338 (0.323 to 0.348)
-       - 0.290 (0.277 to 0.298)
-       - 1.17, 1.93, 2.20
+       - 0.338 (0.323 to 0.347)
+       - 0.290 (0.276 to 0.298)
+       - 1.17, 1.97, 2.24
      * - slow
        - 0.679 (0.656 to 0.688)
-       - 0.346 (0.329 to 0.355)
+       - 0.345 (0.329 to 0.354)
        - 0.297 (0.282 to 0.305)
-       - 1.01, 1.70, 1.95
+       - 1.01, 1.74, 1.98
      * - fast
        - 0.666 (0.647 to 0.678)
-       - 0.333 (0.320 to 0.343)
-       - 0.286 (0.274 to 0.294)
-       - 1.34, 2.19, 2.49
+       - 0.333 (0.319 to 0.342)
+       - 0.285 (0.273 to 0.294)
+       - 1.34, 2.24, 2.53
      * - ss, 0 C
        - 0.673 (0.650 to 0.684)
-       - 0.340 (0.323 to 0.349)
+       - 0.339 (0.322 to 0.349)
        - 0.291 (0.276 to 0.300)
-       - 1.01, 1.70, 1.94
+       - 1.01, 1.73, 1.97
      * - ff, 100 C
        - 0.671 (0.650 to 0.686)
-       - 0.339 (0.323 to 0.352)
-       - 0.291 (0.276 to 0.302)
-       - 1.13, 1.87, 2.15
+       - 0.338 (0.322 to 0.351)
+       - 0.290 (0.276 to 0.301)
+       - 1.13, 1.91, 2.18
      * - ss, passives bcs
        - 0.667 (0.642 to 0.680)
-       - 0.334 (0.315 to 0.345)
-       - 0.286 (0.269 to 0.296)
-       - 1.04, 1.73, 1.97
+       - 0.333 (0.314 to 0.344)
+       - 0.285 (0.269 to 0.295)
+       - 1.04, 1.77, 2.01
      * - ff, passives wcs
        - 0.678 (0.661 to 0.688)
-       - 0.346 (0.333 to 0.354)
+       - 0.345 (0.333 to 0.353)
        - 0.297 (0.286 to 0.304)
-       - 1.31, 2.16, 2.46
+       - 1.31, 2.20, 2.50
 
   The share is given at the mean, with its range from the ones to the zeros
   in brackets. It falls by 4.7, 7.3 and 7.5% from the zeros to the ones at
   slow, against 6.2% for the one-step divider (0.525 to 0.493) in the same
   deck. At code 2, the least division that the short fibre starts from, M2
-  keeps at least 0.829 of its bias on the short fibre's ones at the seven
-  points, and on its zeros M1 keeps 0.122 V and the follower's sink 0.100 V
+  keeps at least 0.833 of its bias on the short fibre's ones at the seven
+  points, and on its zeros M1 keeps 0.113 V and the follower's sink 0.092 V
   over VDSAT at slow (0.071 V before), the least of the seven. gm2*R1 in the
   dark is 0.88 to 1.01.
 
@@ -906,18 +906,19 @@ Divider in two branches
   crossings, where M1's density and the sink unit part (schematic,
   ``bench/frontend.sp`` at the long fibre's mean).
 
-  The steering does not fall in proportion to the share, because the first
-  stage compresses near 0.43. On the short fibre at slow (lane bench level
-  runs, extracted TIA) it steers 0.317 at code 2 and 0.277 at code 3, where
-  the shares would give 0.285 and 0.248. A branch B three times M1's width
-  would have given about 0.33 of the light at code 3 and left the stage
-  above 0.3, so B is four times M1.
+  The first stage's steering falls about as the share does. On the short
+  fibre at slow (lane bench level runs, extracted TIA) it steers 0.281 at
+  code 2 and 0.238 at code 3, where the shares alone, from 0.429 at the
+  one-step divider's 0.514, would give 0.289 and 0.248. With 50 units on
+  branch B the offset above raised these to 0.317 and 0.277. A branch B of
+  three times M1 would leave about 0.34 of the light at code 3, so the short
+  fibre at slow would sit near the 0.25 target with no step left.
 
   With both branches off, their source junctions and gate overlap add to
   the input node. At code 0 on the long fibre ``bench/frontend.sp`` gives a
-  bandwidth of 1.16 GHz at slow against 1.30 GHz with the one-step divider,
+  bandwidth of 1.15 GHz at slow against 1.30 GHz with the one-step divider,
   and 0.580 against 0.549 uA rms of noise (schematic). Code 0 now serves only
-  the weakest light, since the long fibre at 200 uA pp takes code 1 at slow.
+  the weakest light, since the long fibre at 200 uA pp takes code 1 or 2.
   When a branch is on its gm lowers the input resistance, so the input pole
   rises with it.
 
