@@ -278,10 +278,14 @@ it. Three codes of each mode cut the level where it would leave a stage's
 range: the divider ahead of the TIA's M1, the first CTLE stage's load code
 ahead of the second stage and the summers, and the summer gain code, which
 shunts the summers' outputs. The lane bench chooses them at each corner by a
-written rule on parked level runs. A first CTLE stage that steers more than
-0.3 of its current turns the divider on. A later stage above 0.3, or a one
-level beyond dlev's reach of 150 mV, lowers the load code, and at load 0 a
-one level beyond the reach takes the summers from gain code 2 to 1. The
+written rule on parked level runs. While the first CTLE stage steers more
+than 0.25 of its current, the divider code steps up, and the divider leaves
+M1 about 0.68, 0.35 and 0.30 of the light at codes 1, 2 and 3. Then a later
+stage above 0.27, or a one level beyond dlev's reach of 150 mV, lowers the
+load code, and at load 0 a one level beyond the reach takes the summers from
+gain code 2 to 1. The rule aims under the 0.3 budget because the first
+stage's gap rises steeply near it and a level run reads the summers a few
+percent lower than the superposition pulses. The
 summer gains come from ``bench/summer_tap.sp`` (schematic).
 
 .. list-table::
@@ -515,15 +519,15 @@ Front end, CTLE, slicers and DFE:
      - at least 58 at slow
      - extracted TIA (tia bench)
    * - TIA input noise to 1.6 GHz, ``.noise`` (uA rms)
-     - 0.59
-     - 0.60
-     - 0.60
+     - 0.61
+     - 0.63
+     - 0.62
      - at most 1.5 at slow (100 C)
      - extracted TIA (tia bench)
-   * - TIA transimpedance step with the divider on (dB)
-     - -5.91
-     - -5.76
-     - -6.01
+   * - TIA transimpedance step at divider codes 1, 2, 3 (dB)
+     - -3.46, -9.41, -10.74
+     - -3.36, -9.22, -10.53
+     - -3.52, -9.55, -10.89
      - none
      - extracted TIA (tia bench)
    * - CTLE peaking at 800 MHz, top code, worst load code, summers at gain code 2 (dB)

@@ -96,24 +96,25 @@ step, so its first CTLE stage steers past 0.3 at every corner (Design notes,
 Level plan, and `signoff/pending`).
 
 The tia bench drives the extracted TIA from the photodiode's 200 fF junction
-through pad_esd, with rdac at the short fibre's code and the divider on its
+through pad_esd, with rdac at the short fibre's code and the divider at its
 input and a ctle_stage as its load. It reads each node's capacitance with the
 other node held at AC ground, and gives the input pole as 1/(2 pi Rin Cin)
 with the feedback closed and the drain pole from the drain node's own
 conductance and capacitance. Its figures come from
-`signoff sim signoff/sumlux.toml tia --corner typical,slow,fast` (about 53 CPU
-seconds for the three corners).
+`signoff sim signoff/sumlux.toml tia --corner typical,slow,fast` (about 61 CPU
+seconds for the three corners), with the divider at code 0 unless a row says
+otherwise.
 
 | Figure | Typical | Slow | Fast | Limit | From |
 |---|---|---|---|---|---|
 | DC transimpedance, 350 fF at the input (dBOhm) | 56.90 | 59.43 | 55.09 | at least 58 at slow | extracted TIA |
-| Transimpedance step with the divider on (dB) | -5.91 | -5.76 | -6.01 | none | extracted TIA |
-| Input noise to 1.6 GHz, .noise (uA rms) | 0.59 | 0.60 | 0.60 | at most 1.5 at slow (100 C) | extracted TIA |
-| Bandwidth (GHz), no peaking | 1.27 | 1.01 | 1.46 | none | extracted TIA |
-| Input pole, drain pole (GHz) | 1.56, 1.22 | 1.26, 1.09 | 1.76, 1.38 | none | extracted TIA |
-| Input pole over drain pole | 1.28 | 1.16 | 1.27 | near 2 in the design (Design notes, Front end) | extracted TIA |
+| Transimpedance step at divider codes 1, 2, 3 (dB) | -3.46, -9.41, -10.74 | -3.36, -9.22, -10.53 | -3.52, -9.55, -10.89 | none | extracted TIA |
+| Input noise to 1.6 GHz, .noise (uA rms) | 0.61 | 0.63 | 0.62 | at most 1.5 at slow (100 C) | extracted TIA |
+| Bandwidth (GHz), no peaking | 1.16 | 0.92 | 1.33 | none | extracted TIA |
+| Input pole, drain pole (GHz) | 1.33, 1.22 | 1.08, 1.09 | 1.49, 1.39 | none | extracted TIA |
+| Input pole over drain pole | 1.09 | 0.99 | 1.07 | near 2 in the design (Design notes, Front end) | extracted TIA |
 | gm2*R1 | 0.93 | 0.98 | 0.90 | 0.8 to 1.25 (design budget) | extracted TIA |
-| Input node capacitance (fF) | 566 | 593 | 552 | none | extracted TIA |
+| Input node capacitance (fF) | 666 | 694 | 651 | none | extracted TIA |
 
 The lane figures come from the lane bench at each corner
 (`signoff sim signoff/sumlux.toml lane --corner typical,slow,fast`, about 33 to
