@@ -922,6 +922,93 @@ Divider in two branches
   When a branch is on its gm lowers the input resistance, so the input pole
   rises with it.
 
+Lane runs with the two-branch divider
+  The lane bench was run with the two-branch divider at one corner at a
+  time: the long-fibre lane at typical and fast (``signoff sim
+  signoff/sumlux.toml lane --corner typical`` and ``--corner fast``) and the
+  short-fibre lane at slow (``make lane-short``), all on the extracted TIA.
+  Each run chooses both fibres' codes and prints both fibres' levels from
+  its pulse runs, so the table covers the three corners:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Fibre, corner
+       - Divider, load, gain
+       - Steering of CTLE 1, CTLE 2, summers
+       - Gap at the TIA, then added by CTLE 1, CTLE 2, summers (%)
+       - M2 low share
+       - Noise-free inner eye (mV)
+       - Model opening (mV)
+     * - Long, typical
+       - 1, 2, 2
+       - 0.233, 0.235, 0.216
+       - 0.55, 0.68, 1.23, 0.62
+       - 0.862
+       - 83.9
+       - 56.91
+     * - Long, slow
+       - 2, 2, 2
+       - 0.148, 0.176, 0.213
+       - 0.24, 0.30, 0.30, 0.46
+       - 0.923
+       - 60.9
+       - 27.99
+     * - Long, fast
+       - 1, 3, 2
+       - 0.215, 0.265, 0.194
+       - 0.41, 0.44, 2.12, 0.60
+       - 0.879
+       - 78.7
+       - 48.96
+     * - Short, typical
+       - 2, 2, 2
+       - 0.242, 0.246, 0.223
+       - 1.01, -0.01, 1.09, 0.83
+       - 0.861
+       - 159.7
+       - 133.97
+     * - Short, slow
+       - 3, 1, 2
+       - 0.243, 0.224, 0.269
+       - 0.95, 0.37, 0.74, 1.06
+       - 0.868
+       - 162.4
+       - 134.38
+     * - Short, fast
+       - 2, 2, 2
+       - 0.240, 0.233, 0.168
+       - 0.76, 0.08, 1.32, 0.52
+       - 0.877
+       - 115.6
+       - 88.77
+
+  Every stage of both fibres steers 0.27 or less and adds 1.5% or less,
+  except the long fibre's second CTLE stage at fast, which steers 0.265 and
+  adds 2.12% at load 3. Load 2 would cut it but would scale the inner eye of
+  78.7 mV by about 0.75, under the 60 mV of the gain window, so that item
+  stays open (``signoff/pending``). The long fibre's inner eye at slow, at
+  divider code 2 and load 2, is 60.9 mV.
+
+  The short-fibre lane at slow carries 140 bits with no errors (rdac 149,
+  tap 7, dlev 50) and an inner eye of 150.90 mV against 162.79 mV from the
+  model on the same bits (7.88%), at 3.626 pJ/bit, in 15.4 minutes and 1826
+  CPU seconds. The long-fibre lane at fast carries 141 bits with no errors
+  (rdac 68, tap 11, dlev 20) and an inner eye of 71.69 mV against 78.80 mV
+  (9.92%), at 4.807 pJ/bit against 4.993 with the one-step divider, because
+  code 1 runs one M1's current where the one step ran two. It took 17.8
+  minutes and 2121 CPU seconds.
+
+  These runs are the fourth attempt at the short fibre's levels, after a
+  first-stage tail of 30 and 40 uA, the first stage's loads under vdd and
+  the summer gain step. Two earlier runs of the same lane at slow are kept
+  as figures. With the rule's targets at 0.3 and 50 sink units on branch B,
+  the short fibre took code 3 and load 1, its summers steered 0.310 and
+  added 1.57%, and the long fibre at code 1 and load 0 had its first stage
+  add 2.04% at 0.279 (0 errors in 140 bits, 2114 CPU seconds). With the
+  targets at 0.25 and 0.27, the long fibre took code 2 and the run stopped
+  at the tapped-pulse check (see the sink units above).
+
 Second CTLE stage in triode
   With the TIA linear, the short fibre's gap still grew from 1.6% after the
   first CTLE stage to 9.7% after the second at typical (lane bench pulses,
