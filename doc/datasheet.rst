@@ -175,11 +175,11 @@ addresses read as zero.
      - read, write
      - CTLE code [3:0], starting tap [14:8] in sign and magnitude, starting
        dlev [22:16], summer gain [25:24], first-stage load code [27:26], TIA
-       divider [29:28] (reset 0, 9, 55, 2, 1, 2)
+       divider [29:28] (reset 0, 6, 47, 2, 2, 2)
    * - 2
      - MODE_LONG
      - read, write
-     - As MODE_SHORT (reset 5, 13, 31, 2, 3, 1)
+     - As MODE_SHORT (reset 5, 11, 32, 2, 2, 1)
    * - 3
      - STATUS
      - read

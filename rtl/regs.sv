@@ -60,8 +60,8 @@ module regs (
     // input current past the TIA (M1 keeps about 0.68, 0.35 and 0.30 at codes 1 to 3).
     localparam logic [1:0] SHORT_GAIN   = 2'd2;
     localparam logic [1:0] LONG_GAIN    = 2'd2;
-    localparam logic [1:0] SHORT_LOAD   = 2'd1;
-    localparam logic [1:0] LONG_LOAD    = 2'd3;
+    localparam logic [1:0] SHORT_LOAD   = 2'd2;
+    localparam logic [1:0] LONG_LOAD    = 2'd2;
     localparam logic [1:0] SHORT_DIVIDE = 2'd2;
     localparam logic [1:0] LONG_DIVIDE  = 2'd1;
 
@@ -153,8 +153,8 @@ module regs (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             control     <= 2'b10;
-            mode_short  <= {SHORT_DIVIDE, SHORT_LOAD, SHORT_GAIN, 7'd55, 7'd9, 4'd0};
-            mode_long   <= {LONG_DIVIDE, LONG_LOAD, LONG_GAIN, 7'd31, 7'd13, 4'd5};
+            mode_short  <= {SHORT_DIVIDE, SHORT_LOAD, SHORT_GAIN, 7'd47, 7'd6, 4'd0};
+            mode_long   <= {LONG_DIVIDE, LONG_LOAD, LONG_GAIN, 7'd32, 7'd11, 4'd5};
             ctle        <= 4'd0;
             sgain       <= 2'd0;
             load        <= 2'd0;

@@ -165,8 +165,8 @@ counts as 16 errors, so a dead link can never read as error free.
 | Address | Name | Access | Fields |
 |---|---|---|---|
 | 0 | CTRL | read, write | run [0], long fibre [1] (reset 0b10) |
-| 1 | MODE_SHORT | read, write | CTLE code [3:0], starting tap [14:8] in sign and magnitude, starting dlev [22:16], summer gain [25:24], front-end load code [27:26], TIA divider [29:28] (reset 0, 9, 55, 2, 1, 2) |
-| 2 | MODE_LONG | read, write | As MODE_SHORT (reset 5, 13, 31, 2, 3, 1) |
+| 1 | MODE_SHORT | read, write | CTLE code [3:0], starting tap [14:8] in sign and magnitude, starting dlev [22:16], summer gain [25:24], front-end load code [27:26], TIA divider [29:28] (reset 0, 6, 47, 2, 2, 2) |
+| 2 | MODE_LONG | read, write | As MODE_SHORT (reset 5, 11, 32, 2, 2, 1) |
 | 3 | STATUS | read | State code [3:0], READY [4], FAULT [5], state code of the failed step [9:6], fault reason [11:10], fault DAC [14:12], flags [20:16], clipped [25:21], error threshold saturated [26] |
 | 4 | CODES | read | rdac [7:0], CTLE [11:8], summer gain [13:12], front-end load code [15:14], tap pins [22:16], dlev [29:23], TIA divider [31:30] |
 | 5 | TRIMS | read | Loop codes of d0 [7:0], d1 [15:8], e0 [23:16], e1 [31:24] |
@@ -174,9 +174,7 @@ counts as 16 errors, so a dead link can never read as error free.
 | 7 | THRESHOLDS | read | thr_d0 [7:0], thr_e0 [15:8], thr_d1 [23:16], thr_e1 [31:24] |
 
 The reset values of MODE_SHORT and MODE_LONG are the channel modes that the
-model gives at the typical corner (`model/params/typical.toml`), except the
-divider codes (long 1, short 2), which the lane bench has not yet chosen at
-typical with the two-branch divider. The summer
+model gives at the typical corner (`model/params/typical.toml`). The summer
 gain, load and divider codes after reset are the parameters `SHORT_GAIN`,
 `LONG_GAIN`, `SHORT_LOAD`, `LONG_LOAD`, `SHORT_DIVIDE` and `LONG_DIVIDE` at
 the top of `regs.sv`, which is the only place that you change them. The
