@@ -335,8 +335,8 @@ C x1.206 at slow and R x0.773 and C x0.794 at fast.
 | Routing DRC, antenna and unrouted nets | 0 | 0 | 0 |
 
 These come from `signoff sim signoff/sumlux.toml flow` on the logic with the
-two-bit divider field and the present reset values (7.5 minutes and 765 CPU
-seconds on a loaded machine), on the routed layout with the flow's RC
+two-bit divider field, run before the reset codes took the typical lane's
+choice (7.5 minutes and 765 CPU seconds on a loaded machine), on the routed layout with the flow's RC
 extraction scaled to each corner.
 
 ## Folders
