@@ -324,41 +324,43 @@ input from the lane bench's level runs, and the model's opening.
      - One level (mV)
      - Model opening at 1e-12 (mV)
    * - Long, typical
-     - 1, 3, 2
-     - 122.3
-     - 89.1
-     - 52.75
+     - 1, 2, 2
+     - 121.5
+     - 87.8
+     - 56.91
    * - Long, slow
-     - 1, 1, 2
-     - 122.4
-     - 84.0
-     - 43.82
+     - 2, 2, 2
+     - 101.7
+     - 71.6
+     - 27.99
    * - Long, fast
      - 1, 3, 2
-     - 82.1
-     - 61.1
-     - 29.59
+     - 107.3
+     - 81.0
+     - 48.96
    * - Short, typical
-     - 1, 1, 2
-     - 212.4
-     - 122.0
-     - 171.76
+     - 2, 2, 2
+     - 174.1
+     - 102.9
+     - 133.97
    * - Short, slow
-     - 1, 0, 1
-     - 79.0
-     - 46.2
-     - 55.74
+     - 3, 1, 2
+     - 181.5
+     - 113.2
+     - 134.38
    * - Short, fast
-     - 1, 1, 2
-     - 153.5
-     - 85.6
-     - 117.92
+     - 2, 2, 2
+     - 125.3
+     - 71.0
+     - 88.77
 
-A full pulse differs from four quarter pulses by 1.5 to 2.3% of the main
-cursor on the long fibre and by 3.9 to 6.8% on the short fibre (lane bench,
-rows superposition_long and superposition_short). The short fibre's first
-CTLE stage still steers 0.33 to 0.43 of its current, above the 0.3 that the
-level plan aims at, because the divider has one step.
+A full pulse differs from four quarter pulses by 1.3 to 3.6% of the main
+cursor on the long fibre and by 2.7 to 3.1% on the short fibre (lane bench,
+rows superposition_long and superposition_short). Every stage of both
+fibres steers 0.27 or less of its current, and every stage adds 1.5% or less
+of gap, except the long fibre's second CTLE stage at fast, which adds 2.12%
+at load 3. Load 2 would scale the long fibre's inner eye at fast, 78.7 mV in
+the model, by about 0.75, under the 60 mV of the gain window.
 
 Results
 -------
@@ -663,11 +665,12 @@ typical, slow and fast) are wider than the openings above.
 Limitations
 -----------
 
-The short fibre's light is twice the long fibre's, and the divider has one
-step, so the short fibre's first CTLE stage steers 0.33 to 0.43 of its
-current and its stages add up to 2.45% of gap each, above the 0.3 and 1.5%
-that the level plan aims at. Its superposition gap of 3.9 to 6.8% stays
-within the 10% row.
+The long fibre's second CTLE stage adds 2.12% of gap at fast, above the
+1.5% that the level plan aims at, because the next lower load code would
+leave the inner eye under 60 mV. Its superposition gap of 3.58% stays within
+the 10% row. With both divider branches off, the TIA's bandwidth is about 9%
+lower than with the former one-step divider, which only the weakest light
+uses.
 
 The channel modes reset to the codes chosen at typical. The logic does not
 choose the divider, load and gain codes from the level that arrives, so at

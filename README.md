@@ -79,21 +79,25 @@ M2's lowest current over the ones as a share of its bias, from the same runs.
 
 | Figure, long fibre | Typical | Slow | Fast | Target |
 |---|---|---|---|---|
-| Gap at the TIA output (%) | 0.31 | 0.36 | 0.23 | at most 1.5 |
-| Added by CTLE stage 1, stage 2, the summers (%) | 0.20, 0.86, 0.91 | 0.79, 0.23, 0.54 | 0.28, 0.77, 0.26 | at most 1.5 each |
-| Steering of CTLE stage 1, stage 2, the summers | 0.168, 0.240, 0.220 | 0.242, 0.230, 0.274 | 0.144, 0.181, 0.133 | at most 0.3 |
-| M2's lowest current over its bias | 0.893 | 0.883 | 0.906 | at least 1/3 |
+| Divider, load and summer gain codes | 1, 2, 2 | 2, 2, 2 | 1, 3, 2 | none |
+| Gap at the TIA output (%) | 0.55 | 0.24 | 0.41 | at most 1.5 |
+| Added by CTLE stage 1, stage 2, the summers (%) | 0.68, 1.23, 0.62 | 0.30, 0.30, 0.46 | 0.44, 2.12, 0.60 | at most 1.5 each, not met at fast |
+| Steering of CTLE stage 1, stage 2, the summers | 0.233, 0.235, 0.216 | 0.148, 0.176, 0.213 | 0.215, 0.265, 0.194 | at most 0.3 |
+| M2's lowest current over its bias | 0.862 | 0.923 | 0.879 | at least 1/3 |
 
 | Figure, short fibre | Typical | Slow | Fast | Target |
 |---|---|---|---|---|
-| Gap at the TIA output (%) | 1.09 | 1.44 | 0.64 | at most 2.5 |
-| Added by CTLE stage 1, stage 2, the summers (%) | 0.45, 1.91, 0.82 | 2.45, 1.09, 1.84 | 0.63, 2.12, 0.50 | at most 1.5 each, not met |
-| Steering of CTLE stage 1, stage 2, the summers | 0.345, 0.274, 0.249 | 0.429, 0.337, 0.414 | 0.325, 0.251, 0.180 | at most 0.3, not met |
-| M2's lowest current over its bias | 0.791 | 0.771 | 0.817 | at least 1/3 |
+| Divider, load and summer gain codes | 2, 2, 2 | 3, 1, 2 | 2, 2, 2 | none |
+| Gap at the TIA output (%) | 1.01 | 0.95 | 0.76 | at most 2.5 |
+| Added by CTLE stage 1, stage 2, the summers (%) | -0.01, 1.09, 0.83 | 0.37, 0.74, 1.06 | 0.08, 1.32, 0.52 | at most 1.5 each |
+| Steering of CTLE stage 1, stage 2, the summers | 0.242, 0.246, 0.223 | 0.243, 0.224, 0.269 | 0.240, 0.233, 0.168 | at most 0.3 |
+| M2's lowest current over its bias | 0.861 | 0.868 | 0.877 | at least 1/3 |
 
-The short fibre's light is twice the long fibre's, and the divider has one
-step, so its first CTLE stage steers past 0.3 at every corner (Design notes,
-Level plan, and `signoff/pending`).
+The figures come from the long-fibre lane at typical and fast and the
+short-fibre lane at slow (lane bench, extracted TIA), each of which prints
+both fibres' levels. The long fibre's second CTLE stage at fast adds 2.12%,
+because load 2 would leave its inner eye under 60 mV (Design notes, Lane
+runs with the two-branch divider, and `signoff/pending`).
 
 The tia bench drives the extracted TIA from the photodiode's 200 fF junction
 through pad_esd, with rdac at the short fibre's code and the divider at its
