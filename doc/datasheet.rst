@@ -377,7 +377,7 @@ the offset loop's residual offset and 3 ps rms of clock jitter, from
 superposed pulses. The model's eye on the lane's bits superposes the pulses
 as the bit-level model does.
 
-Long fibre at 200 uA pp, CTLE code 5, divider on:
+Long fibre at 200 uA pp, CTLE code 5, divider at code 1 or 2:
 
 .. list-table::
    :header-rows: 1
@@ -443,7 +443,7 @@ at -25 ps (69.75 mV against 66.88 mV at the chosen phase). At 50 uA pp at
 slow (``make lane-small``) the gain rule turns the divider off, and the lane
 gives 0 errors in 140 bits with an inner eye of 54.39 mV.
 
-Short fibre at 400 uA pp, CTLE code 0, divider on:
+Short fibre at 400 uA pp, CTLE code 0, divider at code 2 or 3:
 
 .. list-table::
    :header-rows: 1
@@ -455,9 +455,9 @@ Short fibre at 400 uA pp, CTLE code 0, divider on:
      - Limit
      - From
    * - Model opening at 1e-12 (mV)
-     - 171.76
-     - 55.74
-     - 117.92
+     - 133.97
+     - 134.38
+     - 88.77
      - at least 20 at slow
      - model (lane bench)
    * - Lane bit errors, codes from the logic
@@ -468,32 +468,32 @@ Short fibre at 400 uA pp, CTLE code 0, divider on:
      - extracted TIA (``make lane-short``)
    * - Lane inner eye at the slicer input (mV)
      - not run
-     - 69.92
+     - 150.90
      - not run
      - none
      - extracted TIA (``make lane-short``)
    * - Model eye on the same bits (mV)
      - not run
-     - 74.50
+     - 162.79
      - not run
      - none
      - model (``make lane-short``)
    * - Model against transistors, eye height (%)
      - not run
-     - 6.55
+     - 7.88
      - not run
      - at most 20
      - both (``make lane-short``)
    * - Energy (pJ/bit)
      - not run
-     - 3.139
+     - 3.626
      - not run
      - none at slow
      - extracted TIA (``make lane-short``)
-   * - Load and summer gain codes
-     - 1, 2
-     - 0, 1
-     - 1, 2
+   * - Divider, load and summer gain codes
+     - 2, 2, 2
+     - 3, 1, 2
+     - 2, 2, 2
      - none
      - lane bench's gain rule
    * - Codes found: rdac, tap, dlev

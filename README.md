@@ -133,10 +133,11 @@ With the slice linear, the model's eye on the lane's bits from superposed
 pulses agrees with the transistors within 12%, so row model_agreement and the
 bit-level model that trains the logic both superpose pulses, and the figure
 with the static curve is printed beside it. The recorded short-fibre lane at slow
-(`make lane-short`, extracted TIA, divider on, load 0, gain code 1, codes from
-the logic: rdac 154, tap 6, dlev 23) gives 0 errors in 140 bits and an inner
-eye of 69.92 mV, against 74.50 mV from the model on the same bits (6.55%), and
-its eye is `doc/lane_eye_short.png`. The phase sweep at slow (`make phase-sweep`, extracted TIA) gives 0 errors at
+(`make lane-short`, extracted TIA, divider code 3, load 1, gain code 2, codes
+from the logic: rdac 149, tap 7, dlev 50) gives 0 errors in 140 bits and an
+inner eye of 150.90 mV, against 162.79 mV from the model on the same bits
+(7.88%), at 3.626 pJ/bit, and its eye is `doc/lane_eye_short.png`. The phase
+sweep and the 50 uA pp lane below ran with the one-step divider. The phase sweep at slow (`make phase-sweep`, extracted TIA) gives 0 errors at
 all nine phases from -100 to +100 ps, and the eye peaks at -25 ps (69.75
 against 66.88 mV at the chosen phase), within the 25 ps that the design review
 asks for, while the model's eye peaks at the chosen phase
