@@ -1078,7 +1078,8 @@ Linear TIA at the corners and crossings
   the linear TIA at the three corners and the four crossings. The table gives
   M2's lowest current over the ones as a share of its bias, and the VDS less
   VDSAT of M1 and of the follower's sink on a run of zeros, with rdac at each
-  fibre's code and the divider on for the short fibre.
+  fibre's code and the one-step divider on for the short fibre (see Divider in
+  two branches for the present divider).
 
   .. list-table::
      :header-rows: 1
