@@ -281,7 +281,7 @@ shunts the summers' outputs. The lane bench chooses them at each corner by a
 written rule on parked level runs. While the first CTLE stage steers more
 than 0.25 of its current, the divider code steps up, and the divider leaves
 M1 about 0.68, 0.35 and 0.30 of the light at codes 1, 2 and 3. Then a later
-stage above 0.27, or a one level beyond dlev's reach of 150 mV, lowers the
+stage above 0.28, or a one level beyond dlev's reach of 150 mV, lowers the
 load code, and at load 0 a one level beyond the reach takes the summers from
 gain code 2 to 1. The rule aims under the 0.3 budget because the first
 stage's gap rises steeply near it and a level run reads the summers a few

@@ -1035,7 +1035,7 @@ Gain chosen for the level that arrives
   returns to 3. A divider code whose share of the light (0.68, 0.35 and 0.30
   of code 0's at codes 1 to 3) would leave the steering more than a tenth
   above 0.25 is skipped, as for the load code below. Then a later stage
-  above 0.27, or a one level beyond dlev's reach (150 mV), lowers the first
+  above 0.28, or a one level beyond dlev's reach (150 mV), lowers the first
   stage's load code, and once that is at 0, a one level beyond the reach
   takes the summers from gain code 2 to 1. The gain code shunts the summer's
   output, so it does not move the summer's steering (0.374 at code 2 and

@@ -40,9 +40,9 @@ PULSE_TAP_LEAST = 4
 # 92 codes (127 less the worst trim of the slicer bench) at the lowest threshold LSB.
 # The targets sit under the 0.3 budget. On the long fibre at slow the first stage added 2.04%
 # of gap at 0.279 and 0.79% at 0.242, and on the short fibre at slow a level run read the
-# summers at 0.297 where the superposition pulses at the model's tap read 0.310.
+# summers at 0.297 where the superposition pulses at the model's tap read 0.310, 4% more.
 FIRST_STAGE_TARGET = 0.25
-LATER_STAGE_TARGET = 0.27
+LATER_STAGE_TARGET = 0.28
 REACH_MV = 150.0
 
 # Level at each first-stage load code over the level at code 3, from the level runs at slow.

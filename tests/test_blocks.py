@@ -240,7 +240,7 @@ def test_gain_choice_steps_the_load_until_every_stage_is_in_range():
     choice = blocks.GainChoice("long", {"gain": 2, "divide": 0, "load": 3})
     choice.judge(level_records(0.2, 0.33, 0.32))
     assert choice.setting() == (0, 2) and not choice.done
-    choice.judge(level_records(0.2, 0.25, 0.28))
+    choice.judge(level_records(0.2, 0.25, 0.29))
     assert choice.setting() == (0, 1) and not choice.done
     choice.judge(level_records(0.2, 0.2, 0.26))
     assert choice.setting() == (0, 1) and choice.done
