@@ -38,10 +38,11 @@ PULSE_TAP_LEAST = 4
 # Gain choice: from the mode's own setting down, the first whose stages all steer at most their
 # target share of the pair current and whose one level lies inside dlev's reach, which is
 # 92 codes (127 less the worst trim of the slicer bench) at the lowest threshold LSB.
-# The targets sit under the 0.3 budget. On the long fibre at slow the first stage added 2.04%
-# of gap at 0.279 and 0.79% at 0.242, and on the short fibre at slow a level run read the
-# summers at 0.297 where the superposition pulses at the model's tap read 0.310, 4% more.
-FIRST_STAGE_TARGET = 0.25
+# The targets sit 4% under the 0.3 budget, because on the short fibre at slow a level run read
+# the summers at 0.297 where the superposition pulses at the model's tap read 0.310. A first-stage
+# target of 0.25 took the long fibre at slow to divider code 2, where its front-end noise rose
+# from 1.75 to 2.40 mV rms and the logic bench's quarter-light case at slow failed its check.
+FIRST_STAGE_TARGET = 0.28
 LATER_STAGE_TARGET = 0.28
 REACH_MV = 150.0
 

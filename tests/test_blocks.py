@@ -265,11 +265,11 @@ def test_gain_choice_steps_the_divider_for_the_first_stage():
     choice = blocks.GainChoice("long", {"gain": 2, "divide": 0, "load": 2})
     choice.judge(level_records(0.35, 0.1, 0.1))
     assert choice.setting() == (1, 3) and not choice.done
-    choice.judge(level_records(0.26, 0.1, 0.1))
+    choice.judge(level_records(0.29, 0.1, 0.1))
     assert choice.setting() == (2, 3) and not choice.done
-    choice.judge(level_records(0.26, 0.1, 0.1))
+    choice.judge(level_records(0.29, 0.1, 0.1))
     assert choice.setting() == (3, 3) and not choice.done
-    choice.judge(level_records(0.26, 0.1, 0.1))
+    choice.judge(level_records(0.29, 0.1, 0.1))
     assert choice.done and choice.setting() == (3, 3)
 
 
