@@ -279,13 +279,12 @@ range: the divider ahead of the TIA's M1, the first CTLE stage's load code
 ahead of the second stage and the summers, and the summer gain code, which
 shunts the summers' outputs. The lane bench chooses them at each corner by a
 written rule on parked level runs. While the first CTLE stage steers more
-than 0.25 of its current, the divider code steps up, and the divider leaves
+than 0.28 of its current, the divider code steps up, and the divider leaves
 M1 about 0.68, 0.35 and 0.30 of the light at codes 1, 2 and 3. Then a later
 stage above 0.28, or a one level beyond dlev's reach of 150 mV, lowers the
 load code, and at load 0 a one level beyond the reach takes the summers from
-gain code 2 to 1. The rule aims under the 0.3 budget because the first
-stage's gap rises steeply near it and a level run reads the summers a few
-percent lower than the superposition pulses. The
+gain code 2 to 1. The rule aims 4% under the 0.3 budget because a level run
+reads the summers a few percent lower than the superposition pulses. The
 summer gains come from ``bench/summer_tap.sp`` (schematic).
 
 .. list-table::

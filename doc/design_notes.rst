@@ -1031,19 +1031,23 @@ Gain chosen for the level that arrives
   gain at each corner by a written rule (``model/blocks.py``, GainChoice).
   Each step is a parked level run, with a lone one and then eight ones, that
   prints the steering of each stage and the one level. While the first CTLE
-  stage steers more than 0.25, the divider code steps up and the load code
+  stage steers more than 0.28, the divider code steps up and the load code
   returns to 3. A divider code whose share of the light (0.68, 0.35 and 0.30
   of code 0's at codes 1 to 3) would leave the steering more than a tenth
-  above 0.25 is skipped, as for the load code below. Then a later stage
+  above 0.28 is skipped, as for the load code below. Then a later stage
   above 0.28, or a one level beyond dlev's reach (150 mV), lowers the first
   stage's load code, and once that is at 0, a one level beyond the reach
   takes the summers from gain code 2 to 1. The gain code shunts the summer's
   output, so it does not move the summer's steering (0.374 at code 2 and
-  0.406 at code 1 on the short fibre at slow). The targets sit under the
-  0.3 budget for two reasons. The first stage's gap rises steeply near it
-  (2.04% added at 0.279 on the long fibre at slow, 0.79% at 0.242), and a
-  level run reads the summers lower than the superposition pulses at the
-  model's tap (0.297 against 0.310 on the short fibre at slow). Each level run takes about 39 CPU seconds at slow with the extracted
+  0.406 at code 1 on the short fibre at slow). The target of 0.28 sits 4%
+  under the 0.3 budget, because a level run reads the summers lower than the
+  superposition pulses at the model's tap (0.297 against 0.310 on the short
+  fibre at slow). A tighter first-stage target of 0.25 was tried, because
+  the long fibre's first stage at slow had added 2.04% of gap at 0.279 in a
+  run with the divider's sink offset below. It took the long fibre at slow
+  to divider code 2, where the front-end noise at the slicer rose from 1.75
+  to 2.40 mV rms, and the logic bench's case of a quarter of the light on
+  the 200 uA pp codes at slow then ended in errors at CHECK. Each level run takes about 39 CPU seconds at slow with the extracted
   TIA (one run timed alone). The logic then trains with the chosen codes,
   which the channel-mode register carries (load [27:26] and divide [29:28]
   of each mode).
