@@ -388,9 +388,9 @@ Long fibre at 200 uA pp, CTLE code 5, divider at code 1 or 2:
      - Limit
      - From
    * - Model opening at 1e-12 (mV)
-     - 52.75
-     - 43.82
-     - 29.59
+     - 56.91
+     - 52.99
+     - 48.96
      - at least 20 at slow
      - model (lane bench)
    * - Lane bit errors, codes from the logic
@@ -400,39 +400,39 @@ Long fibre at 200 uA pp, CTLE code 5, divider at code 1 or 2:
      - 0 in at least 127
      - extracted TIA (lane bench)
    * - Lane inner eye at the slicer input, at the sampling instant (mV)
-     - 76.84
-     - 66.88
-     - 54.52
+     - 78.05
+     - 74.58
+     - 71.69
      - none
      - extracted TIA (lane bench)
    * - Model eye on the same bits, tap, rdac and instant (mV)
-     - 83.08
-     - 74.75
-     - 59.06
+     - 83.96
+     - 82.18
+     - 78.80
      - none
      - model (lane bench)
    * - Model against transistors, eye height (%)
-     - 8.12
-     - 11.78
-     - 8.33
+     - 7.57
+     - 10.19
+     - 9.92
      - at most 20
      - both (lane bench)
    * - Energy, TIA to deserialiser with clock buffers (pJ/bit)
-     - 3.967
-     - 3.136
-     - 4.993
+     - 3.786
+     - 2.976
+     - 4.807
      - at most 16 at typical (stretch 10)
      - extracted TIA (lane bench)
-   * - Load and summer gain codes
-     - 3, 2
-     - 1, 2
-     - 3, 2
+   * - Divider, load and summer gain codes
+     - 1, 2, 2
+     - 1, 0, 2
+     - 1, 3, 2
      - none
      - lane bench's gain rule
    * - Codes found: rdac, tap, dlev
-     - 83, 13, 27
-     - 87, 9, 34
-     - 72, 9, 17
+     - 74, 11, 29
+     - 80, 9, 36
+     - 68, 11, 20
      - none
      - logic on the model (lane bench)
 

@@ -923,12 +923,11 @@ Divider in two branches
   rises with it.
 
 Lane runs with the two-branch divider
-  The lane bench was run with the two-branch divider at one corner at a
-  time: the long-fibre lane at typical and fast (``signoff sim
-  signoff/sumlux.toml lane --corner typical`` and ``--corner fast``) and the
-  short-fibre lane at slow (``make lane-short``), all on the extracted TIA.
-  Each run chooses both fibres' codes and prints both fibres' levels from
-  its pulse runs, so the table covers the three corners:
+  The lane bench was run on the long fibre at typical, slow and fast
+  (``signoff sim signoff/sumlux.toml lane --corner typical``, and so on) and
+  on the short fibre at slow (``make lane-short``), all on the extracted TIA,
+  with the gain rule at 0.28. Each run chooses both fibres' codes and prints
+  both fibres' levels from its pulse runs:
 
   .. list-table::
      :header-rows: 1
@@ -948,12 +947,12 @@ Lane runs with the two-branch divider
        - 83.9
        - 56.91
      * - Long, slow
-       - 2, 2, 2
-       - 0.148, 0.176, 0.213
-       - 0.24, 0.30, 0.30, 0.46
-       - 0.923
-       - 60.9
-       - 27.99
+       - 1, 0, 2
+       - 0.279, 0.218, 0.259
+       - 0.61, 2.04, 0.53, 0.80
+       - 0.849
+       - 82.1
+       - 52.99
      * - Long, fast
        - 1, 3, 2
        - 0.215, 0.265, 0.194
@@ -983,31 +982,32 @@ Lane runs with the two-branch divider
        - 115.6
        - 88.77
 
-  Every stage of both fibres steers 0.27 or less and adds 1.5% or less,
-  except the long fibre's second CTLE stage at fast, which steers 0.265 and
-  adds 2.12% at load 3. Load 2 would cut it but would scale the inner eye of
-  78.7 mV by about 0.75, under the 60 mV of the gain window, so that item
-  stays open (``signoff/pending``). The long fibre's inner eye at slow, at
-  divider code 2 and load 2, is 60.9 mV.
+  Every stage of the short fibre meets 0.3 and 1.5% at the three corners.
+  The long fibre's first stage at slow adds 2.04% at 0.279 (code 1, load 0)
+  and its second stage at fast 2.12% at 0.265 (code 1, load 3), so those two
+  stay open (``signoff/pending``). Load 2 at fast would scale the inner eye
+  of 78.7 mV by about 0.75, under the 60 mV of the gain window.
 
-  The short-fibre lane at slow carries 140 bits with no errors (rdac 149,
-  tap 7, dlev 50) and an inner eye of 150.90 mV against 162.79 mV from the
-  model on the same bits (7.88%), at 3.626 pJ/bit, in 15.4 minutes and 1826
-  CPU seconds. The long-fibre lane at fast carries 141 bits with no errors
-  (rdac 68, tap 11, dlev 20) and an inner eye of 71.69 mV against 78.80 mV
-  (9.92%), at 4.807 pJ/bit against 4.993 with the one-step divider, because
-  code 1 runs one M1's current where the one step ran two. It took 17.8
-  minutes and 2121 CPU seconds.
+  The long-fibre lanes carry 141 bits with no errors at each corner, with
+  inner eyes of 78.05, 74.58 and 71.69 mV against 83.96, 82.18 and 78.80 mV
+  from the model (7.57, 10.19 and 9.92%) at 3.786, 2.976 and 4.807 pJ/bit
+  at typical, slow and fast (4.993 pJ/bit at fast with the one-step
+  divider, because code 1 runs one M1's current where the one step ran
+  two). They took 15.4, 14.2 and 17.8 minutes and 1903, 1799 and 2121 CPU
+  seconds. The short-fibre lane at slow carries 140 bits with no errors
+  (rdac 149, tap 7, dlev 50) and an inner eye of 150.90 mV against
+  162.79 mV (7.88%), at 3.626 pJ/bit, in 15.4 minutes and 1826 CPU seconds.
 
   These runs are the fourth attempt at the short fibre's levels, after a
   first-stage tail of 30 and 40 uA, the first stage's loads under vdd and
-  the summer gain step. Two earlier runs of the same lane at slow are kept
-  as figures. With the rule's targets at 0.3 and 50 sink units on branch B,
-  the short fibre took code 3 and load 1, its summers steered 0.310 and
-  added 1.57%, and the long fibre at code 1 and load 0 had its first stage
-  add 2.04% at 0.279 (0 errors in 140 bits, 2114 CPU seconds). With the
-  targets at 0.25 and 0.27, the long fibre took code 2 and the run stopped
-  at the tapped-pulse check (see the sink units above).
+  the summer gain step. Earlier runs of the same bench at slow are kept as
+  figures. With the targets at 0.3 and 50 sink units on branch B, the short
+  fibre took code 3 and load 1 and its summers steered 0.310 and added
+  1.57% (2114 CPU seconds). With targets of 0.25 and 0.27, the run stopped
+  at the tapped-pulse check (see the sink units above). With 52 units and
+  targets of 0.25 and 0.28, the long fibre took code 2 and load 3 at slow
+  and met every stage (0 errors in 141 bits, inner eye 72.79 mV, 1717 CPU
+  seconds), but the logic bench's quarter-light case at slow then failed.
 
 Second CTLE stage in triode
   With the TIA linear, the short fibre's gap still grew from 1.6% after the

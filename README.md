@@ -51,23 +51,23 @@ of clock jitter.
 | Figure | Typical | Slow | Fast | Limit | From |
 |---|---|---|---|---|---|
 | Lane bit errors, codes from the logic | 0 in 141 | 0 in 141 | 0 in 141 | 0 in at least 127 | extracted TIA |
-| Lane inner eye at the slicer input, at the sampling instant (mV) | 76.84 | 66.88 | 54.52 | none | extracted TIA |
-| Model eye on the same bits, tap, rdac and instant, superposed pulses (mV) | 83.08 | 74.75 | 59.06 | none | model |
-| Model against transistors, eye height (%) | 8.12 | 11.78 | 8.33 | at most 20 | both |
-| The same with the static curve (%) | 7.98 | 11.44 | 7.82 | none | both |
-| Energy, TIA to deserialiser with clock buffers (pJ/bit) | 3.967 | 3.136 | 4.993 | 16 (stretch 10), typical; 5 at every corner (own row) | extracted TIA |
+| Lane inner eye at the slicer input, at the sampling instant (mV) | 78.05 | 74.58 | 71.69 | none | extracted TIA |
+| Model eye on the same bits, tap, rdac and instant, superposed pulses (mV) | 83.96 | 82.18 | 78.80 | none | model |
+| Model against transistors, eye height (%) | 7.57 | 10.19 | 9.92 | at most 20 | both |
+| The same with the static curve (%) | 7.39 | 8.96 | 9.37 | none | both |
+| Energy, TIA to deserialiser with clock buffers (pJ/bit) | 3.786 | 2.976 | 4.807 | 16 (stretch 10), typical; 5 at every corner (own row) | extracted TIA |
 | Tap loop, slicer clock to the other summer within 10% (ps) | 372 | 519 | 273 | within the 625 ps UI | schematic |
 | Sample delay, bench edge to sampling instant (ps) | 109.6 | 149.1 | 84.6 | none | schematic |
-| Long fibre's codes chosen: divider, load, summer gain | 1, 3, 2 | 1, 1, 2 | 1, 3, 2 | none | lane bench's gain rule |
-| Short fibre's codes chosen: divider, load, summer gain | 1, 1, 2 | 1, 0, 1 | 1, 1, 2 | none | lane bench's gain rule |
-| Codes found on the long fibre: rdac, tap, dlev (CTLE 5) | 83, 13, 27 | 87, 9, 34 | 72, 9, 17 | none | logic on the model |
-| TIA output common mode, signal and replica (V) | 0.848, 0.848 | 0.674, 0.673 | 0.972, 0.971 | none | extracted TIA |
-| Long fibre opening at 1e-12 (mV) | 52.75 | 43.82 | 29.59 | at least 20 at slow, and at every corner (own row) | model |
-| Short fibre opening at 1e-12, 400 uA pp (mV) | 171.76 | 55.74 | 117.92 | at least 20 at slow, and at every corner (own row) | model |
+| Long fibre's codes chosen: divider, load, summer gain | 1, 2, 2 | 1, 0, 2 | 1, 3, 2 | none | lane bench's gain rule |
+| Short fibre's codes chosen: divider, load, summer gain | 2, 2, 2 | 3, 1, 2 | 2, 2, 2 | none | lane bench's gain rule |
+| Codes found on the long fibre: rdac, tap, dlev (CTLE 5) | 74, 11, 29 | 80, 9, 36 | 68, 11, 20 | none | logic on the model |
+| TIA output common mode, signal and replica (V) | 0.849, 0.848 | 0.673, 0.673 | 0.971, 0.971 | none | extracted TIA |
+| Long fibre opening at 1e-12 (mV) | 56.91 | 52.99 | 48.96 | at least 20 at slow, and at every corner (own row) | model |
+| Short fibre opening at 1e-12, 400 uA pp (mV) | 133.97 | 134.38 | 88.77 | at least 20 at slow, and at every corner (own row) | model |
 | Slicer decision noise (mV rms) | 0.86 | 1.04 | 1.28 | none | schematic |
-| Superposition gap, long and short fibre (% of the main cursor) | 2.28, 4.27 | 1.92, 6.82 | 1.54, 3.89 | at most 10 (own rows) | schematic blocks, extracted TIA |
-| First post-cursor left behind a one, long (lane) and short (pulses) (%) | 1.58, 0.91 | 3.06, 0.01 | 1.63, 0.70 | at most 10 (own rows) | both |
-| First post-cursor left behind a zero, long (lane) and short (pulses) (%) | 2.07, 0.06 | 4.23, 1.00 | 1.63, 0.13 | at most 10 (own rows) | both |
+| Superposition gap, long and short fibre (% of the main cursor) | 3.08, 2.92 | 3.98, 3.12 | 3.58, 2.68 | at most 10 (own rows) | schematic blocks, extracted TIA |
+| First post-cursor left behind a one, long (lane) and short (pulses) (%) | 0.23, 0.15 | 0.99, 0.08 | 2.35, 0.74 | at most 10 (own rows) | both |
+| First post-cursor left behind a zero, long (lane) and short (pulses) (%) | 0.72, 0.70 | 3.17, 0.77 | 1.91, 0.15 | at most 10 (own rows) | both |
 | Error decision's kick at the data slicer's input (mV) | 0.01 | 0.00 | 0.03 | at most 5 (own row) | schematic |
 
 The superposition gap is a full pulse against four quarter pulses at the
@@ -79,11 +79,11 @@ M2's lowest current over the ones as a share of its bias, from the same runs.
 
 | Figure, long fibre | Typical | Slow | Fast | Target |
 |---|---|---|---|---|
-| Divider, load and summer gain codes | 1, 2, 2 | 2, 2, 2 | 1, 3, 2 | none |
-| Gap at the TIA output (%) | 0.55 | 0.24 | 0.41 | at most 1.5 |
-| Added by CTLE stage 1, stage 2, the summers (%) | 0.68, 1.23, 0.62 | 0.30, 0.30, 0.46 | 0.44, 2.12, 0.60 | at most 1.5 each, not met at fast |
-| Steering of CTLE stage 1, stage 2, the summers | 0.233, 0.235, 0.216 | 0.148, 0.176, 0.213 | 0.215, 0.265, 0.194 | at most 0.3 |
-| M2's lowest current over its bias | 0.862 | 0.923 | 0.879 | at least 1/3 |
+| Divider, load and summer gain codes | 1, 2, 2 | 1, 0, 2 | 1, 3, 2 | none |
+| Gap at the TIA output (%) | 0.55 | 0.61 | 0.41 | at most 1.5 |
+| Added by CTLE stage 1, stage 2, the summers (%) | 0.68, 1.23, 0.62 | 2.04, 0.53, 0.80 | 0.44, 2.12, 0.60 | at most 1.5 each, not met at slow and fast |
+| Steering of CTLE stage 1, stage 2, the summers | 0.233, 0.235, 0.216 | 0.279, 0.218, 0.259 | 0.215, 0.265, 0.194 | at most 0.3 |
+| M2's lowest current over its bias | 0.862 | 0.849 | 0.879 | at least 1/3 |
 
 | Figure, short fibre | Typical | Slow | Fast | Target |
 |---|---|---|---|---|
@@ -93,11 +93,10 @@ M2's lowest current over the ones as a share of its bias, from the same runs.
 | Steering of CTLE stage 1, stage 2, the summers | 0.242, 0.246, 0.223 | 0.243, 0.224, 0.269 | 0.240, 0.233, 0.168 | at most 0.3 |
 | M2's lowest current over its bias | 0.861 | 0.868 | 0.877 | at least 1/3 |
 
-The figures come from the long-fibre lane at typical and fast and the
-short-fibre lane at slow (lane bench, extracted TIA), each of which prints
-both fibres' levels. The long fibre's second CTLE stage at fast adds 2.12%,
-because load 2 would leave its inner eye under 60 mV (Design notes, Lane
-runs with the two-branch divider, and `signoff/pending`).
+The figures come from the long-fibre lane at each corner (lane bench,
+extracted TIA), which prints both fibres' levels. The long fibre's first
+CTLE stage at slow adds 2.04% and its second stage at fast 2.12% (Design
+notes, Lane runs with the two-branch divider, and `signoff/pending`).
 
 The tia bench drives the extracted TIA from the photodiode's 200 fF junction
 through pad_esd, with rdac at the short fibre's code and the divider at its
