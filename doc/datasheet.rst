@@ -248,23 +248,23 @@ its rail on both fibres at every corner.
      - Mode: CTLE, divider, load, gain, starting tap, starting dlev
      - Found: rdac, tap, dlev
    * - Long, 200 uA pp, typical
-     - 5, 1, 3, 2, 13, 31
-     - 83, 13, 27
+     - 5, 1, 2, 2, 11, 32
+     - 74, 11, 29
    * - Long, slow
-     - 5, 1, 1, 2, 9, 36
-     - 87, 9, 34
+     - 5, 1, 0, 2, 9, 39
+     - 80, 9, 36
    * - Long, fast
-     - 5, 1, 3, 2, 9, 18
-     - 72, 9, 17
+     - 5, 1, 3, 2, 11, 24
+     - 68, 11, 20
    * - Short, 400 uA pp, typical
-     - 0, 1, 1, 2, 9, 55
-     - 144, 9, 55
+     - 0, 2, 2, 2, 6, 47
+     - 136, 6, 44
    * - Short, slow
-     - 0, 1, 0, 1, 6, 25
-     - 154, 6, 23
+     - 0, 3, 1, 2, 7, 54
+     - 149, 7, 50
    * - Short, fast
-     - 0, 1, 1, 2, 4, 35
-     - 130, 4, 34
+     - 0, 2, 2, 2, 5, 28
+     - 121, 5, 27
 
 The logic bench also switches the mode from each fibre to the other at READY
 at every corner, and during CAL_SLICER and CAL_REPLICA at typical, and each
@@ -496,9 +496,9 @@ Short fibre at 400 uA pp, CTLE code 0, divider at code 2 or 3:
      - none
      - lane bench's gain rule
    * - Codes found: rdac, tap, dlev
-     - 144, 9, 55
-     - 154, 6, 23
-     - 130, 4, 34
+     - 136, 6, 44
+     - 149, 7, 50
+     - 121, 5, 27
      - none
      - logic on the model (logic bench)
 
