@@ -353,13 +353,14 @@ input from the lane bench's level runs, and the model's opening.
      - 71.0
      - 88.77
 
-A full pulse differs from four quarter pulses by 1.3 to 3.6% of the main
+A full pulse differs from four quarter pulses by 3.1 to 4.0% of the main
 cursor on the long fibre and by 2.7 to 3.1% on the short fibre (lane bench,
 rows superposition_long and superposition_short). Every stage of both
-fibres steers 0.27 or less of its current, and every stage adds 1.5% or less
-of gap, except the long fibre's second CTLE stage at fast, which adds 2.12%
-at load 3. Load 2 would scale the long fibre's inner eye at fast, 78.7 mV in
-the model, by about 0.75, under the 60 mV of the gain window.
+fibres steers 0.28 or less of its current, and every stage adds 1.5% or less
+of gap, except two of the long fibre's. Its first CTLE stage adds 2.04% at
+slow (divider code 1), and its second stage adds 2.12% at fast (load 3),
+because load 2 would scale its inner eye at fast, 78.7 mV in the model, by
+about 0.75, under the 60 mV of the gain window.
 
 Results
 -------
@@ -664,12 +665,11 @@ typical, slow and fast) are wider than the openings above.
 Limitations
 -----------
 
-The long fibre's second CTLE stage adds 2.12% of gap at fast, above the
-1.5% that the level plan aims at, because the next lower load code would
-leave the inner eye under 60 mV. Its superposition gap of 3.58% stays within
-the 10% row. With both divider branches off, the TIA's bandwidth is about 9%
-lower than with the former one-step divider, which only the weakest light
-uses.
+The long fibre's first CTLE stage adds 2.04% of gap at slow and its second
+stage 2.12% at fast, above the 1.5% that the level plan aims at. Its
+superposition gap of 3.1 to 4.0% stays within the 10% row. With both
+divider branches off, the TIA's bandwidth is about 9% lower than with the
+former one-step divider, which only the weakest light uses.
 
 The channel modes reset to the codes chosen at typical. The logic does not
 choose the divider, load and gain codes from the level that arrives, so at
