@@ -7,8 +7,9 @@ multimode fibre to its pad, give it complementary 800 MHz clocks and a 20 uA
 reference, and it delivers 16-bit words at 100 MHz. The photocurrent enters a
 common-gate TIA with a PMOS active feedback, and a replica TIA makes the signal
 pseudo-differential. A current DAC (rdac) at the signal TIA's input removes
-the mean photocurrent, and a switched divider beside it takes about half of
-the light when the level would overdrive the CTLE. Two capacitively degenerated stages form the CTLE, and a
+the mean photocurrent, and a divider of two switched branches beside it takes
+a third, two thirds or 70% of the light when the level would overdrive the
+CTLE. Two capacitively degenerated stages form the CTLE, and a
 half-rate one-tap DFE feeds StrongARM data and error slicers. A CMOS 1:8
 deserialiser brings their decisions to 200 MHz, and the logic forms the words,
 trains every code and checks PRBS7 before it reports READY.
@@ -77,9 +78,9 @@ Analog slice (``spice/slice.sp``):
    * - rs0, rs1, cs0, cs1
      - in
      - CTLE code {rs1 rs0 cs1 cs0}
-   * - divide
+   * - divide0, divide1
      - in
-     - TIA input divider, high for about 6 dB less transimpedance
+     - TIA input divider code, 0 for the full transimpedance and 3 for the least
    * - load0, load1
      - in
      - Load code of the first CTLE stage, 0 the lowest gain and 3 the highest
@@ -174,11 +175,11 @@ addresses read as zero.
      - read, write
      - CTLE code [3:0], starting tap [14:8] in sign and magnitude, starting
        dlev [22:16], summer gain [25:24], first-stage load code [27:26], TIA
-       divider [28] (reset 0, 9, 55, 2, 1, 1)
+       divider [29:28] (reset 0, 6, 47, 2, 2, 2)
    * - 2
      - MODE_LONG
      - read, write
-     - As MODE_SHORT (reset 5, 13, 31, 2, 3, 1)
+     - As MODE_SHORT (reset 5, 11, 32, 2, 2, 1)
    * - 3
      - STATUS
      - read
@@ -189,7 +190,7 @@ addresses read as zero.
      - CODES
      - read
      - rdac [7:0], CTLE [11:8], summer gain [13:12], load code [15:14], tap
-       pins [22:16], dlev [30:24], TIA divider [31]
+       pins [22:16], dlev [29:23], TIA divider [31:30]
    * - 5
      - TRIMS
      - read
@@ -247,23 +248,23 @@ its rail on both fibres at every corner.
      - Mode: CTLE, divider, load, gain, starting tap, starting dlev
      - Found: rdac, tap, dlev
    * - Long, 200 uA pp, typical
-     - 5, 1, 3, 2, 13, 31
-     - 83, 13, 27
+     - 5, 1, 2, 2, 11, 32
+     - 74, 11, 29
    * - Long, slow
-     - 5, 1, 1, 2, 9, 36
-     - 87, 9, 34
+     - 5, 1, 0, 2, 9, 39
+     - 80, 9, 36
    * - Long, fast
-     - 5, 1, 3, 2, 9, 18
-     - 72, 9, 17
+     - 5, 1, 3, 2, 11, 24
+     - 68, 11, 20
    * - Short, 400 uA pp, typical
-     - 0, 1, 1, 2, 9, 55
-     - 144, 9, 55
+     - 0, 2, 2, 2, 6, 47
+     - 136, 6, 44
    * - Short, slow
-     - 0, 1, 0, 1, 6, 25
-     - 154, 6, 23
+     - 0, 3, 1, 2, 7, 54
+     - 149, 7, 50
    * - Short, fast
-     - 0, 1, 1, 2, 4, 35
-     - 130, 4, 34
+     - 0, 2, 2, 2, 5, 28
+     - 121, 5, 27
 
 The logic bench also switches the mode from each fibre to the other at READY
 at every corner, and during CAL_SLICER and CAL_REPLICA at typical, and each
@@ -277,10 +278,13 @@ it. Three codes of each mode cut the level where it would leave a stage's
 range: the divider ahead of the TIA's M1, the first CTLE stage's load code
 ahead of the second stage and the summers, and the summer gain code, which
 shunts the summers' outputs. The lane bench chooses them at each corner by a
-written rule on parked level runs. A first CTLE stage that steers more than
-0.3 of its current turns the divider on. A later stage above 0.3, or a one
-level beyond dlev's reach of 150 mV, lowers the load code, and at load 0 a
-one level beyond the reach takes the summers from gain code 2 to 1. The
+written rule on parked level runs. While the first CTLE stage steers more
+than 0.28 of its current, the divider code steps up, and the divider leaves
+M1 about 0.68, 0.35 and 0.30 of the light at codes 1, 2 and 3. Then a later
+stage above 0.28, or a one level beyond dlev's reach of 150 mV, lowers the
+load code, and at load 0 a one level beyond the reach takes the summers from
+gain code 2 to 1. The rule aims 4% under the 0.3 budget because a level run
+reads the summers a few percent lower than the superposition pulses. The
 summer gains come from ``bench/summer_tap.sp`` (schematic).
 
 .. list-table::
@@ -319,41 +323,44 @@ input from the lane bench's level runs, and the model's opening.
      - One level (mV)
      - Model opening at 1e-12 (mV)
    * - Long, typical
-     - 1, 3, 2
-     - 122.3
-     - 89.1
-     - 52.75
+     - 1, 2, 2
+     - 121.5
+     - 87.8
+     - 56.91
    * - Long, slow
-     - 1, 1, 2
-     - 122.4
-     - 84.0
-     - 43.82
+     - 2, 2, 2
+     - 101.7
+     - 71.6
+     - 27.99
    * - Long, fast
      - 1, 3, 2
-     - 82.1
-     - 61.1
-     - 29.59
+     - 107.3
+     - 81.0
+     - 48.96
    * - Short, typical
-     - 1, 1, 2
-     - 212.4
-     - 122.0
-     - 171.76
+     - 2, 2, 2
+     - 174.1
+     - 102.9
+     - 133.97
    * - Short, slow
-     - 1, 0, 1
-     - 79.0
-     - 46.2
-     - 55.74
+     - 3, 1, 2
+     - 181.5
+     - 113.2
+     - 134.38
    * - Short, fast
-     - 1, 1, 2
-     - 153.5
-     - 85.6
-     - 117.92
+     - 2, 2, 2
+     - 125.3
+     - 71.0
+     - 88.77
 
-A full pulse differs from four quarter pulses by 1.5 to 2.3% of the main
-cursor on the long fibre and by 3.9 to 6.8% on the short fibre (lane bench,
-rows superposition_long and superposition_short). The short fibre's first
-CTLE stage still steers 0.33 to 0.43 of its current, above the 0.3 that the
-level plan aims at, because the divider has one step.
+A full pulse differs from four quarter pulses by 3.1 to 4.0% of the main
+cursor on the long fibre and by 2.7 to 3.1% on the short fibre (lane bench,
+rows superposition_long and superposition_short). Every stage of both
+fibres steers 0.28 or less of its current, and every stage adds 1.5% or less
+of gap, except two of the long fibre's. Its first CTLE stage adds 2.04% at
+slow (divider code 1), and its second stage adds 2.12% at fast (load 3),
+because load 2 would scale its inner eye at fast, 78.7 mV in the model, by
+about 0.75, under the 60 mV of the gain window.
 
 Results
 -------
@@ -370,7 +377,7 @@ the offset loop's residual offset and 3 ps rms of clock jitter, from
 superposed pulses. The model's eye on the lane's bits superposes the pulses
 as the bit-level model does.
 
-Long fibre at 200 uA pp, CTLE code 5, divider on:
+Long fibre at 200 uA pp, CTLE code 5, divider at code 1 or 2:
 
 .. list-table::
    :header-rows: 1
@@ -382,9 +389,9 @@ Long fibre at 200 uA pp, CTLE code 5, divider on:
      - Limit
      - From
    * - Model opening at 1e-12 (mV)
-     - 52.75
-     - 43.82
-     - 29.59
+     - 56.91
+     - 52.99
+     - 48.96
      - at least 20 at slow
      - model (lane bench)
    * - Lane bit errors, codes from the logic
@@ -394,39 +401,39 @@ Long fibre at 200 uA pp, CTLE code 5, divider on:
      - 0 in at least 127
      - extracted TIA (lane bench)
    * - Lane inner eye at the slicer input, at the sampling instant (mV)
-     - 76.84
-     - 66.88
-     - 54.52
+     - 78.05
+     - 74.58
+     - 71.69
      - none
      - extracted TIA (lane bench)
    * - Model eye on the same bits, tap, rdac and instant (mV)
-     - 83.08
-     - 74.75
-     - 59.06
+     - 83.96
+     - 82.18
+     - 78.80
      - none
      - model (lane bench)
    * - Model against transistors, eye height (%)
-     - 8.12
-     - 11.78
-     - 8.33
+     - 7.57
+     - 10.19
+     - 9.92
      - at most 20
      - both (lane bench)
    * - Energy, TIA to deserialiser with clock buffers (pJ/bit)
-     - 3.967
-     - 3.136
-     - 4.993
+     - 3.786
+     - 2.976
+     - 4.807
      - at most 16 at typical (stretch 10)
      - extracted TIA (lane bench)
-   * - Load and summer gain codes
-     - 3, 2
-     - 1, 2
-     - 3, 2
+   * - Divider, load and summer gain codes
+     - 1, 2, 2
+     - 1, 0, 2
+     - 1, 3, 2
      - none
      - lane bench's gain rule
    * - Codes found: rdac, tap, dlev
-     - 83, 13, 27
-     - 87, 9, 34
-     - 72, 9, 17
+     - 74, 11, 29
+     - 80, 9, 36
+     - 68, 11, 20
      - none
      - logic on the model (lane bench)
 
@@ -436,7 +443,7 @@ at -25 ps (69.75 mV against 66.88 mV at the chosen phase). At 50 uA pp at
 slow (``make lane-small``) the gain rule turns the divider off, and the lane
 gives 0 errors in 140 bits with an inner eye of 54.39 mV.
 
-Short fibre at 400 uA pp, CTLE code 0, divider on:
+Short fibre at 400 uA pp, CTLE code 0, divider at code 2 or 3:
 
 .. list-table::
    :header-rows: 1
@@ -448,9 +455,9 @@ Short fibre at 400 uA pp, CTLE code 0, divider on:
      - Limit
      - From
    * - Model opening at 1e-12 (mV)
-     - 171.76
-     - 55.74
-     - 117.92
+     - 133.97
+     - 134.38
+     - 88.77
      - at least 20 at slow
      - model (lane bench)
    * - Lane bit errors, codes from the logic
@@ -461,38 +468,38 @@ Short fibre at 400 uA pp, CTLE code 0, divider on:
      - extracted TIA (``make lane-short``)
    * - Lane inner eye at the slicer input (mV)
      - not run
-     - 69.92
+     - 150.90
      - not run
      - none
      - extracted TIA (``make lane-short``)
    * - Model eye on the same bits (mV)
      - not run
-     - 74.50
+     - 162.79
      - not run
      - none
      - model (``make lane-short``)
    * - Model against transistors, eye height (%)
      - not run
-     - 6.55
+     - 7.88
      - not run
      - at most 20
      - both (``make lane-short``)
    * - Energy (pJ/bit)
      - not run
-     - 3.139
+     - 3.626
      - not run
      - none at slow
      - extracted TIA (``make lane-short``)
-   * - Load and summer gain codes
-     - 1, 2
-     - 0, 1
-     - 1, 2
+   * - Divider, load and summer gain codes
+     - 2, 2, 2
+     - 3, 1, 2
+     - 2, 2, 2
      - none
      - lane bench's gain rule
    * - Codes found: rdac, tap, dlev
-     - 144, 9, 55
-     - 154, 6, 23
-     - 130, 4, 34
+     - 136, 6, 44
+     - 149, 7, 50
+     - 121, 5, 27
      - none
      - logic on the model (logic bench)
 
@@ -514,15 +521,15 @@ Front end, CTLE, slicers and DFE:
      - at least 58 at slow
      - extracted TIA (tia bench)
    * - TIA input noise to 1.6 GHz, ``.noise`` (uA rms)
-     - 0.59
-     - 0.60
-     - 0.60
+     - 0.61
+     - 0.63
+     - 0.62
      - at most 1.5 at slow (100 C)
      - extracted TIA (tia bench)
-   * - TIA transimpedance step with the divider on (dB)
-     - -5.91
-     - -5.76
-     - -6.01
+   * - TIA transimpedance step at divider codes 1, 2, 3 (dB)
+     - -3.46, -9.41, -10.74
+     - -3.36, -9.22, -10.53
+     - -3.52, -9.55, -10.89
      - none
      - extracted TIA (tia bench)
    * - CTLE peaking at 800 MHz, top code, worst load code, summers at gain code 2 (dB)
@@ -602,9 +609,9 @@ The worst residual, 9.12 mV on e1 in sample 10, sits at the threshold DAC's
 midscale carry (code 128).
 
 The logic, routed by the kit's stock OpenROAD flow with a 5% derate, closes
-at a 10 ns period with 0.639 ns of setup and 0.267 ns of hold slack at slow,
-1.964 and 0.102 ns at fast, and no routing, antenna or unrouted-net violation
-(``make flow``, routed layout with the flow's RC extraction scaled to the
+at a 10 ns period with 0.790 ns of setup and 0.214 ns of hold slack at slow,
+1.971 and 0.100 ns at fast, and no routing, antenna or unrouted-net violation
+(``signoff sim signoff/sumlux.toml flow``, routed layout with the flow's RC extraction scaled to the
 maximum wire RC at slow and the minimum at fast).
 
 Plots
@@ -658,11 +665,11 @@ typical, slow and fast) are wider than the openings above.
 Limitations
 -----------
 
-The short fibre's light is twice the long fibre's, and the divider has one
-step, so the short fibre's first CTLE stage steers 0.33 to 0.43 of its
-current and its stages add up to 2.45% of gap each, above the 0.3 and 1.5%
-that the level plan aims at. Its superposition gap of 3.9 to 6.8% stays
-within the 10% row.
+The long fibre's first CTLE stage adds 2.04% of gap at slow and its second
+stage 2.12% at fast, above the 1.5% that the level plan aims at. Its
+superposition gap of 3.1 to 4.0% stays within the 10% row. With both
+divider branches off, the TIA's bandwidth is about 9% lower than with the
+former one-step divider, which only the weakest light uses.
 
 The channel modes reset to the codes chosen at typical. The logic does not
 choose the divider, load and gain codes from the level that arrives, so at

@@ -823,6 +823,192 @@ M1 had no headroom on the short fibre's zeros
   0.741 V and the first CTLE tail at 0.229 V, now rows of their own (cold
   deck, extracted TIA).
 
+Divider in two branches
+  With the one step of about half, the short fibre's first CTLE stage still
+  steered 0.345, 0.429 and 0.325 of its current at typical, slow and fast,
+  and the long fibre's steered 0.312 at fast without the divider, so the
+  step that it needed cost the eye at fast (59.0 mV in the model against the
+  60 mV of the gain window). The divider now has two branches, each a
+  common-gate device at M1's current density with its drain on R1 over its
+  width ratio and a sink of its own, switched by divide0 and divide1. Branch
+  A is M1's size (32 um, 13 sink units) and branch B four times it (128 um,
+  52 units). M1 with its feedback shows about (1 + gm2*R1) times its own gm
+  at the input, so with branches of x times M1's width in all it keeps about
+  2/(2 + x) of the signal. ``bench/frontend.sp`` (schematic, 23 to 42 CPU
+  seconds a corner) reads the share from the transimpedance at 1 kHz against
+  code 0's at the short fibre's zeros, mean and ones (133.3, 333.3 and
+  533.3 uA):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Code 1
+       - Code 2
+       - Code 3
+       - Front end at codes 1, 2, 3 (mW)
+     * - typical
+       - 0.671 (0.651 to 0.682)
+       - 0.338 (0.323 to 0.347)
+       - 0.290 (0.276 to 0.298)
+       - 1.17, 1.97, 2.24
+     * - slow
+       - 0.679 (0.656 to 0.688)
+       - 0.345 (0.329 to 0.354)
+       - 0.297 (0.282 to 0.305)
+       - 1.01, 1.74, 1.98
+     * - fast
+       - 0.666 (0.647 to 0.678)
+       - 0.333 (0.319 to 0.342)
+       - 0.285 (0.273 to 0.294)
+       - 1.34, 2.24, 2.53
+     * - ss, 0 C
+       - 0.673 (0.650 to 0.684)
+       - 0.339 (0.322 to 0.349)
+       - 0.291 (0.276 to 0.300)
+       - 1.01, 1.73, 1.97
+     * - ff, 100 C
+       - 0.671 (0.650 to 0.686)
+       - 0.338 (0.322 to 0.351)
+       - 0.290 (0.276 to 0.301)
+       - 1.13, 1.91, 2.18
+     * - ss, passives bcs
+       - 0.667 (0.642 to 0.680)
+       - 0.333 (0.314 to 0.344)
+       - 0.285 (0.269 to 0.295)
+       - 1.04, 1.77, 2.01
+     * - ff, passives wcs
+       - 0.678 (0.661 to 0.688)
+       - 0.345 (0.333 to 0.353)
+       - 0.297 (0.286 to 0.304)
+       - 1.31, 2.20, 2.50
+
+  The share is given at the mean, with its range from the ones to the zeros
+  in brackets. It falls by 4.7, 7.3 and 7.5% from the zeros to the ones at
+  slow, against 6.2% for the one-step divider (0.525 to 0.493) in the same
+  deck. At code 2, the least division that the short fibre starts from, M2
+  keeps at least 0.833 of its bias on the short fibre's ones at the seven
+  points, and on its zeros M1 keeps 0.113 V and the follower's sink 0.092 V
+  over VDSAT at slow (0.071 V before), the least of the seven. gm2*R1 in the
+  dark is 0.88 to 1.01.
+
+  A branch whose sink carries less than the branch at M1's density leaves the
+  difference flowing into the input, as extra light would. M1 carries 12.8
+  to 13.2 sink units at typical, slow and fast. With 50 units on branch B,
+  B carried 15 uA more than its sink at slow, which moved the TIA output by
+  14 mV at code 2 (about 43 uA at the input), and the short fibre's logic
+  found rdac 16 codes above the mean code. The offset loop removes it, but
+  the pulse runs sit at the mean code, and on the long fibre at slow at code
+  2 and load 2 the tapped pulse's zeros lay only 21 mV below the threshold,
+  so the pre-cursor turned the tap and the lane bench stopped at its
+  tapped-pulse check. With 52 units the TIA output moves by 2.3, 4.2 and
+  -2.7 mV at code 2 at typical, slow and fast, and by up to 18 mV at the
+  crossings, where M1's density and the sink unit part (schematic,
+  ``bench/frontend.sp`` at the long fibre's mean).
+
+  The first stage's steering falls about as the share does. On the short
+  fibre at slow (lane bench level runs, extracted TIA) it steers 0.281 at
+  code 2 and 0.238 at code 3, where the shares alone, from 0.429 at the
+  one-step divider's 0.514, would give 0.289 and 0.248. With 50 units on
+  branch B the offset above raised these to 0.317 and 0.277. A branch B of
+  three times M1 would leave about 0.34 of the light at code 3, so the short
+  fibre at slow would sit near the 0.25 target with no step left.
+
+  With both branches off, their source junctions and gate overlap add to
+  the input node. At code 0 on the long fibre ``bench/frontend.sp`` gives a
+  bandwidth of 1.15 GHz at slow against 1.30 GHz with the one-step divider,
+  and 0.580 against 0.549 uA rms of noise (schematic). Code 0 now serves only
+  the weakest light, since the long fibre at 200 uA pp takes code 1 or 2.
+  When a branch is on its gm lowers the input resistance, so the input pole
+  rises with it.
+
+Lane runs with the two-branch divider
+  The lane bench was run on the long fibre at typical, slow and fast
+  (``signoff sim signoff/sumlux.toml lane --corner typical``, and so on) and
+  on the short fibre at slow (``make lane-short``), all on the extracted TIA,
+  with the gain rule at 0.28. Each run chooses both fibres' codes and prints
+  both fibres' levels from its pulse runs:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Fibre, corner
+       - Divider, load, gain
+       - Steering of CTLE 1, CTLE 2, summers
+       - Gap at the TIA, then added by CTLE 1, CTLE 2, summers (%)
+       - M2 low share
+       - Noise-free inner eye (mV)
+       - Model opening (mV)
+     * - Long, typical
+       - 1, 2, 2
+       - 0.233, 0.235, 0.216
+       - 0.55, 0.68, 1.23, 0.62
+       - 0.862
+       - 83.9
+       - 56.91
+     * - Long, slow
+       - 1, 0, 2
+       - 0.279, 0.218, 0.259
+       - 0.61, 2.04, 0.53, 0.80
+       - 0.849
+       - 82.1
+       - 52.99
+     * - Long, fast
+       - 1, 3, 2
+       - 0.215, 0.265, 0.194
+       - 0.41, 0.44, 2.12, 0.60
+       - 0.879
+       - 78.7
+       - 48.96
+     * - Short, typical
+       - 2, 2, 2
+       - 0.242, 0.246, 0.223
+       - 1.01, -0.01, 1.09, 0.83
+       - 0.861
+       - 159.7
+       - 133.97
+     * - Short, slow
+       - 3, 1, 2
+       - 0.243, 0.224, 0.269
+       - 0.95, 0.37, 0.74, 1.06
+       - 0.868
+       - 162.4
+       - 134.38
+     * - Short, fast
+       - 2, 2, 2
+       - 0.240, 0.233, 0.168
+       - 0.76, 0.08, 1.32, 0.52
+       - 0.877
+       - 115.6
+       - 88.77
+
+  Every stage of the short fibre meets 0.3 and 1.5% at the three corners.
+  The long fibre's first stage at slow adds 2.04% at 0.279 (code 1, load 0)
+  and its second stage at fast 2.12% at 0.265 (code 1, load 3), so those two
+  stay open (``signoff/pending``). Load 2 at fast would scale the inner eye
+  of 78.7 mV by about 0.75, under the 60 mV of the gain window.
+
+  The long-fibre lanes carry 141 bits with no errors at each corner, with
+  inner eyes of 78.05, 74.58 and 71.69 mV against 83.96, 82.18 and 78.80 mV
+  from the model (7.57, 10.19 and 9.92%) at 3.786, 2.976 and 4.807 pJ/bit
+  at typical, slow and fast (4.993 pJ/bit at fast with the one-step
+  divider, because code 1 runs one M1's current where the one step ran
+  two). They took 15.4, 14.2 and 17.8 minutes and 1903, 1799 and 2121 CPU
+  seconds. The short-fibre lane at slow carries 140 bits with no errors
+  (rdac 149, tap 7, dlev 50) and an inner eye of 150.90 mV against
+  162.79 mV (7.88%), at 3.626 pJ/bit, in 15.4 minutes and 1826 CPU seconds.
+
+  These runs are the fourth attempt at the short fibre's levels, after a
+  first-stage tail of 30 and 40 uA, the first stage's loads under vdd and
+  the summer gain step. Earlier runs of the same bench at slow are kept as
+  figures. With the targets at 0.3 and 50 sink units on branch B, the short
+  fibre took code 3 and load 1 and its summers steered 0.310 and added
+  1.57% (2114 CPU seconds). With targets of 0.25 and 0.27, the run stopped
+  at the tapped-pulse check (see the sink units above). With 52 units and
+  targets of 0.25 and 0.28, the long fibre took code 2 and load 3 at slow
+  and met every stage (0 errors in 141 bits, inner eye 72.79 mV, 1717 CPU
+  seconds), but the logic bench's quarter-light case at slow then failed.
+
 Second CTLE stage in triode
   With the TIA linear, the short fibre's gap still grew from 1.6% after the
   first CTLE stage to 9.7% after the second at typical (lane bench pulses,
@@ -844,16 +1030,27 @@ Gain chosen for the level that arrives
   moves about 2.5 to 1 from slow to fast. The lane bench therefore chooses the
   gain at each corner by a written rule (``model/blocks.py``, GainChoice).
   Each step is a parked level run, with a lone one and then eight ones, that
-  prints the steering of each stage and the one level. A first CTLE stage
-  above 0.3 turns the divider on. A later stage above 0.3, or a one level
-  beyond dlev's reach (150 mV), lowers the first stage's load code, and once
-  that is at 0, a one level beyond the reach takes the summers from gain code
-  2 to 1. The gain code shunts the summer's output, so it does not move the
-  summer's steering (0.374 at code 2 and 0.406 at code 1 on the short fibre at
-  slow). Each level run takes about 39 CPU seconds at slow with the extracted
+  prints the steering of each stage and the one level. While the first CTLE
+  stage steers more than 0.28, the divider code steps up and the load code
+  returns to 3. A divider code whose share of the light (0.68, 0.35 and 0.30
+  of code 0's at codes 1 to 3) would leave the steering more than a tenth
+  above 0.28 is skipped, as for the load code below. Then a later stage
+  above 0.28, or a one level beyond dlev's reach (150 mV), lowers the first
+  stage's load code, and once that is at 0, a one level beyond the reach
+  takes the summers from gain code 2 to 1. The gain code shunts the summer's
+  output, so it does not move the summer's steering (0.374 at code 2 and
+  0.406 at code 1 on the short fibre at slow). The target of 0.28 sits 4%
+  under the 0.3 budget, because a level run reads the summers lower than the
+  superposition pulses at the model's tap (0.297 against 0.310 on the short
+  fibre at slow). A tighter first-stage target of 0.25 was tried, because
+  the long fibre's first stage at slow had added 2.04% of gap at 0.279 in a
+  run with the divider's sink offset below. It took the long fibre at slow
+  to divider code 2, where the front-end noise at the slicer rose from 1.75
+  to 2.40 mV rms, and the logic bench's case of a quarter of the light on
+  the 200 uA pp codes at slow then ended in errors at CHECK. Each level run takes about 39 CPU seconds at slow with the extracted
   TIA (one run timed alone). The logic then trains with the chosen codes,
-  which the channel-mode register carries (load [27:26] and divide [28] of
-  each mode).
+  which the channel-mode register carries (load [27:26] and divide [29:28]
+  of each mode).
 
 Gain rule ran its level runs one after another
   On the short fibre at slow the rule stepped through load codes 3, 2, 1 and
@@ -910,7 +1107,8 @@ Linear TIA at the corners and crossings
   the linear TIA at the three corners and the four crossings. The table gives
   M2's lowest current over the ones as a share of its bias, and the VDS less
   VDSAT of M1 and of the follower's sink on a run of zeros, with rdac at each
-  fibre's code and the divider on for the short fibre.
+  fibre's code and the one-step divider on for the short fibre (see Divider in
+  two branches for the present divider).
 
   .. list-table::
      :header-rows: 1

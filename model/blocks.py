@@ -35,10 +35,15 @@ TAP_STOP = 6e-9
 # least at this code so that the step stands clear of the clock ripple.
 PULSE_TAP_LEAST = 4
 
-# Gain choice: from the mode's own setting down, the first whose stages all steer at most
-# STEERING_LIMIT of their pair current and whose one level lies inside dlev's reach, which is
-# 92 codes (127 less the worst trim of the slicer bench) at the lowest threshold LSB
-STEERING_LIMIT = 0.3
+# Gain choice: from the mode's own setting down, the first whose stages all steer at most their
+# target share of the pair current and whose one level lies inside dlev's reach, which is
+# 92 codes (127 less the worst trim of the slicer bench) at the lowest threshold LSB.
+# The targets sit 4% under the 0.3 budget, because on the short fibre at slow a level run read
+# the summers at 0.297 where the superposition pulses at the model's tap read 0.310. A first-stage
+# target of 0.25 took the long fibre at slow to divider code 2, where its front-end noise rose
+# from 1.75 to 2.40 mV rms and the logic bench's quarter-light case at slow failed its check.
+FIRST_STAGE_TARGET = 0.28
+LATER_STAGE_TARGET = 0.28
 REACH_MV = 150.0
 
 # Level at each first-stage load code over the level at code 3, from the level runs at slow.
@@ -46,6 +51,10 @@ REACH_MV = 150.0
 # more than CLEAR_MARGIN, so that it runs fewer level runs in turn.
 LOAD_SCALE = (0.50, 0.60, 0.75, 1.0)
 CLEAR_MARGIN = 1.1
+
+# Share of the signal current that M1 keeps at each divider code, from bench/frontend.sp at
+# slow on the short fibre's mean light. The gain choice skips divider codes in the same way.
+DIVIDE_SHARE = (1.0, 0.68, 0.35, 0.30)
 
 # Light sweep of the static curve, as a fraction of pp above the light's low level. It reaches
 # past both levels, so that sums of cursors beyond them stay on measured points.
@@ -85,7 +94,7 @@ def code_pins(codes):
     tap = codes["tap"]
     pins = bits_of(codes["rdac"], 8) + bits_of(codes["ctle"], 4)
     pins += bits_of(abs(tap), 6) + ["vdd" if tap < 0 else "vss"] + ["vss"] + bits_of(codes["gain"], 2)
-    pins += bits_of(codes["divide"], 1) + bits_of(codes["load"], 2)
+    pins += bits_of(codes["divide"], 2) + bits_of(codes["load"], 2)
     for name in ("thr_d0", "thr_e0", "thr_d1", "thr_e1"):
         pins += bits_of(codes[name], 8, signed=True)
     return pins
@@ -510,9 +519,10 @@ class GainChoice:
     """The written gain rule, one parked level run a step, from a mode's own setting toward less gain.
 
     The divider is the only cut ahead of the first CTLE stage, so a first stage that steers too
-    far turns it on. Otherwise each step lowers the first stage's load code, and once that is at
-    its lowest, a one level beyond dlev's reach takes the summers from gain code 2 to 1. The
-    gain code shunts the summer's output, so it moves the level but not the summer's steering.
+    far steps the divider code up, with the load code back at its top. Otherwise each step lowers
+    the first stage's load code, and once that is at its lowest, a one level beyond dlev's reach
+    takes the summers from gain code 2 to 1. The gain code shunts the summer's output, so it
+    moves the level but not the summer's steering.
     """
 
     def __init__(self, fibre, mode):
@@ -533,9 +543,14 @@ class GainChoice:
                            "main_mv": main,
                            "one_level_mv": level, **{f"steering_{stage}": value for stage, value in steering.items()}})
         later = [stage for stage in steering if stage != "ctle1"]
-        if steering["ctle1"] > STEERING_LIMIT and self.mode["divide"] == 0:
-            self.mode.update(divide=1, load=3)
-        elif (any(steering[stage] > STEERING_LIMIT for stage in later) or level > REACH_MV) and self.mode["load"] > 0:
+        divide = self.mode["divide"]
+        if steering["ctle1"] > FIRST_STAGE_TARGET and divide < len(DIVIDE_SHARE) - 1:
+            target = divide + 1
+            while (target < len(DIVIDE_SHARE) - 1 and steering["ctle1"] * DIVIDE_SHARE[target] / DIVIDE_SHARE[divide]
+                   > FIRST_STAGE_TARGET * CLEAR_MARGIN):
+                target += 1
+            self.mode.update(divide=target, load=3)
+        elif (any(steering[stage] > LATER_STAGE_TARGET for stage in later) or level > REACH_MV) and self.mode["load"] > 0:
             load = self.mode["load"]
             target = load - 1
             while target > 0 and self.fails_clearly(steering, later, level, LOAD_SCALE[target] / LOAD_SCALE[load]):
@@ -550,7 +565,7 @@ class GainChoice:
     def fails_clearly(steering, later, level, scale):
         """Whether a later stage's steering or the one level, scaled, would fail by more than CLEAR_MARGIN."""
         worst = max(steering[stage] for stage in later)
-        return worst * scale > STEERING_LIMIT * CLEAR_MARGIN or level * scale > REACH_MV * CLEAR_MARGIN
+        return worst * scale > LATER_STAGE_TARGET * CLEAR_MARGIN or level * scale > REACH_MV * CLEAR_MARGIN
 
     def report(self):
         lines = []

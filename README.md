@@ -51,23 +51,23 @@ of clock jitter.
 | Figure | Typical | Slow | Fast | Limit | From |
 |---|---|---|---|---|---|
 | Lane bit errors, codes from the logic | 0 in 141 | 0 in 141 | 0 in 141 | 0 in at least 127 | extracted TIA |
-| Lane inner eye at the slicer input, at the sampling instant (mV) | 76.84 | 66.88 | 54.52 | none | extracted TIA |
-| Model eye on the same bits, tap, rdac and instant, superposed pulses (mV) | 83.08 | 74.75 | 59.06 | none | model |
-| Model against transistors, eye height (%) | 8.12 | 11.78 | 8.33 | at most 20 | both |
-| The same with the static curve (%) | 7.98 | 11.44 | 7.82 | none | both |
-| Energy, TIA to deserialiser with clock buffers (pJ/bit) | 3.967 | 3.136 | 4.993 | 16 (stretch 10), typical; 5 at every corner (own row) | extracted TIA |
+| Lane inner eye at the slicer input, at the sampling instant (mV) | 78.05 | 74.58 | 71.69 | none | extracted TIA |
+| Model eye on the same bits, tap, rdac and instant, superposed pulses (mV) | 83.96 | 82.18 | 78.80 | none | model |
+| Model against transistors, eye height (%) | 7.57 | 10.19 | 9.92 | at most 20 | both |
+| The same with the static curve (%) | 7.39 | 8.96 | 9.37 | none | both |
+| Energy, TIA to deserialiser with clock buffers (pJ/bit) | 3.786 | 2.976 | 4.807 | 16 (stretch 10), typical; 5 at every corner (own row) | extracted TIA |
 | Tap loop, slicer clock to the other summer within 10% (ps) | 372 | 519 | 273 | within the 625 ps UI | schematic |
 | Sample delay, bench edge to sampling instant (ps) | 109.6 | 149.1 | 84.6 | none | schematic |
-| Long fibre's codes chosen: divider, load, summer gain | 1, 3, 2 | 1, 1, 2 | 1, 3, 2 | none | lane bench's gain rule |
-| Short fibre's codes chosen: divider, load, summer gain | 1, 1, 2 | 1, 0, 1 | 1, 1, 2 | none | lane bench's gain rule |
-| Codes found on the long fibre: rdac, tap, dlev (CTLE 5) | 83, 13, 27 | 87, 9, 34 | 72, 9, 17 | none | logic on the model |
-| TIA output common mode, signal and replica (V) | 0.848, 0.848 | 0.674, 0.673 | 0.972, 0.971 | none | extracted TIA |
-| Long fibre opening at 1e-12 (mV) | 52.75 | 43.82 | 29.59 | at least 20 at slow, and at every corner (own row) | model |
-| Short fibre opening at 1e-12, 400 uA pp (mV) | 171.76 | 55.74 | 117.92 | at least 20 at slow, and at every corner (own row) | model |
+| Long fibre's codes chosen: divider, load, summer gain | 1, 2, 2 | 1, 0, 2 | 1, 3, 2 | none | lane bench's gain rule |
+| Short fibre's codes chosen: divider, load, summer gain | 2, 2, 2 | 3, 1, 2 | 2, 2, 2 | none | lane bench's gain rule |
+| Codes found on the long fibre: rdac, tap, dlev (CTLE 5) | 74, 11, 29 | 80, 9, 36 | 68, 11, 20 | none | logic on the model |
+| TIA output common mode, signal and replica (V) | 0.849, 0.848 | 0.673, 0.673 | 0.971, 0.971 | none | extracted TIA |
+| Long fibre opening at 1e-12 (mV) | 56.91 | 52.99 | 48.96 | at least 20 at slow, and at every corner (own row) | model |
+| Short fibre opening at 1e-12, 400 uA pp (mV) | 133.97 | 134.38 | 88.77 | at least 20 at slow, and at every corner (own row) | model |
 | Slicer decision noise (mV rms) | 0.86 | 1.04 | 1.28 | none | schematic |
-| Superposition gap, long and short fibre (% of the main cursor) | 2.28, 4.27 | 1.92, 6.82 | 1.54, 3.89 | at most 10 (own rows) | schematic blocks, extracted TIA |
-| First post-cursor left behind a one, long (lane) and short (pulses) (%) | 1.58, 0.91 | 3.06, 0.01 | 1.63, 0.70 | at most 10 (own rows) | both |
-| First post-cursor left behind a zero, long (lane) and short (pulses) (%) | 2.07, 0.06 | 4.23, 1.00 | 1.63, 0.13 | at most 10 (own rows) | both |
+| Superposition gap, long and short fibre (% of the main cursor) | 3.08, 2.92 | 3.98, 3.12 | 3.58, 2.68 | at most 10 (own rows) | schematic blocks, extracted TIA |
+| First post-cursor left behind a one, long (lane) and short (pulses) (%) | 0.23, 0.15 | 0.99, 0.08 | 2.35, 0.74 | at most 10 (own rows) | both |
+| First post-cursor left behind a zero, long (lane) and short (pulses) (%) | 0.72, 0.70 | 3.17, 0.77 | 1.91, 0.15 | at most 10 (own rows) | both |
 | Error decision's kick at the data slicer's input (mV) | 0.01 | 0.00 | 0.03 | at most 5 (own row) | schematic |
 
 The superposition gap is a full pulse against four quarter pulses at the
@@ -79,41 +79,45 @@ M2's lowest current over the ones as a share of its bias, from the same runs.
 
 | Figure, long fibre | Typical | Slow | Fast | Target |
 |---|---|---|---|---|
-| Gap at the TIA output (%) | 0.31 | 0.36 | 0.23 | at most 1.5 |
-| Added by CTLE stage 1, stage 2, the summers (%) | 0.20, 0.86, 0.91 | 0.79, 0.23, 0.54 | 0.28, 0.77, 0.26 | at most 1.5 each |
-| Steering of CTLE stage 1, stage 2, the summers | 0.168, 0.240, 0.220 | 0.242, 0.230, 0.274 | 0.144, 0.181, 0.133 | at most 0.3 |
-| M2's lowest current over its bias | 0.893 | 0.883 | 0.906 | at least 1/3 |
+| Divider, load and summer gain codes | 1, 2, 2 | 1, 0, 2 | 1, 3, 2 | none |
+| Gap at the TIA output (%) | 0.55 | 0.61 | 0.41 | at most 1.5 |
+| Added by CTLE stage 1, stage 2, the summers (%) | 0.68, 1.23, 0.62 | 2.04, 0.53, 0.80 | 0.44, 2.12, 0.60 | at most 1.5 each, not met at slow and fast |
+| Steering of CTLE stage 1, stage 2, the summers | 0.233, 0.235, 0.216 | 0.279, 0.218, 0.259 | 0.215, 0.265, 0.194 | at most 0.3 |
+| M2's lowest current over its bias | 0.862 | 0.849 | 0.879 | at least 1/3 |
 
 | Figure, short fibre | Typical | Slow | Fast | Target |
 |---|---|---|---|---|
-| Gap at the TIA output (%) | 1.09 | 1.44 | 0.64 | at most 2.5 |
-| Added by CTLE stage 1, stage 2, the summers (%) | 0.45, 1.91, 0.82 | 2.45, 1.09, 1.84 | 0.63, 2.12, 0.50 | at most 1.5 each, not met |
-| Steering of CTLE stage 1, stage 2, the summers | 0.345, 0.274, 0.249 | 0.429, 0.337, 0.414 | 0.325, 0.251, 0.180 | at most 0.3, not met |
-| M2's lowest current over its bias | 0.791 | 0.771 | 0.817 | at least 1/3 |
+| Divider, load and summer gain codes | 2, 2, 2 | 3, 1, 2 | 2, 2, 2 | none |
+| Gap at the TIA output (%) | 1.01 | 0.95 | 0.76 | at most 2.5 |
+| Added by CTLE stage 1, stage 2, the summers (%) | -0.01, 1.09, 0.83 | 0.37, 0.74, 1.06 | 0.08, 1.32, 0.52 | at most 1.5 each |
+| Steering of CTLE stage 1, stage 2, the summers | 0.242, 0.246, 0.223 | 0.243, 0.224, 0.269 | 0.240, 0.233, 0.168 | at most 0.3 |
+| M2's lowest current over its bias | 0.861 | 0.868 | 0.877 | at least 1/3 |
 
-The short fibre's light is twice the long fibre's, and the divider has one
-step, so its first CTLE stage steers past 0.3 at every corner (Design notes,
-Level plan, and `signoff/pending`).
+The figures come from the long-fibre lane at each corner (lane bench,
+extracted TIA), which prints both fibres' levels. The long fibre's first
+CTLE stage at slow adds 2.04% and its second stage at fast 2.12% (Design
+notes, Lane runs with the two-branch divider, and `signoff/pending`).
 
 The tia bench drives the extracted TIA from the photodiode's 200 fF junction
-through pad_esd, with rdac at the short fibre's code and the divider on its
+through pad_esd, with rdac at the short fibre's code and the divider at its
 input and a ctle_stage as its load. It reads each node's capacitance with the
 other node held at AC ground, and gives the input pole as 1/(2 pi Rin Cin)
 with the feedback closed and the drain pole from the drain node's own
 conductance and capacitance. Its figures come from
-`signoff sim signoff/sumlux.toml tia --corner typical,slow,fast` (about 53 CPU
-seconds for the three corners).
+`signoff sim signoff/sumlux.toml tia --corner typical,slow,fast` (about 61 CPU
+seconds for the three corners), with the divider at code 0 unless a row says
+otherwise.
 
 | Figure | Typical | Slow | Fast | Limit | From |
 |---|---|---|---|---|---|
 | DC transimpedance, 350 fF at the input (dBOhm) | 56.90 | 59.43 | 55.09 | at least 58 at slow | extracted TIA |
-| Transimpedance step with the divider on (dB) | -5.91 | -5.76 | -6.01 | none | extracted TIA |
-| Input noise to 1.6 GHz, .noise (uA rms) | 0.59 | 0.60 | 0.60 | at most 1.5 at slow (100 C) | extracted TIA |
-| Bandwidth (GHz), no peaking | 1.27 | 1.01 | 1.46 | none | extracted TIA |
-| Input pole, drain pole (GHz) | 1.56, 1.22 | 1.26, 1.09 | 1.76, 1.38 | none | extracted TIA |
-| Input pole over drain pole | 1.28 | 1.16 | 1.27 | near 2 in the design (Design notes, Front end) | extracted TIA |
+| Transimpedance step at divider codes 1, 2, 3 (dB) | -3.46, -9.41, -10.74 | -3.36, -9.22, -10.53 | -3.52, -9.55, -10.89 | none | extracted TIA |
+| Input noise to 1.6 GHz, .noise (uA rms) | 0.61 | 0.63 | 0.62 | at most 1.5 at slow (100 C) | extracted TIA |
+| Bandwidth (GHz), no peaking | 1.16 | 0.92 | 1.33 | none | extracted TIA |
+| Input pole, drain pole (GHz) | 1.33, 1.22 | 1.08, 1.09 | 1.49, 1.39 | none | extracted TIA |
+| Input pole over drain pole | 1.09 | 0.99 | 1.07 | near 2 in the design (Design notes, Front end) | extracted TIA |
 | gm2*R1 | 0.93 | 0.98 | 0.90 | 0.8 to 1.25 (design budget) | extracted TIA |
-| Input node capacitance (fF) | 566 | 593 | 552 | none | extracted TIA |
+| Input node capacitance (fF) | 666 | 694 | 651 | none | extracted TIA |
 
 The lane figures come from the lane bench at each corner
 (`signoff sim signoff/sumlux.toml lane --corner typical,slow,fast`, about 33 to
@@ -128,10 +132,11 @@ With the slice linear, the model's eye on the lane's bits from superposed
 pulses agrees with the transistors within 12%, so row model_agreement and the
 bit-level model that trains the logic both superpose pulses, and the figure
 with the static curve is printed beside it. The recorded short-fibre lane at slow
-(`make lane-short`, extracted TIA, divider on, load 0, gain code 1, codes from
-the logic: rdac 154, tap 6, dlev 23) gives 0 errors in 140 bits and an inner
-eye of 69.92 mV, against 74.50 mV from the model on the same bits (6.55%), and
-its eye is `doc/lane_eye_short.png`. The phase sweep at slow (`make phase-sweep`, extracted TIA) gives 0 errors at
+(`make lane-short`, extracted TIA, divider code 3, load 1, gain code 2, codes
+from the logic: rdac 149, tap 7, dlev 50) gives 0 errors in 140 bits and an
+inner eye of 150.90 mV, against 162.79 mV from the model on the same bits
+(7.88%), at 3.626 pJ/bit, and its eye is `doc/lane_eye_short.png`. The phase
+sweep and the 50 uA pp lane below ran with the one-step divider. The phase sweep at slow (`make phase-sweep`, extracted TIA) gives 0 errors at
 all nine phases from -100 to +100 ps, and the eye peaks at -25 ps (69.75
 against 66.88 mV at the chosen phase), within the 25 ps that the design review
 asks for, while the model's eye peaks at the chosen phase
@@ -201,7 +206,7 @@ levels above (`afe.sp`, `dfe.sp`, `slice.sp`) only connect leaves.
 |---|---|---|
 | pad_esd | pad, core, vdd, vss | Kit ESD diodes and pad metal, 150 fF at the input bias |
 | tia | in, out, vb, isink, isinkf, vdd, vss | Common-gate M1 with its rsil load R1 (1.5 kohm), PMOS feedback M2 (about 200 uA, rsil in its source) driven from M1's drain through an NMOS follower, fixed input sink; drawn by `layout/tia.py` |
-| divider | in, vb, isink, divide, vdd, vss | Switched common-gate device in parallel with M1, on its own R1/2 and sink, that takes about half of the input current (about 6 dB less transimpedance) |
+| divider | in, vb, isink, divide0, divide1, vdd, vss | Two switched common-gate branches in parallel with M1, of one and four times its width, each on its own share of R1 and its own sink, which leave M1 about 0.68, 0.35 and 0.30 of the input current at codes 1, 2 and 3 |
 | bias | iref, vb, isink, isinkf, repsink, irdac, ictle1, ictle2, isume, isumo, vdd, vss | Reference mirrors, TIA and follower sink references, replica input load (32 uA and 350 fF) |
 | rdac | out, code0 to code7, iref, vdd, vss | 8-bit NMOS sink at the signal TIA's input, 2.5 uA a code, its upper five bits thermometer-coded into 31 segments of eight units |
 | ctle_stage | inp, inn, outp, outn, rs0, rs1, cs0, cs1, load0, load1, ibias, vload, vdd, vss | Source-degenerated cascoded pair with switched Rs and Cs, loads hung from vload, and two switched output shunts for the load code (first stage only); the first stage's vload sits 0.1 V below vdd |
@@ -332,13 +337,14 @@ C x1.206 at slow and R x0.773 and C x0.794 at fast.
 |---|---|---|---|
 | Period of ck100 (ns) | 10 | 10 | at most 10 |
 | Derate (%) | 5 | 5 | at least 5 |
-| Setup slack (ns) | 0.639 | 1.964 | at least 0 |
-| Hold slack (ns) | 0.267 | 0.102 | at least 0 |
+| Setup slack (ns) | 0.790 | 1.971 | at least 0 |
+| Hold slack (ns) | 0.214 | 0.100 | at least 0 |
 | Routing DRC, antenna and unrouted nets | 0 | 0 | 0 |
 
-These come from `make flow` on the logic with the present reset values (8.2
-minutes and 820 CPU seconds on a loaded machine), on the routed layout with
-the flow's RC extraction scaled to each corner.
+These come from `signoff sim signoff/sumlux.toml flow` on the logic with the
+two-bit divider field, run before the reset codes took the typical lane's
+choice (7.5 minutes and 765 CPU seconds on a loaded machine), on the routed layout with the flow's RC
+extraction scaled to each corner.
 
 ## Folders
 
