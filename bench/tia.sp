@@ -164,7 +164,7 @@ noise v(out) IPD dec 40 1k 1.6g
 let noise_ua = 1e6 * inoise_total
 echo "noise_ua = $&noise_ua"
 
-* transimpedance at each divider code, against code 0
+* transimpedance and noise at each divider code, against code 0
 foreach divcode 1 2 3
   let bit0 = $divcode - 2 * floor($divcode / 2)
   let bit1 = floor($divcode / 2)
@@ -183,6 +183,12 @@ foreach divcode 1 2 3
   echo "bw_ghz_divide$divcode = $&bw_divide_ghz"
   echo "peaking_db_divide$divcode = $&peaking_divide_db"
   echo "zt_step_db_divide$divcode = $&step_db"
+
+  * Print the input-referred noise too, since the divider refers every source after M1 to the
+  * input through M1's share
+  noise v(out) IPD dec 40 1k 1.6g
+  let noise_divide_ua = 1e6 * inoise_total
+  echo "noise_ua_divide$divcode = $&noise_divide_ua"
 end
 .endc
 

@@ -532,6 +532,12 @@ Front end, CTLE, slicers and DFE:
      - -3.52, -9.55, -10.89
      - none
      - extracted TIA (tia bench)
+   * - TIA input noise to 1.6 GHz at divider codes 1, 2, 3 (uA rms)
+     - not run
+     - 0.90, 1.69, 1.93
+     - not run
+     - none (the row above holds at code 0)
+     - extracted TIA (tia bench)
    * - CTLE peaking at 800 MHz, top code, worst load code, summers at gain code 2 (dB)
      - 12.68
      - 13.68
@@ -544,8 +550,8 @@ Front end, CTLE, slicers and DFE:
      - -2.45
      - at most 2 at slow
      - schematic (ctle bench)
-   * - Slicer offset before trim, worst of four over 20 mismatch samples (mV)
-     - 64.1 (d1, sample 8)
+   * - Slicer trim, largest of four over 20 mismatch samples (threshold codes)
+     - 30 (d1, sample 8)
      - not run
      - not run
      - none
@@ -577,7 +583,10 @@ rows).
 
 The slicer offsets are measured at typical, where the kit draws its mismatch,
 by the offset loop's crossing search on noiseless decisions in each of the 20
-fixed-seed samples (slicer bench, schematic, about 3400 CPU seconds). The
+fixed-seed samples (slicer bench in the clean-clone sign-off run, schematic,
+about 52 CPU seconds a sample when run alone). The trim code is the threshold
+code that the search settles on, so it gives the offset before trim in
+threshold steps. The
 CTLE's top code gives 11.14 dB at fast, where the specification holds no row,
 against 13.68 dB at slow.
 
@@ -585,24 +594,24 @@ against 13.68 dB at slow.
    :header-rows: 1
 
    * - Slicer
-     - Offset before trim, worst (mV)
-     - Offset before trim, standard deviation (mV)
+     - Trim code, largest (threshold codes)
+     - Trim code, standard deviation (threshold codes)
      - Residual after trim, worst (mV)
    * - d0
-     - -49.88 (sample 15)
-     - 19.3
+     - 25 (sample 15)
+     - 10.3
      - 3.12 (sample 5)
    * - e0
-     - 33.38 (sample 3)
-     - 19.2
+     - -17 (sample 3)
+     - 10.1
      - 6.12 (sample 8)
    * - d1
-     - 64.12 (sample 8)
-     - 28.0
+     - -30 (sample 8)
+     - 13.1
      - 2.62 (sample 12)
    * - e1
-     - 48.38 (sample 2)
-     - 25.7
+     - -23 (sample 2)
+     - 12.2
      - 9.12 (sample 10)
 
 The worst residual, 9.12 mV on e1 in sample 10, sits at the threshold DAC's

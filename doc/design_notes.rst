@@ -1102,6 +1102,12 @@ Cold deck read device parameters inside the extracted TIA
   2 mV against ``bench/frontend.sp`` come from the two decks and not from the
   extraction.
 
+  These figures were taken with the one-step divider on for the short fibre.
+  With the two-branch divider at code 2 the clean-clone sign-off run's cold
+  bench gives 0.227 and 0.255 V for M1 and 0.144 and 0.172 V for the follower
+  sink (long and short fibre), with the TIA output at 0.730 and 0.762 V and
+  the first CTLE tail at 0.219 and 0.243 V.
+
 Linear TIA at the corners and crossings
   ``bench/frontend.sp`` (schematic, about 10 CPU seconds a corner) was run on
   the linear TIA at the three corners and the four crossings. The table gives
@@ -1631,6 +1637,12 @@ Sign-off run too long
   decks stay on the sparse solver. Skipping ngspice's first Newton attempt at
   the operating point saved 1 of 38 CPU seconds on a level run and was left
   out.
+  With these cuts and the two-branch divider, a fifth clean-clone run was
+  green in 26.5 minutes and 150.0 CPU-minutes (spec check 1465 s, faults
+  79 s), 0.6 s over the 150 CPU-minutes. In it the model bench at slow made
+  its 19 runs (966 CPU seconds) and the lane at slow copied them and made
+  10 more block runs (436 CPU seconds), while the lanes at typical and fast
+  took 1412 and 1416 CPU seconds in their block runs.
 
 A CTLE code slip does not close the long fibre's eye
   The circuit fault that must fail row model_long at slow was first tried as

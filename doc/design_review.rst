@@ -453,9 +453,10 @@ that order, unless another run is named.
        steering at most 0.3 and the one level inside dlev's reach, and the
        logic trains with the chosen codes.
      - The gain choice and each stage's steering printed at every corner.
-       The long fibre takes divider on, load 3, 1 and 3 (steering at most
-       0.274). The short fibre's first stage still steers 0.325 to 0.429, because
-       the divider has one step (``signoff/pending``). The logic does not
+       With the two-branch divider the long fibre takes divider code 1 with
+       load 2, 0 and 3, and the short fibre codes 2, 3 and 2 with load 2, 1
+       and 2 (typical, slow, fast, gain code 2 throughout), and no stage
+       steers more than 0.279 (clean-clone sign-off run). The logic does not
        choose the gain from the measured level at bring-up
        (``signoff/pending``).
    * - L18
@@ -466,9 +467,10 @@ that order, unless another run is named.
      - A switched common-gate divider in parallel with M1 takes about half of
        the input current, with its drain on its own R1/2
        (``spice/divider.sp``), and M2 carries about 200 uA.
-     - Rows tia_out_zeros_cold_short (0.741 V) and ctle_tail_zeros_cold_short
-       (0.229 V) of the cold deck at ss, 1.14 V, 0 C, extracted TIA, and
-       ``make lane-cold`` (0 errors in 141 bits, inner eye 61.83 mV).
+     - Rows tia_out_zeros_cold_short (0.762 V) and ctle_tail_zeros_cold_short
+       (0.243 V) of the cold deck at ss, 1.14 V, 0 C, extracted TIA, with the
+       divider at code 2, and ``make lane-cold`` (0 errors in 141 bits,
+       inner eye 61.83 mV, with the one-step divider).
    * - L19
      - Shares of 3% for each of four stages added to 12 and 14% against the
        10% rows, and agreement errors ran at about 1.5 times the gap.
@@ -476,11 +478,13 @@ that order, unless another run is named.
      - 1.5% (long) and 2.5% (short) for the TIA and 1.5% added by each later
        stage, the gap also printed in % of the inner eye, and the static
        curve kept only until superposed pulses agree within 15%.
-     - Long fibre: 0.23 to 0.36% at the TIA, at most 0.91% added by a later stage. Short
-       fibre: 0.64 to 1.44% at the TIA, up to 2.45% added by a later stage (``signoff/pending``). Superposed
-       pulses agree within 8.1 to 11.8%, so row model_agreement and the bit-level
-       model both superpose pulses, and the curved figure is printed beside
-       it (7.8 to 11.4%).
+     - With the two-branch divider (clean-clone sign-off run): long fibre
+       0.41 to 0.61% at the TIA and up to 2.04% added by the first CTLE
+       stage at slow and 2.12% by the second at fast (``signoff/pending``),
+       short fibre 0.76 to 1.01% at the TIA and at most 1.32% added by a
+       later stage. Superposed pulses agree with the lane within 7.57 to
+       10.19%, so row model_agreement and the bit-level model both superpose
+       pulses, and the curved figure is printed beside it.
    * - L20
      - The tap loop at ss, 1.14 V, 0 C read 587 of 610 ps with the summer
        settling at about 67 ps, and the tap_loop bench held gain code 2
@@ -501,3 +505,73 @@ that order, unless another run is named.
        latches held by ``.ic`` and the tap at the model's code.
      - The lane bench's superposition pulses (tap 13, 9 and 9 on the long
        fibre).
+
+Sixth review
+------------
+
+The two-branch input divider, its register fields and the gain rule that
+steps it were read against the specification and the level plan by a
+reviewer who had no part in the change. The cases were worked by hand and
+with small schematic decks (operating points, .ac and .noise at slow and at
+ss, 1.14 V, 0 C, about 250 CPU seconds in all). The extracted TIA, the
+layout and the lane, model and logic benches were not run for this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Rows tia_gain and tia_noise are judged with both branches off, the
+       highest transimpedance. The long fibre uses code 1 and the short
+       fibre codes 2 and 3, where every source after M1 is referred to the
+       input through M1's share. At slow the input-referred noise to 1.6 GHz
+       is 0.63, 0.90, 1.69 and 1.93 uA rms at codes 0 to 3, and the
+       transimpedance steps are -3.36, -9.22 and -10.53 dB.
+     - medium
+     - None in the circuit, since the division is what keeps the short
+       fibre's stages linear and that fibre carries twice the light. The
+       noise at each code is printed, and the model takes its front-end noise
+       from the dc runs at the chosen code, so the eye figures carry it. The
+       rows keep their limits at code 0.
+     - The tia bench prints ``noise_ua_divide1`` to ``3`` beside the
+       transimpedance steps (0.896, 1.689 and 1.934 uA at slow,
+       ``signoff sim signoff/sumlux.toml tia --corner slow``, extracted TIA
+       with the divider on the schematic, 28 CPU seconds).
+   * - D2
+     - At ss, 1.14 V, 0 C in the dark, M1 carries 13.68 sink units against
+       the 13 that the branch sinks assume (12.8 to 13.2 at the other
+       corners), so branch A carries 7.3 uA and branch B 14.7 uA more than
+       their sinks, and the TIA output moves by 5.4, 11.0 and 11.8 mV at
+       codes 1 to 3. An excess of 15 uA stopped a lane run at slow before
+       the sinks were raised to 52 units.
+     - low
+     - The offset loop trims it out with rdac once the mode is applied,
+       which comes before the replica calibration. Sinks that track M2 were
+       not simulated.
+     - ``make lane-cold`` with the two-branch divider (see ``signoff/pending``
+       for its state).
+   * - D3
+     - With both branches off, the divider adds 170 fF at the TIA input (516
+       against 686 fF at slow, short fibre's mean), which takes the input
+       pole from 1.45 to 1.09 GHz, the pole ratio from 1.21 to 0.91 and the
+       bandwidth from 1.13 to 0.96 GHz.
+     - low
+     - None. Code 0 serves only the weakest light, where the gain rule turns
+       the divider off.
+     - The tia bench's pole figures on the extracted TIA (README table), and
+       ``make lane-small`` with the two-branch divider (see
+       ``signoff/pending`` for its state).
+
+The review found these to hold: a code step from 0 to 2 at slow settles at
+the TIA output within 0.4 mV in 20 us, well inside the slicer calibrations
+that the logic runs before the replica calibration; M1 keeps 0.113 V over
+VDSAT at code 2 on the short fibre's zeros at slow; the branches and sinks
+that are off draw 13 nA or less; codes 1 to 3 show no peaking; the MODE and
+CODES fields neither overlap nor disagree with the benches' pin order; and
+the gain rule ends, with at most 17 level runs on the long fibre and 9 on
+the short from the lane's starting modes.

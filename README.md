@@ -136,7 +136,9 @@ with the static curve is printed beside it. The recorded short-fibre lane at slo
 from the logic: rdac 149, tap 7, dlev 50) gives 0 errors in 140 bits and an
 inner eye of 150.90 mV, against 162.79 mV from the model on the same bits
 (7.88%), at 3.626 pJ/bit, and its eye is `doc/lane_eye_short.png`. The phase
-sweep and the 50 uA pp lane below ran with the one-step divider. The phase sweep at slow (`make phase-sweep`, extracted TIA) gives 0 errors at
+sweep, the 50 uA pp lane and the cold lane below ran with the one-step divider
+and have not been repeated with the two-branch divider. The phase sweep at
+slow (`make phase-sweep`, extracted TIA) gives 0 errors at
 all nine phases from -100 to +100 ps, and the eye peaks at -25 ps (69.75
 against 66.88 mV at the chosen phase), within the 25 ps that the design review
 asks for, while the model's eye peaks at the chosen phase
@@ -153,14 +155,14 @@ listed in `signoff/pending`.
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | CTLE peaking at 800 MHz, top and bottom code, worst over the load codes, four summers at gain code 2 as load, typical, slow, fast | 12.68, 13.68, 11.14 dB and -2.45, -2.51, -2.45 dB | at least 10 and at most 2, at slow | `signoff sim signoff/sumlux.toml ctle --corner typical,slow,fast` |
-| TIA output on a run of zeros, ss, 1.14 V, 0 C, long and short fibre | 0.727 and 0.741 V | at least 0.60 (own rows) | `signoff sim signoff/sumlux.toml cold --corner slow --at temp=0` |
-| First CTLE tail VDS on a run of zeros, ss, 1.14 V, 0 C, long and short fibre | 0.219 and 0.229 V | at least 0.15 (own rows) | the same run |
-| VDS less VDSAT of M1 and of the follower sink on a run of zeros, worst finger, ss, 1.14 V, 0 C, extracted TIA, long and short fibre | 0.224 and 0.237 V, 0.141 and 0.154 V | none | the same run |
+| TIA output on a run of zeros, ss, 1.14 V, 0 C, long and short fibre | 0.730 and 0.762 V (short fibre at divider code 2) | at least 0.60 (own rows) | `signoff sim signoff/sumlux.toml cold --corner slow --at temp=0`, figures from the clean-clone sign-off run |
+| First CTLE tail VDS on a run of zeros, ss, 1.14 V, 0 C, long and short fibre | 0.219 and 0.243 V | at least 0.15 (own rows) | the same run |
+| VDS less VDSAT of M1 and of the follower sink on a run of zeros, worst finger, ss, 1.14 V, 0 C, extracted TIA, long and short fibre | 0.227 and 0.255 V, 0.144 and 0.172 V | none | the same run |
 | TIA cell: DRC errors, LVS, area, wiring | 0, match, 814.2 um2, 71.2 fF | 0 and a match | `signoff run signoff/tia.toml` |
 | TIA cell input resistance, replica's sink and 350 fF, extracted | 162.7 to 213.9 ohm (fast to slow) | at most 300 ohm (own row) | the same run |
 | rdac worst step over all codes, 20 mismatch samples, typical | +0.415 LSB (sample 11, code 176) | above 0 (own row) | `signoff sim signoff/sumlux.toml rdac --corner typical --samples 20` |
 | Slicer residual offset after trim, worst of four over 20 mismatch samples, typical | 9.13 mV (sample 10, e1 at the midscale carry), 6.13 mV or less in the other 19 | at most 12 mV | `signoff sim signoff/sumlux.toml slicer --corner typical --samples 20` |
-| Slicer offset before trim, same run | 64.13 mV (sample 8) | none | the same run |
+| Slicer trim, largest of four, same run | 30 threshold codes (sample 8, d1) | none | the same run |
 | Logic bench: failures, cases, unknown outputs after reset | 0, 42, 0 | 0, at least 6, 0 | `make logic` |
 | Tap loop through both halves of the DFE, 5 mV decision, typical, slow, fast | 385, 536, 280 ps | at most 625 ps (own row) | `signoff sim signoff/sumlux.toml tap_loop --corner slow` |
 | Tap loop at ss, 1.14 V, 0 C | 587 ps | at most 610 ps (own row) | `signoff sim signoff/sumlux.toml tap_loop --corner slow --at temp=0` |
@@ -290,14 +292,16 @@ simulates that extraction in place of the TIA's schematic. Each run's last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the list of open items in
 `signoff/pending`, which CI prints on every run. A whole `.ci/run` on a
-clean clone of this design with an empty HOME was green in 30.5 minutes on 8
-cores and 191.1 CPU-minutes (user and system time of its children, from the
-shell's `times`), over the 30 minutes and 150 CPU-minutes that CI aims at
-(listed in `signoff/pending`). The spec check of `signoff/sumlux.toml` took
-1704 s of it and its faults 82 s. In the spec check the three lanes and the
-model bench at slow each run the block runs before the lanes' transients,
-beside the slicer trim's 20 mismatch samples and the flow. A first
-run stopped when the model bench at slow passed its 15-minute time-out.
+clean clone of this design with an empty HOME was green in 26.5 minutes on 8
+cores and 150.0 CPU-minutes (148 min 53 s user and 1 min 8 s system time of its
+children, from the shell's `times`), 0.6 s over the 150 CPU-minutes that CI
+aims at (listed in `signoff/pending`). The spec check of `signoff/sumlux.toml`
+took 1465 s of it and its faults 79 s. In the spec check the three lanes run
+the block runs before their transients, beside the slicer trim's 20 mismatch
+samples and the flow. The model bench at slow and the lane bench at slow share
+the decks that both run, so one of them makes each run and the other copies
+its results (in that run the model bench made 19 runs in 966 CPU seconds and
+the lane at slow copied them).
 Rows of the project's own hold the front end's headroom at ss, 1.14 V, 0 C,
 rdac's monotonicity under mismatch, and the DFE's tap loop and sign. Four
 faults, each a patch applied to a copy, must be caught:
