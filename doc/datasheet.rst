@@ -533,9 +533,9 @@ Front end, CTLE, slicers and DFE:
      - none
      - extracted TIA (tia bench)
    * - TIA input noise to 1.6 GHz at divider codes 1, 2, 3 (uA rms)
-     - not run
+     - 0.90, 1.82, 2.08
      - 0.90, 1.69, 1.93
-     - not run
+     - 0.91, 1.92, 2.19
      - none (the row above holds at code 0)
      - extracted TIA (tia bench)
    * - CTLE peaking at 800 MHz, top code, worst load code, summers at gain code 2 (dB)
