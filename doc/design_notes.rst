@@ -1195,6 +1195,16 @@ Cold lane stopped at the tapped-pulse check
   repeat held to three cores gave the same record in 16.1 minutes and 1823
   CPU seconds (lane bench, extracted TIA, ss, 1.14 V, 0 C).
 
+  With the two-branch divider the cold lane takes divider code 1, load 1 and
+  gain code 2, and gives 0 errors in 141 bits and an inner eye of 69.89 mV,
+  against 77.97 mV from the model (11.56%), at 3.218 pJ/bit, with rdac 84,
+  tap 12 and dlev 31 from the logic (``make lane-cold``, 15.6 minutes and
+  1943 CPU seconds beside the 50 uA pp lane). The branch sinks' offset at
+  this corner, which the review of the divider found, is trimmed out by
+  rdac. The 50 uA pp lane at slow gives 0 errors in 140 bits and an inner
+  eye of 53.30 mV against 58.04 mV (8.90%) with the divider off
+  (``make lane-small``, 13.7 minutes and 1665 CPU seconds).
+
 Clipped-crossing case lost its margin
   The logic-bench case that puts the short fibre's 3/16 crossing past the
   rail found its offset by a noiseless search plus 8 uA. With the divider on,

@@ -439,7 +439,10 @@ that order, unless another run is named.
      - medium
      - The tapped pulse runs at the model's own tap (at least 4 codes), and
        the bench runs from 50 to 400 uA pp (``--pp`` or ``SUMLUX_PP``).
-     - ``make lane-small`` (long fibre at 50 uA pp at slow, divider off by the gain rule): 0 errors in 140 bits, inner eye 54.39 mV against 58.93 mV from the model, superposition gap 1.30%. The logic-bench
+     - ``make lane-small`` (long fibre at 50 uA pp at slow, divider off by
+       the gain rule, two-branch divider): 0 errors in 140 bits, inner eye
+       53.30 mV against 58.04 mV from the model, superposition gap 1.27%. The
+       logic-bench
        case at slow with a quarter of the long fibre's light on its 200 uA
        pp codes trains to READY with no model errors.
    * - L17
@@ -470,7 +473,7 @@ that order, unless another run is named.
      - Rows tia_out_zeros_cold_short (0.762 V) and ctle_tail_zeros_cold_short
        (0.243 V) of the cold deck at ss, 1.14 V, 0 C, extracted TIA, with the
        divider at code 2, and ``make lane-cold`` (0 errors in 141 bits,
-       inner eye 61.83 mV, with the one-step divider).
+       inner eye 69.89 mV, with the two-branch divider at code 1).
    * - L19
      - Shares of 3% for each of four stages added to 12 and 14% against the
        10% rows, and agreement errors ran at about 1.5 times the gap.
@@ -553,8 +556,8 @@ layout and the lane, model and logic benches were not run for this review.
      - The offset loop trims it out with rdac once the mode is applied,
        which comes before the replica calibration. Sinks that track M2 were
        not simulated.
-     - ``make lane-cold`` with the two-branch divider (see ``signoff/pending``
-       for its state).
+     - ``make lane-cold`` with the two-branch divider: 0 errors in 141 bits,
+       inner eye 69.89 mV against 77.97 mV from the model, rdac 84.
    * - D3
      - With both branches off, the divider adds 170 fF at the TIA input (516
        against 686 fF at slow, short fibre's mean), which takes the input
@@ -564,8 +567,8 @@ layout and the lane, model and logic benches were not run for this review.
      - None. Code 0 serves only the weakest light, where the gain rule turns
        the divider off.
      - The tia bench's pole figures on the extracted TIA (README table), and
-       ``make lane-small`` with the two-branch divider (see
-       ``signoff/pending`` for its state).
+       ``make lane-small`` with the two-branch divider: 0 errors in 140 bits,
+       inner eye 53.30 mV.
 
 The review found these to hold: a code step from 0 to 2 at slow settles at
 the TIA output within 0.4 mV in 20 us, well inside the slicer calibrations

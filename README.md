@@ -136,20 +136,25 @@ with the static curve is printed beside it. The recorded short-fibre lane at slo
 from the logic: rdac 149, tap 7, dlev 50) gives 0 errors in 140 bits and an
 inner eye of 150.90 mV, against 162.79 mV from the model on the same bits
 (7.88%), at 3.626 pJ/bit, and its eye is `doc/lane_eye_short.png`. The phase
-sweep, the 50 uA pp lane and the cold lane below ran with the one-step divider
-and have not been repeated with the two-branch divider. The phase sweep at
+sweep below ran with the one-step divider and has not been repeated with the
+two-branch divider. The phase sweep at
 slow (`make phase-sweep`, extracted TIA) gives 0 errors at
 all nine phases from -100 to +100 ps, and the eye peaks at -25 ps (69.75
 against 66.88 mV at the chosen phase), within the 25 ps that the design review
 asks for, while the model's eye peaks at the chosen phase
 (`doc/phase_sweep.png`). At 50 uA pp at slow
-(`make lane-small`) the gain rule turns the divider off, and the lane gives 0
-errors in 140 bits and an inner eye of 54.39 mV against 58.93 mV from the
-model (8.33%). The model's opening there is 17.67 mV at 1e-12, with 2.19 mV
-rms of front-end noise. At ss, 1.14 V and 0 C (`make lane-cold`, extracted
-TIA, divider on, load 2, gain code 2, codes from the logic: rdac 95, tap 11,
-dlev 28) the lane gives 0 errors in 141 bits and an inner eye of 61.83 mV,
-against 69.30 mV from the model on the same bits (12.08%). The open items are
+(`make lane-small`, two-branch divider, about 14 minutes and 1665 CPU
+seconds) the gain rule turns the divider off (code 0, load 3, gain code 2),
+and the lane gives 0 errors in 140 bits and an inner eye of 53.30 mV against
+58.04 mV from the model (8.90%) at 2.818 pJ/bit. The model's opening there is
+16.82 mV at 1e-12, with 2.19 mV rms of front-end noise, under the 20 mV that
+the long fibre's row asks at 200 uA pp. At ss, 1.14 V and 0 C (`make
+lane-cold`, extracted TIA, two-branch divider at code 1, load 1, gain code 2,
+codes from the logic: rdac 84, tap 12, dlev 31, about 16 minutes and 1943 CPU
+seconds) the lane gives 0 errors in 141 bits and an inner eye of 69.89 mV,
+against 77.97 mV from the model on the same bits (11.56%), at 3.218 pJ/bit.
+These two runs ran beside each other on the design of the fifth clean-clone
+run. The open items are
 listed in `signoff/pending`.
 
 | Figure | Value | Limit | Run |
