@@ -438,13 +438,14 @@ Long fibre at 200 uA pp, CTLE code 5, divider at code 1 or 2:
      - logic on the model (lane bench)
 
 A sweep of the bench clock phase at slow (``make phase-sweep``, extracted
-TIA) gives 0 errors at nine phases from -100 to +100 ps, with the eye's peak
-at -25 ps (69.75 mV against 66.88 mV at the chosen phase). At 50 uA pp at
+TIA, two-branch divider) gives 0 errors at nine phases from -100 to +100 ps,
+with the eye's peak at the chosen phase (74.58 mV, against 73.78 and 68.07 mV
+at -25 and +25 ps). At 50 uA pp at
 slow (``make lane-small``, two-branch divider) the gain rule turns the
 divider off, and the lane gives 0 errors in 140 bits with an inner eye of
 53.30 mV, against 58.04 mV from the model (8.90%). The model's opening there
 is 16.82 mV at 1e-12, under the 20 mV that the long fibre's row asks at
-200 uA pp. The phase sweep ran with the one-step divider.
+200 uA pp.
 
 Short fibre at 400 uA pp, CTLE code 0, divider at code 2 or 3:
 

@@ -569,6 +569,12 @@ Lane eye peaks 50 ps after the chosen phase at slow
   the transistors' from -100 ps to the chosen phase, and 13 to 15% above them
   at +25 and +50 ps.
 
+  With the two-branch divider the sweep (27.9 minutes and 5091 CPU seconds)
+  gives 0 errors at all nine phases, and both the transistors' eye (74.58 mV)
+  and the model's (82.18 mV) peak at the chosen phase. The transistors give
+  73.78 and 68.07 mV at -25 and +25 ps, and 55.54 and 45.96 mV at -100 and
+  +100 ps.
+
 make lane stopped before its plot
   ``signoff sim`` exits non-zero when a row misses as well as when a run
   fails, and model_agreement misses at every corner, so ``make lane`` stopped

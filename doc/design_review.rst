@@ -426,11 +426,12 @@ that order, unless another run is named.
        stage's load code and the summer gain cut the level stage by stage,
        and the second CTLE stage's pair is kept saturated (Design notes,
        Level plan).
-     - Rows superposition_long (2.28, 1.92 and 1.54%), superposition_short (4.27, 6.82 and 3.89%),
-       post_one_long (1.58, 3.06 and 1.63%, lane) and post_one_short (0.91, 0.01 and 0.70%, pulses), and the stage gaps
-       printed beside them. The phase sweep (``make phase-sweep``) gives 0 errors at all nine
-       phases and peaks at -25 ps (69.75 against 66.88 mV at the chosen
-       phase).
+     - Rows superposition_long (3.08, 3.98 and 3.58%), superposition_short
+       (2.92, 3.12 and 2.68%), post_one_long (0.23, 0.99 and 2.35%, lane) and
+       post_one_short (0.15, 0.08 and 0.74%, pulses) in the clean-clone
+       sign-off run with the two-branch divider, and the stage gaps printed
+       beside them. The phase sweep (``make phase-sweep``) gives 0 errors at
+       all nine phases and peaks at the chosen phase (74.58 mV).
    * - L16
      - The long fibre at 100 uA pp at fast and 50 uA pp at slow stopped in
        the block runs at the tapped-pulse check, whose test tap was fixed

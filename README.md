@@ -136,13 +136,11 @@ with the static curve is printed beside it. The recorded short-fibre lane at slo
 from the logic: rdac 149, tap 7, dlev 50) gives 0 errors in 140 bits and an
 inner eye of 150.90 mV, against 162.79 mV from the model on the same bits
 (7.88%), at 3.626 pJ/bit, and its eye is `doc/lane_eye_short.png`. The phase
-sweep below ran with the one-step divider and has not been repeated with the
-two-branch divider. The phase sweep at
-slow (`make phase-sweep`, extracted TIA) gives 0 errors at
-all nine phases from -100 to +100 ps, and the eye peaks at -25 ps (69.75
-against 66.88 mV at the chosen phase), within the 25 ps that the design review
-asks for, while the model's eye peaks at the chosen phase
-(`doc/phase_sweep.png`). At 50 uA pp at slow
+sweep at slow (`make phase-sweep`, extracted TIA, two-branch divider, about
+28 minutes and 85 CPU minutes) gives 0 errors at all nine phases from -100 to
++100 ps, and the eye peaks at the chosen phase (74.58 mV, against 73.78 and
+68.07 mV at -25 and +25 ps), within the 25 ps that the design review asks
+for, as does the model's eye (`doc/phase_sweep.png`). At 50 uA pp at slow
 (`make lane-small`, two-branch divider, about 14 minutes and 1665 CPU
 seconds) the gain rule turns the divider off (code 0, load 3, gain code 2),
 and the lane gives 0 errors in 140 bits and an inner eye of 53.30 mV against
