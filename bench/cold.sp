@@ -69,9 +69,9 @@ set noaskquit
 
 * List the fingers of M1 and of the follower sink
 * The extraction names the TIA's devices by finger and in no fixed order, so the lists are read
-* from the cells that signoff writes next to the deck (cells.spice), and the deck stops if one is empty.
+* from the cells that signoff writes next to the deck (cells.spice), and the deck stops if one is
+* empty. Sourced after an operating point, the script sets m1_margin and follower_sink_margin.
 shell python3 $ROOT/bench/fingers.py cells.spice tia xtia tia_fingers.cir m1:sg13_lv_nmos:vb:out:in follower_sink:sg13_lv_nmos:isinkf:g2:vss
-source tia_fingers.cir
 
 * Find the rdac step at the long fibre's mean
 op
@@ -118,24 +118,7 @@ echo "follower_sink_vds_zeros_v = $&follower_sink_vds"
 echo "rdac_vds_zeros_v = $&rdac_vds"
 
 * Keep the worst finger's VDS less VDSAT
-* Start from the first finger rather than from a bound, so that a device that cannot be read
-* leaves the figure without a number.
-set finger = $m1_fingers[1]
-let m1_margin = @{$finger}[vds] - @{$finger}[vdss]
-foreach finger $m1_fingers
-  let margin = @{$finger}[vds] - @{$finger}[vdss]
-  if margin < m1_margin
-    let m1_margin = margin
-  end
-end
-set finger = $follower_sink_fingers[1]
-let follower_sink_margin = @{$finger}[vds] - @{$finger}[vdss]
-foreach finger $follower_sink_fingers
-  let margin = @{$finger}[vds] - @{$finger}[vdss]
-  if margin < follower_sink_margin
-    let follower_sink_margin = margin
-  end
-end
+source tia_fingers.cir
 echo "m1_vds_margin_zeros_v = $&m1_margin"
 echo "follower_sink_margin_zeros_v = $&follower_sink_margin"
 
@@ -185,22 +168,7 @@ echo "follower_sink_vds_zeros_short_v = $&follower_sink_vds"
 echo "rdac_vds_zeros_short_v = $&rdac_vds"
 
 * Keep the worst finger's VDS less VDSAT
-set finger = $m1_fingers[1]
-let m1_margin = @{$finger}[vds] - @{$finger}[vdss]
-foreach finger $m1_fingers
-  let margin = @{$finger}[vds] - @{$finger}[vdss]
-  if margin < m1_margin
-    let m1_margin = margin
-  end
-end
-set finger = $follower_sink_fingers[1]
-let follower_sink_margin = @{$finger}[vds] - @{$finger}[vdss]
-foreach finger $follower_sink_fingers
-  let margin = @{$finger}[vds] - @{$finger}[vdss]
-  if margin < follower_sink_margin
-    let follower_sink_margin = margin
-  end
-end
+source tia_fingers.cir
 echo "m1_vds_margin_zeros_short_v = $&m1_margin"
 echo "follower_sink_margin_zeros_short_v = $&follower_sink_margin"
 

@@ -79,7 +79,18 @@ def main():
         devices = " ".join(f"n.{args.instance.lower()}.{finger}.n{model}" for finger in found)
         lines.append(f"set {name}_fingers = ( {devices} )")
 
-    # Write the lists for the deck to source
+        # Keep the worst finger's VDS less VDSAT. Start from the first finger rather than from
+        # a bound, so that a device that cannot be read leaves the figure without a number.
+        lines += [f"set finger = ${name}_fingers[1]",
+                  f"let {name}_margin = @{{$finger}}[vds] - @{{$finger}}[vdss]",
+                  f"foreach finger ${name}_fingers",
+                  "  let margin = @{$finger}[vds] - @{$finger}[vdss]",
+                  f"  if margin < {name}_margin",
+                  f"    let {name}_margin = margin",
+                  "  end",
+                  "end"]
+
+    # Write the script for the deck to source after each operating point
     lines.append(".endc")
     args.script.write_text("\n".join(lines) + "\n")
     return 0
