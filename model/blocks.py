@@ -38,12 +38,12 @@ PULSE_TAP_LEAST = 4
 # Gain choice: from the mode's own setting down, the first whose stages all steer at most their
 # target share of the pair current and whose one level lies inside dlev's reach, which is
 # 92 codes (127 less the worst trim of the slicer bench) at the lowest threshold LSB.
-# The targets sit 4% under the 0.3 budget, because on the short fibre at slow a level run read
-# the summers at 0.297 where the superposition pulses at the model's tap read 0.310. A first-stage
+# The target sits 4% under the 0.3 budget for every stage, because on the short fibre at slow a
+# level run read the summers at 0.297 where the superposition pulses at the model's tap read
+# 0.310. A first-stage
 # target of 0.25 took the long fibre at slow to divider code 2, where its front-end noise rose
 # from 1.75 to 2.40 mV rms and the logic bench's quarter-light case at slow failed its check.
-FIRST_STAGE_TARGET = 0.28
-LATER_STAGE_TARGET = 0.28
+STEERING_TARGET = 0.28
 REACH_MV = 150.0
 
 # Level at each first-stage load code over the level at code 3, from the level runs at slow.
@@ -544,13 +544,13 @@ class GainChoice:
                            "one_level_mv": level, **{f"steering_{stage}": value for stage, value in steering.items()}})
         later = [stage for stage in steering if stage != "ctle1"]
         divide = self.mode["divide"]
-        if steering["ctle1"] > FIRST_STAGE_TARGET and divide < len(DIVIDE_SHARE) - 1:
+        if steering["ctle1"] > STEERING_TARGET and divide < len(DIVIDE_SHARE) - 1:
             target = divide + 1
             while (target < len(DIVIDE_SHARE) - 1 and steering["ctle1"] * DIVIDE_SHARE[target] / DIVIDE_SHARE[divide]
-                   > FIRST_STAGE_TARGET * CLEAR_MARGIN):
+                   > STEERING_TARGET * CLEAR_MARGIN):
                 target += 1
             self.mode.update(divide=target, load=3)
-        elif (any(steering[stage] > LATER_STAGE_TARGET for stage in later) or level > REACH_MV) and self.mode["load"] > 0:
+        elif (any(steering[stage] > STEERING_TARGET for stage in later) or level > REACH_MV) and self.mode["load"] > 0:
             load = self.mode["load"]
             target = load - 1
             while target > 0 and self.fails_clearly(steering, later, level, LOAD_SCALE[target] / LOAD_SCALE[load]):
@@ -565,7 +565,7 @@ class GainChoice:
     def fails_clearly(steering, later, level, scale):
         """Whether a later stage's steering or the one level, scaled, would fail by more than CLEAR_MARGIN."""
         worst = max(steering[stage] for stage in later)
-        return worst * scale > LATER_STAGE_TARGET * CLEAR_MARGIN or level * scale > REACH_MV * CLEAR_MARGIN
+        return worst * scale > STEERING_TARGET * CLEAR_MARGIN or level * scale > REACH_MV * CLEAR_MARGIN
 
     def report(self):
         lines = []
