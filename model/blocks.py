@@ -40,9 +40,9 @@ PULSE_TAP_LEAST = 4
 # 92 codes (127 less the worst trim of the slicer bench) at the lowest threshold LSB.
 # The target sits 4% under the 0.3 budget for every stage, because on the short fibre at slow a
 # level run read the summers at 0.297 where the superposition pulses at the model's tap read
-# 0.310. A first-stage
-# target of 0.25 took the long fibre at slow to divider code 2, where its front-end noise rose
-# from 1.75 to 2.40 mV rms and the logic bench's quarter-light case at slow failed its check.
+# 0.310. A first-stage target of 0.25 took the long fibre at slow to divider code 2, where its
+# front-end noise rose from 1.75 to 2.40 mV rms and the logic bench's quarter-light case at slow
+# failed its check.
 STEERING_TARGET = 0.28
 REACH_MV = 150.0
 
