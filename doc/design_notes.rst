@@ -1015,6 +1015,34 @@ Lane runs with the two-branch divider
   and met every stage (0 errors in 141 bits, inner eye 72.79 mV, 1717 CPU
   seconds), but the logic bench's quarter-light case at slow then failed.
 
+Long fibre's stages over the level plan
+  A larger branch A was tried against the long fibre's 2.04% at slow and
+  2.12% at fast. With branch A at 1.5 times M1 (48 um, 20 sink units, two
+  of R1's rows), code 1 kept 0.576, 0.584 and 0.570 of the signal at
+  typical, slow and fast (``bench/frontend.sp``, schematic, 23 to 40 CPU
+  seconds a corner). The lane bench at slow and fast (extracted TIA) then
+  took codes 1, 1, 2 and 1, 3, 2. The first stage at slow steered 0.255 and
+  added 1.61%, and the second stage at fast steered 0.248 and added 1.81%,
+  so neither met 1.5%. The steering fell to 0.91 and 0.94 of its former
+  value while the share fell to 0.86, so part of it does not scale with the
+  signal, and the rising pulse's gap is the larger one (3.82 against 1.14%
+  at slow).
+  The cost was 11 mV of the fast corner's opening (37.72 against 48.96 mV,
+  inner eye 67.4 against 78.8 mV), 0.1 pJ/bit there (4.902 against the
+  5 pJ/bit budget), 1.04 against 0.90 uA rms of input noise at code 1 and
+  2% of the TIA's bandwidth at code 0. The slow corner's opening rose from
+  52.99 to 54.19 mV. The runs took 1745 and 1838 CPU seconds. Branch A is
+  back at M1's size.
+
+  Load 2 at fast would scale the second stage's input by 0.75, but would
+  need summer gain code 3 to keep the inner eye over 60 mV. At code 3 the tap
+  loop at ss, 1.14 V, 0 C is 607.8 ps against 610 ps and the summer's time
+  constant 44.6 ps (tap_loop bench at code 3, schematic, 29 CPU seconds),
+  which leaves no room for the layout, so code 3 stays out of the gain
+  rule. Meeting 1.5% on the long fibre needs a more linear second stage at
+  fast (a larger tail or degeneration against the peaking), which
+  ``signoff/pending`` keeps open with the figures above.
+
 Second CTLE stage in triode
   With the TIA linear, the short fibre's gap still grew from 1.6% after the
   first CTLE stage to 9.7% after the second at typical (lane bench pulses,
