@@ -24,6 +24,13 @@ export TNS_END_PERCENT = 100
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.60
 
+# Leave a site free beside each cell
+# Abutted cells made the router's pin access work out shared access
+# patterns for long runs of neighbours, which cost about 50 CPU seconds in
+# each of global and detailed routing.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # Tracks on the cells' own grid, and less global routing capacity
 export MAKE_TRACKS = $(SUMLUX_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(SUMLUX_ROOT)/flow/fastroute.tcl
