@@ -1660,6 +1660,42 @@ Sign-off run too long
   10 more block runs (436 CPU seconds), while the lanes at typical and fast
   took 1412 and 1416 CPU seconds in their block runs.
 
+Logic flow spent most of its time in detailed route
+  On two cores ``make flow`` took 721 CPU seconds (user and system time of
+  its child processes from ``times``), and detailed route took 565 of them.
+  The router began with 1417 violations, nearly all Metal2 spacing and shorts
+  beside cell pins, and needed five iterations to clear them. Its first three
+  iterations reroute every region that holds a violation, at 140 to 170 CPU
+  seconds each. Pin access, which global and detailed route each run, took
+  another 46 to 51 CPU seconds every time.
+
+  Every Metal1 pin lands on a Metal2 track through Via1 with a min-area
+  patch, which global routing does not count. With 30% of every layer held
+  back, global routing put half of the wire on Metal2 and almost none on
+  Metal4 and Metal5. ``flow/fastroute.tcl`` now holds back 85% of Metal2,
+  60% of Metal3 and 20% of Metal4 and Metal5, which moves the vertical wires
+  up to Metal4. Placement also leaves one site free on each side of every
+  cell (``CELL_PAD_IN_SITES_GLOBAL_PLACEMENT`` and
+  ``CELL_PAD_IN_SITES_DETAIL_PLACEMENT`` set to 1), because pin access spent
+  most of its time on the shared access patterns of abutted cells. Each row
+  below is one ``make flow`` on the same RTL and SDC. Flow and route give CPU
+  seconds for the whole flow (from ``times``) and for the detailed route step
+  alone, and the slacks are in ns.
+
+  ==============  ====  =====  =======================  =====  =====  =====  =====
+  Change          Flow  Route  Violations by iteration  Setup  Hold   Setup  Hold
+                                                        slow   slow   fast   fast
+  ==============  ====  =====  =======================  =====  =====  =====  =====
+  None            721   565    1417, 598, 530, 5, 0     0.634  0.132  1.971  0.098
+  Layer reserve   404   246    686, 98, 83, 0           0.793  0.164  1.970  0.098
+  Cell padding    459   340    1152, 369, 279, 1, 1, 0  0.593  0.208  1.972  0.098
+  Both            276   159    693, 91, 56, 0           0.762  0.177  1.971  0.099
+  ==============  ====  =====  =======================  =====  =====  =====  =====
+
+  A second run with both changes took 290 CPU seconds with the same
+  violations and slacks. Pin access now takes 13 CPU seconds in each route
+  step. Every run closed with no routing, antenna or unrouted-net violation.
+
 A CTLE code slip does not close the long fibre's eye
   The circuit fault that must fail row model_long at slow was first tried as
   a slip in the CTLE's code switches at the long mode's code 5. A Cs switch
