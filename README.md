@@ -326,8 +326,8 @@ database, and times the routed database in OpenSTA on the flow's own
 extraction at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
 Liberty, one corner at a time. It prints the figures below and exits non-zero
 when a stage fails or a report that it reads is missing or cannot be parsed.
-The sign-off bench `flow` runs the same script once, in about 7 to 11 minutes
-and 700 to 1100 CPU seconds on two cores.
+The sign-off bench `flow` runs the same script once. On two cores of an idle
+machine `make flow` takes about 3 minutes and 280 to 290 CPU seconds.
 
 The SDC times ck200 and ck100 as related clocks. The divider's skew, the high
 time of ck200 and the deserialiser's output delay after the ck200 rise come
