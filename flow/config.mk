@@ -25,9 +25,8 @@ export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.60
 
 # Leave a site free beside each cell
-# Abutted cells made the router's pin access work out shared access
-# patterns for long runs of neighbours, which cost about 50 CPU seconds in
-# each of global and detailed routing.
+# Pin access on rows of abutted cells cost about 50 CPU seconds in each of
+# global and detailed routing, against 13 with the padding.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
