@@ -1692,7 +1692,7 @@ Logic flow spent most of its time in detailed route
   Both            276   159    693, 91, 56, 0           0.762  0.177  1.971  0.099
   ==============  ====  =====  =======================  =====  =====  =====  =====
 
-  A second run with both changes took 290 CPU seconds with the same
+  Two more runs with both changes took 290 and 293 CPU seconds with the same
   violations and slacks. Pin access now takes 13 CPU seconds in each route
   step. Every run closed with no routing, antenna or unrouted-net violation.
   A placement density of 0.70 took 296 CPU seconds, and both 0.50 and two

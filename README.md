@@ -327,7 +327,7 @@ extraction at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
 Liberty, one corner at a time. It prints the figures below and exits non-zero
 when a stage fails or a report that it reads is missing or cannot be parsed.
 The sign-off bench `flow` runs the same script once. On two cores of an idle
-machine `make flow` takes about 3 minutes and 280 to 290 CPU seconds.
+machine `make flow` takes about 3 minutes and 276 to 293 CPU seconds.
 
 The SDC times ck200 and ck100 as related clocks. The divider's skew, the high
 time of ck200 and the deserialiser's output delay after the ck200 rise come
