@@ -1698,7 +1698,7 @@ Logic flow spent most of its time in detailed route
   A placement density of 0.70 took 296 CPU seconds, and both 0.50 and two
   sites of padding in global placement took longer (412 and 386 CPU
   seconds). In those two runs a single Metal3 spacing violation held for
-  nine iterations and cost 100 to 130 CPU seconds, and a small change to the
+  nine iterations and cost about 130 CPU seconds, and a small change to the
   RTL can bring such a violation back.
 
 A CTLE code slip does not close the long fibre's eye
