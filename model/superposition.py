@@ -12,6 +12,10 @@ QUARTER = 0.25
 # Bits source base and amplitude: a one after zeros, and a zero after ones
 CASES = {"rising": (0.0, 1.0), "falling": (1.0, -1.0)}
 
+# The parked decks sit at their operating point until the light arrives, so the light's bit
+# comes two bits in rather than at the clocked pulse run's bit, which needs the clocks to settle.
+PARKED_BIT = 2
+
 # Level run of the gain choice: the lone one's cursors end before the run of ones starts
 LEVEL_GAP = 8
 LEVEL_RUN = 8
@@ -55,15 +59,15 @@ def current_vector(device, model):
 
 
 def pulse_bits():
-    bits = np.zeros(blocks.PULSE_BITS, dtype=np.uint8)
-    bits[blocks.PULSE_BIT] = 1
+    bits = np.zeros(blocks.PULSE_BITS - blocks.PULSE_BIT + PARKED_BIT, dtype=np.uint8)
+    bits[PARKED_BIT] = 1
     return bits
 
 
 def level_bits():
     """A lone one after zeros, then zeros for LEVEL_GAP bits and a run of LEVEL_RUN ones."""
-    bits = np.zeros(blocks.PULSE_BIT + 1 + LEVEL_GAP + LEVEL_RUN, dtype=np.uint8)
-    bits[blocks.PULSE_BIT] = 1
+    bits = np.zeros(PARKED_BIT + 1 + LEVEL_GAP + LEVEL_RUN, dtype=np.uint8)
+    bits[PARKED_BIT] = 1
     bits[-LEVEL_RUN:] = 1
     return bits
 
@@ -147,11 +151,11 @@ def stage_records(data, fibre, feedback_count):
         raise blocks.BlockError(f"the pulse record lacks {', '.join(missing)}")
     record = spice.distinct_times(data, names)
     t = record["time"]
-    arrival = blocks.PULSE_BIT * UI + channel.FIBRE_DELAY - 4.0 * channel.sigma(fibre)
+    arrival = PARKED_BIT * UI + channel.FIBRE_DELAY - 4.0 * channel.sigma(fibre)
     traces = {stage: blocks.periodic_baseline(t, record[stage], arrival - 2 * UI, 2 * UI) * 1e3
               for stage in STAGES}
     traces["slicer"] = 0.5 * (traces.pop("even") + traces.pop("odd"))
-    shifted = t - blocks.PULSE_BIT * UI
+    shifted = t - PARKED_BIT * UI
     result = {stage: (shifted, trace) for stage, trace in traces.items()}
     result["steering"] = {stage: steering(record, stage) for stage in PAIRS}
     if feedback_count:

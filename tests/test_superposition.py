@@ -198,6 +198,7 @@ def test_rising_post_cursor_falls_on_a_current_zero():
 
 def test_level_bits_hold_a_lone_one_then_a_run_of_ones():
     bits = superposition.level_bits()
-    assert bits[blocks.PULSE_BIT] == 1 and bits[:blocks.PULSE_BIT].sum() == 0
-    assert bits[blocks.PULSE_BIT + 1:blocks.PULSE_BIT + 1 + superposition.LEVEL_GAP].sum() == 0
+    start = superposition.PARKED_BIT
+    assert bits[start] == 1 and bits[:start].sum() == 0
+    assert bits[start + 1:start + 1 + superposition.LEVEL_GAP].sum() == 0
     assert bits[-superposition.LEVEL_RUN:].sum() == superposition.LEVEL_RUN
