@@ -68,8 +68,10 @@ NOISE_DECK_STOP = 20e9
 # A 1 Tohm shunt at every node gives the stacked nodes of the threshold decoders a path
 # at zero supply. Gmin stepping stays on, because with the divider on, source stepping
 # alone failed on parked and clocked decks at typical and slow, and with the decision
-# latches started apart gmin stepping takes no longer.
-OPERATING_POINT = ".options rshunt=1e12"
+# latches started apart gmin stepping takes no longer. The plain Newton attempt ahead of it
+# failed on every slice deck and only cost its 100 iterations, so it is skipped (noopiter).
+# Gmin stepping starts from zero either way, and the results stay the same to the last digit.
+OPERATING_POINT = ".options rshunt=1e12 noopiter"
 
 # The slicer runs take two processes for part of their time, so a corner's block runs hold at
 # most four at once, which lets the lane's block stage end with the slicer runs.
