@@ -148,6 +148,9 @@ Xld1 d1 0 cparasitic c=9f
 Xld1b d1b 0 cparasitic c=9f
 Xle1 e1 0 cparasitic c=3f
 Xle1b e1b 0 cparasitic c=3f
+
+* skip the plain Newton attempt, which never converged here
+.options noopiter
 """)
     return "\n".join(lines)
 
@@ -180,7 +183,7 @@ wrdata {record} indiff split clock
 * kickback, {case} input
 let level = {level} / $gain_text
 alter vde dc = $&level
-tran 2p {edge_time(4)}
+tran 2p {edge_time(3) + PERIOD / 2 + 0.25e-9}
 let indiff = v(sume_p) - v(sume_n)
 let split = abs(v(x{slicer}.sn) - v(x{slicer}.sp))
 meas tran kedge when v(cke)={half} rise=3
@@ -414,6 +417,7 @@ Vcm cm 0 {cm}
         lines.append(f"Xlq{name} out{name} 0 cparasitic c=8f")
         lines.append(f"Xlqb{name} outb{name} 0 cparasitic c=8f")
     lines.append(f"""
+.options noopiter
 .control
 set noaskquit
 let lo_a = {edge - 0.3e-9}
