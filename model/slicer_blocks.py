@@ -25,10 +25,21 @@ KICK_CODE = 64
 KICK_RECORDS = ("kick_near.dat", "kick_far.dat")
 LSB_CODE = 64
 SLICER_MV = 5.0
-SEARCH_STEPS = 11
-# threshold search: +-0.3 V at the summer input in 11 halvings, 0.29 mV
-THRESHOLD_SPAN = 0.3
-THRESHOLD_STEPS = 11
+
+# Search the sampling points over 400 ps from the second bench clock edge in 10 halvings. The
+# window keeps the 0.39 ps cells of a search from 300 ps before the edge to 500 ps after it in 11,
+# and the figures at the second edge agree with those at the third within 0.01 ps.
+SAMPLING_EDGE = 2
+SEARCH_WINDOW = 400e-12
+SEARCH_STEPS = 10
+
+# Search the threshold at the summer input with +64 between 0 and 0.15 V and -64 between -0.15 V
+# and 0, in 9 halvings. These keep the 0.29 mV cells of a search over +-0.3 V in 11 halvings, whose
+# first two always ended there. The threshold search and the kicks stay on the third clock edge,
+# because at the second the thresholds still sat 1.6 to 3 mV away.
+THRESHOLD_REACH = 0.15
+THRESHOLD_STEPS = 9
+
 DECISION_V = 0.1
 CELLS = ("slicer", "thermo", "clkbuf", "summer", "ctle_stage")
 
@@ -316,10 +327,10 @@ def threshold_deck(header, netlist, vdd, code):
     return circuit(header, netlist, vdd, codes, 0, looped=False) + f"""
 .control
 set noaskquit
-let lo_e = -{THRESHOLD_SPAN}
-let hi_e = {THRESHOLD_SPAN}
-let lo_o = -{THRESHOLD_SPAN}
-let hi_o = {THRESHOLD_SPAN}
+let lo_e = 0
+let hi_e = {THRESHOLD_REACH}
+let lo_o = -{THRESHOLD_REACH}
+let hi_o = 0
 let k = 0
 while k < {THRESHOLD_STEPS}
   let mid_e = (lo_e + hi_e) / 2
@@ -386,7 +397,7 @@ quit 0
 def sampling_deck(header, netlist, vdd, cm):
     """10, 50 and 90% points of the slicer's weight, from steps at its pins."""
     half = vdd / 2
-    edge = edge_time(3)
+    edge = edge_time(SAMPLING_EDGE)
     lines = [f"""* Slicer sampling instant
 .include {header}
 .include {netlist}
@@ -420,8 +431,8 @@ Vcm cm 0 {cm}
 .options noopiter
 .control
 set noaskquit
-let lo_a = {edge - 0.3e-9}
-let hi_a = {edge + 0.5e-9}
+let lo_a = {edge}
+let hi_a = {edge + SEARCH_WINDOW}
 let lo_b = lo_a
 let hi_b = hi_a
 let lo_c = lo_a + {PERIOD / 2}
@@ -479,17 +490,23 @@ end
 let t_a = (lo_a + hi_a) / 2 + 5p
 let t_b = (lo_b + hi_b) / 2 + 5p
 let t_c = (lo_c + hi_c) / 2 + 5p
+let search_a_ps = ((lo_a + hi_a) / 2 - {edge}) * 1e12
+let search_b_ps = ((lo_b + hi_b) / 2 - {edge}) * 1e12
+let search_c_ps = ((lo_c + hi_c) / 2 - {edge + PERIOD / 2}) * 1e12
+echo "search_a_ps = $&search_a_ps"
+echo "search_b_ps = $&search_b_ps"
+echo "search_c_ps = $&search_c_ps"
 set ta_text = "$&t_a"
 set tb_text = "$&t_b"
 set tc_text = "$&t_c"
 tran 2p {edge + PERIOD / 2 + 0.3e-9}
-meas tran bench3 when v(ck0)={half} rise=3
-meas tran pin3 when v(cke)={half} rise=3
-meas tran pin3o when v(cko)={half} rise=3
-let t10 = $ta_text - pin3
-let t50 = $tb_text - pin3
-let t90 = $tc_text - pin3o
-let sample_delay_ps = ($tb_text - bench3) * 1e12
+meas tran bench_edge when v(ck0)={half} rise={SAMPLING_EDGE}
+meas tran pin_edge when v(cke)={half} rise={SAMPLING_EDGE}
+meas tran pin_odd when v(cko)={half} rise={SAMPLING_EDGE}
+let t10 = $ta_text - pin_edge
+let t50 = $tb_text - pin_edge
+let t90 = $tc_text - pin_odd
+let sample_delay_ps = ($tb_text - bench_edge) * 1e12
 let aperture_ps = (t90 - t10) * 1e12
 let pin_delay_ps = t50 * 1e12
 let w10_ps = t10 * 1e12
@@ -549,8 +566,8 @@ def measure(header, netlist, vdd, folder, loop=True) -> dict:
     print("slicer_blocks: threshold search", flush=True)
     result = spice.run(threshold_deck(header, netlist, vdd, LSB_CODE), folder / "threshold")
     for name in ("thr_input_e", "thr_input_o"):
-        if abs(figure(result, name)) > 0.98 * THRESHOLD_SPAN:
-            raise BlockError(f"the threshold search ended at the edge of its +-{THRESHOLD_SPAN} V span")
+        if not 0.02 * THRESHOLD_REACH < abs(figure(result, name)) < 0.98 * THRESHOLD_REACH:
+            raise BlockError(f"the threshold search ended at an edge of its 0 to {THRESHOLD_REACH} V reach")
     thr_pos = figure(result, "thr_pos_mv")
     thr_neg = figure(result, "thr_neg_mv")
     cm = figure(result, "thr_cm_mv") * 1e-3
@@ -586,6 +603,9 @@ def measure(header, netlist, vdd, folder, loop=True) -> dict:
         figures["kick_lead_ps"] = figures["kick_dlev_lead_ps"]
     for name in ("sample_delay_ps", "aperture_ps", "pin_to_sample_ps", "weight10_ps", "weight90_ps"):
         figures[name] = figure(sampled, name)
+    for name in ("search_a_ps", "search_b_ps", "search_c_ps"):
+        if not 0.01 * SEARCH_WINDOW < figure(sampled, name) * 1e-12 < 0.99 * SEARCH_WINDOW:
+            raise BlockError(f"the sampling search ended at an edge of its {SEARCH_WINDOW * 1e12:.0f} ps window")
     if not figures["aperture_ps"] > 0:
         raise BlockError(f"aperture of {figures['aperture_ps']:.1f} ps is not positive")
 
