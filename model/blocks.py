@@ -241,13 +241,20 @@ def dc_deck(header, netlist, vdd, mode, feedback=()):
     other = "v(xslice.xdfe.sumo_p) - v(xslice.xdfe.sumo_n)"
 
     steps = []
-    for index, offset in enumerate(SWEEP_CODES):
+    for index, offset in enumerate(SWEEP_CODES[:-1]):
         steps += set_code("rb", 8, start + offset, vdd)
         steps += ["op", f"let code{index} = {start + offset}", f"let sweep{index} = {slicer}",
                   f"let other{index} = {other}", f"print code{index} sweep{index} other{index}"]
 
-    # light step at the last code
-    steps += [f"alter vx dc={LIGHT_STEP_UA / mode['pp_ua']}", "op", f"let lit = {slicer}", "print lit", "alter vx dc=0"]
+    # Take the last code and the light step from one two-point light sweep. Its second point
+    # starts from the first one's solution instead of another round of gmin stepping.
+    last = len(SWEEP_CODES) - 1
+    light = LIGHT_STEP_UA / mode["pp_ua"]
+    steps += set_code("rb", 8, start + SWEEP_CODES[last], vdd)
+    steps += [f"dc vx 0 {light} {light}", f"let steps = {slicer}", f"let others = {other}",
+              f"let code{last} = {start + SWEEP_CODES[last]}", f"let sweep{last} = steps[0]",
+              f"let other{last} = others[0]", "let lit = steps[1]", f"print code{last} sweep{last} other{last}",
+              "print lit"]
 
     # Run the clocks for a few cycles at the first code with some light, where
     # every decision is a one, without and with the tap. The tap runs with its
