@@ -1663,17 +1663,17 @@ Sign-off run too long
   A later clean-clone run took 156 CPU-minutes, and in it the lane at typical
   spent 1974 CPU seconds in 29 ngspice runs. Five changes to the deck
   generators cut that time and leave the lane's figures as they were. The
-  parked superposition and level decks put their light two bits in instead
-  of eight, because they sit at their operating point until it arrives. Their
+  parked superposition and level decks put their light two bits in instead of
+  eight, because they sit at their operating point until it arrives. Their
   traces moved by at most 0.008 mV and the long fibre's gap from 3.081 to
-  3.076%. Every slice and slicer deck now skips the plain Newton attempt at
-  the operating point (noopiter), which failed on every deck before gmin
-  stepping took over, with the same results. It was left out earlier for
-  saving 1 of 38 CPU seconds on one level run, but a corner holds about
-  30 operating points of the whole slice. The dc deck takes its last code and
-  the light step from one two-point light sweep, whose second point starts
-  from the first (``lit`` moved by 9 nV). The threshold search starts two
-  halvings in and the sampling search reads the second clock edge over
+  3.076%. Every slice deck and slicer block deck now skips the plain Newton
+  attempt at the operating point (noopiter), which failed on every deck before
+  gmin stepping took over, and the results agreed within 1e-8. It was left out
+  earlier for saving 1 of 38 CPU seconds on one level run, but a corner holds
+  about 30 operating points of the whole slice. The dc deck takes its last
+  code and the light step from one two-point light sweep, whose second point
+  starts from the first (``lit`` moved by 9 nV). The threshold search starts
+  two halvings in and the sampling search reads the second clock edge over
   400 ps, and both keep the cells of the earlier searches (0.29 mV and
   0.39 ps). The kick transients end 0.25 ns after the last time that they
   measure. The sampling figures stayed within 0.001 ps and the threshold and
@@ -1693,20 +1693,20 @@ Sign-off run too long
   dc_long                          111.0   96.0  noopiter, light sweep
   ==============================  ======  =====  ==============================
 
-  Scaled to the 29 runs of a corner, these come to about 190 CPU seconds. Before
-  the light sweep, the lane bench at typical (``signoff sim
+  Scaled to the 29 runs of a corner, these come to about 190 CPU seconds.
+  Before the light sweep, the lane bench at typical (``signoff sim
   signoff/sumlux.toml lane --corner typical``, schematic with the extracted
   TIA) wrote the same ``long_lane.txt`` and codes and met every row in
   1491 CPU seconds. The untouched slicer noise runs took 14% less there than
   in the clean-clone run, which shared the machine with the other lanes, so
-  that run gives a cut of about 215 CPU seconds. Shortcuts that moved a
-  figure were left out. At the second clock edge the thresholds sat at 109.29
-  and -124.79 mV instead of 112.34 and -123.21 mV, the tap loop's step at -302
-  instead of -234 mV, and the error slicer's late decision at 138.1 instead
-  of 164.8 ps. A 20 ps step in the threshold search gave 115.01 and
-  -129.35 mV. A 10 ps step in the sampling search would save a further
-  19 CPU seconds, but it moved the sample delay, aperture or 10% point by one
-  0.39 ps cell at each corner.
+  that run gives a cut of about 215 CPU seconds. Shortcuts that moved a figure
+  were left out. At the second clock edge the thresholds sat at 109.29 and
+  -124.79 mV instead of 112.34 and -123.21 mV, the tap loop's step at -302
+  instead of -234 mV, and the error slicer's late decision at 138.1 instead of
+  164.8 ps. A 20 ps step in the threshold search gave 115.01 and -129.35 mV. A
+  10 ps step in the sampling search would save a further 19 CPU seconds, but
+  it moved the sample delay, aperture or 10% point by one 0.39 ps cell at each
+  corner.
 
 A CTLE code slip does not close the long fibre's eye
   The circuit fault that must fail row model_long at slow was first tried as

@@ -70,7 +70,7 @@ NOISE_DECK_STOP = 20e9
 # alone failed on parked and clocked decks at typical and slow, and with the decision
 # latches started apart gmin stepping takes no longer. The plain Newton attempt ahead of it
 # failed on every slice deck and only cost its 100 iterations, so it is skipped (noopiter).
-# Gmin stepping starts from zero either way, and the results stay the same to the last digit.
+# Gmin stepping starts from zero either way, and the results agreed within 1e-8.
 OPERATING_POINT = ".options rshunt=1e12 noopiter"
 
 # The slicer runs take two processes for part of their time, so a corner's block runs hold at
