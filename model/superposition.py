@@ -14,7 +14,10 @@ CASES = {"rising": (0.0, 1.0), "falling": (1.0, -1.0)}
 
 # The parked decks sit at their operating point until the light arrives, so the light's bit
 # comes two bits in rather than at the clocked pulse run's bit, which needs the clocks to settle.
+# Eight bits after it hold the last post-cursor with 1 ns to spare at the latest model instant
+# of the three corners (2.79 ns after the bit start).
 PARKED_BIT = 2
+PARKED_AFTER = 8
 
 # Level run of the gain choice: the lone one's cursors end before the run of ones starts
 LEVEL_GAP = 8
@@ -59,7 +62,7 @@ def current_vector(device, model):
 
 
 def pulse_bits():
-    bits = np.zeros(blocks.PULSE_BITS - blocks.PULSE_BIT + PARKED_BIT, dtype=np.uint8)
+    bits = np.zeros(PARKED_BIT + 1 + PARKED_AFTER, dtype=np.uint8)
     bits[PARKED_BIT] = 1
     return bits
 
