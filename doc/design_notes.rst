@@ -1661,45 +1661,48 @@ Sign-off run too long
   took 1412 and 1416 CPU seconds in their block runs.
 
   A later clean-clone run took 156 CPU-minutes, and in it the lane at typical
-  spent 1974 CPU seconds in 29 ngspice runs. Five changes to the deck
+  spent 1974 CPU seconds in 29 ngspice runs. Six changes to the deck
   generators cut that time and leave the lane's figures as they were. The
   parked superposition and level decks put their light two bits in instead of
-  eight, because they sit at their operating point until it arrives. Their
-  traces moved by at most 0.008 mV and the long fibre's gap from 3.081 to
-  3.076%. Every slice deck and slicer block deck now skips the plain Newton
-  attempt at the operating point (noopiter), which failed on every deck before
-  gmin stepping took over, and the results agreed within 1e-8. It was left out
-  earlier for saving 1 of 38 CPU seconds on one level run, but a corner holds
-  about 30 operating points of the whole slice. The dc deck takes its last
-  code and the light step from one two-point light sweep, whose second point
-  starts from the first (``lit`` moved by 9 nV). The threshold search starts
-  two halvings in and the sampling search reads the second clock edge over
-  400 ps, and both keep the cells of the earlier searches (0.29 mV and
-  0.39 ps). The kick transients end 0.25 ns after the last time that they
-  measure. The sampling figures stayed within 0.001 ps and the threshold and
-  timing figures were the same at typical, slow and fast. Each deck of the
-  clean-clone run at typical, run alone before and after (``ngspice -b``,
-  schematic with the extracted TIA), took these CPU seconds:
+  eight, because they sit at their operating point until it arrives, and the
+  superposition pulses end eight bits after the light's bit instead of nine,
+  which holds the last post-cursor with 1 ns to spare at the latest model
+  instant. Their traces moved by at most 0.008 mV and the long fibre's gap
+  from 3.081 to 3.076%. Every slice deck and slicer block deck now skips the
+  plain Newton attempt at the operating point (noopiter), which failed on
+  every deck before gmin stepping took over, and the results agreed within
+  1e-8. It was left out earlier for saving 1 of 38 CPU seconds on one level
+  run, but a corner holds about 30 operating points of the whole slice. The dc
+  deck takes its last code and the light step from one two-point light sweep,
+  whose second point starts from the first (``lit`` moved by 9 nV). The
+  threshold search starts two halvings in and the sampling search reads the
+  second clock edge over 400 ps, and both keep the cells of the earlier
+  searches (0.29 mV and 0.39 ps). The kick transients end 0.25 ns after the
+  last time that they measure. The sampling figures stayed within 0.001 ps and
+  the threshold and timing figures were the same at typical, slow and fast.
+  Each changed deck of the clean-clone run at typical and its new form, run
+  side by side on two cores (``ngspice -b``, schematic with the extracted
+  TIA, the shorter superposition pulses in a later run), took these CPU
+  seconds:
 
-  ==============================  ======  =====  ==============================
-  Deck                            Before  After  Change
-  ==============================  ======  =====  ==============================
-  slicer_blocks/sampling           108.0   67.5  second edge, 400 ps, noopiter
-  slicer_blocks/threshold           92.6   75.8  two halvings in, noopiter
-  slicer_blocks/timing             134.0  114.8  shorter kicks, noopiter
-  superposition_long/rising_full    30.7   26.4  light two bits in
-  superposition_long/rising_full    30.7   29.1  noopiter
-  level_long_213                    40.5   36.8  light two bits in
-  dc_long                          111.0   96.0  noopiter, light sweep
-  ==============================  ======  =====  ==============================
+  ===========================  =====  ======  =====
+  Decks                        Count  Before  After
+  ===========================  =====  ======  =====
+  slicer_blocks                    3   346.9  267.1
+  superposition pulses             8   230.8  173.7
+  level runs                       5   179.4  151.9
+  dc decks                         2   214.3  186.3
+  pulse decks                      3   146.2  142.0
+  operating point                  1    16.9   15.5
+  ===========================  =====  ======  =====
 
-  Scaled to the 29 runs of a corner, these come to about 190 CPU seconds.
-  Before the light sweep, the lane bench at typical (``signoff sim
-  signoff/sumlux.toml lane --corner typical``, schematic with the extracted
-  TIA) wrote the same ``long_lane.txt`` and codes and met every row in
-  1491 CPU seconds. The untouched slicer noise runs took 14% less there than
-  in the clean-clone run, which shared the machine with the other lanes, so
-  that run gives a cut of about 215 CPU seconds. Shortcuts that moved a figure
+  That is 198 CPU seconds less, and the lane transient's operating point adds
+  about 1.5. Before the light sweep and the shorter superposition tail, the
+  lane bench at typical (``signoff sim signoff/sumlux.toml lane --corner
+  typical``, schematic with the extracted TIA) wrote the same
+  ``long_lane.txt`` and codes and met every row in 1491 CPU seconds. The
+  untouched slicer noise runs took 14% less there than in the clean-clone run,
+  which shared the machine with the other lanes. Shortcuts that moved a figure
   were left out. At the second clock edge the thresholds sat at 109.29 and
   -124.79 mV instead of 112.34 and -123.21 mV, the tap loop's step at -302
   instead of -234 mV, and the error slicer's late decision at 138.1 instead of
