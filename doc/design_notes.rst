@@ -1780,6 +1780,16 @@ Logic flow spent most of its time in detailed route
   nine iterations and cost about 130 CPU seconds, and a small change to the
   RTL can bring such a violation back.
 
+  With the deck and flow changes above, a clean-clone ``.ci/run`` with an
+  empty HOME was green in 23.0 minutes on 8 cores and 127.4 CPU-minutes
+  (126 min 22 s user and 1 min 2 s system time from ``times``), against
+  156.0 CPU-minutes for the same design before them. Its spec check took
+  1252 s and its faults 76 s. The lanes' ngspice runs took 1573 CPU seconds
+  at typical and 1677 at fast, the lane and the model bench at slow 1107 and
+  467 while they shared 19 runs, and the flow 429 s of wall time. Every row
+  gave the figure of the run before it, apart from 0.01 on the short fibre's
+  superposition gap and model opening, and the flow's new slacks.
+
 A CTLE code slip does not close the long fibre's eye
   The circuit fault that must fail row model_long at slow was first tried as
   a slip in the CTLE's code switches at the long mode's code 5. A Cs switch

@@ -120,8 +120,9 @@ otherwise.
 | Input node capacitance (fF) | 666 | 694 | 651 | none | extracted TIA |
 
 The lane figures come from the lane bench at each corner
-(`signoff sim signoff/sumlux.toml lane --corner typical,slow,fast`, about 33 to
-35 CPU minutes a corner on a loaded machine), which also prints the model
+(`signoff sim signoff/sumlux.toml lane --corner typical,slow,fast`, 26 and 28
+CPU minutes in its ngspice runs at typical and fast in the clean-clone run
+below, and 18 at slow, which copies the model bench's runs), which also prints the model
 figures; `.ci/run` runs the same bench. The energy is the charge drawn from
 the slice's supply over the compared bits, plus the 20 uA reference, times the
 supply voltage. The photodiode bias, which carries the mean photocurrent, and
@@ -295,16 +296,16 @@ simulates that extraction in place of the TIA's schematic. Each run's last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the list of open items in
 `signoff/pending`, which CI prints on every run. A whole `.ci/run` on a
-clean clone of this design with an empty HOME was green in 26.5 minutes on 8
-cores and 150.0 CPU-minutes (148 min 53 s user and 1 min 8 s system time of its
-children, from the shell's `times`), 0.6 s over the 150 CPU-minutes that CI
-aims at (listed in `signoff/pending`). The spec check of `signoff/sumlux.toml`
-took 1465 s of it and its faults 79 s. In the spec check the three lanes run
+clean clone of this design with an empty HOME was green in 23.0 minutes on 8
+cores and 127.4 CPU-minutes (126 min 22 s user and 1 min 2 s system time of
+its children, from the shell's `times`), under the 150 CPU-minutes that CI
+must stay within. The spec check of `signoff/sumlux.toml` took 1252 s of it
+and its faults 76 s. In the spec check the three lanes run
 the block runs before their transients, beside the slicer trim's 20 mismatch
 samples and the flow. The model bench at slow and the lane bench at slow share
 the decks that both run, so one of them makes each run and the other copies
-its results (in that run the model bench made 19 runs in 966 CPU seconds and
-the lane at slow copied them).
+its results (in that run each made some of the shared runs and copied the
+rest, 11 runs one way and 8 the other).
 Rows of the project's own hold the front end's headroom at ss, 1.14 V, 0 C,
 rdac's monotonicity under mismatch, and the DFE's tap loop and sign. Four
 faults, each a patch applied to a copy, must be caught:
@@ -344,14 +345,13 @@ C x1.206 at slow and R x0.773 and C x0.794 at fast.
 |---|---|---|---|
 | Period of ck100 (ns) | 10 | 10 | at most 10 |
 | Derate (%) | 5 | 5 | at least 5 |
-| Setup slack (ns) | 0.790 | 1.971 | at least 0 |
-| Hold slack (ns) | 0.214 | 0.100 | at least 0 |
+| Setup slack (ns) | 0.762 | 1.971 | at least 0 |
+| Hold slack (ns) | 0.177 | 0.099 | at least 0 |
 | Routing DRC, antenna and unrouted nets | 0 | 0 | 0 |
 
-These come from `signoff sim signoff/sumlux.toml flow` on the logic with the
-two-bit divider field, run before the reset codes took the typical lane's
-choice (7.5 minutes and 765 CPU seconds on a loaded machine), on the routed layout with the flow's RC
-extraction scaled to each corner.
+These come from the flow bench of the clean-clone `.ci/run` below (7.2
+minutes of wall time on a loaded machine), on the routed layout with the
+flow's RC extraction scaled to each corner.
 
 ## Folders
 
