@@ -1026,13 +1026,14 @@ Long fibre's stages over the level plan
   so neither met 1.5%. The steering fell to 0.91 and 0.94 of its former
   value while the share fell to 0.86, so part of it does not scale with the
   signal, and the rising pulse's gap is the larger one (3.82 against 1.14%
-  at slow).
-  The cost was 11 mV of the fast corner's opening (37.72 against 48.96 mV,
-  inner eye 67.4 against 78.8 mV), 0.1 pJ/bit there (4.902 against the
-  5 pJ/bit budget), 1.04 against 0.90 uA rms of input noise at code 1 and
-  2% of the TIA's bandwidth at code 0. The slow corner's opening rose from
-  52.99 to 54.19 mV. The runs took 1745 and 1838 CPU seconds. Branch A is
-  back at M1's size.
+  at slow). The cost was 11 mV of the fast corner's opening (37.72 against
+  48.96 mV, inner eye 67.4 against 78.8 mV) and 0.1 pJ/bit there (4.902
+  against 4.807, under a budget of 5). The tia bench at slow (extracted
+  TIA) gave 1.04 against 0.90 uA rms of input noise at code 1 and 0.90
+  against 0.92 GHz of bandwidth at code 0. The slow corner's opening rose
+  from 52.99 to 54.19 mV. The two lane runs (``signoff sim
+  signoff/sumlux.toml lane --corner slow``, and fast) took 1745 and 1838
+  CPU seconds. Branch A is back at M1's size.
 
   Load 2 at fast would scale the second stage's input by 0.75, but would
   need summer gain code 3 to keep the inner eye over 60 mV. At code 3 the tap
