@@ -1791,6 +1791,21 @@ Logic flow spent most of its time in detailed route
   gave the figure of the run before it, apart from 0.01 on the short fibre's
   superposition gap and model opening, and the flow's new slacks.
 
+  A second clean-clone run of the same design, with only the documents
+  changed, gave every figure again but took 26.8 minutes and 149.3
+  CPU-minutes (148 min 5 s user and 1 min 11 s system). The lanes' ngspice
+  runs took 1863 and 1926 CPU seconds at typical and fast and the lane and
+  model bench at slow 1035 and 817, 12 to 18% more than in the first run,
+  and the logic bench's cases 929 against 744 seconds. One slicer trim deck
+  run alone took 4.71 CPU seconds during that run and 4.22 earlier in the
+  day, so the machine's own speed moved by about as much. The CPU time of a
+  whole run therefore varies by some 15% on the same design, and on a slow
+  day less than a minute of the 150 CPU-minutes is left. The largest parts
+  are still the three lanes (26 to 32 CPU-minutes each, the one at slow
+  with the model bench), the slicer trim's 20 samples (52 CPU seconds a
+  sample when timed alone) and the logic bench's 43 cases (744 and 929
+  seconds of case time in the two runs).
+
 A CTLE code slip does not close the long fibre's eye
   The circuit fault that must fail row model_long at slow was first tried as
   a slip in the CTLE's code switches at the long mode's code 5. A Cs switch

@@ -300,7 +300,12 @@ clean clone of this design with an empty HOME was green in 23.0 minutes on 8
 cores and 127.4 CPU-minutes (126 min 22 s user and 1 min 2 s system time of
 its children, from the shell's `times`), under the 150 CPU-minutes that CI
 must stay within. The spec check of `signoff/sumlux.toml` took 1252 s of it
-and its faults 76 s. In the spec check the three lanes run
+and its faults 76 s. A second run of the same design, with only the
+documents changed, took 26.8 minutes and 149.3 CPU-minutes (148 min 5 s user
+and 1 min 11 s system), with every figure the same. Its ngspice runs took 12
+to 18% more CPU time, and one slicer trim deck run alone took 4.71 against
+4.22 CPU seconds earlier in the day, so the machine itself ran slower. On
+such a day CI has less than a minute of the 150 to spare. In the spec check the three lanes run
 the block runs before their transients, beside the slicer trim's 20 mismatch
 samples and the flow. The model bench at slow and the lane bench at slow share
 the decks that both run, so one of them makes each run and the other copies
