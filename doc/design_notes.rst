@@ -1806,6 +1806,13 @@ Logic flow spent most of its time in detailed route
   sample when timed alone) and the logic bench's 43 cases (744 and 929
   seconds of case time in the two runs).
 
+  Reading the slicer trim's first decision instead of its second cut the 20
+  samples from about 1040 to 686 CPU seconds (``signoff sim
+  signoff/sumlux.toml slicer --corner typical``), but the first decision
+  after the operating point moved trim codes by up to 5 codes (d0 of sample
+  16 at -11 against -16) and the worst residual from 9.125 to 9.375 mV, so
+  the trim still reads the second.
+
 A CTLE code slip does not close the long fibre's eye
   The circuit fault that must fail row model_long at slow was first tried as
   a slip in the CTLE's code switches at the long mode's code 5. A Cs switch
