@@ -121,9 +121,9 @@ otherwise.
 
 The lane figures come from the lane bench at each corner
 (`signoff sim signoff/sumlux.toml lane --corner typical,slow,fast`, 26 and 28
-CPU minutes in its ngspice runs at typical and fast in the clean-clone run
-below, and 18 at slow, which copies the model bench's runs), which also prints the model
-figures; `.ci/run` runs the same bench. The energy is the charge drawn from
+CPU minutes in its ngspice runs at typical and fast in the first clean-clone
+run below, and 18 at slow, which shares runs with the model bench), which
+also prints the model figures; `.ci/run` runs the same bench. The energy is the charge drawn from
 the slice's supply over the compared bits, plus the 20 uA reference, times the
 supply voltage. The photodiode bias, which carries the mean photocurrent, and
 the logic inputs that load the words have supplies of their own and are not
@@ -305,8 +305,8 @@ documents changed, took 26.8 minutes and 149.3 CPU-minutes (148 min 5 s user
 and 1 min 11 s system), with every figure the same. Its ngspice runs took 12
 to 18% more CPU time, and one slicer trim deck run alone took 4.71 against
 4.22 CPU seconds earlier in the day, so the machine itself ran slower. On
-such a day CI has less than a minute of the 150 to spare. In the spec check the three lanes run
-the block runs before their transients, beside the slicer trim's 20 mismatch
+such a day CI has less than a minute of the 150 to spare. In the spec check
+the three lanes run the block runs before their transients, beside the slicer trim's 20 mismatch
 samples and the flow. The model bench at slow and the lane bench at slow share
 the decks that both run, so one of them makes each run and the other copies
 its results (in that run each made some of the shared runs and copied the
@@ -354,8 +354,8 @@ C x1.206 at slow and R x0.773 and C x0.794 at fast.
 | Hold slack (ns) | 0.177 | 0.099 | at least 0 |
 | Routing DRC, antenna and unrouted nets | 0 | 0 | 0 |
 
-These come from the flow bench of the clean-clone `.ci/run` below (7.2
-minutes of wall time on a loaded machine), on the routed layout with the
+These come from the flow bench of the first clean-clone `.ci/run` above
+(7.2 minutes of wall time on a loaded machine), on the routed layout with the
 flow's RC extraction scaled to each corner.
 
 ## Folders
