@@ -23,7 +23,7 @@ tables: setup
 # regenerate the channel ladders and the loss plot
 channel: setup
 	$(PYTHON) model/channel.py
-	$(PYTHON) model/plot_channel.py
+	$(PYTHON) bench/plot_channel.py
 
 # regenerate the channel ladders in memory and compare them with the committed ones
 channel-check: setup

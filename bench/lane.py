@@ -14,12 +14,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import blocks, channel, eye_model, measure, params, prbs, spice, superposition  # noqa: E402
-from model.blocks import bits_of, code_pins, common, slice_instance  # noqa: E402,F401
+from bench import spice  # noqa: E402
+from bench.blocks import runs, superposition, transient  # noqa: E402
+from bench.blocks.slice import IREF, UI, BlockError  # noqa: E402
+from model import channel, eye_model, measure, params, prbs  # noqa: E402
 
-UI = blocks.UI
 LATENCY_BITS = 24
-IREF = blocks.IREF
 LANE_FIBRE = "long"
 CODE_NAMES = ("rdac", "ctle", "gain", "divide", "load", "tap", "thr_d0", "thr_e0", "thr_d1", "thr_e1", "dlev")
 
@@ -42,71 +42,6 @@ LANE_RECORDS = {"long": "long_lane.txt", "short": "short_lane.txt"}
 SWEEP_RECORD = "phase_sweep.csv"
 
 
-def op_deck(header, netlist, vdd, codes):
-    """Operating point of the front end at the mean photocurrent."""
-    return common(header, netlist, vdd) + f"""
-* photodiode held at the mean light
-Vx x 0 0.5
-Xpd x pad pdbias photodiode pp={codes['pp_ua']:g}u
-
-* clocks parked, divider in reset
-Vck0 ck0 0 0
-Vck180 ck180 0 {vdd}
-Vrstb rstb 0 0
-{blocks.latch_ic(vdd, ".nodeset")}
-
-{slice_instance(codes)}
-
-{blocks.OPERATING_POINT}
-.control
-op
-let tiacm = v(xslice.xafe.tia_out)
-let repcm = v(xslice.xafe.rep_out)
-print tiacm repcm
-.endc
-.end
-"""
-
-
-def tran_deck(header, netlist, vdd, codes, bits, stop):
-    """PRBS7 through the channel and the whole slice."""
-    fibre = codes["fibre"]
-    times, values = prbs.pwl(bits, UI)
-    source = spice.pwl_source("Vbits", "bitsrc", "0", times, values)
-    phase = codes["clock_phase_ps"] * 1e-12
-    return common(header, netlist, vdd) + f"""
-.include {ROOT / 'bench' / f'channel_{fibre}.sp'}
-
-* PRBS7 into the channel and photodiode
-{source}Rbits bitsrc bits 50
-Xchannel bits x channel_{fibre}
-Xpd x pad pdbias photodiode pp={codes['pp_ua']:g}u
-
-{blocks.clock_sources(vdd, phase)}
-{slice_instance(codes)}
-
-.options klu
-{blocks.OPERATING_POINT}
-.control
-save v(ck0) v(ck180) v(ck200) v(xslice.xdfe.sume_p) v(xslice.xdfe.sume_n)
-+ v(xslice.xdfe.sumo_p) v(xslice.xdfe.sumo_n) v(xslice.xafe.tia_out) v(xslice.xafe.rep_out)
-+ {' '.join(f'v(dq{bit})' for bit in range(8))} i(vdd)
-tran 5p {stop} 0 20p
-let isupply = -i(vdd)
-let even = v(xslice.xdfe.sume_p) - v(xslice.xdfe.sume_n)
-let odd = v(xslice.xdfe.sumo_p) - v(xslice.xdfe.sumo_n)
-let tiaout = v(xslice.xafe.tia_out)
-let repout = v(xslice.xafe.rep_out)
-let clock0 = v(ck0)
-let clock180 = v(ck180)
-let word = v(ck200)
-{chr(10).join(f'let q{bit} = v(dq{bit})' for bit in range(8))}
-wrdata lane.dat isupply even odd tiaout repout clock0 clock180 word {' '.join(f'q{bit}' for bit in range(8))}
-.endc
-.end
-"""
-
-
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -114,7 +49,7 @@ def environment(name):
     return value
 
 
-def run_model(header, netlist, vdd, corner, folder, loop=True):
+def run_model(setting, corner, folder, loop=True):
     """Block runs at the corner, then the statistical eye of each fibre.
 
     With loop false the slicer's tap loop and kickback run and the tapped pulse run, which the model
@@ -122,7 +57,7 @@ def run_model(header, netlist, vdd, corner, folder, loop=True):
     """
     print(f"model: block runs at {corner} (pulses, operating points, .noise, slicer noise, slicer timing)",
           flush=True)
-    figures = blocks.measure(header, netlist, vdd, folder, MODES, loop)
+    figures = runs.measure(setting, folder, MODES, loop)
     noise = figures["slicer_noise"]
     timing = figures["slicer_blocks"]
     thr_mv = timing["thr_lsb_mv"]
@@ -273,31 +208,30 @@ def train(folder, fibre=LANE_FIBRE):
     return codes
 
 
-def operating_point(header, netlist, vdd, corner, folder, codes):
+def operating_point(setting, corner, folder, codes):
     """TIA output common modes, signal and replica, at the mean light."""
     print(f"lane: operating point at {corner}", flush=True)
-    result = spice.run(op_deck(header, netlist, vdd, codes), folder / "op")
-    return {"tia_out": result.measure("tiacm"), "rep_out": result.measure("repcm")}
+    return transient.run_op(setting, codes, folder / "op")
 
 
-def run_lane(header, netlist, vdd, corner, folder, codes, settle, check, sample_delay):
+def run_lane(setting, corner, folder, codes, settle, check, sample_delay):
     """The whole transistor deck with the given codes; returns its figures and samples."""
-    figures = operating_point(header, netlist, vdd, corner, folder, codes)
+    figures = operating_point(setting, corner, folder, codes)
     count = settle + check + LATENCY_BITS
     print(f"lane: {count} bits of PRBS7, {(count * UI + channel.FIBRE_DELAY) * 1e9:.1f} ns of transient"
           f" at {corner}", flush=True)
-    figures.update(transient(header, netlist, vdd, corner, folder, codes, settle, check, sample_delay))
+    figures.update(prbs_run(setting, corner, folder, codes, settle, check, sample_delay))
     print(f"lane: {figures['read']} bits read, sent bit = read bit + {figures['shift']}", flush=True)
     return figures
 
 
-def transient(header, netlist, vdd, corner, folder, codes, settle, check, sample_delay):
+def prbs_run(setting, corner, folder, codes, settle, check, sample_delay):
     """PRBS7 through the whole slice in folder/tran; returns the bit check, eyes, energy and samples."""
     count = settle + check + LATENCY_BITS
     bits = prbs.prbs7(count)
     stop = count * UI + channel.FIBRE_DELAY
-    result = spice.run(tran_deck(header, netlist, vdd, codes, bits, stop), folder / "tran",
-                       outputs=("lane.dat",))
+    result = transient.run_prbs(setting, codes, bits, stop, folder / "tran")
+    vdd = setting.vdd
 
     data = spice.distinct_times(result.data["lane.dat"])
     t = data["time"]
@@ -390,14 +324,14 @@ def eye_peak(offsets, eyes):
     return float(offsets[best]), float(eyes[best])
 
 
-def sweep_point(header, netlist, vdd, corner, folder, codes, settle, check, figures, offset):
+def sweep_point(setting, corner, folder, codes, settle, check, figures, offset):
     """One transient of the phase sweep, with its eye and the model's at its sampling instant."""
     timing = figures["slicer_blocks"]
     phase = sweep_phase(codes["clock_phase_ps"], offset)
     point = dict(codes, clock_phase_ps=phase)
     name = f"phase_{'m' if offset < 0 else 'p'}{abs(offset):03.0f}"
     print(f"lane: phase {offset:+.0f} ps, bench phase {phase:.1f} ps, in {name}", flush=True)
-    lane = transient(header, netlist, vdd, corner, folder / name, point, settle, check,
+    lane = prbs_run(setting, corner, folder / name, point, settle, check,
                      timing["sample_delay_ps"] * 1e-12)
     block = figures[codes["fibre"]]
     instant, _, model_eyes = compare_model(lane, block, point)
@@ -410,7 +344,7 @@ def sweep_point(header, netlist, vdd, corner, folder, codes, settle, check, figu
             "eye_odd_mv": lane["eyes"]["odd"] * 1e3, "model_eye_mv": model_eye}
 
 
-def phase_sweep(header, netlist, vdd, corner, folder, codes, settle, check, figures):
+def phase_sweep(setting, corner, folder, codes, settle, check, figures):
     """The lane at bench phases around the chosen one, on the same codes and block runs."""
     table = folder / SWEEP_RECORD
     table.unlink(missing_ok=True)
@@ -418,17 +352,17 @@ def phase_sweep(header, netlist, vdd, corner, folder, codes, settle, check, figu
     count = settle + check + LATENCY_BITS
     print(f"lane: phase sweep at {corner}, {len(offsets)} transients of {count} bits, {SWEEP_RUNS} at a time,"
           f" around {codes['clock_phase_ps']:.1f} ps", flush=True)
-    common_modes = operating_point(header, netlist, vdd, corner, folder, codes)
+    common_modes = operating_point(setting, corner, folder, codes)
 
     # run every phase, then report the ones that could not run
     with ThreadPoolExecutor(SWEEP_RUNS) as pool:
-        futures = {offset: pool.submit(sweep_point, header, netlist, vdd, corner, folder, codes, settle, check,
-                                       figures, offset) for offset in offsets}
+        futures = {offset: pool.submit(sweep_point, setting, corner, folder, codes, settle, check, figures, offset)
+                   for offset in offsets}
     points, failures = [], []
     for offset, future in futures.items():
         try:
             points.append(future.result())
-        except (SystemExit, blocks.BlockError, spice.SpiceError, ValueError) as failure:
+        except (SystemExit, BlockError, spice.SpiceError, ValueError) as failure:
             failures.append(f"phase {offset:+.0f} ps: {failure}")
     if failures:
         raise SystemExit("lane: the phase sweep is incomplete\n" + "\n".join(failures))
@@ -469,11 +403,9 @@ def phase_sweep(header, netlist, vdd, corner, folder, codes, settle, check, figu
 
 
 def print_cpu(folder, stage):
-    """CPU seconds of the ngspice runs made in this folder, and the runs taken from the other bench."""
-    own = [float(path.read_text()) for path in folder.rglob(spice.CPU_NAME)]
-    copied = len(list(folder.rglob(spice.SHARED_NOTE)))
-    print(f"lane: {stage} took {sum(own):.0f} CPU seconds in {len(own)} ngspice runs made here, and"
-          f" {copied} runs were copied from the same decks run by the other bench", flush=True)
+    """CPU seconds of the ngspice runs made in this folder."""
+    seconds = [float(path.read_text()) for path in folder.rglob(spice.CPU_NAME)]
+    print(f"lane: {stage} took {sum(seconds):.0f} CPU seconds in {len(seconds)} ngspice runs", flush=True)
 
 
 def main():
@@ -511,11 +443,8 @@ def main():
     for name in (*LANE_RECORDS.values(), SWEEP_RECORD):
         (folder / name).unlink(missing_ok=True)
 
-    # Share identical decks with the other bench at this corner. The sign-off empties its spec
-    # folder at each run, so nothing is shared between two sign-off runs.
-    os.environ.setdefault(spice.SHARED_RUNS, str(folder.parents[1] / "shared_runs"))
-
-    figures, sections, estimates = run_model(header, netlist, vdd, corner, folder, args.stage == "lane")
+    setting = spice.Setting(header, netlist, vdd)
+    figures, sections, estimates = run_model(setting, corner, folder, args.stage == "lane")
     print_cpu(folder, "block runs")
     if args.stage == "model":
         return 0
@@ -534,8 +463,8 @@ def main():
     print("lane: codes " + ", ".join(f"{name} {codes[name]}" for name in CODE_NAMES)
           + f", clock phase {codes['clock_phase_ps']:.0f} ps", flush=True)
     if args.lane == "phase":
-        return phase_sweep(header, netlist, vdd, corner, folder, codes, args.settle, args.check, figures)
-    lane = run_lane(header, netlist, vdd, corner, folder, codes, args.settle, args.check, sample_delay)
+        return phase_sweep(setting, corner, folder, codes, args.settle, args.check, figures)
+    lane = run_lane(setting, corner, folder, codes, args.settle, args.check, sample_delay)
     if args.lane == "short":
         swing = lane["swing"]
         print("lane: summer output over the compared bits, differential, "
@@ -600,6 +529,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (blocks.BlockError, spice.SpiceError, ValueError) as failure:
+    except (BlockError, spice.SpiceError, ValueError) as failure:
         print(f"lane: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -14,7 +14,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import crossing, slicer_noise, spice  # noqa: E402
+from bench import spice  # noqa: E402
+from bench.blocks import slicer_noise  # noqa: E402
+from model import crossing  # noqa: E402
 
 SLICERS = ("d0", "e0", "d1", "e1")
 CLOCKS = {"d0": "cke", "e0": "cke", "d1": "cko", "e1": "cko"}
@@ -358,7 +360,7 @@ def main():
 
     try:
         print(f"slicer_trim: sample {seed}, summer output", flush=True)
-        vcm, resistance = slicer_noise.summer_output(header, netlist, vdd, folder)
+        vcm, resistance = slicer_noise.summer_output(spice.Setting(header, netlist, vdd), folder)
         print(f"slicer_trim: {vcm:.3f} V common mode, {resistance:.0f} ohm", flush=True)
 
         session = Session(trim_deck(header, netlist, vdd, vcm, resistance), folder / "trim")

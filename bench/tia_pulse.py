@@ -11,9 +11,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import blocks, channel, prbs, spice, superposition  # noqa: E402
+from bench import spice  # noqa: E402
+from bench.blocks import pulse, superposition  # noqa: E402
+from bench.blocks.slice import UI, mean_code  # noqa: E402
+from model import channel, prbs  # noqa: E402
 
-UI = blocks.UI
+# Operating-point options of the slice decks, which bench/slice_bench.inc holds for them
+OPERATING_POINT = ".options rshunt=1e12 noopiter"
 MODES = {"long": {"pp_ua": 200.0, "ctle": 5, "divide": 0},
          "short": {"pp_ua": 400.0, "ctle": 0, "divide": 2}}
 HEIGHTS = {"full": 1.0, "quarter": superposition.QUARTER}
@@ -31,7 +35,7 @@ def code_nodes(code, count):
 
 def frontend(mode):
     """Channel, photodiode, pad and both TIAs with rdac, bias and a ctle_stage load, per copy."""
-    rdac = code_nodes(blocks.mean_code(mode["pp_ua"]), 8)
+    rdac = code_nodes(mean_code(mode["pp_ua"]), 8)
     ctle = code_nodes(mode["ctle"], 4).split()
     divide = " ".join("vdd" if mode["divide"] >> bit & 1 else "0" for bit in range(2))
     return f"""
@@ -65,9 +69,9 @@ XL4 isumo isumo 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 def deck(corner, fibre):
     """Four front ends, one a case and height, each fed its own bit of light."""
     mode = MODES[fibre]
-    bits = np.zeros(blocks.PULSE_BITS, dtype=np.uint8)
-    bits[blocks.PULSE_BIT] = 1
-    stop = blocks.PULSE_BITS * UI + channel.FIBRE_DELAY
+    bits = np.zeros(pulse.PULSE_BITS, dtype=np.uint8)
+    bits[pulse.PULSE_BIT] = 1
+    stop = pulse.PULSE_BITS * UI + channel.FIBRE_DELAY
     channel_text = (ROOT / "bench" / f"channel_{fibre}.sp").read_text()
     channel_text = channel_text.replace(f"channel_{fibre}", "channel")
 
@@ -93,8 +97,8 @@ def deck(corner, fibre):
         names += [f"d{index}", f"m{index}"]
     lets = [f"let d{index} = v(out{index}) - v(rep{index})" for index in range(len(copies()))]
     lets += [f"let m{index} = {PROBE.format(copy=index)}" for index in range(len(copies()))]
-    lines += [".options klu", blocks.OPERATING_POINT, ".control", "save " + " ".join(saves),
-              f"tran 5p {stop} 0 {blocks.PULSE_STEP}", *lets,
+    lines += [".options klu", OPERATING_POINT, ".control", "save " + " ".join(saves),
+              f"tran 5p {stop} 0 {pulse.PULSE_STEP}", *lets,
               "wrdata pulses.dat " + " ".join(names), ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -103,14 +107,14 @@ def records(data, fibre):
     """(t, mV) of each copy's pulse against its own level before the light arrives, and M2 in uA."""
     record = spice.distinct_times(data)
     t = record["time"]
-    arrival = blocks.PULSE_BIT * UI + channel.FIBRE_DELAY - 4.0 * channel.sigma(fibre)
+    arrival = pulse.PULSE_BIT * UI + channel.FIBRE_DELAY - 4.0 * channel.sigma(fibre)
     window = (t >= arrival - 2 * UI) & (t <= arrival)
     if np.count_nonzero(window) < 2:
         raise spice.SpiceError("the record holds no baseline before the light arrives")
     pulses, m2 = {}, {}
     for index, key in enumerate(copies()):
         trace = record[f"d{index}"]
-        pulses[key] = (t - blocks.PULSE_BIT * UI, 1e3 * (trace - np.mean(trace[window])))
+        pulses[key] = (t - pulse.PULSE_BIT * UI, 1e3 * (trace - np.mean(trace[window])))
         m2[key] = 1e6 * np.abs(record[f"m{index}"])
     return pulses, m2
 

@@ -312,7 +312,8 @@ summer gains come from ``bench/summer_tap.sp`` (schematic).
      - 1.537
 
 The table gives the codes chosen and the resulting levels at the slicer
-input from the lane bench's level runs, and the model's opening.
+input from the lane bench's level runs (``bench/slice_parked.sp``), and the
+model's opening.
 
 .. list-table::
    :header-rows: 1
@@ -355,7 +356,7 @@ input from the lane bench's level runs, and the model's opening.
 
 A full pulse differs from four quarter pulses by 3.1 to 4.0% of the main
 cursor on the long fibre and by 2.7 to 3.1% on the short fibre (lane bench,
-rows superposition_long and superposition_short). Every stage of both
+``bench/slice_parked.sp``, rows superposition_long and superposition_short). Every stage of both
 fibres steers 0.28 or less of its current, and every stage adds 1.5% or less
 of gap, except two of the long fibre's. Its first CTLE stage adds 2.04% at
 slow (divider code 1), and its second stage adds 2.12% at fast (load 3),
@@ -368,7 +369,9 @@ Results
 The figures below come from the lane bench at each corner
 (``signoff sim signoff/sumlux.toml lane --corner typical,slow,fast``) and the
 other benches named, on the design as it stands, except those of the
-short-fibre lane, which come from ``make lane-short``. A lane run carries PRBS7
+short-fibre lane, which come from ``make lane-short``. The lane bench makes its
+block runs from the plain decks of ``bench/`` that the README lists under
+Block decks, and its PRBS run is ``bench/slice_lane.sp``. A lane run carries PRBS7
 through the channel, the photodiode and the whole slice in ngspice, with 40
 settling bits and at least 127 compared bits, so it proves no low error rate.
 The model's openings are estimates at a BER of 1e-12 with the front end's
@@ -577,7 +580,7 @@ Front end, CTLE, slicers and DFE:
      - 0.00
      - 0.03
      - at most 5 (own row)
-     - schematic (lane bench's slicer block run)
+     - schematic (lane bench, ``bench/slicer_timing.sp``)
 
 The TIA figures come from the tia bench, whose deck holds no summer. The CTLE
 and tap-loop figures come from ``signoff sim`` of their benches at each
@@ -662,7 +665,7 @@ Each plot is committed with the script that makes it.
      - ``make layout-plot`` (``layout/tia.py``)
    * - ``doc/channel_loss.png``
      - Loss of both fibres' channel ladders (ngspice AC runs)
-     - ``make channel`` (``model/plot_channel.py``)
+     - ``make channel`` (``bench/plot_channel.py``)
 
 The margin scan uses the committed bit-level parameters, which hold no clock
 jitter and no residual offset, so its windows at 1e-12 (57.5, 48.1 and

@@ -7,6 +7,16 @@ finding below has a failing case, a severity, the fix taken into the plan, and
 the run or test that covers it. Where that run is not built yet, it is said
 so, and the item is listed in ``signoff/pending``.
 
+A block run of the model or lane bench named below is a plain deck in
+``bench/``, which the modules of ``bench/blocks/`` run at the bench's corner
+and read. The slice decks are ``slice_pulse.sp`` (pulse and tapped pulse),
+``slice_dc.sp``, ``slice_parked.sp`` (superposition pulses and level runs),
+``slice_op.sp`` and ``slice_lane.sp``, and the slicer decks are
+``slicer_threshold.sp``, ``slicer_sampling.sp``, ``slicer_timing.sp`` (tap
+loop and kickback), ``slicer_summer.sp``, ``slicer_integration.sp``,
+``slicer_frozen.sp`` and ``slicer_staircase.sp``. The README's table of block
+decks gives what each one measures.
+
 First review
 ------------
 
@@ -69,7 +79,7 @@ First review
        is the eye centre less that delay. Both eye heights are read at the
        real sampling instant.
      - The model and lane benches measure the delay in the same run
-       (``model/slicer_blocks.py``: 108.8, 148.0 and 84.2 ps at typical, slow
+       (``bench/slicer_sampling.sp``: 108.8, 148.0 and 84.2 ps at typical, slow
        and fast), set the bench phase from it, and read both eyes at the bench
        edge plus that delay. ``make phase-sweep`` sweeps the lane at slow by
        100 ps either way in 25 ps steps (extracted TIA): 0 errors at every
@@ -178,7 +188,8 @@ simulation. Each held for the plan as it stood.
      - high
      - A slicer noise figure at each corner from seeded transient noise and a
        fit of the decision probability, which the model must have.
-     - ``model/slicer_noise.py`` in the model and lane benches at every corner
+     - The slicer noise decks (``bench/slicer_staircase.sp`` and the three
+       that size its noise) in the model and lane benches at every corner
        (noise_mv of 1.02, 1.05 and 1.01 mV at typical, slow and fast), and
        ``tests/test_slicer_noise.py``. The model stops without the figure.
 
@@ -209,7 +220,8 @@ case below held for the design as it stood then.
        0.8 kohm load, and the StrongARM has a wider tail and regenerative
        pairs. The slicers and summers draw about 1.07 mA more at typical.
      - The lane bench prints tap_loop_ps at every corner from a block run
-       of clkbuf, slicers and both summers (342, 484 and 246 ps at typical,
+       of clkbuf, slicers and both summers (``bench/slicer_timing.sp``; 342,
+       484 and 246 ps at typical,
        slow and fast, 524 ps at ss, 1.14 V, 0 C), and the lane at slow and
        fast gives 0 errors with the logic's codes.
    * - L2
@@ -223,8 +235,9 @@ case below held for the design as it stood then.
        0.8 mV at typical and lands about 100 ps before the decision. A
        decision near dlev still kicks by 7 to 16 mV inside the error slicer's
        aperture, and it is listed as open.
-     - The block run in the model and lane benches prints kick_small_mv,
-       kick_dlev_mv and kick_lead_ps at every corner, and the lane reads its
+     - The slicer timing deck of the lane bench (``bench/slicer_timing.sp``)
+       prints kick_small_mv, kick_dlev_mv and kick_lead_ps at every corner,
+       and the lane reads its
        eye at the sampling instant.
    * - L3
      - A slicer with no offset, read by the offset loop as plain binary like
@@ -362,8 +375,9 @@ another run is named.
        summer's output. The block run now tells the error slicer's part from
        the data slicer's own kick by a second run with the error threshold
        far away.
-     - Row kickback at every corner, from the slicer block run of the lane
-       bench, and the crossed-corner runs in the design notes.
+     - Row kickback at every corner, from the slicer timing deck of the lane
+       bench (``bench/slicer_timing.sp``), and the crossed-corner runs in the
+       design notes.
    * - L12
      - Compression judged from a DC sweep missed the tap and the edges, and a
        static curve after pulses from a run of zeros would count the zero
@@ -371,7 +385,7 @@ another run is named.
      - medium
      - Superposition is judged on pulses: the full pulse against four
        quarter pulses on the same baseline, rising after zeros and falling
-       after ones, at the model's cursor instants (``model/superposition.py``).
+       after ones, at the model's cursor instants (``bench/slice_parked.sp``).
      - Rows superposition_long and superposition_short at every corner.
    * - L13
      - Halving the CTLE's gm would have cut the top-code peaking to about

@@ -4,7 +4,8 @@ import re
 import numpy as np
 import pytest
 
-from model import channel, prbs, spice
+from bench import spice
+from model import channel, prbs
 
 UI = channel.UI
 LEAD_BITS = 4

@@ -24,6 +24,7 @@ plot_eye = load("plot_eye", "model/plot_eye.py")
 OFFSETS = [-100, -75, -50, -25, 0, 25, 50, 75, 100]
 EYES = [-12.0, 20.0, 61.0, 90.5, 101.2, 99.8, 70.0, 31.0, -4.0]
 HEADER = "# Phase sweep written by bench/lane.py: corner slow, fibre long, chosen phase 63.14 ps"
+SETTING = lane.spice.Setting("header", "netlist", 1.14)
 COLUMNS = "offset_ps,phase_ps,instant_ps,errors,bits,eye_mv,eye_even_mv,eye_odd_mv,model_eye_mv"
 
 
@@ -122,14 +123,14 @@ def fake_sweep(monkeypatch, fail_at=None):
     """Patch the lane's runs with an eye that falls 1 mV a picosecond from a bench phase of 88 ps."""
     monkeypatch.setattr(lane, "operating_point", lambda *args: {"tia_out": 0.76, "rep_out": 0.75})
 
-    def transient(header, netlist, vdd, corner, folder, codes, settle, check, sample_delay):
+    def prbs_run(setting, corner, folder, codes, settle, check, sample_delay):
         if fail_at is not None and codes["clock_phase_ps"] == pytest.approx(fail_at):
             raise lane.spice.SpiceError("ngspice exited with 1")
         eye = (100.0 - abs(codes["clock_phase_ps"] - 88.0)) * 1e-3
         return {"errors": 0 if eye > 0 else 5, "compared": check, "eyes": {"even": eye, "odd": eye + 1e-3},
                 "phase": codes["clock_phase_ps"]}
 
-    monkeypatch.setattr(lane, "transient", transient)
+    monkeypatch.setattr(lane, "prbs_run", prbs_run)
     monkeypatch.setattr(lane, "compare_model", lambda run, *args: (run["phase"] * 1e-12, None, {"even": 80.0}))
     codes = dict(rdac=80, ctle=5, gain=2, divide=0, load=3, tap=10, thr_d0=0, thr_e0=0, thr_d1=0, thr_e1=0, dlev=50, fibre="long",
                  pp_ua=200.0, clock_phase_ps=63.0)
@@ -139,7 +140,7 @@ def fake_sweep(monkeypatch, fail_at=None):
 
 def test_phase_sweep_writes_a_table_that_the_plot_reads(tmp_path, monkeypatch, capsys):
     codes, figures = fake_sweep(monkeypatch)
-    assert lane.phase_sweep("h", "n", 1.14, "slow", tmp_path, codes, 40, 128, figures) == 0
+    assert lane.phase_sweep(SETTING, "slow", tmp_path, codes, 40, 128, figures) == 0
     output = capsys.readouterr().out
     assert "phase_peak_offset_ps = 25.0" in output
     assert "phase_peak_within = 1" in output
@@ -155,5 +156,5 @@ def test_phase_sweep_fails_when_a_phase_cannot_run(tmp_path, monkeypatch):
     codes, figures = fake_sweep(monkeypatch, fail_at=113.0)
     (tmp_path / "phase_sweep.csv").write_text("an older table\n")
     with pytest.raises(SystemExit, match=r"phase \+50 ps"):
-        lane.phase_sweep("h", "n", 1.14, "slow", tmp_path, codes, 40, 128, figures)
+        lane.phase_sweep(SETTING, "slow", tmp_path, codes, 40, 128, figures)
     assert not (tmp_path / "phase_sweep.csv").exists()

@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import channel, prbs, spice
+from bench import spice
+from model import channel, prbs
 
 ROOT = Path(__file__).resolve().parent.parent
 

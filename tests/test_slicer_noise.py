@@ -7,8 +7,9 @@ import numpy as np
 import pytest
 from scipy import special
 
-from model import crossing, slicer_noise
-from model.slicer_noise import NoiseError
+from bench.blocks import slicer_noise
+from bench.blocks.slicer_noise import NoiseError
+from model import crossing
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"

@@ -6,14 +6,16 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import blocks, eye_model, superposition
+from bench import spice
+from bench.blocks import superposition
+from bench.blocks.slice import UI, BlockError, mean_code, mode_codes, slice_instance
+from model import eye_model
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = importlib.util.spec_from_file_location("lane", ROOT / "bench" / "lane.py")
 lane = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(lane)
 
-UI = blocks.UI
 PEAK = 2.0e-9
 STEP = 5e-12
 SIZE_MV = 400.0
@@ -85,11 +87,11 @@ def test_record_that_misses_the_last_cursor_raises():
     short = linear_pulse(SIZE_MV, stop=PEAK + (eye_model.POST - 0.5) * UI)
     records = pulses(lambda record: record)
     records[("rising", "quarter")] = (short[0], short[1] * superposition.QUARTER)
-    with pytest.raises(blocks.BlockError):
+    with pytest.raises(BlockError):
         superposition.figures_of(records)
     records = pulses(lambda record: record)
     records[("falling", "full")] = (short[0], -short[1])
-    with pytest.raises(blocks.BlockError):
+    with pytest.raises(BlockError):
         superposition.figures_of(records)
 
 
@@ -99,38 +101,44 @@ def test_non_finite_value_raises():
     pulse = pulse.copy()
     pulse[10] = np.nan
     records[("rising", "full")] = (t, pulse)
-    with pytest.raises(blocks.BlockError):
+    with pytest.raises(BlockError):
         superposition.figures_of(records)
 
 
 def test_wrong_polarity_raises():
-    with pytest.raises(blocks.BlockError):
+    with pytest.raises(BlockError):
         superposition.figures_of(pulses(lambda record: record, sign=-1.0))
+
+
+def parked_deck():
+    return spice.bench_deck(superposition.DECK, spice.Setting("header.sp", "cells.sp", 1.14), "* run file\n")
 
 
 def test_deck_parks_the_clocks_and_holds_the_decisions():
     mode = lane.MODES["long"]
-    deck = superposition.pulse_deck("header.sp", "cells.sp", 1.14, "long", mode, tap=22, feedback=("x2", "x15"))
+    deck = parked_deck()
+    run = superposition.run_text("long", mode, tap=22, feedback=("x2", "x15"))
     assert "Vck0 ck0 0 0" in deck and "Vck180 ck180 0 0" in deck
-    assert "pulse(" not in deck
-    assert ".ic v(xslice.d0)=1.14 v(xslice.xdfe.d0b)=0 v(xslice.d1)=0 v(xslice.xdfe.d1b)=1.14" in deck
-    assert "@n.xslice.xafe.xtia.x15.nsg13_lv_pmos[ids]" in deck
+    assert "pulse(" not in deck and "pulse(" not in run
+    assert ".ic v(xslice.d0)={vdd} v(xslice.xdfe.d0b)=0 v(xslice.d1)=0 v(xslice.xdfe.d1b)={vdd}" in deck
+    assert "set feedback = ( x2 x15 )" in run
+    assert "save @n.xslice.xafe.xtia.{$device}.nsg13_lv_pmos[ids]" in deck
     assert "@n.xslice.xdfe.xsumo.xm2.nsg13_lv_nmos[ids]" in deck
 
 
 def test_deck_carries_the_tap_code():
     mode = lane.MODES["long"]
-    plain = superposition.pulse_deck("header.sp", "cells.sp", 1.14, "long", mode, tap=0)
-    tapped = superposition.pulse_deck("header.sp", "cells.sp", 1.14, "long", mode, tap=22)
-    codes = blocks.mode_codes(mode, blocks.mean_code(mode["pp_ua"]), 22)
-    assert blocks.slice_instance(codes) in tapped
-    assert blocks.slice_instance(codes) not in plain
+    plain = superposition.run_text("long", mode, tap=0)
+    tapped = superposition.run_text("long", mode, tap=22)
+    codes = mode_codes(mode, mean_code(mode["pp_ua"]), 22)
+    assert slice_instance(codes) in tapped
+    assert slice_instance(codes) not in plain
 
 
 def test_falling_quarter_deck_scales_the_bits():
     mode = lane.MODES["short"]
-    deck = superposition.pulse_deck("header.sp", "cells.sp", 1.2, "short", mode, 1.0, -0.25)
-    points = [value for value in deck.split("Vbits bitsrc 0 pwl(")[1].split(")")[0].split() if value != "+"]
+    run = superposition.run_text("short", mode, 1.0, -0.25)
+    points = [value for value in run.split("Vbits bitsrc 0 pwl(")[1].split(")")[0].split() if value != "+"]
     levels = [float(value) for value in points[1::2]]
     assert min(levels) == pytest.approx(0.75)
     assert max(levels) == pytest.approx(1.0)
@@ -157,7 +165,7 @@ def test_feedback_devices_in_either_orientation():
 
 
 def test_feedback_devices_missing_raises():
-    with pytest.raises(blocks.BlockError):
+    with pytest.raises(BlockError):
         superposition.feedback_devices(SCHEMATIC_TIA.replace("sg13_lv_pmos w=8u", "sg13_lv_nmos w=8u"))
 
 
@@ -178,14 +186,14 @@ def test_steering_in_both_orders():
 
 
 def test_steering_without_current_raises():
-    with pytest.raises(blocks.BlockError):
+    with pytest.raises(BlockError):
         superposition.steering(pair_record([0.0, 0.0], [0.0, 0.0]), "ctle1")
 
 
 def test_stage_records_missing_vector_raises():
     t = np.linspace(0, 12e-9, 100)
     data = {"time": t, **{stage: np.zeros(t.size) for stage in superposition.STAGES}}
-    with pytest.raises(blocks.BlockError):
+    with pytest.raises(BlockError):
         superposition.stage_records(data, "long", 0)
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from model import spice
+from bench import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 

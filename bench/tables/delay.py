@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from model import spice  # noqa: E402
+from bench import spice  # noqa: E402
 
 OUT_DIR = ROOT / "build" / "tables"
 RUN_DIR = OUT_DIR / "delay"

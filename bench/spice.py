@@ -1,6 +1,4 @@
 # ngspice runner
-import fcntl
-import hashlib
 import os
 import re
 import shutil
@@ -11,20 +9,28 @@ from pathlib import Path
 
 import numpy as np
 
+ROOT = Path(__file__).resolve().parents[1]
 DECK_NAME = "deck.sp"
+RUN_NAME = "run.inc"
 ERROR_LINE = re.compile(r"^\s*(error\b|warning from checkvalid)", re.IGNORECASE)
 MEASURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)")
 INCLUDE_LINE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE)
-CPU_NAME = "ngspice.cpu"
 
-# Benches that run the same decks at one corner in one sign-off run (the model and the lane) share
-# them through this folder: the first to reach a deck runs it and the others copy its results.
-SHARED_RUNS = "SUMLUX_SHARED_RUNS"
-SHARED_NOTE = "shared_run.txt"
+# Levels above the leaf cells, which the sign-off's netlist does not hold
+LEVELS = ("spice/afe.sp", "spice/dfe.sp", "spice/slice.sp")
+CPU_NAME = "ngspice.cpu"
 
 
 class SpiceError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Setting:
+    """Corner header, cell netlist and supply of one bench run."""
+    header: str
+    netlist: str
+    vdd: float
 
 
 @dataclass
@@ -88,39 +94,6 @@ def distinct_times(record, names=None):
     return {name: np.real(record[name])[keep] for name in (record if names is None else ("time", *names))}
 
 
-def included_text(text, seen=()):
-    """Deck text with each absolute .include replaced by the digest of the file's own lines.
-
-    Comment lines are left out of the digest, so that two copies of a netlist that differ only in
-    their title count as one.
-    """
-    lines = []
-    for line in text.splitlines():
-        match = INCLUDE_LINE.match(line)
-        path = Path(match.group(1)) if match else None
-        if path is None or not path.is_absolute() or not path.is_file() or path in seen:
-            lines.append(line)
-            continue
-        body = [row for row in path.read_text(errors="replace").splitlines() if not row.lstrip().startswith("*")]
-        inner = included_text("\n".join(body), (*seen, path))
-        lines.append(".include " + hashlib.sha256(inner.encode()).hexdigest())
-    return "\n".join(lines)
-
-
-def deck_key(deck_text, outputs):
-    """Digest of everything that decides a run's results."""
-    digest = hashlib.sha256()
-    for part in (shutil.which("ngspice") or "", spiceinit_text(), repr(tuple(outputs)), included_text(deck_text)):
-        digest.update(part.encode())
-        digest.update(b"\0")
-    return digest.hexdigest()
-
-
-def shared_folder():
-    value = os.environ.get(SHARED_RUNS)
-    return Path(value) if value else None
-
-
 def collect(log, folder, outputs):
     """Check a run's log and read its outputs."""
     errors = [line.strip() for line in log.splitlines() if ERROR_LINE.match(line)]
@@ -136,43 +109,6 @@ def collect(log, folder, outputs):
 
 
 def run(deck_text, workdir=None, outputs=()) -> Result:
-    """Run deck_text, or take the results of the same deck from the shared folder when one is set."""
-    shared = shared_folder()
-    if shared is None:
-        return run_alone(deck_text, workdir, outputs)
-
-    # Hold the deck's lock while it runs, so that a second bench waits for the first one's results
-    shared.mkdir(parents=True, exist_ok=True)
-    key = deck_key(deck_text, outputs)
-    entry = shared / key
-    with open(shared / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (entry / "done").is_file():
-            return copy_run(entry, deck_text, workdir, outputs)
-        result = run_alone(deck_text, workdir, outputs)
-        staging = shared / f"{key}.part"
-        shutil.rmtree(staging, ignore_errors=True)
-        staging.mkdir()
-        for name in ("ngspice.log", CPU_NAME, *outputs):
-            shutil.copy2(result.folder / name, staging / name)
-        (staging / "done").write_text(f"{result.folder}\n")
-        staging.rename(entry)
-        return result
-
-
-def copy_run(entry, deck_text, workdir, outputs):
-    """Results of a deck that another bench has run, copied into this run's folder."""
-    folder = Path(workdir) if workdir is not None else Path(tempfile.mkdtemp(prefix="spice_"))
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / DECK_NAME).write_text(deck_text)
-    for name in ("ngspice.log", *outputs):
-        shutil.copy2(entry / name, folder / name)
-    source = (entry / "done").read_text().strip()
-    (folder / SHARED_NOTE).write_text(f"Results copied from the identical deck run in {source}\n")
-    return collect((folder / "ngspice.log").read_text(), folder, outputs)
-
-
-def run_alone(deck_text, workdir=None, outputs=()) -> Result:
     """Run deck_text in ngspice batch mode and return a Result.
 
     The deck goes into workdir (a fresh temporary folder when None) beside a
@@ -219,3 +155,52 @@ def pwl_source(name, plus, minus, times, values):
     points = [f"{time:.6e} {value:.6g}" for time, value in zip(times, values)]
     rows = [" ".join(points[start:start + 6]) for start in range(0, len(points), 6)]
     return f"{name} {plus} {minus} pwl(\n+ " + "\n+ ".join(rows) + " )\n"
+
+
+def bench_deck(path, setting, run_text=None):
+    """A deck of bench/ as it runs at the setting's corner.
+
+    The deck's corner include becomes the setting's header, its leaf cell includes become the
+    setting's netlist, and its include of bench/runs/ becomes run.inc, which holds run_text.
+    Every other line stays as written, with relative includes made absolute.
+    """
+    path = Path(path)
+    if not path.is_absolute():
+        path = ROOT / path
+    if not path.is_file():
+        raise SpiceError(f"deck {path} not found")
+    lines, corner, cells, runs = [], 0, 0, 0
+    for line in path.read_text().splitlines():
+        match = INCLUDE_LINE.match(line)
+        name = match.group(1) if match else None
+        if name is None or Path(name).is_absolute():
+            lines.append(line)
+        elif name.startswith("bench/corners/"):
+            lines.append(f".include {setting.header}")
+            corner += 1
+        elif name.startswith("spice/") and name not in LEVELS:
+            if cells == 0:
+                lines.append(f".include {setting.netlist}")
+            cells += 1
+        elif name.startswith("bench/runs/"):
+            lines.append(f".include {RUN_NAME}")
+            runs += 1
+        elif (ROOT / name).is_file():
+            lines.append(f".include {ROOT / name}")
+        else:
+            lines.append(line)
+    if corner != 1 or cells == 0:
+        raise SpiceError(f"{path.name} needs one corner include and its cell includes")
+    if runs != (run_text is not None):
+        raise SpiceError(f"{path.name} has {runs} run includes for {'a' if run_text else 'no'} run file")
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(path, setting, workdir, run_text=None, outputs=()) -> Result:
+    """Run a deck of bench/ at the setting's corner in workdir, with run_text as its run file."""
+    deck_text = bench_deck(path, setting, run_text)
+    folder = Path(workdir)
+    folder.mkdir(parents=True, exist_ok=True)
+    if run_text is not None:
+        (folder / RUN_NAME).write_text(run_text)
+    return run(deck_text, folder, outputs)

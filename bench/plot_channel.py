@@ -11,7 +11,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import channel, spice  # noqa: E402
+from bench import spice  # noqa: E402
+from model import channel  # noqa: E402
 
 OUTPUT = channel.ROOT / "doc" / "channel_loss.png"
 F_STOP = 3.2e9

@@ -3,10 +3,13 @@ from pathlib import Path
 
 import numpy as np
 
-from model import blocks, channel, eye_model, measure, prbs, spice
+from bench import spice
+from bench.blocks.slice import BlockError, UI, mean_code, mode_codes, periodic_baseline, run_file, slice_instance
+from model import channel, eye_model, measure, prbs
 
-ROOT = blocks.ROOT
-UI = blocks.UI
+ROOT = spice.ROOT
+DECK = "bench/slice_parked.sp"
+RUN = "bench/runs/slice_parked.inc"
 QUARTER = 0.25
 
 # Bits source base and amplitude: a one after zeros, and a zero after ones
@@ -36,6 +39,9 @@ STAGES = {
 PAIRS = {"ctle1": ("xslice.xafe.xctle1",), "ctle2": ("xslice.xafe.xctle2",),
          "summer": ("xslice.xdfe.xsume", "xslice.xdfe.xsumo")}
 
+# Long fibre at 200 uA pp with the lane's long-fibre codes
+EXAMPLE_MODE = {"pp_ua": 200.0, "ctle": 5, "gain": 2, "divide": 0, "load": 3}
+
 
 def feedback_devices(netlist_text):
     """Names of the PMOS devices of the tia cell with a drain or source on its input: M2's fingers."""
@@ -53,12 +59,8 @@ def feedback_devices(netlist_text):
             if "in" in (words[1].lower(), words[3].lower()):
                 names.append(keyword)
     if not names:
-        raise blocks.BlockError("the tia cell has no PMOS on its input, so M2's current cannot be read")
+        raise BlockError("the tia cell has no PMOS on its input, so M2's current cannot be read")
     return names
-
-
-def current_vector(device, model):
-    return f"@n.{device}.n{model}[ids]"
 
 
 def pulse_bits():
@@ -75,60 +77,35 @@ def level_bits():
     return bits
 
 
-def pulse_deck(header, netlist, vdd, fibre, mode, base=0.0, amplitude=1.0, tap=0, feedback=(), bits=None):
-    """One bit of light from base to base + amplitude and back, through the channel and the slice.
+def run_text(fibre, mode, base=0.0, amplitude=1.0, tap=0, feedback=(), bits=None, title=None):
+    """Run file of the parked deck: one bit of light from base to base + amplitude and back.
 
-    The clocks are parked low and the decision latches held by .ic, so that the tap carries
-    its code's current without deciding, and every stage output is saved. Other bits can
-    take the place of the one bit.
+    Other bits can take the place of the one bit. The control lines list M2's fingers, which
+    the deck saves and writes as m2_0, m2_1 and so on.
     """
+    channel.check_fibre(fibre)
     bits = pulse_bits() if bits is None else np.asarray(bits, dtype=np.uint8)
     times, values = prbs.pwl(bits, UI, v0=base, v1=base + amplitude)
-    source = spice.pwl_source("Vbits", "bitsrc", "0", times, values)
     stop = bits.size * UI + channel.FIBRE_DELAY
-    codes = blocks.mode_codes(mode, blocks.mean_code(mode["pp_ua"]), tap)
+    codes = mode_codes(mode, mean_code(mode["pp_ua"]), tap)
 
-    nodes = [node for pair in STAGES.values() for node in pair]
-    lets = [f"let {stage} = v({plus}) - v({minus})" for stage, (plus, minus) in STAGES.items()]
-    currents = []
-    for stage, pairs in PAIRS.items():
-        for index, pair in enumerate(pairs):
-            for side in ("xm1", "xm2"):
-                vector = current_vector(f"{pair}.{side}", "sg13_lv_nmos")
-                currents.append((f"{stage}{index}_{side[-1]}", vector))
-    currents += [(f"m2_{index}", current_vector(f"xslice.xafe.xtia.{device}", "sg13_lv_pmos"))
-                 for index, device in enumerate(feedback)]
-    lets += [f"let {name} = {vector}" for name, vector in currents]
-    light = "one bit of light"
-    if (base, amplitude) != (0.0, 1.0):
-        light = f"light from {base:g} by {amplitude:g} for one bit"
+    if title is None:
+        light = "one bit of light"
+        if (base, amplitude) != (0.0, 1.0):
+            light = f"light from {base:g} by {amplitude:g} for one bit"
+        title = f"Slice parked run: {fibre} fibre, {light}, tap {tap}"
 
-    return blocks.common(header, netlist, vdd) + f"""
-.include {ROOT / 'bench' / f'channel_{fibre}.sp'}
+    lines = [spice.pwl_source("Vbits", "bitsrc", "0", times, values).rstrip("\n"),
+             f"Xchannel bits x channel_{fibre}", slice_instance(codes),
+             "* name M2's fingers for the deck's saves", ".control",
+             f"set feedback = ( {' '.join(feedback)} )", ".endc"]
+    return run_file(title, [("pp", f"{mode['pp_ua']:g}u"), ("stop", f"{stop:g}")], lines)
 
-* {light} into the channel and photodiode
-{source}Rbits bitsrc bits 50
-Xchannel bits x channel_{fibre}
-Xpd x pad pdbias photodiode pp={mode['pp_ua']:g}u
 
-* clocks parked low, divider in reset, decisions held
-Vck0 ck0 0 0
-Vck180 ck180 0 0
-Vrstb rstb 0 0
-{blocks.latch_ic(vdd)}
-
-{blocks.slice_instance(codes)}
-
-.options klu
-{blocks.OPERATING_POINT}
-.control
-save {' '.join(f'v({node})' for node in nodes)} {' '.join(vector for _, vector in currents)}
-tran 5p {stop} 0 {blocks.PULSE_STEP}
-{chr(10).join(lets)}
-wrdata pulse.dat {' '.join(STAGES)} {' '.join(name for name, _ in currents)}
-.endc
-.end
-"""
+def example():
+    feedback = feedback_devices((ROOT / "spice" / "tia.sp").read_text())
+    title = "Written by bench/blocks/superposition.py example(): long fibre, one bit of light, tap 0"
+    return {RUN: run_text("long", EXAMPLE_MODE, feedback=feedback, title=title)}
 
 
 def steering(record, stage):
@@ -139,7 +116,7 @@ def steering(record, stage):
         second = np.abs(record[f"{stage}{index}_2"])
         total = first + second
         if not np.all(total > 0):
-            raise blocks.BlockError(f"the {stage} pair carries no current")
+            raise BlockError(f"the {stage} pair carries no current")
         shares.append(np.max(np.abs(first - second) / total))
     return float(max(shares))
 
@@ -151,13 +128,15 @@ def stage_records(data, fibre, feedback_count):
     names += [f"m2_{index}" for index in range(feedback_count)]
     missing = [name for name in names if name not in data]
     if missing:
-        raise blocks.BlockError(f"the pulse record lacks {', '.join(missing)}")
+        raise BlockError(f"the pulse record lacks {', '.join(missing)}")
     record = spice.distinct_times(data, names)
     t = record["time"]
+
+    # Take each baseline over the last two UI before any light can arrive
     arrival = PARKED_BIT * UI + channel.FIBRE_DELAY - 4.0 * channel.sigma(fibre)
-    traces = {stage: blocks.periodic_baseline(t, record[stage], arrival - 2 * UI, 2 * UI) * 1e3
-              for stage in STAGES}
+    traces = {stage: periodic_baseline(t, record[stage], arrival - 2 * UI, 2 * UI) * 1e3 for stage in STAGES}
     traces["slicer"] = 0.5 * (traces.pop("even") + traces.pop("odd"))
+
     shifted = t - PARKED_BIT * UI
     result = {stage: (shifted, trace) for stage, trace in traces.items()}
     result["steering"] = {stage: steering(record, stage) for stage in PAIRS}
@@ -172,7 +151,7 @@ def cursors(t, pulse_mv, instant):
     try:
         return eye_model.cursors_at(t, pulse_mv, instant)
     except ValueError as error:
-        raise blocks.BlockError(f"the pulse record cannot give every cursor ({error})") from error
+        raise BlockError(f"the pulse record cannot give every cursor ({error})") from error
 
 
 def case_figures(full, quarter, falling, instant=None):
@@ -185,7 +164,7 @@ def case_figures(full, quarter, falling, instant=None):
     try:
         t, pulse = measure.trace(t, pulse)
     except ValueError as error:
-        raise blocks.BlockError(f"the full pulse record is unusable ({error})") from error
+        raise BlockError(f"the full pulse record is unusable ({error})") from error
     if instant is None:
         instant = float(t[int(np.argmin(pulse) if falling else np.argmax(pulse))])
     main = eye_model.PRE
@@ -193,7 +172,7 @@ def case_figures(full, quarter, falling, instant=None):
     scaled = cursors(*quarter, instant) / QUARTER
     main_mv = float(full_cursors[main])
     if not (main_mv < 0 if falling else main_mv > 0):
-        raise blocks.BlockError(f"the full pulse's main cursor is {main_mv:.2f} mV, of the wrong sign")
+        raise BlockError(f"the full pulse's main cursor is {main_mv:.2f} mV, of the wrong sign")
 
     gaps = 100.0 * np.abs(full_cursors - scaled) / abs(main_mv)
     worst = int(np.argmax(gaps))
@@ -209,7 +188,7 @@ def case_figures(full, quarter, falling, instant=None):
     }
     for name, value in figures.items():
         if not np.all(np.isfinite(value)):
-            raise blocks.BlockError(f"the {name} figure is not a finite number")
+            raise BlockError(f"the {name} figure is not a finite number")
     return figures
 
 
@@ -232,12 +211,15 @@ def residuals_pct(figures, tap_correction_mv):
     return {"one_pct": float(one), "zero_pct": float(zero)}
 
 
-def run_level(header, netlist, vdd, fibre, mode, folder, feedback=()):
+def run_level(setting, fibre, mode, folder, feedback=()):
     """Stage records of the level run, with the lone one's main cursor and the run of ones' level in mV."""
-    deck = pulse_deck(header, netlist, vdd, fibre, mode, feedback=feedback, bits=level_bits())
+    text = run_text(fibre, mode, feedback=feedback, bits=level_bits(),
+                    title=f"Slice parked level run: {fibre} fibre, a lone one, then a run of ones")
     print(f"superposition: {fibre} fibre, level run at divide {mode['divide']}, load {mode['load']}", flush=True)
-    result = spice.run(deck, Path(folder), outputs=("pulse.dat",))
+    result = spice.run_deck(DECK, setting, Path(folder), text, outputs=("pulse.dat",))
     records = stage_records(result.data["pulse.dat"], fibre, len(feedback))
+
+    # Read the lone one before the run of ones starts
     t, pulse = records["slicer"]
     lone = t < (1 + LEVEL_GAP) * UI + channel.FIBRE_DELAY
     records["main_mv"] = float(np.max(pulse[lone]))
@@ -245,11 +227,11 @@ def run_level(header, netlist, vdd, fibre, mode, folder, feedback=()):
     return records
 
 
-def run_pulse(header, netlist, vdd, fibre, mode, case, height, folder, tap=0, feedback=()):
-    """Run one pulse deck and return its stage records (see stage_records)."""
+def run_pulse(setting, fibre, mode, case, height, folder, tap=0, feedback=()):
+    """Run one parked pulse and return its stage records (see stage_records)."""
     base, amplitude = CASES[case]
     scale = 1.0 if height == "full" else QUARTER
-    deck = pulse_deck(header, netlist, vdd, fibre, mode, base, amplitude * scale, tap, feedback)
+    text = run_text(fibre, mode, base, amplitude * scale, tap, feedback)
     print(f"superposition: {fibre} fibre, {case} {height} pulse, tap {tap}", flush=True)
-    result = spice.run(deck, Path(folder) / f"{case}_{height}", outputs=("pulse.dat",))
+    result = spice.run_deck(DECK, setting, Path(folder) / f"{case}_{height}", text, outputs=("pulse.dat",))
     return stage_records(result.data["pulse.dat"], fibre, len(feedback))

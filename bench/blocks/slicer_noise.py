@@ -6,14 +6,20 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize, special
 
-from model import measure as traces, spice
+from bench import spice
+from model import measure as traces
+
+ROOT = Path(__file__).resolve().parents[2]
+SUMMER_DECK = "bench/slicer_summer.sp"
+INTEGRATION_DECK = "bench/slicer_integration.sp"
+FROZEN_DECK = "bench/slicer_frozen.sp"
+STAIRCASE_DECK = "bench/slicer_staircase.sp"
+EXAMPLE_CORNER = "bench/corners/typical.inc"
 
 CLOCK_PERIOD = 1.25e-9
 CLOCK_EDGE = 50e-12
 CLOCK_START = 100e-12
 SOURCE_C = "10f"
-SUMMER_IBIAS = 10e-6
-SUMMER_INPUT_CM = 1.0
 NOISE_SEED = 11
 SETTLE_CYCLES = 3
 COARSE_STEP_MV = 1.0
@@ -22,6 +28,12 @@ FINE_LEVELS = 8
 FINE_DECISIONS = 32
 SPAN_SIGMAS = 2.5
 SLICER_PORTS = ["inp", "inn"] + [f"thr{bit}" for bit in range(8)] + ["ck", "q", "qb", "vdd", "vss"]
+
+# Figures of the typical corner behind the example run files
+EXAMPLE_SOURCE = (0.8897536, 1180.539)
+EXAMPLE_PRECHARGE = 0.7711957294581872
+EXAMPLE_SIGMA = 1.0816648011483994e-3
+EXAMPLE_ZONE_MV = (-1.0, 0.0)
 
 
 class NoiseError(RuntimeError):
@@ -114,40 +126,34 @@ def evaluation_copy(netlist_text):
                       input_device=pairs["inp"][0][2].lower(), subckt=text)
 
 
+def check_probes(deck, names):
+    """Fail when a deck does not name every inner net or device of the slicer that it needs."""
+    text = (ROOT / deck).read_text().lower()
+    missing = [name for name in names if not re.search(re.escape(name.lower()) + r"\b", text)]
+    if missing:
+        raise NoiseError(f"{deck} does not name {', '.join(missing)}, which the netlist's slicer holds")
+
+
 # Shared deck parts
+
+def run_file(title, params, lines=()):
+    """Text of a run file: a title, then .param lines, then element and option lines."""
+    text = [f"* {title}"] + [f".param {name}={value}" for name, value in params] + list(lines)
+    return "\n".join(text) + "\n"
+
 
 def seed_line(header):
     """A fixed noise seed, unless the header already fixes one for its mismatch."""
     text = Path(header).read_text().lower()
-    return "" if re.search(r"\bseed\s*=", text) else f".option seed={NOISE_SEED}\n"
+    return "" if re.search(r"\bseed\s*=", text) else f".option seed={NOISE_SEED}"
 
 
-def summer_output(header, netlist, vdd, folder):
+def summer_output(setting, folder):
     """Summer output common mode and resistance with zero asserted and the tap off, as during a trim."""
-    deck = f"""* Summer output during trim
-.include {header}
-.include {netlist}
-Vdd vdd 0 {vdd}
-Vcm cm 0 {SUMMER_INPUT_CM}
-Vzero zero 0 {vdd}
-Ibias vdd ibias {SUMMER_IBIAS}
-Xsummer cm cm 0 0 0 0 0 0 0 0 0 zero 0 vdd outp outn ibias vdd 0 summer
-Ip 0 outp dc 0 ac 1
-In outn 0 dc 0 ac 1
-.control
-op
-let summer_cm = (v(outp) + v(outn))/2
-print summer_cm
-ac lin 1 10meg 10meg
-let summer_r = mag(v(outp) - v(outn))/2
-print summer_r
-.endc
-.end
-"""
-    result = spice.run(deck, Path(folder) / "summer")
+    result = spice.run_deck(SUMMER_DECK, setting, Path(folder) / "summer")
     common_mode = result.measure("summer_cm")
     resistance = result.measure("summer_r")
-    if not 0.2 * vdd < common_mode < vdd:
+    if not 0.2 * setting.vdd < common_mode < setting.vdd:
         raise NoiseError(f"summer common mode {common_mode:.3f} V lies outside the slicer's input range")
     if not 100 < resistance < 100e3:
         raise NoiseError(f"summer output resistance {resistance:.0f} ohm is not a loaded summer")
@@ -175,32 +181,18 @@ XLd ckd 0 cparasitic c=10f
 
 # Noise size from the slicer in evaluation
 
-def integration_run(header, netlist, vdd, vcm, folder, evaluation):
+def integration_text(vcm, title="Slicer integration run"):
+    return run_file(title, [("vcm", vcm)])
+
+
+def integration_run(setting, vcm, folder, evaluation):
     """Slicer clock and the common mode of the integrating drains over three decisions."""
-    positive, negative = evaluation.sense_positive, evaluation.sense_negative
-    deck = f"""* Slicer integration time
-.include {header}
-.include {netlist}
-Vdd vdd 0 {vdd}
-{clock_lines(vdd)}
-Vp inp 0 {vcm + 0.005}
-Vn inn 0 {vcm - 0.005}
-Xslicer inp inn 0 0 0 0 0 0 0 0 cke q qb vdd 0 slicer
-XLq q 0 cparasitic c=8f
-XLqb qb 0 cparasitic c=8f
-.control
-save v(cke) v(xslicer.{positive}) v(xslicer.{negative})
-tran 2p {CLOCK_START + 3 * CLOCK_PERIOD:.6e}
-let clock = v(cke)
-let drains = (v(xslicer.{positive}) + v(xslicer.{negative}))/2
-wrdata integration.dat clock drains
-.endc
-.end
-"""
-    result = spice.run(deck, Path(folder) / "integration", outputs=("integration.dat",))
+    check_probes(INTEGRATION_DECK, [f"xslicer.{evaluation.sense_positive}", f"xslicer.{evaluation.sense_negative}"])
+    result = spice.run_deck(INTEGRATION_DECK, setting, Path(folder) / "integration", integration_text(vcm),
+                            outputs=("integration.dat",))
     data = spice.distinct_times(result.data["integration.dat"], ("clock", "drains"))
     t, clock, drains = data["time"], data["clock"], data["drains"]
-    edges = traces.crossings(t, clock, vdd / 2, "rise")
+    edges = traces.crossings(t, clock, setting.vdd / 2, "rise")
     if edges.size < 2:
         raise NoiseError("the slicer clock rose fewer than two times")
     return t, drains, float(edges[1])
@@ -221,51 +213,30 @@ def integration_time(t, drains, edge, threshold):
     return float(falls[0] - edge)
 
 
-def noise_deck(header, netlist, vdd, vcm, evaluation, precharge, analysis):
-    """The slicer frozen at the start of evaluation: clock high, both drains held at their precharge level.
+def frozen_text(vcm, precharge, title="Slicer frozen run"):
+    return run_file(title, [("vcm", vcm), ("precharge", f"{precharge:.6f}")])
+
+
+def frozen_run(setting, vcm, folder, evaluation, precharge):
+    """Threshold, pair current and input-referred density of the slicer frozen at the start of evaluation.
 
     The current into each held drain is read by a zero-volt source, and their
     difference is the output of the noise run.
     """
-    return f"""* Slicer frozen at the start of evaluation
-.include {header}
-.include {netlist}
-{evaluation.subckt}
-Vdd vdd 0 {vdd}
-Vck ck 0 {vdd}
-Vcm cm 0 {vcm}
-Vx cm inp dc 0 ac 1
-Vy cm inn 0
-Vpre pre 0 {precharge:.6f}
-Vsp pre sense_p 0
-Vsn pre sense_n 0
-Hp half 0 Vsp 1
-Hn out half Vsn -1
-Xslicer inp inn 0 0 0 0 0 0 0 0 ck q qb vdd 0 sense_p sense_n slicer_eval
-XLq q 0 cparasitic c=8f
-XLqb qb 0 cparasitic c=8f
-.control
-{analysis}
-.endc
-.end
-"""
-
-
-def frozen_threshold(header, netlist, vdd, vcm, folder, evaluation, precharge):
-    """Threshold of the input pair with the slicer frozen at the start of evaluation."""
-    analysis = (f"op\nlet threshold = @n.xslicer.{evaluation.input_device}.nsg13_lv_nmos[vth]\n"
-                "let pair_current = i(vsp) + i(vsn)\nprint threshold pair_current")
-    result = spice.run(noise_deck(header, netlist, vdd, vcm, evaluation, precharge, analysis),
-                       Path(folder) / "frozen")
+    check_probes(FROZEN_DECK, [f"xslicer.{evaluation.sense_positive}", f"xslicer.{evaluation.sense_negative}",
+                               f"xslicer.{evaluation.input_device}"])
+    result = spice.run_deck(FROZEN_DECK, setting, Path(folder) / "frozen", frozen_text(vcm, precharge),
+                            outputs=("density.dat",))
     threshold = result.measure("threshold")
     current = result.measure("pair_current")
-    if not 0.1 < threshold < vdd / 2 or not current > 0:
+    if not 0.1 < threshold < setting.vdd / 2 or not current > 0:
         raise NoiseError(f"the frozen slicer has a threshold of {threshold:.3f} V and "
                          f"{current * 1e6:.1f} uA in its pair, not a bias in evaluation")
-    return threshold, current
+    data = result.data["density.dat"]
+    return threshold, current, np.real(data["frequency"]), np.abs(data["density"])
 
 
-def input_noise_sigma(header, netlist, vdd, vcm, folder, evaluation=None):
+def input_noise_sigma(setting, vcm, folder, evaluation=None):
     """Input-referred rms decision noise of the slicer, in volts.
 
     The .noise run gives the input-referred density of every slicer device
@@ -276,18 +247,11 @@ def input_noise_sigma(header, netlist, vdd, vcm, folder, evaluation=None):
     the latch pair conducts is divided by the regeneration gain and left out.
     """
     if evaluation is None:
-        evaluation = evaluation_copy(Path(netlist).read_text())
-    t, drains, edge = integration_run(header, netlist, vdd, vcm, folder, evaluation)
+        evaluation = evaluation_copy(Path(setting.netlist).read_text())
+    t, drains, edge = integration_run(setting, vcm, folder, evaluation)
     precharge = float(np.interp(edge, t, drains))
-    threshold, current = frozen_threshold(header, netlist, vdd, vcm, folder, evaluation, precharge)
+    threshold, current, frequency, density = frozen_run(setting, vcm, folder, evaluation, precharge)
     window = integration_time(t, drains, edge, threshold)
-    analysis = ("op\nnoise v(out) vx dec 20 1meg 200g\nsetplot noise1\n"
-                "let density = inoise_spectrum\nwrdata density.dat density")
-    result = spice.run(noise_deck(header, netlist, vdd, vcm, evaluation, precharge, analysis),
-                       Path(folder) / "density", outputs=("density.dat",))
-    data = result.data["density.dat"]
-    frequency = np.real(data["frequency"])
-    density = np.abs(data["density"])
     sigma = weighted_rms(frequency, density, window)
     return sigma, {"integration_ps": window * 1e12, "threshold_v": threshold, "precharge_v": precharge,
                    "pair_current_ua": current * 1e6,
@@ -312,12 +276,13 @@ def weighted_rms(frequency, density, window):
 
 # Decision transient
 
-def decision_deck(header, netlist, vdd, vcm, resistance, levels, sigma, per_level, seed_text):
-    """The slicer on a staircase of differential input, one level every per_level decisions.
+def staircase_text(header, source, levels, sigma, per_level, title="Slicer staircase run"):
+    """Run file of the slicer on a staircase of differential input, one level every per_level decisions.
 
     The noise source and the staircase change at mid-precharge, so each
     decision sees one noise draw and one level through its whole evaluation.
     """
+    vcm, resistance = source
     cycles = SETTLE_CYCLES + len(levels) * per_level
     change = CLOCK_START + 0.75 * CLOCK_PERIOD
     points = ["0 0"]
@@ -330,33 +295,9 @@ def decision_deck(header, netlist, vdd, vcm, resistance, levels, sigma, per_leve
     noise = (f"Vnoise noisy step dc 0 trrandom(2 {CLOCK_PERIOD} {change} {sigma:.6e} 0)"
              if sigma > 0 else "Vnoise noisy step 0")
     stop = CLOCK_START + cycles * CLOCK_PERIOD
-    return f"""* Slicer decisions on a noisy staircase
-.include {header}
-.include {netlist}
-{seed_text}Vdd vdd 0 {vdd}
-{clock_lines(vdd)}
-* summer output impedance, input and wire
-Vcm cm 0 {vcm}
-{staircase}
-{noise}
-Rp noisy inp {resistance:.1f}
-Rn cm inn {resistance:.1f}
-XCp inp 0 cparasitic c={SOURCE_C}
-XCn inn 0 cparasitic c={SOURCE_C}
-Xslicer inp inn 0 0 0 0 0 0 0 0 cke q qb vdd 0 slicer
-XLq q 0 cparasitic c=8f
-XLqb qb 0 cparasitic c=8f
-* Tighten reltol because at the default the decisions move by up to 6 mV with the time step.
-.options reltol=1e-4
-.control
-save v(cke) v(q)
-tran 50p {stop:.6e}
-let clock = v(cke)
-let decision = v(q)
-wrdata decisions.dat clock decision
-.endc
-.end
-"""
+    seed = seed_line(header)
+    params = [("vcm", vcm), ("source_ohm", f"{resistance:.1f}"), ("stop", f"{stop:.6e}")]
+    return run_file(title, params, ([seed] if seed else []) + [staircase, noise])
 
 
 def read_decisions(t, clock, q, vdd, count, skip, after=0.8):
@@ -380,15 +321,15 @@ def read_decisions(t, clock, q, vdd, count, skip, after=0.8):
     return (values > vdd / 2).astype(int)
 
 
-def run_staircase(header, netlist, vdd, source, levels, sigma, per_level, folder, name):
+def run_staircase(setting, source, levels, sigma, per_level, folder, name):
     """Decisions on the staircase, each with the decision before it."""
-    vcm, resistance = source
-    deck = decision_deck(header, netlist, vdd, vcm, resistance, levels, sigma, per_level, seed_line(header))
-    result = spice.run(deck, Path(folder) / name, outputs=("decisions.dat",))
+    text = staircase_text(setting.header, source, levels, sigma, per_level)
+    result = spice.run_deck(STAIRCASE_DECK, setting, Path(folder) / name, text, outputs=("decisions.dat",))
     data = result.data["decisions.dat"]
+
     # read one decision more, the one before the first level
     decisions = read_decisions(np.real(data["time"]), np.real(data["clock"]),
-                               np.real(data["decision"]), vdd, len(levels) * per_level + 1,
+                               np.real(data["decision"]), setting.vdd, len(levels) * per_level + 1,
                                SETTLE_CYCLES - 1)
     return decisions[1:], decisions[:-1]
 
@@ -458,32 +399,40 @@ def transition_zone(levels_mv, decisions):
     return min(levels_mv[first_one], levels_mv[last_zero]), max(levels_mv[first_one], levels_mv[last_zero])
 
 
-def measure(header, netlist, vdd, folder):
-    """Decision noise and systematic offset of a slicer at the corner of header."""
+def coarse_levels():
+    count = int(round(2 * COARSE_SPAN_MV / COARSE_STEP_MV)) + 1
+    return np.linspace(-COARSE_SPAN_MV, COARSE_SPAN_MV, count)
+
+
+def fine_levels(zone, sigma):
+    low, high = zone
+    margin = SPAN_SIGMAS * sigma * 1e3 + COARSE_STEP_MV
+    return np.linspace(low - margin, high + margin, FINE_LEVELS)
+
+
+def measure(setting, folder):
+    """Decision noise and systematic offset of a slicer at the setting's corner."""
     folder = Path(folder)
-    netlist_text = Path(netlist).read_text()
+    netlist_text = Path(setting.netlist).read_text()
     evaluation = evaluation_copy(netlist_text)
     print("slicer noise: summer output", flush=True)
-    source = summer_output(header, netlist, vdd, folder)
+    source = summer_output(setting, folder)
     vcm = source[0]
 
     # size the noise source
     print("slicer noise: .noise in evaluation", flush=True)
-    sigma, sizing = input_noise_sigma(header, netlist, vdd, vcm, folder, evaluation)
+    sigma, sizing = input_noise_sigma(setting, vcm, folder, evaluation)
 
     # find the transition on a noiseless staircase
     print("slicer noise: noiseless staircase", flush=True)
-    count = int(round(2 * COARSE_SPAN_MV / COARSE_STEP_MV)) + 1
-    coarse = np.linspace(-COARSE_SPAN_MV, COARSE_SPAN_MV, count)
-    decisions, _ = run_staircase(header, netlist, vdd, source, coarse * 1e-3, 0.0, 1, folder, "coarse")
-    low, high = transition_zone(coarse, decisions)
+    coarse = coarse_levels()
+    decisions, _ = run_staircase(setting, source, coarse * 1e-3, 0.0, 1, folder, "coarse")
+    zone = transition_zone(coarse, decisions)
 
     # count noisy decisions across it
     print(f"slicer noise: {FINE_LEVELS * FINE_DECISIONS} decisions at {sigma * 1e3:.3f} mV rms", flush=True)
-    margin = SPAN_SIGMAS * sigma * 1e3 + COARSE_STEP_MV
-    levels = np.linspace(low - margin, high + margin, FINE_LEVELS)
-    decisions, previous = run_staircase(header, netlist, vdd, source, levels * 1e-3, sigma,
-                                        FINE_DECISIONS, folder, "fine")
+    levels = fine_levels(zone, sigma)
+    decisions, previous = run_staircase(setting, source, levels * 1e-3, sigma, FINE_DECISIONS, folder, "fine")
     offset, memory, spread = fit_decisions(np.repeat(levels, FINE_DECISIONS), decisions, previous)
     print(f"slicer noise: thresholds {offset - memory:.3f} mV after a zero, "
           f"{offset + memory:.3f} mV after a one", flush=True)
@@ -496,4 +445,18 @@ def measure(header, netlist, vdd, folder):
         "source_ohm": source[1],
         "decisions": FINE_LEVELS * FINE_DECISIONS,
         **sizing,
+    }
+
+
+def example():
+    """Run files of the slicer noise decks at the typical corner's figures."""
+    title = "{} at typical, written by bench.blocks.slicer_noise.example()"
+    vcm = EXAMPLE_SOURCE[0]
+    levels = fine_levels(EXAMPLE_ZONE_MV, EXAMPLE_SIGMA) * 1e-3
+    return {
+        "bench/runs/slicer_integration.inc": integration_text(vcm, title.format("Slicer integration run")),
+        "bench/runs/slicer_frozen.inc": frozen_text(vcm, EXAMPLE_PRECHARGE, title.format("Slicer frozen run")),
+        "bench/runs/slicer_staircase.inc": staircase_text(
+            ROOT / EXAMPLE_CORNER, EXAMPLE_SOURCE, levels, EXAMPLE_SIGMA, FINE_DECISIONS,
+            title.format("Noisy slicer staircase run")),
     }

@@ -1,0 +1,29 @@
+* Written by bench/blocks/transient.py example(): 200 uA pp, rdac 79, ctle 5, gain 2, divide 0, load 3, tap 0, thr_d0 0, thr_e0 0, thr_d1 0, thr_e1 0
+.param pp=200u
+.csparam pp={pp}
+Xslice pad ck0 ck180 iref rstb
++ vdd vdd vdd vdd vss vss vdd vss vdd vss vdd vss
++ vss vss vss vss vss vss vss vss vss vdd vss vss
++ vdd vdd vss vss vss vss vss vss vss vss vss vss
++ vss vss vss vss vss vss vss vss vss vss vss vss
++ vss vss vss vss vss vss vss vss vss vss dq0 dq1
++ dq2 dq3 dq4 dq5 dq6 dq7 eq0 eq1 eq2 eq3 eq4 eq5
++ eq6 eq7 ck200 ck100 vdd vss slice
+Xloaddq0 loaddq0 dq0 vlogic vss sg13g2_inv_1
+Xloaddq1 loaddq1 dq1 vlogic vss sg13g2_inv_1
+Xloaddq2 loaddq2 dq2 vlogic vss sg13g2_inv_1
+Xloaddq3 loaddq3 dq3 vlogic vss sg13g2_inv_1
+Xloaddq4 loaddq4 dq4 vlogic vss sg13g2_inv_1
+Xloaddq5 loaddq5 dq5 vlogic vss sg13g2_inv_1
+Xloaddq6 loaddq6 dq6 vlogic vss sg13g2_inv_1
+Xloaddq7 loaddq7 dq7 vlogic vss sg13g2_inv_1
+Xloadeq0 loadeq0 eq0 vlogic vss sg13g2_inv_1
+Xloadeq1 loadeq1 eq1 vlogic vss sg13g2_inv_1
+Xloadeq2 loadeq2 eq2 vlogic vss sg13g2_inv_1
+Xloadeq3 loadeq3 eq3 vlogic vss sg13g2_inv_1
+Xloadeq4 loadeq4 eq4 vlogic vss sg13g2_inv_1
+Xloadeq5 loadeq5 eq5 vlogic vss sg13g2_inv_1
+Xloadeq6 loadeq6 eq6 vlogic vss sg13g2_inv_1
+Xloadeq7 loadeq7 eq7 vlogic vss sg13g2_inv_1
+Xload200 load200 ck200 vlogic vss sg13g2_inv_4
+Xload100 load100 ck100 vlogic vss sg13g2_inv_2

@@ -1,0 +1,2 @@
+* Slicer integration run at typical, written by bench.blocks.slicer_noise.example()
+.param vcm=0.8897536

@@ -234,9 +234,9 @@ captures both words on the falling edge of ck200, trims the four slicers and
 centres rdac with one offset loop, adapts the tap and dlev with sign-sign LMS,
 and checks PRBS7 before it reports READY. `rtl/README.md` gives its ports,
 states and registers. The statistical-eye model and its bit-level form are in
-`model/` (`stateye.py`, `eye_model.py`, `bitlevel.py`), and the block runs
-that feed them are `model/blocks.py`, `model/slicer_blocks.py` and
-`model/slicer_noise.py`.
+`model/` (`stateye.py`, `eye_model.py`, `bitlevel.py`). The block runs that
+feed them are plain decks in `bench/` (see Block decks), which the modules of
+`bench/blocks/` run and read.
 
 ## Getting started
 
@@ -365,8 +365,10 @@ flow's RC extraction scaled to each corner.
 | spice/ | One block a file, and the levels above |
 | layout/ | gdstk script of the TIA cell |
 | flow/ | OpenROAD flow configuration, SDC and script for the logic |
-| bench/ | ngspice design decks, the channel ladders, the lane and slicer trim scripts |
-| model/ | Channel fit, PRBS7, ngspice runner, block runs, statistical eye, bit-level model and its parameters, plots |
+| bench/ | ngspice design and block decks, the channel ladders, the ngspice runner, the lane and slicer trim scripts |
+| bench/blocks/ | The modules that write each block deck's run file, run it and read its results |
+| bench/runs/ | Example run files of the block decks, written by `bench/blocks/` |
+| model/ | Channel fit, PRBS7, statistical eye, bit-level model and its parameters, plots |
 | rtl/, tb/ | SystemVerilog logic, and its cocotb bench and reset test on Icarus |
 | signoff/ | Sign-off configuration, the copied limits, the open items |
 | tests/ | pytest cases, with cases/ and faults/ |
