@@ -32,7 +32,7 @@ Inline comments after a star
 
 Silent failed measures
   ngspice exits with 0 after a failed measure or a missing vector and reports
-  it only on standard error, so ``model/spice.py`` reads both streams and
+  it only on standard error, so ``bench/spice.py`` reads both streams and
   raises on those lines.
 
 Front end
@@ -276,7 +276,7 @@ Tap loop too long at slow
   StrongARM has a wider tail and regenerative pairs. The tap loop, from the
   slicer's clock edge to the other summer within 10% of its step, is 342, 484
   and 246 ps at typical, slow and fast, and 524 ps at ss, 1.14 V, 0 C
-  (``model/slicer_blocks.py``). The slicers and summers draw about 1.07 mA
+  (``bench/slicer_timing.sp``). The slicers and summers draw about 1.07 mA
   more at typical.
 
 Summer common-mode loop stuck at its floor
@@ -397,7 +397,7 @@ Decisions moved with the time step
 Slicer noise fit failed on decision memory
   On the earlier slicer at slow the decisions of a noiseless staircase
   alternated, because the threshold after a one sat about 5 mV above the
-  threshold after a zero. The fit in ``model/slicer_noise.py`` now has one
+  threshold after a zero. The fit in ``bench/blocks/slicer_noise.py`` now has one
   threshold for each previous decision and reports the difference as
   memory_mv. The present slicer's equalisers bring it to 0.33 to 0.36 mV.
 
@@ -710,7 +710,7 @@ M2 cut off on the ones
   and 19.0% on the short fibre. In a light sweep at slow M2 carries 85 uA on
   the long fibre's zeros and 0.6 uA on its ones, and the slope of the output
   against light runs from 644 to 1828 ohm. The 28.2% and 24.8% above were not
-  reproduced with the quarter pulse of ``model/superposition.py``; a quarter
+  reproduced with the quarter pulse of ``bench/slice_parked.sp``; a quarter
   pulse made by scaling pp, which also lowers the light's floor, gives 27.1%
   and 22.4%.
 
@@ -1063,7 +1063,7 @@ Second CTLE stage in triode
 Gain chosen for the level that arrives
   A gain code fixed per fibre scales every corner alike, while the main cursor
   moves about 2.5 to 1 from slow to fast. The lane bench therefore chooses the
-  gain at each corner by a written rule (``model/blocks.py``, GainChoice).
+  gain at each corner by a written rule (``bench/blocks/gain.py``, GainChoice).
   Each step is a parked level run, with a lone one and then eight ones, that
   prints the steering of each stage and the one level. While the first CTLE
   stage steers more than 0.28, the divider code steps up and the load code
@@ -1304,7 +1304,8 @@ cap_cmim at wcs (``bench/corners/ss_cold.inc``, ``ff_hot.inc``,
 ``ss_bcs.inc``, ``ff_wcs.inc``). The front end, CTLE, summer and deserialiser
 figures come from ``bench/frontend.sp``, ``bench/ctle.sp``,
 ``bench/summer_tap.sp`` and ``bench/deser.sp``, and the slicer figures from
-``model/slicer_blocks.py``, all schematic. Peaking is given with the CTLE
+the slicer block decks (``bench/slicer_threshold.sp``, ``slicer_sampling.sp``
+and ``slicer_timing.sp``), all schematic. Peaking is given with the CTLE
 inputs at 0.60 V, and in brackets at the TIA's own dark common mode.
 
 .. list-table::
@@ -1369,7 +1370,8 @@ deserialiser deck took its slicer and buffer delays from the slow corner,
 because it picks them by vdd.
 
 The table was run with the earlier threshold DAC. With the thermometer-coded
-DAC the slicer block run (``model/slicer_blocks.py``, schematic) was repeated
+DAC the slicer block runs (``bench/slicer_threshold.sp`` and
+``bench/slicer_timing.sp``, schematic) was repeated
 at three of the crossings: the tap loop takes 533 ps at ss and 0 C, 304 ps at
 ff, 100 C and 1.14 V, and 263 ps at ff with passives at wcs; the threshold
 LSB is 1.84, 2.17 and 2.70 mV; and a decision near dlev kicks by 6.4, 16.9
@@ -1410,7 +1412,7 @@ passives at wcs.
      - 337
      - 516
      - 302
-   * - Tap loop (ps) and threshold LSB (mV), ``model/slicer_blocks.py``
+   * - Tap loop (ps) and threshold LSB (mV), slicer block decks
      - 569, 1.63
      - 334, 2.01
      - 498, 1.60
@@ -1812,6 +1814,105 @@ Logic flow spent most of its time in detailed route
   after the operating point moved trim codes by up to 5 codes (d0 of sample
   16 at -11 against -16) and the worst residual from 9.125 to 9.375 mV, so
   the trim still reads the second.
+
+The model and lane benches shared their block runs
+  The model bench at slow and the lane bench at slow ran the same decks, and
+  a folder keyed by a digest of each deck let the second bench copy the first
+  one's results, so one bench's figures stood on another's runs. The decks
+  themselves were Python strings in ``model/``, beside the model's
+  equations, and none of them could be opened and run by hand. Every block
+  run is now a plain deck in ``bench/`` with a small run file (README, Block
+  decks), each driven by one module of ``bench/blocks/``, and the shared
+  folder is gone, so each bench makes all of its own runs. ``model/`` holds
+  the model alone and imports nothing from ``bench/``.
+
+  Each deck was checked against the whole sign-off run of the design before
+  the move (596ee30, extracted TIA), with that run's own header and netlist
+  at the same corner. The new runs gave the same figures to the last digit
+  that the benches print:
+
+  ====================================  =======  ==============================================
+  Decks                                 Corners  Compared
+  ====================================  =======  ==============================================
+  slicer_staircase and the three        fast,    all 11 figures of the slicer noise run to the
+  slicer noise decks before it          slow     last binary digit; one slicer trim sample's output
+  slicer_threshold, sampling, timing    fast,    all 36 figures at fast, all 9 of the model
+                                        slow     bench at slow, and every measure line of the logs
+  slice_parked                          fast     pulse.dat byte for byte in all 12 runs (level
+                                                 runs and superposition pulses)
+  slice_dc                              fast     both outputs byte for byte, every printed value
+  slice_pulse, slice_op, slice_lane     fast     pulses within 5e-7 mV, lane.dat within 1e-9 V,
+                                                 every lane figure
+  ====================================  =======  ==============================================
+
+  The lane bench at fast with the new decks (``signoff sim
+  signoff/sumlux.toml lane --corner fast``) then printed the same 73 figure
+  lines as the sign-off run before the move, and wrote the same
+  ``params.toml`` and ``long_lane.txt``. It took 1437 CPU seconds in its 27
+  ngspice runs against 1644 in the sign-off run, which shared the machine
+  with the other benches, so the machine's load, not the decks, made the
+  difference. Two cuts that leave every figure as it was were kept: the
+  frozen slicer's threshold and its .noise density now come from one run,
+  and the integration-time run ends at 2.6 ns instead of 3.85 ns, after the
+  second slicer clock edge that it reads. Together they save about 2 CPU
+  seconds a corner. Keeping the element order of the old decks mattered in
+  one place. With the odd summers placed after the slicers in the slicer
+  decks' shared include, the threshold at -64 codes moved from -142.894 to
+  -142.890 mV at fast, so the odd summers sit between two includes as before.
+
+  In the sign-off run before the move the block runs and lane transients
+  took these CPU seconds (count of runs in brackets). At slow the lane bench
+  copied 19 of its runs from the model bench, which now makes its own 19 and
+  adds their 716 CPU seconds to a sign-off run.
+
+  ====================  ==========  ==========  ==========  ==========
+  Runs                  Typical     Slow        Fast        Model bench
+                                                            at slow
+  ====================  ==========  ==========  ==========  ==========
+  PRBS lane             419 (1)     372 (1)     477 (1)
+  Slicer timing         129 (1)     128 (1)     126 (1)
+  Slicer threshold      86 (1)      copied      84 (1)      89 (1)
+  Slicer sampling       72 (1)      copied      78 (1)      78 (1)
+  Staircases            125 (2)     copied      126 (2)     119 (2)
+  Other slicer noise    7 (4)       copied      6 (4)       7 (4)
+  dc decks              205 (2)     copied      225 (2)     187 (2)
+  Pulse decks           153 (3)     98 (2)      180 (3)     51 (1)
+  Superposition         179 (8)     173 (8)     194 (8)
+  Level runs            166 (5)     32 (1)      133 (4)     185 (6)
+  Operating point       15 (1)      10 (1)      16 (1)
+  Total                 1554        814         1644        716
+  ====================  ==========  ==========  ==========  ==========
+
+  About 3.7 CPU seconds of every slice run go on ngspice's subcircuit and
+  parameter expansion before any analysis (``rusage all`` on the operating
+  point deck at fast), which no deck change removes. The rest is analysis,
+  and the cuts that would reach 100 CPU-minutes for a whole CI run all move
+  figures, so they were left out:
+
+  - The PRBS lane with a 40 ps time step limit instead of 20 ps took 446.95
+    against 476.64 CPU seconds at fast, but the inner eye moved from 71.69
+    to 71.13 mV and the model agreement from 9.92 to 10.79% (the sign-off
+    run's deck at fast, run alone, read through the lane bench's analysis).
+  - The parked decks at 40 ps saved about 25% on a level run (33 to 23 CPU
+    seconds) and 12% on a superposition pulse, but the long fibre's gap at
+    its peak moved from 3.64 to 3.74%, the post-cursors behind a one and a
+    zero from 0.72 and -0.53% to 1.07 and -0.15%, and a level run's main
+    cursor from 157.5 to 157.2 mV.
+  - The slicer decks at coarser steps: the threshold search at 20 ps took
+    51.7 against 73.1 CPU seconds but moved the thresholds from 132.112 and
+    -142.894 to 138.924 and -154.983 mV; the sampling search at 10 ps took
+    49.7 against 62.3 but moved the 10% point by one 0.39 ps cell (aperture
+    8.593 to 8.983 ps); the timing deck at 4 ps took 61.8 against 101.0 but
+    moved 22 of its 24 figures (tap loop 272.627 to 272.439 ps, kick_dlev_mv
+    0.0261 to 0.0249 mV).
+  - The dc deck's .noise at 10 points a decade instead of 20 moved the
+    front-end noise from 1.368 to 1.371 mV rms (long fibre at fast).
+  - A clocked pulse record ended before 13.2 ns moved the long fibre's gain
+    from the pulse, which trains the logic, from 0.83144 to 0.83121 mV/uA.
+
+  Ending the slicer decks' transients at their last measured instants left
+  the figures the same but saved 1 to 2% of their time points, which is
+  under the machine's spread, so those decks keep their margins.
 
 A CTLE code slip does not close the long fibre's eye
   The circuit fault that must fail row model_long at slow was first tried as

@@ -280,8 +280,41 @@ in `bench/` (`frontend.sp`, `summer_tap.sp`, `slicer.sp`, `deser.sp`) include
 of the crossed corners (`ss_cold.inc`, `ff_hot.inc`, `ss_bcs.inc`,
 `ff_wcs.inc`). Run
 them from a folder under `build/` that holds a copy of the PDK's `.spiceinit`
-and links named `bench` and `spice` to those folders, with
-`PDK=ihp-sg13g2 ngspice -b bench/NAME.sp`.
+(with `set num_threads=1` added) and links named `bench` and `spice` to those
+folders, with `PDK=ihp-sg13g2 ngspice -b bench/NAME.sp`.
+
+### Block decks
+
+The model and lane benches make their block runs from the plain decks below,
+which run by hand in the same way. Each deck takes what changes from run to
+run (codes, light, PWL sources, stop time, search spans) from one small run
+file that it includes from `bench/runs/`. The committed run files are
+examples for the long fibre at 200 uA pp with the mode's codes, written by
+the `example()` function of the deck's module in `bench/blocks/`, and a
+pytest case fails when one differs from what its module writes. In a bench
+run, `bench/spice.py` copies the deck into the run folder with its corner
+include replaced by the sign-off's header, its cell includes by the
+sign-off's netlist (with the extracted TIA) and its run-file include by the
+`run.inc` that the module writes there. Every other line runs as written.
+The CPU seconds are those of the lane bench at fast
+(`signoff sim signoff/sumlux.toml lane --corner fast`, extracted TIA, on a
+quiet machine), where every figure was the same as before the decks moved
+out of the model's Python.
+
+| Deck | Run | Figures | CPU s at fast |
+|---|---|---|---|
+| `slice_pulse.sp` | One bit of light through the channel and the clocked slice, at tap 0 and, for the tapped pulse, at the model's tap | Pulse at the slicer input (cursors, eye centre, tap code, gain from the pulse), and the tap step at the sampling instant | 53 to 54, tapped 51 |
+| `slice_dc.sp` | Operating points over rdac, a light step, the tap step, .noise at the mean light and the static curve | gain_mv_per_ua, lsb_ua, zero_ua, tap_mv, front-end noise, static curve and M2's current against light | 97 to 103 |
+| `slice_parked.sp` | The slice with clocks parked and latches held, on a full or quarter pulse or on the gain rule's level pattern | Superposition gaps, each stage's gap and steering, M2's lowest current, post-cursors after the tap, and the gain rule's main cursor and one level | 21 to 25 a pulse, 27 to 29 a level run |
+| `slice_op.sp` | Operating point at the mean light with the lane's codes | TIA output common modes, signal and replica | 14 |
+| `slice_lane.sp` | PRBS7 through the channel and the whole slice with the logic's codes | Bit errors, eyes, energy, post-cursors | 415 |
+| `slicer_threshold.sp` | Threshold search of two slicers at +-64 codes | Threshold LSB | 70 |
+| `slicer_sampling.sp` | Step searches at the slicer pins | Sample delay and aperture | 64 |
+| `slicer_timing.sp` | Tap loop through both summers, clock to q, supply currents and three kick cases | tap_loop_ps, kick_small_mv, kick_dlev_mv | 104 |
+| `slicer_summer.sp` | Summer output during trim | Common mode and output resistance | 0.3 |
+| `slicer_integration.sp` | Slicer clock and integrating drains over three decisions | Integration time | 3 |
+| `slicer_frozen.sp` | The slicer held at the start of evaluation, operating point and .noise | Input pair threshold, pair current, input-referred density | 0.5 |
+| `slicer_staircase.sp` | Decisions on a noiseless and a seeded noisy staircase | Decision noise, offset and memory (noise_mv, offset_mv) | 17 and 98 |
 
 ## Sign-off
 
