@@ -3,15 +3,14 @@ import numpy as np
 
 from bench import spice
 from bench.blocks.pulse import PULSE_PHASE, clock_delay
-from bench.blocks.slice import (NOMINAL_LSB_UA, BlockError, code_pins, floor_code, mean_code, mode_codes, run_file,
-                                slice_instance)
+from bench.blocks.slice import (EXAMPLE_MODE, NOMINAL_LSB_UA, BlockError, code_pins, floor_code, mean_code,
+                                mode_codes, run_file, slice_instance)
 from bench.blocks.superposition import feedback_devices
 from model.stateye import noise_rms
 
 DECK = "bench/slice_dc.sp"
 RUN = "bench/runs/slice_dc.inc"
 OUTPUTS = ("noise.dat", "curve.dat")
-EXAMPLE_MODE = {"pp_ua": 200.0, "ctle": 5, "gain": 2, "divide": 0, "load": 3}
 
 # DC runs: rdac codes either side of the zero estimate, and a light step at
 # the last code that spans about the same slicer-input range, so that the

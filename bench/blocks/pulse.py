@@ -2,14 +2,13 @@
 import numpy as np
 
 from bench import spice
-from bench.blocks.slice import (CLOCK_EDGE, UI, BlockError, mean_code, mode_codes, periodic_baseline, run_file,
-                                slice_instance)
+from bench.blocks.slice import (CLOCK_EDGE, EXAMPLE_MODE, UI, BlockError, mean_code, mode_codes, periodic_baseline,
+                                run_file, slice_instance)
 from model import channel, prbs
 
 DECK = "bench/slice_pulse.sp"
 RUN = "bench/runs/slice_pulse.inc"
 OUTPUT = "pulse.dat"
-EXAMPLE_MODE = {"pp_ua": 200.0, "ctle": 5, "gain": 2, "divide": 0, "load": 3}
 
 # Pulse run: the bit of light, the record length and the clock phase. The
 # phase only places the clock ripple, which the periodic baseline removes.

@@ -10,6 +10,9 @@ REPLICA_UA = 32.0
 NOMINAL_LSB_UA = 2.5
 CLOCK_EDGE = 50e-12
 
+# Codes of the example run files: the long fibre's mode at 200 uA pp
+EXAMPLE_MODE = {"pp_ua": 200.0, "ctle": 5, "gain": 2, "divide": 0, "load": 3}
+
 # Decision latches of the slice, even decision one and odd decision zero
 LATCHES = {"xslice.d0": 1, "xslice.xdfe.d0b": 0, "xslice.d1": 0, "xslice.xdfe.d1b": 1}
 

@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 
 from bench import spice
-from bench.blocks.slice import BlockError, UI, mean_code, mode_codes, periodic_baseline, run_file, slice_instance
+from bench.blocks.slice import (EXAMPLE_MODE, UI, BlockError, mean_code, mode_codes, periodic_baseline, run_file,
+                                slice_instance)
 from model import channel, eye_model, measure, prbs
 
 ROOT = spice.ROOT
@@ -38,9 +39,6 @@ STAGES = {
 # Input pairs whose share of their own current gives each stage's steering
 PAIRS = {"ctle1": ("xslice.xafe.xctle1",), "ctle2": ("xslice.xafe.xctle2",),
          "summer": ("xslice.xdfe.xsume", "xslice.xdfe.xsumo")}
-
-# Long fibre at 200 uA pp with the lane's long-fibre codes
-EXAMPLE_MODE = {"pp_ua": 200.0, "ctle": 5, "gain": 2, "divide": 0, "load": 3}
 
 
 def feedback_devices(netlist_text):

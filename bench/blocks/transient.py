@@ -1,7 +1,7 @@
 # Lane operating point and PRBS runs
 from bench import spice
 from bench.blocks.pulse import PULSE_PHASE, clock_delay
-from bench.blocks.slice import UI, mean_code, mode_codes, run_file, slice_instance
+from bench.blocks.slice import EXAMPLE_MODE, UI, mean_code, mode_codes, run_file, slice_instance
 from model import channel, prbs
 
 OP_DECK = "bench/slice_op.sp"
@@ -10,10 +10,8 @@ LANE_DECK = "bench/slice_lane.sp"
 LANE_RUN = "bench/runs/slice_lane.inc"
 OUTPUT = "lane.dat"
 
-# Example lane: the long fibre's mode at the mean rdac code with the tap and thresholds at zero,
-# the clocks at the pulse runs' phase, and the lane bench's default of 40 settling, 128
-# compared and 24 latency bits
-EXAMPLE_MODE = {"pp_ua": 200.0, "ctle": 5, "gain": 2, "divide": 0, "load": 3}
+# Example lane: the long fibre at the mean rdac code, the pulse runs' clock phase and the
+# lane bench's default of 40 settling, 128 compared and 24 latency bits
 EXAMPLE_BITS = 40 + 128 + 24
 
 
