@@ -1835,7 +1835,7 @@ The model and lane benches shared their block runs
   Decks                                 Corners  Compared
   ====================================  =======  ==============================================
   slicer_staircase and the three        fast,    all 11 figures of the slicer noise run to the
-  slicer noise decks before it          slow     last binary digit; one slicer trim sample's output
+  slicer noise decks before it          slow     last binary digit, and a slicer trim sample's output
   slicer_threshold, sampling, timing    fast,    all 36 figures at fast, all 9 of the model
                                         slow     bench at slow, and every measure line of the logs
   slice_parked                          fast     pulse.dat byte for byte in all 12 runs (level
@@ -1913,6 +1913,37 @@ The model and lane benches shared their block runs
   Ending the slicer decks' transients at their last measured instants left
   the figures the same but saved 1 to 2% of their time points, which is
   under the machine's spread, so those decks keep their margins.
+
+  A clean-clone ``.ci/run`` with an empty HOME on the block decks (fe9e8dd)
+  was green in 21.6 minutes on 8 cores and 125.8 CPU-minutes (124 min 49 s
+  user and 57 s system from ``times``), with a spec check of 1186 s and
+  faults of 67 s. Every figure line that the benches printed (866 of them,
+  over the lane, model, tia, ctle, cold, tap_loop, rdac, slicer, logic and
+  flow benches at each corner and sample that they ran) and every row's
+  value were the same as in the sign-off run before the move, and so were
+  the lanes' ``params.toml``, ``codes.toml`` and ``long_lane.txt``. The
+  whole run's CPU time went as follows. The slicer trim, logic bench and
+  flow were timed alone, and the rest is what remains of the run's total.
+
+  ===============================================  ===========
+  Part                                             CPU seconds
+  ===============================================  ===========
+  Lane bench's ngspice runs, typical, slow, fast   1418, 1394,
+                                                   1469
+  Model bench's ngspice runs at slow               734
+  Slicer trim, 20 samples (``signoff sim``)        919
+  Logic bench, 43 cases (``make logic``)           397
+  Flow (``make flow``, earlier runs)               276 to 293
+  Tables and pytest                                46 and 27
+  Everything else                                  about 860
+  ===============================================  ===========
+
+  Everything else holds the lanes' Python (the statistical eye and the
+  logic's training), the ctle, cold, tia, rdac and tap_loop decks, the
+  faults, the TIA's own sign-off and the set-up. The aim of 100
+  CPU-minutes needs about 26 CPU-minutes less. The cuts above would save
+  about 10 of them together, and each moves figures, so the aim is out of
+  reach with the benches as they run now and stays in ``signoff/pending``.
 
 A CTLE code slip does not close the long fibre's eye
   The circuit fault that must fail row model_long at slow was first tried as

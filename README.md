@@ -120,9 +120,9 @@ otherwise.
 | Input node capacitance (fF) | 666 | 694 | 651 | none | extracted TIA |
 
 The lane figures come from the lane bench at each corner
-(`signoff sim signoff/sumlux.toml lane --corner typical,slow,fast`, 26 and 28
-CPU minutes in its ngspice runs at typical and fast in the first clean-clone
-run below, and 18 at slow, which shares runs with the model bench), which
+(`signoff sim signoff/sumlux.toml lane --corner typical,slow,fast`, 24, 23 and
+24 CPU minutes in its ngspice runs at typical, slow and fast in the
+clean-clone run below), which
 also prints the model figures; `.ci/run` runs the same bench. The energy is the charge drawn from
 the slice's supply over the compared bits, plus the 20 uA reference, times the
 supply voltage. The photodiode bias, which carries the mean photocurrent, and
@@ -329,21 +329,20 @@ simulates that extraction in place of the TIA's schematic. Each run's last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the list of open items in
 `signoff/pending`, which CI prints on every run. A whole `.ci/run` on a
-clean clone of this design with an empty HOME was green in 23.0 minutes on 8
-cores and 127.4 CPU-minutes (126 min 22 s user and 1 min 2 s system time of
-its children, from the shell's `times`), under the 150 CPU-minutes that CI
-must stay within. The spec check of `signoff/sumlux.toml` took 1252 s of it
-and its faults 76 s. A second run of the same design, with only the
-documents changed, took 26.8 minutes and 149.3 CPU-minutes (148 min 5 s user
-and 1 min 11 s system), with every figure the same. Its ngspice runs took 12
-to 18% more CPU time, and one slicer trim deck run alone took 4.71 against
-4.22 CPU seconds earlier in the day, so the machine itself ran slower. On
-such a day CI has less than a minute of the 150 to spare. In the spec check
-the three lanes run the block runs before their transients, beside the slicer trim's 20 mismatch
-samples and the flow. The model bench at slow and the lane bench at slow share
-the decks that both run, so one of them makes each run and the other copies
-its results (in that run each made some of the shared runs and copied the
-rest, 11 runs one way and 8 the other).
+clean clone of this design with an empty HOME was green in 21.6 minutes
+(1296 s) on 8 cores and 125.8 CPU-minutes (124 min 49 s user and 57 s system
+time of its children, from the shell's `times`), within the 30 minutes and
+150 CPU-minutes that CI must stay within, but over the aim of 20 minutes and
+100 CPU-minutes, which stays in `signoff/pending`. The spec check of
+`signoff/sumlux.toml` took 1186 s of it and its faults 67 s. In the spec
+check the three lanes run their block runs before their transients, beside
+the model bench at slow, the slicer trim's 20 mismatch samples and the flow.
+Each bench makes all of its own runs, so the model bench at slow repeats 18
+of the lane bench's block runs there (734 CPU seconds). The lanes' ngspice
+runs took 1418, 1394 and 1469 CPU seconds at typical, slow and fast, and
+every figure of every bench was the one that a sign-off run gave before the
+block runs moved into decks (Design notes, The model and lane benches shared
+their block runs).
 Rows of the project's own hold the front end's headroom at ss, 1.14 V, 0 C,
 rdac's monotonicity under mismatch, and the DFE's tap loop and sign. Four
 faults, each a patch applied to a copy, must be caught:
@@ -387,9 +386,8 @@ C x1.206 at slow and R x0.773 and C x0.794 at fast.
 | Hold slack (ns) | 0.177 | 0.099 | at least 0 |
 | Routing DRC, antenna and unrouted nets | 0 | 0 | 0 |
 
-These come from the flow bench of the first clean-clone `.ci/run` above
-(7.2 minutes of wall time on a loaded machine), on the routed layout with the
-flow's RC extraction scaled to each corner.
+These come from the flow bench of the clean-clone `.ci/run` above, on the
+routed layout with the flow's RC extraction scaled to each corner.
 
 ## Folders
 
