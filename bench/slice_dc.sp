@@ -53,23 +53,6 @@ Vtb5 tb5 0 0
 .csparam supply={vdd}
 
 .control
-* Split M2's fingers. The run file joins them with colons on an option of its own, because
-* ngspice keeps an unknown option as a string variable and will not take a list there.
-* strslice wants a length, so 1000 stands for the rest of the word.
-set fingers = ( )
-if $?m2_fingers
-  set rest = $m2_fingers
-  strstr colon $rest ":"
-  while $colon >= 0
-    strslice finger $rest 0 $colon
-    set fingers = ( $fingers $finger )
-    let after = $colon + 1
-    strslice rest $rest $&after 1000
-    strstr colon $rest ":"
-  end
-  set fingers = ( $fingers $rest )
-end
-
 * Sweep the static curve of the slicer input, and M2's current, against light first, at the
 * pulse runs' rdac code with the tap off. After the transients and .noise the sweep read a
 * flat line.
@@ -83,7 +66,7 @@ end
 
 * save every node and M2's fingers
 save all
-foreach finger $fingers
+foreach finger $feedback
   save @n.xslice.xafe.xtia.{$finger}.nsg13_lv_pmos[ids]
 end
 
@@ -94,7 +77,7 @@ let odd = v(xslice.xdfe.sumo_p) - v(xslice.xdfe.sumo_n)
 * name M2 finger currents
 set currents = ( )
 let index = 0
-foreach finger $fingers
+foreach finger $feedback
   let m2_$&index = @n.xslice.xafe.xtia.{$finger}.nsg13_lv_pmos[ids]
   set currents = ( $currents m2_$&index )
   let index = index + 1

@@ -369,10 +369,10 @@ Results
 The figures below come from the lane bench at each corner
 (``signoff sim signoff/sumlux.toml lane --corner typical,slow,fast``) and the
 other benches named, on the design as it stands, except those of the
-short-fibre lane, which come from ``make lane-short``. The lane bench makes its
-block runs from the plain decks of ``bench/`` that the README lists under
-Block decks, and its PRBS run is ``bench/slice_lane.sp``. A lane run carries PRBS7
-through the channel, the photodiode and the whole slice in ngspice, with 40
+short-fibre lane, which come from ``make lane-short``. The lane bench makes
+its block runs from the plain decks of ``bench/`` that the README lists under
+Block decks, and its PRBS run is ``bench/slice_lane.sp``. A lane run carries
+PRBS7 through the channel, the photodiode and the whole slice in ngspice, with 40
 settling bits and at least 127 compared bits, so it proves no low error rate.
 The model's openings are estimates at a BER of 1e-12 with the front end's
 noise from ``.noise``, the slicer's decision noise from seeded transient runs,

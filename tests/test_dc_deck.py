@@ -135,10 +135,10 @@ def test_run_file_holds_the_codes_either_side_of_the_floor():
     assert float(params["noise_stop"]) == dc.NOISE_DECK_STOP
 
 
-def test_run_file_joins_m2_fingers_and_leaves_them_out_when_none():
+def test_run_file_lists_m2_fingers_and_an_empty_list_when_none():
     mode = dict(dc.EXAMPLE_MODE)
-    assert ".options m2_fingers=x2:x3:x23\n" in dc.run_text(mode, ["x2", "x3", "x23"], "test")
-    assert "m2_fingers" not in dc.run_text(mode, [], "test")
+    assert "\nset feedback = ( x2 x3 x23 )\n" in dc.run_text(mode, ["x2", "x3", "x23"], "test")
+    assert "\nset feedback = (  )\n" in dc.run_text(mode, [], "test")
 
 
 def test_run_file_refuses_a_light_step_that_six_digits_would_round():

@@ -3,8 +3,8 @@ import numpy as np
 
 from bench import spice
 from bench.blocks.pulse import PULSE_PHASE, clock_delay
-from bench.blocks.slice import (EXAMPLE_MODE, NOMINAL_LSB_UA, BlockError, code_pins, floor_code, mean_code,
-                                mode_codes, run_file, slice_instance)
+from bench.blocks.slice import (EXAMPLE_MODE, NOMINAL_LSB_UA, BlockError, code_pins, finger_lines, floor_code,
+                                mean_code, mode_codes, run_file, slice_instance)
 from bench.blocks.superposition import feedback_devices
 from model.stateye import noise_rms
 
@@ -61,9 +61,7 @@ def run_text(mode, feedback, title):
     params += [("rdac_first", start + SWEEP_CODES[0]), ("rdac_last", start + SWEEP_CODES[-1])]
     params += [("tap_code", TAP_CODE), ("tap_light", TAP_LIGHT)]
     params += [(name, command_number(name, value)) for name, value in spans]
-    lines = [f".options m2_fingers={':'.join(feedback)}"] if feedback else []
-    lines.append(slice_instance(codes, dc_pins(codes)))
-    return run_file(title, params, lines)
+    return run_file(title, params, [slice_instance(codes, dc_pins(codes)), *finger_lines(feedback)])
 
 
 def run(setting, mode, folder, feedback=()) -> spice.Result:

@@ -78,6 +78,12 @@ def run_file(title, params=(), lines=()):
     return "\n".join(text) + "\n"
 
 
+def finger_lines(feedback):
+    """Run-file lines that list M2's fingers for the deck's control block, whose names the netlist decides."""
+    return ["* name M2's fingers for the deck's saves", ".control", f"set feedback = ( {' '.join(feedback)} )",
+            ".endc"]
+
+
 def periodic_baseline(t, v, start, period):
     """v less the periodic waveform that it repeats over [start, start + period)."""
     t = np.asarray(t, dtype=float)

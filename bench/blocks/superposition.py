@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 
 from bench import spice
-from bench.blocks.slice import (EXAMPLE_MODE, UI, BlockError, mean_code, mode_codes, periodic_baseline, run_file,
-                                slice_instance)
+from bench.blocks.slice import (EXAMPLE_MODE, UI, BlockError, finger_lines, mean_code, mode_codes, periodic_baseline,
+                                run_file, slice_instance)
 from model import channel, eye_model, measure, prbs
 
 ROOT = spice.ROOT
@@ -94,9 +94,7 @@ def run_text(fibre, mode, base=0.0, amplitude=1.0, tap=0, feedback=(), bits=None
         title = f"Slice parked run: {fibre} fibre, {light}, tap {tap}"
 
     lines = [spice.pwl_source("Vbits", "bitsrc", "0", times, values).rstrip("\n"),
-             f"Xchannel bits x channel_{fibre}", slice_instance(codes),
-             "* name M2's fingers for the deck's saves", ".control",
-             f"set feedback = ( {' '.join(feedback)} )", ".endc"]
+             f"Xchannel bits x channel_{fibre}", slice_instance(codes), *finger_lines(feedback)]
     return run_file(title, [("pp", f"{mode['pp_ua']:g}u"), ("stop", f"{stop:g}")], lines)
 
 

@@ -27,7 +27,6 @@
 .csparam curve_step={curve_step}
 .csparam noise_start={noise_start}
 .csparam noise_stop={noise_stop}
-.options m2_fingers=xm2
 Xslice pad ck0 ck180 iref rstb
 + rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 vdd vss vdd vss
 + tb0 tb1 tb2 tb3 tb4 tb5 vdd vss vss vdd vss vss
@@ -54,3 +53,7 @@ Xloadeq6 loadeq6 eq6 vlogic vss sg13g2_inv_1
 Xloadeq7 loadeq7 eq7 vlogic vss sg13g2_inv_1
 Xload200 load200 ck200 vlogic vss sg13g2_inv_4
 Xload100 load100 ck100 vlogic vss sg13g2_inv_2
+* name M2's fingers for the deck's saves
+.control
+set feedback = ( xm2 )
+.endc
