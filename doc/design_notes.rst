@@ -1944,6 +1944,13 @@ The model and lane benches shared their block runs
   CPU-minutes needs about 26 CPU-minutes less. The cuts above would save
   about 10 of them together, and each moves figures, so the aim is out of
   reach with the benches as they run now and stays in ``signoff/pending``.
+  A second clean-clone run (5bb6c7b, documents and the example run files'
+  mode only changed) was green in 21.7 minutes and 125.2 CPU-minutes (124 min
+  17 s user and 55 s system, spec check 1194 s, faults 67 s), with the same
+  866 figure lines and row values again. The dc deck then took M2's fingers
+  as a list in its run file, as the parked deck does, and its runs of both
+  fibres at fast again wrote the sign-off run's ``curve.dat`` and
+  ``noise.dat`` byte for byte.
 
 A CTLE code slip does not close the long fibre's eye
   The circuit fault that must fail row model_long at slow was first tried as

@@ -328,20 +328,21 @@ its input resistance at the same three corners. `signoff/sumlux.toml` then
 simulates that extraction in place of the TIA's schematic. Each run's last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the list of open items in
-`signoff/pending`, which CI prints on every run. A whole `.ci/run` on a
-clean clone of this design with an empty HOME was green in 21.6 minutes
-(1296 s) on 8 cores and 125.8 CPU-minutes (124 min 49 s user and 57 s system
-time of its children, from the shell's `times`), within the 30 minutes and
-150 CPU-minutes that CI must stay within, but over the aim of 20 minutes and
+`signoff/pending`, which CI prints on every run. Two whole `.ci/run`s on
+clean clones of this design with an empty HOME were green in 21.6 and 21.7
+minutes (1296 and 1304 s) on 8 cores and 125.8 and 125.2 CPU-minutes (124 min
+49 s user and 57 s system, and 124 min 17 s user and 55 s system time of
+their children, from the shell's `times`), within the 30 minutes and 150
+CPU-minutes that CI must stay within, but over the aim of 20 minutes and
 100 CPU-minutes, which stays in `signoff/pending`. The spec check of
-`signoff/sumlux.toml` took 1186 s of it and its faults 67 s. In the spec
+`signoff/sumlux.toml` took 1186 and 1194 s of them and its faults 67 s. In the spec
 check the three lanes run their block runs before their transients, beside
 the model bench at slow, the slicer trim's 20 mismatch samples and the flow.
 Each bench makes all of its own runs, so the model bench at slow repeats 18
 of the lane bench's block runs there (734 CPU seconds). The lanes' ngspice
-runs took 1418, 1394 and 1469 CPU seconds at typical, slow and fast, and
-every figure of every bench was the one that a sign-off run gave before the
-block runs moved into decks (Design notes, The model and lane benches shared
+runs took 1418, 1394 and 1469 CPU seconds at typical, slow and fast in the
+first run, and every figure of every bench in both runs was the one that a
+sign-off run gave before the block runs moved into decks (Design notes, The model and lane benches shared
 their block runs).
 Rows of the project's own hold the front end's headroom at ss, 1.14 V, 0 C,
 rdac's monotonicity under mismatch, and the DFE's tap loop and sign. Four
