@@ -1859,6 +1859,13 @@ The model and lane benches shared their block runs
   one place. With the odd summers placed after the slicers in the slicer
   decks' shared include, the threshold at -64 codes moved from -142.894 to
   -142.890 mV at fast, so the odd summers sit between two includes as before.
+  Two ngspice habits mattered too. A vector that ``$&`` puts into a control
+  command keeps six significant digits, so the pulse, lane and staircase
+  decks give their stop times on ``.tran`` cards, the parked deck's stop
+  times need fewer digits, and the dc module refuses a light step or span
+  that six digits would round. A ``.csparam`` value can arrive one or two ulps off (0.15
+  came back so), which moved the sixth digit of one bisection midpoint of
+  the threshold search at slow, so that search takes its reach in mV.
 
   In the sign-off run before the move the block runs and lane transients
   took these CPU seconds (count of runs in brackets). At slow the lane bench
