@@ -69,11 +69,11 @@ def mode_codes(mode, rdac, tap=0):
             "tap": tap, "thr_d0": 0, "thr_e0": 0, "thr_d1": 0, "thr_e1": 0}
 
 
-def run_file(title, params=(), lines=()):
-    """Text of a deck's run file: a title, .param and .csparam lines, then element lines."""
+def run_file(title, params=(), lines=(), control=True):
+    """Text of a deck's run file: a title, .param lines and, for control, their .csparam copies, then element lines."""
     text = [f"* {title}"]
     text += [f".param {name}={value}" for name, value in params]
-    text += [f".csparam {name}={{{name}}}" for name, _ in params]
+    text += [f".csparam {name}={{{name}}}" for name, _ in params] if control else []
     text += list(lines)
     return "\n".join(text) + "\n"
 

@@ -7,6 +7,7 @@ import numpy as np
 from scipy import optimize, special
 
 from bench import spice
+from bench.blocks.slice import run_file
 from model import measure as traces
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -136,12 +137,6 @@ def check_probes(deck, names):
 
 # Shared deck parts
 
-def run_file(title, params, lines=()):
-    """Text of a run file: a title, then .param lines, then element and option lines."""
-    text = [f"* {title}"] + [f".param {name}={value}" for name, value in params] + list(lines)
-    return "\n".join(text) + "\n"
-
-
 def seed_line(header):
     """A fixed noise seed, unless the header already fixes one for its mismatch."""
     text = Path(header).read_text().lower()
@@ -182,7 +177,7 @@ XLd ckd 0 cparasitic c=10f
 # Noise size from the slicer in evaluation
 
 def integration_text(vcm, title="Slicer integration run"):
-    return run_file(title, [("vcm", vcm)])
+    return run_file(title, [("vcm", vcm)], control=False)
 
 
 def integration_run(setting, vcm, folder, evaluation):
@@ -214,7 +209,7 @@ def integration_time(t, drains, edge, threshold):
 
 
 def frozen_text(vcm, precharge, title="Slicer frozen run"):
-    return run_file(title, [("vcm", vcm), ("precharge", f"{precharge:.6f}")])
+    return run_file(title, [("vcm", vcm), ("precharge", f"{precharge:.6f}")], control=False)
 
 
 def frozen_run(setting, vcm, folder, evaluation, precharge):
@@ -297,7 +292,7 @@ def staircase_text(header, source, levels, sigma, per_level, title="Slicer stair
     stop = CLOCK_START + cycles * CLOCK_PERIOD
     seed = seed_line(header)
     params = [("vcm", vcm), ("source_ohm", f"{resistance:.1f}"), ("stop", f"{stop:.6e}")]
-    return run_file(title, params, ([seed] if seed else []) + [staircase, noise])
+    return run_file(title, params, ([seed] if seed else []) + [staircase, noise], control=False)
 
 
 def read_decisions(t, clock, q, vdd, count, skip, after=0.8):
