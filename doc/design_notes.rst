@@ -1957,7 +1957,13 @@ The model and lane benches shared their block runs
   866 figure lines and row values again. The dc deck then took M2's fingers
   as a list in its run file, as the parked deck does, and its runs of both
   fibres at fast again wrote the sign-off run's ``curve.dat`` and
-  ``noise.dat`` byte for byte.
+  ``noise.dat`` byte for byte. A later clean-clone run (3c5e1e0, the slicer
+  noise run files written by the slice decks' helper) gave the same figures
+  again but took 23.9 minutes and 144.2 CPU-minutes (143 min 4 s user and
+  1 min 8 s system, spec check 1322 s). Its ngspice runs each took 12 to 18%
+  more CPU time than in the first run (the lanes 1599, 1558 and 1657 CPU
+  seconds, the model bench 868), so the machine ran slower, and on such a
+  day CI keeps about 6 of its 150 CPU-minutes in hand.
 
 A CTLE code slip does not close the long fibre's eye
   The circuit fault that must fail row model_long at slow was first tried as

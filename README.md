@@ -335,7 +335,12 @@ minutes (1296 and 1304 s) on 8 cores and 125.8 and 125.2 CPU-minutes (124 min
 their children, from the shell's `times`), within the 30 minutes and 150
 CPU-minutes that CI must stay within, but over the aim of 20 minutes and
 100 CPU-minutes, which stays in `signoff/pending`. The spec check of
-`signoff/sumlux.toml` took 1186 and 1194 s of them and its faults 67 s. In the spec
+`signoff/sumlux.toml` took 1186 and 1194 s of them and its faults 67 s. A
+later run of the same decks (3c5e1e0, a helper merged in the Python only)
+took 23.9 minutes and 144.2 CPU-minutes with every figure the same, because
+each of its ngspice runs took 12 to 18% more CPU time (the lanes 1599, 1558
+and 1657 CPU seconds). On such a day CI has about 6 CPU-minutes of the 150 to
+spare. In the spec
 check the three lanes run their block runs before their transients, beside
 the model bench at slow, the slicer trim's 20 mismatch samples and the flow.
 Each bench makes all of its own runs, so the model bench at slow repeats 18
