@@ -4,6 +4,7 @@ DFE tap loop through both halves
 
 * supplies
 VDD vdd 0 {vdd}
+.csparam supply={vdd}
 VCLK vclk 0 {vdd}
 VREF vref 0 {vdd}
 
@@ -55,13 +56,13 @@ XCN inn 0 cparasitic c=20f
 ISE vref ise 20u
 ISO vref iso 20u
 
-* tap code 44, positive
+* tap magnitude bits, set for each code in the control block, and a positive sign
 VT0 t0 0 0
 VT1 t1 0 0
-VT2 t2 0 {vdd}
-VT3 t3 0 {vdd}
+VT2 t2 0 0
+VT3 t3 0 0
 VT4 t4 0 0
-VT5 t5 0 {vdd}
+VT5 t5 0 0
 VT6 t6 0 0
 VZERO zero 0 0
 
@@ -91,122 +92,150 @@ XLE1 e1 0 cparasitic c=3f
 .control
 set num_threads=1
 
-* Read both summers at the first point of two short runs with the input at -50 and
-* +50 mV. The latches start at zero, so the mean of each pair is the tap's half step
-* with the other half's decision at zero, and the difference gives the summer's gain.
-alter vlb dc = 0
-alter voff dc = -0.05
-tran 10p 20p
-let sume = v(xdfe.sume_p) - v(xdfe.sume_n)
-let sumo = v(xdfe.sumo_p) - v(xdfe.sumo_n)
-meas tran low_even find sume at=0
-meas tran low_odd find sumo at=0
-set low_even = "$&low_even"
-set low_odd = "$&low_odd"
-alter voff dc = 0.05
-tran 10p 20p
-let sume = v(xdfe.sume_p) - v(xdfe.sume_n)
-let sumo = v(xdfe.sumo_p) - v(xdfe.sumo_n)
-meas tran high_even find sume at=0
-meas tran high_odd find sumo at=0
-let gain = (high_even - $low_even) / 0.1
-let tap_even = (high_even + $low_even) / 2
-let tap_odd = (high_odd + $low_odd) / 2
-let half = v(vdd)[0] / 2
-echo "summer_gain = $&gain"
-set gain = "$&gain"
-set half = "$&half"
+set ps = "_ps"
+set mv = "_mv"
+set worst_loop = 0
+set worst_tau = 0
+set least_step = 1e6
 
-* Aim each marginal run at 10 mV past the other half's tap for a trial. The odd event
-* follows d0 at zero and the even event d1 at one, so their taps have opposite signs.
-* The trial decides every marginal bit as the last pass will, because a decision near
-* 5 mV can go either way until the level is corrected, and a wrong one would change
-* the taps that the correction was read with.
-let level1 = (0.01 - tap_odd) / $gain
-let level2 = (-0.01 + tap_even) / $gain
-set level1 = "$&level1"
-set level2 = "$&level2"
-destroy all
-alter voff dc = 0
-alter vlb dc = 0.15
+* Measure at code 5, the smallest tap that the logic trains to on either fibre at any
+* corner, and at code 44. A small tap charges the tap pair's common source with little
+* current, so its last part settles slowest.
+foreach code 5 44
+  let bit = 0
+  while bit < 6
+    let level = supply * (floor($code / 2^bit) - 2 * floor($code / 2^(bit + 1)))
+    alter vt$&bit dc = level
+    let bit = bit + 1
+  end
 
-* trial pass, then one step on each to 5 mV by the summer's gain
-alter vl1 dc = $level1
-alter vl2 dc = $level2
-tran 10p 5.3n
-let sume = v(xdfe.sume_p) - v(xdfe.sume_n)
-let sumo = v(xdfe.sumo_p) - v(xdfe.sumo_n)
-meas tran edge1 when v(cko)=$half rise=2
-meas tran edge2 when v(cke)=$half rise=5
-meas tran trial1 find sumo at=$&edge1
-meas tran trial2 find sume at=$&edge2
-let level1 = $level1 + (0.005 - trial1) / $gain
-let level2 = $level2 + (-0.005 - trial2) / $gain
-set level1 = "$&level1"
-set level2 = "$&level2"
-destroy all
+  * Read both summers at the first point of two short runs with the input at -50 and
+  * +50 mV. The latches start at zero, so the mean of each pair is the tap's half step
+  * with the other half's decision at zero, and the difference gives the summer's gain.
+  alter vlb dc = 0
+  alter voff dc = -0.05
+  tran 10p 20p
+  let sume = v(xdfe.sume_p) - v(xdfe.sume_n)
+  let sumo = v(xdfe.sumo_p) - v(xdfe.sumo_n)
+  meas tran low_even find sume at=0
+  meas tran low_odd find sumo at=0
+  set low_even = "$&low_even"
+  set low_odd = "$&low_odd"
+  alter voff dc = 0.05
+  tran 10p 20p
+  let sume = v(xdfe.sume_p) - v(xdfe.sume_n)
+  let sumo = v(xdfe.sumo_p) - v(xdfe.sumo_n)
+  meas tran high_even find sume at=0
+  meas tran high_odd find sumo at=0
+  let gain = (high_even - $low_even) / 0.1
+  let tap_even = (high_even + $low_even) / 2
+  let tap_odd = (high_odd + $low_odd) / 2
+  let half = v(vdd)[0] / 2
+  echo "summer_gain_code$code = $&gain"
+  set gain = "$&gain"
+  set half = "$&half"
 
-* last pass with a 5 mV decision at each event, d1 rising and d0 falling
-alter vl1 dc = $level1
-alter vl2 dc = $level2
-tran 10p 6.5n
-let sume = v(xdfe.sume_p) - v(xdfe.sume_n)
-let sumo = v(xdfe.sumo_p) - v(xdfe.sumo_n)
-meas tran edge1 when v(cko)=$half rise=2
-meas tran edge2 when v(cke)=$half rise=5
-let end1 = edge1 + 1.2n
-let end2 = edge2 + 1.2n
-meas tran input1 find sumo at=$&edge1
-meas tran input2 find sume at=$&edge2
-meas tran q1 when v(d1)=$half rise=1 td=$&edge1
-meas tran q2 when v(d0)=$half fall=1 td=$&edge2
+  * Aim each marginal run at 10 mV past the other half's tap for a trial. The odd event
+  * follows d0 at zero and the even event d1 at one, so their taps have opposite signs.
+  * The trial decides every marginal bit as the last pass will, because a decision near
+  * 5 mV can go either way until the level is corrected, and a wrong one would change
+  * the taps that the correction was read with.
+  let level1 = (0.01 - tap_odd) / $gain
+  let level2 = (-0.01 + tap_even) / $gain
+  set level1 = "$&level1"
+  set level2 = "$&level2"
+  destroy all
+  alter voff dc = 0
+  alter vlb dc = 0.15
 
-* other summer from the edge to 50 ps before its own slicers precharge
-meas tran start1 find sume at=$&edge1
-meas tran start2 find sumo at=$&edge2
-meas tran final1 find sume at=$&end1
-meas tran final2 find sumo at=$&end2
-let target1 = start1 + 0.9 * (final1 - start1)
-let target2 = start2 + 0.9 * (final2 - start2)
-meas tran settle1 when sume=$&target1 cross=1 td=$&edge1
-meas tran settle2 when sumo=$&target2 cross=1 td=$&edge2
+  * trial pass, then one step on each to 5 mV by the summer's gain
+  alter vl1 dc = $level1
+  alter vl2 dc = $level2
+  tran 10p 5.3n
+  let sume = v(xdfe.sume_p) - v(xdfe.sume_n)
+  let sumo = v(xdfe.sumo_p) - v(xdfe.sumo_n)
+  meas tran edge1 when v(cko)=$half rise=2
+  meas tran edge2 when v(cke)=$half rise=5
+  meas tran trial1 find sumo at=$&edge1
+  meas tran trial2 find sume at=$&edge2
+  let level1 = $level1 + (0.005 - trial1) / $gain
+  let level2 = $level2 + (-0.005 - trial2) / $gain
+  set level1 = "$&level1"
+  set level2 = "$&level2"
+  destroy all
 
-* Time the step from half its height to 90%, which gives the summer's time constant as
-* that time over ln 5. The tap switch's edge still lies partly in it, so the figure is an
-* upper bound.
-let early1 = start1 + 0.5 * (final1 - start1)
-let early2 = start2 + 0.5 * (final2 - start2)
-meas tran rise1 when sume=$&early1 cross=1 td=$&edge1
-meas tran rise2 when sumo=$&early2 cross=1 td=$&edge2
+  * last pass with a 5 mV decision at each event, d1 rising and d0 falling
+  alter vl1 dc = $level1
+  alter vl2 dc = $level2
+  tran 10p 6.5n
+  let sume = v(xdfe.sume_p) - v(xdfe.sume_n)
+  let sumo = v(xdfe.sumo_p) - v(xdfe.sumo_n)
+  meas tran edge1 when v(cko)=$half rise=2
+  meas tran edge2 when v(cke)=$half rise=5
+  let end1 = edge1 + 1.2n
+  let end2 = edge2 + 1.2n
+  meas tran input1 find sumo at=$&edge1
+  meas tran input2 find sume at=$&edge2
+  meas tran q1 when v(d1)=$half rise=1 td=$&edge1
+  meas tran q2 when v(d0)=$half fall=1 td=$&edge2
 
-* Sign each step by its decision, so that a tap that subtracts the other half's
-* decision gives a positive step.
-let step_odd = (start1 - final1) * 1000
-let step_even = (final2 - start2) * 1000
-let loop_odd = (settle1 - edge1) * 1e12
-let loop_even = (settle2 - edge2) * 1e12
-let q_odd = (q1 - edge1) * 1e12
-let q_even = (q2 - edge2) * 1e12
-let input_odd = input1 * 1000
-let input_even = input2 * 1000
-let tau_odd = (settle1 - rise1) / ln(5) * 1e12
-let tau_even = (settle2 - rise2) / ln(5) * 1e12
-let summer_tau = max(tau_odd, tau_even)
-let tap_loop = max(loop_odd, loop_even)
-let tap_step = min(step_odd, step_even)
-echo "slicer_input_odd_mv = $&input_odd"
-echo "slicer_input_even_mv = $&input_even"
-echo "clk_to_q_odd_ps = $&q_odd"
-echo "clk_to_q_even_ps = $&q_even"
-echo "tap_step_odd_mv = $&step_odd"
-echo "tap_step_even_mv = $&step_even"
-echo "tap_loop_odd_ps = $&loop_odd"
-echo "tap_loop_even_ps = $&loop_even"
-echo "summer_tau_odd_ps = $&tau_odd"
-echo "summer_tau_even_ps = $&tau_even"
-echo "summer_tau_ps = $&summer_tau"
-echo "tap_step_mv = $&tap_step"
-echo "tap_loop_ps = $&tap_loop"
+  * other summer from the edge to 50 ps before its own slicers precharge
+  meas tran start1 find sume at=$&edge1
+  meas tran start2 find sumo at=$&edge2
+  meas tran final1 find sume at=$&end1
+  meas tran final2 find sumo at=$&end2
+  let target1 = start1 + 0.9 * (final1 - start1)
+  let target2 = start2 + 0.9 * (final2 - start2)
+  meas tran settle1 when sume=$&target1 cross=1 td=$&edge1
+  meas tran settle2 when sumo=$&target2 cross=1 td=$&edge2
+
+  * Time the step from half its height to 90%, which gives the summer's time constant as
+  * that time over ln 5. The tap switch's edge still lies partly in it, so the figure is an
+  * upper bound.
+  let early1 = start1 + 0.5 * (final1 - start1)
+  let early2 = start2 + 0.5 * (final2 - start2)
+  meas tran rise1 when sume=$&early1 cross=1 td=$&edge1
+  meas tran rise2 when sumo=$&early2 cross=1 td=$&edge2
+
+  * Sign each step by its decision, so that a tap that subtracts the other half's
+  * decision gives a positive step.
+  let step_odd = (start1 - final1) * 1000
+  let step_even = (final2 - start2) * 1000
+  let loop_odd = (settle1 - edge1) * 1e12
+  let loop_even = (settle2 - edge2) * 1e12
+  let q_odd = (q1 - edge1) * 1e12
+  let q_even = (q2 - edge2) * 1e12
+  let input_odd = input1 * 1000
+  let input_even = input2 * 1000
+  let tau_odd = (settle1 - rise1) / ln(5) * 1e12
+  let tau_even = (settle2 - rise2) / ln(5) * 1e12
+  let summer_tau = max(tau_odd, tau_even)
+  let tap_loop = max(loop_odd, loop_even)
+  let tap_step = min(step_odd, step_even)
+  echo "slicer_input_odd_code$code$mv = $&input_odd"
+  echo "slicer_input_even_code$code$mv = $&input_even"
+  echo "clk_to_q_odd_code$code$ps = $&q_odd"
+  echo "clk_to_q_even_code$code$ps = $&q_even"
+  echo "tap_step_odd_code$code$mv = $&step_odd"
+  echo "tap_step_even_code$code$mv = $&step_even"
+  echo "tap_loop_odd_code$code$ps = $&loop_odd"
+  echo "tap_loop_even_code$code$ps = $&loop_even"
+  echo "summer_tau_odd_code$code$ps = $&tau_odd"
+  echo "summer_tau_even_code$code$ps = $&tau_even"
+
+  * keep the worst over the codes
+  let worst_loop = max($worst_loop, tap_loop)
+  let worst_tau = max($worst_tau, summer_tau)
+  let least_step = min($least_step, tap_step)
+  set worst_loop = "$&worst_loop"
+  set worst_tau = "$&worst_tau"
+  set least_step = "$&least_step"
+  destroy all
+end
+
+echo "summer_tau_ps = $worst_tau"
+echo "tap_step_mv = $least_step"
+echo "tap_loop_ps = $worst_loop"
 .endc
 
 .end

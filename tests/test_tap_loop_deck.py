@@ -16,9 +16,12 @@ CLOCK_TO_Q = 200e-12
 TAU = 50e-12
 HALF_PERIOD = 625e-12
 
-# Stand-in summer: gain, and half of the tap step at its differential output
+# Stand-in summer: gain, and half of the tap step at its differential output whatever the code
 GAIN = 1.5
 TAP = 0.1
+
+# tap codes that the deck runs
+CODES = (5, 44)
 
 # The slicer samples at its clock edge and switches q one line delay later. The
 # summer subtracts the tap when tapp is high, through one RC pole. The line is a
@@ -112,20 +115,23 @@ def test_known_loop_and_step(tmp_path):
     print("test: running bench/tap_loop.sp on stand-ins with a known loop")
     result = spice.run(deck_with_standins(ROOT / "spice" / "dfe.sp"), tmp_path)
     assert expected_loop_ps() == pytest.approx(315.13, abs=0.01)
-    for half in ("odd", "even"):
-        assert result.measure(f"tap_loop_{half}_ps") == pytest.approx(expected_loop_ps(), abs=5)
-        assert result.measure(f"tap_step_{half}_mv") == pytest.approx(2 * TAP * 1e3, rel=0.02)
-    assert result.measure("slicer_input_odd_mv") == pytest.approx(5, abs=0.3)
-    assert result.measure("slicer_input_even_mv") == pytest.approx(-5, abs=0.3)
-    assert result.measure("summer_gain") == pytest.approx(GAIN, rel=0.01)
+    for code in CODES:
+        for half in ("odd", "even"):
+            assert result.measure(f"tap_loop_{half}_code{code}_ps") == pytest.approx(expected_loop_ps(), abs=5)
+            assert result.measure(f"tap_step_{half}_code{code}_mv") == pytest.approx(2 * TAP * 1e3, rel=0.02)
+        assert result.measure(f"slicer_input_odd_code{code}_mv") == pytest.approx(5, abs=0.3)
+        assert result.measure(f"slicer_input_even_code{code}_mv") == pytest.approx(-5, abs=0.3)
+        assert result.measure(f"summer_gain_code{code}") == pytest.approx(GAIN, rel=0.01)
     assert result.measure("tap_loop_ps") == pytest.approx(expected_loop_ps(), abs=5)
+    assert result.measure("tap_step_mv") == pytest.approx(2 * TAP * 1e3, rel=0.02)
 
 
 def test_adding_tap_gives_negative_step(tmp_path):
     print("test: running bench/tap_loop.sp with a tap that adds the decision")
     result = spice.run(deck_with_standins(ROOT / "spice" / "dfe.sp", sign="+"), tmp_path)
-    assert result.measure("tap_step_odd_mv") == pytest.approx(-2 * TAP * 1e3, rel=0.06)
-    assert result.measure("tap_step_even_mv") == pytest.approx(-2 * TAP * 1e3, rel=0.06)
+    for code in CODES:
+        assert result.measure(f"tap_step_odd_code{code}_mv") == pytest.approx(-2 * TAP * 1e3, rel=0.06)
+        assert result.measure(f"tap_step_even_code{code}_mv") == pytest.approx(-2 * TAP * 1e3, rel=0.06)
     assert result.measure("tap_step_mv") == pytest.approx(-2 * TAP * 1e3, rel=0.06)
 
 
@@ -139,9 +145,10 @@ def test_own_half_tap_takes_half_a_period_more(tmp_path):
     patch = ROOT / "tests" / "faults" / "dfe_tap_own_half.patch"
     subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(patch)], check=True)
     result = spice.run(deck_with_standins(copy / "spice" / "dfe.sp"), tmp_path / "run")
-    assert result.measure("tap_loop_odd_ps") == pytest.approx(
-        HALF_PERIOD * 1e12 + expected_loop_ps(), abs=8)
-    assert result.measure("tap_loop_ps") == result.measure("tap_loop_odd_ps")
+    for code in CODES:
+        assert result.measure(f"tap_loop_odd_code{code}_ps") == pytest.approx(
+            HALF_PERIOD * 1e12 + expected_loop_ps(), abs=8)
+    assert result.measure("tap_loop_ps") == pytest.approx(HALF_PERIOD * 1e12 + expected_loop_ps(), abs=8)
 
 
 def test_slicer_that_never_decides_fails(tmp_path):
