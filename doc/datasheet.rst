@@ -569,10 +569,10 @@ Front end, CTLE, slicers and DFE:
      - not run
      - at most 12
      - schematic (slicer bench)
-   * - Tap loop through both halves, 5 mV decision (ps)
-     - 385
-     - 536
-     - 280
+   * - Tap loop through both halves, 5 mV decision, tap code 5 and code 44 (ps)
+     - 403.5, 375.1
+     - 552.5, 523.0
+     - 302.1, 273.9
      - at most 625
      - schematic (tap_loop bench)
    * - Error decision's kick at the data slicer's input (mV)
@@ -584,9 +584,11 @@ Front end, CTLE, slicers and DFE:
 
 The TIA figures come from the tia bench, whose deck holds no summer. The CTLE
 and tap-loop figures come from ``signoff sim`` of their benches at each
-corner. The tap loop takes 587 ps at ss, 1.14 V and 0 C against 610 ps, and
-the summer settles with a time constant of 33.4 ps there against 77 ps (own
-rows).
+corner. The tap-loop bench runs tap code 5, the smallest tap that the logic
+trains to on either fibre at any corner, and code 44, and a small tap settles
+slowest. At ss, 1.14 V and 0 C the loop takes 598.5 ps at code 5 and 573.5 ps
+at code 44 against 610 ps, and the summer settles with a time constant of
+27.3 ps or less against 77 ps (own rows).
 
 The slicer offsets are measured at typical, where the kit draws its mismatch,
 by the offset loop's crossing search on noiseless decisions in each of the 20

@@ -237,6 +237,60 @@ Tap full scale short
   about 14% less than its share and the main pair's output resistance lowers
   the load. A 0.6 um unit gives 127 mV (``bench/summer_tap.sp``).
 
+Tap loop over the UI at small taps
+  The tap-loop bench ran at tap code 44, four to nine times the taps that the
+  logic trains to (5 to 11), and at slow the loop took 630, 782 and 823 ps at
+  codes 9, 8 and 7 against 625 ps. The tap pair's common source carried the
+  drains of all six DAC cells, 78.75 um, whatever the code. At the crossing of
+  the tap gates both tap devices are off, the node falls, and only the code's
+  current (about 12 uA at code 8) and the tap device's small gm bring it back.
+  Its swing also reached the DAC's gate line through the cells' gate-drain
+  capacitance and cut the tap current by about a fifth for a nanosecond.
+  Each cell's switch now sits between the cell and the tap pair, at 0.15 um a
+  unit, so the node carries 9.45 um of switch drain and the gate line moves
+  1.3 mV at code 8 at slow, against 14.9 mV before. The bench now runs codes
+  5 and 44 (``bench/tap_loop.sp``, schematic, about 65 CPU seconds a corner
+  against 36 for code 44 alone):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Loop at code 5 and code 44 (ps)
+       - Before
+       - After
+     * - Typical
+       - 520.9, 384.6
+       - 403.5, 375.1
+     * - Slow
+       - 904.6, 536.1
+       - 552.5, 523.0
+     * - Fast
+       - 362.5, 279.6
+       - 302.1, 273.9
+     * - ss, 1.14 V, 0 C
+       - 874.6, 587.0
+       - 598.5, 573.5
+
+  A sweep of codes 5 to 12, 16, 24, 32, 40 and 44 at slow and at ss, 1.14 V,
+  0 C (26 runs of the same deck, about 880 CPU seconds on a loaded machine)
+  gave its worst at code 5 at both points, and its best at codes 16 to 24
+  (516.4 and 568.6 ps). The step per code is now nearer a straight line: at
+  slow code 5 gives 12.63 mV at one output pair in an operating point against
+  13.40 mV before, and code 63 gives 144.51 against 144.94 mV. The switch of
+  the largest bit drops 26 mV or less at code 63. Three other forms were run
+  at code 8 at slow: switches at the top at their sources' widths (781.6 ps,
+  no gain, since the node still carried 78.75 um), at a quarter of those
+  widths (547.6 ps, but 615.4 ps at code 5 at ss, 1.14 V, 0 C), and the old
+  DAC with about 600 fF of MIM on its gate line (761.6 ps). Switches at a
+  sixteenth gained 7 ps at ss, 1.14 V, 0 C and were not taken, because the
+  two smallest would both sit at the minimum width and no longer scale with
+  their bits. A cell that is off now rests with its drain at vss, so a bit
+  that turns on draws that charge from the tap pair. Steps between codes 7
+  and 8 at slow, on a summer alone with 15 fF on each output, moved its output
+  pair by up to 21 and 25 mV from its final value against 11 and 15 mV
+  before, and settled within 2 mV in 425 ps against 623 and 829 ps. The tap
+  code changes only in ADAPT and READAPT.
+
 rdac is not monotone under mismatch
   The binary rdac had a negative step in 7 of 20 fixed-seed samples at
   typical in ``bench/rdac.sp``, the worst -0.93 LSB at code 128. A unit of

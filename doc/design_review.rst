@@ -219,11 +219,9 @@ case below held for the design as it stood then.
      - A common-mode loop holds the summer output at 0.75 vdd with a
        0.8 kohm load, and the StrongARM has a wider tail and regenerative
        pairs. The slicers and summers draw about 1.07 mA more at typical.
-     - The lane bench prints tap_loop_ps at every corner from a block run
-       of clkbuf, slicers and both summers (``bench/slicer_timing.sp``; 342,
-       484 and 246 ps at typical,
-       slow and fast, 524 ps at ss, 1.14 V, 0 C), and the lane at slow and
-       fast gives 0 errors with the logic's codes.
+     - Rows tap_loop and tap_loop_cold of the tap_loop bench at tap codes 5
+       and 44 (see L20a), and the lane at every corner gives 0 errors with
+       the logic's codes.
    * - L2
      - In the lane at typical the differential summer output dipped by 32 mV
        (median, up to 48 mV) in the 30 ps before the sampling instant. The
@@ -511,9 +509,15 @@ that order, unless another run is named.
      - The summer's time constant is held to 77 ps at ss, 1.14 V, 0 C, and
        the bench runs at gain code 2, the highest-resistance code that any
        mode uses.
-     - Rows tap_loop_cold (587.0 ps) and summer_tau_cold (33.4 ps, from
+     - Rows tap_loop_cold (598.5 ps) and summer_tau_cold (27.3 ps, from
        t90 - t50 over ln 5 of the summer's step) of the tap_loop bench at
-       ss, 1.14 V, 0 C.
+       ss, 1.14 V, 0 C, worst of tap codes 5 and 44.
+   * - L20a
+     - The tap-loop rows held code 44 only. At slow, codes 9 to 7 took 630
+       to 823 ps.
+     - high
+     - The DAC's switches moved to the tap-pair side of its cells.
+     - Rows tap_loop, tap_loop_cold and summer_tau_cold at codes 5 and 44.
    * - L21
      - The summer's common-mode loop held about 254 uA at slow, and a trained
        tap of 22 to 41 codes took 13 to 24% of it from the main pair, while

@@ -69,19 +69,22 @@ XGB2P tapp tap6b gateb vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 XPZ ibias zerob dacg vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries no DC current
 XPD dacg zero vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries no DC current
 
-* DAC, 1.25 um units of about 1.5 uA each, into the same load as the signal
-XD0 tapc dacg s0 vss sg13_lv_nmos w=1.25u l=0.5u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u ; 1 unit
-XS0 s0 tap0 vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u ; same density as its source, drop under 2 mV
-XD1 tapc dacg s1 vss sg13_lv_nmos w=2.5u l=0.5u ng=2 as=0.85p ad=0.425p ps=6.36u pd=3.18u ; 2 units
-XS1 s1 tap1 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.425p ps=6.36u pd=3.18u ; same density as its source
-XD2 tapc dacg s2 vss sg13_lv_nmos w=5u l=0.5u ng=4 as=1.28p ad=0.85p ps=9.54u pd=6.36u ; 4 units
-XS2 s2 tap2 vss vss sg13_lv_nmos w=5u l=0.13u ng=4 as=1.28p ad=0.85p ps=9.54u pd=6.36u ; same density as its source
-XD3 tapc dacg s3 vss sg13_lv_nmos w=10u l=0.5u ng=8 as=2.12p ad=1.7p ps=15.9u pd=12.7u ; 8 units
-XS3 s3 tap3 vss vss sg13_lv_nmos w=10u l=0.13u ng=8 as=2.12p ad=1.7p ps=15.9u pd=12.7u ; same density as its source
-XD4 tapc dacg s4 vss sg13_lv_nmos w=20u l=0.5u ng=16 as=3.83p ad=3.4p ps=28.6u pd=25.4u ; 16 units
-XS4 s4 tap4 vss vss sg13_lv_nmos w=20u l=0.13u ng=16 as=3.83p ad=3.4p ps=28.6u pd=25.4u ; same density as its source
-XD5 tapc dacg s5 vss sg13_lv_nmos w=40u l=0.5u ng=32 as=7.23p ad=6.8p ps=54.1u pd=50.9u ; 32 units
-XS5 s5 tap5 vss vss sg13_lv_nmos w=40u l=0.13u ng=32 as=7.23p ad=6.8p ps=54.1u pd=50.9u ; same density as its source
+* DAC, 1.25 um units of about 1.5 uA each, into the same load as the signal. Each
+* cell's switch sits between its source and the tap pair, so the tap pair's common
+* source carries only the switches, at 0.15 um a unit, and not the 78.75 um of source
+* drains that a small tap's current could not recharge within the UI.
+XD0 cell0 dacg vss vss sg13_lv_nmos w=1.25u l=0.5u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u ; 1 unit
+XS0 tapc tap0 cell0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 0.15 um a unit, so every switch drops the same
+XD1 cell1 dacg vss vss sg13_lv_nmos w=2.5u l=0.5u ng=2 as=0.85p ad=0.425p ps=6.36u pd=3.18u ; 2 units
+XS1 tapc tap1 cell1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 0.15 um a unit
+XD2 cell2 dacg vss vss sg13_lv_nmos w=5u l=0.5u ng=4 as=1.28p ad=0.85p ps=9.54u pd=6.36u ; 4 units
+XS2 tapc tap2 cell2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 0.15 um a unit
+XD3 cell3 dacg vss vss sg13_lv_nmos w=10u l=0.5u ng=8 as=2.12p ad=1.7p ps=15.9u pd=12.7u ; 8 units
+XS3 tapc tap3 cell3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; 0.15 um a unit
+XD4 cell4 dacg vss vss sg13_lv_nmos w=20u l=0.5u ng=16 as=3.83p ad=3.4p ps=28.6u pd=25.4u ; 16 units
+XS4 tapc tap4 cell4 vss sg13_lv_nmos w=2.4u l=0.13u ng=2 as=0.816p ad=0.408p ps=6.16u pd=3.08u ; 0.15 um a unit, drain between the fingers
+XD5 cell5 dacg vss vss sg13_lv_nmos w=40u l=0.5u ng=32 as=7.23p ad=6.8p ps=54.1u pd=50.9u ; 32 units
+XS5 tapc tap5 cell5 vss sg13_lv_nmos w=4.8u l=0.13u ng=4 as=1.224p ad=0.816p ps=9.24u pd=6.16u ; 0.15 um a unit, drops 26 mV or less at code 63
 
 * control inverters
 XIZP zerob zero vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; static, minimum

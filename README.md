@@ -51,23 +51,22 @@ of clock jitter.
 | Figure | Typical | Slow | Fast | Limit | From |
 |---|---|---|---|---|---|
 | Lane bit errors, codes from the logic | 0 in 141 | 0 in 141 | 0 in 141 | 0 in at least 127 | extracted TIA |
-| Lane inner eye at the slicer input, at the sampling instant (mV) | 78.05 | 74.58 | 71.69 | none | extracted TIA |
-| Model eye on the same bits, tap, rdac and instant, superposed pulses (mV) | 83.96 | 82.18 | 78.80 | none | model |
-| Model against transistors, eye height (%) | 7.57 | 10.19 | 9.92 | at most 20 | both |
-| The same with the static curve (%) | 7.39 | 8.96 | 9.37 | none | both |
-| Energy, TIA to deserialiser with clock buffers (pJ/bit) | 3.786 | 2.976 | 4.807 | 16 (stretch 10), typical; 5 at every corner (own row) | extracted TIA |
-| Tap loop, slicer clock to the other summer within 10% (ps) | 372 | 519 | 273 | within the 625 ps UI | schematic |
+| Lane inner eye at the slicer input, at the sampling instant (mV) | 77.27 | 73.75 | 73.18 | none | extracted TIA |
+| Model eye on the same bits, tap, rdac and instant, superposed pulses (mV) | 84.09 | 82.36 | 78.77 | none | model |
+| Model against transistors, eye height (%) | 8.83 | 11.67 | 7.65 | at most 20 | both |
+| The same with the static curve (%) | 8.38 | 10.10 | 7.19 | none | both |
+| Energy, TIA to deserialiser with clock buffers (pJ/bit) | 3.792 | 2.976 | 4.807 | 16 (stretch 10), typical; 5 at every corner (own row) | extracted TIA |
 | Sample delay, bench edge to sampling instant (ps) | 109.6 | 149.1 | 84.6 | none | schematic |
 | Long fibre's codes chosen: divider, load, summer gain | 1, 2, 2 | 1, 0, 2 | 1, 3, 2 | none | lane bench's gain rule |
 | Short fibre's codes chosen: divider, load, summer gain | 2, 2, 2 | 3, 1, 2 | 2, 2, 2 | none | lane bench's gain rule |
-| Codes found on the long fibre: rdac, tap, dlev (CTLE 5) | 74, 11, 29 | 80, 9, 36 | 68, 11, 20 | none | logic on the model |
-| TIA output common mode, signal and replica (V) | 0.849, 0.848 | 0.673, 0.673 | 0.971, 0.971 | none | extracted TIA |
-| Long fibre opening at 1e-12 (mV) | 56.91 | 52.99 | 48.96 | at least 20 at slow, and at every corner (own row) | model |
-| Short fibre opening at 1e-12, 400 uA pp (mV) | 133.97 | 134.38 | 88.77 | at least 20 at slow, and at every corner (own row) | model |
+| Codes found on the long fibre: rdac, tap, dlev (CTLE 5) | 75, 12, 27 | 80, 10, 36 | 68, 12, 20 | none | logic on the model |
+| TIA output common mode, signal and replica (V) | 0.848, 0.848 | 0.673, 0.673 | 0.971, 0.971 | none | extracted TIA |
+| Long fibre opening at 1e-12 (mV) | 56.92 | 52.99 | 48.99 | at least 20 at slow, and at every corner (own row) | model |
+| Short fibre opening at 1e-12, 400 uA pp (mV) | 133.80 | 134.44 | 89.06 | at least 20 at slow, and at every corner (own row) | model |
 | Slicer decision noise (mV rms) | 0.86 | 1.04 | 1.28 | none | schematic |
-| Superposition gap, long and short fibre (% of the main cursor) | 3.08, 2.92 | 3.98, 3.12 | 3.58, 2.68 | at most 10 (own rows) | schematic blocks, extracted TIA |
-| First post-cursor left behind a one, long (lane) and short (pulses) (%) | 0.23, 0.15 | 0.99, 0.08 | 2.35, 0.74 | at most 10 (own rows) | both |
-| First post-cursor left behind a zero, long (lane) and short (pulses) (%) | 0.72, 0.70 | 3.17, 0.77 | 1.91, 0.15 | at most 10 (own rows) | both |
+| Superposition gap, long and short fibre (% of the main cursor) | 3.07, 2.92 | 3.98, 3.12 | 3.55, 2.67 | at most 10 (own rows) | schematic blocks, extracted TIA |
+| First post-cursor left behind a one, long (lane) and short (pulses) (%) | 1.02, 0.52 | 2.53, 0.23 | 0.71, 0.31 | at most 10 (own rows) | both |
+| First post-cursor left behind a zero, long (lane) and short (pulses) (%) | 2.11, 1.06 | 4.82, 1.09 | 0.27, 0.26 | at most 10 (own rows) | both |
 | Error decision's kick at the data slicer's input (mV) | 0.01 | 0.00 | 0.03 | at most 5 (own row) | schematic |
 
 The superposition gap is a full pulse against four quarter pulses at the
@@ -81,21 +80,21 @@ M2's lowest current over the ones as a share of its bias, from the same runs.
 |---|---|---|---|---|
 | Divider, load and summer gain codes | 1, 2, 2 | 1, 0, 2 | 1, 3, 2 | none |
 | Gap at the TIA output (%) | 0.55 | 0.61 | 0.41 | at most 1.5 |
-| Added by CTLE stage 1, stage 2, the summers (%) | 0.68, 1.23, 0.62 | 2.04, 0.53, 0.80 | 0.44, 2.12, 0.60 | at most 1.5 each, not met at slow and fast |
-| Steering of CTLE stage 1, stage 2, the summers | 0.233, 0.235, 0.216 | 0.279, 0.218, 0.259 | 0.215, 0.265, 0.194 | at most 0.3 |
+| Added by CTLE stage 1, stage 2, the summers (%) | 0.68, 1.23, 0.61 | 2.03, 0.53, 0.80 | 0.44, 2.12, 0.58 | at most 1.5 each, not met at slow and fast |
+| Steering of CTLE stage 1, stage 2, the summers | 0.233, 0.235, 0.217 | 0.279, 0.218, 0.260 | 0.215, 0.265, 0.195 | at most 0.3 |
 | M2's lowest current over its bias | 0.862 | 0.849 | 0.879 | at least 1/3 |
 
 | Figure, short fibre | Typical | Slow | Fast | Target |
 |---|---|---|---|---|
 | Divider, load and summer gain codes | 2, 2, 2 | 3, 1, 2 | 2, 2, 2 | none |
 | Gap at the TIA output (%) | 1.01 | 0.95 | 0.76 | at most 2.5 |
-| Added by CTLE stage 1, stage 2, the summers (%) | -0.01, 1.09, 0.83 | 0.37, 0.74, 1.06 | 0.08, 1.32, 0.52 | at most 1.5 each |
-| Steering of CTLE stage 1, stage 2, the summers | 0.242, 0.246, 0.223 | 0.243, 0.224, 0.269 | 0.240, 0.233, 0.168 | at most 0.3 |
+| Added by CTLE stage 1, stage 2, the summers (%) | -0.01, 1.09, 0.82 | 0.37, 0.74, 1.06 | 0.08, 1.32, 0.51 | at most 1.5 each |
+| Steering of CTLE stage 1, stage 2, the summers | 0.242, 0.246, 0.222 | 0.243, 0.224, 0.269 | 0.240, 0.233, 0.168 | at most 0.3 |
 | M2's lowest current over its bias | 0.861 | 0.868 | 0.877 | at least 1/3 |
 
 The figures come from the long-fibre lane at each corner (lane bench,
 extracted TIA), which prints both fibres' levels. The long fibre's first
-CTLE stage at slow adds 2.04% and its second stage at fast 2.12% (Design
+CTLE stage at slow adds 2.03% and its second stage at fast 2.12% (Design
 notes, Lane runs with the two-branch divider, and `signoff/pending`).
 
 The tia bench drives the extracted TIA from the photodiode's 200 fF junction
@@ -168,10 +167,10 @@ listed in `signoff/pending`.
 | Slicer residual offset after trim, worst of four over 20 mismatch samples, typical | 9.13 mV (sample 10, e1 at the midscale carry), 6.13 mV or less in the other 19 | at most 12 mV | `signoff sim signoff/sumlux.toml slicer --corner typical --samples 20` |
 | Slicer trim, largest of four, same run | 30 threshold codes (sample 8, d1) | none | the same run |
 | Logic bench: failures, cases, unknown outputs after reset | 0, 42, 0 | 0, at least 6, 0 | `make logic` |
-| Tap loop through both halves of the DFE, 5 mV decision, typical, slow, fast | 385, 536, 280 ps | at most 625 ps (own row) | `signoff sim signoff/sumlux.toml tap_loop --corner slow` |
-| Tap loop at ss, 1.14 V, 0 C | 587 ps | at most 610 ps (own row) | `signoff sim signoff/sumlux.toml tap_loop --corner slow --at temp=0` |
-| Summer time constant at ss, 1.14 V, 0 C, t90 - t50 over ln 5 | 33.4 ps | at most 77 ps (own row) | the same run |
-| Tap step at the other half's summer, same runs, signed positive when it subtracts | 174.2, 222.9, 153.3 mV | above 0 (own row) | the same runs |
+| Tap loop through both halves of the DFE, 5 mV decision, tap code 5 and code 44, typical, slow, fast | 403.5 and 375.1, 552.5 and 523.0, 302.1 and 273.9 ps | at most 625 ps (own row) | `signoff sim signoff/sumlux.toml tap_loop --corner typical,slow,fast` |
+| Tap loop at ss, 1.14 V, 0 C, tap code 5 and code 44 | 598.5 and 573.5 ps | at most 610 ps (own row) | `signoff sim signoff/sumlux.toml tap_loop --corner slow --at temp=0` |
+| Summer time constant at ss, 1.14 V, 0 C, t90 - t50 over ln 5, tap code 5 and code 44 | 16.5 and 27.3 ps | at most 77 ps (own row) | the same run |
+| Tap step at the other half's summer, same runs, signed positive when it subtracts, tap code 5 and code 44 | 17.0 and 169.1, 18.7 and 215.0, 16.5 and 151.1 mV | above 0 (own row) | the same runs |
 
 The figures in the table above are schematic runs except the TIA's,
 which are extracted, and the logic bench, which runs the RTL in Icarus around
@@ -216,7 +215,7 @@ levels above (`afe.sp`, `dfe.sp`, `slice.sp`) only connect leaves.
 | bias | iref, vb, isink, isinkf, repsink, irdac, ictle1, ictle2, isume, isumo, vdd, vss | Reference mirrors, TIA and follower sink references, replica input load (32 uA and 350 fF) |
 | rdac | out, code0 to code7, iref, vdd, vss | 8-bit NMOS sink at the signal TIA's input, 2.5 uA a code, its upper five bits thermometer-coded into 31 segments of eight units |
 | ctle_stage | inp, inn, outp, outn, rs0, rs1, cs0, cs1, load0, load1, ibias, vload, vdd, vss | Source-degenerated cascoded pair with switched Rs and Cs, loads hung from vload, and two switched output shunts for the load code (first stage only); the first stage's vload sits 0.1 V below vdd |
-| summer | inp, inn, tapp, tapn, tap0 to tap6, zero, sgain0, sgain1, outp, outn, ibias, vdd, vss | Lightly degenerated main pair plus a tap pair steered by the other half's decision, two output shunts for the gain code (0.35 to 1.54), output common mode held at 0.75 vdd; each half has one for its data slicer and one for its error slicer |
+| summer | inp, inn, tapp, tapn, tap0 to tap6, zero, sgain0, sgain1, outp, outn, ibias, vdd, vss | Lightly degenerated main pair plus a tap pair steered by the other half's decision and fed by a 6-bit DAC whose switches sit between its cells and the tap pair, two output shunts for the gain code (0.35 to 1.54), output common mode held at 0.75 vdd; each half has one for its data slicer and one for its error slicer |
 | slicer | inp, inn, thr0 to thr7, ck, q, qb, vdd, vss | StrongARM latch with SR latch, neutralised input pair and a threshold DAC of 1.9 to 2.5 mV a code, its upper three bits thermometer-coded |
 | thermo | b0 to b2, t1 to t7, n1 to n7, vdd, vss | Static three-bit to seven-line thermometer decoder inside each slicer's threshold DAC |
 | clkbuf | ck0, ck180, cke, cko, ckd, vdd, vss | CMOS clock buffers for the slicers and the divider |
@@ -310,7 +309,7 @@ out of the model's Python.
 | `slice_lane.sp` | PRBS7 through the channel and the whole slice with the logic's codes | Bit errors, eyes, energy, post-cursors | 415 |
 | `slicer_threshold.sp` | Threshold search of two slicers at +-64 codes | Threshold LSB | 70 |
 | `slicer_sampling.sp` | Step searches at the slicer pins | Sample delay and aperture | 64 |
-| `slicer_timing.sp` | Tap loop through both summers, clock to q, supply currents and three kick cases | tap_loop_ps, kick_small_mv, kick_dlev_mv | 104 |
+| `slicer_timing.sp` | Tap loop through both summers at tap code 44, clock to q, supply currents and three kick cases | tap_loop_ps, kick_small_mv, kick_dlev_mv | 104 |
 | `slicer_summer.sp` | Summer output during trim | Common mode and output resistance | 0.3 |
 | `slicer_integration.sp` | Slicer clock and integrating drains over three decisions | Integration time | 3 |
 | `slicer_frozen.sp` | The slicer held at the start of evaluation, operating point and .noise | Input pair threshold, pair current, input-referred density | 0.5 |
