@@ -92,6 +92,7 @@ XLE1 e1 0 cparasitic c=3f
 .control
 set num_threads=1
 
+* Hold the unit suffixes in variables, because ngspice reads $code_ps as one name
 set ps = "_ps"
 set mv = "_mv"
 set worst_loop = 0

@@ -239,7 +239,10 @@ bring-up in RESET. The CTLE keeps the old mode's code through SETTLE.
 The table gives the modes that the logic bench loads at each corner (from the
 model's pulses at that corner) and the codes that the logic found on the
 bit-level model with them (``tb/run_logic.py``, RTL in Icarus). dlev trains off
-its rail on both fibres at every corner.
+its rail on both fibres at every corner. The logic bench reads the committed
+parameters, which still come from the summer before its tap DAC's switches
+moved (``signoff/pending``), so the lane bench, which writes its own, finds
+taps a code higher on the long fibre (see Results).
 
 .. list-table::
    :header-rows: 1
@@ -325,40 +328,40 @@ model's opening.
      - Model opening at 1e-12 (mV)
    * - Long, typical
      - 1, 2, 2
-     - 121.5
+     - 121.4
      - 87.8
-     - 56.91
+     - 56.92
    * - Long, slow
-     - 2, 2, 2
-     - 101.7
-     - 71.6
-     - 27.99
+     - 1, 0, 2
+     - 132.3
+     - 91.0
+     - 52.99
    * - Long, fast
      - 1, 3, 2
      - 107.3
      - 81.0
-     - 48.96
+     - 48.99
    * - Short, typical
      - 2, 2, 2
      - 174.1
      - 102.9
-     - 133.97
+     - 133.80
    * - Short, slow
      - 3, 1, 2
      - 181.5
      - 113.2
-     - 134.38
+     - 134.44
    * - Short, fast
      - 2, 2, 2
-     - 125.3
-     - 71.0
-     - 88.77
+     - 125.4
+     - 71.1
+     - 89.06
 
 A full pulse differs from four quarter pulses by 3.1 to 4.0% of the main
 cursor on the long fibre and by 2.7 to 3.1% on the short fibre (lane bench,
 ``bench/slice_parked.sp``, rows superposition_long and superposition_short). Every stage of both
 fibres steers 0.28 or less of its current, and every stage adds 1.5% or less
-of gap, except two of the long fibre's. Its first CTLE stage adds 2.04% at
+of gap, except two of the long fibre's. Its first CTLE stage adds 2.03% at
 slow (divider code 1), and its second stage adds 2.12% at fast (load 3),
 because load 2 would scale its inner eye at fast, 78.7 mV in the model, by
 about 0.75, under the 60 mV of the gain window.
@@ -392,9 +395,9 @@ Long fibre at 200 uA pp, CTLE code 5, divider at code 1 or 2:
      - Limit
      - From
    * - Model opening at 1e-12 (mV)
-     - 56.91
+     - 56.92
      - 52.99
-     - 48.96
+     - 48.99
      - at least 20 at slow
      - model (lane bench)
    * - Lane bit errors, codes from the logic
@@ -404,25 +407,25 @@ Long fibre at 200 uA pp, CTLE code 5, divider at code 1 or 2:
      - 0 in at least 127
      - extracted TIA (lane bench)
    * - Lane inner eye at the slicer input, at the sampling instant (mV)
-     - 78.05
-     - 74.58
-     - 71.69
+     - 77.27
+     - 73.75
+     - 73.18
      - none
      - extracted TIA (lane bench)
    * - Model eye on the same bits, tap, rdac and instant (mV)
-     - 83.96
-     - 82.18
-     - 78.80
+     - 84.09
+     - 82.36
+     - 78.77
      - none
      - model (lane bench)
    * - Model against transistors, eye height (%)
-     - 7.57
-     - 10.19
-     - 9.92
+     - 8.83
+     - 11.67
+     - 7.65
      - at most 20
      - both (lane bench)
    * - Energy, TIA to deserialiser with clock buffers (pJ/bit)
-     - 3.786
+     - 3.792
      - 2.976
      - 4.807
      - at most 16 at typical (stretch 10)
@@ -434,21 +437,20 @@ Long fibre at 200 uA pp, CTLE code 5, divider at code 1 or 2:
      - none
      - lane bench's gain rule
    * - Codes found: rdac, tap, dlev
-     - 74, 11, 29
-     - 80, 9, 36
-     - 68, 11, 20
+     - 75, 12, 27
+     - 80, 10, 36
+     - 68, 12, 20
      - none
      - logic on the model (lane bench)
 
-A sweep of the bench clock phase at slow (``make phase-sweep``, extracted
-TIA, two-branch divider) gives 0 errors at nine phases from -100 to +100 ps,
-with the eye's peak at the chosen phase (74.58 mV, against 73.78 and 68.07 mV
-at -25 and +25 ps). At 50 uA pp at
-slow (``make lane-small``, two-branch divider) the gain rule turns the
-divider off, and the lane gives 0 errors in 140 bits with an inner eye of
-53.30 mV, against 58.04 mV from the model (8.90%). The model's opening there
-is 16.82 mV at 1e-12, under the 20 mV that the long fibre's row asks at
-200 uA pp.
+At 50 uA pp at slow (``make lane-small``) the gain rule turns the divider
+off, and the lane gives 0 errors in 140 bits with an inner eye of 51.28 mV,
+against 57.96 mV from the model (13.01%). The model's opening there is
+16.74 mV at 1e-12, under the 20 mV that the long fibre's row asks at
+200 uA pp. A sweep of the bench clock phase at slow (``make phase-sweep``,
+extracted TIA), run on the summer before its tap DAC's switches moved,
+gave 0 errors at nine phases from -100 to +100 ps, with the eye's peak at
+the chosen phase (74.58 mV, against 73.78 and 68.07 mV at -25 and +25 ps).
 
 Short fibre at 400 uA pp, CTLE code 0, divider at code 2 or 3:
 
@@ -462,9 +464,9 @@ Short fibre at 400 uA pp, CTLE code 0, divider at code 2 or 3:
      - Limit
      - From
    * - Model opening at 1e-12 (mV)
-     - 133.97
-     - 134.38
-     - 88.77
+     - 133.80
+     - 134.44
+     - 89.06
      - at least 20 at slow
      - model (lane bench)
    * - Lane bit errors, codes from the logic
@@ -475,25 +477,25 @@ Short fibre at 400 uA pp, CTLE code 0, divider at code 2 or 3:
      - extracted TIA (``make lane-short``)
    * - Lane inner eye at the slicer input (mV)
      - not run
-     - 150.90
+     - 152.20
      - not run
      - none
      - extracted TIA (``make lane-short``)
    * - Model eye on the same bits (mV)
      - not run
-     - 162.79
+     - 162.87
      - not run
      - none
      - model (``make lane-short``)
    * - Model against transistors, eye height (%)
      - not run
-     - 7.88
+     - 7.01
      - not run
      - at most 20
      - both (``make lane-short``)
    * - Energy (pJ/bit)
      - not run
-     - 3.626
+     - 3.624
      - not run
      - none at slow
      - extracted TIA (``make lane-short``)
@@ -683,7 +685,7 @@ typical, slow and fast) are wider than the openings above.
 Limitations
 -----------
 
-The long fibre's first CTLE stage adds 2.04% of gap at slow and its second
+The long fibre's first CTLE stage adds 2.03% of gap at slow and its second
 stage 2.12% at fast, above the 1.5% that the level plan aims at. Its
 superposition gap of 3.1 to 4.0% stays within the 10% row. With both
 divider branches off, the TIA's bandwidth is about 9% lower than with the

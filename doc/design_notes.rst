@@ -291,6 +291,25 @@ Tap loop over the UI at small taps
   before, and settled within 2 mV in 425 ps against 623 and 829 ps. The tap
   code changes only in ADAPT and READAPT.
 
+  With the tap at zero, the tap device whose gate is high joined its summer
+  output to the common source, so the pulse runs, which run at tap 0, saw the
+  78.75 um of drains on one output. Without them the long fibre's pulse at
+  slow moved: a pre-cursor of 24.87 against 26.59 mV, a first post-cursor of
+  47.51 against 43.92 mV, the sampling phase 15 ps earlier, and a tap step of
+  2.373 against 2.443 mV a code at DC (model stage of ``signoff sim`` of bench
+  lane, and of bench model on the earlier summer, both at slow). The lane
+  bench at typical, slow and fast (extracted TIA, 83 CPU minutes) met every
+  row, with taps of 12, 10 and 12 on the long fibre against 11, 9 and 11, and
+  ``make lane-cold``, ``lane-short`` and ``lane-small`` gave 0 errors. Written
+  from those lane runs, the bit-level parameters pass 42 of the logic bench's
+  43 cases. The long fibre at 50 uA pp on its 200 uA pp codes at slow ends in
+  FAULT at CHECK with 1 PRBS error in 16,384 bits. At a quarter of the light
+  its first post-cursor, 11.9 mV, falls midway between tap codes 2 and 3, so
+  the tap leaves 2.4 mV where it left 1.2 mV, and the rdac codes with no
+  error in 400,000 model bits at tap 2 narrowed from 29 to 31 to code 30
+  alone. The logic chose 31. The committed parameters were kept from the
+  earlier summer, and the item is listed in ``signoff/pending``.
+
 rdac is not monotone under mismatch
   The binary rdac had a negative step in 7 of 20 fixed-seed samples at
   typical in ``bench/rdac.sp``, the worst -0.93 LSB at code 128. A unit of

@@ -274,8 +274,7 @@ case below held for the design as it stood then.
        falls by 2.5 dB (59.2 dBOhm at slow).
      - Bench ``cold`` at slow with ``--at temp=0`` (rows tia_out_zeros_cold
        and ctle_tail_zeros_cold of the project's configuration), and
-       ``make lane-cold``, which now stops at the block run's tap-step check
-       and is listed in ``signoff/pending``.
+       ``make lane-cold`` (0 errors in 141 bits).
    * - L6
      - The specification designs the TIA with gm2*R1 = 1 and the input pole
        near twice the drain pole. As built, the two poles sit close together
@@ -438,12 +437,13 @@ that order, unless another run is named.
        stage's load code and the summer gain cut the level stage by stage,
        and the second CTLE stage's pair is kept saturated (Design notes,
        Level plan).
-     - Rows superposition_long (3.08, 3.98 and 3.58%), superposition_short
-       (2.92, 3.12 and 2.68%), post_one_long (0.23, 0.99 and 2.35%, lane) and
-       post_one_short (0.15, 0.08 and 0.74%, pulses) in the clean-clone
-       sign-off run with the two-branch divider, and the stage gaps printed
-       beside them. The phase sweep (``make phase-sweep``) gives 0 errors at
-       all nine phases and peaks at the chosen phase (74.58 mV).
+     - Rows superposition_long (3.07, 3.98 and 3.55%), superposition_short
+       (2.92, 3.12 and 2.67%), post_one_long (1.02, 2.53 and 0.71%, lane) and
+       post_one_short (0.52, 0.23 and 0.31%, pulses) in the clean-clone
+       sign-off run, and the stage gaps printed beside them. The phase sweep
+       (``make phase-sweep``, on the summer before its tap DAC's switches
+       moved) gave 0 errors at all nine phases and peaked at the chosen phase
+       (74.58 mV).
    * - L16
      - The long fibre at 100 uA pp at fast and 50 uA pp at slow stopped in
        the block runs at the tapped-pulse check, whose test tap was fixed
@@ -454,7 +454,7 @@ that order, unless another run is named.
        the bench runs from 50 to 400 uA pp (``--pp`` or ``SUMLUX_PP``).
      - ``make lane-small`` (long fibre at 50 uA pp at slow, divider off by
        the gain rule, two-branch divider): 0 errors in 140 bits, inner eye
-       53.30 mV against 58.04 mV from the model, superposition gap 1.27%. The
+       51.28 mV against 57.96 mV from the model, superposition gap 1.26%. The
        logic-bench
        case at slow with a quarter of the long fibre's light on its 200 uA
        pp codes trains to READY with no model errors.
@@ -486,7 +486,7 @@ that order, unless another run is named.
      - Rows tia_out_zeros_cold_short (0.762 V) and ctle_tail_zeros_cold_short
        (0.243 V) of the cold deck at ss, 1.14 V, 0 C, extracted TIA, with the
        divider at code 2, and ``make lane-cold`` (0 errors in 141 bits,
-       inner eye 69.89 mV, with the two-branch divider at code 1).
+       inner eye 70.08 mV, with the two-branch divider at code 1).
    * - L19
      - Shares of 3% for each of four stages added to 12 and 14% against the
        10% rows, and agreement errors ran at about 1.5 times the gap.
@@ -495,11 +495,11 @@ that order, unless another run is named.
        stage, the gap also printed in % of the inner eye, and the static
        curve kept only until superposed pulses agree within 15%.
      - With the two-branch divider (clean-clone sign-off run): long fibre
-       0.41 to 0.61% at the TIA and up to 2.04% added by the first CTLE
+       0.41 to 0.61% at the TIA and up to 2.03% added by the first CTLE
        stage at slow and 2.12% by the second at fast (``signoff/pending``),
        short fibre 0.76 to 1.01% at the TIA and at most 1.32% added by a
-       later stage. Superposed pulses agree with the lane within 7.57 to
-       10.19%, so row model_agreement and the bit-level model both superpose
+       later stage. Superposed pulses agree with the lane within 7.65 to
+       11.67%, so row model_agreement and the bit-level model both superpose
        pulses, and the curved figure is printed beside it.
    * - L20
      - The tap loop at ss, 1.14 V, 0 C read 587 of 610 ps with the summer
@@ -576,7 +576,7 @@ layout and the lane, model and logic benches were not run for this review.
        which comes before the replica calibration. Sinks that track M2 were
        not simulated.
      - ``make lane-cold`` with the two-branch divider: 0 errors in 141 bits,
-       inner eye 69.89 mV against 77.97 mV from the model, rdac 84.
+       inner eye 70.08 mV against 77.94 mV from the model, rdac 84.
    * - D3
      - With both branches off, the divider adds 170 fF at the TIA input (516
        against 686 fF at slow, short fibre's mean), which takes the input
@@ -587,7 +587,7 @@ layout and the lane, model and logic benches were not run for this review.
        the divider off.
      - The tia bench's pole figures on the extracted TIA (README table), and
        ``make lane-small`` with the two-branch divider: 0 errors in 140 bits,
-       inner eye 53.30 mV.
+       inner eye 51.28 mV.
 
 The review found these to hold: a code step from 0 to 2 at slow settles at
 the TIA output within 0.4 mV in 20 us, well inside the slicer calibrations

@@ -133,27 +133,28 @@ pulses agrees with the transistors within 12%, so row model_agreement and the
 bit-level model that trains the logic both superpose pulses, and the figure
 with the static curve is printed beside it. The recorded short-fibre lane at slow
 (`make lane-short`, extracted TIA, divider code 3, load 1, gain code 2, codes
-from the logic: rdac 149, tap 7, dlev 50) gives 0 errors in 140 bits and an
-inner eye of 150.90 mV, against 162.79 mV from the model on the same bits
-(7.88%), at 3.626 pJ/bit, and its eye is `doc/lane_eye_short.png`. The phase
-sweep at slow (`make phase-sweep`, extracted TIA, two-branch divider, about
-28 minutes and 85 CPU minutes) gives 0 errors at all nine phases from -100 to
-+100 ps, and the eye peaks at the chosen phase (74.58 mV, against 73.78 and
-68.07 mV at -25 and +25 ps), within the 25 ps that the design review asks
-for, as does the model's eye (`doc/phase_sweep.png`). At 50 uA pp at slow
-(`make lane-small`, two-branch divider, about 14 minutes and 1665 CPU
-seconds) the gain rule turns the divider off (code 0, load 3, gain code 2),
-and the lane gives 0 errors in 140 bits and an inner eye of 53.30 mV against
-58.04 mV from the model (8.90%) at 2.818 pJ/bit. The model's opening there is
-16.82 mV at 1e-12, with 2.19 mV rms of front-end noise, under the 20 mV that
-the long fibre's row asks at 200 uA pp. At ss, 1.14 V and 0 C (`make
-lane-cold`, extracted TIA, two-branch divider at code 1, load 1, gain code 2,
-codes from the logic: rdac 84, tap 12, dlev 31, about 16 minutes and 1943 CPU
-seconds) the lane gives 0 errors in 141 bits and an inner eye of 69.89 mV,
-against 77.97 mV from the model on the same bits (11.56%), at 3.218 pJ/bit.
-These two runs ran beside each other on the design of the fifth clean-clone
-run. The open items are
-listed in `signoff/pending`.
+from the logic: rdac 149, tap 7, dlev 50, about 17 minutes and 1611 CPU
+seconds) gives 0 errors in 140 bits and an inner eye of 152.20 mV, against
+162.87 mV from the model on the same bits (7.01%), at 3.624 pJ/bit, and its
+eye is `doc/lane_eye_short.png`. At 50 uA pp at slow (`make lane-small`,
+about 15 minutes and 1501 CPU seconds) the gain rule turns the divider off
+(code 0, load 3, gain code 2), and the lane gives 0 errors in 140 bits and an
+inner eye of 51.28 mV against 57.96 mV from the model (13.01%) at
+2.817 pJ/bit. The model's opening there is 16.74 mV at 1e-12, with 2.19 mV rms
+of front-end noise, under the 20 mV that the long fibre's row asks at
+200 uA pp. At ss, 1.14 V and 0 C (`make lane-cold`, extracted TIA, two-branch
+divider at code 1, load 1, gain code 2, codes from the logic: rdac 84, tap 12,
+dlev 31, about 17 minutes and 1705 CPU seconds) the lane gives 0 errors in
+141 bits and an inner eye of 70.08 mV, against 77.94 mV from the model on the
+same bits (11.21%), at 3.214 pJ/bit. These three runs ran beside each other
+on the present design. The phase sweep at slow (`make phase-sweep`, extracted
+TIA, about 28 minutes and 85 CPU minutes) ran on the summer before its tap
+DAC's switches moved to the tap pair's side (Design notes, Tap loop over the
+UI at small taps) and was not run again. It gave 0 errors at all nine phases
+from -100 to +100 ps, and the eye peaked at the chosen phase (74.58 mV,
+against 73.78 and 68.07 mV at -25 and +25 ps), within the 25 ps that the
+design review asks for, as did the model's eye (`doc/phase_sweep.png`). The
+open items are listed in `signoff/pending`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -166,7 +167,7 @@ listed in `signoff/pending`.
 | rdac worst step over all codes, 20 mismatch samples, typical | +0.415 LSB (sample 11, code 176) | above 0 (own row) | `signoff sim signoff/sumlux.toml rdac --corner typical --samples 20` |
 | Slicer residual offset after trim, worst of four over 20 mismatch samples, typical | 9.13 mV (sample 10, e1 at the midscale carry), 6.13 mV or less in the other 19 | at most 12 mV | `signoff sim signoff/sumlux.toml slicer --corner typical --samples 20` |
 | Slicer trim, largest of four, same run | 30 threshold codes (sample 8, d1) | none | the same run |
-| Logic bench: failures, cases, unknown outputs after reset | 0, 42, 0 | 0, at least 6, 0 | `make logic` |
+| Logic bench: failures, cases, unknown outputs after reset | 0, 43, 0 | 0, at least 6, 0 | `make logic` |
 | Tap loop through both halves of the DFE, 5 mV decision, tap code 5 and code 44, typical, slow, fast | 403.5 and 375.1, 552.5 and 523.0, 302.1 and 273.9 ps | at most 625 ps (own row) | `signoff sim signoff/sumlux.toml tap_loop --corner typical,slow,fast` |
 | Tap loop at ss, 1.14 V, 0 C, tap code 5 and code 44 | 598.5 and 573.5 ps | at most 610 ps (own row) | `signoff sim signoff/sumlux.toml tap_loop --corner slow --at temp=0` |
 | Summer time constant at ss, 1.14 V, 0 C, t90 - t50 over ln 5, tap code 5 and code 44 | 16.5 and 27.3 ps | at most 77 ps (own row) | the same run |
