@@ -300,7 +300,11 @@ Tap loop over the UI at small taps
   lane, and of bench model on the earlier summer, both at slow). The lane
   bench at typical, slow and fast (extracted TIA, 83 CPU minutes) met every
   row, with taps of 12, 10 and 12 on the long fibre against 11, 9 and 11, and
-  ``make lane-cold``, ``lane-short`` and ``lane-small`` gave 0 errors. Written
+  ``make lane-cold``, ``lane-short`` and ``lane-small`` gave 0 errors. The
+  cold deck's TIA output on the long fibre's zeros at ss, 1.14 V, 0 C reads
+  0.727 V against 0.730 V with the earlier summer (bench cold run on both,
+  rdac at code 84 in each), and M1's and the follower sink's margins over
+  VDSAT 0.224 and 0.141 V against 0.227 and 0.144 V. Written
   from those lane runs, the bit-level parameters pass 42 of the logic bench's
   43 cases. The long fibre at 50 uA pp on its 200 uA pp codes at slow ends in
   FAULT at CHECK with 1 PRBS error in 16,384 bits. At a quarter of the light
@@ -309,6 +313,19 @@ Tap loop over the UI at small taps
   error in 400,000 model bits at tap 2 narrowed from 29 to 31 to code 30
   alone. The logic chose 31. The committed parameters were kept from the
   earlier summer, and the item is listed in ``signoff/pending``.
+
+  The clean-clone ``.ci/run`` of this design with an empty HOME (d40168c) was
+  green in 27.3 minutes and took 155.4 CPU-minutes (154 min 19 s user and
+  1 min 7 s system from ``times``), with a spec check of 1477 s and faults of
+  116 s. Its lanes' ngspice runs took 1691, 1705 and 1808 CPU seconds and the
+  model bench's at slow 888, against 1599, 1558, 1657 and 868 in the
+  144.2 CPU-minute run of the earlier design. The deck's second code accounts
+  for about 3.4 CPU-minutes of the rise (seven runs, three of them the
+  fault's, of about 29 CPU seconds more each). The model bench at slow on
+  both summers, run side by side on the same machine, took 784 CPU seconds
+  in ngspice on the earlier one and 789 on this one, which points to the
+  machine's own speed that day for the rest. The run is over the 150 CPU-minutes that CI
+  must stay within, and ``signoff/pending`` lists it (ci_time).
 
 rdac is not monotone under mismatch
   The binary rdac had a negative step in 7 of 20 fixed-seed samples at

@@ -119,8 +119,8 @@ otherwise.
 | Input node capacitance (fF) | 666 | 694 | 651 | none | extracted TIA |
 
 The lane figures come from the lane bench at each corner
-(`signoff sim signoff/sumlux.toml lane --corner typical,slow,fast`, 24, 23 and
-24 CPU minutes in its ngspice runs at typical, slow and fast in the
+(`signoff sim signoff/sumlux.toml lane --corner typical,slow,fast`, 28, 28 and
+30 CPU minutes in its ngspice runs at typical, slow and fast in the last
 clean-clone run below), which
 also prints the model figures; `.ci/run` runs the same bench. The energy is the charge drawn from
 the slice's supply over the compared bits, plus the 20 uA reference, times the
@@ -159,9 +159,9 @@ open items are listed in `signoff/pending`.
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | CTLE peaking at 800 MHz, top and bottom code, worst over the load codes, four summers at gain code 2 as load, typical, slow, fast | 12.68, 13.68, 11.14 dB and -2.45, -2.51, -2.45 dB | at least 10 and at most 2, at slow | `signoff sim signoff/sumlux.toml ctle --corner typical,slow,fast` |
-| TIA output on a run of zeros, ss, 1.14 V, 0 C, long and short fibre | 0.730 and 0.762 V (short fibre at divider code 2) | at least 0.60 (own rows) | `signoff sim signoff/sumlux.toml cold --corner slow --at temp=0`, figures from the clean-clone sign-off run |
+| TIA output on a run of zeros, ss, 1.14 V, 0 C, long and short fibre | 0.727 and 0.762 V (short fibre at divider code 2) | at least 0.60 (own rows) | `signoff sim signoff/sumlux.toml cold --corner slow --at temp=0`, figures from the clean-clone sign-off run |
 | First CTLE tail VDS on a run of zeros, ss, 1.14 V, 0 C, long and short fibre | 0.219 and 0.243 V | at least 0.15 (own rows) | the same run |
-| VDS less VDSAT of M1 and of the follower sink on a run of zeros, worst finger, ss, 1.14 V, 0 C, extracted TIA, long and short fibre | 0.227 and 0.255 V, 0.144 and 0.172 V | none | the same run |
+| VDS less VDSAT of M1 and of the follower sink on a run of zeros, worst finger, ss, 1.14 V, 0 C, extracted TIA, long and short fibre | 0.224 and 0.255 V, 0.141 and 0.172 V | none | the same run |
 | TIA cell: DRC errors, LVS, area, wiring | 0, match, 814.2 um2, 71.2 fF | 0 and a match | `signoff run signoff/tia.toml` |
 | TIA cell input resistance, replica's sink and 350 fF, extracted | 162.7 to 213.9 ohm (fast to slow) | at most 300 ohm (own row) | the same run |
 | rdac worst step over all codes, 20 mismatch samples, typical | +0.415 LSB (sample 11, code 176) | above 0 (own row) | `signoff sim signoff/sumlux.toml rdac --corner typical --samples 20` |
@@ -329,18 +329,26 @@ simulates that extraction in place of the TIA's schematic. Each run's last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the list of open items in
 `signoff/pending`, which CI prints on every run. Two whole `.ci/run`s on
-clean clones of this design with an empty HOME were green in 21.6 and 21.7
-minutes (1296 and 1304 s) on 8 cores and 125.8 and 125.2 CPU-minutes (124 min
-49 s user and 57 s system, and 124 min 17 s user and 55 s system time of
-their children, from the shell's `times`), within the 30 minutes and 150
-CPU-minutes that CI must stay within, but over the aim of 20 minutes and
-100 CPU-minutes, which stays in `signoff/pending`. The spec check of
-`signoff/sumlux.toml` took 1186 and 1194 s of them and its faults 67 s. A
-later run of the same decks (3c5e1e0, a helper merged in the Python only)
-took 23.9 minutes and 144.2 CPU-minutes with every figure the same, because
-each of its ngspice runs took 12 to 18% more CPU time (the lanes 1599, 1558
-and 1657 CPU seconds). On such a day CI has about 6 CPU-minutes of the 150 to
-spare. In the spec
+clean clones of the design before the tap DAC's switches moved, with an empty
+HOME, were green in 21.6 and 21.7 minutes (1296 and 1304 s) on 8 cores and
+125.8 and 125.2 CPU-minutes (124 min 49 s user and 57 s system, and 124 min
+17 s user and 55 s system time of their children, from the shell's `times`),
+within the 30 minutes and 150 CPU-minutes that CI must stay within, but over
+the aim of 20 minutes and 100 CPU-minutes, which stays in `signoff/pending`.
+The spec check of `signoff/sumlux.toml` took 1186 and 1194 s of them and its
+faults 67 s. A later run of the same decks (3c5e1e0, a helper merged in the
+Python only) took 23.9 minutes and 144.2 CPU-minutes with every figure the
+same, because each of its ngspice runs took 12 to 18% more CPU time (the
+lanes 1599, 1558 and 1657 CPU seconds). The clean-clone run of the present
+design (d40168c) was green in 27.3 minutes (1640 s) and took 155.4
+CPU-minutes (154 min 19 s user and 1 min 7 s system), over the 150 that CI
+must stay within, with a spec check of 1477 s and faults of 116 s. Its lanes'
+ngspice runs took 1691, 1705 and 1808 CPU seconds and the model bench's at
+slow 888, 19 to 23% more than in the first run. The tap_loop deck's second
+tap code adds about 3.4 CPU-minutes (seven runs of about 29 CPU seconds,
+three of them the fault's), and the model bench at slow on the present and
+the earlier summer, run side by side on the same machine, took 789 and 784
+CPU seconds in ngspice. The overrun is listed in `signoff/pending`. In the spec
 check the three lanes run their block runs before their transients, beside
 the model bench at slow, the slicer trim's 20 mismatch samples and the flow.
 Each bench makes all of its own runs, so the model bench at slow repeats 18
