@@ -70,9 +70,9 @@ XPZ ibias zerob dacg vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 XPD dacg zero vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries no DC current
 
 * DAC, 1.25 um units of about 1.5 uA each, into the same load as the signal. Each
-* cell's switch sits between its source and the tap pair, so the tap pair's common
-* source carries only the switches, at 0.15 um a unit, and not the 78.75 um of source
-* drains that a small tap's current could not recharge within the UI.
+* cell's switch sits between its current source and the tap pair, so the tap pair's
+* common source carries only the switches, at 0.15 um a unit, and not the 78.75 um of
+* current-source drains that a small tap's current could not recharge within the UI.
 XD0 cell0 dacg vss vss sg13_lv_nmos w=1.25u l=0.5u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u ; 1 unit
 XS0 tapc tap0 cell0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 0.15 um a unit, so every switch drops the same
 XD1 cell1 dacg vss vss sg13_lv_nmos w=2.5u l=0.5u ng=2 as=0.85p ad=0.425p ps=6.36u pd=3.18u ; 2 units
