@@ -16,7 +16,8 @@ CLOCK_TO_Q = 200e-12
 TAU = 50e-12
 HALF_PERIOD = 625e-12
 
-# Stand-in summer: gain, and half of the tap step at its differential output whatever the code
+# Stand-in summer: gain, and half of the tap step at its differential output. With tap
+# bit 5 set, as at code 44 and not at code 5, the step and the time constant can be scaled.
 GAIN = 1.5
 TAP = 0.1
 
@@ -50,8 +51,8 @@ Rsn sn vss 1k
 .ends slicer
 
 .subckt summer inp inn tapp tapn tap0 tap1 tap2 tap3 tap4 tap5 tap6 zero sgain0 sgain1 outp outn ibias vdd vss
-Bx x vss v={GAIN}*(v(inp)-v(inn)) {SIGN} {TAP}*(v(tapp)-v(tapn))/v(vdd)
-Rx x y 1k
+Bx x vss v={GAIN}*(v(inp)-v(inn)) {SIGN} {TAP}*(1+{STEP5}*v(tap5)/v(vdd))*(v(tapp)-v(tapn))/v(vdd)
+Br x y i=(v(x)-v(y))/(1k*(1+{TAU5}*v(tap5)/v(vdd)))
 Cx y vss {CAP}
 Ep outp vss vol='0.9 + v(y)/2'
 En outn vss vol='0.9 - v(y)/2'
@@ -87,9 +88,10 @@ def delay_line():
     return "\n".join(lines)
 
 
-def standins(sign="-", decision="v(vdd)*(0.5+0.5*tanh(v(sh)*2e4))"):
+def standins(sign="-", decision="v(vdd)*(0.5+0.5*tanh(v(sh)*2e4))", step44=1.0, tau44=1.0):
     return (STANDINS.replace("{DECISION}", decision).replace("{LINE}", delay_line())
             .replace("{GAIN}", f"{GAIN:g}").replace("{SIGN}", sign).replace("{TAP}", f"{TAP:g}")
+            .replace("{STEP5}", f"{step44 - 1:g}").replace("{TAU5}", f"{tau44 - 1:g}")
             .replace("{CAP}", f"{TAU / 1e3:g}"))
 
 
@@ -107,8 +109,8 @@ def deck_with_standins(dfe, **options):
     return lines[0] + "\n" + header + standins(**options) + "\n".join(body) + "\n"
 
 
-def expected_loop_ps():
-    return (CLOCK_TO_Q + TAU * math.log(10)) * 1e12
+def expected_loop_ps(tau=TAU):
+    return (CLOCK_TO_Q + tau * math.log(10)) * 1e12
 
 
 def test_known_loop_and_step(tmp_path):
@@ -124,6 +126,27 @@ def test_known_loop_and_step(tmp_path):
         assert result.measure(f"summer_gain_code{code}") == pytest.approx(GAIN, rel=0.01)
     assert result.measure("tap_loop_ps") == pytest.approx(expected_loop_ps(), abs=5)
     assert result.measure("tap_step_mv") == pytest.approx(2 * TAP * 1e3, rel=0.02)
+
+
+@pytest.mark.parametrize("step44, tau44", [(0.5, 1.6), (1.5, 0.6)])
+def test_worst_code_in_either_order(tmp_path, step44, tau44):
+    print(f"test: running bench/tap_loop.sp with code 44's step scaled by {step44} and its time constant by {tau44}")
+    result = spice.run(deck_with_standins(ROOT / "spice" / "dfe.sp", step44=step44, tau44=tau44), tmp_path)
+    steps = {5: 2 * TAP * 1e3, 44: 2 * TAP * step44 * 1e3}
+    loop, step, tau = {}, {}, {}
+    for code in CODES:
+        halves = ("odd", "even")
+        loop[code] = max(result.measure(f"tap_loop_{half}_code{code}_ps") for half in halves)
+        step[code] = min(result.measure(f"tap_step_{half}_code{code}_mv") for half in halves)
+        tau[code] = max(result.measure(f"summer_tau_{half}_code{code}_ps") for half in halves)
+        assert step[code] == pytest.approx(steps[code], rel=0.03)
+
+    # the slower code is the one whose time constant was scaled up
+    assert (loop[44] > loop[5] + 20) == (tau44 > 1)
+    assert (tau[44] > tau[5]) == (tau44 > 1)
+    assert result.measure("tap_loop_ps") == pytest.approx(max(loop.values()), rel=1e-4)
+    assert result.measure("tap_step_mv") == pytest.approx(min(step.values()), rel=1e-4)
+    assert result.measure("summer_tau_ps") == pytest.approx(max(tau.values()), rel=1e-4)
 
 
 def test_adding_tap_gives_negative_step(tmp_path):
