@@ -324,8 +324,13 @@ Tap loop over the UI at small taps
   fault's, of about 29 CPU seconds more each). The model bench at slow on
   both summers, run side by side on the same machine, took 784 CPU seconds
   in ngspice on the earlier one and 789 on this one, which points to the
-  machine's own speed that day for the rest. The run is over the 150 CPU-minutes that CI
-  must stay within, and ``signoff/pending`` lists it (ci_time).
+  machine's own speed that day for the rest. A second clean-clone run an
+  hour later (bf8b270, two pytest cases added) printed the same row values
+  in 31.6 minutes and 180.0 CPU-minutes, with lanes of 1993, 1993 and 2063
+  CPU seconds. The tap_loop deck at slow and at ss, 1.14 V, 0 C took 131 CPU
+  seconds alone on the quiet machine before that run and 154 after it.
+  Both runs are over what CI must stay within, and ``signoff/pending`` lists
+  them (ci_time).
 
 rdac is not monotone under mismatch
   The binary rdac had a negative step in 7 of 20 fixed-seed samples at

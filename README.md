@@ -348,7 +348,13 @@ slow 888, 19 to 23% more than in the first run. The tap_loop deck's second
 tap code adds about 3.4 CPU-minutes (seven runs of about 29 CPU seconds,
 three of them the fault's), and the model bench at slow on the present and
 the earlier summer, run side by side on the same machine, took 789 and 784
-CPU seconds in ngspice. The overrun is listed in `signoff/pending`. In the spec
+CPU seconds in ngspice. A second clean-clone run an hour later (bf8b270, two
+pytest cases added) printed the same row values but took 31.6 minutes
+(1894 s) and 180.0 CPU-minutes (178 min 41 s user and 1 min 18 s system),
+with lanes of 1993, 1993 and 2063 CPU seconds. The tap_loop deck at slow and
+at ss, 1.14 V, 0 C, run alone on the quiet machine, took 131 CPU seconds
+before that run and 154 after it, so the machine itself ran about 17%
+slower. Both overruns are listed in `signoff/pending`. In the spec
 check the three lanes run their block runs before their transients, beside
 the model bench at slow, the slicer trim's 20 mismatch samples and the flow.
 Each bench makes all of its own runs, so the model bench at slow repeats 18
