@@ -109,8 +109,8 @@ def deck_with_standins(dfe, **options):
     return lines[0] + "\n" + header + standins(**options) + "\n".join(body) + "\n"
 
 
-def expected_loop_ps(tau=TAU):
-    return (CLOCK_TO_Q + tau * math.log(10)) * 1e12
+def expected_loop_ps():
+    return (CLOCK_TO_Q + TAU * math.log(10)) * 1e12
 
 
 def test_known_loop_and_step(tmp_path):
