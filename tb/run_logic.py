@@ -35,6 +35,9 @@ RESIDUAL_FRACTION = 0.1
 # Codes of a channel mode that MODE applies, each with its pin
 MODE_PINS = {"ctle": "ctle", "gain": "sgain", "load": "load", "divide": "divide"}
 
+# Codes from a rail of rdac to the eye centre in the cases either side of it
+RAIL_CODES = 4
+
 # Large first post-cursor for the rdac centring case, kept within reach of the tap
 POSTCURSOR_RATIO = 0.8
 POSTCURSOR_TAP_CODES = 50
@@ -138,6 +141,19 @@ def clipping_offset(params, lsb_ua):
         if found.lower == 256 and found.upper < 256:
             return offset + margin
     return None
+
+
+def centring_offset(params, fibre, code):
+    """Offset, in uA of photocurrent, that puts the eye centre at rdac code `code`, which may lie past a rail.
+
+    The centre is the one after the DFE with the mode's starting tap and d0 trimmed to
+    the nearest code, and it moves by one rdac code for each LSB of offset.
+    """
+    model = case_model(params, fibre, {})
+    section = model.parameters
+    trim = round(-model.offsets[0] / section["thr_mv"])
+    centre = centre_code(params, fibre, {}, {"tap": section["tap_start"], "thr_d0": trim})
+    return (code - centre) * section["lsb_ua"]
 
 
 def front_end(codes):
@@ -373,6 +389,23 @@ def check_out_of_range(result, params, fibre, case, misses):
     return ""
 
 
+def check_centre_beyond_rail(result, params, fibre, case, misses):
+    """An eye centre past a rail of rdac must end in FAULT with RANGE and rdac flagged."""
+    if result["state"] != "FAULT" or not result["flags"]["rdac"]:
+        misses.append("ended unflagged")
+    elif result["fault_reason"] != "RANGE" or result["fault_step"] not in ("CAL_REPLICA", "RECENTRE"):
+        misses.append(f"fault named {result['fault_step']} ({result['fault_reason']})")
+    return f"eye centre at rdac {case['centre']}, offset {case['offset_ua']:+.1f} uA"
+
+
+def check_centre_inside_rail(result, params, fibre, case, misses):
+    """An eye centre just inside a rail, with one crossing past it, must train unflagged."""
+    note = check_trained(result, params, fibre, case, misses)
+    if not result["clipped"]["rdac"]:
+        misses.append("no rdac crossing reached the rail")
+    return note + f", eye centre at rdac {case['centre']}, offset {case['offset_ua']:+.1f} uA"
+
+
 def check_slicer_offsets(result, params, fibre, case, misses):
     expect_ready(result, misses)
     return trims_near(result, params, fibre, case, ("d0", "d1", "e0", "e1"), misses)
@@ -481,6 +514,15 @@ def cases(params):
     listed.append(("short fibre, 3/16 crossing past the upper rail", "typical", "short", check_clipped,
                    {"lsb_ua": 2.33, "offset_ua": 300.0 if offset is None else offset}))
     listed.append(("offset beyond the rdac range", "typical", "long", check_out_of_range, {"offset_ua": -400.0}))
+    # Eye centres a few codes past each rail of rdac, where one crossing still lies inside,
+    # and on the short fibre a few codes inside each rail, where one crossing lies past it
+    for fibre in ("long", "short"):
+        for centre in (255 + RAIL_CODES, -RAIL_CODES):
+            listed.append((f"{fibre} fibre, eye centre at rdac {centre}", "typical", fibre, check_centre_beyond_rail,
+                           {"centre": centre, "offset_ua": centring_offset(typical, fibre, centre)}))
+    for centre in (255 - RAIL_CODES, RAIL_CODES):
+        listed.append((f"short fibre, eye centre at rdac {centre}", "typical", "short", check_centre_inside_rail,
+                       {"centre": centre, "offset_ua": centring_offset(typical, "short", centre)}))
     for lsb in (0, 1, -1):
         offset = lsb * typical["long"]["thr_mv"]
         listed.append((f"slicer offsets of {lsb:+d} LSB", "typical", "long", check_slicer_offsets,
