@@ -146,10 +146,14 @@ cycles of ck100 (218 us).
      - The link checked with no errors
 
 Each step has a time-out. FAULT gives the failed step and the reason (a
-time-out, a DAC out of range or PRBS errors), and a DAC whose two crossings
-both lie beyond a rail is flagged. The offset loop finds the codes where the
-ones fraction of the selected slicer falls through 13/16 and 3/16 and keeps
-their midpoint, so the same loop serves rdac and the four trims.
+time-out, a DAC out of range or PRBS errors). The offset loop finds the codes
+where the ones fraction of the selected slicer falls through 13/16 and 3/16
+and keeps their midpoint, so the same loop serves rdac and the four trims. A
+DAC whose two crossings both lie beyond a rail is flagged. When one rdac
+crossing lies beyond a rail, the loop holds rdac at that rail, finds both
+crossings again with d0's threshold DAC, and flags rdac when their midpoint
+lies beyond d0's trim on the rail's side, that is when the eye centre lies
+beyond rdac's range. That pass then takes about 2,430 cycles more.
 ``doc/training_trace.png`` shows one bring-up on each fibre.
 
 Registers

@@ -2167,6 +2167,28 @@ Offset loop finished a measurement cut short
   loop was not stopped. The sequencer now holds the loop idle in RESET and
   SETTLE, and every trim ends at 0 in those cases.
 
+Eye centre just past rdac's rail ended unflagged
+  The loop flagged a DAC only when both crossings lay beyond a rail. With the
+  eye centre a few codes past a rail of rdac, the near crossing still lies
+  inside, and the loop kept the midpoint of it and the rail, half the
+  clipped distance short of the centre. On the bit-level model at typical,
+  centres at rdac 259 and -4 ended READY with no errors on the short fibre
+  (rdac 225 and 30) and in FAULT at CHECK with PRBS errors on the long fibre,
+  all unflagged. Reading the ones fraction at the rail cannot tell these
+  from the short fibre's centres at 251 and 4, which must train: in all six
+  cases rdac at the rail read 512 of 1,016 ones, the open eye's own density.
+  With one rdac crossing beyond a rail, the loop now holds rdac at that rail,
+  searches both crossings with d0's threshold DAC, restores d0's trim, and
+  flags rdac when their midpoint lies beyond d0's trim on the rail's side.
+  The four centres past the rails end in FAULT at CAL_REPLICA with RANGE, and
+  the centres at 251 and 4 train to READY with no errors (``tb/run_logic.py``:
+  0 failures in 49 cases; the six new cases take about 39 CPU seconds). The
+  other 43 cases print the same codes as before, trims included, except the
+  case with the short fibre's 3/16 crossing past the rail, whose rdac moved
+  from 186 to 187 because the probe's 2,430 cycles shift the noise draws. The
+  CAL_REPLICA and RECENTRE time-outs rose from 3,000 to 6,000 cycles for the
+  probe, and ``make flow`` closes with 0.906 ns of setup slack at slow.
+
 Flow
 ----
 

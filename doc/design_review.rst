@@ -255,13 +255,22 @@ case below held for the design as it stood then.
        rail, so the link ends in FAULT while the eye centre is well inside the
        range.
      - medium
-     - A crossing beyond a rail is taken at the rail, and a target is flagged
-       only when both of its crossings lie beyond a rail. The clipped midpoint
-       then lies within half the clipped distance of the centre.
+     - A crossing beyond a rail is taken at the rail. A target is flagged when
+       both crossings lie beyond a rail, and rdac with one crossing beyond a
+       rail when d0's threshold DAC, with rdac held at that rail, finds the
+       eye centre beyond d0's trim on the rail's side. An unflagged clipped
+       midpoint lies within half the clipped distance of the centre.
      - Logic-bench cases on the short fibre with rdac's LSB at 2.33 uA and a
-       +32 uA offset at every corner, and one whose offset puts the 3/16
-       crossing past the rail: both train unflagged, and an offset beyond the
-       range ends flagged.
+       +32 uA offset at every corner, one whose offset puts the 3/16
+       crossing past the rail, and eye centres 4 codes inside codes 255 and
+       0: all train unflagged. Offsets beyond the range end flagged (L4a).
+   * - L4a
+     - Eye centre a few codes past rdac's rail, one crossing inside: READY or
+       PRBS errors, unflagged.
+     - medium
+     - L4's rail probe.
+     - Logic-bench cases, centres at rdac 259 and -4 on both fibres: FAULT,
+       RANGE, rdac flagged.
    * - L5
      - ss, 1.14 V, 0 C: the TIA output sat at 0.575 V in the dark and fell to
        0.49 V on a run of zeros of the long fibre, which left the first CTLE

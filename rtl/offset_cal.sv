@@ -61,7 +61,20 @@ module offset_cal #(
     logic        final_flag;
     logic        final_clip;
     logic        write_code;
+    logic [2:0]  write_dac;
     logic [7:0]  write_value;
+    logic        rdac_write;
+    logic [7:0]  rdac_value;
+
+    // Probe of an rdac result with one crossing beyond a rail
+    logic        probing;
+    logic        rail_high;
+    logic [7:0]  held_code;
+    logic [7:0]  held_trim;
+    logic        finish_search;
+    logic        start_probe;
+    logic        finish_probe;
+    logic        beyond_rail;
 
     // Split each word into its two half-rate streams
     logic [7:0] data_even, data_odd, error_even, error_odd;
@@ -110,13 +123,22 @@ module offset_cal #(
         end
     end
 
-    // Keep the midpoint, clipped at the upper rail, and flag two crossings beyond a rail.
-    // One crossing at a rail is kept without a flag, because the short fibre's 3/16
-    // crossing can lie past the last rdac code while its eye centre is in range.
+    // Keep the midpoint, clipped at the upper rail, and flag two crossings beyond a rail
     assign sum = {1'b0, upper} + {1'b0, crossing};
     assign final_code = sum[9] ? 8'd255 : sum[8:1];
     assign final_flag = (upper == 9'd0 || upper == 9'd256) && (crossing == 9'd0 || crossing == 9'd256);
     assign final_clip = (upper == 9'd0 || upper == 9'd256) || (crossing == 9'd0 || crossing == 9'd256);
+
+    // With one rdac crossing beyond a rail the eye centre may lie on either side of
+    // that rail, and the ones fraction at the rail cannot tell which: in an open eye
+    // it reads the data's own ones density wherever the centre is. rdac is therefore
+    // held at the rail while the same search runs on d0's threshold. The eye centre
+    // lies beyond the rail when the midpoint of d0's crossings lies beyond d0's trim
+    // on that rail's side, or when d0's DAC cannot reach one of them.
+    assign finish_search = last_cycle && finish_target && second_target;
+    assign start_probe   = finish_search && !probing && active == SEL_RDAC && final_clip && !final_flag;
+    assign finish_probe  = finish_search && probing;
+    assign beyond_rail   = final_clip || (rail_high ? (final_code > held_trim) : (final_code < held_trim));
 
     // Sequence the measurements
     always_ff @(posedge clk or negedge rst_n) begin
@@ -134,9 +156,14 @@ module offset_cal #(
             done          <= 1'b0;
             flags         <= 5'd0;
             clipped       <= 5'd0;
+            probing       <= 1'b0;
+            rail_high     <= 1'b0;
+            held_code     <= 8'd0;
+            held_trim     <= 8'd128;
         end else if (abort) begin
-            phase <= IDLE;
-            done  <= 1'b0;
+            phase   <= IDLE;
+            done    <= 1'b0;
+            probing <= 1'b0;
         end else begin
             done <= 1'b0;
             case (phase)
@@ -174,6 +201,22 @@ module offset_cal #(
                                 second_target <= 1'b1;
                                 at_zero       <= 1'b1;
                                 trial         <= 8'd0;
+                            end else if (start_probe) begin
+                                probing       <= 1'b1;
+                                rail_high     <= crossing == 9'd256;
+                                held_code     <= final_code;
+                                held_trim     <= trim_d0;
+                                active        <= SEL_D0;
+                                second_target <= 1'b0;
+                                at_zero       <= 1'b1;
+                                trial         <= 8'd0;
+                            end else if (finish_probe) begin
+                                phase             <= IDLE;
+                                done              <= 1'b1;
+                                probing           <= 1'b0;
+                                active            <= SEL_RDAC;
+                                flags[SEL_RDAC]   <= beyond_rail;
+                                clipped[SEL_RDAC] <= 1'b1;
                             end else begin
                                 phase          <= IDLE;
                                 done           <= 1'b1;
@@ -198,16 +241,28 @@ module offset_cal #(
         end
     end
 
-    // Drive the selected DAC with the trial code, then with the result
+    // Drive the selected DAC with the trial code, then with the result. The probe
+    // moves rdac to the rail and d0 from code 0, then restores both.
     always_comb begin
         write_code = 1'b0;
+        write_dac = (phase == IDLE) ? select : active;
         write_value = trial;
+        rdac_write = 1'b0;
+        rdac_value = held_code;
         if (phase == IDLE && start) begin
             write_code = 1'b1;
             write_value = 8'd0;
         end else if (last_cycle) begin
             write_code = 1'b1;
-            if (finish_target && second_target)
+            if (start_probe) begin
+                write_dac = SEL_D0;
+                write_value = 8'd0;
+                rdac_write = 1'b1;
+                rdac_value = (crossing == 9'd256) ? 8'd255 : 8'd0;
+            end else if (finish_probe) begin
+                write_value = held_trim;
+                rdac_write = 1'b1;
+            end else if (finish_search)
                 write_value = final_code;
             else if (finish_target)
                 write_value = 8'd0;
@@ -225,15 +280,23 @@ module offset_cal #(
             trim_d1   <= 8'd128;
             trim_e0   <= 8'd128;
             trim_e1   <= 8'd128;
-        end else if (write_code) begin
-            case (phase == IDLE ? select : active)
-                SEL_RDAC: rdac_code <= write_value;
-                SEL_D0:   trim_d0   <= write_value;
-                SEL_D1:   trim_d1   <= write_value;
-                SEL_E0:   trim_e0   <= write_value;
-                SEL_E1:   trim_e1   <= write_value;
-                default: ;
-            endcase
+        end else if (abort) begin
+            // a probe cut short leaves d0 as it was trimmed
+            if (probing)
+                trim_d0 <= held_trim;
+        end else begin
+            if (write_code) begin
+                case (write_dac)
+                    SEL_RDAC: rdac_code <= write_value;
+                    SEL_D0:   trim_d0   <= write_value;
+                    SEL_D1:   trim_d1   <= write_value;
+                    SEL_E0:   trim_e0   <= write_value;
+                    SEL_E1:   trim_e1   <= write_value;
+                    default: ;
+                endcase
+            end
+            if (rdac_write)
+                rdac_code <= rdac_value;
         end
     end
 

@@ -2,11 +2,11 @@
 module seq #(
     parameter int SETTLE_CYCLES      = 64,
     parameter int CAL_SLICER_LIMIT   = 12000,
-    parameter int CAL_REPLICA_LIMIT  = 3000,
+    parameter int CAL_REPLICA_LIMIT  = 6000,
     parameter int ADAPT_CYCLES       = 4096,
     parameter int ADAPT_LIMIT        = 8192,
     parameter int ADAPT_MIN_ONES     = 4096,
-    parameter int RECENTRE_LIMIT     = 3000,
+    parameter int RECENTRE_LIMIT     = 6000,
     parameter int READAPT_CYCLES     = 2048,
     parameter int READAPT_LIMIT      = 4096,
     parameter int READAPT_MIN_ONES   = 2048,

@@ -105,12 +105,17 @@ def quiet(params):
 
 
 def reference_search(params, fibre, case, thr_d0, tap=0):
-    """The reference offset loop run on d0 of the model with the tap given."""
+    """The reference offset loop run on rdac at d0 of the model with the tap given, its rail probe included."""
     def count(code):
         model = case_model(params, fibre, case)
         data, _, _ = model.decide(2 * WINDOW, code, tap, False, (thr_d0, 0, thr_d0, 0))
         return int(data[0::2].sum())
-    return search(count, WINDOW)
+
+    def probe(rail, code):
+        model = case_model(params, fibre, case)
+        data, _, _ = model.decide(2 * WINDOW, rail, tap, False, (code - 128, 0, thr_d0, 0))
+        return int(data[0::2].sum())
+    return search(count, WINDOW, probe, thr_d0 + 128)
 
 
 def reference_trim(params, fibre, case, name):
@@ -389,13 +394,22 @@ def check_out_of_range(result, params, fibre, case, misses):
     return ""
 
 
+def reference_rail(result, params, fibre, case, misses):
+    """The reference search without noise at tap zero, as CAL_REPLICA runs, must flag rdac as the logic did."""
+    found = reference_search(quiet(params), fibre, case, result["trims"]["d0"] - 128)
+    if found.flagged != result["flags"]["rdac"]:
+        misses.append(f"the reference search at tap zero {'flags' if found.flagged else 'does not flag'} rdac")
+    return (f"eye centre at rdac {case['centre']}, offset {case['offset_ua']:+.1f} uA, reference crossings at tap zero "
+            f"{found.upper} and {found.lower}, {'flagged' if found.flagged else 'unflagged'}")
+
+
 def check_centre_beyond_rail(result, params, fibre, case, misses):
     """An eye centre past a rail of rdac must end in FAULT with RANGE and rdac flagged."""
     if result["state"] != "FAULT" or not result["flags"]["rdac"]:
         misses.append("ended unflagged")
     elif result["fault_reason"] != "RANGE" or result["fault_step"] not in ("CAL_REPLICA", "RECENTRE"):
         misses.append(f"fault named {result['fault_step']} ({result['fault_reason']})")
-    return f"eye centre at rdac {case['centre']}, offset {case['offset_ua']:+.1f} uA"
+    return reference_rail(result, params, fibre, case, misses)
 
 
 def check_centre_inside_rail(result, params, fibre, case, misses):
@@ -403,7 +417,7 @@ def check_centre_inside_rail(result, params, fibre, case, misses):
     note = check_trained(result, params, fibre, case, misses)
     if not result["clipped"]["rdac"]:
         misses.append("no rdac crossing reached the rail")
-    return note + f", eye centre at rdac {case['centre']}, offset {case['offset_ua']:+.1f} uA"
+    return note + "; " + reference_rail(result, params, fibre, case, misses)
 
 
 def check_slicer_offsets(result, params, fibre, case, misses):

@@ -167,7 +167,7 @@ open items are listed in `signoff/pending`.
 | rdac worst step over all codes, 20 mismatch samples, typical | +0.415 LSB (sample 11, code 176) | above 0 (own row) | `signoff sim signoff/sumlux.toml rdac --corner typical --samples 20` |
 | Slicer residual offset after trim, worst of four over 20 mismatch samples, typical | 9.13 mV (sample 10, e1 at the midscale carry), 6.13 mV or less in the other 19 | at most 12 mV | `signoff sim signoff/sumlux.toml slicer --corner typical --samples 20` |
 | Slicer trim, largest of four, same run | 30 threshold codes (sample 8, d1) | none | the same run |
-| Logic bench: failures, cases, unknown outputs after reset | 0, 43, 0 | 0, at least 6, 0 | `make logic` |
+| Logic bench: failures, cases, unknown outputs after reset | 0, 49, 0 | 0, at least 6, 0 | `make logic` |
 | Tap loop through both halves of the DFE, 5 mV decision, tap code 5 and code 44, typical, slow, fast | 403.5 and 375.1, 552.5 and 523.0, 302.1 and 273.9 ps | at most 625 ps (own row) | `signoff sim signoff/sumlux.toml tap_loop --corner typical,slow,fast` |
 | Tap loop at ss, 1.14 V, 0 C, tap code 5 and code 44 | 598.5 and 573.5 ps | at most 610 ps (own row) | `signoff sim signoff/sumlux.toml tap_loop --corner slow --at temp=0` |
 | Summer time constant at ss, 1.14 V, 0 C, t90 - t50 over ln 5, tap code 5 and code 44 | 16.5 and 27.3 ps | at most 77 ps (own row) | the same run |

@@ -29,7 +29,9 @@ taken from the third edge on.
 
 The sequencer waits in RESET until you set `CTRL.run`. It then steps through
 the states below and stops in READY or FAULT. Clearing `run` returns it to
-RESET from any state. A complete bring-up takes about 21,800 cycles of ck100.
+RESET from any state. A complete bring-up takes about 21,800 cycles of ck100,
+and about 2,430 more for each pass of CAL_REPLICA or RECENTRE that ends with
+one rdac crossing beyond a rail (see Offset loop).
 
 To move the link to the other fibre, you change the long fibre bit of CTRL
 and keep `run` set. A write that changes the selected channel mode while
@@ -52,9 +54,9 @@ by a restart or by clearing `run` never reports to the next bring-up.
 | 1 | SETTLE | Waits 64 cycles | 128 |
 | 2 | MODE | Applies the CTLE code, summer gain, front-end load code and TIA divider of the selected channel mode | 16 |
 | 3 | CAL_SLICER | Trims d0, d1, e0 and e1 in turn with `zero` asserted | 12,000 |
-| 4 | CAL_REPLICA | Centres rdac on live data at d0, with the tap and dlev at zero | 3,000 |
+| 4 | CAL_REPLICA | Centres rdac on live data at d0, with the tap and dlev at zero | 6,000 |
 | 5 | ADAPT | Loads the mode's starting tap and dlev, then adapts for 4,096 cycles, which must contain at least 4,096 ones | 8,192 |
-| 6 | RECENTRE | Centres rdac again on live data at d0, with the adapted tap live and dlev held | 3,000 |
+| 6 | RECENTRE | Centres rdac again on live data at d0, with the adapted tap live and dlev held | 6,000 |
 | 7 | READAPT | Adapts the tap and dlev for 2,048 cycles in fine steps, which must contain at least 2,048 ones | 4,096 |
 | 8 | CHECK | Seeds the checker and counts errors over 1,024 words (16,384 bits) | 1,100 |
 | 9 | READY | The link checked with no errors | none |
@@ -89,8 +91,29 @@ slicer (1,016 decisions, exactly 8 periods of PRBS7 on one half-rate stream).
 
 The loop keeps the midpoint of the two crossings, clipped to 255. A crossing
 at or beyond a rail (0 or 256) is taken at the rail and marked in the clipped
-bits of STATUS. Only when both crossings lie beyond a rail is the DAC
-flagged, and the sequencer then stops in FAULT with the reason RANGE.
+bits of STATUS. A DAC whose two crossings both lie beyond a rail is flagged,
+and the sequencer then stops in FAULT with the reason RANGE.
+
+When one rdac crossing lies beyond a rail, the eye centre can lie on either
+side of that rail, and the ones fraction at the rail does not tell which: in
+an open eye it reads the data's own ones density (512 of 1,016) wherever the
+centre is. The loop then holds rdac at that rail (code 255 for a 3/16
+crossing at 256, code 0 for a 13/16 crossing at 0) and runs the same two
+searches on d0's threshold DAC, starting from code 0, after which it restores
+d0's trim and writes rdac's midpoint. rdac is flagged when the midpoint of
+d0's two crossings lies beyond d0's trim on the rail's side (above it at code
+255, below it at code 0), or when either of d0's crossings lies beyond a rail
+of d0's DAC. Otherwise the eye centre lies inside the range and rdac keeps
+the midpoint of its inside crossing and the rail, which lies within half the
+clipped distance of the centre. The probe adds 18 measurements (about 2,430
+cycles) to the pass, and a restart during the probe returns d0 to its trim.
+
+The slicer trims run with their inputs shorted, where the ones fraction has
+no open middle: it falls through 13/16 and 3/16 about 1.8 sigma of the
+decision noise apart, 0.8 codes at typical (0.86 mV rms against 1.84 mV a
+code in the model's parameters). A trim is therefore flagged only when both of
+its crossings lie beyond a rail, and a trim with one crossing beyond a rail
+keeps the clipped midpoint, about a code from the slicer's offset.
 
 The slicers take `thr = code - 128`, and the error slicers take
 `thr = code - 128 + dlev`, saturated to -128 and 127.
