@@ -386,11 +386,16 @@ def check_reference(result, params, fibre, case, misses):
             f"code {found.code}; trims {', '.join(trims)}")
 
 
-def check_out_of_range(result, params, fibre, case, misses):
+def expect_range_fault(result, misses, steps):
+    """FAULT with RANGE and rdac flagged, in one of the steps given."""
     if result["state"] != "FAULT" or not result["flags"]["rdac"]:
         misses.append("ended unflagged")
-    elif result["fault_step"] != "CAL_REPLICA" or result["fault_reason"] != "RANGE":
+    elif result["fault_step"] not in steps or result["fault_reason"] != "RANGE":
         misses.append(f"fault named {result['fault_step']} ({result['fault_reason']})")
+
+
+def check_out_of_range(result, params, fibre, case, misses):
+    expect_range_fault(result, misses, ("CAL_REPLICA",))
     return ""
 
 
@@ -405,10 +410,7 @@ def reference_rail(result, params, fibre, case, misses):
 
 def check_centre_beyond_rail(result, params, fibre, case, misses):
     """An eye centre past a rail of rdac must end in FAULT with RANGE and rdac flagged."""
-    if result["state"] != "FAULT" or not result["flags"]["rdac"]:
-        misses.append("ended unflagged")
-    elif result["fault_reason"] != "RANGE" or result["fault_step"] not in ("CAL_REPLICA", "RECENTRE"):
-        misses.append(f"fault named {result['fault_step']} ({result['fault_reason']})")
+    expect_range_fault(result, misses, ("CAL_REPLICA", "RECENTRE"))
     return reference_rail(result, params, fibre, case, misses)
 
 
