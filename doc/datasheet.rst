@@ -95,7 +95,7 @@ Analog slice (``spice/slice.sp``):
      - Summer gain code, 0 the lowest gain (0.35) and 3 the highest (1.54)
    * - d0thr, e0thr, d1thr, e1thr (8 bits each)
      - in
-     - Slicer thresholds, two's complement, about 2 mV a code
+     - Slicer thresholds, two's complement, 1.63 to 2.15 mV a code from slow to fast
    * - dq0 to dq7, eq0 to eq7
      - out
      - Data and error words at 200 MHz, dq0 the earliest bit
@@ -230,7 +230,8 @@ MODE, and the tap and dlev from which adaptation starts. The gain codes keep
 every stage in its linear range and the one level inside dlev's reach (see
 Level plan). The fields reset to the modes chosen at typical, so you need not
 load them there, and bring-up trains every other code. At another corner you
-load the codes that the level plan gives for it.
+load the mode that the table below gives for that corner, whose divider, load
+and gain codes are those of the Level plan.
 
 To move the link to the other fibre, you write CTRL with the new fibre bit and
 run still set. The logic restarts bring-up from SETTLE one cycle after the
@@ -383,9 +384,12 @@ PRBS7 through the channel, the photodiode and the whole slice in ngspice, with 4
 settling bits and at least 127 compared bits, so it proves no low error rate.
 The model's openings are estimates at a BER of 1e-12 with the front end's
 noise from ``.noise``, the slicer's decision noise from seeded transient runs,
-the offset loop's residual offset and 3 ps rms of clock jitter, from
-superposed pulses. The model's eye on the lane's bits superposes the pulses
-as the bit-level model does.
+an offset of half a threshold step and half an rdac step at the slicer input
+(1.54 to 2.26 mV over both fibres and the three corners in the lane bench),
+which is the offset loop's own quantisation, and 3 ps rms of clock jitter,
+from superposed pulses. They hold no mismatch offset: the residual after trim
+in the slicer mismatch run, up to 9.13 mV, is not in them. The model's eye on
+the lane's bits superposes the pulses as the bit-level model does.
 
 Long fibre at 200 uA pp, CTLE code 5, divider at code 1 or 2:
 
@@ -551,13 +555,13 @@ Front end, CTLE, slicers and DFE:
      - 0.91, 1.92, 2.19
      - none (the row above holds at code 0)
      - extracted TIA (tia bench)
-   * - CTLE peaking at 800 MHz, top code, worst load code, summers at gain code 2 (dB)
+   * - CTLE peaking at 800 MHz, top code, worst load code, summers at gain code 2, referred to an ideal source behind 1 kohm and 60 fF on each side that stands in for the TIA (dB)
      - 12.68
      - 13.68
      - 11.14
      - at least 10 at slow
      - schematic (ctle bench)
-   * - CTLE peaking at 800 MHz, bottom code, worst load code (dB)
+   * - CTLE peaking at 800 MHz, bottom code, worst load code, same source (dB)
      - -2.45
      - -2.51
      - -2.45
@@ -676,7 +680,7 @@ Each plot is committed with the script that makes it.
      - ``make channel`` (``bench/plot_channel.py``)
 
 The margin scan uses the committed bit-level parameters, which hold no clock
-jitter and no residual offset, so its windows at 1e-12 (57.5, 48.1 and
+jitter and no quantisation offset, so its windows at 1e-12 (57.5, 48.1 and
 33.7 mV on the long fibre, 176.1, 58.1 and 121.5 mV on the short one, at
 typical, slow and fast) are wider than the openings above.
 

@@ -158,7 +158,7 @@ open items are listed in `signoff/pending`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| CTLE peaking at 800 MHz, top and bottom code, worst over the load codes, four summers at gain code 2 as load, typical, slow, fast | 12.68, 13.68, 11.14 dB and -2.45, -2.51, -2.45 dB | at least 10 and at most 2, at slow | `signoff sim signoff/sumlux.toml ctle --corner typical,slow,fast` |
+| CTLE peaking at 800 MHz, top and bottom code, worst over the load codes, four summers at gain code 2 as load, referred to an ideal source behind 1 kohm and 60 fF on each side that stands in for the TIA, typical, slow, fast | 12.68, 13.68, 11.14 dB and -2.45, -2.51, -2.45 dB | at least 10 and at most 2, at slow | `signoff sim signoff/sumlux.toml ctle --corner typical,slow,fast` |
 | TIA output on a run of zeros, ss, 1.14 V, 0 C, long and short fibre | 0.727 and 0.762 V (short fibre at divider code 2) | at least 0.60 (own rows) | `signoff sim signoff/sumlux.toml cold --corner slow --at temp=0`, figures from the clean-clone sign-off run |
 | First CTLE tail VDS on a run of zeros, ss, 1.14 V, 0 C, long and short fibre | 0.219 and 0.243 V | at least 0.15 (own rows) | the same run |
 | VDS less VDSAT of M1 and of the follower sink on a run of zeros, worst finger, ss, 1.14 V, 0 C, extracted TIA, long and short fibre | 0.224 and 0.255 V, 0.141 and 0.172 V | none | the same run |
@@ -217,7 +217,7 @@ levels above (`afe.sp`, `dfe.sp`, `slice.sp`) only connect leaves.
 | rdac | out, code0 to code7, iref, vdd, vss | 8-bit NMOS sink at the signal TIA's input, 2.5 uA a code, its upper five bits thermometer-coded into 31 segments of eight units |
 | ctle_stage | inp, inn, outp, outn, rs0, rs1, cs0, cs1, load0, load1, ibias, vload, vdd, vss | Source-degenerated cascoded pair with switched Rs and Cs, loads hung from vload, and two switched output shunts for the load code (first stage only); the first stage's vload sits 0.1 V below vdd |
 | summer | inp, inn, tapp, tapn, tap0 to tap6, zero, sgain0, sgain1, outp, outn, ibias, vdd, vss | Lightly degenerated main pair plus a tap pair steered by the other half's decision and fed by a 6-bit DAC whose switches sit between its cells and the tap pair, two output shunts for the gain code (0.35 to 1.54), output common mode held at 0.75 vdd; each half has one for its data slicer and one for its error slicer |
-| slicer | inp, inn, thr0 to thr7, ck, q, qb, vdd, vss | StrongARM latch with SR latch, neutralised input pair and a threshold DAC of 1.9 to 2.5 mV a code, its upper three bits thermometer-coded |
+| slicer | inp, inn, thr0 to thr7, ck, q, qb, vdd, vss | StrongARM latch with SR latch, neutralised input pair and a threshold DAC of 1.63 to 2.15 mV a code (slow to fast and 1.84 at typical in the lane bench's slicer runs, 1.63 at ss, 1.14 V, 0 C in `make lane-cold`), its upper three bits thermometer-coded |
 | thermo | b0 to b2, t1 to t7, n1 to n7, vdd, vss | Static three-bit to seven-line thermometer decoder inside each slicer's threshold DAC |
 | clkbuf | ck0, ck180, cke, cko, ckd, vdd, vss | CMOS clock buffers for the slicers and the divider |
 | clkdiv | ck, ck400, ck200, ck100, rstb, vdd, vss | Divide by 2, 4 and 8 with reset |
