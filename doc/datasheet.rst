@@ -637,8 +637,8 @@ The worst residual, 9.12 mV on e1 in sample 10, sits at the threshold DAC's
 midscale carry (code 128).
 
 The logic, routed by the kit's stock OpenROAD flow with a 5% derate, closes
-at a 10 ns period with 0.762 ns of setup and 0.177 ns of hold slack at slow,
-1.971 and 0.099 ns at fast, and no routing, antenna or unrouted-net violation
+at a 10 ns period with 0.906 ns of setup and 0.159 ns of hold slack at slow,
+1.973 and 0.099 ns at fast, and no routing, antenna or unrouted-net violation
 (flow bench of a clean-clone ``.ci/run``, routed layout with the flow's RC
 extraction scaled to the maximum wire RC at slow and the minimum at fast).
 

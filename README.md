@@ -354,7 +354,14 @@ pytest cases added) printed the same row values but took 31.6 minutes
 with lanes of 1993, 1993 and 2063 CPU seconds. The tap_loop deck at slow and
 at ss, 1.14 V, 0 C, run alone on the quiet machine, took 131 CPU seconds
 before that run and 154 after it, so the machine itself ran about 17%
-slower. Both overruns are listed in `signoff/pending`. In the spec
+slower. The clean-clone run of the offset loop's rail probe (911e5e8, six
+logic-bench cases added), with an empty HOME and only the system's PATH and
+the kit's and flow's variables set, was green in 24.8 minutes (1487 s) and
+142.9 CPU-minutes (141 min 48 s user and 1 min 7 s system), with a spec check
+of 1330 s, faults of 114 s and lanes of 1555, 1559 and 1614 CPU seconds, and
+every row value the same except logic_cases and the flow's slacks. That is
+within both limits by less than the machine's own variation, so the overruns
+stay listed in `signoff/pending`. In the spec
 check the three lanes run their block runs before their transients, beside
 the model bench at slow, the slicer trim's 20 mismatch samples and the flow.
 Each bench makes all of its own runs, so the model bench at slow repeats 18
@@ -402,8 +409,8 @@ C x1.206 at slow and R x0.773 and C x0.794 at fast.
 |---|---|---|---|
 | Period of ck100 (ns) | 10 | 10 | at most 10 |
 | Derate (%) | 5 | 5 | at least 5 |
-| Setup slack (ns) | 0.762 | 1.971 | at least 0 |
-| Hold slack (ns) | 0.177 | 0.099 | at least 0 |
+| Setup slack (ns) | 0.906 | 1.973 | at least 0 |
+| Hold slack (ns) | 0.159 | 0.099 | at least 0 |
 | Routing DRC, antenna and unrouted nets | 0 | 0 | 0 |
 
 These come from the flow bench of the clean-clone `.ci/run` above, on the
