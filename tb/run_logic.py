@@ -106,16 +106,11 @@ def quiet(params):
 
 def reference_search(params, fibre, case, thr_d0, tap=0):
     """The reference offset loop run on rdac at d0 of the model with the tap given, its rail probe included."""
-    def count(code):
+    def ones(rdac, threshold):
         model = case_model(params, fibre, case)
-        data, _, _ = model.decide(2 * WINDOW, code, tap, False, (thr_d0, 0, thr_d0, 0))
+        data, _, _ = model.decide(2 * WINDOW, rdac, tap, False, (threshold, 0, thr_d0, 0))
         return int(data[0::2].sum())
-
-    def probe(rail, code):
-        model = case_model(params, fibre, case)
-        data, _, _ = model.decide(2 * WINDOW, rail, tap, False, (code - 128, 0, thr_d0, 0))
-        return int(data[0::2].sum())
-    return search(count, WINDOW, probe, thr_d0 + 128)
+    return search(lambda code: ones(code, thr_d0), WINDOW, lambda rail, code: ones(rail, code - 128), thr_d0 + 128)
 
 
 def reference_trim(params, fibre, case, name):
